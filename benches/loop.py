@@ -1,0 +1,390 @@
+"""Closed-loop bench: the whole IP with its logic in d_cosim, locked at N = 29.6 from its own preset."""
+
+import os
+import resource
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from benches.phase import edge_offsets, phase_error, window_means  # noqa: E402
+from benches.waves import crossings, read_table  # noqa: E402
+
+N_TARGET = 29.6
+F_REF = 125e6
+T_REF = 1 / F_REF
+K_NOMINAL = 100e3          # oscillator gain the loop gains were designed for, Hz per tuning LSB
+N_NOMINAL = 29.4
+STEP_PS = 200.0
+SETTLE_BEFORE_STEP = 0.3e-6
+SETTLE_AFTER_STEP = 3.0e-6
+TRANSISTOR_CYCLES = 14
+WHOLE_RUN_LIMIT_MINUTES = 30.0
+SLICE = 50e-9
+
+# register map (doc/logic.md)
+CONTROL, N_WORD, FRAC_LOW, BAND, TUNE_FORCE, PRESET, GAIN, BANDWIDTH = range(8)
+LOOP_ENABLE, POLARITY, APPLY = 1 << 0, 1 << 1, 1 << 8
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def environment():
+    try:
+        return {name: os.environ[f"SIGNOFF_{name.upper()}"] for name in ("header", "netlist", "dir", "corner", "vdd")}
+    except KeyError as missing:
+        raise BenchError(f"{missing} is not set: run this bench through signoff") from None
+
+
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def run_ngspice(folder, name, text):
+    deck = folder / f"{name}.sp"
+    deck.write_text(text)
+    log = folder / f"{name}.log"
+    with open(log, "w") as stream:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
+    output = log.read_text(errors="replace")
+    if done.returncode != 0 or "Error" in output and "simulation(s) aborted" in output or "run simulation(s) aborted" in output:
+        raise BenchError(f"ngspice failed on {deck}; see {log}")
+    for line in output.splitlines():
+        if line.startswith("Error") or "doAnalyses: TRAN:  Timestep too small" in line:
+            raise BenchError(f"ngspice: {line.strip()} ({log})")
+    return output
+
+
+def head(title, setting):
+    levels = "\n".join(f'.include "{ROOT}/circuits/{level}.spice"' for level in ("vco", "divider", "tdc", "scarlo"))
+    return f"""{title}
+.include "{setting['header']}"
+.include "{setting['netlist']}"
+{levels}
+.option method=trap
+"""
+
+
+SUPPLIES = """
+* supplies through their source impedance
+vsupply18 vdd18_source 0 {vdd18}
+rsupply18 vdd18_source vdd18 0.5
+vsupply vdd_source 0 {vdd}
+rsupply vdd_source vdd 0.5
+vground vss 0 0
+"""
+
+
+def bits(value, width):
+    return [(value >> bit) & 1 for bit in reversed(range(width))]
+
+
+def fixed_levels(names, values):
+    """CMOS levels from the logic, each through 1 kohm."""
+    lines = []
+    for name, level in zip(names, values):
+        lines.append(f"v{name}_level {name}_drive 0 {'{vdd}' if level else 0}")
+        lines.append(f"r{name}_drive {name}_drive {name} 1k")
+    return "\n".join(lines)
+
+
+BAND_PINS = [f"band{bit}" for bit in range(4, -1, -1)]
+TUNE_PINS = [f"tune{bit}" for bit in range(9, -1, -1)]
+P_PINS = [f"p{bit}" for bit in range(3, -1, -1)]
+CODE_PINS = [f"code{bit}" for bit in range(6, -1, -1)]
+TOP = ("xtop vdd18 vdd vss ref_in out_p out_n " + " ".join(BAND_PINS + TUNE_PINS + P_PINS) +
+       " div_hold pfd_rst bias_rst ref_clk div_clk " + " ".join(CODE_PINS) + " vreg_ok scarlo")
+OUTPUT_LOAD = "cload_p out_p 0 150f\ncload_n out_n 0 150f\n"
+
+
+# oscillator runs for the preset
+
+def oscillator_deck(setting, band, code):
+    levels = fixed_levels(BAND_PINS + TUNE_PINS + P_PINS + ["div_hold", "pfd_rst", "bias_rst"],
+                          bits(band, 5) + bits(code, 10) + bits(13, 4) + [1, 1, 0])
+    return head(f"SCARLO oscillator at band {band}, code {code}", setting) + SUPPLIES + f"""
+{levels}
+vref_source ref_in 0 0
+{TOP}
+{OUTPUT_LOAD}
+.ic v(xtop.xvco.tank_p)=1.6 v(xtop.xvco.tank_n)=1.4
+.tran 5p 14n
+.control
+run
+wrdata oscillator.txt v(xtop.oscillator_p)-v(xtop.oscillator_n) v(xtop.vtune)
+.endc
+.end
+"""
+
+
+def oscillator_frequency(setting, folder, band, code):
+    run_ngspice(folder, "oscillator", oscillator_deck(setting, band, code))
+    table = read_table(folder / "oscillator.txt", columns=2)
+    time, swing, vtune = table[:, 0], table[:, 1], table[:, 3]
+    edges = crossings(time, swing, 0.0, +1)
+    edges = edges[edges > time[-1] / 2]
+    if edges.size < 20:
+        raise BenchError(f"the oscillator gave {edges.size} cycles in the second half of the run at band {band}, code {code}")
+    return (edges.size - 1) / (edges[-1] - edges[0]), float(vtune[-1])
+
+
+def find_preset(setting, folder):
+    """Band nearest the target at mid code, then two tuning points for the gain and the code."""
+    target = N_TARGET * F_REF
+    low, high = 0, 31
+    measured = {}
+
+    def at(band, code):
+        if (band, code) not in measured:
+            measured[band, code] = oscillator_frequency(setting, folder, band, code)
+        return measured[band, code][0]
+
+    rising = at(0, 512) > at(31, 512)  # whether a higher band code raises the frequency
+    while high - low > 1:
+        middle = (low + high) // 2
+        if (at(middle, 512) < target) == rising:
+            low = middle
+        else:
+            high = middle
+    band = min((low, high), key=lambda one: abs(at(one, 512) - target))
+    below, above = 384, 640
+    gain = (at(band, above) - at(band, below)) / (above - below)
+    if gain == 0:
+        raise BenchError(f"tuning does not move band {band}")
+    code = int(round(512 + (target - at(band, 512)) / gain))
+    if not 64 <= code <= 960:
+        raise BenchError(f"band {band} reaches {target / 1e9:.4f} GHz only at code {code}")
+    table = sorted({measured[key][1]: measured[key][0] for key in measured if key[0] == band}.items())
+    return {"band": band, "code": code, "gain_hz_lsb": gain, "table": table,
+            "frequency_at_code": at(band, 512) + gain * (code - 512)}
+
+
+# closed loop
+
+def register_writes(preset, setting):
+    whole = int(N_TARGET)
+    fraction = int(round((N_TARGET - whole) * (1 << 24)))
+    gain = int(round(1024 * K_NOMINAL / abs(preset["gain_hz_lsb"]) * N_TARGET / N_NOMINAL))
+    polarity = POLARITY if preset["gain_hz_lsb"] < 0 else 0
+    return [(N_WORD, (fraction >> 16) << 8 | whole), (FRAC_LOW, fraction & 0xFFFF), (BAND, preset["band"]),
+            (PRESET, preset["code"] << 6), (GAIN, min(gain, 0xFFFF)), (CONTROL, APPLY | polarity),
+            (CONTROL, LOOP_ENABLE | polarity)]
+
+
+def stimulus(folder, writes):
+    """d_source file for rst_n and the register port; one write every two reference cycles, set mid-cycle."""
+    rows = [(0.0, 0, 0, 0, 0)]
+    time = 2.5 * T_REF
+    rows.append((time, 1, 0, 0, 0))
+    for address, data in writes:
+        time += 2 * T_REF
+        rows.append((time, 1, address, data, 1))
+        rows.append((time + T_REF, 1, address, data, 0))
+    closed = time + T_REF / 2
+    lines = ["* time rst_n reg_addr[3:0] reg_wdata[15:0] reg_we"]
+    for when, reset, address, data, enable in rows:
+        states = [reset] + bits(address, 4) + bits(data, 16) + [enable]
+        lines.append(f"{when:.6e} " + " ".join(f"{state}s" for state in states))
+    (folder / "registers.txt").write_text("\n".join(lines) + "\n")
+    return closed
+
+
+def reference_source(stop, step_at, high):
+    """A 125 MHz square wave with 200 ps edges, advanced by STEP_PS from step_at on."""
+    points, time = ["0 0"], T_REF / 2
+    edge = 200e-12
+    while time < stop + T_REF:
+        shift = -STEP_PS * 1e-12 if time >= step_at else 0.0
+        rise = time + shift
+        points += [f"{rise:.6e} 0", f"{rise + edge:.6e} {high}", f"{rise + T_REF / 2:.6e} {high}", f"{rise + T_REF / 2 + edge:.6e} 0"]
+        time += T_REF
+    rows = [" ".join(points[start:start + 8]) for start in range(0, len(points), 8)]
+    return "vref_source ref_source 0 pwl(\n+ " + "\n+ ".join(rows) + ")\nrref_source ref_source ref_in 50\n"
+
+
+# co-simulated logic: vector bits as listed in doc/logic.md, most significant first
+LOGIC_INPUTS = ["ref_clk_d", "div_clk_d", "rst_n", "vreg_ok_d"] + [f"{pin}_d" for pin in CODE_PINS] + \
+    [f"reg_addr{bit}" for bit in range(3, -1, -1)] + [f"reg_wdata{bit}" for bit in range(15, -1, -1)] + ["reg_we"]
+LOGIC_OUTPUTS = [f"reg_rdata{bit}" for bit in range(15, -1, -1)] + [f"{pin}_d" for pin in BAND_PINS + TUNE_PINS + P_PINS] + \
+    ["div_hold_d", "pfd_rst_d", "bias_rst_d", "lock", "cal_fail"]
+DRIVEN = BAND_PINS + TUNE_PINS + P_PINS + ["div_hold", "pfd_rst", "bias_rst"]
+
+
+def logic(vdd, driven):
+    """The logic in d_cosim, its bridges, and the register stimulus."""
+    sensed = ["ref_clk", "div_clk", "vreg_ok"] + CODE_PINS
+    stimulus_pins = ["rst_n"] + LOGIC_INPUTS[-21:]
+    lines = [
+        f"alogic [{' '.join(LOGIC_INPUTS)}] [{' '.join(LOGIC_OUTPUTS)}] logic_model",
+        '.model logic_model d_cosim simulation="./scarlo_cosim.so"',
+        f"astimulus [{' '.join(stimulus_pins)}] register_source",
+        '.model register_source d_source(input_file="registers.txt")',
+        f"asense [{' '.join(sensed)}] [{' '.join(name + '_d' for name in sensed)}] logic_input",
+        f".model logic_input adc_bridge(in_low={0.45 * vdd:.4f} in_high={0.55 * vdd:.4f} rise_delay=1p fall_delay=1p)",
+        f"adrive [{' '.join(name + '_d' for name in driven)}] [{' '.join(name + '_drive' for name in driven)}] logic_output",
+        f".model logic_output dac_bridge(out_low=0 out_high={vdd} t_rise=50p t_fall=50p)",
+    ]
+    lines += [f"r{name}_drive {name}_drive {name} 1k" for name in driven]
+    return "\n".join(lines) + "\n"
+
+
+def transistor_deck(setting, stop, step_at, saves, vdd):
+    return head("SCARLO closed loop on transistors", setting) + SUPPLIES + reference_source(stop, step_at, vdd) + f"""
+{TOP}
+{OUTPUT_LOAD}
+{logic(vdd, DRIVEN)}
+.ic v(xtop.xvco.tank_p)=1.6 v(xtop.xvco.tank_n)=1.4
+.tran 5p {stop:.6e} 0 5.35p
+.control
+run
+wrdata closed.txt {' '.join(saves)}
+.endc
+.end
+"""
+
+
+def settling_deck(setting, stop, step_at, preset, vdd):
+    """Transistor reference path, TDC, bias and tuning DAC; the oscillator and divider are behavioural."""
+    control = " ".join(f"{volts:.5f}" for volts, _ in preset["table"])
+    frequency = " ".join(f"{hertz:.6e}" for _, hertz in preset["table"])
+    driven = BAND_PINS + TUNE_PINS + ["pfd_rst", "bias_rst"]
+    bank_pins = " ".join(BAND_PINS)
+    return head("SCARLO closed loop, behavioural oscillator and divider", setting) + SUPPLIES + reference_source(stop, step_at, vdd) + f"""
+xreference ref_in ref_clk vdd vss ref_buffer
+xregulator vdd18 vreg vref vreg_ok ibias_reg vss regulator
+xbias vdd vss bias_rst vref ibias_reg ibias_vco ibias_cml1 ibias_cml2 ibias_buf ibias_int ibias_dac vbias3 vbias2 vbias1 vbias0 bias
+rload_vco ibias_vco vss 10k
+rload_cml1 ibias_cml1 vss 10k
+rload_cml2 ibias_cml2 vss 10k
+rload_buffer ibias_buf vss 10k
+xdac {' '.join(TUNE_PINS)} vtune vdd vss tune_dac
+xbank tank_p tank_n {bank_pins} vtune vbias3 vbias2 vbias1 vbias0 vdd vss vco_bank
+rtank_p tank_p vreg 100
+rtank_n tank_n vreg 100
+xtdc ref_clk div_clk pfd_rst {' '.join(CODE_PINS)} ibias_int ibias_dac vdd vss tdc
+
+* oscillator and divider fitted at this corner
+aoscillator vtune vco_clock oscillator_model
+.model oscillator_model d_osc(cntl_array=[{control}] freq_array=[{frequency}] duty_cycle=0.5 init_phase=0 rise_delay=1e-12 fall_delay=1e-12)
+adivider [div_hold_d p3_d p2_d p1_d p0_d vco_clock] [div_clock] divider_model
+.model divider_model d_cosim simulation="./divider_model.so"
+adivider_out [div_clock] [div_drive] divider_output
+.model divider_output dac_bridge(out_low=0 out_high={vdd} t_rise=50p t_fall=50p)
+rdivider_out div_drive div_clk 200
+
+{logic(vdd, driven)}
+.tran 10p {stop:.6e} 0 50p
+.control
+run
+wrdata closed.txt v(ref_clk) v(div_clk) v(vtune)
+.endc
+.end
+"""
+
+
+# analysis
+
+def loop_offsets(folder, vdd, after, stop):
+    """Divider-to-reference offsets at the PFD's inputs, in ps, for reference edges from after to stop."""
+    table = read_table(folder / "closed.txt")
+    time = table[:, 0]
+    reference = crossings(time, table[:, 1], vdd / 2, +1)
+    divider = crossings(time, table[:, 3], vdd / 2, +1)
+    reference = reference[(reference > after) & (reference < stop - T_REF / 2)]
+    if divider.size < 2:
+        raise BenchError("the divider gave no edges after the loop closed")
+    return reference, edge_offsets(reference, divider, T_REF) * 1e12
+
+
+def correction(folder, vdd, after):
+    """Cycle counts against the program bits, and the sign and size of the proportional correction."""
+    table = read_table(folder / "closed.txt")
+    time = table[:, 0]
+    reference = crossings(time, table[:, 1], vdd / 2, +1)
+    divider = crossings(time, table[:, 3], vdd / 2, +1)
+    oscillator = crossings(time, table[:, 5], 0.0, +1)
+    divider = divider[divider > after]
+    if divider.size < 6:
+        raise BenchError(f"only {divider.size} divider edges after the loop closed")
+    counts, moduli, frequencies = [], [], []
+    for start, end in zip(divider[:-1], divider[1:]):
+        counts.append(np.count_nonzero((oscillator > start) & (oscillator <= end)))
+        middle = np.searchsorted(time, (start + end) / 2)
+        program = sum(int(table[middle, 7 + 2 * bit] > vdd / 2) << (3 - bit) for bit in range(4))
+        moduli.append(16 + program)
+        inside = oscillator[(oscillator > start) & (oscillator <= end)]
+        frequencies.append((inside.size - 1) / (inside[-1] - inside[0]))
+    reference = reference[(reference > after) & (reference < time[-1] - T_REF / 2)]
+    offsets = edge_offsets(reference, divider, T_REF)
+    # proportional path seen through the IIR and two cycles of logic delay
+    filtered, state = [], 0.0
+    for offset in offsets:
+        state += 3 / 16 * (offset - state)
+        filtered.append(state)
+    length = min(len(frequencies), len(filtered)) - 2
+    drive = np.array(filtered[:length])
+    response = np.array(frequencies[2:length + 2])
+    drive, response = drive - drive.mean(), response - response.mean()
+    slope = float(np.dot(drive, response) / np.dot(drive, drive))
+    return int(np.count_nonzero(np.array(counts) != np.array(moduli))), slope
+
+
+def main():
+    setting = environment()
+    folder, vdd = Path(setting["dir"]), float(setting["vdd"])
+    for library in ("scarlo_cosim.so", "divider_model.so"):
+        built = ROOT / "build" / "cosim" / library
+        if not built.is_file():
+            raise BenchError(f"{built} is missing: run make cosim")
+        shutil.copy(built, folder / library)
+
+    preset = find_preset(setting, folder)
+    print(f"preset_band = {preset['band']}")
+    print(f"preset_code = {preset['code']}")
+    print(f"kvco_khz_lsb = {preset['gain_hz_lsb'] / 1e3:.2f}")
+
+    closed = stimulus(folder, register_writes(preset, setting))
+    step_at = closed + SETTLE_BEFORE_STEP
+    stop = step_at + SETTLE_AFTER_STEP
+
+    # transistor run, ten cycles and more after the loop closes; it also times the whole run
+    short = closed + TRANSISTOR_CYCLES * T_REF
+    saves = ["v(ref_clk)", "v(div_clk)", "v(xtop.oscillator_p)-v(xtop.oscillator_n)"] + [f"v({pin})" for pin in P_PINS]
+    before = cpu_seconds()
+    run_ngspice(folder, "transistor", transistor_deck(setting, short, 1.0, saves, vdd))
+    spent = cpu_seconds() - before
+    estimate = spent / short * stop / 60
+    print(f"slice_cpu_s = {spent / short * SLICE:.2f}")
+    print(f"whole_run_minutes = {estimate:.1f}")
+    errors, slope = correction(folder, vdd, closed + 2 * T_REF)
+    print(f"count_errors = {errors}")
+    print(f"correction_sign = {1 if slope > 0 else -1}")
+    print(f"proportional_khz_ps = {slope / 1e3 * 1e-12:.3f}")
+
+    if estimate <= WHOLE_RUN_LIMIT_MINUTES:
+        run_ngspice(folder, "whole", transistor_deck(setting, stop, step_at, ["v(ref_clk)", "v(div_clk)", "v(xtop.vtune)"], vdd))
+        print("phase_error_ps comes from the whole transistor run")
+    else:
+        run_ngspice(folder, "settling", settling_deck(setting, stop, step_at, preset, vdd))
+        print("phase_error_ps comes from the settling run (behavioural oscillator and divider, fitted at this corner)")
+    reference, offsets = loop_offsets(folder, vdd, closed + T_REF, stop)
+    print(f"phase_error_ps = {abs(phase_error(offsets)):.2f}")
+    print(f"step_peak_ps = {np.max(np.abs(offsets[reference > step_at])):.1f}")
+    np.savetxt(folder / "offsets.txt", np.column_stack([reference, offsets]), header="reference edge (s), offset (ps)")
+    print(f"cpu_minutes = {cpu_seconds() / 60:.2f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except BenchError as error:
+        print(f"loop bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

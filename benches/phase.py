@@ -1,0 +1,46 @@
+"""Divider-to-reference phase offsets and the lock figure taken from them."""
+
+import numpy as np
+
+
+def edge_offsets(reference, divider, period):
+    """For each reference edge, the time of the nearest divider edge less the reference edge's time.
+
+    Reference edges with no divider edge within half a period are an error: the loop has slipped or stopped.
+    """
+    reference, divider = np.asarray(reference, float), np.asarray(divider, float)
+    if reference.ndim != 1 or divider.ndim != 1 or reference.size == 0 or divider.size == 0:
+        raise ValueError("edge lists must be non-empty 1-D arrays")
+    if period <= 0:
+        raise ValueError("period must be positive")
+    if np.any(np.diff(reference) <= 0) or np.any(np.diff(divider) <= 0):
+        raise ValueError("edge times must rise")
+    place = np.clip(np.searchsorted(divider, reference), 1, divider.size - 1) if divider.size > 1 else np.zeros(reference.size, int)
+    if divider.size > 1:
+        earlier, later = divider[place - 1], divider[place]
+        nearest = np.where(np.abs(earlier - reference) <= np.abs(later - reference), earlier, later)
+    else:
+        nearest = np.full(reference.size, divider[0])
+    offsets = nearest - reference
+    lost = np.nonzero(np.abs(offsets) > period / 2)[0]
+    if lost.size:
+        raise ValueError(f"{lost.size} reference edges have no divider edge within half a period, first at {reference[lost[0]]:.4g} s")
+    return offsets
+
+
+def window_means(offsets, window):
+    """Means of consecutive whole windows of offsets, counted back from the last one."""
+    offsets = np.asarray(offsets, float)
+    whole = offsets.size // window
+    if window < 1 or whole == 0:
+        raise ValueError(f"need at least one window of {window} offsets, have {offsets.size}")
+    return offsets[offsets.size - whole * window:].reshape(whole, window).mean(axis=1)
+
+
+def phase_error(offsets, window=16, count=4):
+    """Largest magnitude of the mean offset over the last count windows."""
+    means = window_means(offsets, window)
+    if means.size < count:
+        raise ValueError(f"need {count} windows of {window}, have {means.size}")
+    last = means[-count:]
+    return float(last[np.argmax(np.abs(last))])

@@ -1,0 +1,49 @@
+"""Phase-step response of the designed loop, cycle by cycle, with the logic's pipeline.
+
+Run it to see how long the loop bench must run after its reference step:
+    python3 model/loop_step.py
+"""
+
+import numpy as np
+
+T_REF = 8e-9
+F_OUT = 3.7e9
+K_OSCILLATOR = 100e3                       # Hz per tuning LSB, the nominal gain
+KP = 6.95 / 50e-12                         # LSB per second of phase error
+KI = KP * 2 * np.pi * 0.15e6 * T_REF       # LSB per second of phase error, per cycle
+LAMBDA = 3 / 16
+DAC_POLE = 30e6
+
+
+def step_response(step=200e-12, cycles=500, gain=1.0):
+    """Divider-to-reference offset at each reference edge after the reference is advanced by step."""
+    offset = step
+    integrator = iir = 0.0
+    sampled = tune = vtune = 0.0
+    settle = np.exp(-2 * np.pi * DAC_POLE * T_REF)
+    offsets = []
+    for _ in range(cycles):
+        offsets.append(offset)
+
+        # oscillator runs this cycle on the filtered tuning code
+        previous = vtune
+        vtune = tune + (vtune - tune) * settle
+        average = tune + (previous - tune) * (1 - settle) / (2 * np.pi * DAC_POLE * T_REF)
+        offset -= T_REF * gain * K_OSCILLATOR * average / F_OUT
+
+        # logic: tune registered from the code sampled one edge earlier
+        integrator += KI * sampled
+        iir += LAMBDA * (integrator + KP * sampled - iir)
+        tune = iir
+        sampled = offset
+    return np.array(offsets)
+
+
+if __name__ == "__main__":
+    offsets = step_response()
+    for microseconds in (0.32, 1.0, 1.5, 2.0, 2.5, 3.0):
+        print(f"{microseconds:4.2f} us after the step: {offsets[int(microseconds * 1e-6 / T_REF)] * 1e12:6.1f} ps")
+    for end in (2.0e-6, 3.0e-6):
+        last = int(end / T_REF)
+        windows = offsets[last - 64:last].reshape(4, 16).mean(axis=1) * 1e12
+        print(f"windows ending {end * 1e6:.1f} us after the step: " + " ".join(f"{value:.1f}" for value in windows) + " ps")

@@ -1,0 +1,55 @@
+import numpy as np
+import pytest
+
+from benches.phase import edge_offsets, phase_error, window_means
+
+PERIOD = 8e-9
+
+
+def test_offsets_follow_lag_sign():
+    reference = np.arange(10) * PERIOD
+    late = edge_offsets(reference, reference + 30e-12, PERIOD)
+    early = edge_offsets(reference, reference - 30e-12, PERIOD)
+    assert np.allclose(late, 30e-12)
+    assert np.allclose(early, -30e-12)
+
+
+def test_nearest_edge_is_taken_with_extra_divider_edges():
+    reference = np.arange(1, 6) * PERIOD
+    divider = np.sort(np.concatenate([reference + 10e-12, reference + 3.9e-9]))
+    assert np.allclose(edge_offsets(reference, divider, PERIOD), 10e-12)
+
+
+def test_slip_raises():
+    reference = np.arange(10) * PERIOD
+    divider = reference[::2] + 1e-12
+    with pytest.raises(ValueError):
+        edge_offsets(reference, divider, PERIOD)
+
+
+@pytest.mark.parametrize("reference, divider", [([], [0.0]), ([0.0, 0.0], [0.0]), ([[0.0]], [0.0])])
+def test_garbled_edges_raise(reference, divider):
+    with pytest.raises(ValueError):
+        edge_offsets(reference, divider, PERIOD)
+
+
+def test_window_means_count_back_from_the_end():
+    offsets = np.concatenate([[100.0] * 3, [1.0] * 16, [2.0] * 16])
+    assert window_means(offsets, 16).tolist() == [1.0, 2.0]
+
+
+def test_phase_error_picks_largest_magnitude_in_either_order():
+    windows = [0.0] * 16 * 4 + [5.0] * 16 + [-12.0] * 16 + [3.0] * 16 + [1.0] * 16
+    assert phase_error(windows) == -12.0
+    swapped = [0.0] * 16 * 4 + [12.0] * 16 + [-5.0] * 16 + [3.0] * 16 + [1.0] * 16
+    assert phase_error(swapped) == 12.0
+
+
+def test_phase_error_ignores_windows_before_the_last_four():
+    offsets = [50.0] * 16 + [1.0] * 64
+    assert phase_error(offsets) == 1.0
+
+
+def test_too_few_windows_raise():
+    with pytest.raises(ValueError):
+        phase_error([0.0] * 63)
