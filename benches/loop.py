@@ -29,7 +29,7 @@ SLICE = 50e-9
 
 # register map (doc/logic.md)
 CONTROL, N_WORD, FRAC_LOW, BAND, TUNE_FORCE, PRESET, GAIN, BANDWIDTH = range(8)
-LOOP_ENABLE, POLARITY, APPLY = 1 << 0, 1 << 1, 1 << 8
+LOOP_ENABLE, POLARITY, FAST_START_SKIP, APPLY = 1 << 0, 1 << 1, 1 << 3, 1 << 8
 
 
 class BenchError(RuntimeError):
@@ -175,14 +175,16 @@ def register_writes(preset, setting):
     gain = int(round(1024 * K_NOMINAL / abs(preset["gain_hz_lsb"]) * N_TARGET / N_NOMINAL))
     polarity = POLARITY if preset["gain_hz_lsb"] < 0 else 0
     return [(N_WORD, (fraction >> 16) << 8 | whole), (FRAC_LOW, fraction & 0xFFFF), (BAND, preset["band"]),
-            (PRESET, preset["code"] << 6), (GAIN, min(gain, 0xFFFF)), (CONTROL, APPLY | polarity),
-            (CONTROL, LOOP_ENABLE | polarity)]
+            (PRESET, preset["code"] << 6), (GAIN, min(gain, 0xFFFF)), (CONTROL, APPLY | FAST_START_SKIP | polarity),
+            (CONTROL, LOOP_ENABLE | FAST_START_SKIP | polarity)]
 
 
 def stimulus(folder, writes):
     """d_source file for rst_n and the register port; one write every two reference cycles, set mid-cycle."""
-    rows = [(0.0, 0, 0, 0, 0)]
-    time = 2.5 * T_REF
+    # Verilator starts every register at 0, so the reset synchronisers must first clock in a 1:
+    # reset falls only after three cycles of both clocks, and the flops then see a real edge.
+    rows = [(0.0, 1, 0, 0, 0), (3 * T_REF, 0, 0, 0, 0)]
+    time = 5.5 * T_REF
     rows.append((time, 1, 0, 0, 0))
     for address, data in writes:
         time += 2 * T_REF
@@ -211,21 +213,30 @@ def reference_source(stop, step_at, high):
 
 
 # co-simulated logic: vector bits as listed in doc/logic.md, most significant first
-LOGIC_INPUTS = ["ref_clk_d", "div_clk_d", "rst_n", "vreg_ok_d"] + [f"{pin}_d" for pin in CODE_PINS] + \
-    [f"reg_addr{bit}" for bit in range(3, -1, -1)] + [f"reg_wdata{bit}" for bit in range(15, -1, -1)] + ["reg_we"]
-LOGIC_OUTPUTS = [f"reg_rdata{bit}" for bit in range(15, -1, -1)] + [f"{pin}_d" for pin in BAND_PINS + TUNE_PINS + P_PINS] + \
-    ["div_hold_d", "pfd_rst_d", "bias_rst_d", "lock", "cal_fail"]
+LOGIC_INPUTS = ["ref_clk_d", "div_clk_d", "rst_n", "vreg_ok_d"] + [f"{pin}_d" for pin in CODE_PINS] + ["reg_we"] + \
+    [f"reg_addr{bit}" for bit in range(3, -1, -1)] + [f"reg_wdata{bit}" for bit in range(15, -1, -1)]
+LOGIC_OUTPUTS = [f"{pin}_d" for pin in TUNE_PINS + BAND_PINS + P_PINS] + ["div_hold_d", "pfd_rst_d", "bias_rst_d", "lock", "cal_fail"]
+STIMULUS_PINS = ["rst_n"] + [f"reg_addr{bit}" for bit in range(3, -1, -1)] + [f"reg_wdata{bit}" for bit in range(15, -1, -1)] + ["reg_we"]
 DRIVEN = BAND_PINS + TUNE_PINS + P_PINS + ["div_hold", "pfd_rst", "bias_rst"]
 
 
-def logic(vdd, driven):
-    """The logic in d_cosim, its bridges, and the register stimulus."""
-    sensed = ["ref_clk", "div_clk", "vreg_ok"] + CODE_PINS
-    stimulus_pins = ["rst_n"] + LOGIC_INPUTS[-21:]
+SETTLING_INPUTS = ["ref_clk_d", "vco_clock"] + LOGIC_INPUTS[2:]
+SETTLING_OUTPUTS = [f"{pin}_d" for pin in TUNE_PINS + BAND_PINS + P_PINS] + ["div_hold_d", "pfd_rst_d", "bias_rst_d", "lock", "cal_fail", "div_clock"]
+
+
+def logic(vdd, driven, behavioural=False):
+    """The logic in d_cosim, its bridges, and the register stimulus.
+
+    ngspice runs one d_cosim instance a deck safely, so the settling run's behavioural divider is
+    compiled into the same library as the logic (model/settling_cosim.v).
+    """
+    sensed = ["ref_clk", "vreg_ok"] + CODE_PINS if behavioural else ["ref_clk", "div_clk", "vreg_ok"] + CODE_PINS
+    inputs, outputs = (SETTLING_INPUTS, SETTLING_OUTPUTS) if behavioural else (LOGIC_INPUTS, LOGIC_OUTPUTS)
+    library = "settling_cosim.so" if behavioural else "scarlo_cosim.so"
     lines = [
-        f"alogic [{' '.join(LOGIC_INPUTS)}] [{' '.join(LOGIC_OUTPUTS)}] logic_model",
-        '.model logic_model d_cosim simulation="./scarlo_cosim.so"',
-        f"astimulus [{' '.join(stimulus_pins)}] register_source",
+        f"alogic [{' '.join(inputs)}] [{' '.join(outputs)}] logic_model",
+        f'.model logic_model d_cosim(simulation="./{library}" delay=100p)',
+        f"astimulus [{' '.join(STIMULUS_PINS)}] register_source",
         '.model register_source d_source(input_file="registers.txt")',
         f"asense [{' '.join(sensed)}] [{' '.join(name + '_d' for name in sensed)}] logic_input",
         f".model logic_input adc_bridge(in_low={0.45 * vdd:.4f} in_high={0.55 * vdd:.4f} rise_delay=1p fall_delay=1p)",
@@ -274,13 +285,11 @@ xtdc ref_clk div_clk pfd_rst {' '.join(CODE_PINS)} ibias_int ibias_dac vdd vss t
 * oscillator and divider fitted at this corner
 aoscillator vtune vco_clock oscillator_model
 .model oscillator_model d_osc(cntl_array=[{control}] freq_array=[{frequency}] duty_cycle=0.5 init_phase=0 rise_delay=1e-12 fall_delay=1e-12)
-adivider [div_hold_d p3_d p2_d p1_d p0_d vco_clock] [div_clock] divider_model
-.model divider_model d_cosim simulation="./divider_model.so"
 adivider_out [div_clock] [div_drive] divider_output
 .model divider_output dac_bridge(out_low=0 out_high={vdd} t_rise=50p t_fall=50p)
 rdivider_out div_drive div_clk 200
 
-{logic(vdd, driven)}
+{logic(vdd, driven, behavioural=True)}
 .tran 10p {stop:.6e} 0 50p
 .control
 run
@@ -340,7 +349,7 @@ def correction(folder, vdd, after):
 def main():
     setting = environment()
     folder, vdd = Path(setting["dir"]), float(setting["vdd"])
-    for library in ("scarlo_cosim.so", "divider_model.so"):
+    for library in ("scarlo_cosim.so", "settling_cosim.so"):
         built = ROOT / "build" / "cosim" / library
         if not built.is_file():
             raise BenchError(f"{built} is missing: run make cosim")

@@ -1,0 +1,170 @@
+// Reset test: every output of scarlo_core must be known from the reset onwards
+
+`timescale 1ps / 1ps
+
+module reset_test;
+
+  logic        ref_clk = 1'b0;
+  logic        div_clk = 1'b0;
+  logic        rst_n = 1'b1;
+  logic        vreg_ok = 1'b0;
+  logic [6:0]  code = 7'b0001111;
+  logic [3:0]  reg_addr = 4'd0;
+  logic [15:0] reg_wdata = 16'd0;
+  logic        reg_we = 1'b0;
+
+  logic [15:0] reg_rdata;
+  logic [4:0]  band;
+  logic [9:0]  tune;
+  logic [3:0]  p;
+  logic        div_hold;
+  logic        pfd_rst;
+  logic        bias_rst;
+  logic        lock;
+  logic        cal_fail;
+
+  scarlo_core dut (.*);
+
+  // clocks, div_clk unrelated to ref_clk
+  always #4000 ref_clk = !ref_clk;
+
+  initial begin
+    #1300;
+    forever #3870 div_clk = !div_clk;
+  end
+
+  // unknown outputs
+  logic [39:0] outputs;
+  logic [39:0] unknown_bits = 40'd0;
+  logic        checking = 1'b0;
+  logic [15:0] p_seen = 16'd0;
+  int          unknowns;
+  int          problems = 0;
+
+  assign outputs = {reg_rdata, band, tune, p, div_hold, pfd_rst, bias_rst, lock, cal_fail};
+
+  task automatic scan();
+    for (int i = 0; i < 40; i++)
+      if (outputs[i] === 1'bx || outputs[i] === 1'bz)
+        unknown_bits[i] = 1'b1;
+  endtask
+
+  always @(ref_clk or div_clk)
+    if (checking) begin
+      #1;
+      scan();
+    end
+
+  always @(posedge div_clk)
+    if (checking && !div_hold && p !== 4'bx)
+      p_seen[p] = 1'b1;
+
+  // PFD release half a cycle after the divider
+  realtime hold_fall = 0.0;
+  realtime pfd_fall = 0.0;
+
+  always @(negedge div_hold)
+    hold_fall = $realtime;
+
+  always @(negedge pfd_rst)
+    pfd_fall = $realtime;
+
+  // register port
+  task automatic write_register(input logic [3:0] address, input logic [15:0] data);
+    @(negedge ref_clk);
+    reg_addr  = address;
+    reg_wdata = data;
+    reg_we    = 1'b1;
+    @(negedge ref_clk);
+    reg_we    = 1'b0;
+  endtask
+
+  task automatic read_register(input logic [3:0] address, output logic [15:0] data);
+    @(negedge ref_clk);
+    reg_addr = address;
+    @(negedge ref_clk);
+    data = reg_rdata;
+  endtask
+
+  task automatic expect_value(input string what, input int actual, input int wanted);
+    if (actual != wanted) begin
+      $display("reset_test: %s is %0d, expected %0d", what, actual, wanted);
+      problems++;
+    end
+  endtask
+
+  logic [15:0] status;
+  int          tune_start;
+
+  initial begin
+    // reset from an unknown state
+    #1000 rst_n = 1'b0;
+    #1000 checking = 1'b1;
+    scan();
+    #100000 rst_n = 1'b1;
+
+    // bias fast start
+    repeat (40) @(posedge ref_clk);
+    expect_value("bias_rst during fast start", int'(bias_rst), 1);
+    repeat (40) @(posedge ref_clk);
+    expect_value("bias_rst after fast start", int'(bias_rst), 0);
+    expect_value("div_hold before loop_enable", int'(div_hold), 1);
+    expect_value("pfd_rst before loop_enable", int'(pfd_rst), 1);
+
+    // presets and channel 28.8, then close the loop
+    write_register(4'd5, {10'd300, 6'd0});
+    write_register(4'd1, {8'hCC, 3'd0, 5'd28});
+    write_register(4'd2, 16'hCCCD);
+    write_register(4'd0, 16'h0100);
+    repeat (4) @(posedge ref_clk);
+    tune_start = int'(tune);
+    expect_value("tune at preset", tune_start, 300);
+    write_register(4'd0, 16'h0001);
+
+    // the divider stays held until the regulator is in regulation
+    repeat (10) @(posedge ref_clk);
+    expect_value("div_hold with vreg_ok low", int'(div_hold), 1);
+    vreg_ok = 1'b1;
+    repeat (4) @(posedge ref_clk);
+    expect_value("div_hold with vreg_ok high", int'(div_hold), 0);
+    expect_value("pfd_rst delay after div_hold in ps", int'(pfd_fall - hold_fall), 4000);
+
+    // code one unit above mid-scale, then alternating about it, then saturated
+    repeat (200) @(posedge ref_clk);
+    expect_value("lock with a mean error of one unit", int'(lock), 0);
+    repeat (200) @(negedge ref_clk)
+      code = code == 7'b0001111 ? 7'b0000111 : 7'b0001111;
+    expect_value("lock with a mean error of zero", int'(lock), 1);
+    read_register(4'd12, status);
+    code = 7'b1111111;
+    repeat (20) @(posedge ref_clk);
+    expect_value("lock with the TDC saturated", int'(lock), 0);
+    code = 7'b0001111;
+
+    expect_value("state", int'(status[3:0]), 5);
+    expect_value("lock in status", int'(status[9]), 1);
+    if (int'(tune) == tune_start) begin
+      $display("reset_test: tune never moved from %0d", tune_start);
+      problems++;
+    end
+    if ($countones(p_seen) < 2 || p_seen[10:0] != 11'd0) begin
+      $display("reset_test: divider program values seen %b", p_seen);
+      problems++;
+    end
+
+    // open the loop again
+    write_register(4'd0, 16'h0000);
+    repeat (4) @(posedge ref_clk);
+    expect_value("div_hold after loop_enable cleared", int'(div_hold), 1);
+    repeat (20) @(posedge ref_clk);
+
+    unknowns = $countones(unknown_bits);
+    $display("reset_unknowns = %0d", unknowns);
+    if (unknowns > 0)
+      $display("reset_test: unknown output bits %b", unknown_bits);
+    if (unknowns > 0 || problems > 0)
+      $fatal(1, "reset_test failed with %0d unknown outputs and %0d other problems", unknowns, problems);
+    $finish;
+  end
+
+endmodule
