@@ -103,6 +103,9 @@ CODE_PINS = [f"code{bit}" for bit in range(6, -1, -1)]
 TOP = ("xtop vdd18 vdd vss ref_in out_p out_n " + " ".join(BAND_PINS + TUNE_PINS + P_PINS) +
        " div_hold pfd_rst bias_rst ref_clk div_clk " + " ".join(CODE_PINS) + " vreg_ok scarlo")
 OUTPUT_LOAD = "cload_p out_p 0 150f\ncload_n out_n 0 150f\n"
+# A charge of 0.8 pC across the tank starts the oscillator, as noise would, without upsetting the
+# operating point.
+KICK = "ikick xtop.xvco.tank_p xtop.xvco.tank_n pulse(0 16m 0 5p 5p 50p 1)"
 
 
 # oscillator runs for the preset
@@ -115,7 +118,7 @@ def oscillator_deck(setting, band, code):
 vref_source ref_in 0 0
 {TOP}
 {OUTPUT_LOAD}
-.ic v(xtop.xvco.tank_p)=1.6 v(xtop.xvco.tank_n)=1.4
+{KICK}
 .tran 5p 14n
 .control
 run
@@ -252,7 +255,7 @@ def transistor_deck(setting, stop, step_at, saves, vdd):
 {TOP}
 {OUTPUT_LOAD}
 {logic(vdd, DRIVEN)}
-.ic v(xtop.xvco.tank_p)=1.6 v(xtop.xvco.tank_n)=1.4
+{KICK}
 .tran 5p {stop:.6e} 0 5.35p
 .control
 run

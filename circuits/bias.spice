@@ -30,10 +30,17 @@ XCc vdd pg cap_cmim w=15u l=15u  $ dominant pole on the mirror gates
 * start-up
 * The core also balances with the diodes off and all its current in R1, so the start-up pull-down
 * stays on until the core current passes Vbe / (0.85 R1), which only the intended state reaches.
-XMsp su vss vdd vdd sg13_lv_pmos w=0.5u l=20u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ weak pull-up, under 1 uA
+* The sense transistor works into a diode and an emitter resistor, never saturated: a saturated
+* HBT here stopped the whole IP's transient at its first time step.
 XMsc sense pg vdd vdd sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ copy of the core current
 XRth sense vss vss rppd w=0.5u l=357.18u  $ 0.85 R1, so sense passes Vbe only above Vbe / R1
-XQs su sense vss vss npn13G2 Nx=1 selft=0  $ releases start-up once the diodes carry current, self-heating off as it runs saturated
+XQs sdiode sense semit vss npn13G2 Nx=1  $ Vbe detector, about 4 uA once the core runs
+XRe semit vss vss rppd w=0.5u l=70u  $ 36 kohm, limits the detector to a few uA
+XMsd sdiode sdiode vdd vdd sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ collector load, keeps Vce near 0.5 V
+XMsm sub sdiode vdd vdd sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ copy of the detector current
+XMsk sub vdd vss vss sg13_lv_nmos w=0.5u l=40u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ weak sink, well under 1 uA
+XMip su sub vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ inverter, su high while the core is off
+XMin su sub vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ inverter
 XMst pg su vss vss sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ pulls the mirror gates down from zero current
 
 * reference output and filter
