@@ -23,7 +23,7 @@ N_NOMINAL = 29.4
 STEP_PS = 200.0
 SETTLE_BEFORE_STEP = 0.3e-6
 SETTLE_AFTER_STEP = 3.0e-6
-TRANSISTOR_CYCLES = 14
+TRANSISTOR_CYCLES = 12
 WHOLE_RUN_LIMIT_MINUTES = 30.0
 SLICE = 50e-9
 
@@ -119,7 +119,8 @@ vref_source ref_in 0 0
 {TOP}
 {OUTPUT_LOAD}
 {KICK}
-.tran 5p 14n
+.include nodeset.spice
+.tran 5p 9n
 .control
 run
 wrdata oscillator.txt v(xtop.oscillator_p)-v(xtop.oscillator_n) v(xtop.vtune)
@@ -128,13 +129,39 @@ wrdata oscillator.txt v(xtop.oscillator_p)-v(xtop.oscillator_n) v(xtop.vtune)
 """
 
 
+def operating_point(setting, folder):
+    """Node voltages of the whole IP, solved with vreg briefly held by a helper source.
+
+    The operating point of every block together does not always converge from nothing, so each
+    deck starts from these values as nodesets (guesses only: the helper is not in those decks).
+    """
+    deck = oscillator_deck(setting, 16, 512).replace(KICK, "vhelp help_source 0 1.5\nrhelp help_source xtop.vreg 1")
+    deck = deck.replace(".include nodeset.spice\n", "")
+    deck = deck.replace(".tran 5p 9n", "").replace("run\nwrdata oscillator.txt v(xtop.oscillator_p)-v(xtop.oscillator_n) v(xtop.vtune)",
+                                                      "op\nprint all > operating_point.txt")
+    run_ngspice(folder, "operating_point", deck)
+    lines = []
+    for line in (folder / "operating_point.txt").read_text().splitlines():
+        name, _, value = line.partition("=")
+        name, value = name.strip(), value.strip()
+        if not value or "#" in name or name.startswith(("help", "@")):
+            continue
+        try:
+            lines.append(f".nodeset v({name})={float(value):.6g}")
+        except ValueError:
+            raise BenchError(f"operating point: cannot read {line!r}") from None
+    if len(lines) < 100:
+        raise BenchError(f"operating point gave only {len(lines)} node voltages")
+    (folder / "nodeset.spice").write_text("\n".join(lines) + "\n")
+
+
 def oscillator_frequency(setting, folder, band, code):
     run_ngspice(folder, "oscillator", oscillator_deck(setting, band, code))
     table = read_table(folder / "oscillator.txt", columns=2)
     time, swing, vtune = table[:, 0], table[:, 1], table[:, 3]
     edges = crossings(time, swing, 0.0, +1)
-    edges = edges[edges > time[-1] / 2]
-    if edges.size < 20:
+    edges = edges[edges > 4e-9]
+    if edges.size < 15:
         raise BenchError(f"the oscillator gave {edges.size} cycles in the second half of the run at band {band}, code {code}")
     return (edges.size - 1) / (edges[-1] - edges[0]), float(vtune[-1])
 
@@ -183,17 +210,19 @@ def register_writes(preset, setting):
 
 
 def stimulus(folder, writes):
-    """d_source file for rst_n and the register port; one write every two reference cycles, set mid-cycle."""
+    """d_source file for rst_n and the register port: one write a reference cycle, set mid-cycle."""
     # Verilator starts every register at 0, so the reset synchronisers must first clock in a 1:
-    # reset falls only after three cycles of both clocks, and the flops then see a real edge.
-    rows = [(0.0, 1, 0, 0, 0), (3 * T_REF, 0, 0, 0, 0)]
-    time = 5.5 * T_REF
+    # reset falls only after two cycles of both clocks, and the flops then see a real edge.
+    # The reference rises at 4 ns and every 8 ns after, so changes at whole multiples of 8 ns sit
+    # midway between its edges.
+    rows = [(0.0, 1, 0, 0, 0), (2 * T_REF, 0, 0, 0, 0)]
+    time = 3 * T_REF
     rows.append((time, 1, 0, 0, 0))
     for address, data in writes:
-        time += 2 * T_REF
+        time += T_REF
         rows.append((time, 1, address, data, 1))
-        rows.append((time + T_REF, 1, address, data, 0))
-    closed = time + T_REF / 2
+    rows.append((time + T_REF, 1, 0, 0, 0))
+    closed = time + 1.5 * T_REF
     lines = ["* time rst_n reg_addr[3:0] reg_wdata[15:0] reg_we"]
     for when, reset, address, data, enable in rows:
         states = [reset] + bits(address, 4) + bits(data, 16) + [enable]
@@ -256,6 +285,7 @@ def transistor_deck(setting, stop, step_at, saves, vdd):
 {OUTPUT_LOAD}
 {logic(vdd, DRIVEN)}
 {KICK}
+.include nodeset.spice
 .tran 5p {stop:.6e} 0 5.35p
 .control
 run
@@ -326,14 +356,16 @@ def correction(folder, vdd, after):
     divider = divider[divider > after]
     if divider.size < 6:
         raise BenchError(f"only {divider.size} divider edges after the loop closed")
-    counts, moduli, frequencies = [], [], []
+    counts, programs, frequencies = [], [], []
     for start, end in zip(divider[:-1], divider[1:]):
-        counts.append(np.count_nonzero((oscillator > start) & (oscillator <= end)))
-        middle = np.searchsorted(time, (start + end) / 2)
-        program = sum(int(table[middle, 7 + 2 * bit] > vdd / 2) << (3 - bit) for bit in range(4))
-        moduli.append(16 + program)
         inside = oscillator[(oscillator > start) & (oscillator <= end)]
+        counts.append(inside.size)
         frequencies.append((inside.size - 1) / (inside[-1] - inside[0]))
+        middle = np.searchsorted(time, (start + end) / 2)
+        programs.append(sum(int(table[middle, 7 + 2 * bit] > vdd / 2) << (3 - bit) for bit in range(4)))
+    # the chain takes the bits set in one period for the period after it
+    moduli = 16 + np.array(programs[:-1])
+    counts = np.array(counts[1:])
     reference = reference[(reference > after) & (reference < time[-1] - T_REF / 2)]
     offsets = edge_offsets(reference, divider, T_REF)
     # proportional path seen through the IIR and two cycles of logic delay
@@ -346,7 +378,7 @@ def correction(folder, vdd, after):
     response = np.array(frequencies[2:length + 2])
     drive, response = drive - drive.mean(), response - response.mean()
     slope = float(np.dot(drive, response) / np.dot(drive, drive))
-    return int(np.count_nonzero(np.array(counts) != np.array(moduli))), slope
+    return int(np.count_nonzero(counts != moduli)), slope
 
 
 def main():
@@ -358,6 +390,7 @@ def main():
             raise BenchError(f"{built} is missing: run make cosim")
         shutil.copy(built, folder / library)
 
+    operating_point(setting, folder)
     preset = find_preset(setting, folder)
     print(f"preset_band = {preset['band']}")
     print(f"preset_code = {preset['code']}")

@@ -9,22 +9,25 @@ module divider_model (
 
     reg [4:0] count;
     reg [4:0] modulus;
+    reg [4:0] next_modulus;
     reg       div_clk;
 
     assign out[0] = div_clk;
 
-    // The chain reads its program bits a few oscillator cycles into each period, after
-    // the MASH has updated them on the previous output edge; cycle 12 is 3.2 ns in.
+    // As in the transistor chain, program bits set just after output edge n are read a few
+    // oscillator cycles later (cycle 12, 3.2 ns in) and set the period from edge n + 1 to n + 2.
     always @(posedge vco) begin
         if (hold) begin
-            count   <= 5'd0;
-            div_clk <= 1'b0;
-            modulus <= 5'd16 + {1'b0, p};
+            count        <= 5'd0;
+            div_clk      <= 1'b0;
+            modulus      <= 5'd16 + {1'b0, p};
+            next_modulus <= 5'd16 + {1'b0, p};
         end else begin
             if (count == 5'd12)
-                modulus <= 5'd16 + {1'b0, p};
+                next_modulus <= 5'd16 + {1'b0, p};
             if (count == modulus - 5'd1) begin
                 count   <= 5'd0;
+                modulus <= next_modulus;
                 div_clk <= 1'b1;
             end else begin
                 count <= count + 5'd1;
