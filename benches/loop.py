@@ -12,7 +12,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from benches.phase import edge_offsets, phase_error, window_means  # noqa: E402
+from benches.phase import cycle_counts, edge_offsets, phase_error, proportional_slope  # noqa: E402
 from benches.waves import crossings, read_table  # noqa: E402
 
 N_TARGET = 29.6
@@ -175,6 +175,7 @@ def find_preset(setting, folder):
     def at(band, code):
         if (band, code) not in measured:
             measured[band, code] = oscillator_frequency(setting, folder, band, code)
+            print(f"oscillator at band {band}, code {code}: {measured[band, code][0] / 1e9:.5f} GHz, vtune {measured[band, code][1]:.4f} V")
         return measured[band, code][0]
 
     rising = at(0, 512) > at(31, 512)  # whether a higher band code raises the frequency
@@ -343,6 +344,9 @@ def loop_offsets(folder, vdd, after, stop):
     reference = reference[(reference > after) & (reference < stop - T_REF / 2)]
     if divider.size < 2:
         raise BenchError("the divider gave no edges after the loop closed")
+    periods = np.diff(divider[divider > after]) * N_TARGET * F_REF
+    if np.any((periods < 26.5) | (periods > 31.5)):
+        raise BenchError(f"a divider period of {periods[(periods < 26.5) | (periods > 31.5)][0]:.2f} oscillator cycles")
     return reference, edge_offsets(reference, divider, T_REF) * 1e12
 
 
@@ -354,31 +358,16 @@ def correction(folder, vdd, after):
     divider = crossings(time, table[:, 3], vdd / 2, +1)
     oscillator = crossings(time, table[:, 5], 0.0, +1)
     divider = divider[divider > after]
-    if divider.size < 6:
+    if divider.size < 8:
         raise BenchError(f"only {divider.size} divider edges after the loop closed")
-    counts, programs, frequencies = [], [], []
-    for start, end in zip(divider[:-1], divider[1:]):
-        inside = oscillator[(oscillator > start) & (oscillator <= end)]
-        counts.append(inside.size)
-        frequencies.append((inside.size - 1) / (inside[-1] - inside[0]))
-        middle = np.searchsorted(time, (start + end) / 2)
-        programs.append(sum(int(table[middle, 7 + 2 * bit] > vdd / 2) << (3 - bit) for bit in range(4)))
+    counts, frequencies = cycle_counts(oscillator, divider)
+    middles = np.searchsorted(time, (divider[:-1] + divider[1:]) / 2)
+    programs = sum((table[middles, 7 + 2 * bit] > vdd / 2).astype(int) << (3 - bit) for bit in range(4))
     # the chain takes the bits set in one period for the period after it
-    moduli = 16 + np.array(programs[:-1])
-    counts = np.array(counts[1:])
-    reference = reference[(reference > after) & (reference < time[-1] - T_REF / 2)]
+    errors = int(np.count_nonzero(counts[1:] != 16 + programs[:-1]))
+    reference = reference[(reference > divider[0] - T_REF / 2) & (reference < divider[-1] - T_REF / 2)]
     offsets = edge_offsets(reference, divider, T_REF)
-    # proportional path seen through the IIR and two cycles of logic delay
-    filtered, state = [], 0.0
-    for offset in offsets:
-        state += 3 / 16 * (offset - state)
-        filtered.append(state)
-    length = min(len(frequencies), len(filtered)) - 2
-    drive = np.array(filtered[:length])
-    response = np.array(frequencies[2:length + 2])
-    drive, response = drive - drive.mean(), response - response.mean()
-    slope = float(np.dot(drive, response) / np.dot(drive, drive))
-    return int(np.count_nonzero(counts != moduli)), slope
+    return errors, proportional_slope(offsets, frequencies)
 
 
 def main():

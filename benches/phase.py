@@ -44,3 +44,41 @@ def phase_error(offsets, window=16, count=4):
         raise ValueError(f"need {count} windows of {window}, have {means.size}")
     last = means[-count:]
     return float(last[np.argmax(np.abs(last))])
+
+
+def cycle_counts(oscillator, divider):
+    """Oscillator edges in each divider period, and the oscillator's mean frequency over it."""
+    oscillator, divider = np.asarray(oscillator, float), np.asarray(divider, float)
+    if divider.size < 2 or oscillator.size < 2:
+        raise ValueError("need two divider edges and two oscillator edges or more")
+    counts, frequencies = [], []
+    for start, end in zip(divider[:-1], divider[1:]):
+        inside = oscillator[(oscillator > start) & (oscillator <= end)]
+        if inside.size < 2:
+            raise ValueError(f"divider period from {start:.4g} s holds {inside.size} oscillator edges")
+        counts.append(inside.size)
+        frequencies.append((inside.size - 1) / (inside[-1] - inside[0]))
+    return np.array(counts), np.array(frequencies)
+
+
+def proportional_slope(offsets, frequencies, delay=2, pole=3 / 16):
+    """Least-squares slope of the oscillator frequency against the phase error seen through the loop.
+
+    The offsets pass through the loop filter's IIR pole and its pipeline delay before they move the
+    oscillator, so the frequency of period k is compared with the filtered offset of period k - delay.
+    A correcting loop gives a positive slope: a late divider speeds the oscillator up.
+    """
+    offsets, frequencies = np.asarray(offsets, float), np.asarray(frequencies, float)
+    filtered, state = [], 0.0
+    for offset in offsets:
+        state += pole * (offset - state)
+        filtered.append(state)
+    length = min(offsets.size, frequencies.size) - delay
+    if length < 4:
+        raise ValueError(f"need {delay + 4} periods or more, have {min(offsets.size, frequencies.size)}")
+    drive = np.array(filtered[:length])
+    response = frequencies[delay:length + delay]
+    drive, response = drive - drive.mean(), response - response.mean()
+    if not np.any(drive):
+        raise ValueError("the offsets do not move, so the slope is undefined")
+    return float(np.dot(drive, response) / np.dot(drive, drive))

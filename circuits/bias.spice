@@ -67,12 +67,12 @@ cw_buf ibias_buf vss 20f
 cw_int ibias_int vss 20f
 cw_dac ibias_dac vss 20f
 
-* varactor biases, 60 kohm ladder: 0.29, 0.41, 0.65 and 0.81 of vdd
-XRv0 vbias0 vss vss rppd w=1u l=66.92u  $ 17.4 kohm, 0.29 of vdd at vbias0
+* varactor biases, 60 kohm ladder: 0.325, 0.445, 0.685 and 0.845 of vdd
+XRv0 vbias0 vss vss rppd w=1u l=75u  $ 19.5 kohm, 0.325 of vdd at vbias0
 XRv1 vbias1 vbias0 vss rppd w=1u l=27.69u  $ 7.2 kohm, 0.12 step to vbias1
 XRv2 vbias2 vbias1 vss rppd w=1u l=55.38u  $ 14.4 kohm, 0.24 step to vbias2
 XRv3 vbias3 vbias2 vss rppd w=1u l=36.92u  $ 9.6 kohm, 0.16 step to vbias3
-XRv4 vdd vbias3 vss rppd w=1u l=43.85u  $ 11.4 kohm, top, 0.19 of vdd
+XRv4 vdd vbias3 vss rppd w=1u l=35.77u  $ 9.3 kohm, top, 0.155 of vdd
 XCv3 vbias3 vss cap_cmim w=25u l=25u  $ 0.9 pF, a few MHz with the ladder
 XCv2 vbias2 vss cap_cmim w=25u l=25u  $ 0.9 pF, a few MHz with the ladder
 XCv1 vbias1 vss cap_cmim w=25u l=25u  $ 0.9 pF, a few MHz with the ladder

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from benches.phase import edge_offsets, phase_error, window_means
+from benches.phase import cycle_counts, edge_offsets, phase_error, proportional_slope, window_means
 
 PERIOD = 8e-9
 
@@ -53,3 +53,37 @@ def test_phase_error_ignores_windows_before_the_last_four():
 def test_too_few_windows_raise():
     with pytest.raises(ValueError):
         phase_error([0.0] * 63)
+
+
+def test_cycle_counts_and_frequency():
+    period = 1 / 3.7e9
+    oscillator = np.arange(200) * period + 1e-12
+    divider = np.array([0.0, 29 * period, 59 * period, 88 * period])
+    counts, frequencies = cycle_counts(oscillator, divider)
+    assert counts.tolist() == [29, 30, 29]
+    assert np.allclose(frequencies, 3.7e9)
+
+
+def test_cycle_counts_raise_on_empty_period():
+    with pytest.raises(ValueError):
+        cycle_counts([0.5, 0.6], [0.0, 1.0, 2.0])
+
+
+def test_proportional_slope_sign_and_size():
+    rng = np.random.default_rng(1)
+    offsets = rng.normal(0, 100e-12, 40)
+    filtered, state = [], 0.0
+    for offset in offsets:
+        state += 3 / 16 * (offset - state)
+        filtered.append(state)
+    gain = 13.9e3 / 1e-12
+    frequencies = 3.7e9 + gain * np.concatenate([[0.0, 0.0], filtered[:-2]])
+    assert proportional_slope(offsets, frequencies) == pytest.approx(gain, rel=1e-6)
+    assert proportional_slope(offsets, 2 * 3.7e9 - frequencies) == pytest.approx(-gain, rel=1e-6)
+
+
+def test_proportional_slope_raises_on_short_or_still_input():
+    with pytest.raises(ValueError):
+        proportional_slope([1.0, 2.0], [1.0, 2.0])
+    with pytest.raises(ValueError):
+        proportional_slope([0.0] * 10, [1.0] * 10)
