@@ -166,19 +166,20 @@ def oscillator_frequency(setting, folder, band, code):
     return (edges.size - 1) / (edges[-1] - edges[0]), float(vtune[-1])
 
 
-def find_preset(setting, folder):
-    """Band nearest the target at mid code, then two tuning points for the gain and the code."""
-    target = N_TARGET * F_REF
-    low, high = 0, 31
+def choose_preset(measure, target):
+    """Band nearest the target at mid code, then two tuning points for the gain and the code.
+
+    measure(band, code) returns (frequency, vtune); each point is measured once.
+    """
     measured = {}
 
     def at(band, code):
         if (band, code) not in measured:
-            measured[band, code] = oscillator_frequency(setting, folder, band, code)
-            print(f"oscillator at band {band}, code {code}: {measured[band, code][0] / 1e9:.5f} GHz, vtune {measured[band, code][1]:.4f} V")
+            measured[band, code] = measure(band, code)
         return measured[band, code][0]
 
-    rising = at(0, 512) > at(31, 512)  # whether a higher band code raises the frequency
+    rising = at(31, 512) > at(0, 512)  # whether a higher band code raises the frequency
+    low, high = 0, 31
     while high - low > 1:
         middle = (low + high) // 2
         if (at(middle, 512) < target) == rising:
@@ -193,9 +194,17 @@ def find_preset(setting, folder):
     code = int(round(512 + (target - at(band, 512)) / gain))
     if not 64 <= code <= 960:
         raise BenchError(f"band {band} reaches {target / 1e9:.4f} GHz only at code {code}")
-    table = sorted({measured[key][1]: measured[key][0] for key in measured if key[0] == band}.items())
-    return {"band": band, "code": code, "gain_hz_lsb": gain, "table": table,
-            "frequency_at_code": at(band, 512) + gain * (code - 512)}
+    table = sorted((measured[key][1], measured[key][0]) for key in measured if key[0] == band)
+    return {"band": band, "code": code, "gain_hz_lsb": gain, "table": table}
+
+
+def find_preset(setting, folder):
+    def measure(band, code):
+        frequency, vtune = oscillator_frequency(setting, folder, band, code)
+        print(f"oscillator at band {band}, code {code}: {frequency / 1e9:.5f} GHz, vtune {vtune:.4f} V")
+        return frequency, vtune
+
+    return choose_preset(measure, N_TARGET * F_REF)
 
 
 # closed loop
@@ -370,6 +379,18 @@ def correction(folder, vdd, after):
     return errors, proportional_slope(offsets, frequencies)
 
 
+def supply_power(folder, vdd, vdd18, after):
+    """Mean power drawn from both supplies after a time, from the transistor run's source currents."""
+    table = read_table(folder / "closed.txt")
+    time = table[:, 0]
+    keep = time >= after
+    if np.count_nonzero(keep) < 10:
+        raise BenchError("too few points to average the supply current")
+    weights = np.gradient(time[keep])
+    current = -np.average(table[keep, 15], weights=weights), -np.average(table[keep, 17], weights=weights)
+    return (vdd * current[0] + vdd18 * current[1]) * 1e3
+
+
 def main():
     setting = environment()
     folder, vdd = Path(setting["dir"]), float(setting["vdd"])
@@ -391,7 +412,8 @@ def main():
 
     # transistor run, ten cycles and more after the loop closes; it also times the whole run
     short = closed + TRANSISTOR_CYCLES * T_REF
-    saves = ["v(ref_clk)", "v(div_clk)", "v(xtop.oscillator_p)-v(xtop.oscillator_n)"] + [f"v({pin})" for pin in P_PINS]
+    saves = ["v(ref_clk)", "v(div_clk)", "v(xtop.oscillator_p)-v(xtop.oscillator_n)"] + [f"v({pin})" for pin in P_PINS] + \
+        ["i(vsupply)", "i(vsupply18)"]
     before = cpu_seconds()
     run_ngspice(folder, "transistor", transistor_deck(setting, short, 1.0, saves, vdd))
     spent = cpu_seconds() - before
@@ -399,6 +421,7 @@ def main():
     print(f"slice_cpu_s = {spent / short * SLICE:.2f}")
     print(f"whole_run_minutes = {estimate:.1f}")
     errors, slope = correction(folder, vdd, closed + 2 * T_REF)
+    print(f"analog_power_mw = {supply_power(folder, vdd, float(os.environ.get('SIGNOFF_VDD18', 1.8)), short - 8 * T_REF):.2f}")
     print(f"count_errors = {errors}")
     print(f"correction_sign = {1 if slope > 0 else -1}")
     print(f"proportional_khz_ps = {slope / 1e3 * 1e-12:.3f}")
