@@ -5,6 +5,8 @@ import resource
 import shutil
 import subprocess
 import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -21,7 +23,7 @@ T_REF = 1 / F_REF
 K_NOMINAL = 100e3          # oscillator gain the loop gains were designed for, Hz per tuning LSB
 N_NOMINAL = 29.4
 STEP_PS = 200.0
-SETTLE_BEFORE_STEP = 0.3e-6
+SETTLE_BEFORE_STEP = 0.2e-6
 SETTLE_AFTER_STEP = 3.0e-6
 TRANSISTOR_CYCLES = 12
 WHOLE_RUN_LIMIT_MINUTES = 30.0
@@ -49,18 +51,21 @@ def cpu_seconds():
 
 
 def run_ngspice(folder, name, text):
+    """Run one deck in folder; returns its log and the CPU seconds it took."""
     deck = folder / f"{name}.sp"
     deck.write_text(text)
     log = folder / f"{name}.log"
     with open(log, "w") as stream:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
+        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
     output = log.read_text(errors="replace")
-    if done.returncode != 0 or "Error" in output and "simulation(s) aborted" in output or "run simulation(s) aborted" in output:
+    if process.returncode != 0 or "simulation(s) aborted" in output:
         raise BenchError(f"ngspice failed on {deck}; see {log}")
     for line in output.splitlines():
-        if line.startswith("Error") or "doAnalyses: TRAN:  Timestep too small" in line:
+        if line.startswith("Error") or "Timestep too small" in line:
             raise BenchError(f"ngspice: {line.strip()} ({log})")
-    return output
+    return output, usage.ru_utime + usage.ru_stime
 
 
 def head(title, setting):
@@ -162,8 +167,10 @@ def oscillator_frequency(setting, folder, band, code):
     edges = crossings(time, swing, 0.0, +1)
     edges = edges[edges > 4e-9]
     if edges.size < 15:
-        raise BenchError(f"the oscillator gave {edges.size} cycles in the second half of the run at band {band}, code {code}")
-    return (edges.size - 1) / (edges[-1] - edges[0]), float(vtune[-1])
+        raise BenchError(f"the oscillator gave {edges.size} cycles after 4 ns at band {band}, code {code}")
+    # vtune carries ripple from the varactors, so it is averaged over whole oscillator cycles
+    window = (time >= edges[0]) & (time <= edges[-1])
+    return (edges.size - 1) / (edges[-1] - edges[0]), float(np.average(vtune[window], weights=np.gradient(time[window])))
 
 
 def choose_preset(measure, target):
@@ -289,7 +296,7 @@ def logic(vdd, driven, behavioural=False):
     return "\n".join(lines) + "\n"
 
 
-def transistor_deck(setting, stop, step_at, saves, vdd):
+def transistor_deck(setting, stop, step_at, saves, vdd, output):
     return head("SCARLO closed loop on transistors", setting) + SUPPLIES + reference_source(stop, step_at, vdd) + f"""
 {TOP}
 {OUTPUT_LOAD}
@@ -299,30 +306,69 @@ def transistor_deck(setting, stop, step_at, saves, vdd):
 .tran 5p {stop:.6e} 0 5.35p
 .control
 run
-wrdata closed.txt {' '.join(saves)}
+wrdata {output} {' '.join(saves)}
 .endc
 .end
 """
 
 
+def bank_load(setting, folder, band):
+    """Capacitance that the bank puts on vtune at a band, from an AC run of the bank alone."""
+    levels = fixed_levels(BAND_PINS, bits(band, 5))
+    deck = head(f"SCARLO bank load on vtune at band {band}", setting) + f"""
+vsupply vdd 0 {{vdd}}
+vtank vreg 0 1.5
+rtank_p tank_p vreg 100
+rtank_n tank_n vreg 100
+{levels}
+xladder vdd 0 0 vref ibias_reg ibias_vco ibias_cml1 ibias_cml2 ibias_buf ibias_int ibias_dac vbias3 vbias2 vbias1 vbias0 bias
+rload_reg ibias_reg 0 10k
+rload_vco ibias_vco 0 10k
+rload_cml1 ibias_cml1 0 10k
+rload_cml2 ibias_cml2 0 10k
+rload_buffer ibias_buf 0 10k
+rload_int ibias_int 0 10k
+rload_dac ibias_dac 0 10k
+vtune vtune 0 dc {0.2 * float(setting['vdd'])} ac 1
+xbank tank_p tank_n {' '.join(BAND_PINS)} vtune vbias3 vbias2 vbias1 vbias0 vdd 0 vco_bank
+.control
+ac lin 1 10meg 10meg
+let load = -imag(i(vtune)) / (2 * 3.14159265 * 1e7)
+print load
+.endc
+.end
+"""
+    output, _ = run_ngspice(folder, "bank_load", deck)
+    found = [line.split("=")[-1] for line in output.splitlines() if line.strip().startswith("load =")]
+    try:
+        load = float(found[-1])
+    except (IndexError, ValueError):
+        raise BenchError("the bank's load on vtune was not printed") from None
+    if not 0.05e-12 < load < 10e-12:
+        raise BenchError(f"the bank's load on vtune came out at {load:.3g} F")
+    return load
+
+
 def settling_deck(setting, stop, step_at, preset, vdd):
-    """Transistor reference path, TDC, bias and tuning DAC; the oscillator and divider are behavioural."""
+    """Transistor reference path, TDC, bias and tuning DAC; the oscillator and divider are behavioural.
+
+    The behavioural oscillator stands for coil, core and bank, so the bank is a capacitor on vtune here
+    and the regulator, which feeds only the oscillator and the CML cells, is left out.
+    """
     control = " ".join(f"{volts:.5f}" for volts, _ in preset["table"])
     frequency = " ".join(f"{hertz:.6e}" for _, hertz in preset["table"])
     driven = BAND_PINS + TUNE_PINS + ["pfd_rst", "bias_rst"]
-    bank_pins = " ".join(BAND_PINS)
     return head("SCARLO closed loop, behavioural oscillator and divider", setting) + SUPPLIES + reference_source(stop, step_at, vdd) + f"""
 xreference ref_in ref_clk vdd vss ref_buffer
-xregulator vdd18 vreg vref vreg_ok ibias_reg vss regulator
 xbias vdd vss bias_rst vref ibias_reg ibias_vco ibias_cml1 ibias_cml2 ibias_buf ibias_int ibias_dac vbias3 vbias2 vbias1 vbias0 bias
+rload_reg ibias_reg vss 10k
 rload_vco ibias_vco vss 10k
 rload_cml1 ibias_cml1 vss 10k
 rload_cml2 ibias_cml2 vss 10k
 rload_buffer ibias_buf vss 10k
+rvreg_ok vreg_ok vdd 1k
 xdac {' '.join(TUNE_PINS)} vtune vdd vss tune_dac
-xbank tank_p tank_n {bank_pins} vtune vbias3 vbias2 vbias1 vbias0 vdd vss vco_bank
-rtank_p tank_p vreg 100
-rtank_n tank_n vreg 100
+cbank vtune vss {preset['bank_load']:.4g}
 xtdc ref_clk div_clk pfd_rst {' '.join(CODE_PINS)} ibias_int ibias_dac vdd vss tdc
 
 * oscillator and divider fitted at this corner
@@ -333,10 +379,10 @@ adivider_out [div_clock] [div_drive] divider_output
 rdivider_out div_drive div_clk 200
 
 {logic(vdd, driven, behavioural=True)}
-.tran 10p {stop:.6e} 0 50p
+.tran 10p {stop:.6e} 0 200p
 .control
 run
-wrdata closed.txt v(ref_clk) v(div_clk) v(vtune)
+wrdata settling.txt v(ref_clk) v(div_clk) v(vtune)
 .endc
 .end
 """
@@ -344,9 +390,9 @@ wrdata closed.txt v(ref_clk) v(div_clk) v(vtune)
 
 # analysis
 
-def loop_offsets(folder, vdd, after, stop):
+def loop_offsets(path, vdd, after, stop):
     """Divider-to-reference offsets at the PFD's inputs, in ps, for reference edges from after to stop."""
-    table = read_table(folder / "closed.txt")
+    table = read_table(path)
     time = table[:, 0]
     reference = crossings(time, table[:, 1], vdd / 2, +1)
     divider = crossings(time, table[:, 3], vdd / 2, +1)
@@ -359,9 +405,9 @@ def loop_offsets(folder, vdd, after, stop):
     return reference, edge_offsets(reference, divider, T_REF) * 1e12
 
 
-def correction(folder, vdd, after):
+def correction(path, vdd, after):
     """Cycle counts against the program bits, and the sign and size of the proportional correction."""
-    table = read_table(folder / "closed.txt")
+    table = read_table(path)
     time = table[:, 0]
     reference = crossings(time, table[:, 1], vdd / 2, +1)
     divider = crossings(time, table[:, 3], vdd / 2, +1)
@@ -379,9 +425,9 @@ def correction(folder, vdd, after):
     return errors, proportional_slope(offsets, frequencies)
 
 
-def supply_power(folder, vdd, vdd18, after):
+def supply_power(path, vdd, vdd18, after):
     """Mean power drawn from both supplies after a time, from the transistor run's source currents."""
-    table = read_table(folder / "closed.txt")
+    table = read_table(path)
     time = table[:, 0]
     keep = time >= after
     if np.count_nonzero(keep) < 10:
@@ -405,34 +451,43 @@ def main():
     print(f"preset_band = {preset['band']}")
     print(f"preset_code = {preset['code']}")
     print(f"kvco_khz_lsb = {preset['gain_hz_lsb'] / 1e3:.2f}")
+    preset["bank_load"] = bank_load(setting, folder, preset["band"])
+    print(f"bank_load_pf = {preset['bank_load'] * 1e12:.3f}")
 
     closed = stimulus(folder, register_writes(preset, setting))
     step_at = closed + SETTLE_BEFORE_STEP
     stop = step_at + SETTLE_AFTER_STEP
 
-    # transistor run, ten cycles and more after the loop closes; it also times the whole run
+    # The settling run starts at once beside the transistor run, which also times the whole run.
+    background = ThreadPoolExecutor(1)
+    settling = background.submit(run_ngspice, folder, "settling", settling_deck(setting, stop, step_at, preset, vdd))
+
     short = closed + TRANSISTOR_CYCLES * T_REF
     saves = ["v(ref_clk)", "v(div_clk)", "v(xtop.oscillator_p)-v(xtop.oscillator_n)"] + [f"v({pin})" for pin in P_PINS] + \
         ["i(vsupply)", "i(vsupply18)"]
-    before = cpu_seconds()
-    run_ngspice(folder, "transistor", transistor_deck(setting, short, 1.0, saves, vdd))
-    spent = cpu_seconds() - before
+    _, spent = run_ngspice(folder, "transistor", transistor_deck(setting, short, 1.0, saves, vdd, "transistor.txt"))
     estimate = spent / short * stop / 60
+    print(f"transistor_cpu_minutes = {spent / 60:.2f}")
     print(f"slice_cpu_s = {spent / short * SLICE:.2f}")
     print(f"whole_run_minutes = {estimate:.1f}")
-    errors, slope = correction(folder, vdd, closed + 2 * T_REF)
-    print(f"analog_power_mw = {supply_power(folder, vdd, float(os.environ.get('SIGNOFF_VDD18', 1.8)), short - 8 * T_REF):.2f}")
+    errors, slope = correction(folder / "transistor.txt", vdd, closed + 2 * T_REF)
+    vdd18 = float(os.environ.get("SIGNOFF_VDD18", 1.8))
+    print(f"analog_power_mw = {supply_power(folder / 'transistor.txt', vdd, vdd18, short - 8 * T_REF):.2f}")
     print(f"count_errors = {errors}")
     print(f"correction_sign = {1 if slope > 0 else -1}")
     print(f"proportional_khz_ps = {slope / 1e3 * 1e-12:.3f}")
 
     if estimate <= WHOLE_RUN_LIMIT_MINUTES:
-        run_ngspice(folder, "whole", transistor_deck(setting, stop, step_at, ["v(ref_clk)", "v(div_clk)", "v(xtop.vtune)"], vdd))
+        run_ngspice(folder, "whole", transistor_deck(setting, stop, step_at, ["v(ref_clk)", "v(div_clk)", "v(xtop.vtune)"], vdd,
+                                                      "whole.txt"))
+        result = folder / "whole.txt"
         print("phase_error_ps comes from the whole transistor run")
     else:
-        run_ngspice(folder, "settling", settling_deck(setting, stop, step_at, preset, vdd))
+        settling.result()
+        result = folder / "settling.txt"
         print("phase_error_ps comes from the settling run (behavioural oscillator and divider, fitted at this corner)")
-    reference, offsets = loop_offsets(folder, vdd, closed + T_REF, stop)
+    background.shutdown(wait=True)
+    reference, offsets = loop_offsets(result, vdd, closed + T_REF, stop)
     print(f"phase_error_ps = {abs(phase_error(offsets)):.2f}")
     print(f"step_peak_ps = {np.max(np.abs(offsets[reference > step_at])):.1f}")
     np.savetxt(folder / "offsets.txt", np.column_stack([reference, offsets]), header="reference edge (s), offset (ps)")

@@ -1,0 +1,102 @@
+# SCARLO
+
+SCARLO is a fractional-N digital PLL in IHP SG13G2, the chirp local oscillator of an FMCW radar
+transceiver. It locks a 3.60 to 3.74 GHz LC oscillator to a 125 MHz reference through a four-cell 2/3
+divider driven by a MASH 1-1 modulator. Its time-to-digital converter is a first-order continuous-time
+sigma-delta modulator: the PFD pulse is integrated as charge, quantised by seven StrongARM comparators
+at 125 MHz and fed back through a current DAC, so the TDC's quantisation noise is shaped out of the
+1 MHz loop band without a fine delay line. A digital PI filter with one IIR pole drives a 10-bit R-2R
+DAC on the varactor, a 5-bit MIM bank sets the band, and the oscillator, CML divider cells and output
+buffer run from the IP's own 1.8 V to 1.5 V regulator.
+
+```
+ vdd18 ─► regulator ─► vreg 1.5 V: vco_core, div23_cml x2, output_buffer          vreg_ok ─► logic
+ vdd 1.2 V: bias, ref_buffer, pfd, tdc, div23_cmos x2, tune_dac, logic
+
+ ref_in ► ref_buffer ► ref_clk ─┬──────────────► pfd ─up/dn─► tdc_integrator ─► tdc_comparator x7 ─┐
+                                │                 ▲                 ▲                              │ code[6:0]
+                                │                 │ div_clk         └──────── tdc_dac ◄────────────┤
+                                │                 │                                                ▼
+                                │   div23_cmos x2 ◄ cml_to_cmos ◄ div23_cml x2 ◄─┐      logic: loop filter, MASH 1-1,
+                                │     ▲ p[3:2], div_hold     ▲ p[1:0]            │      registers, sequencer,
+                                │     └───────────────────── p[3:0] ◄────────────┼───── lock detector
+                                │   coil ══ vco_core ══ vco_bank ◄── band[4:0] ◄─┼───────────┤
+                                │              │            ▲ vtune              │           │
+                                │              │       tune_dac ◄── tune[9:0] ◄──┼───────────┘
+                                │              ├─────────────────────────────────┘
+                                │              └──► output_buffer ──► out_p, out_n
+                                └──► logic (ref_clk)
+```
+
+## Results
+
+Every row of the specification, with its limit and where its figure comes from. "Schematic" means
+transistor netlists with estimated wire loads and no extracted layout; the runs are `signoff sim
+signoff/scarlo.toml BENCH --corner CORNER` (or `signoff run`, which runs every bench at every corner).
+Rows not met are listed in signoff/pending, which CI prints.
+
+| Row | Limit | Figure | Corner | From | Run | Status |
+| --- | --- | --- | --- | --- | --- | --- |
+| Output range, low end | at most 3.60 GHz | 3.399 / 3.264 / 3.547 GHz | tt / slow / fast | schematic (bank not yet drawn) | vco bench | met on the schematic |
+| Output range, high end | at least 3.74 GHz | 3.961 / 3.809 / 4.123 GHz | tt / slow / fast | schematic | vco bench | met on the schematic |
+| Band overlap | at least 50 MHz | 74.4 / 60.9 / 89.1 MHz | tt / slow / fast | schematic | vco bench | met on the schematic |
+| Power | at most 50 mW | LOOP_POWER | tt | schematic, analog blocks only | loop bench, transistor run | not built: the logic's power needs the flow |
+| Reference spur | at most -40 dBc | not built yet | | | | pending |
+| Reference spur over mismatch | at most -40 dBc | not built yet | | | | pending |
+| Supply spur | at most -40 dBc | not built yet | | | | pending |
+| Integrated jitter | at most 2 ps | not built yet | | model | | pending |
+| Bandwidth | 0.8 to 1.2 MHz | not built yet | | model | | pending |
+| Peaking | at most 2 dB | not built yet | | model | | pending |
+| Lock time | at most 40 us | not built yet | | model | | pending |
+| Chirp error | at most 150 kHz | not built yet | | model | | pending |
+| Failed band search flagged | flag = 1 | not built yet | | model | | pending |
+| TDC in-band noise (stretch) | at most 0.5 ps | not built yet | | model | | printed only |
+| Fractional spur (stretch) | at most -40 dBc | not built yet | | model | | printed only |
+| Lock on transistors, typical | at most 20 ps | LOCK_TT | tt | LOCK_FROM | loop bench | LOCK_TT_STATUS |
+| Lock on transistors, every corner | at most 20 ps | LOCK_CORNERS | slow, fast | LOCK_FROM | loop bench | pending |
+| Model against transistors | at most 20% | not built yet | | | | pending |
+| Logic bench failures | 0 | not built yet | | | | pending |
+| Logic bench cases | at least 12 | not built yet | | | | pending |
+| Unknown outputs after reset | 0 | 0 | | RTL in Icarus | logic bench | met |
+| Setup and hold slack, violations | 0 | not built yet | | | | pending |
+
+The closed loop on transistors would take about five hours a corner at the oscillator's 5 ps time
+step, so the loop bench uses the two-run scheme. Its settling run keeps the reference buffer, TDC,
+tuning DAC, bank, bias and regulator as transistors and replaces the oscillator and divider with
+behavioural models fitted at the same corner (the oscillator's frequency against vtune from the bench's
+own transistor runs of the whole IP, the divider with the transistor chain's one-period latency); it
+gives phase_error_ps. Its transistor run simulates the whole IP with the logic in d_cosim for twelve
+reference cycles after the loop closes and gives count_errors (divider periods whose oscillator count
+differs from the programmed modulus), correction_sign and proportional_khz_ps (the oscillator's response
+to the measured phase error, which must be positive).
+
+## Using it
+
+Two commands do the whole set-up on a fresh machine with the EDA tools below:
+
+| Command | What it does |
+| --- | --- |
+| `make loop` | Builds the co-simulated logic and runs the closed loop at the typical corner, printing its lock figures |
+| `make check` | Builds everything, runs the tests of the measurement code and the logic, then `signoff run signoff/scarlo.toml`, and prints signoff/pending; this is what `.ci/run` calls |
+
+`make vco`, `make tdc`, `make divider`, `make regulator` and `make startup` run one block bench at one
+corner (`CORNER=slow` or `CORNER=fast` for the others).
+
+The project needs ngspice 45 with XSPICE and d_cosim, Verilator, Icarus Verilog, Yosys, the IHP SG13G2
+PDK under `PDK_ROOT`, Python 3 with numpy, scipy, matplotlib and pytest, and the sign-off command
+`signoff`. Sign-off is `signoff run signoff/scarlo.toml`; its last line is the verdict, and only
+`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in
+signoff/pending, which CI prints.
+
+## Layout of the repository
+
+| Folder | Holds |
+| --- | --- |
+| circuits/ | one leaf block a file, and the instance-only levels vco, divider, tdc and scarlo |
+| benches/ | ngspice decks, the command benches' scripts and their measurement code |
+| rtl/ | synthesisable SystemVerilog, top scarlo_core, and the co-simulation wrapper |
+| model/ | behavioural models and loop calculations |
+| tb/ | the logic's tests and the Icarus reset test |
+| signoff/ | scarlo.toml, the locked limits copy, pending |
+| doc/ | design review, logic notes, failures/, plots |
+| tests/ | tests of the measurement code; cases/ holds own inputs |
