@@ -6,7 +6,7 @@ BUILD := build
 
 RTL := $(sort $(wildcard rtl/*.sv))
 
-.PHONY: all cosim test logic logic-lint logic-reset loop vco tdc divider regulator startup check clean
+.PHONY: all cosim test logic logic-lint logic-reset loop vco tdc divider regulator startup output_buffer check clean
 
 all: cosim
 
@@ -56,8 +56,12 @@ logic-reset:
 loop: cosim
 	signoff sim $(CONFIG) loop --corner $(CORNER)
 
-vco tdc divider regulator startup:
+vco divider regulator startup output_buffer:
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# the TDC's offset sweep takes about 35 minutes a corner, so CI leaves it out
+tdc:
+	signoff sim benches/tdc_sweep.toml tdc --corner $(CORNER)
 
 # everything CI runs
 check: cosim test logic

@@ -14,7 +14,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from benches.phase import cycle_counts, edge_offsets, phase_error, proportional_slope  # noqa: E402
+from benches.phase import correction_sign, cycle_counts, edge_offsets, phase_error  # noqa: E402
 from benches.waves import crossings, read_table  # noqa: E402
 
 N_TARGET = 29.6
@@ -26,6 +26,7 @@ STEP_PS = 200.0
 SETTLE_BEFORE_STEP = 0.2e-6
 SETTLE_AFTER_STEP = 3.0e-6
 TRANSISTOR_CYCLES = 12
+TRANSISTOR_STEP_PS = 1000.0
 WHOLE_RUN_LIMIT_MINUTES = 30.0
 SLICE = 50e-9
 
@@ -248,12 +249,12 @@ def stimulus(folder, writes):
     return closed
 
 
-def reference_source(stop, step_at, high):
-    """A 125 MHz square wave with 200 ps edges, advanced by STEP_PS from step_at on."""
+def reference_source(stop, step_at, high, step_ps=STEP_PS):
+    """A 125 MHz square wave with 200 ps edges, advanced by step_ps from step_at on."""
     points, time = ["0 0"], T_REF / 2
     edge = 200e-12
     while time < stop + T_REF:
-        shift = -STEP_PS * 1e-12 if time >= step_at else 0.0
+        shift = -step_ps * 1e-12 if time >= step_at else 0.0
         rise = time + shift
         points += [f"{rise:.6e} 0", f"{rise + edge:.6e} {high}", f"{rise + T_REF / 2:.6e} {high}", f"{rise + T_REF / 2 + edge:.6e} 0"]
         time += T_REF
@@ -296,8 +297,8 @@ def logic(vdd, driven, behavioural=False):
     return "\n".join(lines) + "\n"
 
 
-def transistor_deck(setting, stop, step_at, saves, vdd, output):
-    return head("SCARLO closed loop on transistors", setting) + SUPPLIES + reference_source(stop, step_at, vdd) + f"""
+def transistor_deck(setting, stop, step_at, saves, vdd, output, step_ps=STEP_PS):
+    return head("SCARLO closed loop on transistors", setting) + SUPPLIES + reference_source(stop, step_at, vdd, step_ps) + f"""
 {TOP}
 {OUTPUT_LOAD}
 {logic(vdd, DRIVEN)}
@@ -422,7 +423,7 @@ def correction(path, vdd, after):
     errors = int(np.count_nonzero(counts[1:] != 16 + programs[:-1]))
     reference = reference[(reference > divider[0] - T_REF / 2) & (reference < divider[-1] - T_REF / 2)]
     offsets = edge_offsets(reference, divider, T_REF)
-    return errors, proportional_slope(offsets, frequencies)
+    return errors, correction_sign(offsets, frequencies), offsets
 
 
 def supply_power(path, vdd, vdd18, after):
@@ -465,17 +466,21 @@ def main():
     short = closed + TRANSISTOR_CYCLES * T_REF
     saves = ["v(ref_clk)", "v(div_clk)", "v(xtop.oscillator_p)-v(xtop.oscillator_n)"] + [f"v({pin})" for pin in P_PINS] + \
         ["i(vsupply)", "i(vsupply18)"]
-    _, spent = run_ngspice(folder, "transistor", transistor_deck(setting, short, 1.0, saves, vdd, "transistor.txt"))
+    # The reference is advanced by 1 ns as the loop closes, so the divider starts late by more than the
+    # MASH's swing and the oscillator's response has a clear sign within the run.
+    _, spent = run_ngspice(folder, "transistor", transistor_deck(setting, short, closed - T_REF / 2, saves, vdd, "transistor.txt",
+                                                                 TRANSISTOR_STEP_PS))
     estimate = spent / short * stop / 60
     print(f"transistor_cpu_minutes = {spent / 60:.2f}")
     print(f"slice_cpu_s = {spent / short * SLICE:.2f}")
     print(f"whole_run_minutes = {estimate:.1f}")
-    errors, slope = correction(folder / "transistor.txt", vdd, closed + 2 * T_REF)
+    errors, (sign, change), offsets = correction(folder / "transistor.txt", vdd, closed - T_REF / 2)
     vdd18 = float(os.environ.get("SIGNOFF_VDD18", 1.8))
     print(f"analog_power_mw = {supply_power(folder / 'transistor.txt', vdd, vdd18, short - 8 * T_REF):.2f}")
     print(f"count_errors = {errors}")
-    print(f"correction_sign = {1 if slope > 0 else -1}")
-    print(f"proportional_khz_ps = {slope / 1e3 * 1e-12:.3f}")
+    print(f"correction_sign = {sign}")
+    print(f"correction_mhz = {change / 1e6:.3f}")
+    print(f"start_offset_ps = {offsets[:2].mean() * 1e12:.1f}")
 
     if estimate <= WHOLE_RUN_LIMIT_MINUTES:
         run_ngspice(folder, "whole", transistor_deck(setting, stop, step_at, ["v(ref_clk)", "v(div_clk)", "v(xtop.vtune)"], vdd,

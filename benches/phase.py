@@ -61,24 +61,17 @@ def cycle_counts(oscillator, divider):
     return np.array(counts), np.array(frequencies)
 
 
-def proportional_slope(offsets, frequencies, delay=2, pole=3 / 16):
-    """Least-squares slope of the oscillator frequency against the phase error seen through the loop.
+def correction_sign(offsets, frequencies, early=2, late=4):
+    """Sign of the loop's correction and its size: +1 when the oscillator speeds up after a late divider.
 
-    The offsets pass through the loop filter's IIR pole and its pipeline delay before they move the
-    oscillator, so the frequency of period k is compared with the filtered offset of period k - delay.
-    A correcting loop gives a positive slope: a late divider speeds the oscillator up.
+    The mean offset of the first early periods is the error the loop sees; the frequency change is the
+    mean of the last late periods less the mean of the first early ones, before the correction acts.
     """
     offsets, frequencies = np.asarray(offsets, float), np.asarray(frequencies, float)
-    filtered, state = [], 0.0
-    for offset in offsets:
-        state += pole * (offset - state)
-        filtered.append(state)
-    length = min(offsets.size, frequencies.size) - delay
-    if length < 4:
-        raise ValueError(f"need {delay + 4} periods or more, have {min(offsets.size, frequencies.size)}")
-    drive = np.array(filtered[:length])
-    response = frequencies[delay:length + delay]
-    drive, response = drive - drive.mean(), response - response.mean()
-    if not np.any(drive):
-        raise ValueError("the offsets do not move, so the slope is undefined")
-    return float(np.dot(drive, response) / np.dot(drive, drive))
+    if offsets.size < early or frequencies.size < early + late:
+        raise ValueError(f"need {early + late} periods or more, have {frequencies.size}")
+    error = offsets[:early].mean()
+    change = frequencies[-late:].mean() - frequencies[:early].mean()
+    if error == 0 or change == 0:
+        raise ValueError("no phase error or no frequency change, so the correction has no sign")
+    return (1 if error * change > 0 else -1), float(change)

@@ -44,7 +44,7 @@ let half = @vdd[dc] / 2
 meas tran clk_edge when v(ref_clk)=half rise=2
 let buffer_delay = clk_edge - 9.1e-9
 let buffer_delay_ps = 1e12 * buffer_delay
-echo "tdc.ref_buffer_delay_ps = $&buffer_delay_ps"
+echo "ref_buffer_delay_ps = $&buffer_delay_ps"
 set buffer_delay = "$&buffer_delay"
 
 set names = ( m300 m100 0 p50 p150 p300 )
@@ -81,7 +81,7 @@ foreach offset_ps -300 -100 0 50 150 300
   meas tran diff_min min vdiff from=128n to=640n
   let code = (a6 + a5 + a4 + a3 + a2 + a1 + a0) / vsup
   let mean_ps = 50 * (2 * code - 7)
-  echo "tdc.mean_ps_$names[$k] = $&mean_ps"
+  echo "mean_ps_$names[$k] = $&mean_ps"
 
   let t = $sx + $offset_ps
   set sx = "$&t"
@@ -102,12 +102,12 @@ let idd_buf_ua = -1e6 * ibuf
 let out_swing_mv = 1e3 * (swing_max - swing_min)
 let diff_max_mv = 1e3 * diff_max
 let diff_min_mv = 1e3 * diff_min
-echo "tdc.gain = $&gain"
-echo "tdc.offset_ps = $&offset_fit"
-echo "tdc.idd_ua = $&idd_ua"
-echo "tdc.idd_buffer_ua = $&idd_buf_ua"
-echo "tdc.out_p_swing_mv = $&out_swing_mv"
-echo "tdc.out_diff_max_mv = $&diff_max_mv"
-echo "tdc.out_diff_min_mv = $&diff_min_mv"
+echo "gain = $&gain"
+echo "offset_ps = $&offset_fit"
+echo "idd_ua = $&idd_ua"
+echo "idd_buffer_ua = $&idd_buf_ua"
+echo "out_p_swing_mv = $&out_swing_mv"
+echo "out_diff_max_mv = $&diff_max_mv"
+echo "out_diff_min_mv = $&diff_min_mv"
 .endc
 .end

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from benches.phase import cycle_counts, edge_offsets, phase_error, proportional_slope, window_means
+from benches.phase import correction_sign, cycle_counts, edge_offsets, phase_error, window_means
 
 PERIOD = 8e-9
 
@@ -69,21 +69,17 @@ def test_cycle_counts_raise_on_empty_period():
         cycle_counts([0.5, 0.6], [0.0, 1.0, 2.0])
 
 
-def test_proportional_slope_sign_and_size():
-    rng = np.random.default_rng(1)
-    offsets = rng.normal(0, 100e-12, 40)
-    filtered, state = [], 0.0
-    for offset in offsets:
-        state += 3 / 16 * (offset - state)
-        filtered.append(state)
-    gain = 13.9e3 / 1e-12
-    frequencies = 3.7e9 + gain * np.concatenate([[0.0, 0.0], filtered[:-2]])
-    assert proportional_slope(offsets, frequencies) == pytest.approx(gain, rel=1e-6)
-    assert proportional_slope(offsets, 2 * 3.7e9 - frequencies) == pytest.approx(-gain, rel=1e-6)
+def test_correction_sign_follows_error_and_response():
+    speeding = np.array([3.700e9, 3.700e9, 3.702e9, 3.704e9, 3.705e9, 3.705e9, 3.705e9, 3.705e9])
+    assert correction_sign([300e-12, 250e-12], speeding) == (1, pytest.approx(5e6))
+    assert correction_sign([-300e-12, -250e-12], speeding)[0] == -1
+    slowing = 2 * 3.7e9 - speeding
+    assert correction_sign([300e-12, 250e-12], slowing) == (-1, pytest.approx(-5e6))
+    assert correction_sign([-300e-12, -250e-12], slowing)[0] == 1
 
 
-def test_proportional_slope_raises_on_short_or_still_input():
+def test_correction_sign_raises_on_short_or_flat_input():
     with pytest.raises(ValueError):
-        proportional_slope([1.0, 2.0], [1.0, 2.0])
+        correction_sign([1e-10, 1e-10], [3.7e9] * 5)
     with pytest.raises(ValueError):
-        proportional_slope([0.0] * 10, [1.0] * 10)
+        correction_sign([1e-10, 1e-10], [3.7e9] * 8)
