@@ -233,14 +233,15 @@ def stimulus(folder, writes):
     # reset falls only after two cycles of both clocks, and the flops then see a real edge.
     # The reference rises at 4 ns and every 8 ns after, so changes at whole multiples of 8 ns sit
     # midway between its edges.
-    rows = [(0.0, 1, 0, 0, 0), (2 * T_REF, 0, 0, 0, 0)]
-    time = 3 * T_REF
-    rows.append((time, 1, 0, 0, 0))
+    # The logic's reset synchroniser holds the registers for two reference edges after rst_n rises,
+    # so the first write waits three cycles.
+    rows = [(0.0, 1, 0, 0, 0), (2 * T_REF, 0, 0, 0, 0), (3 * T_REF, 1, 0, 0, 0)]
+    time = 5 * T_REF
     for address, data in writes:
-        time += T_REF
         rows.append((time, 1, address, data, 1))
-    rows.append((time + T_REF, 1, 0, 0, 0))
-    closed = time + 1.5 * T_REF
+        time += T_REF
+    rows.append((time, 1, 0, 0, 0))
+    closed = time + 0.5 * T_REF
     lines = ["* time rst_n reg_addr[3:0] reg_wdata[15:0] reg_we"]
     for when, reset, address, data, enable in rows:
         states = [reset] + bits(address, 4) + bits(data, 16) + [enable]
