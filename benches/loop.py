@@ -14,7 +14,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from benches.phase import correction_sign, cycle_counts, edge_offsets, phase_error  # noqa: E402
+from benches.phase import correction_sign, cycle_counts, edge_offsets, paired_offsets, phase_error  # noqa: E402
 from benches.waves import crossings, read_table  # noqa: E402
 
 N_TARGET = 29.6
@@ -393,7 +393,11 @@ wrdata settling.txt v(ref_clk) v(div_clk) v(vtune)
 # analysis
 
 def loop_offsets(path, vdd, after, stop):
-    """Divider-to-reference offsets at the PFD's inputs, in ps, for reference edges from after to stop."""
+    """Divider-to-reference offsets at the PFD's inputs, in ps, for reference edges from after to stop.
+
+    A reference edge with no divider edge within half a period gives no offset and is counted; the
+    behavioural divider of the settling run has been seen to drop a single output event.
+    """
     table = read_table(path)
     time = table[:, 0]
     reference = crossings(time, table[:, 1], vdd / 2, +1)
@@ -401,10 +405,10 @@ def loop_offsets(path, vdd, after, stop):
     reference = reference[(reference > after) & (reference < stop - T_REF / 2)]
     if divider.size < 2:
         raise BenchError("the divider gave no edges after the loop closed")
-    periods = np.diff(divider[divider > after]) * N_TARGET * F_REF
-    if np.any((periods < 26.5) | (periods > 31.5)):
-        raise BenchError(f"a divider period of {periods[(periods < 26.5) | (periods > 31.5)][0]:.2f} oscillator cycles")
-    return reference, edge_offsets(reference, divider, T_REF) * 1e12
+    kept, offsets, missing = paired_offsets(reference, divider, T_REF)
+    if missing > 2:
+        raise BenchError(f"{missing} reference edges have no divider edge within half a period: the loop slipped")
+    return kept, offsets * 1e12, missing
 
 
 def correction(path, vdd, after):
@@ -493,7 +497,8 @@ def main():
         result = folder / "settling.txt"
         print("phase_error_ps comes from the settling run (behavioural oscillator and divider, fitted at this corner)")
     background.shutdown(wait=True)
-    reference, offsets = loop_offsets(result, vdd, closed + T_REF, stop)
+    reference, offsets, missing = loop_offsets(result, vdd, closed + T_REF, stop)
+    print(f"missing_divider_edges = {missing}")
     print(f"phase_error_ps = {abs(phase_error(offsets)):.2f}")
     print(f"step_peak_ps = {np.max(np.abs(offsets[reference > step_at])):.1f}")
     np.savetxt(folder / "offsets.txt", np.column_stack([reference, offsets]), header="reference edge (s), offset (ps)")

@@ -75,3 +75,19 @@ def correction_sign(offsets, frequencies, early=2, late=4):
     if error == 0 or change == 0:
         raise ValueError("no phase error or no frequency change, so the correction has no sign")
     return (1 if error * change > 0 else -1), float(change)
+
+
+def paired_offsets(reference, divider, period):
+    """Offsets for the reference edges that have a divider edge within half a period.
+
+    Returns the kept reference edges, their offsets, and how many reference edges had none.
+    """
+    reference, divider = np.asarray(reference, float), np.asarray(divider, float)
+    if reference.size == 0 or divider.size < 2:
+        raise ValueError("need reference edges and two divider edges or more")
+    place = np.clip(np.searchsorted(divider, reference), 1, divider.size - 1)
+    earlier, later = divider[place - 1], divider[place]
+    nearest = np.where(np.abs(earlier - reference) <= np.abs(later - reference), earlier, later)
+    offsets = nearest - reference
+    kept = np.abs(offsets) <= period / 2
+    return reference[kept], offsets[kept], int(np.count_nonzero(~kept))

@@ -33,15 +33,17 @@ finding, or the run that will once it exists.
      - At N = 29.92 a trim step of +1/8 wraps the fraction or asks the chain for modulus 32.
      - serious
      - Trim steps point toward the range centre; the modulus is asserted to stay within 27 to 31.
-     - MASH assertion in the logic (tb/mash_test); next: model and logic benches at N = 28.8, 29.875, 29.92
+     - MASH range check in the logic and tb/mash_test at N = 28.8 and 29.92; next: model and logic
+       benches with the trim at N = 28.8, 29.875 and 29.92
    * - DR4
      - With the 0.6 V reference filtered below 100 kHz, vreg is 0.41 V 0.5 us after reset, the first
        count reads 0 or the div_clk handshake hangs with neither lock nor cal_fail.
      - serious
      - Filter resistor shorted while bias_rst is high; the sequencer waits for vreg_ok and div_clk
        activity; every div_clk handshake has a ref_clk timeout that sets cal_fail.
-     - startup bench (bias and regulator from a 1 us supply ramp at slow and fast); next: logic bench
-       case with div_clk stopped
+     - startup bench (bias and regulator from a 1 us supply ramp, every corner; the oscillator and
+       divider are not in it yet, so the first div_clk edge is not measured); next: logic bench case
+       with div_clk stopped
    * - DR5
      - Acquisition from a start up to 25 MHz off with 4 ns of phase error and gain x0.5 saturates the TDC
        for 600 to 1300 cycles and takes 47 us.
@@ -60,7 +62,8 @@ finding, or the run that will once it exists.
        bandwidth reaches 1.24 to 1.27 MHz at gain x1.15.
      - serious
      - Gains redesigned for three cycles and the DAC pole (Kp 13.9 kHz/ps, zero 0.15 MHz).
-     - logic pipeline (tb/loop_filter_test); loop bench correction figure; next: model bench
+     - logic pipeline (tb/loop_filter_test); loop bench transistor run (correction_sign); next: model
+       bench
    * - DR8
      - A plain MOS varactor's slope varies 3.4 times over the DAC span, so loop gain over a 400-code
        chirp falls to 0.76 and the ramp error passes full scale.

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from benches.phase import correction_sign, cycle_counts, edge_offsets, phase_error, window_means
+from benches.phase import correction_sign, cycle_counts, edge_offsets, paired_offsets, phase_error, window_means
 
 PERIOD = 8e-9
 
@@ -83,3 +83,17 @@ def test_correction_sign_raises_on_short_or_flat_input():
         correction_sign([1e-10, 1e-10], [3.7e9] * 5)
     with pytest.raises(ValueError):
         correction_sign([1e-10, 1e-10], [3.7e9] * 8)
+
+
+def test_paired_offsets_skip_a_missing_divider_edge():
+    reference = np.arange(1, 9) * PERIOD
+    divider = np.delete(reference + 20e-12, 4)
+    kept, offsets, missing = paired_offsets(reference, divider, PERIOD)
+    assert missing == 1
+    assert kept.size == 7 and np.allclose(offsets, 20e-12)
+    assert reference[4] not in kept
+
+
+def test_paired_offsets_raise_on_too_few_edges():
+    with pytest.raises(ValueError):
+        paired_offsets([1.0], [1.0], PERIOD)
