@@ -471,8 +471,8 @@ def main():
     short = closed + TRANSISTOR_CYCLES * T_REF
     saves = ["v(ref_clk)", "v(div_clk)", "v(xtop.oscillator_p)-v(xtop.oscillator_n)"] + [f"v({pin})" for pin in P_PINS] + \
         ["i(vsupply)", "i(vsupply18)"]
-    # The reference is advanced by 1 ns as the loop closes, so the divider starts late by more than the
-    # MASH's swing and the oscillator's response has a clear sign within the run.
+    # The reference is advanced by 1 ns half a cycle before the loop closes. The divider's release is
+    # clocked by the reference, so it moves with it; the step does not yet make the divider start late.
     _, spent = run_ngspice(folder, "transistor", transistor_deck(setting, short, closed - T_REF / 2, saves, vdd, "transistor.txt",
                                                                  TRANSISTOR_STEP_PS))
     estimate = spent / short * stop / 60
