@@ -5,7 +5,6 @@ import resource
 import shutil
 import subprocess
 import sys
-import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -217,7 +216,7 @@ def find_preset(setting, folder):
 
 # closed loop
 
-def register_writes(preset, setting):
+def register_writes(preset):
     whole = int(N_TARGET)
     fraction = int(round((N_TARGET - whole) * (1 << 24)))
     gain = int(round(1024 * K_NOMINAL / abs(preset["gain_hz_lsb"]) * N_TARGET / N_NOMINAL))
@@ -323,7 +322,7 @@ vtank vreg 0 1.5
 rtank_p tank_p vreg 100
 rtank_n tank_n vreg 100
 {levels}
-xladder vdd 0 0 vref ibias_reg ibias_vco ibias_cml1 ibias_cml2 ibias_buf ibias_int ibias_dac vbias3 vbias2 vbias1 vbias0 bias
+xbias vdd 0 0 vref ibias_reg ibias_vco ibias_cml1 ibias_cml2 ibias_buf ibias_int ibias_dac vbias3 vbias2 vbias1 vbias0 bias
 rload_reg ibias_reg 0 10k
 rload_vco ibias_vco 0 10k
 rload_cml1 ibias_cml1 0 10k
@@ -460,7 +459,7 @@ def main():
     preset["bank_load"] = bank_load(setting, folder, preset["band"])
     print(f"bank_load_pf = {preset['bank_load'] * 1e12:.3f}")
 
-    closed = stimulus(folder, register_writes(preset, setting))
+    closed = stimulus(folder, register_writes(preset))
     step_at = closed + SETTLE_BEFORE_STEP
     stop = step_at + SETTLE_AFTER_STEP
 

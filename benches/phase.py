@@ -9,22 +9,16 @@ def edge_offsets(reference, divider, period):
     Reference edges with no divider edge within half a period are an error: the loop has slipped or stopped.
     """
     reference, divider = np.asarray(reference, float), np.asarray(divider, float)
-    if reference.ndim != 1 or divider.ndim != 1 or reference.size == 0 or divider.size == 0:
-        raise ValueError("edge lists must be non-empty 1-D arrays")
+    if reference.ndim != 1 or divider.ndim != 1 or reference.size == 0 or divider.size < 2:
+        raise ValueError("edge lists must be 1-D arrays, with two divider edges or more")
     if period <= 0:
         raise ValueError("period must be positive")
     if np.any(np.diff(reference) <= 0) or np.any(np.diff(divider) <= 0):
         raise ValueError("edge times must rise")
-    place = np.clip(np.searchsorted(divider, reference), 1, divider.size - 1) if divider.size > 1 else np.zeros(reference.size, int)
-    if divider.size > 1:
-        earlier, later = divider[place - 1], divider[place]
-        nearest = np.where(np.abs(earlier - reference) <= np.abs(later - reference), earlier, later)
-    else:
-        nearest = np.full(reference.size, divider[0])
-    offsets = nearest - reference
-    lost = np.nonzero(np.abs(offsets) > period / 2)[0]
-    if lost.size:
-        raise ValueError(f"{lost.size} reference edges have no divider edge within half a period, first at {reference[lost[0]]:.4g} s")
+    kept, offsets, missing = paired_offsets(reference, divider, period)
+    if missing:
+        lost = reference[~np.isin(reference, kept)]
+        raise ValueError(f"{missing} reference edges have no divider edge within half a period, first at {lost[0]:.4g} s")
     return offsets
 
 
