@@ -17,12 +17,10 @@ xbuf ref_in ref_clk vdd_buf 0 ref_buffer
 * Each case places the divider's 50% point at the given offset after ref_clk's
 vdiv div_src 0 pulse(0 {vdd} 1.075n 50p 50p 3.95n 8n)
 rdiv div_src div 1k
-* rst clears the PFD from the operating point and is released midway between reference edges
+* rst clears the PFD and the integrator from the operating point and is released midway between reference edges
 vrst rst_src 0 pwl(0 {vdd} 5.1n {vdd} 5.15n 0)
 rrst rst_src rst 1k
 
-* Start the integrator balanced, because near full scale the modulator leaves saturation at only a few mV a cycle
-.ic v(xtdc.out_p)=0.6 v(xtdc.out_n)=0.6
 
 xtdc ref_clk div rst code6 code5 code4 code3 code2 code1 code0 ibias_int ibias_dac vdd 0 tdc
 

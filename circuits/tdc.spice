@@ -1,7 +1,7 @@
 * TDC, first-order continuous-time sigma-delta
 .subckt tdc ref_clk div rst code6 code5 code4 code3 code2 code1 code0 ibias_int ibias_dac vdd vss
 xpfd ref_clk div rst up dn vdd vss pfd
-xint up dn vg_p vg_n out_p out_n ibias_int vdd vss tdc_integrator
+xint up dn rst vg_p vg_n out_p out_n ibias_int vdd vss tdc_integrator
 xladder vdd vss tap6 tap5 tap4 tap3 tap2 tap1 tap0 tdc_ladder
 
 * comparator k compares against (k - 3) x 50 mV

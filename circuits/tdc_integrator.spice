@@ -1,5 +1,5 @@
 * TDC active-RC integrator with PFD current steering and input common-mode loop
-.subckt tdc_integrator up dn dac_p dac_n out_p out_n ibias vdd vss
+.subckt tdc_integrator up dn rst dac_p dac_n out_p out_n ibias vdd vss
 
 * bias mirror, 10 uA units
 Xbd ibias ibias vss vss sg13_lv_nmos w=12.5u l=1u ng=5 m=1 ad=2.55p as=2.55p pd=4.54u ps=4.54u $ diode, five 10 uA units, about 0.45 V
@@ -51,6 +51,8 @@ XRr3 ref_out vss vss rhigh w=0.5u l=48u $ divider bottom
 * output common-mode loop
 XRcp out_p ocm vss rhigh w=0.5u l=40u $ sense, about 100 kohm a side
 XRcn out_n ocm vss rhigh w=0.5u l=40u $ sense
+XCcmp out_p ocm cap_cmim w=8.2u l=8.2u $ 100 fF across each sense resistor: its zero keeps the common-mode loop from ringing
+XCcmn out_n ocm cap_cmim w=8.2u l=8.2u $ at about 20 MHz, which the PFD pulses otherwise pump up
 Xcm1 pcm ocm tail_cm vss sg13_lv_nmos w=2u l=0.5u ng=1 m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ common-mode pair, 10 uA each
 Xcm2 vdd ref_out tail_cm vss sg13_lv_nmos w=2u l=0.5u ng=1 m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ common-mode pair
 Xcmd pcm pcm vdd vdd sg13_lv_pmos w=0.8u l=0.5u ng=1 m=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u $ diode, one tenth of a first-stage load
@@ -64,6 +66,16 @@ Xci2 pin ref_in tail_in vss sg13_lv_nmos w=2u l=0.5u ng=1 m=1 ad=0.68p as=0.68p 
 Xcid pin pin vdd vdd sg13_lv_pmos w=4u l=1u ng=1 m=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ injector diode, 5 uA, wide so the pair below keeps its drain headroom
 Xcip dac_p pin vdd vdd sg13_lv_pmos w=16u l=1u ng=4 m=1 ad=2.72p as=4.08p pd=1.36u ps=10.04u $ injector, 20 uA nominal, range 0 to 40 uA
 Xcin dac_n pin vdd vdd sg13_lv_pmos w=16u l=1u ng=4 m=1 ad=2.72p as=4.08p pd=1.36u ps=10.04u $ injector
+
+* differential reset
+* While rst is high the two outputs and the two virtual grounds are each shorted together, which
+* clears the differential charge and leaves both common-mode loops alone
+Xrip rstb rst vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ local complement
+Xrin rstb rst vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ local complement
+Xron out_p rst out_n vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ outputs near 0.6 V, about 1 kohm with the PMOS
+Xrop out_p rstb out_n vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ outputs
+Xrgn dac_p rst dac_n vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ virtual grounds near 0.8 V, carried mostly by the PMOS
+Xrgp dac_p rstb dac_n vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ virtual grounds, takes the DAC's 14 uA at a few mV
 
 * wiring
 cw_outp out_p vss 20f

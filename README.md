@@ -84,6 +84,7 @@ windows ending 2.0 us after such a step (model/loop_step.py, finding R3.1 of doc
 | Change | Reason |
 | --- | --- |
 | The PFD has a reset port (`pfd: ref div rst up dn vdd vss`) and the logic a `pfd_rst` output, released on the reference's falling edge after `div_hold` | reference edges during the divider hold would otherwise leave UP set and cost a cycle on release (review case R2.5) |
+| The TDC integrator has a reset port on the same signal (`tdc_integrator: up dn rst dac_p dac_n out_p out_n ibias vdd vss`), which shorts its outputs and its virtual grounds in pairs | the modulator then starts from zero charge at every release, where it otherwise started from whatever the hold left |
 | A leaf `tdc_ladder` holds the comparators' rppd threshold ladder | the plan's block table places the ladder in no block |
 | CONTROL bit 3 skips the 64-cycle bias fast start | the loop bench starts from a settled operating point and saves 0.5 us of transistor simulation |
 | The MASH restarts on the divider hold, loading the held channel word at the first div_clk edge | without it the first cycles after release ran at the previous word |
