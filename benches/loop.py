@@ -23,8 +23,9 @@ K_NOMINAL = 100e3          # oscillator gain the loop gains were designed for, H
 N_NOMINAL = 29.4
 STEP_PS = 200.0
 SETTLE_BEFORE_STEP = 0.2e-6
-SETTLE_AFTER_STEP = 3.0e-6
-TRANSISTOR_CYCLES = 12
+SETTLE_AFTER_STEP = 4.0e-6
+TRANSISTOR_CYCLES = 14
+TRANSISTOR_STEP_CYCLES = 3.5
 TRANSISTOR_STEP_PS = 1000.0
 WHOLE_RUN_LIMIT_MINUTES = 30.0
 SLICE = 50e-9
@@ -470,21 +471,22 @@ def main():
     short = closed + TRANSISTOR_CYCLES * T_REF
     saves = ["v(ref_clk)", "v(div_clk)", "v(xtop.oscillator_p)-v(xtop.oscillator_n)"] + [f"v({pin})" for pin in P_PINS] + \
         ["i(vsupply)", "i(vsupply18)"]
-    # The reference is advanced by 1 ns half a cycle before the loop closes. The divider's release is
-    # clocked by the reference, so it moves with it; the step does not yet make the divider start late.
-    _, spent = run_ngspice(folder, "transistor", transistor_deck(setting, short, closed - T_REF / 2, saves, vdd, "transistor.txt",
+    # The divider is released on the reference edge at closed, and the reference is advanced by 1 ns
+    # midway between edges three cycles later, once the divider runs and the TDC is out of reset.
+    jump = closed + TRANSISTOR_STEP_CYCLES * T_REF
+    _, spent = run_ngspice(folder, "transistor", transistor_deck(setting, short, jump, saves, vdd, "transistor.txt",
                                                                  TRANSISTOR_STEP_PS))
     estimate = spent / short * stop / 60
     print(f"transistor_cpu_minutes = {spent / 60:.2f}")
     print(f"slice_cpu_s = {spent / short * SLICE:.2f}")
     print(f"whole_run_minutes = {estimate:.1f}")
-    errors, (sign, change), offsets = correction(folder / "transistor.txt", vdd, closed - T_REF / 2)
+    errors, (sign, change), offsets = correction(folder / "transistor.txt", vdd, jump)
     vdd18 = float(os.environ.get("SIGNOFF_VDD18", 1.8))
     print(f"analog_power_mw = {supply_power(folder / 'transistor.txt', vdd, vdd18, short - 8 * T_REF):.2f}")
     print(f"count_errors = {errors}")
     print(f"correction_sign = {sign}")
     print(f"correction_mhz = {change / 1e6:.3f}")
-    print(f"start_offset_ps = {offsets[:2].mean() * 1e12:.1f}")
+    print(f"step_offset_ps = {offsets[:2].mean() * 1e12:.1f}")
 
     if estimate <= WHOLE_RUN_LIMIT_MINUTES:
         run_ngspice(folder, "whole", transistor_deck(setting, stop, step_at, ["v(ref_clk)", "v(div_clk)", "v(xtop.vtune)"], vdd,
