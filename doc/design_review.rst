@@ -101,9 +101,11 @@ Cases from the second review
      - At N = 29 exactly the MASH, entered from calibration with a kept state, can sit on a short cycle
        and make a 0.98 MHz tone of about 3 ps rms.
      - serious
-     - Clear both accumulators and stop the dither at zero fraction; compute the MASH jitter term from the
-       simulated modulus sequence.
-     - not built yet (model bench); listed in signoff/pending
+     - Both accumulators are cleared and the dither stopped while the fraction is zero; the MASH jitter
+       term is to be computed from the simulated modulus sequence.
+     - tb/mash_test.sv (integer channels entered from 29 + 2/256 and 28 + 1/256: 16450 and 24382 of
+       65536 moduli were off before the fix, none after); the jitter term waits for the model bench
+       (listed in signoff/pending)
    * - R2.3
      - Stepping N back to the chirp start saturates the TDC, trips loss of lock and restarts the band
        search on every chirp.
@@ -129,6 +131,8 @@ Cases from the second review
        200 ps phase step 1.5 us after the step (model/loop_step.py), so the first of four windows ending
        2.0 us after the step reads 20.3 ps on a loop that works exactly as designed.
      - minor
-     - The loop bench runs 0.3 us before the step and 3.0 us after it, where the designed response is
-       5.4 ps at most in the last four windows.
+     - The loop bench runs 0.2 us before the step and 4.0 us after it, where the designed response is
+       1.3 ps at most in the last four windows. The MASH's own phase error still moves each 16-cycle
+       mean: at N = 29.6 the largest of four window means of an ideal dithered MASH 1-1 has a median of
+       9.4 ps and reaches 16.2 ps (model/loop_step.py).
      - loop bench (phase_error_ps); model/loop_step.py

@@ -2,7 +2,8 @@
 // Two 24-bit accumulators work modulo one on the fraction, with one LSB of LFSR dither into the
 // first, and y = c1 + c2[n] - c2[n-1] adds -1 to +2 to the integer part. The channel word is
 // loaded from the ref_clk holding register when the synchronised apply toggle changes, and on the
-// first div_clk edge after the divider hold, which also clears the accumulators.
+// first div_clk edge after the divider hold, which also clears the accumulators. An integer channel
+// (zero fraction) clears both accumulators and stops the dither, so it divides by N_int every cycle.
 
 module scarlo_mash #(
     parameter logic [4:0]  N_INT_RESET = 5'd29,
@@ -35,6 +36,7 @@ module scarlo_mash #(
   logic [3:0]  program_bits;
   logic        restart_n;
   logic        loaded;
+  logic        integer_channel;
 
   // apply toggle from ref_clk
   scarlo_sync apply_synchroniser (
@@ -79,6 +81,9 @@ module scarlo_mash #(
   // The second accumulator adds the registered first one, and c1 is delayed a cycle to match, so
   // the two 24-bit adders work side by side. The output is the usual MASH 1-1 sequence one cycle
   // later, and the first stage's error still cancels.
+  // A residue left from a fractional channel would otherwise stay in the first accumulator, and
+  // the second would overflow at a fixed rate, a tone that one LSB of dither hardly moves.
+  assign integer_channel = (loaded ? n_frac : n_frac_hold) == 24'd0;
   assign sum1 = {1'b0, accumulator1} + {1'b0, loaded ? n_frac : n_frac_hold} + 25'(lfsr[0]);
   assign sum2 = {1'b0, accumulator2} + {1'b0, accumulator1};
   assign y    = 3'(signed'({2'b00, carry1_last})) + 3'(signed'({2'b00, sum2[24]}))
@@ -94,6 +99,12 @@ module scarlo_mash #(
       carry1_last  <= 1'b0;
       carry2_last  <= 1'b0;
       program_bits <= 4'(N_INT_RESET - 5'd16);
+    end else if (integer_channel) begin
+      accumulator1 <= 24'd0;
+      accumulator2 <= 24'd0;
+      carry1_last  <= 1'b0;
+      carry2_last  <= 1'b0;
+      program_bits <= 4'(modulus - 6'd16);
     end else begin
       accumulator1 <= sum1[23:0];
       accumulator2 <= sum2[23:0];

@@ -85,6 +85,22 @@ module mash_test;
     end
   endtask
 
+  // every modulus of an integer channel
+  task automatic integer_channel(input string name, input int wanted);
+    int others;
+
+    others = 0;
+    repeat (CYCLES) begin
+      @(posedge div_clk);
+      #100;
+      if (int'(p) + 16 != wanted)
+        others++;
+    end
+    $display("mash_test: %-24s %0d of %0d moduli differ from %0d", name, others, CYCLES, wanted);
+    if (others > 0)
+      failures++;
+  endtask
+
   real fractions [3] = '{0.8, 0.0, 0.92};
   real n_word;
 
@@ -103,6 +119,17 @@ module mash_test;
     n_int_hold  = 5'd28;
     n_frac_hold = 24'h800000;
     measure("word not applied", n_word);
+
+    // An integer channel entered from a fractional one, as after the gain trim's two points at
+    // N -/+ 1/256, must give the integer modulus every cycle and no tone.
+    apply(29, 2.0 / 256.0);
+    repeat (1000) @(posedge div_clk);
+    apply(29, 0.0);
+    integer_channel("N = 29 after 29 + 2/256", 29);
+    apply(28, 1.0 / 256.0);
+    repeat (1000) @(posedge div_clk);
+    apply(28, 0.0);
+    integer_channel("N = 28 after 28 + 1/256", 28);
 
     $display("failures = %0d", failures);
     if (failures > 0)
