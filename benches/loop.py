@@ -51,22 +51,39 @@ def cpu_seconds():
     return usage.ru_utime + usage.ru_stime
 
 
+NODESETS = ".include nodeset.spice\n"
+OPERATING_POINT_FAILED = "operating point could not be simulated"
+
+
 def run_ngspice(folder, name, text):
-    """Run one deck in folder; returns its log and the CPU seconds it took."""
+    """Run one deck in folder; returns its log and the CPU seconds it took.
+
+    The whole IP's operating point converges from the nodesets at most corners and settings, and
+    from nothing at others, so a deck whose operating point fails with the nodesets is run once more
+    without them. Any other failure stops the bench.
+    """
     deck = folder / f"{name}.sp"
-    deck.write_text(text)
     log = folder / f"{name}.log"
-    with open(log, "w") as stream:
-        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
-        _, status, usage = os.wait4(process.pid, 0)
-    process.returncode = os.waitstatus_to_exitcode(status)
-    output = log.read_text(errors="replace")
-    if process.returncode != 0 or "simulation(s) aborted" in output:
+    spent = 0.0
+    while True:
+        deck.write_text(text)
+        with open(log, "w") as stream:
+            process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
+            _, status, usage = os.wait4(process.pid, 0)
+        spent += usage.ru_utime + usage.ru_stime
+        output = log.read_text(errors="replace")
+        if OPERATING_POINT_FAILED in output and NODESETS in text:
+            print(f"{name}: the operating point failed from the nodesets, so the deck runs again without them")
+            log.rename(folder / f"{name}_nodesets.log")
+            text = text.replace(NODESETS, "")
+            continue
+        break
+    if os.waitstatus_to_exitcode(status) != 0 or "simulation(s) aborted" in output:
         raise BenchError(f"ngspice failed on {deck}; see {log}")
     for line in output.splitlines():
         if line.startswith("Error") or "Timestep too small" in line:
             raise BenchError(f"ngspice: {line.strip()} ({log})")
-    return output, usage.ru_utime + usage.ru_stime
+    return output, spent
 
 
 def head(title, setting):

@@ -54,13 +54,17 @@ Program bits set after div_clk edge n take effect for the period from edge n + 1
 
 ## TDC
 
-| Figure (hand runs of the tdc bench, schematic) | tt | slow | fast |
+| Figure (tdc bench, `make tdc`, schematic) | tt | slow | fast |
 | --- | --- | --- | --- |
-| Gain (mean of s x 50 ps against offset) | 1.02 | 1.03 | 1.01 |
-| Reading at zero offset (ps) | -12 | -21 | +3 |
-| Current (mA) | 1.34 | 1.29 | 1.40 |
+| Mean reading at -300 / 0 / +300 ps (ps) | -298.1 / -7.0 / 281.4 | -308.1 / -22.1 / 271.5 | -287.6 / 2.5 / 290.5 |
+| Gain (fit over six offsets from -300 to +300 ps) | 0.971 | 0.968 | 0.967 |
+| Offset of the fit (ps) | -7.9 | -19.6 | +1.8 |
+| Current, TDC without the reference buffer (mA) | 1.34 | 1.30 | 1.40 |
+| Reference buffer delay (ps) | 152 | 196 | 123 |
 
-The three-offset runs behind this table settle for only eight cycles, so their gains are relative.
+The reading is the mean of s x 50 ps over the last 64 of 80 cycles at each offset, with s = 2c - 7 from
+the count c of ones in the comparator code. These runs include the integrator's reset and its damped common-mode
+loop (doc/failures/tdc-common-mode-ringing.md).
 
 ## Regulator and bias
 
