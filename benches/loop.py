@@ -29,6 +29,10 @@ TRANSISTOR_STEP_CYCLES = 3.5
 TRANSISTOR_STEP_PS = 1000.0
 WHOLE_RUN_LIMIT_MINUTES = 30.0
 SLICE = 50e-9
+# The settling run's largest time step. d_cosim cuts the analog step and discards its queued inputs
+# when an output lands more than its delay before the step's end. With a 100 ps delay the tt settling
+# run lost a behavioural divider edge; with the delay at this step it lost none, so it is kept there.
+SETTLING_STEP = 200e-12
 
 # register map (doc/logic.md)
 CONTROL, N_WORD, FRAC_LOW, BAND, TUNE_FORCE, PRESET, GAIN, BANDWIDTH = range(8)
@@ -51,6 +55,7 @@ def cpu_seconds():
     return usage.ru_utime + usage.ru_stime
 
 
+RUNNING = set()  # ngspice processes to stop when the bench fails
 NODESETS = ".include nodeset.spice\n"
 OPERATING_POINT_FAILED = "operating point could not be simulated"
 
@@ -69,7 +74,9 @@ def run_ngspice(folder, name, text):
         deck.write_text(text)
         with open(log, "w") as stream:
             process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
+            RUNNING.add(process)
             _, status, usage = os.wait4(process.pid, 0)
+            RUNNING.discard(process)
         spent += usage.ru_utime + usage.ru_stime
         output = log.read_text(errors="replace")
         if OPERATING_POINT_FAILED in output and NODESETS in text:
@@ -292,7 +299,7 @@ SETTLING_INPUTS = ["ref_clk_d", "vco_clock"] + LOGIC_INPUTS[2:]
 SETTLING_OUTPUTS = [f"{pin}_d" for pin in TUNE_PINS + BAND_PINS + P_PINS] + ["div_hold_d", "pfd_rst_d", "bias_rst_d", "lock", "cal_fail", "div_clock"]
 
 
-def logic(vdd, driven, behavioural=False):
+def logic(vdd, driven, behavioural=False, delay=100e-12):
     """The logic in d_cosim, its bridges, and the register stimulus.
 
     ngspice runs one d_cosim instance a deck safely, so the settling run's behavioural divider is
@@ -303,7 +310,7 @@ def logic(vdd, driven, behavioural=False):
     library = "settling_cosim.so" if behavioural else "scarlo_cosim.so"
     lines = [
         f"alogic [{' '.join(inputs)}] [{' '.join(outputs)}] logic_model",
-        f'.model logic_model d_cosim(simulation="./{library}" delay=100p)',
+        f'.model logic_model d_cosim(simulation="./{library}" delay={delay * 1e12:.0f}p)',
         f"astimulus [{' '.join(STIMULUS_PINS)}] register_source",
         '.model register_source d_source(input_file="registers.txt")',
         f"asense [{' '.join(sensed)}] [{' '.join(name + '_d' for name in sensed)}] logic_input",
@@ -397,8 +404,8 @@ adivider_out [div_clock] [div_drive] divider_output
 .model divider_output dac_bridge(out_low=0 out_high={vdd} t_rise=50p t_fall=50p)
 rdivider_out div_drive div_clk 200
 
-{logic(vdd, driven, behavioural=True)}
-.tran 10p {stop:.6e} 0 200p
+{logic(vdd, driven, behavioural=True, delay=SETTLING_STEP)}
+.tran 10p {stop:.6e} 0 {SETTLING_STEP * 1e12:.0f}p
 .control
 run
 wrdata settling.txt v(ref_clk) v(div_clk) v(vtune)
@@ -528,4 +535,10 @@ if __name__ == "__main__":
         main()
     except BenchError as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
+        for process in list(RUNNING):
+            process.kill()
         sys.exit(1)
+    except BaseException:
+        for process in list(RUNNING):
+            process.kill()
+        raise
