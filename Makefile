@@ -6,7 +6,7 @@ BUILD := build
 
 RTL := $(sort $(wildcard rtl/*.sv))
 
-.PHONY: all cosim test logic logic-lint logic-reset loop vco tdc divider regulator startup output_buffer check clean
+.PHONY: all cosim test logic logic-lint logic-reset loop vco tdc divider regulator startup startup_chain output_buffer check clean
 
 all: cosim
 
@@ -56,7 +56,7 @@ logic-reset:
 loop: cosim
 	signoff sim $(CONFIG) loop --corner $(CORNER)
 
-vco divider regulator startup output_buffer:
+vco divider regulator startup startup_chain output_buffer:
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # the TDC's offset sweep takes about 35 minutes a corner, so CI leaves it out

@@ -1,13 +1,18 @@
 # A behavioural divider edge went missing
 
-In two settling runs (typical corner: an early one with a behavioural stand-in for the TDC that is not
-kept, and one with the transistor TDC) one divider period came out as two, 59 and 60 oscillator cycles:
-one output event of the behavioural oscillator and divider went missing, in the first run where the
-analog solver had cut its time step to a fraction of a picosecond. Forcing an analog time point at every
-oscillator edge removed the loss in the first run but made the settling run several times slower, so it
-is not used. The cause inside the simulator is not found.
+In the loop bench's settling runs one divider period now and then came out as two (59 and 60 oscillator
+cycles): one output event of the behavioural divider, which is compiled into the logic's d_cosim library,
+never reached the analog side. In the first runs this happened where the analog solver had cut its time
+step to a fraction of a picosecond. With the TDC's common-mode loop damped, the tt run lost one edge 2.64 us
+in, and the TDC, seeing a whole period of error, disturbed the loop for about a microsecond (16-cycle means
+down to -85 ps); the fast run lost three and stopped.
 
-Fix, for now: the loop bench pairs each reference edge with the nearest divider edge, counts reference
-edges with none within half a period (missing_divider_edges), takes the phase figure from the others and
-fails the run past two. In the transistor-TDC run at tt the edge went missing 3.2 us in, and the last four
-windows read 1.7, 8.6, 13.8 and -17.0 ps. The item stays open in signoff/pending.
+d_cosim does not support abandoning a time step. When the co-simulated model produces an output that lands
+more than the model's delay before the end of the analog step, d_cosim cuts the step and discards the
+input events it still holds for that step. The logic's delay was 100 ps and the settling run's largest
+step 200 ps. With the delay raised to the largest step, so that every output is passed on directly, the
+same tt deck ran 4.3 us with no missing edge, and its last four 16-cycle means were 8.6, 14.4, 3.3 and
+-6.8 ps (hand run of the bench's own deck).
+
+The bench still pairs each reference edge with the nearest divider edge, counts reference edges with none
+within half a period (missing_divider_edges) and fails past two.

@@ -7,5 +7,5 @@ was 0.99 V and vreg 1.0 V, the cell's program input p sat at vreg while the coll
 
 Switching off self-heating on the XQP1 and XQP2 pair (selft=0) did not move the failure: the run stopped at
 the same time on the same device. Worse, the loop bench's operating point of the whole IP then failed at
-every corner in the bias cell, so that change was reverted. The bench now integrates with Gear's method,
-which damps the stiff saturation transient that trapezoidal integration rings on.
+every corner in the bias cell, so that change was reverted. The bench now integrates with Gear's method and sets no largest step. Whether that carries it through the
+ramp is not known yet: those runs had not finished when this note was written.
