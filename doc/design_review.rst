@@ -124,7 +124,8 @@ Cases from the second review
        divider edge then costs a whole cycle.
      - serious
      - The PFD has a reset (pfd_rst) that follows div_hold and is released on the reference's falling
-       edge after the divider is released, before its first edge.
+       edge after the divider is released, before its first edge. The TDC integrator is reset by the
+       same signal, so it starts from zero charge.
      - pfd reset port and pfd_rst in the logic; the loop bench starts every run through this release
    * - R3.1
      - The designed loop, with three cycles of delay and the zero at 0.15 MHz, still shows 21 ps of a

@@ -40,7 +40,7 @@ Rows not met are listed in signoff/pending, which CI prints.
 | Output range, low end | at most 3.60 GHz | 3.399 / 3.264 / 3.547 GHz | tt / slow / fast | schematic (bank not yet drawn) | vco bench | met on the schematic |
 | Output range, high end | at least 3.74 GHz | 3.961 / 3.809 / 4.123 GHz | tt / slow / fast | schematic | vco bench | met on the schematic |
 | Band overlap | at least 50 MHz | 74.4 / 60.9 / 89.1 MHz | tt / slow / fast | schematic | vco bench | met on the schematic |
-| Power | at most 50 mW | 28.7 mW for the analog blocks; the logic's power is not yet estimated | tt | schematic | loop bench's transistor run, by hand | pending: the power bench and the logic's power from the flow |
+| Power | at most 50 mW | 28.4 mW for the analog blocks; the logic's power is not yet estimated | tt | schematic | loop bench's transistor run (`signoff sim ... loop --corner tt`) | pending: the power bench and the logic's power from the flow |
 | Reference spur | at most -40 dBc | not built yet | | | | pending |
 | Reference spur over mismatch | at most -40 dBc | not built yet | | | | pending |
 | Supply spur | at most -40 dBc | not built yet | | | | pending |
@@ -52,32 +52,46 @@ Rows not met are listed in signoff/pending, which CI prints.
 | Failed band search flagged | flag = 1 | not built yet | | model | | pending |
 | TDC in-band noise (stretch) | at most 0.5 ps | not built yet | | model | | printed only |
 | Fractional spur (stretch) | at most -40 dBc | not built yet | | model | | printed only |
-| Lock on transistors, typical | at most 20 ps | 17.0 ps | tt | settling run: behavioural oscillator and divider, the rest schematic | loop bench's settling run, by hand with the bench's own decks | judged in CI; met by the hand run |
-| Lock on transistors, every corner | at most 20 ps | not yet run at slow and fast | slow, fast | settling run | loop bench | pending |
+| Lock on transistors, typical | at most 20 ps | 14.4 ps | tt | settling run: behavioural oscillator and divider, the rest schematic | the loop bench's settling deck at tt, run by hand | met by the hand run; judged in CI |
+| Lock on transistors, every corner | at most 20 ps | 14.4 ps at tt; slow and fast not yet run with the present bench | tt, slow, fast | settling run | loop bench | pending |
 | Model against transistors | at most 20% | not built yet | | | | pending |
 | Logic bench failures | 0 | not built yet | | | | pending |
 | Logic bench cases | at least 12 | not built yet | | | | pending |
 | Unknown outputs after reset | 0 | 0 | | RTL in Icarus | logic bench | met |
 | Setup and hold slack, violations | 0 | not built yet | | | | pending |
 
-The closed loop on transistors would take about five hours a corner at the oscillator's 5 ps time
-step, so the loop bench uses the two-run scheme. Its settling run keeps the reference buffer, TDC,
-tuning DAC, bank, bias and regulator as transistors and replaces the oscillator and divider with
-behavioural models fitted at the same corner (the oscillator's frequency against vtune from the bench's
-own transistor runs of the whole IP, the divider with the transistor chain's one-period latency); it
-gives phase_error_ps. Its transistor run simulates the whole IP with the logic in d_cosim for twelve
-reference cycles after the loop closes and gives count_errors (divider periods whose oscillator count
-differs from the programmed modulus), correction_sign and correction_mhz (the oscillator's frequency change
-after a 1 ns reference step at the loop's release, whose sign must oppose the phase error). At tt the
-transistor run counted every period right (count_errors = 0) but the correction's sign is not yet shown
-(start offset -308 ps, +0.86 MHz over the run), and the analog blocks drew 28.7 mW; both are open items
-in signoff/pending. The settling run at tt settled a 200 ps reference step to 17.0 ps in the last four
-16-cycle windows, with one divider edge of the behavioural model missing 3.2 us in (the bench counts such
-edges as missing_divider_edges and fails past two).
+The closed loop on transistors would take about 15 hours a corner at the oscillator's 5 ps time step
+(whole_run_minutes = 906 at tt, the transistor run's CPU time scaled to the whole run), so the loop bench
+uses the two-run scheme. Its settling run keeps the reference buffer, TDC, tuning DAC and bias as
+transistors, puts the bank's measured load on vtune as a capacitor, and replaces the oscillator and
+divider with behavioural models fitted at the same corner (the oscillator's frequency against vtune from the bench's own transistor runs of the
+whole IP, the divider with the transistor chain's one-period latency); it gives phase_error_ps. It runs
+0.2 us after the loop closes, then advances the reference by 200 ps and runs 4.0 us more, not the 2.0 us
+first planned: the designed loop itself still shows 20.3 ps in the first of four windows ending 2.0 us
+after such a step, and 1.3 ps at 4.0 us, while the MASH's own phase error moves each 16-cycle mean by up
+to about 16 ps (model/loop_step.py, finding R3.1 of doc/design_review.rst). At tt the settling deck, run
+by hand, gave 14.4 ps in the last four windows (8.6, 14.4, 3.3 and -6.8 ps) with no missing divider edge.
 
-The settling run runs 0.2 us after the loop closes, then advances the reference by 200 ps and runs 3.0 us
-more, not the 2.0 us first planned: the designed loop itself still shows 20.3 ps in the first of four
-windows ending 2.0 us after such a step (model/loop_step.py, finding R3.1 of doc/design_review.rst).
+![Lock transient at tt](doc/plots/lock_transient_tt.png)
+
+The plot shows each cycle's offset (grey; the MASH spreads it over about 500 ps) and its 16-cycle means
+after the 200 ps step at 0.3 us, from the same hand run.
+
+Its transistor run simulates the whole IP with the logic in d_cosim for fourteen reference cycles after
+the divider's release and advances the reference by 1 ns 3.5 cycles after the release. It gives
+count_errors (divider periods whose oscillator count differs from the programmed modulus), correction_sign
+and correction_mhz (the oscillator's mean frequency over the last four periods less that over the first two
+after the step, with its sign against the offset the TDC saw). At fast it counted every period right and
+moved the oscillator by +0.43 MHz for a divider 1186 ps late, the right sign. At tt it also counted every
+period right, but the divider's first edge after the release came 2.3 ns early, so after the step it was
+still 1189 ps early, far beyond the TDC's 350 ps full scale, and the oscillator moved +0.38 MHz, the wrong
+sign; this is open in signoff/pending. The analog blocks drew 28.4 mW at tt. The transistor run took 44.7
+CPU minutes and the whole bench 91.9 at tt (`signoff sim signoff/scarlo.toml loop --corner tt`).
+
+A start-up bench of bias, regulator, oscillator and divider from a 1 us supply ramp
+(benches/startup_chain.sp, `make startup_chain CORNER=slow`) is written; its runs have not yet finished
+at slow or fast (doc/failures/startup-chain-fast-timestep.md), so the first div_clk edge after a supply
+ramp is not yet measured.
 
 ## Departures from the plan
 
@@ -89,7 +103,7 @@ windows ending 2.0 us after such a step (model/loop_step.py, finding R3.1 of doc
 | CONTROL bit 3 skips the 64-cycle bias fast start | the loop bench starts from a settled operating point and saves 0.5 us of transistor simulation |
 | The MASH restarts on the divider hold, loading the held channel word at the first div_clk edge | without it the first cycles after release ran at the previous word |
 | The vco bench runs 33 codes on seven bands and three codes on the rest | every curve is monotonic, and the full grid takes about an hour a corner |
-| The loop bench runs 3.0 us after its phase step | see the results above |
+| The loop bench runs 4.0 us after its phase step | see the results above |
 | The TDC offset sweep runs by hand (`make tdc`) | it takes about 35 minutes a corner and no row reads it |
 
 ## Using it

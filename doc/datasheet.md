@@ -66,6 +66,19 @@ The reading is the mean of s x 50 ps over the last 64 of 80 cycles at each offse
 the count c of ones in the comparator code. These runs include the integrator's reset and its damped common-mode
 loop (doc/failures/tdc-common-mode-ringing.md).
 
+## Closed loop
+
+| Figure (loop bench, tt) | Value | Run |
+| --- | --- | --- |
+| Preset for 3.70 GHz (N = 29.6) | band 19, code 473 | transistor oscillator runs of the whole IP |
+| Oscillator gain at the preset (kHz/LSB) | 99.71 | same |
+| Bank load on vtune (pF) | 1.067 | AC run of the bank |
+| Phase error, last four 16-cycle means after a 200 ps step (ps) | 14.4 | settling run, hand run of the bench's deck |
+| Divider periods miscounted in 14 cycles | 0 | transistor run |
+| Analog power (mW) | 28.4 | transistor run |
+
+![Lock transient at tt](plots/lock_transient_tt.png)
+
 ## Regulator and bias
 
 | Figure (regulator and startup benches, schematic) | tt | slow | fast |
