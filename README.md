@@ -52,16 +52,16 @@ Rows not met are listed in signoff/pending, which CI prints.
 | Failed band search flagged | flag = 1 | not built yet | | model | | pending |
 | TDC in-band noise (stretch) | at most 0.5 ps | not built yet | | model | | printed only |
 | Fractional spur (stretch) | at most -40 dBc | not built yet | | model | | printed only |
-| Lock on transistors, typical | at most 20 ps | 14.4 ps | tt | settling run: behavioural oscillator and divider, the rest schematic | the loop bench's settling deck at tt, run by hand | met by the hand run; judged in CI |
-| Lock on transistors, every corner | at most 20 ps | 14.4 ps at tt; slow and fast not yet run with the present bench | tt, slow, fast | settling run | loop bench | pending |
+| Lock on transistors, typical | at most 20 ps | 14.4 ps | tt | settling run: behavioural oscillator and divider, the rest schematic | loop bench's settling deck at tt, by hand and in a local run of .ci/run | met |
+| Lock on transistors, every corner | at most 20 ps | 14.4 / 20.57 / 10.4 ps | tt / slow / fast | settling run | loop bench in a local run of .ci/run (fast also through `signoff sim`) | not met at slow; pending |
 | Model against transistors | at most 20% | not built yet | | | | pending |
 | Logic bench failures | 0 | not built yet | | | | pending |
 | Logic bench cases | at least 12 | not built yet | | | | pending |
 | Unknown outputs after reset | 0 | 0 | | RTL in Icarus | logic bench | met |
 | Setup and hold slack, violations | 0 | not built yet | | | | pending |
 
-The closed loop on transistors would take about 15 hours a corner at the oscillator's 5 ps time step
-(whole_run_minutes = 906 at tt, the transistor run's CPU time scaled to the whole run), so the loop bench
+The closed loop on transistors would take about 13 hours a corner at the oscillator's 5 ps time step
+(whole_run_minutes = 768 at tt, the transistor run's CPU time scaled to the whole run), so the loop bench
 uses the two-run scheme. Its settling run keeps the reference buffer, TDC, tuning DAC and bias as
 transistors, puts the bank's measured load on vtune as a capacitor, and replaces the oscillator and
 divider with behavioural models fitted at the same corner (the oscillator's frequency against vtune from the bench's own transistor runs of the
@@ -71,6 +71,9 @@ first planned: the designed loop itself still shows 20.3 ps in the first of four
 after such a step, and 1.3 ps at 4.0 us, while the MASH's own phase error moves each 16-cycle mean by up
 to about 16 ps (model/loop_step.py, finding R3.1 of doc/design_review.rst). At tt the settling deck, run
 by hand, gave 14.4 ps in the last four windows (8.6, 14.4, 3.3 and -6.8 ps) with no missing divider edge.
+At slow the windows sit about 10 ps late on average (13.6, 20.6, 10.4 and 0.3 ps, so 20.57 ps), close to
+the TDC's own offset of -19.6 ps on its bench at slow; the loop settles to the TDC's zero, so that offset
+is the next thing to remove for lock_corners. At fast the windows gave 10.4 ps.
 
 ![Lock transient at tt](doc/plots/lock_transient_tt.png)
 
@@ -81,12 +84,14 @@ Its transistor run simulates the whole IP with the logic in d_cosim for fourteen
 the divider's release and advances the reference by 1 ns 3.5 cycles after the release. It gives
 count_errors (divider periods whose oscillator count differs from the programmed modulus), correction_sign
 and correction_mhz (the oscillator's mean frequency over the last four periods less that over the first two
-after the step, with its sign against the offset the TDC saw). At fast it counted every period right and
-moved the oscillator by +0.43 MHz for a divider 1186 ps late, the right sign. At tt it also counted every
+after the step, with its sign against the offset the TDC saw). At slow and fast it counted every period
+right and moved the oscillator the right way: +0.92 MHz for a divider 288 ps late at slow and +0.43 MHz
+for 1186 ps late at fast. At tt it also counted every
 period right, but the divider's first edge after the release came 2.3 ns early, so after the step it was
 still 1189 ps early, far beyond the TDC's 350 ps full scale, and the oscillator moved +0.38 MHz, the wrong
-sign; this is open in signoff/pending. The analog blocks drew 28.4 mW at tt. The transistor run took 44.7
-CPU minutes and the whole bench 91.9 at tt (`signoff sim signoff/scarlo.toml loop --corner tt`).
+sign; this is open in signoff/pending. The analog blocks drew 28.4 mW at tt. In a local run of .ci/run (59 minutes
+on 8 cores) the whole loop bench took 76.0 / 77.1 / 85.3 CPU minutes at tt / slow / fast, of which the
+transistor run took 37.8 / 28.9 / 42.9.
 
 A start-up bench of bias, regulator, oscillator and divider from a 1 us supply ramp
 (benches/startup_chain.sp, `make startup_chain CORNER=slow`) is written; its runs have not yet finished
