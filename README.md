@@ -78,7 +78,8 @@ is the next thing to remove for lock_corners. At fast the windows gave 10.4 ps.
 ![Lock transient at tt](doc/plots/lock_transient_tt.png)
 
 The plot shows each cycle's offset (grey; the MASH spreads it over about 500 ps) and its 16-cycle means
-after the 200 ps step at 0.3 us, from the same hand run.
+after the 200 ps step at 0.3 us, from the same hand run; benches/plots.py drew it from the offsets the
+loop bench computes (offsets.txt in a loop run's folder).
 
 Its transistor run simulates the whole IP with the logic in d_cosim for fourteen reference cycles after
 the divider's release and advances the reference by 1 ns 3.5 cycles after the release. It gives
