@@ -71,7 +71,8 @@ first planned: the designed loop itself still shows 20.3 ps in the first of four
 after such a step, and 1.3 ps at 4.0 us, while the MASH's own phase error moves each 16-cycle mean by up
 to about 16 ps (model/loop_step.py, finding R3.1 of doc/design_review.rst). At tt the settling deck, run
 by hand, gave 14.4 ps in the last four windows (8.6, 14.4, 3.3 and -6.8 ps) with no missing divider edge.
-At slow the windows sit about 10 ps late on average (13.6, 20.6, 10.4 and 0.3 ps, so 20.57 ps), close to
+In the local run of .ci/run the tt figure was the same, and at slow the windows sat about 10 ps late on
+average (13.6, 20.6, 10.4 and 0.3 ps, so 20.57 ps), close to
 the TDC's own offset of -19.6 ps on its bench at slow; the loop settles to the TDC's zero, so that offset
 is the next thing to remove for lock_corners. At fast the windows gave 10.4 ps.
 
