@@ -6,7 +6,7 @@ BUILD := build
 
 RTL := $(sort $(wildcard rtl/*.sv))
 
-.PHONY: all cosim test logic logic-lint logic-reset loop vco tdc divider regulator startup startup_chain output_buffer check clean
+.PHONY: all cosim test logic logic-lint logic-reset logic-bench logic-faults loop vco tdc divider regulator startup startup_chain output_buffer check clean
 
 all: cosim
 
@@ -32,13 +32,15 @@ test:
 
 # logic: lint, synthesis check, Icarus tests
 ICARUS := $(BUILD)/icarus
+LOGIC_TESTS := loop_filter_test mash_test lock_detect_test ramp_test
+MODEL_SV := $(sort $(wildcard model/*.sv))
 
 logic: logic-lint logic-reset
 	mkdir -p $(ICARUS)
-	iverilog -g2012 -o $(ICARUS)/loop_filter_test.vvp -s loop_filter_test $(RTL) tb/loop_filter_test.sv
-	vvp -n $(ICARUS)/loop_filter_test.vvp
-	iverilog -g2012 -o $(ICARUS)/mash_test.vvp -s mash_test $(RTL) tb/mash_test.sv
-	vvp -n $(ICARUS)/mash_test.vvp
+	for test in $(LOGIC_TESTS); do \
+	  iverilog -g2012 -o $(ICARUS)/$$test.vvp -s $$test $(RTL) tb/$$test.sv || exit 1; \
+	  vvp -n $(ICARUS)/$$test.vvp || exit 1; \
+	done
 
 logic-lint:
 	verilator --lint-only -Wall --top-module scarlo_core $(RTL)
@@ -46,11 +48,48 @@ logic-lint:
 	mkdir -p $(BUILD)
 	yosys -q -l $(BUILD)/yosys_synth.log -p "read_slang $(RTL); synth -top scarlo_core; stat" > /dev/null
 
-# Icarus reset test; prints reset_unknowns
+# Icarus reset test and the logic bench around the real-number model, printing reset_unknowns,
+# failures and cases. vvp's status is kept through the output filter, so a failing reset test fails
+# the target before the bench runs.
 logic-reset:
 	@mkdir -p $(ICARUS)
 	@iverilog -g2012 -o $(ICARUS)/reset_test.vvp -s reset_test $(RTL) tb/reset_test.sv
-	@vvp -n $(ICARUS)/reset_test.vvp | grep -v '\$$finish'
+	@vvp -n $(ICARUS)/reset_test.vvp > $(ICARUS)/reset_test.log; status=$$?; \
+	  grep -v '\$$finish' $(ICARUS)/reset_test.log; exit $$status
+	@$(MAKE) -s logic-bench
+
+LOGIC_CASES := lock_28_8 lock_29_4 lock_29_92 search_phase_a search_phase_b failed_search \
+  div_clk_stopped vreg_ok_late trim_gain_half trim_gain_double loss_of_lock_positive \
+  loss_of_lock_negative channel_write chirps refused_30_8 integer_from_fraction closed_after_reset
+LOGIC_SEEDS := search_phase_a=2 search_phase_b=3
+
+# One run a case, so that every case starts from a cold model. A case passes only if it says so,
+# vvp ends normally and the model printed no error. A case that ends without its verdict line could
+# not run, and the target then fails after printing the counts.
+logic-bench:
+	@mkdir -p $(ICARUS)/logic_bench
+	@test -f model/scarlo_analog_model.sv || { echo "logic bench: model/scarlo_analog_model.sv is missing"; exit 1; }
+	@test -f tests/cases/model_typical.params || { echo "logic bench: tests/cases/model_typical.params is missing"; exit 1; }
+	@iverilog -g2012 -o $(ICARUS)/logic_bench.vvp -s logic_bench $(RTL) $(MODEL_SV) tb/logic_bench.sv
+	@failures=0; cases=0; broken=0; \
+	for name in $(sort $(LOGIC_CASES)); do \
+	  seed=1; for pair in $(LOGIC_SEEDS); do [ "$${pair%=*}" = "$$name" ] && seed=$${pair#*=}; done; \
+	  log=$(ICARUS)/logic_bench/$$name.log; \
+	  vvp -n $(ICARUS)/logic_bench.vvp +params=tests/cases/model_typical.params +case=$$name +seed=$$seed > $$log 2>&1; \
+	  status=$$?; cases=$$((cases + 1)); \
+	  if [ $$status -eq 0 ] && grep -q "^case $$name pass" $$log && ! grep -Eqi "^(error|fatal|%error|warning)|: error" $$log; then \
+	    echo "case $$name pass"; \
+	  else \
+	    echo "case $$name fail"; grep -Ei "logic_bench: .* failed|error|fatal" $$log | head -n 5; failures=$$((failures + 1)); \
+	    grep -q "^case $$name " $$log || broken=$$((broken + 1)); \
+	  fi; \
+	done; \
+	echo "failures = $$failures"; echo "cases = $$cases"; \
+	[ $$broken -eq 0 ] || { echo "logic bench: $$broken cases did not run to their end"; exit 1; }
+
+# the deliberate logic bugs of tests/faults, each of which the tests must catch
+logic-faults:
+	$(PYTHON) -m pytest -q tests/test_logic_faults.py
 
 # the closed loop at one corner, the main job
 loop: cosim

@@ -1,12 +1,15 @@
 // Lock detector: lock rises after a 64-cycle window whose mean TDC value is inside one unit
-// (50 ps) and falls after 16 saturated TDC cycles in a row. It is cleared whenever run is low.
+// (50 ps) and falls on the 16th saturated TDC cycle in a row, which also pulses lost. Both act
+// only while armed (tracking), and everything is cleared whenever run is low.
 
 module scarlo_lock_detect (
     input  logic              clk,
     input  logic              rst_n,
     input  logic              run,
+    input  logic              arm,
     input  logic signed [3:0] phase_error,
-    output logic              lock
+    output logic              lock,
+    output logic              lost
 );
 
   logic [5:0]        window_count;
@@ -24,11 +27,13 @@ module scarlo_lock_detect (
       window_sum      <= 10'sd0;
       saturated_count <= 4'd0;
       lock            <= 1'b0;
-    end else if (!run) begin
+      lost            <= 1'b0;
+    end else if (!run || !arm) begin
       window_count    <= 6'd0;
       window_sum      <= 10'sd0;
       saturated_count <= 4'd0;
       lock            <= 1'b0;
+      lost            <= 1'b0;
     end else begin
       window_count <= window_count + 6'd1;
       window_sum   <= window_count == 6'd63 ? 10'sd0 : window_total;
@@ -38,6 +43,7 @@ module scarlo_lock_detect (
       else if (saturated_count != 4'd15)
         saturated_count <= saturated_count + 4'd1;
 
+      lost <= saturated && saturated_count == 4'd15;
       if (saturated && saturated_count == 4'd15)
         lock <= 1'b0;
       else if (window_count == 6'd63 && window_total > -10'sd64 && window_total < 10'sd64)

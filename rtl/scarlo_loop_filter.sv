@@ -1,11 +1,13 @@
 // Digital loop filter: TDC code to tuning code through gain normalisation, PI and one IIR pole.
 // The comparator code is counted, turned into the filter's two steps and registered on the rising
-// edge after the strobe. The filter is evaluated in the following cycle and tune is registered on
-// the next rising edge. While run is low the integrator and IIR state hold, and a preset write
-// loads both of them at any time.
+// edge after the strobe, and tune is registered on the next rising edge. While run is low the
+// integrator and IIR state hold, and a preset write loads both of them at any time. The g x Kp and
+// g x Ki products take four cycles after a change of g or bandwidth, and ready is low until then.
 
 module scarlo_loop_filter #(
-    parameter logic [15:0] PRESET_RESET = {10'd512, 6'd0}
+    parameter logic [15:0] PRESET_RESET = {10'd512, 6'd0},
+    parameter logic [15:0] GAIN_RESET = 16'd1024,
+    parameter logic [1:0]  BANDWIDTH_RESET = 2'd0
 ) (
     input  logic               clk,
     input  logic               rst_n,
@@ -17,11 +19,14 @@ module scarlo_loop_filter #(
     input  logic [1:0]         bandwidth,
     input  logic [15:0]        preset,
     input  logic               preset_load,
-    input  logic signed [23:0] ramp_step,
+    input  logic signed [27:0] ramp_step,
+    input  logic signed [27:0] jump,
     input  logic               tune_override_enable,
     input  logic [9:0]         tune_override,
 
     output logic signed [3:0]  phase_error,
+    output logic [25:0]        integrator,
+    output logic               ready,
     output logic [9:0]         tune
 );
 
@@ -30,7 +35,7 @@ module scarlo_loop_filter #(
   localparam int FRACTION = 16;
   localparam logic [25:0] HALF_LSB = 26'd1 << (FRACTION - 1);
   localparam logic [25:0] RESET_STATE = {PRESET_RESET[15:6], 16'd0} + HALF_LSB;
-  localparam logic signed [27:0] INTEGRATOR_MAX = (28'sd1 <<< 26) - 28'sd1;
+  localparam logic signed [28:0] INTEGRATOR_MAX = (29'sd1 <<< 26) - 29'sd1;
 
   logic [2:0]         code_count;
   logic               step_negative;
@@ -43,22 +48,17 @@ module scarlo_loop_filter #(
   logic [10:0]        ki_code;
   logic [15:0]        gain_used;
   logic [1:0]         bandwidth_used;
-  logic [3:0]         product_step;
-  logic               product_busy;
-  logic               gain_bit;
-  logic [33:0]        kp_partial;
-  logic [26:0]        ki_partial;
-  logic [33:0]        kp_partial_next;
-  logic [26:0]        ki_partial_next;
+  logic [1:0]         product_step;
+  logic               product_ready;
+  logic [25:0]        kp_partial;
+  logic [18:0]        ki_partial;
   logic [25:0]        kp_scaled;
   logic [18:0]        ki_scaled;
-  logic [26:0]        combined;
   logic [27:0]        iir_step [4];
   logic [21:0]        integral_step [4];
 
-  logic [25:0]        integrator;
   logic signed [29:0] iir;
-  logic signed [27:0] integrator_sum;
+  logic signed [28:0] integrator_sum;
   logic [25:0]        integrator_next;
   logic signed [29:0] iir_sum;
   logic [15:0]        preset_sixtyfourths;
@@ -92,78 +92,102 @@ module scarlo_loop_filter #(
     end
 
   // bandwidth table, Kp and Ki x 2^14
-  always_comb
-    case (bandwidth_used)
-      2'd1:    begin kp_code = 18'd56934;  ki_code = 11'd429;  end
-      2'd2:    begin kp_code = 18'd85402;  ki_code = 11'd644;  end
-      2'd3:    begin kp_code = 18'd170803; ki_code = 11'd1288; end
-      default: begin kp_code = 18'd113869; ki_code = 11'd859;  end
+  function automatic logic [17:0] kp_of(input logic [1:0] setting);
+    case (setting)
+      2'd1:    return 18'd61440;
+      2'd2:    return 18'd92160;
+      2'd3:    return 18'd184320;
+      default: return 18'd122880;
     endcase
+  endfunction
 
-  // The gain products change only on register writes, so they are built one bit of g a cycle
-  // with a single adder each. A full multiplier here would sit in a one-cycle path at 125 MHz.
-  // The first product is built straight after reset, well inside the bias fast start.
+  function automatic logic [10:0] ki_of(input logic [1:0] setting);
+    case (setting)
+      2'd1:    return 11'd463;
+      2'd2:    return 11'd695;
+      2'd3:    return 11'd1390;
+      default: return 11'd927;
+    endcase
+  endfunction
+
+  // steps for |s| = 1, 3, 5 and 7: (3/16)(Kp + Ki) g |s| for the IIR, Ki g |s| for the integrator
+  function automatic logic [27:0] iir_step_of(input logic [25:0] kp, input logic [18:0] ki,
+                                              input int j);
+    logic [31:0] combined;
+    combined = 32'(kp) + 32'(ki);
+    return 28'((combined * 32'(6 * j + 3)) >> 4);
+  endfunction
+
+  function automatic logic [21:0] integral_step_of(input logic [18:0] ki, input int j);
+    return 22'(ki) * 22'(2 * j + 1);
+  endfunction
+
+  // products at the reset values, so that the loop can close straight after reset
+  localparam logic [25:0] KP_RESET = 26'((34'(kp_of(BANDWIDTH_RESET)) * 34'(GAIN_RESET)) >> 8);
+  localparam logic [18:0] KI_RESET = 19'((27'(ki_of(BANDWIDTH_RESET)) * 27'(GAIN_RESET)) >> 8);
+
+  assign kp_code = kp_of(bandwidth_used);
+  assign ki_code = ki_of(bandwidth_used);
+
+  // The products change only on register writes and calibration, so they are built over two cycles
+  // from the two bytes of g, and the step tables in a third. A full 16 x 18 multiplier would sit
+  // in a one-cycle path at 125 MHz.
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      gain_used      <= 16'd1024;
-      bandwidth_used <= 2'd0;
-      product_step   <= 4'd0;
-      product_busy   <= 1'b1;
-      kp_partial     <= 34'd0;
-      ki_partial     <= 27'd0;
-      kp_scaled      <= 26'd0;
-      ki_scaled      <= 19'd0;
-    end else if (!product_busy) begin
-      if (gain != gain_used || bandwidth != bandwidth_used) begin
-        gain_used      <= gain;
-        bandwidth_used <= bandwidth;
-        product_step   <= 4'd0;
-        product_busy   <= 1'b1;
-        kp_partial     <= 34'd0;
-        ki_partial     <= 27'd0;
-      end
+      gain_used      <= GAIN_RESET;
+      bandwidth_used <= BANDWIDTH_RESET;
+      product_step   <= 2'd0;
+      product_ready  <= 1'b1;
+      kp_partial     <= 26'd0;
+      ki_partial     <= 19'd0;
+      kp_scaled      <= KP_RESET;
+      ki_scaled      <= KI_RESET;
+    end else if (gain != gain_used || bandwidth != bandwidth_used) begin
+      gain_used      <= gain;
+      bandwidth_used <= bandwidth;
+      product_step   <= 2'd1;
+      product_ready  <= 1'b0;
     end else begin
-      kp_partial   <= kp_partial_next;
-      ki_partial   <= ki_partial_next;
-      product_step <= product_step + 4'd1;
-      if (product_step == 4'd15) begin
-        kp_scaled    <= kp_partial_next[33:8];
-        ki_scaled    <= ki_partial_next[26:8];
-        product_busy <= 1'b0;
-      end
+      case (product_step)
+        2'd1: begin
+          kp_partial   <= 26'(kp_code) * 26'(gain_used[15:8]);
+          ki_partial   <= 19'(ki_code) * 19'(gain_used[15:8]);
+          product_step <= 2'd2;
+        end
+        2'd2: begin
+          kp_scaled    <= kp_partial + 26'((34'(kp_code) * 34'(gain_used[7:0])) >> 8);
+          ki_scaled    <= ki_partial + 19'((27'(ki_code) * 27'(gain_used[7:0])) >> 8);
+          product_step <= 2'd3;
+        end
+        2'd3: begin
+          product_step  <= 2'd0;
+          product_ready <= 1'b1;
+        end
+        default: ;
+      endcase
     end
 
-  assign gain_bit        = gain_used[4'd15 - product_step];
-  assign kp_partial_next = (kp_partial << 1) + (gain_bit ? 34'(kp_code) : 34'd0);
-  assign ki_partial_next = (ki_partial << 1) + (gain_bit ? 27'(ki_code) : 27'd0);
+  assign ready = product_ready && gain == gain_used && bandwidth == bandwidth_used;
 
-  // Steps for |s| = 1, 3, 5 and 7 are kept ready, so the cycle from the sampled code to tune
-  // holds only one multi-operand sum and the saturation. The IIR step is (3/16)(Kp + Ki) g |s|,
-  // and the integrator step is Ki g |s|.
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      combined <= 27'd0;
       for (int j = 0; j < 4; j++) begin
-        iir_step[j]      <= 28'd0;
-        integral_step[j] <= 22'd0;
+        iir_step[j]      <= iir_step_of(KP_RESET, KI_RESET, j);
+        integral_step[j] <= integral_step_of(KI_RESET, j);
       end
-    end else begin
-      combined         <= 27'(kp_scaled) + 27'(ki_scaled);
-      iir_step[0]      <= 28'((32'(combined) * 32'd3) >> 4);
-      iir_step[1]      <= 28'((32'(combined) * 32'd9) >> 4);
-      iir_step[2]      <= 28'((32'(combined) * 32'd15) >> 4);
-      iir_step[3]      <= 28'((32'(combined) * 32'd21) >> 4);
-      integral_step[0] <= 22'(ki_scaled);
-      integral_step[1] <= 22'(ki_scaled) * 22'd3;
-      integral_step[2] <= 22'(ki_scaled) * 22'd5;
-      integral_step[3] <= 22'(ki_scaled) * 22'd7;
+    end else if (product_step == 2'd3) begin
+      for (int j = 0; j < 4; j++) begin
+        iir_step[j]      <= iir_step_of(kp_scaled, ki_scaled, j);
+        integral_step[j] <= integral_step_of(ki_scaled, j);
+      end
     end
 
   // Integrator with ramp feed-forward, clamped to the tuning range. The IIR takes the integrator
-  // before this cycle's ramp step, so the ramp reaches it one cycle later.
-  assign integrator_sum = 28'(integrator) + 28'(ramp_step)
-                        + 28'(signed'({increment_negative, integral_increment}))
-                        + 28'(increment_negative);
+  // before this cycle's ramp step, so the ramp reaches it one cycle later. A jump moves both at
+  // once, so that a channel step's feed-forward reaches tune without the IIR's lag.
+  assign integrator_sum = 29'(integrator) + 29'(ramp_step) + 29'(jump)
+                        + 29'(signed'({increment_negative, integral_increment}))
+                        + 29'(increment_negative);
 
   assign integrator_next = integrator_sum < 0              ? 26'd0
                          : integrator_sum > INTEGRATOR_MAX ? INTEGRATOR_MAX[25:0]
@@ -173,7 +197,7 @@ module scarlo_loop_filter #(
   assign iir_sum = iir - (iir >>> 3) - (iir >>> 4)
                  + 30'(signed'({1'b0, integrator >> 3})) + 30'(signed'({1'b0, integrator >> 4}))
                  + 30'(signed'({increment_negative, iir_increment}))
-                 + 30'(signed'({1'b0, increment_negative}));
+                 + 30'(signed'({1'b0, increment_negative})) + 30'(jump);
 
   // Preset, code plus a signed fraction in 1/64 LSB. Code 0 with a negative fraction wraps here
   // and comes back to zero when the half LSB is added.

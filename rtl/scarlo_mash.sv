@@ -1,9 +1,8 @@
-// MASH 1-1 on div_clk: sets the modulus of each divider cycle from the channel word.
-// Two 24-bit accumulators work modulo one on the fraction, with one LSB of LFSR dither into the
-// first, and y = c1 + c2[n] - c2[n-1] adds -1 to +2 to the integer part. The channel word is
-// loaded from the ref_clk holding register when the synchronised apply toggle changes, and on the
-// first div_clk edge after the divider hold, which also clears the accumulators. An integer channel
-// (zero fraction) clears both accumulators and stops the dither, so it divides by N_int every cycle.
+// MASH 1-1 on div_clk: sets the modulus of each divider cycle from the channel word plus the chirp
+// ramp's offset. Two 24-bit accumulators work modulo one on the fraction, with one LSB of LFSR
+// dither into the first, and y = c1 + c2[n] - c2[n-1] adds -1 to +2 to the integer part. The word
+// is loaded from the ref_clk holding register when the synchronised apply toggle changes, and on
+// the first div_clk edge after the divider hold, which also clears the accumulators.
 
 module scarlo_mash #(
     parameter logic [4:0]  N_INT_RESET = 5'd29,
@@ -13,16 +12,21 @@ module scarlo_mash #(
     input  logic        rst_n,
     input  logic        hold,
 
-    input  logic [4:0]  n_int_hold,
-    input  logic [23:0] n_frac_hold,
-    input  logic        apply_toggle,
+    input  logic [28:0]        word_hold,
+    input  logic               apply_toggle,
+    input  logic signed [31:0] offset,
 
-    output logic [3:0]  p
+    output logic               reload,
+    output logic [3:0]         p
 );
 
   logic        apply_sync;
   logic        apply_seen;
+  logic [28:0] n_word;
+  logic [28:0] word_base;
+  logic [28:0] word;
   logic [4:0]  n_int;
+  logic [4:0]  n_int_last;
   logic [23:0] n_frac;
   logic [22:0] lfsr;
   logic [23:0] accumulator1;
@@ -62,14 +66,19 @@ module scarlo_mash #(
       apply_seen <= apply_sync;
     end
 
+  assign reload = !loaded || apply_sync != apply_seen;
+
   always_ff @(posedge div_clk or negedge rst_n)
-    if (!rst_n) begin
-      n_int  <= N_INT_RESET;
-      n_frac <= N_FRAC_RESET;
-    end else if (!loaded || apply_sync != apply_seen) begin
-      n_int  <= n_int_hold;
-      n_frac <= n_frac_hold;
-    end
+    if (!rst_n)
+      n_word <= {N_INT_RESET, N_FRAC_RESET};
+    else if (reload)
+      n_word <= word_hold;
+
+  // The ramp is idle (offset zero) on the first edge after a hold.
+  assign word_base = loaded ? n_word : word_hold;
+  assign word      = word_base + offset[28:0];
+  assign n_int     = word[28:24];
+  assign n_frac    = word[23:0];
 
   // dither, x^23 + x^18 + 1
   always_ff @(posedge div_clk or negedge rst_n)
@@ -81,19 +90,29 @@ module scarlo_mash #(
   // The second accumulator adds the registered first one, and c1 is delayed a cycle to match, so
   // the two 24-bit adders work side by side. The output is the usual MASH 1-1 sequence one cycle
   // later, and the first stage's error still cancels.
-  // A residue left from a fractional channel would otherwise stay in the first accumulator, and
-  // the second would overflow at a fixed rate, a tone that one LSB of dither hardly moves.
-  assign integer_channel = (loaded ? n_frac : n_frac_hold) == 24'd0;
-  assign sum1 = {1'b0, accumulator1} + {1'b0, loaded ? n_frac : n_frac_hold} + 25'(lfsr[0]);
+  // An integer channel with no ramp clears both accumulators and stops the dither. A residue left
+  // from a fractional channel would otherwise stay in the first accumulator, and the second would
+  // overflow at a fixed rate, a tone that one LSB of dither hardly moves.
+  assign integer_channel = n_frac == 24'd0 && offset == 32'sd0;
+  assign sum1 = {1'b0, accumulator1} + {1'b0, n_frac} + 25'(lfsr[0]);
   assign sum2 = {1'b0, accumulator2} + {1'b0, accumulator1};
   assign y    = 3'(signed'({2'b00, carry1_last})) + 3'(signed'({2'b00, sum2[24]}))
               - 3'(signed'({2'b00, carry2_last}));
-  assign modulus = 6'(signed'({1'b0, loaded ? n_int : n_int_hold})) + 6'(y);
+
+  // The integer part is delayed with c1, so that a word that moves N_int (a chirp or a trim point
+  // across N = 29) adds no extra oscillator period at the change.
+  assign modulus = 6'(signed'({1'b0, loaded ? n_int_last : n_int})) + 6'(y);
+
+  always_ff @(posedge div_clk or negedge rst_n)
+    if (!rst_n)
+      n_int_last <= N_INT_RESET;
+    else
+      n_int_last <= n_int;
 
   always_ff @(posedge div_clk or negedge restart_n)
     if (!restart_n) begin
       // Starting the first accumulator at one half centres the divider's phase error on zero
-      // from the first cycles on; from zero it would sit half a period of the fraction late.
+      // from the first cycles on. From zero it would sit half a period of the fraction late.
       accumulator1 <= 24'h800000;
       accumulator2 <= 24'd0;
       carry1_last  <= 1'b0;
@@ -114,7 +133,7 @@ module scarlo_mash #(
     end
 
   // Until the first edge after a hold the divider counts the integer part of the held word.
-  assign p = loaded ? program_bits : 4'(n_int_hold - 5'd16);
+  assign p = loaded ? program_bits : 4'(word_hold[28:24] - 5'd16);
 
 `ifndef SYNTHESIS
   // modulus range of the 2/3 chain

@@ -4,8 +4,8 @@
 
 module loop_filter_test;
 
-  localparam real KP = 6.95;
-  localparam real KI = 6.95 * 2.0 * 3.141592653589793 * 0.15e6 * 8.0e-9;
+  localparam real KP = 7.5;
+  localparam real KI = 7.5 * 2.0 * 3.141592653589793 * 0.15e6 * 8.0e-9;
   localparam real LAMBDA = 3.0 / 16.0;
 
   logic        clk = 1'b0;
@@ -22,6 +22,10 @@ module loop_filter_test;
 
   logic signed [3:0] phase_error;
   logic [9:0]        tune;
+  logic              ready;
+  logic [9:0]        tune_fast;
+  logic              ready_fast;
+  logic              checking_fast = 1'b0;
 
   scarlo_loop_filter filter (
       .clk                 (clk),
@@ -33,11 +37,43 @@ module loop_filter_test;
       .bandwidth           (bandwidth),
       .preset              (preset),
       .preset_load         (preset_load),
-      .ramp_step           (24'sd0),
+      .ramp_step           (28'sd0),
+      .jump                (28'sd0),
       .tune_override_enable(tune_override_enable),
       .tune_override       (tune_override),
       .phase_error         (phase_error),
+      /* verilator lint_off PINCONNECTEMPTY */
+      .integrator          (),
+      /* verilator lint_on PINCONNECTEMPTY */
+      .ready               (ready),
       .tune                (tune)
+  );
+
+  // a second filter whose reset values are a preset, g = 1.5 and bandwidth x0.5
+  scarlo_loop_filter #(
+      .PRESET_RESET   ({10'd400, 6'd0}),
+      .GAIN_RESET     (16'd1536),
+      .BANDWIDTH_RESET(2'd1)
+  ) filter_fast (
+      .clk                 (clk),
+      .rst_n               (rst_n),
+      .code                (code),
+      .run                 (run),
+      .polarity            (1'b0),
+      .gain                (16'd1536),
+      .bandwidth           (2'd1),
+      .preset              ({10'd400, 6'd0}),
+      .preset_load         (1'b0),
+      .ramp_step           (28'sd0),
+      .jump                (28'sd0),
+      .tune_override_enable(1'b0),
+      .tune_override       (10'd0),
+      /* verilator lint_off PINCONNECTEMPTY */
+      .phase_error         (),
+      .integrator          (),
+      /* verilator lint_on PINCONNECTEMPTY */
+      .ready               (ready_fast),
+      .tune                (tune_fast)
   );
 
   always #4000 clk = !clk;
@@ -116,6 +152,12 @@ module loop_filter_test;
     real sum;
 
     scale = bandwidth_scale(bandwidth);
+    // The first rising edge with run high applies the step of the code sampled on the edge before,
+    // so the model takes it first.
+    oriented   = polarity ? 7 - 2 * $countones(code) : 2 * $countones(code) - 7;
+    normalised = real'(oriented) * real'(gain) / 1024.0;
+    integrator = integrator + KI * scale * normalised;
+    iir        = iir + LAMBDA * (integrator + KP * scale * normalised - iir);
     @(negedge clk);
     run = 1'b1;
     for (int n = 0; n < cycles + 2; n++) begin
@@ -142,13 +184,14 @@ module loop_filter_test;
       #100;
       if (n >= 1 && n - 1 < cycles) begin
         expected   = pending;
-        difference = int'(tune) - expected;
+        difference = int'(checking_fast ? tune_fast : tune) - expected;
         if (difference < 0)
           difference = -difference;
         if (difference > worst_error)
           worst_error = difference;
         if (difference > 1) begin
-          $display("loop_filter_test: %s cycle %0d tune %0d expected %0d", name, n - 1, tune, expected);
+          $display("loop_filter_test: %s cycle %0d tune %0d expected %0d", name, n - 1,
+                   checking_fast ? tune_fast : tune, expected);
           failures++;
         end
       end
@@ -229,6 +272,41 @@ module loop_filter_test;
       @(negedge clk);
       check($sformatf("preset code 700 fraction %0d", $signed(preset_fractions[i])), tune == 10'd700);
     end
+
+    // ready falls with a new g and rises again within four cycles
+    code = 7'b0001111;
+    start(500, 16'd1024, 2'd0, 1'b0);
+    check("ready with settled products", ready == 1'b1);
+    @(negedge clk);
+    gain = 16'd2000;
+    #1;
+    check("ready cleared by a new g", ready == 1'b0);
+    repeat (4) @(posedge clk);
+    #100;
+    check("ready within four cycles of a new g", ready == 1'b1);
+    @(negedge clk);
+    bandwidth = 2'd3;
+    #1;
+    check("ready cleared by a new bandwidth", ready == 1'b0);
+    repeat (4) @(posedge clk);
+    #100;
+    check("ready within four cycles of a new bandwidth", ready == 1'b1);
+    run_sequence("step +3 at g 1.95 and bandwidth x1.5 straight after the products", 60, 0, 3);
+
+    // loop closed on the first edge after reset, on the reset values alone
+    @(negedge clk);
+    rst_n     = 1'b0;
+    gain      = 16'd1536;
+    bandwidth = 2'd1;
+    polarity  = 1'b0;
+    #1000 rst_n = 1'b1;
+    check("ready straight after reset", ready_fast == 1'b1);
+    check("tune at the reset preset", tune_fast == 10'd400);
+    integrator    = 400.0;
+    iir           = 400.0;
+    checking_fast = 1'b1;
+    run_sequence("step +5 closed straight after reset", 150, 0, 5);
+    checking_fast = 1'b0;
 
     $display("loop_filter_test: largest tune error %0d LSB", worst_error);
     $display("failures = %0d", failures);

@@ -25,6 +25,44 @@ module reset_test;
 
   scarlo_core dut (.*);
 
+  // a core whose reset values close the loop at a preset with no register write
+  logic [15:0] preset_rdata;
+  logic [4:0]  preset_band;
+  logic [9:0]  preset_tune;
+  logic [3:0]  preset_p;
+  logic        preset_div_hold;
+  logic        preset_pfd_rst;
+  logic        preset_bias_rst;
+  logic        preset_lock;
+  logic        preset_cal_fail;
+
+  scarlo_core #(
+      .BAND_RESET    (5'd20),
+      .PRESET_RESET  ({10'd300, 6'd0}),
+      .GAIN_RESET    (16'd1100),
+      .CONTROL_RESET (5'b11001),
+      .N_INT_RESET   (5'd28),
+      .N_FRAC_RESET  (24'hCCCCCD)
+  ) preset_dut (
+      .ref_clk  (ref_clk),
+      .div_clk  (div_clk),
+      .rst_n    (rst_n),
+      .vreg_ok  (1'b1),
+      .code     (code),
+      .reg_addr (4'd0),
+      .reg_wdata(16'd0),
+      .reg_we   (1'b0),
+      .reg_rdata(preset_rdata),
+      .band     (preset_band),
+      .tune     (preset_tune),
+      .p        (preset_p),
+      .div_hold (preset_div_hold),
+      .pfd_rst  (preset_pfd_rst),
+      .bias_rst (preset_bias_rst),
+      .lock     (preset_lock),
+      .cal_fail (preset_cal_fail)
+  );
+
   // clocks, div_clk unrelated to ref_clk
   always #4000 ref_clk = !ref_clk;
 
@@ -34,17 +72,19 @@ module reset_test;
   end
 
   // unknown outputs
-  logic [39:0] outputs;
-  logic [39:0] unknown_bits = 40'd0;
+  logic [79:0] outputs;
+  logic [79:0] unknown_bits = 80'd0;
   logic        checking = 1'b0;
   logic [15:0] p_seen = 16'd0;
   int          unknowns;
   int          problems = 0;
 
-  assign outputs = {reg_rdata, band, tune, p, div_hold, pfd_rst, bias_rst, lock, cal_fail};
+  assign outputs = {reg_rdata, band, tune, p, div_hold, pfd_rst, bias_rst, lock, cal_fail,
+                    preset_rdata, preset_band, preset_tune, preset_p, preset_div_hold, preset_pfd_rst,
+                    preset_bias_rst, preset_lock, preset_cal_fail};
 
   task automatic scan();
-    for (int i = 0; i < 40; i++)
+    for (int i = 0; i < 80; i++)
       if (outputs[i] === 1'bx || outputs[i] === 1'bz)
         unknown_bits[i] = 1'b1;
   endtask
@@ -68,6 +108,23 @@ module reset_test;
 
   always @(negedge pfd_rst)
     pfd_fall = $realtime;
+
+  // reference edges after rst_n rises, counted from 1, and the preset core's release
+  int  edge_count = 0;
+  real preset_hold_fall = -1.0;
+  real preset_pfd_fall = -1.0;
+
+  always @(posedge ref_clk)
+    if (rst_n && checking)
+      edge_count++;
+
+  always @(negedge preset_div_hold)
+    if (preset_hold_fall < 0.0)
+      preset_hold_fall = real'(edge_count);
+
+  always @(negedge preset_pfd_rst)
+    if (preset_pfd_fall < 0.0)
+      preset_pfd_fall = real'(edge_count) + (ref_clk ? 0.0 : 0.5);
 
   // register port
   task automatic write_register(input logic [3:0] address, input logic [15:0] data);
@@ -103,6 +160,14 @@ module reset_test;
     scan();
     #100000 rst_n = 1'b1;
 
+    // the preset core releases the divider on the third rising edge and the PFD half a cycle later
+    repeat (6) @(posedge ref_clk);
+    expect_value("preset core: rising edge of the divider release", int'(preset_hold_fall), 3);
+    expect_value("preset core: PFD release in half cycles", int'(2.0 * preset_pfd_fall), 7);
+    expect_value("preset core: band", int'(preset_band), 20);
+    expect_value("preset core: tune at the preset", int'(preset_tune), 300);
+    expect_value("preset core: bias fast start skipped", int'(preset_bias_rst), 0);
+
     // bias fast start
     repeat (40) @(posedge ref_clk);
     expect_value("bias_rst during fast start", int'(bias_rst), 1);
@@ -111,15 +176,16 @@ module reset_test;
     expect_value("div_hold before loop_enable", int'(div_hold), 1);
     expect_value("pfd_rst before loop_enable", int'(pfd_rst), 1);
 
-    // presets and channel 28.8, then close the loop
+    // presets and channel 28.8 with the calibration bypassed, then close the loop
+    write_register(4'd0, 16'h0010);
     write_register(4'd5, {10'd300, 6'd0});
     write_register(4'd1, {8'hCC, 3'd0, 5'd28});
     write_register(4'd2, 16'hCCCD);
-    write_register(4'd0, 16'h0100);
+    write_register(4'd0, 16'h0110);
     repeat (4) @(posedge ref_clk);
     tune_start = int'(tune);
     expect_value("tune at preset", tune_start, 300);
-    write_register(4'd0, 16'h0001);
+    write_register(4'd0, 16'h0011);
 
     // the divider stays held until the regulator is in regulation
     repeat (10) @(posedge ref_clk);
@@ -152,8 +218,30 @@ module reset_test;
       problems++;
     end
 
+    // N = 30.8 is refused and flagged until STATUS is read, and the channel stays
+    p_seen = 16'd0;
+    write_register(4'd1, {8'hCC, 3'd0, 5'd30});
+    write_register(4'd0, 16'h0111);
+    read_register(4'd12, status);
+    expect_value("refused after N = 30.8", int'(status[12]), 1);
+    read_register(4'd12, status);
+    expect_value("refused cleared by reading STATUS", int'(status[12]), 0);
+    write_register(4'd1, {8'hEC, 3'd0, 5'd29});
+    write_register(4'd0, 16'h0111);
+    read_register(4'd12, status);
+    expect_value("refused after N = 29.92 + 2^-8", int'(status[12]), 1);
+    write_register(4'd1, {8'hCC, 3'd0, 5'd28});
+    write_register(4'd0, 16'h0111);
+    read_register(4'd12, status);
+    expect_value("refused cleared by an accepted word", int'(status[12]), 0);
+    repeat (10) @(posedge div_clk);
+    if (p_seen[15] || p_seen[0] || p_seen[10:0] != 11'd0 || $countones(p_seen) < 2) begin
+      $display("reset_test: a refused word reached the divider, program values %b", p_seen);
+      problems++;
+    end
+
     // open the loop again
-    write_register(4'd0, 16'h0000);
+    write_register(4'd0, 16'h0010);
     repeat (4) @(posedge ref_clk);
     expect_value("div_hold after loop_enable cleared", int'(div_hold), 1);
     repeat (20) @(posedge ref_clk);

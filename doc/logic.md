@@ -1,71 +1,155 @@
 # SCARLO logic
 
-The logic closes the loop between the TDC and the tuning DAC and sets the divider modulus for every divider cycle. It is synthesisable SystemVerilog in rtl/ with scarlo_core as its top. Everything runs on ref_clk except the MASH, which runs on div_clk because each div_clk cycle is the cycle whose modulus it sets. This first version contains the registers, the start-up sequencer, the loop filter, the lock detector and the MASH. Band search, gain trim and the chirp ramp are not built yet, but their register addresses and state codes are reserved.
+The logic closes the loop between the TDC and the tuning DAC, sets the divider modulus for every divider cycle, finds the band and trims the loop gain at start-up, and runs the chirp ramp. It is synthesisable SystemVerilog in rtl/ with scarlo_core as its top. Everything runs on ref_clk except the MASH, the chirp ramp and one side of the frequency counter, which run on div_clk because each div_clk cycle is the cycle whose modulus they set.
 
 | Module | Clock | Function |
 | --- | --- | --- |
-| scarlo_registers | ref_clk | register port, channel word holding register, status |
-| scarlo_sequencer | ref_clk | bias fast start, divider and PFD release, filter enable |
+| scarlo_registers | ref_clk | register port, channel word with its range check, status |
+| scarlo_sequencer | ref_clk | bias fast start, supply and clock waits, band search, acquisition, gain trim, tracking |
+| scarlo_multiplier | ref_clk | shift-and-add multiplier for the calibration arithmetic |
+| scarlo_frequency_counter | both | div_clk edges counted in a ref_clk window, read back by handshake |
 | scarlo_loop_filter | ref_clk | gain normalisation, PI, IIR pole, tuning code |
 | scarlo_lock_detect | ref_clk | lock and loss of lock |
+| scarlo_chirp | ref_clk | chirp periods, settings held for div_clk, ramp feed-forward |
+| scarlo_ramp | either | one chirp period of channel offset (div_clk for the MASH, ref_clk as the shadow) |
 | scarlo_mash | div_clk | MASH 1-1 with dither, divider program bits |
 | scarlo_reset_sync, scarlo_sync | both | reset release and two-flop synchronisers |
 | scarlo_cosim | both | d_cosim wrapper with one input and one output vector |
 
 ## Normal operation
 
-After reset, bias_rst stays high for 64 reference cycles while the divider and the PFD are held. Setting the fast-start skip bit ends this at once; the loop bench uses it because its operating point is already settled. The sequencer then waits in HOLD with the filter frozen at its preset, so tune equals the preset code. Software writes the channel word and applies it, writes the presets and sets loop_enable. Once the synchronised vreg_ok is also high, div_hold is released on a rising edge of ref_clk and pfd_rst on the falling edge after it, so the PFD starts measuring halfway between reference edges. The filter starts two cycles later, with the first code that the running PFD has produced. The loop therefore closes at the later of the loop_enable write and the end of the fast start, about 66 cycles (0.53 us) after rst_n rises, and never while vreg_ok is low. Clearing loop_enable holds the divider and the PFD again and freezes the filter where it is.
+After reset, bias_rst stays high for 64 reference cycles (0.5 us) while the divider and the PFD are held. The sequencer then waits in HOLD until loop_enable is set. Writing the channel word and then CONTROL with loop_enable and apply is all that software has to do. The sequencer waits for vreg_ok, releases the divider at the integer part of the channel and checks that div_clk runs, then searches the band, closes the loop and trims its gain, and finally tracks the channel with lock asserted. With the typical model parameters (tests/cases/model_typical.params) the logic bench sees lock 31.6 to 37.1 us after the reset over its cold-start cases, within the specification's 40 us (lock_29_4: 32.8 us). These figures come from the logic bench in Icarus around the real-number model, not from transistors.
+
+| Step | State | What happens | Time in the logic bench |
+| --- | --- | --- | --- |
+| Bias fast start | BIAS_RESET | bias_rst high for 64 cycles, skipped with the fast-start bit | 0.5 us |
+| Supply | WAIT_SUPPLY | wait for the synchronised vreg_ok, timeout 2048 cycles (16.4 us) | 1.24 us in the model |
+| Clock | WAIT_CLOCK | divider released at {N_int, 0}, tune at 512, one handshake through div_clk, timeout 256 cycles | 0.3 us in the model |
+| Band search | BAND_SEARCH | five binary decisions and one neighbour count, each 32 cycles of settling and a 256-cycle count | 14.1 us |
+| Acquisition | ACQUIRE | integrator preset from the count, divider held and released, 4.5 us after the TDC last saturated, then a 256-cycle average of the integrator | 7 to 9 us |
+| Gain trim | GAIN_TRIM | channel stepped by 1/32 with its nominal code change fed forward, settle again, second average, gain arithmetic | 7.6 us |
+| Tracking | TRACK | back to the channel with the trimmed gain, lock after a 64-cycle window | 0.5 us to lock |
+
+### Band search
+
+The frequency counter counts div_clk edges while a 256-cycle ref_clk window is open. The window level passes a two-flop synchroniser into div_clk, so its start and end are delayed alike, and the count is read only after a request toggle has been answered by an acknowledge toggle from div_clk. The divider runs at the integer part N_int during the search, so one count is N_int / 2.048 us, about 14.2 MHz. Each decision compares
+
+x = 256 N - count x N_int
+
+with zero. x is in units of N with 24 fractional bits. A positive x means that the band is slower than the channel, and because band 31 is the fastest band, the bit under trial is then kept. After bits 4 to 0 the search also counts the neighbour of the last trial on the other side of the channel, and the band with the smaller |x| is kept. The search is aimed at the channel, or at the centre N + step x length / 2 when a chirp shape is programmed.
+
+The kept band must have |x| of at most 72 (35 MHz, half the varactor span less margin), whatever band it is, or the sequencer goes to FAILED.
+
+### Acquisition and gain trim
+
+The first point is half a trim step from the channel, on the side away from the range centre (N = 29.36), and the second half a step on the other side, so the two points straddle the channel. The integrator preset is 512 + 625/128 x x1 codes, where x1 is x at the first point, which is the code change for the count's frequency error at the nominal 100 kHz per code. The divider is held, the MASH restarts at the first point's word, and the divider is released on a rising edge of ref_clk with the PFD half a cycle later, exactly as in the bypass sequence below.
+
+The settle counter restarts whenever the TDC is saturated. When it reaches 563 cycles (4.5 us) the integrator is summed over 256 cycles. The second point is 1/32 away (3.9 MHz, about 39 codes). Its word goes to the MASH, and two cycles later the nominal code change of 39.0625 codes is added to both the integrator and the IIR state at once, so the TDC sees only the error of the estimate. If the first average and a move of up to 78 codes (an oscillator at half its nominal gain) would cross the tuning DAC's mid-scale step between codes 511 and 512, the step goes the other way. The same settle and average follow.
+
+The averages give the oscillator gain ratio and the loop's normalisation:
+
+| Quantity | Arithmetic |
+| --- | --- |
+| integrator move d | (sum2 - sum1) / 256, in 1/65536 code, oriented so that a working loop gives d > 0 |
+| oscillator gain ratio, K_nominal / K_measured x 1024 | d x 26844 / 2^26 (d / 39.0625 codes) |
+| N / 29.4 x 2^15 | channel x 35666 / 2^29 |
+| trimmed gain g | ratio x (N / 29.4) / 2^15 |
+| feed-forward for a channel move of D (2^-24 of N) | D x 1250 x ratio / 2^18, in 1/65536 code |
+
+The multiplications, and the one for the preset from the count, run on one shift-and-add multiplier, 24 cycles each. If d is not positive or the ratio lies outside 465 to 2275 (a measured oscillator gain outside 0.45 to 2.2 of nominal, half to twice with 10% allowed for the trim's own error), the sequencer goes to FAILED. Otherwise the MASH returns to the channel, the filter takes g, and two cycles later the feed-forward for the move from the second point to the channel is added to the integrator and the IIR state.
+
+### Tracking, loss of lock and failure
+
+Lock is set at the end of a 64-cycle window whose sum of s lies inside -63 to +63 (mean under 50 ps), and cleared on the 16th saturated TDC cycle in a row, of either sign. Both act only in tracking. Loss of lock sends the sequencer back to WAIT_CLOCK and so to a new search, and so does an applied channel. In FAILED the divider and the PFD are held, the filter is frozen, lock stays low and cal_fail high. FAILED is entered when:
+
+- vreg_ok, the div_clk handshake or a count's handshake times out,
+- the kept band's |x| exceeds 72,
+- the gain trim's ratio is not positive or lies outside 465 to 2275,
+- the settle counter has not reached 563 cycles within 2048 cycles twice (two failed acquisitions).
+
+The sequencer leaves FAILED when loop_enable is cleared or a channel is applied. Clearing loop_enable holds the divider and the PFD from any state and freezes the filter where it is.
+
+| State code | Name |
+| --- | --- |
+| 0 | BIAS_RESET |
+| 1 | HOLD |
+| 2 | BAND_SEARCH |
+| 3 | ACQUIRE |
+| 4 | GAIN_TRIM |
+| 5 | TRACK |
+| 6 | FAILED |
+| 7 | WAIT_SUPPLY |
+| 8 | WAIT_CLOCK |
+
+### Chirp
+
+A chirp is programmed with CHIRP_STEP (a signed fraction step per divider cycle, in 2^-24 of N), CHIRP_LENGTH (divider cycles of the ramp) and CHIRP_MODE. The specification's chirp of 40 MHz in 50 us is a step of 859 for 6250 cycles. While tracking with the run bit set, scarlo_chirp starts one period after another. It copies the settings into registers that stay still for the period and toggles a start flag, which div_clk synchronises before its scarlo_ramp starts. The ramp adds step to the channel offset for length cycles and then returns. A triangle runs down at the same slope, and a sawtooth returns at the CHIRP_MODE return slope (4 MHz/us at reset) and lands on zero exactly. The MASH adds the offset to the applied word every cycle, and a carry out of the fraction moves the integer part, so a chirp across N = 29 keeps the MASH state.
+
+A shadow scarlo_ramp on ref_clk, started two cycles after the toggle, follows the same sequence. For each cycle it adds the step's code change, step x 1250 x ratio / 2^18, to the integrator (the ramp feed-forward), and the return's code change while the sawtooth returns. The last, partial return step gets none. With calibration bypass the GAIN register stands in for the ratio, which puts the N / 29.4 factor (within 2%) into the estimate. After each period the control waits 8 cycles and starts the next while run is set. An applied channel, a hold or a restart of the MASH stops the div_clk ramp, and leaving tracking stops the shadow.
+
+In the logic bench three such chirps from N = 29.2, calibrated at their centre, kept lock and band with at most one saturated TDC cycle in a row (chirps case).
+
+## Starting in lock without register writes
+
+scarlo_core and scarlo_cosim take the reset values of the registers as parameters, so that a co-simulation built with `-G` overrides (vlnggen passes Verilator options) starts in lock at a preset with no register write.
+
+| Parameter | Default | Register |
+| --- | --- | --- |
+| BAND_RESET | 16 | BAND |
+| PRESET_RESET | 512 x 64 | PRESET, also the integrator and IIR state and tune at reset |
+| GAIN_RESET | 1024 | GAIN |
+| BANDWIDTH_RESET | 0 | BANDWIDTH |
+| CONTROL_RESET | 0 | CONTROL bits 4 to 0 |
+| N_INT_RESET | 29 | N_WORD, applied channel |
+| N_FRAC_RESET | 0x666666 | N_WORD and FRAC_LOW, applied channel |
+
+With CONTROL_RESET = 0x19 (loop_enable, fast-start skip and calibration bypass) the sequencer leaves reset in HOLD with bias_rst low, the filter's gain products are built from GAIN_RESET and BANDWIDTH_RESET at reset and so are ready, and vreg_ok is synchronised from the release of rst_n itself. Counting the rising edges of ref_clk from the first one after rst_n rises as edge 1:
 
 | ref_clk edge | Event |
 | --- | --- |
-| k (rising) | div_hold falls, state becomes TRACK |
-| k + 1/2 (falling) | pfd_rst falls |
-| k + 1 (rising) | first reference edge measured by the PFD |
-| k + 3/2 (falling) | comparators strobe and hold code for the cycle |
-| k + 2 (rising) | code counted and sampled, filter steps selected |
-| k + 3 (rising) | integrator, IIR state and tune updated for the first time |
+| 2 (rising) | the logic's reset is released, vreg_ok_sync is high if vreg_ok was |
+| 3 (rising) | div_hold falls, state becomes TRACK |
+| 3.5 (falling) | pfd_rst falls |
+| 4 (rising) | first reference edge measured by the PFD |
+| 4.5 (falling) | comparators strobe and hold code for the cycle |
+| 5 (rising) | code counted and sampled, filter steps selected |
+| 6 (rising) | integrator, IIR state and tune updated for the first time |
+
+The reset test checks the divider release on edge 3 and the PFD release on the falling edge after it, and the logic bench's closed_after_reset case runs such a core around the model (band 19, code 473, N = 29.5723) to lock. vreg_ok must be high when rst_n rises for this timing, otherwise the release follows two edges after vreg_ok rises.
 
 In steady operation a PFD event at rising edge n moves tune at edge n + 2. With the DAC pole this is the three-cycle loop delay that the gains were designed for.
 
 ## Register map
 
-Registers are written on a rising edge of ref_clk while reg_we is high. reg_rdata is registered, so it shows the register selected by reg_addr one cycle later. Reserved addresses read 0 and ignore writes.
+Registers are written on a rising edge of ref_clk while reg_we is high. reg_rdata is registered, so it shows the register selected by reg_addr one cycle later. Address 11 is reserved, reads 0 and ignores writes.
 
 | Address | Name | Bits | Reset | Meaning |
 | --- | --- | --- | --- | --- |
-| 0 | CONTROL | [0] loop_enable, [1] polarity, [2] tune override enable, [3] fast-start skip, [8] apply | 0 | apply is write-only and reads 0 |
-| 1 | N_WORD | [4:0] N_int, [15:8] fraction[23:16] | 29, 0x66 | integer part must be 28 or 29 |
-| 2 | FRAC_LOW | [15:0] fraction[15:0] | 0x6666 | N = N_int + fraction / 2^24 |
-| 3 | BAND | [4:0] band | 16 | driven straight to band[4:0] |
+| 0 | CONTROL | [0] loop_enable, [1] polarity, [2] tune override enable, [3] fast-start skip, [4] calibration bypass, [8] apply | CONTROL_RESET | apply is write-only and reads 0 |
+| 1 | N_WORD | [4:0] N_int, [15:8] fraction[23:16] | N_INT_RESET, N_FRAC_RESET | takes effect on apply |
+| 2 | FRAC_LOW | [15:0] fraction[15:0] | N_FRAC_RESET | N = N_int + fraction / 2^24 |
+| 3 | BAND | [4:0] band | BAND_RESET | used with calibration bypass |
 | 4 | TUNE_FORCE | [9:0] tuning code | 512 | forced on tune while enabled |
-| 5 | PRESET | [15:6] code, [5:0] signed fraction in 1/64 LSB | 0x8000 | loads integrator and IIR state when written |
-| 6 | GAIN | [15:0] g, 1.0 = 1024 | 1024 | gain normalisation |
-| 7 | BANDWIDTH | [1:0] setting | 0 | scales Kp and Ki together |
-| 8 to 10 | | | | reserved for chirp step, length and mode |
-| 11 | | | | reserved |
-| 12 | STATUS | [3:0] state, [8:4] band, [9] lock, [10] cal_fail, [11] vreg_ok | | read only |
+| 5 | PRESET | [15:6] code, [5:0] signed fraction in 1/64 LSB | PRESET_RESET | with calibration bypass, loads integrator and IIR state when written and when the bypass is switched on |
+| 6 | GAIN | [15:0] g, 1.0 = 1024 | GAIN_RESET | gain normalisation with calibration bypass |
+| 7 | BANDWIDTH | [1:0] setting | BANDWIDTH_RESET | scales Kp and Ki together |
+| 8 | CHIRP_STEP | [15:0] signed step per divider cycle, 2^-24 of N | 0 | |
+| 9 | CHIRP_LENGTH | [15:0] divider cycles of the ramp | 0 | |
+| 10 | CHIRP_MODE | [1:0] shape (0 off, 1 sawtooth, 2 triangle), [2] run, [15:4] return step in 16 x 2^-24 of N per cycle | 268 << 4 | 268 is 4.0 MHz/us |
+| 12 | STATUS | [3:0] state, [8:4] band, [9] lock, [10] cal_fail, [11] vreg_ok, [12] refused | | read only; reading it clears refused |
 | 13 | TUNE | [9:0] tune | | read only |
-| 14, 15 | | | | reserved for the search count and the trimmed gain |
+| 14 | SEARCH_COUNT | [9:0] latest band-search count | 0 | read only |
+| 15 | TRIMMED_GAIN | [15:0] g from the gain trim, 1.0 = 1024 | 1024 | read only |
 
-The reset channel word is N = 29.4 (3.675 GHz). Writing N_WORD and FRAC_LOW changes only the ref_clk copy. Writing CONTROL with bit 8 set copies the word into a holding register and toggles a flag, which div_clk synchronises before the MASH loads the word. Keep at least four reference cycles between applies, because the holding register must stay still until the MASH has taken it. While the divider is held the MASH is held in restart: its accumulators are cleared (the first to one half, which centres the divider's phase error from the first cycles), p gives the held word's integer part, and the first div_clk edge after the release loads the held word directly. The MASH takes the reference-side reset, because div_clk is stopped whenever that reset is released.
+The channel word is written to N_WORD and FRAC_LOW in either order and applied by writing CONTROL with bit 8 set. The apply is refused when N_int is not 28 or 29 or the word lies outside 28.8 to 29.92 (each rounded to the nearest word, 0x1CCCCCCD to 0x1DEB851F). A refused apply drops the whole CONTROL write and sets refused, which stays set until STATUS is read or a word is accepted. For example N = 30.8 is refused, and so is 29.92 + 2^-8. Note that writing CONTROL with the apply bit also writes its other bits, so the apply of a new channel is normally written together with loop_enable.
+
+Without calibration bypass an applied channel restarts the band search from WAIT_CLOCK (unless the loop is not enabled, when it waits for loop_enable), and band, integrator and gain come from the sequencer. With calibration bypass the band is BAND, the integrator comes from PRESET, the gain is GAIN, there is no search and no trim, and an applied word goes to the MASH at once through a holding register and a toggle, which div_clk synchronises before the MASH loads the word. Keep at least four reference cycles between applies. While the divider is held the MASH is held in restart: its accumulators are cleared (the first to one half, which centres the divider's phase error from the first cycles), p gives the held word's integer part, and the first div_clk edge after the release loads the held word directly. The MASH takes the reference-side reset, because div_clk is stopped whenever that reset is released.
 
 The preset is a tuning code plus a signed fraction, for example 0x4B00 is code 300 with no fraction. The fraction range of -32/64 to +31/64 keeps the rounded tune at exactly the written code.
 
-The polarity bit says which way the varactor tunes. With polarity 0 (the reset value) a higher code gives a higher frequency, and a positive TDC value (divider late, oscillator slow) raises the code. Set it to 1 if the drawn varactor lowers the frequency with a higher code.
+The polarity bit says which way the varactor tunes. With polarity 0 (the reset value) a higher code gives a higher frequency, and a positive TDC value (divider late, oscillator slow) raises the code. Set it to 1 if the varactor lowers the frequency with a higher code. The search, the preset from the count and every feed-forward take the same bit.
 
 When the tune override is enabled, tune takes the override code on the next edge and the filter state is frozen, so that it does not wind up while the loop is open.
-
-| State code | Name | Used now |
-| --- | --- | --- |
-| 0 | BIAS_RESET | yes |
-| 1 | HOLD | yes |
-| 2 | BAND_SEARCH | reserved |
-| 3 | ACQUIRE | reserved |
-| 4 | GAIN_TRIM | reserved |
-| 5 | TRACK | yes |
-| 6 | FAILED | reserved |
-
-cal_fail is driven low in this version.
 
 ## Loop filter
 
@@ -74,44 +158,46 @@ The comparator code is turned into s = 2c - 7, where c is the number of ones amo
 | Step | Equation |
 | --- | --- |
 | normalisation | e = s g / 1024 |
-| integrator | I[n] = I[n-1] + Ki e + ramp, clamped to the tuning range |
-| IIR | y[n] = y[n-1] + (3/16)(I[n-1] + Ki e + Kp e - y[n-1]) |
+| integrator | I[n] = I[n-1] + Ki e + ramp + jump, clamped to the tuning range |
+| IIR | y[n] = y[n-1] + (3/16)(I[n-1] + Ki e + Kp e - y[n-1]) + jump |
 | output | tune = y rounded to an integer, saturated to 0 and 1023 |
 
-The IIR takes the integrator sum before the clamp, and the proportional sum itself is not clamped. The two differ from the clamped values only while the integrator sits at a rail, where tune is saturated anyway. The ramp feed-forward enters the integrator and so reaches the IIR one cycle later. It is tied to 0 until the chirp ramp is built.
+The IIR takes the integrator sum before the clamp, and the proportional sum itself is not clamped. The two differ from the clamped values only while the integrator sits at a rail, where tune is saturated anyway. The chirp's ramp feed-forward enters the integrator and so reaches the IIR one cycle later. The sequencer's one-off code changes (the trim step and the return to the channel) enter both as jump, because through the IIR alone the oscillator would lag the divider by about five cycles and the TDC would saturate.
 
 | BANDWIDTH | Scale | Kp (LSB per 50 ps unit) | Ki (LSB per unit per cycle) |
 | --- | --- | --- | --- |
-| 0 | 1.0 | 6.95 | 0.0524 |
-| 1 | 0.5 | 3.475 | 0.0262 |
-| 2 | 0.75 | 5.21 | 0.0393 |
-| 3 | 1.5 | 10.43 | 0.0786 |
+| 0 | 1.0 | 7.5 | 0.0566 |
+| 1 | 0.5 | 3.75 | 0.0283 |
+| 2 | 0.75 | 5.625 | 0.0424 |
+| 3 | 1.5 | 11.25 | 0.0848 |
 
-The integral zero stays at 0.15 MHz in every setting. With 100 kHz per tuning LSB, setting 0 gives 13.9 kHz of output per ps of phase error.
+The integral zero stays at 0.15 MHz in every setting. With 100 kHz per tuning LSB, setting 0 gives 15.0 kHz of output per ps of phase error. The plan's 6.95 LSB per unit put the bandwidth at 0.91 MHz at nominal gain once three cycles of delay and the DAC pole were counted, and at 0.77 MHz at gain x0.85. At 7.5 the loop equations give 0.83, 0.99 and 1.15 MHz at x0.85, x1 and x1.15, with at most 1.6 dB of peaking, so the window of 0.8 to 1.2 MHz is centred on the gain spread left after trim.
 
-The integrator and the IIR state are tuning LSBs with 16 fractional bits, which is 26 bits for the integrator and 30 signed bits for the IIR. Both carry an extra half LSB, so that the integer part of the IIR state is already the rounded tuning code. The products of Kp and Ki with g are formed one bit of g per cycle, and the steps for |s| = 1, 3, 5 and 7 are then tabulated. A new g or bandwidth setting is therefore in use about 20 cycles after it is written, and the old one stays in use until then. g can be up to 64 (0xFFFF) without overflow.
+The integrator and the IIR state are tuning LSBs with 16 fractional bits, which is 26 bits for the integrator and 30 signed bits for the IIR. Both carry an extra half LSB, so that the integer part of the IIR state is already the rounded tuning code. The products of Kp and Ki with g are formed from the high byte of g in one cycle and the low byte in the next, and the steps for |s| = 1, 3, 5 and 7 are tabulated in a third. A change of g or bandwidth clears ready in the same cycle, and ready is high again four cycles after the write. The old products stay in use until then. At reset the products of GAIN_RESET and BANDWIDTH_RESET are loaded directly, so ready is high from the reset on. g can be up to 64 (0xFFFF) without overflow. With calibration bypass the loop closes only with ready high.
 
 The code input is counted and used to select the filter steps before the sampling flop. The comparators switch shortly after the falling edge of ref_clk and hold for the cycle, so this logic has about half a reference cycle, and the synthesis constraints must give code an input delay of half a cycle plus the comparator delay. The cycle from the sampling flop to tune contains one multi-operand sum and the saturation.
 
-## Lock detector
-
-| Condition | Effect |
-| --- | --- |
-| a 64-cycle window with the sum of s inside -63 to +63 (mean under 50 ps) | lock set |
-| 16 cycles in a row with c = 0 or c = 7 | lock cleared |
-| filter not running | lock cleared, window restarted |
-
-Lock therefore has hysteresis. A steady error of one unit (50 ps) does not set lock, and only TDC saturation clears it.
-
 ## MASH 1-1
 
-Two 24-bit accumulators work modulo 2^24. The first adds the fraction and one LSB of dither from a 23-bit LFSR (x^23 + x^18 + 1). The second accumulates the first accumulator's registered value, and the first stage's carry is delayed one cycle to match, so y = c1 + c2[n] - c2[n-1] is the usual MASH 1-1 sequence one cycle later and the two 24-bit adders work side by side. y lies in -1 to +2, the modulus is N_int + y and p = modulus - 16 is registered on the rising edge of div_clk.
+Two 24-bit accumulators work modulo 2^24. The first adds the fraction of the word in use (the applied word plus the chirp offset) and one LSB of dither from a 23-bit LFSR (x^23 + x^18 + 1). The second accumulates the first accumulator's registered value, and the first stage's carry and the word's integer part are delayed one cycle to match, so y = c1 + c2[n] - c2[n-1] is the usual MASH 1-1 sequence one cycle later and the two 24-bit adders work side by side. Without the delay of the integer part, every change of N_int (a trim point or a chirp across N = 29) would add or drop one oscillator period. y lies in -1 to +2, the modulus is N_int + y and p = modulus - 16 is registered on the rising edge of div_clk. An integer channel with no chirp offset clears both accumulators and stops the dither, so it divides by N_int every cycle.
 
 The modulus must stay within 27 to 31. Icarus and other simulators check this with an immediate assertion that calls $error. Under Verilator the check prints a line beginning with `%Error: scarlo_mash` instead, for the reason given under co-simulation, and benches must search their output for it.
 
+## Clock domains
+
+Only these signals cross between ref_clk and div_clk:
+
+| Signal | Direction | Crossing |
+| --- | --- | --- |
+| apply toggle, held word | to div_clk | toggle through two flops, word read after it and held still |
+| chirp start toggle, held chirp settings | to div_clk | toggle through two flops, settings held for the period |
+| count window level, count request toggle | to div_clk | two flops each |
+| count acknowledge toggle | to ref_clk | two flops, count read after it while it stands still |
+| div_hold | to div_clk | asynchronous restart, div_clk is stopped around it |
+
 ## Co-simulation
 
-scarlo_cosim wraps scarlo_core with one 32-bit input vector and one 24-bit output vector, because vlnggen orders separate ports by its own rules. The shim that ngspice compiles into the library sets and tests port bits with an int shift, so neither vector may be wider than 32 bits. reg_rdata is left out for that reason, and the status is seen on the lock, band and tune outputs instead.
+scarlo_cosim wraps scarlo_core with one 32-bit input vector and one 24-bit output vector, because vlnggen orders separate ports by its own rules. The shim that ngspice compiles into the library sets and tests port bits with an int shift, so neither vector may be wider than 32 bits. reg_rdata is left out for that reason, and the status is seen on the lock, band and tune outputs instead. Its parameters are those of scarlo_core, as plain Verilog parameters.
 
 The first node listed for a vector in the d_cosim instance is its most significant bit.
 
@@ -144,7 +230,7 @@ mkdir -p build/cosim
 cd build/cosim && rm -f scarlo_cosim.so && ngspice vlnggen -- --x-initial-edge -j 2 --top-module scarlo_cosim ../../rtl/scarlo_cosim.v ../../rtl/*.sv && test -f scarlo_cosim.so
 ```
 
-vlnggen names the library after the first .v file, so the wrapper must stay plain Verilog and come first. It returns 0 even when Verilator fails, which is why the command ends with a test for the library. A deck run from the repository root names it as
+and with reset presets by adding, for example, `-GCONTROL_RESET=25 -GBAND_RESET=19 -GPRESET_RESET=30272` after `--x-initial-edge`. vlnggen names the library after the first .v file, so the wrapper must stay plain Verilog and come first. It returns 0 even when Verilator fails, which is why the command ends with a test for the library. A deck run from the repository root names it as
 
 ```
 .model scarlo d_cosim(simulation="build/cosim/scarlo_cosim.so" delay=100p)
@@ -156,7 +242,7 @@ Verilator is a two-state simulator and starts with every flop at zero. Without -
 
 A $error or $fatal inside the co-simulated logic hangs ngspice. Verilator's error count takes a lock in a simulation context that the ngspice shim has already freed, and the process then waits for ever. This is why the MASH prints its range error instead.
 
-benches/cosim_smoke.sp checks the build. It drives both clocks from pulse sources, writes a preset of 300, the channel word 28.8 and loop_enable from tests/cases/cosim_smoke.vec, and holds the code one unit above mid-scale and then one unit below. It prints the bias release time, the delay from div_hold to pfd_rst (4 ns), tune at the preset and after each half (300, 309 and 292) and the mean modulus (28.81 over 111 divider cycles). It runs in about 2 s.
+benches/cosim_smoke.sp checks the build. It drives both clocks from pulse sources, writes a preset of 300, the channel word 28.8 and loop_enable from tests/cases/cosim_smoke.vec, and holds the code one unit above mid-scale and then one unit below. Because the calibration bypass bit is not set in that stimulus, the logic now runs its calibration there instead of closing the loop on the preset, and the deck reads tune 512 throughout (see the open items).
 
 ## Tests
 
@@ -164,8 +250,39 @@ benches/cosim_smoke.sp checks the build. It drives both clocks from pulse source
 | --- | --- | --- |
 | lint | `verilator --lint-only -Wall --top-module scarlo_core rtl/*.sv` | no warnings |
 | synthesis | `yosys -p "read_slang rtl/*.sv; synth -top scarlo_core"` | reads and maps |
-| reset | `iverilog -g2012 -o build/icarus/reset_test.vvp -s reset_test rtl/*.sv tb/reset_test.sv && vvp -n build/icarus/reset_test.vvp` | no output bit X or Z from reset onwards, start-up sequence and its wait for vreg_ok, PFD release 4 ns after the divider, lock set and cleared |
-| loop filter | `iverilog -g2012 -o build/icarus/loop_filter_test.vvp -s loop_filter_test rtl/*.sv tb/loop_filter_test.sv && vvp -n build/icarus/loop_filter_test.vvp` | tune within 1 LSB of the equations in real arithmetic, sign, polarity, saturation, override |
-| MASH | `iverilog -g2012 -o build/icarus/mash_test.vvp -s mash_test rtl/*.sv tb/mash_test.sv && vvp -n build/icarus/mash_test.vvp` | mean modulus within 1e-4 of N over 2^16 cycles, moduli 27 to 31, phase swing under two periods, word taken only on apply |
+| reset | `make -s logic-reset` (first part) | no output bit X or Z from reset onwards on two cores, one of them with reset presets; start-up sequence and its wait for vreg_ok; PFD release 4 ns after the divider; divider release of the preset core on edge 3; lock set and cleared; N = 30.8 and 29.92 + 2^-8 refused, refused cleared by a STATUS read and by an accepted word |
+| loop filter | tb/loop_filter_test.sv | tune within 1 LSB of the equations in real arithmetic, sign, polarity, saturation, override, ready falling with a new g or bandwidth and back within four cycles, a filter closed straight after reset on its reset values |
+| MASH | tb/mash_test.sv | every program value against a reference MASH model, mean modulus within 1e-4 of N over 2^16 cycles, moduli 27 to 31, phase swing under two periods and under 0.5 periods rms, no tone at fractions 1/256, 3/256, 129/256 and 255/256 (share of the modulus variance that repeats every 512 cycles under 0.05, against 1.0 for the reference without dither), a ramp across N = 29 that leaves the phase within 0.3 periods, word taken only on apply, integer channels |
+| lock detector | tb/lock_detect_test.sv | lock on exactly the 64th cycle of a window summing to 0 or +-62 and never for +-64 or -66, loss on exactly the 16th saturated cycle of either sign or of mixed signs, nothing while disarmed |
+| chirp ramp | tb/ramp_test.sv | sawtooth peak, return slope and period, landing on zero; triangle down at the same slope for a falling step; no period without a shape; stop clears the offset |
+| logic bench | `make -s logic-bench` | the cases below, around the real-number model |
+| planted bugs | `make logic-faults` (tests/test_logic_faults.py) | every tests/faults/logic-*.patch makes the Icarus tests fail, and the clean copy passes |
 
-The reset test prints `reset_unknowns = N` and the other two print `failures = N`. Each exits with status 1 on any failure.
+`make logic` runs the lint, the synthesis check, `logic-reset` and then the four unit tests. Every recipe keeps the test's exit status through its output filter, so a failing test fails the target. The unit tests print `failures = N`, and each exits with status 1 on any failure.
+
+### Logic bench
+
+tb/logic_bench.sv wires scarlo_core to scarlo_analog_model (model/) at the typical parameters and runs one case per vvp run, so that every case starts from a cold model. `make -s logic-reset`, which the sign-off bench `logic` runs, prints reset_unknowns from the reset test and then, for the logic bench, each case with pass or fail, `failures = N` and `cases = N`. A case passes only if it says so, vvp ends normally and the model printed no error. The target fails if the model, its parameter file or the bench is missing or does not compile.
+
+| Case | Checks |
+| --- | --- |
+| lock_28_8, lock_29_4, lock_29_92 | cold start: lock within 40 us of reset, cal_fail low, no loss of lock outside tracking, frequency within 50 kHz of N x 125 MHz, tune inside 100 to 924, trimmed gain within 5% of the model's own slope, no saturated run over 2 cycles in tracking |
+| search_phase_a, search_phase_b | the same at N = 29.023 at two count phases: the second has every band 7.1 MHz (half a count) faster, which moves each count against its window (the oscillator's start phase, seeds 2 and 3, moves it by only 3%) |
+| failed_search | every band 300 MHz fast: cal_fail set, lock never asserted, loop held open, state FAILED |
+| div_clk_stopped | cal_fail from the div_clk timeout, lock never asserted |
+| vreg_ok_late | vreg_ok 8 us after the fast start: divider held meanwhile, no failure, lock afterwards |
+| trim_gain_half, trim_gain_double | cold start with the oscillator gain x0.5 and x2 (x1 is lock_29_4) |
+| loss_of_lock_positive, loss_of_lock_negative | reference stepped by +-2 ns in lock: lock falls after exactly 16 saturated codes of the step's sign, search restarts |
+| channel_write | a new channel in lock restarts the search within 3 cycles and locks at the new frequency |
+| chirps | three 40 MHz, 50 us sawtooth chirps keep lock and band, at most 2 saturated cycles in a row |
+| refused_30_8 | N = 30.8 in lock is refused and flagged, the channel and lock stay |
+| integer_from_fraction | N = 29 applied from 28.9 locks with modulus 29 on 2000 divider cycles in a row |
+| closed_after_reset | a core with CONTROL_RESET = 0x19 and presets: divider released on edge 3 with the products ready, lock within 10 us, band kept |
+
+In the last run of `make -s logic-bench` every one of the 17 cases passed, in about 1 CPU minute.
+
+## Open items
+
+- tests/cases/cosim_smoke.vec was written for the first version, where loop_enable alone closed the loop on the preset. Its two CONTROL writes need the calibration bypass bit (0x0110 and 0x0011 instead of 0x0100 and 0x0001). With that change a hand run of benches/cosim_smoke.sp on a scratch copy gave 300, 309 and 292 for tune, 4 ns from div_hold to pfd_rst and a mean modulus of 28.8002 again.
+- The logic has not been through the OpenROAD flow yet. The widest single-cycle paths of the sequencer are the count comparison (a 40-bit subtraction after a 10 x 5-bit product) and the trim's 36-bit difference. Both change only at the end of a count or an average, so they can be registered in stages if the flow shows negative slack. Yosys maps the whole logic to about 15200 generic cells.
+- The last partial step of a sawtooth return gets no feed-forward, which leaves up to one return step's code change (about 0.3 codes) for the loop to remove.
