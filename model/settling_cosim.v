@@ -1,5 +1,13 @@
 // Logic and behavioural divider in one d_cosim library, for the loop's settling run
-module settling_cosim (
+module settling_cosim #(
+    parameter BAND_RESET = 16,
+    parameter PRESET_RESET = 512 * 64,
+    parameter GAIN_RESET = 1024,
+    parameter BANDWIDTH_RESET = 0,
+    parameter CONTROL_RESET = 0,
+    parameter N_INT_RESET = 29,
+    parameter N_FRAC_RESET = 24'h666666
+) (
     input  wire [31:0] inputs,
     output wire [24:0] outputs
 );
@@ -11,7 +19,15 @@ module settling_cosim (
   wire        div_hold;
   wire [0:0]  div_clk;
 
-  scarlo_core core (
+  scarlo_core #(
+      .BAND_RESET     (BAND_RESET[4:0]),
+      .PRESET_RESET   (PRESET_RESET[15:0]),
+      .GAIN_RESET     (GAIN_RESET[15:0]),
+      .BANDWIDTH_RESET(BANDWIDTH_RESET[1:0]),
+      .CONTROL_RESET  (CONTROL_RESET[4:0]),
+      .N_INT_RESET    (N_INT_RESET[4:0]),
+      .N_FRAC_RESET   (N_FRAC_RESET[23:0])
+  ) core (
       .ref_clk  (inputs[31]),
       .div_clk  (div_clk[0]),
       .rst_n    (inputs[29]),
