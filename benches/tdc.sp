@@ -1,4 +1,4 @@
-* SCARLO TDC bench, mean code against divider offset
+* SCARLO TDC bench, gain, static offset and overload recovery
 .include $ROOT/circuits/tdc.spice
 
 * supplies and bias
@@ -13,99 +13,167 @@ vref ref_src 0 pulse(0 {vdd} 1n 200p 200p 3.8n 8n)
 rref ref_src ref_in 50
 xbuf ref_in ref_clk vdd_buf 0 ref_buffer
 
-* divider and reset from logic, 1 kohm and 50 ps edges
-* Each case places the divider's 50% point at the given offset after ref_clk's
-vdiv div_src 0 pulse(0 {vdd} 1.075n 50p 50p 3.95n 8n)
+* divider from logic, 1 kohm and 50 ps edges
+* One pulse source a segment, in series, so that the offset steps without restarting the run.
+* Offsets are set near -200, 0 and +200 ps, then +1.2 ns, 0, -1.2 ns and 0; the bench measures
+* the real offset of every edge at the TDC's pins.
+vseg1 div_src seg1 pulse(0 {vdd} 0.985n 50p 50p 3.95n 8n 17)
+vseg2 seg1 seg2 pulse(0 {vdd} 137.185n 50p 50p 3.95n 8n 16)
+vseg3 seg2 seg3 pulse(0 {vdd} 265.385n 50p 50p 3.95n 8n 16)
+vseg4 seg3 seg4 pulse(0 {vdd} 394.385n 50p 50p 3.95n 8n 8)
+vseg5 seg4 seg5 pulse(0 {vdd} 457.185n 50p 50p 3.95n 8n 8)
+vseg6 seg5 seg6 pulse(0 {vdd} 519.985n 50p 50p 3.95n 8n 8)
+vseg7 seg6 0 pulse(0 {vdd} 585.185n 50p 50p 3.95n 8n 8)
 rdiv div_src div 1k
+
 * rst clears the PFD and the integrator from the operating point and is released midway between reference edges
 vrst rst_src 0 pwl(0 {vdd} 5.1n {vdd} 5.15n 0)
 rrst rst_src rst 1k
 
-
 xtdc ref_clk div rst code6 code5 code4 code3 code2 code1 code0 ibias_int ibias_dac vdd 0 tdc
 
-* logic loads, about 10 fF an input and 100 fF of clock tree
-xcl ref_clk 0 cap_cmim w=8.2u l=8.2u
-xc6 code6 0 cap_cmim w=2.6u l=2.6u
-xc5 code5 0 cap_cmim w=2.6u l=2.6u
-xc4 code4 0 cap_cmim w=2.6u l=2.6u
-xc3 code3 0 cap_cmim w=2.6u l=2.6u
-xc2 code2 0 cap_cmim w=2.6u l=2.6u
-xc1 code1 0 cap_cmim w=2.6u l=2.6u
-xc0 code0 0 cap_cmim w=2.6u l=2.6u
+* logic input, clock tree and route, 60 fF on ref_clk, 40 fF on div and 15 fF a code bit
+xcref ref_clk 0 cap_cmim w=6.27u l=6.27u
+xcdiv div 0 cap_cmim w=5.1u l=5.1u
+xc6 code6 0 cap_cmim w=3.1u l=3.1u
+xc5 code5 0 cap_cmim w=3.1u l=3.1u
+xc4 code4 0 cap_cmim w=3.1u l=3.1u
+xc3 code3 0 cap_cmim w=3.1u l=3.1u
+xc2 code2 0 cap_cmim w=3.1u l=3.1u
+xc1 code1 0 cap_cmim w=3.1u l=3.1u
+xc0 code0 0 cap_cmim w=3.1u l=3.1u
 
 .option method=trap noinit
 .control
-* buffer delay, ref_src to ref_clk at 50%
-tran 2p 20n 0 20p
+tran 2p 650n 0 20p
+
 let half = @vdd[dc] / 2
-meas tran clk_edge when v(ref_clk)=half rise=2
-let buffer_delay = clk_edge - 9.1e-9
-let buffer_delay_ps = 1e12 * buffer_delay
-echo "ref_buffer_delay_ps = $&buffer_delay_ps"
-set buffer_delay = "$&buffer_delay"
+let vdiff = v(xtdc.out_p) - v(xtdc.out_n)
+let count = (v(code6) + v(code5) + v(code4) + v(code3) + v(code2) + v(code1) + v(code0)) / @vdd[dc]
 
-set names = ( m300 m100 0 p50 p150 p300 )
-set sx = 0
-set sy = 0
-set sxy = 0
-set sxx = 0
-set k = 0
-foreach offset_ps -300 -100 0 50 150 300
-  let t = $k + 1
-  set k = "$&t"
-
-  * alterparam with reset stops this deck with a too-small time step, so the source is altered in place
-  let high = @vdd[dc]
-  let delay = 1.075e-9 + $buffer_delay + $offset_ps * 1e-12
-  alter @vdiv[pulse] = [ 0 $&high $&delay 50p 50p 3.95n 8n ]
-  tran 2p 640n 0 20p
-
-  * mean of s = 2c - 7 over the last 64 of 80 cycles
-  meas tran vsup avg v(vdd) from=128n to=640n
-  meas tran a6 avg v(code6) from=128n to=640n
-  meas tran a5 avg v(code5) from=128n to=640n
-  meas tran a4 avg v(code4) from=128n to=640n
-  meas tran a3 avg v(code3) from=128n to=640n
-  meas tran a2 avg v(code2) from=128n to=640n
-  meas tran a1 avg v(code1) from=128n to=640n
-  meas tran a0 avg v(code0) from=128n to=640n
-  meas tran itdc avg i(vdd) from=128n to=640n
-  meas tran ibuf avg i(vdd_buf) from=128n to=640n
-  meas tran swing_max max v(xtdc.out_p) from=128n to=640n
-  meas tran swing_min min v(xtdc.out_p) from=128n to=640n
-  let vdiff = v(xtdc.out_p) - v(xtdc.out_n)
-  meas tran diff_max max vdiff from=128n to=640n
-  meas tran diff_min min vdiff from=128n to=640n
-  let code = (a6 + a5 + a4 + a3 + a2 + a1 + a0) / vsup
-  let mean_ps = 50 * (2 * code - 7)
-  echo "mean_ps_$names[$k] = $&mean_ps"
-
-  let t = $sx + $offset_ps
-  set sx = "$&t"
-  let t = $sy + mean_ps
-  set sy = "$&t"
-  let t = $sxy + $offset_ps * mean_ps
-  set sxy = "$&t"
-  let t = $sxx + $offset_ps * $offset_ps
-  set sxx = "$&t"
+* every cycle: offset at the pins, integrator state just before the strobe, code after it
+let cycles = 81
+let offset = vector(cycles)
+let state = vector(cycles)
+let code = vector(cycles)
+let k = 0
+while k < cycles
+  let edge = k + 1
+  set edge_count = "$&edge"
+  meas tran t_ref when v(ref_clk)=half rise=$edge_count
+  meas tran t_div when v(div)=half rise=$edge_count
+  let t_state = t_ref + 3.8e-9
+  let t_code = t_ref + 6e-9
+  meas tran v_state find vdiff at=$&t_state
+  meas tran c_now find count at=$&t_code
+  let offset[k] = 1e12 * (t_div - t_ref)
+  let state[k] = v_state
+  let code[k] = c_now
+  let k = k + 1
 end
 
-* straight-line fit, then current and swing of the last case
-let n = 6
-let gain = (n * $sxy - $sx * $sy) / (n * $sxx - $sx * $sx)
-let offset_fit = ($sy - gain * $sx) / n
+* reading over 12 cycles of each segment
+* Codes alone leave up to one code step in the integrator, so the change of its state over the
+* window is added back at the design's 2 ps per mV (320 uA into 0.64 pF).
+let sx = 0
+let sy = 0
+let sxy = 0
+let sxx = 0
+set names = ( m200 0 p200 )
+set segment = 0
+foreach first 4 20 36
+  let next = $segment + 1
+  set segment = "$&next"
+  let last = $first + 12
+  let code_last = last - 1
+  let offset_first = $first + 1
+  set range_code = "$first,$&code_last"
+  set range_offset = "$&offset_first,$&last"
+  let reading = 50 * mean(2 * code[$range_code] - 7) + 2000 * (state[last] - state[$first]) / 12
+  let input = mean(offset[$range_offset])
+  echo "tdc_input_ps_$names[$segment] = $&input"
+  echo "tdc_reading_ps_$names[$segment] = $&reading"
+  let sx = sx + input
+  let sy = sy + reading
+  let sxy = sxy + input * reading
+  let sxx = sxx + input * input
+end
+let gain = (3 * sxy - sx * sy) / (3 * sxx - sx * sx)
+let offset_ps = (sy - gain * sx) / 3
+echo "tdc_gain = $&gain"
+echo "tdc_offset_ps = $&offset_ps"
+
+* overload: cycles until the code is back inside 1 to 6 once a 1.2 ns error is removed
+* An overload whose codes do not sit at full scale counts as no recovery at all (8 cycles), so a clamp
+* that swallows the error cannot pass for a fast one.
+let worst = 0
+let saturated = 1
+foreach removed 57 73
+  let k = $removed - 6
+  while k < $removed
+    let full = code[k]
+    if $removed = 73
+      let full = 7 - code[k]
+    end
+    if full < 6.5
+      let saturated = 0
+    end
+    let k = k + 1
+  end
+  let k = $removed
+  let stop = k + 8
+  while (k < stop) and ((code[k] > 6.5) or (code[k] < 0.5))
+    let k = k + 1
+  end
+  let cycles_out = k - $removed
+  echo "overload_recovery_cycles_$removed = $&cycles_out"
+  if cycles_out > worst
+    let worst = cycles_out
+  end
+end
+if saturated < 0.5
+  let worst = 8
+end
+echo "overload_saturated = $&saturated"
+echo "overload_recovery_cycles = $&worst"
+
+* virtual grounds and outputs through the overload
+meas tran vg_p_low min v(xtdc.vg_p) from=392n to=648n
+meas tran vg_p_high max v(xtdc.vg_p) from=392n to=648n
+meas tran vg_n_low min v(xtdc.vg_n) from=392n to=648n
+meas tran vg_n_high max v(xtdc.vg_n) from=392n to=648n
+meas tran vg_idle avg v(xtdc.vg_p) from=200n to=264n
+meas tran diff_high max vdiff from=392n to=648n
+meas tran diff_low min vdiff from=392n to=648n
+let vg_low = vg_p_low
+if vg_n_low < vg_low
+  let vg_low = vg_n_low
+end
+let vg_high = vg_p_high
+if vg_n_high > vg_high
+  let vg_high = vg_n_high
+end
+let vg_drop_mv = 1e3 * (vg_idle - vg_low)
+let vg_rise_mv = 1e3 * (vg_high - vg_idle)
+let diff_high_mv = 1e3 * diff_high
+let diff_low_mv = 1e3 * diff_low
+echo "overload_vg_drop_mv = $&vg_drop_mv"
+echo "overload_vg_rise_mv = $&vg_rise_mv"
+echo "overload_diff_high_mv = $&diff_high_mv"
+echo "overload_diff_low_mv = $&diff_low_mv"
+
+* reset overlap and supply current near zero offset
+meas tran up_width trig v(xtdc.up) val=half td=200n rise=1 targ v(xtdc.up) val=half td=200n fall=1
+meas tran dn_width trig v(xtdc.dn) val=half td=200n rise=1 targ v(xtdc.dn) val=half td=200n fall=1
+* the earlier input's pulse also carries the offset, so the overlap is the shorter of the two
+let overlap = up_width
+if dn_width < overlap
+  let overlap = dn_width
+end
+let overlap_ps = 1e12 * overlap
+echo "pfd_overlap_ps = $&overlap_ps"
+meas tran itdc avg i(vdd) from=200n to=264n
 let idd_ua = -1e6 * itdc
-let idd_buf_ua = -1e6 * ibuf
-let out_swing_mv = 1e3 * (swing_max - swing_min)
-let diff_max_mv = 1e3 * diff_max
-let diff_min_mv = 1e3 * diff_min
-echo "gain = $&gain"
-echo "offset_ps = $&offset_fit"
 echo "idd_ua = $&idd_ua"
-echo "idd_buffer_ua = $&idd_buf_ua"
-echo "out_p_swing_mv = $&out_swing_mv"
-echo "out_diff_max_mv = $&diff_max_mv"
-echo "out_diff_min_mv = $&diff_min_mv"
 .endc
 .end

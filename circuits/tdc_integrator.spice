@@ -67,6 +67,24 @@ Xcid pin pin vdd vdd sg13_lv_pmos w=4u l=1u ng=1 m=1 ad=1.36p as=1.36p pd=8.68u 
 Xcip dac_p pin vdd vdd sg13_lv_pmos w=16u l=1u ng=4 m=1 ad=2.72p as=4.08p pd=1.36u ps=10.04u $ injector, 20 uA nominal, range 0 to 40 uA
 Xcin dac_n pin vdd vdd sg13_lv_pmos w=16u l=1u ng=4 m=1 ad=2.72p as=4.08p pd=1.36u ps=10.04u $ injector
 
+* overload clamp
+* Beyond about 0.45 V of differential output the PMOS on the high side conducts, and two mirrors
+* return its current into the virtual ground on that side, so PFD charge beyond full scale is
+* cancelled there instead of winding up the integrator and pulling the virtual grounds away. Gate and
+* source are the two outputs, so the clamp needs no bias and is deep in subthreshold over the linear
+* range (about 0.18 V differential). A higher mirror ratio overshoots: at 2:1 and the fast corner a
+* 1.2 ns error read as code 3 instead of 0.
+Xkp kp out_n out_p out_p sg13_lv_pmos w=8u l=0.13u ng=2 m=1 ad=1.36p as=2.72p pd=0.68u ps=9.36u $ senses out_p above out_n, own well on its source
+Xkpd kp kp vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ NMOS diode
+Xkpm kpp kp vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ one to one into the PMOS diode
+Xkpp kpp kpp vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ PMOS diode
+Xkps dac_p kpp vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ one to one into the virtual ground on the same side
+Xkn kn out_p out_n out_n sg13_lv_pmos w=8u l=0.13u ng=2 m=1 ad=1.36p as=2.72p pd=0.68u ps=9.36u $ senses out_n above out_p
+Xknd kn kn vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ NMOS diode
+Xknm knp kn vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ one to one
+Xknp knp knp vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ PMOS diode
+Xkns dac_n knp vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ one to one into the virtual ground
+
 * differential reset
 * While rst is high the two outputs and the two virtual grounds are each shorted together, which
 * clears the differential charge and leaves both common-mode loops alone
