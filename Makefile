@@ -6,7 +6,7 @@ BUILD := build
 
 RTL := $(sort $(wildcard rtl/*.sv))
 
-.PHONY: all cosim test logic logic-lint logic-reset logic-bench logic-faults loop vco tdc divider regulator startup startup_chain output_buffer check clean
+.PHONY: all cosim test logic logic-lint logic-reset logic-bench logic-faults loop vco tdc divider regulator startup startup_chain output_buffer tune_dac tune_dac_mismatch check clean
 
 all: cosim
 
@@ -95,10 +95,14 @@ logic-faults:
 loop: cosim
 	signoff sim $(CONFIG) loop --corner $(CORNER)
 
-vco divider regulator startup startup_chain output_buffer:
+vco divider regulator startup startup_chain output_buffer tune_dac:
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
-# the TDC's offset sweep takes about 35 minutes a corner, so CI leaves it out
+# 30 fixed-seed mismatch samples of the tuning DAC at tt, about 18 CPU minutes; no row reads it
+tune_dac_mismatch:
+	signoff sim $(CONFIG) tune_dac --corner tt --samples 30
+
+# the TDC bench (gain, offset and overload recovery) takes about 7 CPU minutes a corner; no row reads it
 tdc:
 	signoff sim benches/tdc_sweep.toml tdc --corner $(CORNER)
 
