@@ -94,19 +94,19 @@ module scarlo_loop_filter #(
   // bandwidth table, Kp and Ki x 2^14
   function automatic logic [17:0] kp_of(input logic [1:0] setting);
     case (setting)
-      2'd1:    return 18'd61440;
-      2'd2:    return 18'd92160;
-      2'd3:    return 18'd184320;
-      default: return 18'd122880;
+      2'd1:    return 18'd57754;
+      2'd2:    return 18'd86630;
+      2'd3:    return 18'd173261;
+      default: return 18'd115507;
     endcase
   endfunction
 
   function automatic logic [10:0] ki_of(input logic [1:0] setting);
     case (setting)
-      2'd1:    return 11'd463;
-      2'd2:    return 11'd695;
-      2'd3:    return 11'd1390;
-      default: return 11'd927;
+      2'd1:    return 11'd435;
+      2'd2:    return 11'd653;
+      2'd3:    return 11'd1306;
+      default: return 11'd871;
     endcase
   endfunction
 

@@ -4,8 +4,8 @@
 
 module loop_filter_test;
 
-  localparam real KP = 7.5;
-  localparam real KI = 7.5 * 2.0 * 3.141592653589793 * 0.15e6 * 8.0e-9;
+  localparam real KP = 7.05;
+  localparam real KI = 7.05 * 2.0 * 3.141592653589793 * 0.15e6 * 8.0e-9;
   localparam real LAMBDA = 3.0 / 16.0;
 
   logic        clk = 1'b0;

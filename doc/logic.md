@@ -166,12 +166,12 @@ The IIR takes the integrator sum before the clamp, and the proportional sum itse
 
 | BANDWIDTH | Scale | Kp (LSB per 50 ps unit) | Ki (LSB per unit per cycle) |
 | --- | --- | --- | --- |
-| 0 | 1.0 | 7.5 | 0.0566 |
-| 1 | 0.5 | 3.75 | 0.0283 |
-| 2 | 0.75 | 5.625 | 0.0424 |
-| 3 | 1.5 | 11.25 | 0.0848 |
+| 0 | 1.0 | 7.05 | 0.0532 |
+| 1 | 0.5 | 3.525 | 0.0266 |
+| 2 | 0.75 | 5.29 | 0.0399 |
+| 3 | 1.5 | 10.58 | 0.0797 |
 
-The integral zero stays at 0.15 MHz in every setting. With 100 kHz per tuning LSB, setting 0 gives 15.0 kHz of output per ps of phase error. The plan's 6.95 LSB per unit put the bandwidth at 0.91 MHz at nominal gain once three cycles of delay and the DAC pole were counted, and at 0.77 MHz at gain x0.85. At 7.5 the loop equations give 0.83, 0.99 and 1.15 MHz at x0.85, x1 and x1.15, with at most 1.6 dB of peaking, so the window of 0.8 to 1.2 MHz is centred on the gain spread left after trim.
+The integral zero stays at 0.15 MHz in every setting. With 100 kHz per tuning LSB, setting 0 gives 14.1 kHz of output per ps of phase error. The plan's 6.95 LSB per unit left 1.5% between the least bandwidth and 0.8 MHz once the measured DAC pole (14 to 20 MHz with the bank's load) was counted, against 4% below 1.2 MHz. At 7.05 the linear loop of the model bench (model/loop_response.py) gives 0.82 to 1.16 MHz over loop gains of x0.85 to x1.15 and DAC poles of 14.4 to 19.6 MHz, so the least and greatest bandwidths sit about 3% inside the window at either end.
 
 The integrator and the IIR state are tuning LSBs with 16 fractional bits, which is 26 bits for the integrator and 30 signed bits for the IIR. Both carry an extra half LSB, so that the integer part of the IIR state is already the rounded tuning code. The products of Kp and Ki with g are formed from the high byte of g in one cycle and the low byte in the next, and the steps for |s| = 1, 3, 5 and 7 are tabulated in a third. A change of g or bandwidth clears ready in the same cycle, and ready is high again four cycles after the write. The old products stay in use until then. At reset the products of GAIN_RESET and BANDWIDTH_RESET are loaded directly, so ready is high from the reset on. g can be up to 64 (0xFFFF) without overflow. With calibration bypass the loop closes only with ready high.
 
