@@ -2,8 +2,11 @@
 .subckt divider clk_p clk_n p3 p2 p1 p0 hold div_clk ibias1 ibias2 vreg vdd vss
 
 * current-mode cells on vreg
-xcell1 clk_p clk_n f2_p f2_n m2_p m2_n m1_p m1_n p0_cml ibias1 vreg vss div23_cml
-xcell2 f2_p f2_n f3_p f3_n m3_p m3_n m2_p m2_n p1_cml ibias2 vreg vss div23_cml
+* While held, cell 1 stores q = 1, mod_out = 1 and s = p0, so cell 2's clock rests high, and cell 2
+* stores q = p1 with mod_out and s cleared. Released together with cells 3 and 4, which store q = p,
+* the chain gives its first div_clk edge one modulus after the release.
+xcell1 clk_p clk_n f2_p f2_n m2_p m2_n m1_p m1_n p0_cml hold vss vdd vdd p0 ibias1 vreg vdd vss div23_cml
+xcell2 f2_p f2_n f3_p f3_n m3_p m3_n m2_p m2_n p1_cml hold hold p1 vss vss ibias2 vreg vdd vss div23_cml
 
 * level shifters
 xshift_p0 p0 p0_cml p0_cmln vreg vss cmos_to_cml
@@ -11,8 +14,9 @@ xshift_p1 p1 p1_cml p1_cmln vreg vss cmos_to_cml
 xshift_m3 m3 m3_p m3_n vreg vss cmos_to_cml
 xshift_f3 f3_n f3_p f3 vdd vss cml_to_cmos
 
-* div_clk rises when the mod_out of cell 2 falls
-xshift_clk m2_p m2_n div_clk vdd vss cml_to_cmos
+* div_clk rises with the mod_out of cell 2, two oscillator cycles before it falls, which puts the
+* first edge after a hold release at the programmed modulus
+xshift_clk m2_n m2_p div_clk vdd vss cml_to_cmos
 
 * CMOS cells on vdd
 xcell3 f3 f4 m4 m3 p2 hold vdd vss div23_cmos
