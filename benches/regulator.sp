@@ -1,79 +1,144 @@
-* SCARLO regulator bench, 14 mA load
+* SCARLO regulator on its own loads: loop gain, supply rejection and dropout
 .include ../circuits/regulator.spice
+.include ../circuits/bias.spice
+.include ../circuits/coil.spice
+.include ../circuits/vco_core.spice
+.include ../circuits/vco_bank.spice
+.include ../circuits/tune_dac.spice
+.include ../circuits/div23_cml.spice
+.include ../circuits/cmos_to_cml.spice
+.include ../circuits/cml_to_cmos.spice
+.include ../circuits/div23_cmos.spice
+.include ../circuits/output_buffer.spice
+.include $ROOT/circuits/vco.spice
+.include $ROOT/circuits/divider.spice
 
-.param wload=20u
+* supplies
+vin vdd18 0 dc {vdd18} ac 0
+vsupply vdd_source 0 {vdd}
+rsupply vdd_source vdd 0.5
 
-* supplies, reference and bias
-vin vdd18 0 {vdd18} ac 1
-vrefs vref_src 0 0.6
-xrref vref_src vref 0 rppd w=1u l=38.7u
-xcref vref 0 cap_cmim w=80u l=80u
-ib 0 ibias 50u
+* logic outputs through 1 kohm: band 16, code 512, modulus 29, divider held, bias_rst low
+* The divider is held because its CML latches take their clocks through coupling capacitors: at DC,
+* running, both clock switches sit half on and every latch rests at its metastable point, where the
+* operating point failed at some corners. Held, each latch stores a set level with its whole tail on.
+vhigh high_source 0 {vdd}
+rhigh_band4 high_source band4 1k
+rhigh_tune9 high_source tune9 1k
+rhigh_p3 high_source p3 1k
+rhigh_p2 high_source p2 1k
+rhigh_p0 high_source p0 1k
+rhigh_hold high_source div_hold 1k
+rlow_band3 band3 0 1k
+rlow_band2 band2 0 1k
+rlow_band1 band1 0 1k
+rlow_band0 band0 0 1k
+rlow_tune8 tune8 0 1k
+rlow_tune7 tune7 0 1k
+rlow_tune6 tune6 0 1k
+rlow_tune5 tune5 0 1k
+rlow_tune4 tune4 0 1k
+rlow_tune3 tune3 0 1k
+rlow_tune2 tune2 0 1k
+rlow_tune1 tune1 0 1k
+rlow_tune0 tune0 0 1k
+rlow_p1 p1 0 1k
+rlow_rst bias_rst 0 1k
 
-xreg vdd18 vreg vref vreg_ok ibias 0 regulator
+xbias vdd 0 bias_rst vref ibias_reg ibias_vco ibias_cml1 ibias_cml2 ibias_buf ibias_int ibias_dac
++ vbias3 vbias2 vbias1 vbias0 bias
 
-* load: 107 ohm of rppd for 14 mA, extra current for dropout and the step
-vsense vreg load 0
-xrload load 0 0 rppd w={wload} l=8u
-iextra vreg 0 dc 0 pwl(0 0 2u 0 2.1u 10m 6u 10m 6.1u 0)
-xok vreg_ok_in vreg_ok 0 0 sg13_hv_nmos w=2u l=0.45u
-vok_in vreg_ok_in 0 0
+* regulator, opened between its feedback tap and the amplifier input
+* The regulator cell is only this inner level with fb_tap joined to fb, so the bench runs the same
+* circuit. vprobe and iprobe are Tian's two injections and carry no signal outside the loop-gain runs.
+xregulator vdd18 vreg vref vreg_ok ibias_reg fb_tap fb 0 regulator_loop
+vprobe fb fb_tap dc 0 ac 0
+iprobe 0 fb_tap dc 0 ac 0
+
+* vreg_ok into a logic input
+xok ok_drain vreg_ok 0 0 sg13_hv_nmos w=2u l=0.45u
+vok ok_drain 0 0
+
+* loads: oscillator, CML cells with their level shifters, output buffer
+* The blocks sit at their DC operating point, with the oscillator and CML latches not switching. Each
+* draws its current through a current-source tail, so its mean current and its conductance from vreg
+* are those of the running block to first order, and the AC runs stay short. The output buffer is the
+* largest difference: 3.7 mA here at tt against 4.1 mA while switching on its own bench. vmeter reads
+* the load current and is a short for every analysis.
+vmeter vreg vreg_load 0
+cw_route vreg_load 0 100f
+xvco tune9 tune8 tune7 tune6 tune5 tune4 tune3 tune2 tune1 tune0 band4 band3 band2 band1 band0
++ vbias3 vbias2 vbias1 vbias0 oscillator_p oscillator_n vtune ibias_vco vreg_load vdd 0 vco
+xdivider oscillator_p oscillator_n p3 p2 p1 p0 div_hold div_clk ibias_cml1 ibias_cml2 vreg_load vdd 0 divider
+xbuffer oscillator_p oscillator_n out_p out_n ibias_buf vreg_load 0 output_buffer
+cload_p out_p 0 150f
+cload_n out_n 0 150f
+cdiv div_clk 0 10f
+
+* TDC bias inputs as mirror diodes
+xdint ibias_int ibias_int 0 0 sg13_lv_nmos w=10u l=1u ng=2
+xddac ibias_dac ibias_dac 0 0 sg13_lv_nmos w=10u l=1u ng=2
 
 .option method=trap
 .control
+set num_threads=1
 
-* operating point at 14 mA
+* Every analysis after the first starts from a reset circuit. Operating points solved after other
+* analyses failed at random corners where the same circuit solved from a fresh start.
+
+* operating point
 op
+let vreg_v = v(vreg)
+let vref_v = v(vref)
+let iload_ma = 1e3 * i(vmeter)
+let iq_ma = -1e3 * i(vin) - iload_ma
+let vreg_ok_v = v(vreg_ok)
 let vtop = v(vdd18)
 set vtop = "$&vtop"
-let vreg_v = v(vreg)
-let iq_ma = 1e3 * (-i(vin) - i(vsense))
-let iload_ma = 1e3 * i(vsense)
-let iadd = 20m - i(vsense)
-set iadd = "$&iadd"
-let ok_v = v(vreg_ok)
 echo "vreg_v = $&vreg_v"
-echo "iq_ma = $&iq_ma"
+echo "vref_v = $&vref_v"
 echo "iload_ma = $&iload_ma"
-echo "vreg_ok_v = $&ok_v"
+echo "iq_ma = $&iq_ma"
+echo "vreg_ok_v = $&vreg_ok_v"
 
-* supply rejection at 1 MHz
-ac lin 1 1meg 1meg
-let psrr_db = -db(v(vreg))
-echo "psrr_db = $&psrr_db"
-
-* dropout at 20 mA
-alter iextra dc = $iadd
-dc vin 1.9 1.4 -2m
-let ref_index = floor((1.9 - $vtop) / 2m + 0.5)
-let vlim = 0.99 * v(vreg)[ref_index]
+* dropout at the blocks' own load
+reset
+dc vin $vtop 1.45 -4m
+let vlim = 0.99 * v(vreg)[0]
 set vlim = "$&vlim"
 meas dc vin_drop when v(vreg)=$vlim fall=1
 let dropout_mv = 1e3 * (vin_drop - vlim)
 echo "dropout_mv = $&dropout_mv"
 
-* load step, 5 to 15 mA and back with 100 ns edges
-alter iextra dc = 0
-alterparam wload = 7.2u
+* supply rejection at 1 MHz
 reset
-tran 1n 10u
-meas tran v_low avg v(vreg) from=1.5u to=2u
-meas tran v_high avg v(vreg) from=5.5u to=6u
-meas tran v_end avg v(vreg) from=9.5u to=10u
-meas tran v_min min v(vreg) from=2u to=6u
-meas tran v_max max v(vreg) from=6u to=10u
-let step_drop_mv = 1e3 * (v_low - v_min)
-let step_overshoot_mv = 1e3 * (v_max - v_end)
-let band = 7.5m
-let outside = (abs(v(vreg) - v_high) gt band) * (time gt 2u) * (time lt 6u)
-let late = vecmax(outside * time) - 2u
-let settle_up_us = 1e6 * (late gt 0) * late
-let outside = (abs(v(vreg) - v_end) gt band) * (time gt 6u)
-let late = vecmax(outside * time) - 6u
-let settle_down_us = 1e6 * (late gt 0) * late
-echo "step_drop_mv = $&step_drop_mv"
-echo "step_overshoot_mv = $&step_overshoot_mv"
-echo "settle_up_us = $&settle_up_us"
-echo "settle_down_us = $&settle_down_us"
+alter @vin[acmag] = 1
+ac lin 1 1meg 1meg
+let psrr_1mhz_db = -db(v(vreg))
+echo "psrr_1mhz_db = $&psrr_1mhz_db"
+
+* loop gain, Tian's method: voltage injection, then current injection
+reset
+alter @vprobe[acmag] = 1
+ac dec 20 10 1g
+let tv = -v(fb_tap) / v(fb)
+set voltage_plot = $curplot
+reset
+alter @iprobe[acmag] = 1
+ac dec 20 10 1g
+let inward = -i(vprobe)
+let ti = (1 - inward) / inward
+let tv = {$voltage_plot}.tv
+let loop = (tv * ti - 1) / (tv + ti + 2)
+let loop_db = db(loop)
+let loop_deg = 180 / pi * cph(loop)
+meas ac unity_gain_hz when loop_db=0 fall=1
+meas ac phase_at_unity find loop_deg at=unity_gain_hz
+let dc_loop_gain_db = loop_db[0]
+let unity_gain_mhz = 1e-6 * unity_gain_hz
+let phase_margin_deg = 180 + phase_at_unity
+echo "dc_loop_gain_db = $&dc_loop_gain_db"
+echo "unity_gain_mhz = $&unity_gain_mhz"
+echo "phase_margin_deg = $&phase_margin_deg"
 .endc
 .end

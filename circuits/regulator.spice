@@ -1,5 +1,11 @@
 * SCARLO regulator: sg13_hv PMOS LDO, 1.8 V in, 1.5 V out
 .subckt regulator vdd18 vreg vref vreg_ok ibias vss
+xloop vdd18 vreg vref vreg_ok ibias fb fb vss regulator_loop
+.ends regulator
+
+* The feedback tap and the amplifier input are separate ports, so the regulator bench can open the loop
+* there for its loop-gain probe. Everything else instantiates the regulator above, with the two joined.
+.subckt regulator_loop vdd18 vreg vref vreg_ok ibias fb_tap fb vss
 
 * bias mirrors
 XMbias ibias ibias vss vss sg13_hv_nmos w=80u l=1u ng=8 as=18.2p ad=15.2p ps=103.64u pd=83.04u $ 50 uA diode, 0.6 to 0.75 V over corners
@@ -8,11 +14,14 @@ XMpref pbias pbias vdd18 vdd18 sg13_hv_pmos w=160u l=2u ng=10 as=35.2p ad=30.4p 
 XMbleed vreg ibias vss vss sg13_hv_nmos w=320u l=1u ng=32 as=63.8p ad=60.8p ps=352.76u pd=332.16u $ 200 uA minimum load keeps the pass gm up
 
 * error amplifier
+* Every pair with vref on a gate sits in its own well, tied to its tail. With the wells on vdd18 the
+* ripple reached vref through the pairs, and the bias cell's 225 kohm filter let it stay there.
 XMtail tail pbias vdd18 vdd18 sg13_hv_pmos w=192u l=2u ng=12 as=41.28p ad=36.48p ps=229.16u pd=196.56u $ 60 uA tail, Vsd 0.3 V left at 1.71 V
-XMin1 ea1 vref tail vdd18 sg13_hv_pmos w=80u l=1u ng=4 as=21.2p ad=15.2p ps=122.12u pd=81.52u $ pmos pair for a 0.6 V input
-XMin2 eax fb tail vdd18 sg13_hv_pmos w=80u l=1u ng=4 as=21.2p ad=15.2p ps=122.12u pd=81.52u $ matched to Min1
+XMin1 ea1 vref tail tail sg13_hv_pmos w=80u l=1u ng=4 as=21.2p ad=15.2p ps=122.12u pd=81.52u $ pmos pair for a 0.6 V input, own well on the tail
+XMin2 eax fb tail tail sg13_hv_pmos w=80u l=1u ng=4 as=21.2p ad=15.2p ps=122.12u pd=81.52u $ matched to Min1
 XMld1 ea1 ea1 vss vss sg13_hv_nmos w=5u l=0.7u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u $ mirror load at the density of Mdrv, so eax rests at ea1
 XMld2 eax ea1 vss vss sg13_hv_nmos w=5u l=0.7u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u $ matched to Mld1
+cw_tail_well tail vss 150f
 XRz eax lag vss rppd w=1u l=19.2u  $ lag zero, sets the mid-band gain
 XCz lag vss cap_cmim w=100u l=100u m=4  $ 60 pF, lag zero near 500 kHz
 
@@ -30,8 +39,9 @@ XMcas gate vcas mirror mirror sg13_hv_pmos w=480u l=1u ng=8 as=109.2p ad=91.2p p
 XRmt mirror msense vss rhigh w=0.5u l=360u  $ mirror sense divider, about 1 uA
 XRmb msense vss vss rhigh w=0.5u l=240u  $ 0.4 of the mirror node
 XMstail stail pbias vdd18 vdd18 sg13_hv_pmos w=32u l=2u ng=2 as=10.88p ad=6.08p ps=65.36u pd=32.76u $ 10 uA servo tail
-XMs1 s1 vref stail vdd18 sg13_hv_pmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u $ servo pair, mirror node against 2.5 vref
-XMs2 vcas msense stail vdd18 sg13_hv_pmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u $ matched to Ms1
+XMs1 s1 vref stail stail sg13_hv_pmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u $ servo pair, mirror node against 2.5 vref
+XMs2 vcas msense stail stail sg13_hv_pmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u $ matched to Ms1
+cw_stail_well stail vss 50f
 XMsl1 s1 s1 vss vss sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ mirror load
 XMsl2 vcas s1 vss vss sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ matched to Msl1
 XCcas vcas vss cap_cmim w=80u l=80u  $ slows the servo well below 1 MHz
@@ -40,11 +50,11 @@ cw_gate gate vss 20f
 
 * feedback divider, vreg = 2.5 vref
 XRtop vreg tuv vss rppd w=2u l=136.56u  $ top of divider
-XRuv tuv fb vss rppd w=2u l=2.24u  $ 3% under-voltage tap
-XRov fb tov vss rppd w=2u l=2.234u  $ 3% over-voltage tap
+XRuv tuv fb_tap vss rppd w=2u l=2.24u  $ 3% under-voltage tap
+XRov fb_tap tov vss rppd w=2u l=2.234u  $ 3% over-voltage tap
 XRbot tov vss vss rppd w=2u l=90.1u  $ bottom of divider
-XCff vreg fb cap_cmim w=14u l=14u  $ 0.3 pF, phase lead near the 20 MHz crossover
-cw_fb fb vss 5f
+XCff vreg fb_tap cap_cmim w=14u l=14u  $ 0.3 pF, phase lead near the 20 MHz crossover
+cw_fb fb_tap vss 5f
 
 * output capacitor
 XCout vreg vss cap_cmim w=100u l=100u m=20  $ 300 pF, 200000 um2
@@ -52,15 +62,17 @@ cw_vreg vreg vss 20f
 
 * under-voltage comparator
 XMutail utail pbias vdd18 vdd18 sg13_hv_pmos w=32u l=2u ng=2 as=10.88p ad=6.08p ps=65.36u pd=32.76u $ 10 uA tail
-XMu1 u1 tuv utail vdd18 sg13_hv_pmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u $ high output when vreg above 1.455 V
-XMu2 uok vref utail vdd18 sg13_hv_pmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u $ matched to Mu1
+XMu1 u1 tuv utail utail sg13_hv_pmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u $ high output when vreg above 1.455 V
+XMu2 uok vref utail utail sg13_hv_pmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u $ matched to Mu1
+cw_utail_well utail vss 50f
 XMul1 u1 u1 vss vss sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ mirror load
 XMul2 uok u1 vss vss sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ matched to Mul1
 
 * over-voltage comparator
 XMotail otail pbias vdd18 vdd18 sg13_hv_pmos w=32u l=2u ng=2 as=10.88p ad=6.08p ps=65.36u pd=32.76u $ 10 uA tail
-XMo1 o1 vref otail vdd18 sg13_hv_pmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u $ high output when vreg below 1.545 V
-XMo2 ook tov otail vdd18 sg13_hv_pmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u $ matched to Mo1
+XMo1 o1 vref otail otail sg13_hv_pmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u $ high output when vreg below 1.545 V
+XMo2 ook tov otail otail sg13_hv_pmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u $ matched to Mo1
+cw_otail_well otail vss 50f
 XMol1 o1 o1 vss vss sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ mirror load
 XMol2 ook o1 vss vss sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ matched to Mol1
 
@@ -81,4 +93,4 @@ XMinvp vreg_ok okb vreg vreg sg13_hv_pmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps
 XMinvn vreg_ok okb vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ output inverter
 cw_ok vreg_ok vss 5f
 
-.ends regulator
+.ends regulator_loop
