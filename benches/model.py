@@ -27,6 +27,14 @@ MID_BAND = 16
 END_BANDS = (0, 31)
 END_CODES = (0, 512, 1023)
 CARRY_CODES = (510, 511, 512, 513)
+# Endpoint INL (LSB) of the tuning DAC's worst transfer of 30 fixed-seed mismatch samples at tt, at knot
+# codes, from make tune_dac_mismatch (sample 21: 1.01 LSB of INL, a 1.51 LSB step at 511 to 512).
+WORST_DAC_CURVE = ((0, 0.0), (63, -0.16), (64, -0.17), (127, -0.33), (128, -0.30), (191, -0.46), (192, -0.36),
+                   (255, -0.52), (256, -0.37), (319, -0.52), (320, -0.50), (383, -0.66), (384, -0.66),
+                   (447, -0.81), (448, -0.85), (511, -1.00), (512, -0.49), (575, -0.65), (576, -0.22),
+                   (639, -0.37), (640, -0.23), (703, -0.38), (704, -0.24), (767, -0.39), (768, -0.25),
+                   (831, -0.40), (832, -0.16), (895, -0.31), (896, -0.10), (959, -0.25), (960, 0.15),
+                   (1023, 0.0))
 WORKERS = 2
 VREG_STEP = 0.05
 CHANNELS = (28.8, 29.4, 29.92)
@@ -602,9 +610,13 @@ def parameter_text(corner, table, dac_pole, carry, latency, tdc_gain, tdc_offset
     lines += ["", f"ref_hz {F_REF:.6g}", "", "# band B: frequency at tuning codes " + ", ".join(map(str, TABLE_CODES))]
     for band in range(BANDS):
         lines.append(f"osc_band_hz {band:2d} " + " ".join(f"{hertz:.6e}" for hertz in table[band]))
-    lines += ["", f"dac_pole_hz {dac_pole:.4g}", "# nominal transfer at the major carry, no mismatch sample"]
-    lines += ["dac_error_lsb 384 0"] + [f"dac_error_lsb {code} {carry[code]:.4f}" for code in CARRY_CODES] + \
-        ["dac_error_lsb 640 0"]
+    lines += ["", f"dac_pole_hz {dac_pole:.4g}",
+              "# the worst of 30 mismatch samples at tt (make tune_dac_mismatch, sample 21), typed in, plus this",
+              "# corner's own transfer error at the major carry"]
+    worst = dict(WORST_DAC_CURVE)
+    for code in CARRY_CODES:
+        worst[code] = float(np.interp(code, *zip(*WORST_DAC_CURVE))) + carry[code]
+    lines += [f"dac_error_lsb {code} {error:.4f}" for code, error in sorted(worst.items())]
     lines += ["", f"divider_latency_s {latency:.4e}", "", "tdc_unit_ps 50", f"tdc_gain {tdc_gain:.4f}",
               f"tdc_offset_ps {tdc_offset:.2f}", "tdc_full_scale_ps 350", "tdc_overload_recovery_cycles 1", "",
               "# not simulated by this bench: vreg_start_s from the start-up bench at tt, osc_start_s from the plan",
@@ -624,17 +636,26 @@ def runner(folder, params, case, extra, name):
 def model_cases(folder, params):
     """Lock over seeds, chirp and the failed search through the runner; failures are listed, not hidden."""
     if not (ROOT / "model" / "run_model.py").is_file():
-        return ["model/run_model.py is missing, so lock, chirp and failed_search are not run"], {}
+        return ["model/run_model.py is missing, so lock, chirp and failed_search are not run"], {}, []
     jobs = [("lock", ["--seed", str(seed), "--n", f"{channel}"], f"lock_{seed}_{channel}")
             for seed in LOCK_SEEDS for channel in LOCK_CHANNELS]
     jobs += [("chirp", ["--seed", "1"], "chirp"), ("failed_search", ["--seed", "1"], "failed_search")]
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         results = list(pool.map(lambda job: runner(folder, params, *job), jobs))
 
-    failures, figures, locks = [], {}, []
+    failures, figures, locks, unlocked = [], {}, [], []
     for (case, _, name), (status, values) in zip(jobs, results):
         wanted = {"lock": "lock_us", "chirp": "chirp_khz", "failed_search": "search_failure_flagged"}[case]
-        if status != 0 or wanted not in values:
+        path = folder / f"{name}.log"
+        log = path.read_text() if path.is_file() else ""
+        never = re.search(r"^(lock|chirp): no lock (?:in tracking )?within (\S+) us", log, re.M)
+        if status != 0 and never and case == "lock":
+            # a whole run that never locked: the design failed, the simulation did not
+            locks.append(float(never.group(2)))
+            unlocked.append(name)
+        elif status != 0 and never and case == "chirp":
+            unlocked.append(name)
+        elif status != 0 or wanted not in values:
             failures.append(f"{name}: the runner exited {status} without {wanted} ({name}.log)")
         elif case == "lock":
             locks.append(float(values[wanted]))
@@ -642,7 +663,7 @@ def model_cases(folder, params):
             figures[wanted] = float(values[wanted])
     if locks and len(locks) == len(LOCK_SEEDS) * len(LOCK_CHANNELS):
         figures["lock_us"] = max(locks)
-    return failures, figures
+    return failures, figures, unlocked
 
 
 # the bench
@@ -812,10 +833,13 @@ def main():
 
     # real-number model
     before = cpu_seconds()
-    failures, figures = model_cases(folder, params)
+    failures, figures, unlocked = model_cases(folder, params)
     spent["model"] = cpu_seconds() - before
     for name, value in figures.items():
         say(name, value)
+    for name in unlocked:
+        print(f"model case {name} never locked in its run; a lock case then counts its whole run as lock_us, "
+              "and the chirp case gives no chirp_khz")
     for failure in failures:
         print(f"model case failed: {failure}")
 

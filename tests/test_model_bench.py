@@ -282,7 +282,7 @@ def test_parameter_file_lines():
 
 def test_missing_runner_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(bench, "ROOT", tmp_path)
-    failures, figures = bench.model_cases(tmp_path, tmp_path / "model.params")
+    failures, figures, _ = bench.model_cases(tmp_path, tmp_path / "model.params")
     assert failures and not figures
 
 
@@ -301,8 +301,8 @@ def test_model_cases_take_the_slowest_lock(tmp_path, monkeypatch):
     for order in (1, -1):
         locks = {name: 20.0 + order * k for k, name in enumerate(names)}
         monkeypatch.setattr(bench, "runner", fake_runner(locks))
-        failures, figures = bench.model_cases(tmp_path, tmp_path / "model.params")
-        assert not failures
+        failures, figures, unlocked = bench.model_cases(tmp_path, tmp_path / "model.params")
+        assert not failures and not unlocked
         assert figures["lock_us"] == max(locks.values())
         assert figures["chirp_khz"] == 52.0 and figures["search_failure_flagged"] == 1.0
 
@@ -310,8 +310,27 @@ def test_model_cases_take_the_slowest_lock(tmp_path, monkeypatch):
 def test_model_cases_report_a_failed_lock(tmp_path, monkeypatch):
     names = [f"lock_{seed}_{channel}" for seed in bench.LOCK_SEEDS for channel in bench.LOCK_CHANNELS]
     monkeypatch.setattr(bench, "runner", fake_runner({name: 20.0 for name in names}, failing=(names[-1],)))
-    failures, figures = bench.model_cases(tmp_path, tmp_path / "model.params")
+    failures, figures, _ = bench.model_cases(tmp_path, tmp_path / "model.params")
     assert len(failures) == 1 and "lock_us" not in figures
+
+
+def test_a_lock_case_that_never_locks_counts_its_whole_run(tmp_path, monkeypatch):
+    names = [f"lock_{seed}_{channel}" for seed in bench.LOCK_SEEDS for channel in bench.LOCK_CHANNELS]
+    (tmp_path / f"{names[0]}.log").write_text("final_state = 6\nlock: no lock within 60.0 us\n")
+    (tmp_path / "chirp.log").write_text("chirp: no lock in tracking within 60.0 us, so the ramp never started\n")
+    monkeypatch.setattr(bench, "runner", fake_runner({name: 20.0 for name in names}, failing=(names[0], "chirp")))
+    failures, figures, unlocked = bench.model_cases(tmp_path, tmp_path / "model.params")
+    assert not failures
+    assert figures["lock_us"] == 60.0 and "chirp_khz" not in figures
+    assert unlocked == [names[0], "chirp"]
+
+
+def test_a_crashed_lock_case_is_a_failure_not_a_figure(tmp_path, monkeypatch):
+    names = [f"lock_{seed}_{channel}" for seed in bench.LOCK_SEEDS for channel in bench.LOCK_CHANNELS]
+    (tmp_path / f"{names[0]}.log").write_text("%Error: model_bench.sv:88: modulus 32\n")
+    monkeypatch.setattr(bench, "runner", fake_runner({name: 20.0 for name in names}, failing=(names[0],)))
+    failures, figures, unlocked = bench.model_cases(tmp_path, tmp_path / "model.params")
+    assert len(failures) == 1 and "lock_us" not in figures and not unlocked
 
 
 def test_level_includes_an_unlisted_leaf_and_fails_on_an_unknown_one(tmp_path, monkeypatch):
