@@ -1,6 +1,7 @@
-"""Closed-loop bench: the whole IP with its logic in d_cosim, locked at N = 29.6 from its own preset."""
+"""Closed-loop bench: the whole IP with its logic in d_cosim, started in lock at N = 29.625 from its own preset."""
 
 import os
+import re
 import resource
 import shutil
 import subprocess
@@ -13,30 +14,34 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from benches.phase import correction_sign, cycle_counts, edge_offsets, paired_offsets, phase_error  # noqa: E402
+from benches.phase import cycle_counts, differential_correction, edge_offsets, paired_offsets, phase_error  # noqa: E402
 from benches.waves import crossings, read_table  # noqa: E402
+from model.loop_step import frequency_step  # noqa: E402
 
-N_TARGET = 29.6
+# At a fraction of 5/8 the MASH 1-1 repeats every 16 cycles, so every 16-cycle window of the lock figure
+# holds one whole period of its phase pattern and the windows differ only by the loop's own error.
+N_TARGET = 29.625
 F_REF = 125e6
 T_REF = 1 / F_REF
 K_NOMINAL = 100e3          # oscillator gain the loop gains were designed for, Hz per tuning LSB
 N_NOMINAL = 29.4
-STEP_PS = 200.0
+STEP_PS = 100.0
 SETTLE_BEFORE_STEP = 0.2e-6
-SETTLE_AFTER_STEP = 4.0e-6
-TRANSISTOR_CYCLES = 14
+SETTLE_AFTER_STEP = 2.0e-6
+TRANSISTOR_CYCLES = 10.5   # after the divider's release
 TRANSISTOR_STEP_CYCLES = 3.5
-TRANSISTOR_STEP_PS = 1000.0
+TRANSISTOR_STEP_PS = 100.0
 WHOLE_RUN_LIMIT_MINUTES = 30.0
-SLICE = 50e-9
 # The settling run's largest time step. d_cosim cuts the analog step and discards its queued inputs
 # when an output lands more than its delay before the step's end. With a 100 ps delay the tt settling
 # run lost a behavioural divider edge; with the delay at this step it lost none, so it is kept there.
 SETTLING_STEP = 200e-12
 
-# register map (doc/logic.md)
-CONTROL, N_WORD, FRAC_LOW, BAND, TUNE_FORCE, PRESET, GAIN, BANDWIDTH = range(8)
-LOOP_ENABLE, POLARITY, FAST_START_SKIP, APPLY = 1 << 0, 1 << 1, 1 << 3, 1 << 8
+# CONTROL bits (doc/logic.md)
+LOOP_ENABLE, POLARITY, FAST_START_SKIP, CALIBRATION_BYPASS = 1 << 0, 1 << 1, 1 << 3, 1 << 4
+
+# logic input and clock-tree capacitance with a route estimate, as cap_cmim sides in um (1.5 fF/um2)
+LOGIC_LOADS = {"ref_clk": 6.3, "div_clk": 5.2, "code": 3.2}
 
 
 class BenchError(RuntimeError):
@@ -56,11 +61,26 @@ def cpu_seconds():
 
 
 RUNNING = set()  # ngspice processes to stop when the bench fails
-NODESETS = ".include nodeset.spice\n"
 OPERATING_POINT_FAILED = "operating point could not be simulated"
+LOGIC_FAILURE = re.compile(r"%Error|%Fatal|Assertion failed|\$error|\$fatal", re.IGNORECASE)
 
 
-def run_ngspice(folder, name, text):
+def logic_failures(text):
+    """Lines of a log in which the co-simulated logic reports an error or a failed assertion."""
+    return [line.strip() for line in text.splitlines() if LOGIC_FAILURE.search(line)]
+
+
+def check_log(output, where):
+    """Raises on an ngspice error, a time step that collapsed, or any error line from the logic."""
+    for line in output.splitlines():
+        if line.startswith("Error") or "Timestep too small" in line:
+            raise BenchError(f"ngspice: {line.strip()} ({where})")
+    failures = logic_failures(output)
+    if failures:
+        raise BenchError(f"the logic reported {len(failures)} error lines, first: {failures[0]} ({where})")
+
+
+def run_ngspice(folder, name, text, nodesets=None):
     """Run one deck in folder; returns its log and the CPU seconds it took.
 
     The whole IP's operating point converges from the nodesets at most corners and settings, and
@@ -79,17 +99,15 @@ def run_ngspice(folder, name, text):
             RUNNING.discard(process)
         spent += usage.ru_utime + usage.ru_stime
         output = log.read_text(errors="replace")
-        if OPERATING_POINT_FAILED in output and NODESETS in text:
+        if nodesets and OPERATING_POINT_FAILED in output and nodesets in text:
             print(f"{name}: the operating point failed from the nodesets, so the deck runs again without them")
             log.rename(folder / f"{name}_nodesets.log")
-            text = text.replace(NODESETS, "")
+            text = text.replace(nodesets, "")
             continue
         break
     if os.waitstatus_to_exitcode(status) != 0 or "simulation(s) aborted" in output:
         raise BenchError(f"ngspice failed on {deck}; see {log}")
-    for line in output.splitlines():
-        if line.startswith("Error") or "Timestep too small" in line:
-            raise BenchError(f"ngspice: {line.strip()} ({log})")
+    check_log(output, log)
     return output, spent
 
 
@@ -126,6 +144,15 @@ def fixed_levels(names, values):
     return "\n".join(lines)
 
 
+def logic_loads(prefix=""):
+    """The logic's input and clock-tree capacitance with route estimates on ref_clk, div_clk and code."""
+    side = LOGIC_LOADS
+    lines = [f"xload_ref {prefix}ref_clk vss cap_cmim w={side['ref_clk']}u l={side['ref_clk']}u",
+             f"xload_div {prefix}div_clk vss cap_cmim w={side['div_clk']}u l={side['div_clk']}u"]
+    lines += [f"xload_{pin} {prefix}{pin} vss cap_cmim w={side['code']}u l={side['code']}u" for pin in CODE_PINS]
+    return "\n".join(lines) + "\n"
+
+
 BAND_PINS = [f"band{bit}" for bit in range(4, -1, -1)]
 TUNE_PINS = [f"tune{bit}" for bit in range(9, -1, -1)]
 P_PINS = [f"p{bit}" for bit in range(3, -1, -1)]
@@ -135,58 +162,88 @@ TOP = ("xtop vdd18 vdd vss ref_in out_p out_n " + " ".join(BAND_PINS + TUNE_PINS
 OUTPUT_LOAD = "cload_p out_p 0 150f\ncload_n out_n 0 150f\n"
 # A charge of 0.8 pC across the tank starts the oscillator, as noise would, without upsetting the
 # operating point.
-KICK = "ikick xtop.xvco.tank_p xtop.xvco.tank_n pulse(0 16m 0 5p 5p 50p 1)"
+KICK = "ikick {tank}_p {tank}_n pulse(0 16m 0 5p 5p 50p 1)"
+HELPER = "vhelp help_source 0 1.5\nrhelp help_source {vreg} 1"
 
 
-# oscillator runs for the preset
+# reduced deck for the preset: regulator, bias, oscillator with bank and tuning DAC, and the
+# oscillator's loads (held divider and output buffer)
 
-def oscillator_deck(setting, band, code):
-    levels = fixed_levels(BAND_PINS + TUNE_PINS + P_PINS + ["div_hold", "pfd_rst", "bias_rst"],
-                          bits(band, 5) + bits(code, 10) + bits(13, 4) + [1, 1, 0])
+def oscillator_deck(setting, band, code, nodesets=".include oscillator_nodeset.spice\n"):
+    levels = fixed_levels(BAND_PINS + TUNE_PINS + P_PINS + ["div_hold", "bias_rst"],
+                          bits(band, 5) + bits(code, 10) + bits(13, 4) + [1, 0])
     return head(f"SCARLO oscillator at band {band}, code {code}", setting) + SUPPLIES + f"""
 {levels}
-vref_source ref_in 0 0
-{TOP}
+xregulator vdd18 vreg vref vreg_ok ibias_reg vss regulator
+xbias vdd vss bias_rst vref ibias_reg ibias_vco ibias_cml1 ibias_cml2 ibias_buf ibias_int ibias_dac
++ vbias3 vbias2 vbias1 vbias0 bias
+rload_int ibias_int vss 10k
+rload_dac ibias_dac vss 10k
+xvco {' '.join(TUNE_PINS)} {' '.join(BAND_PINS)} vbias3 vbias2 vbias1 vbias0 oscillator_p oscillator_n vtune ibias_vco vreg vdd vss vco
+xdivider oscillator_p oscillator_n {' '.join(P_PINS)} div_hold div_clk ibias_cml1 ibias_cml2 vreg vdd vss divider
+xload_div div_clk vss cap_cmim w={LOGIC_LOADS['div_clk']}u l={LOGIC_LOADS['div_clk']}u
+xbuffer oscillator_p oscillator_n out_p out_n ibias_buf vreg vss output_buffer
 {OUTPUT_LOAD}
-{KICK}
-.include nodeset.spice
-.tran 5p 9n
+{KICK.format(tank='xvco.tank')}
+{nodesets}.tran 5p 9n
 .control
 run
-wrdata oscillator.txt v(xtop.oscillator_p)-v(xtop.oscillator_n) v(xtop.vtune)
+wrdata oscillator.txt v(oscillator_p)-v(oscillator_n) v(vtune)
 .endc
 .end
 """
 
 
-def operating_point(setting, folder):
-    """Node voltages of the whole IP, solved with vreg briefly held by a helper source.
+def whole_deck(setting, band, code):
+    """The whole IP with the logic's reset levels held on its inputs, for the operating point only."""
+    levels = fixed_levels(BAND_PINS + TUNE_PINS + P_PINS + ["div_hold", "pfd_rst", "bias_rst"],
+                          bits(band, 5) + bits(code, 10) + bits(13, 4) + [1, 1, 0])
+    return head(f"SCARLO whole IP at band {band}, code {code}", setting) + SUPPLIES + f"""
+{levels}
+vref_source ref_in 0 0
+{TOP}
+{OUTPUT_LOAD}
+{logic_loads()}
+{KICK.format(tank='xtop.xvco.tank')}
+.tran 5p 1n
+.control
+run
+wrdata unused.txt v(xtop.vtune)
+.endc
+.end
+"""
 
-    The operating point of every block together does not always converge from nothing, so each
-    deck starts from these values as nodesets (guesses only: the helper is not in those decks).
+
+def nodesets_from(folder, name, deck, helper_node):
+    """Node voltages of a deck's operating point, with vreg briefly held by a helper source.
+
+    The operating point of many blocks together does not always converge from nothing, so each deck
+    starts from these values as nodesets (guesses only: the helper is not in those decks).
     """
-    deck = oscillator_deck(setting, 16, 512).replace(KICK, "vhelp help_source 0 1.5\nrhelp help_source xtop.vreg 1")
-    deck = deck.replace(".include nodeset.spice\n", "")
-    deck = deck.replace(".tran 5p 9n", "").replace("run\nwrdata oscillator.txt v(xtop.oscillator_p)-v(xtop.oscillator_n) v(xtop.vtune)",
-                                                      "op\nprint all > operating_point.txt")
-    run_ngspice(folder, "operating_point", deck)
+    deck = re.sub(r"^ikick .*$", HELPER.format(vreg=helper_node), deck, flags=re.MULTILINE)
+    deck = re.sub(r"^\.include \S*nodeset\.spice\n", "", deck, flags=re.MULTILINE)
+    deck = re.sub(r"^\.tran .*$", "", deck, flags=re.MULTILINE)
+    deck = re.sub(r"^run\nwrdata .*$", "op\nprint all > operating_point.txt", deck, flags=re.MULTILINE)
+    if "op\nprint all" not in deck:
+        raise BenchError(f"{name}: the deck has no run line to turn into an operating point")
+    run_ngspice(folder, name, deck)
     lines = []
     for line in (folder / "operating_point.txt").read_text().splitlines():
-        name, _, value = line.partition("=")
-        name, value = name.strip(), value.strip()
-        if not value or "#" in name or name.startswith(("help", "@")):
+        node, _, value = line.partition("=")
+        node, value = node.strip(), value.strip()
+        if not value or "#" in node or node.startswith(("help", "@")):
             continue
         try:
-            lines.append(f".nodeset v({name})={float(value):.6g}")
+            lines.append(f".nodeset v({node})={float(value):.6g}")
         except ValueError:
             raise BenchError(f"operating point: cannot read {line!r}") from None
-    if len(lines) < 100:
-        raise BenchError(f"operating point gave only {len(lines)} node voltages")
-    (folder / "nodeset.spice").write_text("\n".join(lines) + "\n")
+    if len(lines) < 50:
+        raise BenchError(f"{name}: the operating point gave only {len(lines)} node voltages")
+    return "\n".join(lines) + "\n"
 
 
 def oscillator_frequency(setting, folder, band, code):
-    run_ngspice(folder, "oscillator", oscillator_deck(setting, band, code))
+    run_ngspice(folder, "oscillator", oscillator_deck(setting, band, code), ".include oscillator_nodeset.spice\n")
     table = read_table(folder / "oscillator.txt", columns=2)
     time, swing, vtune = table[:, 0], table[:, 1], table[:, 3]
     edges = crossings(time, swing, 0.0, +1)
@@ -201,7 +258,10 @@ def oscillator_frequency(setting, folder, band, code):
 def choose_preset(measure, target):
     """Band nearest the target at mid code, then two tuning points for the gain and the code.
 
-    measure(band, code) returns (frequency, vtune); each point is measured once.
+    measure(band, code) returns (frequency, vtune); each point is measured once. The bank adds
+    capacitance in equal steps, so 1/f^2 is close to linear in the band code: the two end bands give
+    the first guess, and the guess's neighbour on the target's side is measured only when the guess
+    lies more than half a band step away.
     """
     measured = {}
 
@@ -210,15 +270,19 @@ def choose_preset(measure, target):
             measured[band, code] = measure(band, code)
         return measured[band, code][0]
 
-    rising = at(31, 512) > at(0, 512)  # whether a higher band code raises the frequency
-    low, high = 0, 31
-    while high - low > 1:
-        middle = (low + high) // 2
-        if (at(middle, 512) < target) == rising:
-            low = middle
-        else:
-            high = middle
-    band = min((low, high), key=lambda one: abs(at(one, 512) - target))
+    low, high = at(0, 512), at(31, 512)
+    if low == high:
+        raise BenchError("the band code does not move the frequency")
+    share = (target ** -2 - low ** -2) / (high ** -2 - low ** -2)
+    guess = int(np.clip(round(31 * share), 0, 31))
+    step = abs(high - low) / 31
+    if abs(at(guess, 512) - target) > step / 2:
+        rising = high > low
+        neighbour = guess + 1 if (at(guess, 512) < target) == rising else guess - 1
+        if 0 <= neighbour <= 31:
+            at(neighbour, 512)
+    candidates = [band for band in range(32) if (band, 512) in measured]
+    band = min(candidates, key=lambda one: abs(at(one, 512) - target))
     below, above = 384, 640
     gain = (at(band, above) - at(band, below)) / (above - below)
     if gain == 0:
@@ -227,7 +291,8 @@ def choose_preset(measure, target):
     if not 64 <= code <= 960:
         raise BenchError(f"band {band} reaches {target / 1e9:.4f} GHz only at code {code}")
     table = sorted((measured[key][1], measured[key][0]) for key in measured if key[0] == band)
-    return {"band": band, "code": code, "gain_hz_lsb": gain, "table": table}
+    return {"band": band, "code": code, "gain_hz_lsb": gain, "table": table, "runs": len(measured),
+            "points": {key: value[0] for key, value in measured.items()}}
 
 
 def find_preset(setting, folder):
@@ -239,42 +304,93 @@ def find_preset(setting, folder):
     return choose_preset(measure, N_TARGET * F_REF)
 
 
-# closed loop
+# the logic, built with the preset as its reset state
 
-def register_writes(preset):
+def reset_parameters(preset):
+    """Verilog parameters that make the logic come out of reset in lock at the preset, with no writes."""
     whole = int(N_TARGET)
     fraction = int(round((N_TARGET - whole) * (1 << 24)))
     gain = int(round(1024 * K_NOMINAL / abs(preset["gain_hz_lsb"]) * N_TARGET / N_NOMINAL))
-    polarity = POLARITY if preset["gain_hz_lsb"] < 0 else 0
-    return [(N_WORD, (fraction >> 16) << 8 | whole), (FRAC_LOW, fraction & 0xFFFF), (BAND, preset["band"]),
-            (PRESET, preset["code"] << 6), (GAIN, min(gain, 0xFFFF)), (CONTROL, APPLY | FAST_START_SKIP | polarity),
-            (CONTROL, LOOP_ENABLE | FAST_START_SKIP | polarity)]
+    if not 0 < gain <= 0xFFFF:
+        raise BenchError(f"gain normalisation {gain} is out of the register's range")
+    control = LOOP_ENABLE | FAST_START_SKIP | CALIBRATION_BYPASS | (POLARITY if preset["gain_hz_lsb"] < 0 else 0)
+    return {"N_INT_RESET": whole, "N_FRAC_RESET": fraction, "BAND_RESET": preset["band"],
+            "PRESET_RESET": preset["code"] << 6, "GAIN_RESET": gain, "CONTROL_RESET": control}
 
 
-def stimulus(folder, writes):
-    """d_source file for rst_n and the register port: one write a reference cycle, set mid-cycle."""
-    # Verilator starts every register at 0, so the reset synchronisers must first clock in a 1:
-    # reset falls only after two cycles of both clocks, and the flops then see a real edge.
-    # The reference rises at 4 ns and every 8 ns after, so changes at whole multiples of 8 ns sit
-    # midway between its edges.
-    # The logic's reset synchroniser holds the registers for two reference edges after rst_n rises,
-    # so the first write waits three cycles.
-    rows = [(0.0, 1, 0, 0, 0), (2 * T_REF, 0, 0, 0, 0), (3 * T_REF, 1, 0, 0, 0)]
-    time = 5 * T_REF
-    for address, data in writes:
-        rows.append((time, 1, address, data, 1))
-        time += T_REF
-    rows.append((time, 1, 0, 0, 0))
-    closed = time + 0.5 * T_REF
+def build_logic(folder, top, sources, parameters):
+    """Compiles the co-simulation library for one top with the given parameters, in its own folder."""
+    build = folder / f"build_{top}"
+    shutil.rmtree(build, ignore_errors=True)
+    build.mkdir()
+    overrides = [f"-G{name}={value}" for name, value in parameters.items()]
+    command = ["ngspice", "vlnggen", "--", "--x-initial-edge", *overrides, *[str(path) for path in sources]]
+    with open(build / "vlnggen.log", "w") as stream:
+        process = subprocess.Popen(command, cwd=build, stdout=stream, stderr=subprocess.STDOUT)
+        RUNNING.add(process)
+        _, status, _ = os.wait4(process.pid, 0)
+        RUNNING.discard(process)
+    library = build / f"{top}.so"
+    # vlnggen returns 0 even when Verilator fails, so the library itself is the test
+    if os.waitstatus_to_exitcode(status) != 0 or not library.is_file():
+        raise BenchError(f"the logic library {top} did not build; see {build / 'vlnggen.log'}")
+    shutil.copy(library, folder / library.name)
+
+
+def build_libraries(folder, parameters):
+    rtl = sorted((ROOT / "rtl").glob("*.sv"))
+    with ThreadPoolExecutor(2) as pool:
+        jobs = [pool.submit(build_logic, folder, "scarlo_cosim", [ROOT / "rtl" / "scarlo_cosim.v", *rtl], parameters),
+                pool.submit(build_logic, folder, "settling_cosim",
+                            [ROOT / "model" / "settling_cosim.v", ROOT / "model" / "divider_model.v", *rtl], parameters)]
+        for job in jobs:
+            job.result()
+
+
+def stimulus(folder):
+    """d_source file for rst_n and the register port, which stays idle: the presets are reset values.
+
+    The library is built with --x-initial-edge, so a reset held low from time zero reaches every
+    asynchronous-reset flop. The reference rises at 4 ns and every 8 ns after, so a change at a whole
+    multiple of 8 ns sits midway between its edges.
+    """
+    rows = [(0.0, 0), (T_REF, 1)]
     lines = ["* time rst_n reg_addr[3:0] reg_wdata[15:0] reg_we"]
-    for when, reset, address, data, enable in rows:
-        states = [reset] + bits(address, 4) + bits(data, 16) + [enable]
-        lines.append(f"{when:.6e} " + " ".join(f"{state}s" for state in states))
+    for when, reset in rows:
+        lines.append(f"{when:.6e} {reset}s " + " ".join(["0s"] * 21))
     (folder / "registers.txt").write_text("\n".join(lines) + "\n")
-    return closed
 
 
-def reference_source(stop, step_at, high, step_ps=STEP_PS):
+def release_time(folder, vdd):
+    """Time of the divider's release, from the logic alone on an ideal reference of the same timing."""
+    deck = f"""SCARLO logic release timing
+vref ref_a 0 pulse(0 {vdd} {T_REF / 2:.6e} 20p 20p {T_REF / 2 - 20e-12:.6e} {T_REF:.6e})
+vlow low 0 0
+asense [ref_a low low low low low low low low low] [ref_clk_d div_clk_d vreg_ok_n {' '.join(pin + '_d' for pin in CODE_PINS)}] probe_input
+.model probe_input adc_bridge(in_low={vdd / 2} in_high={vdd / 2} rise_delay=1p fall_delay=1p)
+ainvert vreg_ok_n vreg_ok_d high_level
+.model high_level d_inverter(rise_delay=1p fall_delay=1p)
+{logic(vdd, [], library="scarlo_cosim.so", analog=False)}
+adrive [div_hold_d] [div_hold_level] probe_output
+.model probe_output dac_bridge(out_low=0 out_high=1 t_rise=1p t_fall=1p)
+.tran 100p {20 * T_REF:.6e}
+.control
+run
+meas tran released when v(div_hold_level)=0.5 fall=last
+print released
+.endc
+.end
+"""
+    output, _ = run_ngspice(folder, "release", deck)
+    found = [line.split("=")[-1] for line in output.splitlines() if line.strip().startswith("released =")]
+    try:
+        released = float(found[-1])
+    except (IndexError, ValueError):
+        raise BenchError("the logic never released the divider in its timing run") from None
+    return released
+
+
+def reference_source(stop, step_at, high, step_ps):
     """A 125 MHz square wave with 200 ps edges, advanced by step_ps from step_at on."""
     points, time = ["0 0"], T_REF / 2
     edge = 200e-12
@@ -299,35 +415,39 @@ SETTLING_INPUTS = ["ref_clk_d", "vco_clock"] + LOGIC_INPUTS[2:]
 SETTLING_OUTPUTS = [f"{pin}_d" for pin in TUNE_PINS + BAND_PINS + P_PINS] + ["div_hold_d", "pfd_rst_d", "bias_rst_d", "lock", "cal_fail", "div_clock"]
 
 
-def logic(vdd, driven, behavioural=False, delay=100e-12):
-    """The logic in d_cosim, its bridges, and the register stimulus.
+def logic(vdd, driven, behavioural=False, delay=100e-12, library=None, analog=True):
+    """The logic in d_cosim, its bridges, and the reset stimulus.
 
     ngspice runs one d_cosim instance a deck safely, so the settling run's behavioural divider is
     compiled into the same library as the logic (model/settling_cosim.v).
     """
     sensed = ["ref_clk", "vreg_ok"] + CODE_PINS if behavioural else ["ref_clk", "div_clk", "vreg_ok"] + CODE_PINS
     inputs, outputs = (SETTLING_INPUTS, SETTLING_OUTPUTS) if behavioural else (LOGIC_INPUTS, LOGIC_OUTPUTS)
-    library = "settling_cosim.so" if behavioural else "scarlo_cosim.so"
+    library = library or ("settling_cosim.so" if behavioural else "scarlo_cosim.so")
     lines = [
         f"alogic [{' '.join(inputs)}] [{' '.join(outputs)}] logic_model",
         f'.model logic_model d_cosim(simulation="./{library}" delay={delay * 1e12:.0f}p)',
         f"astimulus [{' '.join(STIMULUS_PINS)}] register_source",
         '.model register_source d_source(input_file="registers.txt")',
-        f"asense [{' '.join(sensed)}] [{' '.join(name + '_d' for name in sensed)}] logic_input",
-        f".model logic_input adc_bridge(in_low={0.45 * vdd:.4f} in_high={0.55 * vdd:.4f} rise_delay=1p fall_delay=1p)",
-        f"adrive [{' '.join(name + '_d' for name in driven)}] [{' '.join(name + '_drive' for name in driven)}] logic_output",
-        f".model logic_output dac_bridge(out_low=0 out_high={vdd} t_rise=50p t_fall=50p)",
     ]
-    lines += [f"r{name}_drive {name}_drive {name} 1k" for name in driven]
+    if analog:
+        lines += [
+            f"asense [{' '.join(sensed)}] [{' '.join(name + '_d' for name in sensed)}] logic_input",
+            f".model logic_input adc_bridge(in_low={0.45 * vdd:.4f} in_high={0.55 * vdd:.4f} rise_delay=1p fall_delay=1p)",
+            f"adrive [{' '.join(name + '_d' for name in driven)}] [{' '.join(name + '_drive' for name in driven)}] logic_output",
+            f".model logic_output dac_bridge(out_low=0 out_high={vdd} t_rise=50p t_fall=50p)",
+        ]
+        lines += [f"r{name}_drive {name}_drive {name} 1k" for name in driven]
     return "\n".join(lines) + "\n"
 
 
-def transistor_deck(setting, stop, step_at, saves, vdd, output, step_ps=STEP_PS):
+def transistor_deck(setting, stop, step_at, saves, vdd, output, step_ps):
     return head("SCARLO closed loop on transistors", setting) + SUPPLIES + reference_source(stop, step_at, vdd, step_ps) + f"""
 {TOP}
 {OUTPUT_LOAD}
+{logic_loads()}
 {logic(vdd, DRIVEN)}
-{KICK}
+{KICK.format(tank='xtop.xvco.tank')}
 .include nodeset.spice
 .tran 5p {stop:.6e} 0 5.35p
 .control
@@ -384,7 +504,8 @@ def settling_deck(setting, stop, step_at, preset, vdd):
     control = " ".join(f"{volts:.5f}" for volts, _ in preset["table"])
     frequency = " ".join(f"{hertz:.6e}" for _, hertz in preset["table"])
     driven = BAND_PINS + TUNE_PINS + ["pfd_rst", "bias_rst"]
-    return head("SCARLO closed loop, behavioural oscillator and divider", setting) + SUPPLIES + reference_source(stop, step_at, vdd) + f"""
+    return head("SCARLO closed loop, behavioural oscillator and divider", setting) + SUPPLIES + \
+        reference_source(stop, step_at, vdd, STEP_PS) + f"""
 xreference ref_in ref_clk vdd vss ref_buffer
 xbias vdd vss bias_rst vref ibias_reg ibias_vco ibias_cml1 ibias_cml2 ibias_buf ibias_int ibias_dac vbias3 vbias2 vbias1 vbias0 bias
 rload_reg ibias_reg vss 10k
@@ -396,13 +517,16 @@ rvreg_ok vreg_ok vdd 1k
 xdac {' '.join(TUNE_PINS)} vtune vdd vss tune_dac
 cbank vtune vss {preset['bank_load']:.4g}
 xtdc ref_clk div_clk pfd_rst {' '.join(CODE_PINS)} ibias_int ibias_dac vdd vss tdc
-
+{logic_loads()}
 * oscillator and divider fitted at this corner
 aoscillator vtune vco_clock oscillator_model
 .model oscillator_model d_osc(cntl_array=[{control}] freq_array=[{frequency}] duty_cycle=0.5 init_phase=0 rise_delay=1e-12 fall_delay=1e-12)
+* the divider's output stage, sized as cml_to_cmos's, so that div_clk has the edge the PFD sees
 adivider_out [div_clock] [div_drive] divider_output
-.model divider_output dac_bridge(out_low=0 out_high={vdd} t_rise=50p t_fall=50p)
-rdivider_out div_drive div_clk 200
+.model divider_output dac_bridge(out_low={vdd} out_high=0 t_rise=50p t_fall=50p)
+rdivider_out div_drive div_gate 200
+xdivider_p div_clk div_gate vdd vdd sg13_lv_pmos w=3u l=0.13u
+xdivider_n div_clk div_gate vss vss sg13_lv_nmos w=1.5u l=0.13u
 
 {logic(vdd, driven, behavioural=True, delay=SETTLING_STEP)}
 .tran 10p {stop:.6e} 0 {SETTLING_STEP * 1e12:.0f}p
@@ -412,6 +536,99 @@ wrdata settling.txt v(ref_clk) v(div_clk) v(vtune)
 .endc
 .end
 """
+
+
+# the model at the same preset
+
+KNOT_CODES = [0, 128, 256, 384, 512, 640, 768, 896, 1023]
+MODEL_OWN = ("osc_band_hz", "dac_pole_hz", "dac_error_lsb")
+
+
+def band_table(preset):
+    """Frequencies of every band at the model's knot codes, from this bench's own oscillator runs.
+
+    The preset's band takes its measured points, extended linearly in 1/f^2 beyond them; the other
+    bands are offset in 1/f^2 by the step that the two end bands give. Only the preset's band is used
+    by the step response, so the others need only be plausible.
+    """
+    points = preset["points"]
+    band = preset["band"]
+    if (0, 512) not in points or (31, 512) not in points:
+        raise BenchError("the end bands were not measured at mid code")
+    step = (points[31, 512] ** -2 - points[0, 512] ** -2) / 31
+    codes = sorted(code for key, code in points if key == band)
+    inverse = [points[band, code] ** -2 for code in codes]
+    if len(codes) < 2:
+        raise BenchError(f"band {band} has fewer than two measured codes")
+    knots = np.interp(KNOT_CODES, codes, inverse)
+    for edge, (first, second) in ((0, (0, 1)), (-1, (-2, -1))):
+        slope = (inverse[second] - inverse[first]) / (codes[second] - codes[first])
+        outside = np.array(KNOT_CODES) < codes[0] if edge == 0 else np.array(KNOT_CODES) > codes[-1]
+        knots[outside] = inverse[edge] + slope * (np.array(KNOT_CODES)[outside] - codes[edge])
+    return {other: (knots + step * (other - band)) ** -0.5 for other in range(32)}
+
+
+def dac_pole(setting, folder, load):
+    """The tuning DAC's output pole with the bank's load, at mid code, from an AC run."""
+    levels = fixed_levels(TUNE_PINS, bits(512, 10))
+    deck = head("SCARLO tuning DAC pole with the bank load", setting) + f"""
+vsupply vdd_source 0 {{vdd}} ac 1
+rsupply vdd_source vdd 0.5
+{levels}
+xdac {' '.join(TUNE_PINS)} vtune vdd 0 tune_dac
+cbank vtune 0 {load:.4g}
+.control
+ac dec 40 1meg 1g
+let gain = vdb(vtune) - vdb(vtune)[0]
+meas ac pole when gain=-3 fall=1
+print pole
+.endc
+.end
+"""
+    output, _ = run_ngspice(folder, "dac_pole", deck)
+    found = [line.split("=")[-1] for line in output.splitlines() if line.strip().startswith("pole =")]
+    try:
+        return float(found[-1])
+    except (IndexError, ValueError):
+        raise BenchError("the tuning DAC's pole was not printed") from None
+
+
+def model_parameters(folder, preset, pole):
+    """The model's parameter file: this bench's oscillator and DAC figures, the rest typical."""
+    typical = ROOT / "tests" / "cases" / "model_typical.params"
+    kept = [line for line in typical.read_text().splitlines() if line.split("#", 1)[0].split()[:1] and
+            line.split()[0] not in MODEL_OWN]
+    lines = ["# loop bench: bands and DAC pole from this run, other figures typical"] + kept
+    lines.append(f"dac_pole_hz {pole:.6e}")
+    for band, frequencies in band_table(preset).items():
+        lines.append(f"osc_band_hz {band} " + " ".join(f"{value:.6e}" for value in frequencies))
+    path = folder / "model.params"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def model_change(folder, params, preset, step_ps, cycles):
+    """The model's frequency change after a reference step, from the step case of its runner."""
+    out = folder / f"model_step_{'advanced' if step_ps > 0 else 'retarded'}"
+    command = [sys.executable, str(ROOT / "model" / "run_model.py"), "--params", str(params), "--case", "step",
+               "--n", f"{N_TARGET}", "--band", str(preset["band"]), "--code", str(preset["code"]),
+               "--step-ps", f"{step_ps}", "--cycles", str(cycles), "--out", str(out)]
+    result = subprocess.run(command, capture_output=True, text=True, cwd=ROOT)
+    (folder / f"{out.name}.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise BenchError(f"the model's step case failed; see {folder / (out.name + '.log')}")
+    values = dict(line.split(" = ", 1) for line in result.stdout.splitlines() if " = " in line)
+    try:
+        return float(values["correction_mhz"]) * 1e6
+    except (KeyError, ValueError):
+        raise BenchError("the model's step case printed no correction_mhz") from None
+
+
+def model_error(model, transistor):
+    """The model's response against the transistors', in percent of the transistors'."""
+    if transistor == 0:
+        raise BenchError("the transistor runs show no correction to compare the model with")
+    return abs(model - transistor) / abs(transistor) * 100
 
 
 # analysis
@@ -435,24 +652,30 @@ def loop_offsets(path, vdd, after, stop):
     return kept, offsets * 1e12, missing
 
 
-def correction(path, vdd, after):
-    """Cycle counts against the program bits, and the sign and size of the proportional correction."""
+def step_response(path, vdd, released, step_at):
+    """One transistor run: count errors from the release on, and offsets and frequencies after the step.
+
+    Every divider period from the release on is counted against the program bits; offsets and
+    oscillator frequencies are those of the periods that end after the step.
+    """
     table = read_table(path)
     time = table[:, 0]
     reference = crossings(time, table[:, 1], vdd / 2, +1)
     divider = crossings(time, table[:, 3], vdd / 2, +1)
     oscillator = crossings(time, table[:, 5], 0.0, +1)
-    divider = divider[divider > after]
+    divider = divider[divider > released]
     if divider.size < 8:
-        raise BenchError(f"only {divider.size} divider edges after the loop closed")
+        raise BenchError(f"only {divider.size} divider edges after the release")
     counts, frequencies = cycle_counts(oscillator, divider)
     middles = np.searchsorted(time, (divider[:-1] + divider[1:]) / 2)
     programs = sum((table[middles, 7 + 2 * bit] > vdd / 2).astype(int) << (3 - bit) for bit in range(4))
     # the chain takes the bits set in one period for the period after it
     errors = int(np.count_nonzero(counts[1:] != 16 + programs[:-1]))
-    reference = reference[(reference > divider[0] - T_REF / 2) & (reference < divider[-1] - T_REF / 2)]
-    offsets = edge_offsets(reference, divider, T_REF)
-    return errors, correction_sign(offsets, frequencies), offsets
+    after = divider[1:] > step_at + T_REF / 2
+    ends = divider[1:][after]
+    reference = reference[(reference > ends[0] - T_REF / 2) & (reference < ends[-1] + T_REF / 2)]
+    offsets = edge_offsets(reference, ends, T_REF)
+    return errors, offsets, frequencies[after]
 
 
 def supply_power(path, vdd, vdd18, after):
@@ -470,59 +693,79 @@ def supply_power(path, vdd, vdd18, after):
 def main():
     setting = environment()
     folder, vdd = Path(setting["dir"]), float(setting["vdd"])
-    for library in ("scarlo_cosim.so", "settling_cosim.so"):
-        built = ROOT / "build" / "cosim" / library
-        if not built.is_file():
-            raise BenchError(f"{built} is missing: run make cosim")
-        shutil.copy(built, folder / library)
+    vdd18 = float(os.environ.get("SIGNOFF_VDD18", 1.8))
 
-    operating_point(setting, folder)
+    # preset from the reduced deck
+    nodesets = nodesets_from(folder, "oscillator_operating_point", oscillator_deck(setting, 16, 512), "vreg")
+    (folder / "oscillator_nodeset.spice").write_text(nodesets)
     preset = find_preset(setting, folder)
     print(f"preset_band = {preset['band']}")
     print(f"preset_code = {preset['code']}")
     print(f"kvco_khz_lsb = {preset['gain_hz_lsb'] / 1e3:.2f}")
     preset["bank_load"] = bank_load(setting, folder, preset["band"])
     print(f"bank_load_pf = {preset['bank_load'] * 1e12:.3f}")
+    print(f"preset_cpu_minutes = {cpu_seconds() / 60:.2f}")
 
-    closed = stimulus(folder, register_writes(preset))
-    step_at = closed + SETTLE_BEFORE_STEP
+    parameters = reset_parameters(preset)
+    build_libraries(folder, parameters)
+    stimulus(folder)
+    released = release_time(folder, vdd)
+    print(f"divider_release_ns = {released * 1e9:.3f}")
+
+    # whole-IP nodesets for the transistor runs, with the logic's reset levels as fixed inputs
+    whole = whole_deck(setting, preset["band"], preset["code"])
+    (folder / "nodeset.spice").write_text(nodesets_from(folder, "operating_point", whole, "xtop.vreg"))
+
+    # the settling run and the transistor runs, side by side
+    step_at = released + SETTLE_BEFORE_STEP
     stop = step_at + SETTLE_AFTER_STEP
-
-    # The settling run starts at once beside the transistor run, which also times the whole run.
-    background = ThreadPoolExecutor(1)
-    settling = background.submit(run_ngspice, folder, "settling", settling_deck(setting, stop, step_at, preset, vdd))
-
-    short = closed + TRANSISTOR_CYCLES * T_REF
+    jump = released + TRANSISTOR_STEP_CYCLES * T_REF
+    short = released + TRANSISTOR_CYCLES * T_REF
     saves = ["v(ref_clk)", "v(div_clk)", "v(xtop.oscillator_p)-v(xtop.oscillator_n)"] + [f"v({pin})" for pin in P_PINS] + \
         ["i(vsupply)", "i(vsupply18)"]
-    # The divider is released on the reference edge at closed, and the reference is advanced by 1 ns
-    # midway between edges three cycles later, once the divider runs and the TDC is out of reset.
-    jump = closed + TRANSISTOR_STEP_CYCLES * T_REF
-    _, spent = run_ngspice(folder, "transistor", transistor_deck(setting, short, jump, saves, vdd, "transistor.txt",
-                                                                 TRANSISTOR_STEP_PS))
-    estimate = spent / short * stop / 60
-    print(f"transistor_cpu_minutes = {spent / 60:.2f}")
-    print(f"slice_cpu_s = {spent / short * SLICE:.2f}")
+    with ThreadPoolExecutor(3) as pool:
+        settling = pool.submit(run_ngspice, folder, "settling", settling_deck(setting, stop, step_at, preset, vdd))
+        runs = {sign: pool.submit(run_ngspice, folder, f"transistor_{name}",
+                                  transistor_deck(setting, short, jump, saves, vdd, f"transistor_{name}.txt",
+                                                  sign * TRANSISTOR_STEP_PS), ".include nodeset.spice\n")
+                for sign, name in ((+1, "advanced"), (-1, "retarded"))}
+        spent = {sign: job.result()[1] for sign, job in runs.items()}
+        settling_spent = settling.result()[1]
+
+    for sign, name in ((+1, "advanced"), (-1, "retarded")):
+        print(f"transistor_{name}_cpu_minutes = {spent[sign] / 60:.2f}")
+    print(f"settling_cpu_minutes = {settling_spent / 60:.2f}")
+    estimate = max(spent.values()) / short * stop / 60
     print(f"whole_run_minutes = {estimate:.1f}")
-    errors, (sign, change), offsets = correction(folder / "transistor.txt", vdd, jump)
-    vdd18 = float(os.environ.get("SIGNOFF_VDD18", 1.8))
-    print(f"analog_power_mw = {supply_power(folder / 'transistor.txt', vdd, vdd18, short - 8 * T_REF):.2f}")
+
+    # transistor runs: counts, and the correction from the difference of the two responses
+    responses = {sign: step_response(folder / f"transistor_{name}.txt", vdd, released, jump)
+                 for sign, name in ((+1, "advanced"), (-1, "retarded"))}
+    errors = sum(response[0] for response in responses.values())
+    sign, change, error = differential_correction(responses[+1][1], responses[+1][2], responses[-1][1], responses[-1][2])
+    gain = parameters["GAIN_RESET"] / 1024 * abs(preset["gain_hz_lsb"])
+    predicted = frequency_step(TRANSISTOR_STEP_PS * 1e-12, gain, N_TARGET * F_REF)
+    print(f"analog_power_mw = {supply_power(folder / 'transistor_advanced.txt', vdd, vdd18, short - 6 * T_REF):.2f}")
     print(f"count_errors = {errors}")
     print(f"correction_sign = {sign}")
-    print(f"correction_mhz = {change / 1e6:.3f}")
-    print(f"step_offset_ps = {offsets[:2].mean() * 1e12:.1f}")
+    print(f"correction_mhz = {change / 2e6:.3f}")
+    print(f"predicted_mhz = {predicted / 1e6:.3f}")
+    print(f"step_offset_difference_ps = {error * 1e12:.1f}")
+
+    # the model at the same preset, the same steps and the same windows
+    params = model_parameters(folder, preset, dac_pole(setting, folder, preset["bank_load"]))
+    cycles = int(TRANSISTOR_CYCLES)
+    model = (model_change(folder, params, preset, +TRANSISTOR_STEP_PS, cycles) -
+             model_change(folder, params, preset, -TRANSISTOR_STEP_PS, cycles)) / 2
+    print("model_error_pct compares the frequency change after the +-step (half the difference of the "
+          "advanced and retarded runs) of the real-number model with that of the transistor runs")
+    print(f"model_correction_mhz = {model / 1e6:.3f}")
+    print(f"model_error_pct = {model_error(model, change / 2):.1f}")
 
     if estimate <= WHOLE_RUN_LIMIT_MINUTES:
-        run_ngspice(folder, "whole", transistor_deck(setting, stop, step_at, ["v(ref_clk)", "v(div_clk)", "v(xtop.vtune)"], vdd,
-                                                      "whole.txt"))
-        result = folder / "whole.txt"
-        print("phase_error_ps comes from the whole transistor run")
-    else:
-        settling.result()
-        result = folder / "settling.txt"
-        print("phase_error_ps comes from the settling run (behavioural oscillator and divider, fitted at this corner)")
-    background.shutdown(wait=True)
-    reference, offsets, missing = loop_offsets(result, vdd, closed + T_REF, stop)
+        raise BenchError("the whole transistor run would fit the time limit, so it, not the settling run, must give the lock figure")
+    print("phase_error_ps comes from the settling run (behavioural oscillator and divider, fitted at this corner)")
+    reference, offsets, missing = loop_offsets(folder / "settling.txt", vdd, released + T_REF, stop)
     print(f"missing_divider_edges = {missing}")
     print(f"phase_error_ps = {abs(phase_error(offsets)):.2f}")
     print(f"step_peak_ps = {np.max(np.abs(offsets[reference > step_at])):.1f}")

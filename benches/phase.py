@@ -55,20 +55,35 @@ def cycle_counts(oscillator, divider):
     return np.array(counts), np.array(frequencies)
 
 
-def correction_sign(offsets, frequencies, early=2, late=4):
-    """Sign of the loop's correction and its size: +1 when the oscillator speeds up after a late divider.
+def step_change(offsets, frequencies, early=2, late=4):
+    """Error seen after a step and the frequency change it caused, from one run.
 
     The mean offset of the first early periods is the error the loop sees; the frequency change is the
     mean of the last late periods less the mean of the first early ones, before the correction acts.
     """
     offsets, frequencies = np.asarray(offsets, float), np.asarray(frequencies, float)
+    if offsets.ndim != 1 or frequencies.ndim != 1:
+        raise ValueError("offsets and frequencies must be 1-D")
     if offsets.size < early or frequencies.size < early + late:
         raise ValueError(f"need {early + late} periods or more, have {frequencies.size}")
-    error = offsets[:early].mean()
-    change = frequencies[-late:].mean() - frequencies[:early].mean()
+    if not (np.all(np.isfinite(offsets)) and np.all(np.isfinite(frequencies))):
+        raise ValueError("offsets and frequencies must be numbers")
+    return offsets[:early].mean(), frequencies[-late:].mean() - frequencies[:early].mean()
+
+
+def differential_correction(offsets_a, frequencies_a, offsets_b, frequencies_b, early=2, late=4):
+    """Sign and size of the loop's correction from two runs with opposite reference steps.
+
+    Taking the difference of the two responses cancels any drift the runs share. The sign is +1 when
+    the run whose divider lags more speeds its oscillator up more. Returns the sign, the difference of
+    the frequency changes (a less b) and the difference of the errors.
+    """
+    error_a, change_a = step_change(offsets_a, frequencies_a, early, late)
+    error_b, change_b = step_change(offsets_b, frequencies_b, early, late)
+    error, change = error_a - error_b, change_a - change_b
     if error == 0 or change == 0:
-        raise ValueError("no phase error or no frequency change, so the correction has no sign")
-    return (1 if error * change > 0 else -1), float(change)
+        raise ValueError("the two runs saw the same error or gave the same change, so the correction has no sign")
+    return (1 if error * change > 0 else -1), float(change), float(error)
 
 
 def paired_offsets(reference, divider, period):

@@ -10,19 +10,20 @@ import numpy as np
 T_REF = 8e-9
 F_OUT = 3.7e9
 K_OSCILLATOR = 100e3                       # Hz per tuning LSB, the nominal gain
-KP = 6.95 / 50e-12                         # LSB per second of phase error
+KP = 7.05 / 50e-12                         # LSB per second of phase error (rtl/scarlo_loop_filter.sv, bandwidth 0)
 KI = KP * 2 * np.pi * 0.15e6 * T_REF       # LSB per second of phase error, per cycle
 LAMBDA = 3 / 16
 DAC_POLE = 30e6
 
 
-def step_response(step=200e-12, cycles=500, gain=1.0):
-    """Divider-to-reference offset at each reference edge after the reference is advanced by step."""
+def step_response(step=200e-12, cycles=500, gain=1.0, hz_per_lsb=K_OSCILLATOR, f_out=F_OUT):
+    """Offsets at each reference edge after the reference is advanced by step, and the oscillator's
+    frequency deviation over each cycle."""
     offset = step
     integrator = iir = 0.0
     sampled = tune = vtune = 0.0
     settle = np.exp(-2 * np.pi * DAC_POLE * T_REF)
-    offsets = []
+    offsets, deviations = [], []
     for _ in range(cycles):
         offsets.append(offset)
 
@@ -30,14 +31,22 @@ def step_response(step=200e-12, cycles=500, gain=1.0):
         previous = vtune
         vtune = tune + (vtune - tune) * settle
         average = tune + (previous - tune) * (1 - settle) / (2 * np.pi * DAC_POLE * T_REF)
-        offset -= T_REF * gain * K_OSCILLATOR * average / F_OUT
+        deviations.append(gain * hz_per_lsb * average)
+        offset -= T_REF * deviations[-1] / f_out
 
         # logic: tune registered from the code sampled one edge earlier
         integrator += KI * sampled
         iir += LAMBDA * (integrator + KP * sampled - iir)
         tune = iir
         sampled = offset
-    return np.array(offsets)
+    return np.array(offsets), np.array(deviations)
+
+
+def frequency_step(step, hz_per_lsb, f_out, early=2, late=4):
+    """Frequency change that the loop equations give for a reference step, measured as the loop bench
+    measures it: the mean over cycles early to early + late less the mean over the first early cycles."""
+    _, deviations = step_response(step, early + late, 1.0, hz_per_lsb, f_out)
+    return float(deviations[early:].mean() - deviations[:early].mean())
 
 
 def mash_window_means(fraction=0.6, cycles=100_000, seed=1, t_vco=1 / 3.7e9):
@@ -63,7 +72,7 @@ def mash_window_means(fraction=0.6, cycles=100_000, seed=1, t_vco=1 / 3.7e9):
 
 
 if __name__ == "__main__":
-    offsets = step_response()
+    offsets, _ = step_response()
     for microseconds in (0.32, 1.0, 1.5, 2.0, 2.5, 3.0, 4.0):
         print(f"{microseconds:4.2f} us after the step: {offsets[int(microseconds * 1e-6 / T_REF)] * 1e12:6.1f} ps")
     for end in (2.0e-6, 3.0e-6, 4.0e-6):

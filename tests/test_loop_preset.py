@@ -30,3 +30,25 @@ def test_negative_gain_gives_code_on_the_other_side():
 def test_out_of_reach_raises():
     with pytest.raises(BenchError):
         choose_preset(band_plan(True, gain=1e3), 3.7e9)
+
+
+def test_preset_takes_at_most_six_oscillator_runs():
+    calls = []
+
+    def counted(band, code):
+        calls.append((band, code))
+        return band_plan(True)(band, code)
+
+    preset = choose_preset(counted, 3.7e9)
+    assert len(calls) == len(set(calls)) == preset["runs"] <= 6
+
+
+def test_guess_on_a_capacitive_bank_needs_no_neighbour():
+    # 1 nH with 2.0 pF plus 20 fF a band code: 1/f^2 exactly linear in the band code
+    def measure(band, code):
+        capacitance = 2.0e-12 - 20e-15 * band - 0.02e-15 * (code - 512)
+        return 1 / (2 * 3.141592653589793 * (1e-9 * capacitance) ** 0.5), code / 1024
+    target = measure(13, 512)[0]
+    preset = choose_preset(measure, target)
+    assert preset["band"] == 13 and preset["code"] == 512
+    assert preset["runs"] == 5

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from benches.phase import correction_sign, cycle_counts, edge_offsets, paired_offsets, phase_error, window_means
+from benches.phase import cycle_counts, differential_correction, edge_offsets, paired_offsets, phase_error, window_means
 
 PERIOD = 8e-9
 
@@ -69,20 +69,35 @@ def test_cycle_counts_raise_on_empty_period():
         cycle_counts([0.5, 0.6], [0.0, 1.0, 2.0])
 
 
+SPEEDING = np.array([3.700e9, 3.700e9, 3.702e9, 3.704e9, 3.705e9, 3.705e9])
+STEADY = np.full(6, 3.700e9)
+
+
 def test_correction_sign_follows_error_and_response():
-    speeding = np.array([3.700e9, 3.700e9, 3.702e9, 3.704e9, 3.705e9, 3.705e9, 3.705e9, 3.705e9])
-    assert correction_sign([300e-12, 250e-12], speeding) == (1, pytest.approx(5e6))
-    assert correction_sign([-300e-12, -250e-12], speeding)[0] == -1
-    slowing = 2 * 3.7e9 - speeding
-    assert correction_sign([300e-12, 250e-12], slowing) == (-1, pytest.approx(-5e6))
-    assert correction_sign([-300e-12, -250e-12], slowing)[0] == 1
+    # the late divider speeds the oscillator up by 5 MHz, the early one leaves it
+    assert differential_correction([300e-12, 250e-12], SPEEDING, [-300e-12, -250e-12], STEADY) == \
+        (1, pytest.approx(4e6), pytest.approx(550e-12))
+    # runs given in the other order: both differences change sign, the verdict does not
+    assert differential_correction([-300e-12, -250e-12], STEADY, [300e-12, 250e-12], SPEEDING)[0] == 1
+    # an oscillator that slows down after a late divider is the wrong sign
+    slowing = 2 * 3.7e9 - SPEEDING
+    assert differential_correction([300e-12, 250e-12], slowing, [-300e-12, -250e-12], STEADY)[0] == -1
 
 
-def test_correction_sign_raises_on_short_or_flat_input():
+def test_common_drift_cancels():
+    drift = np.linspace(0.0, 3e6, 6)
+    sign, change, _ = differential_correction([100e-12] * 2, STEADY + drift + 2e6 * (np.arange(6) >= 2),
+                                              [-100e-12] * 2, STEADY + drift - 2e6 * (np.arange(6) >= 2))
+    assert sign == 1 and change == pytest.approx(4e6)
+
+
+def test_correction_raises_on_short_flat_or_garbled_input():
     with pytest.raises(ValueError):
-        correction_sign([1e-10, 1e-10], [3.7e9] * 5)
+        differential_correction([1e-10, 1e-10], [3.7e9] * 5, [-1e-10, -1e-10], [3.7e9] * 5)
     with pytest.raises(ValueError):
-        correction_sign([1e-10, 1e-10], [3.7e9] * 8)
+        differential_correction([1e-10, 1e-10], STEADY, [-1e-10, -1e-10], STEADY)
+    with pytest.raises(ValueError):
+        differential_correction([1e-10, float("nan")], SPEEDING, [-1e-10, -1e-10], STEADY)
 
 
 def test_paired_offsets_skip_a_missing_divider_edge():
