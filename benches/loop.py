@@ -83,9 +83,9 @@ def check_log(output, where):
 def run_ngspice(folder, name, text, nodesets=None):
     """Run one deck in folder; returns its log and the CPU seconds it took.
 
-    The whole IP's operating point converges from the nodesets at most corners and settings, and
-    from nothing at others, so a deck whose operating point fails with the nodesets is run once more
-    without them. Any other failure stops the bench.
+    The whole IP's operating point converges from the nodesets (or initial conditions) at most corners
+    and settings, and from nothing at others, so a deck whose operating point fails with them is run
+    once more without them. Any other failure stops the bench.
     """
     deck = folder / f"{name}.sp"
     log = folder / f"{name}.log"
@@ -448,7 +448,7 @@ def transistor_deck(setting, stop, step_at, saves, vdd, output, step_ps):
 {logic_loads()}
 {logic(vdd, DRIVEN)}
 {KICK.format(tank='xtop.xvco.tank')}
-.include nodeset.spice
+.include initial.spice
 .tran 5p {stop:.6e} 0 5.35p
 .control
 run
@@ -506,6 +506,10 @@ def settling_deck(setting, stop, step_at, preset, vdd):
     driven = BAND_PINS + TUNE_PINS + ["pfd_rst", "bias_rst"]
     return head("SCARLO closed loop, behavioural oscillator and divider", setting) + SUPPLIES + \
         reference_source(stop, step_at, vdd, STEP_PS) + f"""
+* This deck's operating point fails gmin and source stepping, and the fallback leaves the XSPICE
+* sources unset, so rst_n stayed unknown and the logic never started. A 100 Mohm shunt on every node
+* lets it converge; against the integrator's 0.64 pF it is a 64 us time constant.
+.option rshunt=1e8
 xreference ref_in ref_clk vdd vss ref_buffer
 xbias vdd vss bias_rst vref ibias_reg ibias_vco ibias_cml1 ibias_cml2 ibias_buf ibias_int ibias_dac vbias3 vbias2 vbias1 vbias0 bias
 rload_reg ibias_reg vss 10k
@@ -522,8 +526,10 @@ xtdc ref_clk div_clk pfd_rst {' '.join(CODE_PINS)} ibias_int ibias_dac vdd vss t
 aoscillator vtune vco_clock oscillator_model
 .model oscillator_model d_osc(cntl_array=[{control}] freq_array=[{frequency}] duty_cycle=0.5 init_phase=0 rise_delay=1e-12 fall_delay=1e-12)
 * the divider's output stage, sized as cml_to_cmos's, so that div_clk has the edge the PFD sees
-adivider_out [div_clock] [div_drive] divider_output
-.model divider_output dac_bridge(out_low={vdd} out_high=0 t_rise=50p t_fall=50p)
+ainvert_divider div_clock div_clock_n divider_invert
+.model divider_invert d_inverter(rise_delay=1p fall_delay=1p)
+adivider_out [div_clock_n] [div_drive] divider_output
+.model divider_output dac_bridge(out_low=0 out_high={vdd} t_rise=50p t_fall=50p)
 rdivider_out div_drive div_gate 200
 xdivider_p div_clk div_gate vdd vdd sg13_lv_pmos w=3u l=0.13u
 xdivider_n div_clk div_gate vss vss sg13_lv_nmos w=1.5u l=0.13u
@@ -712,9 +718,13 @@ def main():
     released = release_time(folder, vdd)
     print(f"divider_release_ns = {released * 1e9:.3f}")
 
-    # whole-IP nodesets for the transistor runs, with the logic's reset levels as fixed inputs
+    # The transistor runs start from the whole IP's operating point at the preset, taken with the
+    # logic's reset levels as fixed inputs and given as initial conditions. The logic's outputs are low
+    # in the runs' own operating point, and from there the bank and the tuning DAC took about 80 ns to
+    # reach the preset, which put the divider 600 ps late before the first step.
     whole = whole_deck(setting, preset["band"], preset["code"])
-    (folder / "nodeset.spice").write_text(nodesets_from(folder, "operating_point", whole, "xtop.vreg"))
+    initial = nodesets_from(folder, "operating_point", whole, "xtop.vreg").replace(".nodeset ", ".ic ")
+    (folder / "initial.spice").write_text(initial)
 
     # the settling run and the transistor runs, side by side
     step_at = released + SETTLE_BEFORE_STEP
@@ -727,7 +737,7 @@ def main():
         settling = pool.submit(run_ngspice, folder, "settling", settling_deck(setting, stop, step_at, preset, vdd))
         runs = {sign: pool.submit(run_ngspice, folder, f"transistor_{name}",
                                   transistor_deck(setting, short, jump, saves, vdd, f"transistor_{name}.txt",
-                                                  sign * TRANSISTOR_STEP_PS), ".include nodeset.spice\n")
+                                                  sign * TRANSISTOR_STEP_PS), ".include initial.spice\n")
                 for sign, name in ((+1, "advanced"), (-1, "retarded"))}
         spent = {sign: job.result()[1] for sign, job in runs.items()}
         settling_spent = settling.result()[1]
