@@ -22,19 +22,24 @@ finding, or the run that will once it exists.
      - serious
      - 256-cycle counts (14.2 MHz a count), last two bands compared, search aimed at the channel or chirp
        centre, cal_fail whenever the final count is out of the band's reach.
-     - next: model bench (search over a grid of N with seeded window phases at every corner)
+     - logic bench cases search_phase_a, search_phase_b and failed_search; model bench lock cases at
+       N = 28.8 and 29.92 over three seeded count and start phases at every corner. A grid of N with
+       29.023 and 29.84 is not run yet.
    * - DR2
      - A gain-trim step of 1/8 needs about 1 ns of phase error, saturates the TDC for about 500 cycles,
        trips loss of lock after 16 and restarts the trim for ever.
      - serious
-     - Step of 1/128 with 4.5 us settling and 256-cycle averages; loss of lock armed only in tracking.
-     - next: model bench (trim at oscillator gain x0.5, x1, x2 with loss of lock armed) and logic bench
+     - Step of 1/32 (the second review's R2.4) with its code change fed forward, first average 4.5 us
+       after the TDC last left saturation, 256-cycle averages; loss of lock armed only in tracking.
+     - logic bench cases trim_gain_half and trim_gain_double (oscillator gain x0.5 and x2) and the
+       cold starts at x1; the planted fault loss_of_lock_armed_in_calibration fails the logic bench
    * - DR3
      - At N = 29.92 a trim step of +1/8 wraps the fraction or asks the chain for modulus 32.
      - serious
      - Trim steps point toward the range centre; the modulus is asserted to stay within 27 to 31.
-     - MASH range check in the logic and tb/mash_test at N = 28.8 and 29.92; next: model and logic
-       benches with the trim at N = 28.8, 29.875 and 29.92
+     - MASH range check in the logic and tb/mash_test at N = 28.8 and 29.92; logic bench cases
+       lock_28_8 and lock_29_92 and model bench lock cases at 28.8 and 29.92 run the trim there; 29.875
+       is not run
    * - DR4
      - With the 0.6 V reference filtered below 100 kHz, vreg is 0.41 V 0.5 us after reset, the first
        count reads 0 or the div_clk handshake hangs with neither lock nor cal_fail.
@@ -42,34 +47,38 @@ finding, or the run that will once it exists.
      - Filter resistor shorted while bias_rst is high; the sequencer waits for vreg_ok and div_clk
        activity; every div_clk handshake has a ref_clk timeout that sets cal_fail.
      - startup bench (bias and regulator from a 1 us supply ramp, every corner; the oscillator and
-       divider are not in it yet, so the first div_clk edge is not measured); next: logic bench case
-       with div_clk stopped
+       divider are not in it yet, so the first div_clk edge is not measured); logic bench cases
+       div_clk_stopped and vreg_ok_late
    * - DR5
      - Acquisition from a start up to 25 MHz off with 4 ns of phase error and gain x0.5 saturates the TDC
        for 600 to 1300 cycles and takes 47 us.
      - serious
      - Integrator preset from the final count, divider held and released on a ref_clk edge, acquisition
        at the first trim point; budget 31.8 us.
-     - next: model bench (cold start at gain x0.5 to x2, both count phases, start phase up to 4 ns)
+     - model bench lock cases (worst lock time and longest saturated run over seeds at every corner);
+       logic bench cold starts at gain x0.5, x1 and x2 at typical parameters
    * - DR6
      - The trim corrected only the oscillator gain; loop gain also scales with 1/N, which puts the
        bandwidth at 1.21 to 1.23 MHz at N = 28.8.
      - serious
      - g = (K_nominal / K_measured) x (N / 29.4).
-     - loop bench sets g this way from its own oscillator runs; next: model bench at N = 28.8 and 29.92
+     - loop bench sets g this way from its own oscillator runs; model bench bandwidth at N = 28.8, 29.4
+       and 29.92 after trim
    * - DR7
      - The loop was designed for two cycles of delay; the timing gives three plus the DAC pole, and the
        bandwidth reaches 1.24 to 1.27 MHz at gain x1.15.
      - serious
-     - Gains redesigned for three cycles and the DAC pole (Kp 13.9 kHz/ps, zero 0.15 MHz).
-     - logic pipeline (tb/loop_filter_test); loop bench transistor run (correction_sign); next: model
-       bench
+     - Gains redesigned for three cycles and the DAC pole (zero 0.15 MHz), and re-centred to 7.05 LSB a
+       unit (14.1 kHz/ps) once the model bench had measured the DAC's pole with the bank's load.
+     - logic pipeline (tb/loop_filter_test); loop bench transistor runs (correction_sign); model bench
+       bandwidth_min_mhz, bandwidth_max_mhz and peaking_db
    * - DR8
      - A plain MOS varactor's slope varies 3.4 times over the DAC span, so loop gain over a 400-code
        chirp falls to 0.76 and the ramp error passes full scale.
      - serious
      - Varactor in four units on staggered biases, trim at the chirp centre, ramp feed-forward.
-     - vco bench (slope_ratio_400 at every corner); next: model bench chirp at the worst placement
+     - vco bench (slope_ratio_400 at every corner); model bench chirp case at the worst placement in a
+       band, two ramps with their return
    * - DR9
      - The transistor loop is about 560k points for 3 us, 15 to 30 minutes a corner, and the loop command
        also refitted the whole model under the same time-out.
@@ -96,7 +105,7 @@ Cases from the second review
      - serious
      - Start the first average 4.5 us after the TDC leaves saturation; sweep the start frequency and count
        phase in the lock-time run.
-     - not built yet (gain trim); listed in signoff/pending
+     - logic bench trim cases; model bench lock cases
    * - R2.2
      - At N = 29 exactly the MASH, entered from calibration with a kept state, can sit on a short cycle
        and make a 0.98 MHz tone of about 3 ps rms.
@@ -104,21 +113,21 @@ Cases from the second review
      - Both accumulators are cleared and the dither stopped while the fraction is zero; the MASH jitter
        term is to be computed from the simulated modulus sequence.
      - tb/mash_test.sv (integer channels entered from 29 + 2/256 and 28 + 1/256: 16450 and 24382 of
-       65536 moduli were off before the fix, none after); the jitter term waits for the model bench
-       (listed in signoff/pending)
+       65536 moduli were off before the fix, none after); model bench noise budget from the RTL MASH's
+       modulus sequences at nine channels, N = 29 entered from 28.9 among them
    * - R2.3
      - Stepping N back to the chirp start saturates the TDC, trips loss of lock and restarts the band
        search on every chirp.
      - serious
      - Return along a ramp of bounded slope with the same feed-forward; a logic case with several chirps
        that must keep lock and band.
-     - not built yet (chirp ramp); listed in signoff/pending
+     - logic bench case chirps (three chirps keep lock and band); tb/ramp_test; model bench chirp case
    * - R2.4
      - A trim step of ten DAC codes makes one DNL error of the ladder's major carry a 10% gain error.
      - serious
      - Trim step of 1/32 or more with its nominal code change added to the integrator; the model gets the
        DAC's mismatched transfer curve.
-     - not built yet (gain trim); listed in signoff/pending
+     - logic bench trim cases; model bench and logic bench take the DAC's worst mismatch curve
    * - R2.5
      - While div_hold stops the divider, reference edges set UP and nothing clears it; an early first
        divider edge then costs a whole cycle.
@@ -132,8 +141,119 @@ Cases from the second review
        200 ps phase step 1.5 us after the step (model/loop_step.py), so the first of four windows ending
        2.0 us after the step reads 20.3 ps on a loop that works exactly as designed.
      - minor
-     - The loop bench runs 0.2 us before the step and 4.0 us after it, where the designed response is
-       1.3 ps at most in the last four windows. The MASH's own phase error still moves each 16-cycle
-       mean: at N = 29.6 the largest of four window means of an ideal dithered MASH 1-1 has a median of
-       9.4 ps and reaches 16.2 ps (model/loop_step.py).
+     - The loop bench now runs at N = 29.625, whose MASH 1-1 sequence repeats every 16 cycles, so each
+       16-cycle window holds one whole period and the window means no longer carry the MASH's pattern
+       (at N = 29.6 it moved them by up to 16 ps). The step is 100 ps and the run ends 2.0 us after it,
+       where the designed loop leaves at most 12 ps in the last four windows over a loop gain of x0.85
+       to x1.15, together with the error left from the release.
      - loop bench (phase_error_ps); model/loop_step.py
+
+Cases from the review of the first loop
+---------------------------------------
+
+The first landed loop was read as a whole, with one TDC simulation, logic models of the divider chain
+and the MASH, a Monte Carlo of the tuning ladder and nine planted bugs run against the testbenches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R4.1
+     - div_hold never reached the last CMOS cell, so after a hold the first divider edge came 26 to 29,
+       18 to 21 or 10 to 13 oscillator cycles after release, depending on cell 4's leftover state; at tt
+       it came 2.3 ns early.
+     - serious
+     - hold sets or clears every storing latch of div23_cmos directly whatever its clock does, with the
+       keepers cut while held; the CML cells take hold through switches that steer each latch's whole
+       tail, so cell 1 stores q = 1 and cell 2 its program bit with its clock clamped. div_clk now rises
+       with cell 2's mod_out, two oscillator cycles earlier than before.
+     - divider bench (`make divider`), first period after release with f4 high and low at every corner:
+       28.44 and 27.15 cycles for moduli 28 and 27 at tt, 27.72 and 26.52 at fast (within one cycle); at
+       slow the bench's operating point fails (listed in signoff/pending)
+   * - R4.2
+     - The transistor run showed no correction: the filter's gain products were built one bit of g a
+       cycle, nothing held the loop until they were ready, and the run ended before they were.
+     - serious
+     - The loop closes only with the products ready, which takes four cycles after a GAIN or BANDWIDTH
+       write and none after reset. The logic takes its presets as reset values, so the transistor runs
+       start in lock with no register write and release the divider 3.5 cycles after reset. Two runs of
+       10.5 cycles step the reference by +100 and -100 ps, and correction_sign comes from the difference
+       of their responses, printed beside the loop equations' prediction.
+     - tb/loop_filter_test (loop closed straight after reset), logic bench case closed_after_reset; loop
+       bench rows lock_typical_count, lock_typical_sign, lock_corners_count, lock_corners_sign
+   * - R4.3
+     - The TDC's static offset (-7.9, -19.6 and +1.8 ps at tt, slow and fast) came from unequal drive of
+       the PFD's two inputs.
+     - serious
+     - Both PFD inputs have the same two-inverter buffer, the comparators' strobe has its own buffer
+       (tdc_strobe), the reset overlap is shorter, and every deck loads ref_clk, div_clk and code with
+       60, 40 and 15 fF of logic input and route estimate. The settling run drives div_clk through an
+       inverter sized as the divider's own output stage.
+     - TDC bench (`make tdc`): offset +3.2, -0.4 and +2.8 ps, reset overlap 159, 221 and 114 ps at tt, slow
+       and fast; lock_corners
+   * - R4.4
+     - Beyond full scale the integrator wound up, storing 1.0 to 1.7 pC and giving 9 to 15 cycles of
+       full-scale code after a 1.2 ns error had gone.
+     - serious
+     - A clamp in the integrator (a PMOS across the outputs that turns on above about 0.45 V differential,
+       mirrored into the virtual grounds) stores no charge beyond full scale.
+     - TDC bench overload case: codes back in the linear range 1, 2 and 1 cycles after a 1.2 ns error is
+       removed at tt, slow and fast (at most 2)
+   * - R4.5
+     - make's recipe piped vvp through grep, so a failing reset test still passed CI.
+     - serious
+     - The recipe keeps vvp's status through the filter; the logic target fails when a case cannot run.
+     - logic bench (`make -s logic-reset`, bench logic); tests/test_logic_faults.py
+   * - R4.6
+     - The MASH's range assertion printed only %Error, which the loop bench did not catch, and N_WORD took
+       any integer part, so N = 30.8 gave moduli of 16 to 30.
+     - serious
+     - The loop bench fails on any %Error, %Fatal, $error or failed assertion line; the register block
+       refuses a channel whose integer part is not 28 or 29 or whose N lies outside 28.8 to 29.92, and
+       sets a status bit.
+     - tests/test_loop_bench.py (log check); logic bench case refused_30_8
+   * - R4.7
+     - Five planted bugs passed the tests: loss of lock on positive saturation only, after 8 cycles, a
+       lock window widened to -2 units, a MASH with no dither, and a MASH whose first-stage carry is not
+       delayed.
+     - serious
+     - The lock detector test checks both signs and the exact cycle of loss and lock; the MASH test
+       compares p with a reference model cycle by cycle, bounds the rms phase and checks tones at 1/256
+       with dither on and off.
+     - tests/test_logic_faults.py applies each patch of ``tests/faults/logic-*.patch`` to a copy and requires
+       the tests to fail (all six caught, one more found while fixing the MASH's integer part)
+   * - R4.8
+     - The tuning ladder's mid-scale step had a sigma of 1.08 LSB, so 16% of parts were non-monotonic
+       there and a trim step across code 512 misread the gain by about 10%.
+     - serious
+     - Four thermometer-coded top bits over a six-bit R-2R ladder, decoded in the cell; the trim's two
+       points never straddle code 512; the model takes the worst of 30 mismatch samples.
+     - DAC bench (`make tune_dac_mismatch`, 30 fixed seeds at tt): mid-scale step sigma 0.16 LSB, worst
+       DNL 0.60 LSB, no sample non-monotonic; model bench and logic bench take sample 21's curve
+   * - R4.9
+     - The divider bench was driven by an ideal sine and topped out below each corner's highest band.
+     - serious
+     - The divider bench is driven by coil, vco_core and vco_bank at band 31 and code 1023 with the output
+       buffer into 150 fF a side, and loads div_clk with 40 fF.
+     - divider bench at every corner: no count error at 3.961 GHz (tt) and 4.122 GHz (fast); slow open
+   * - R4.10
+     - The regulator bench loaded vreg with 107 ohm of rppd and measured no loop gain.
+     - serious
+     - The bench loads vreg with the oscillator, divider and output buffer at their operating point, fed by
+       the bias cell, and opens the loop with a Tian probe. Supply ripple reached vref through the wells
+       of the reference pairs, which now sit in their own wells.
+     - regulator bench (`make regulator`): phase margin 65.2, 87.8 and 54.4 degrees and PSRR at 1 MHz 39.3,
+       31.6 and 43.3 dB at tt, slow and fast, at 13.5, 12.0 and 15.2 mA; at 20 mA and slow the PSRR is
+       28.6 dB (listed in signoff/pending)
+   * - R4.11
+     - CI took 59 to 72 minutes on 8 cores, half of the transistor run being the register preamble.
+     - minor
+     - No preamble (reset presets), the preset from a reduced deck with at most six oscillator runs, a
+       settling run of 2.2 us at N = 29.625, and the model and logic benches in minutes.
+     - every bench prints its CPU minutes; the loop bench still takes about 100 CPU minutes a corner (listed in
+       signoff/pending)
