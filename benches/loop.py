@@ -16,7 +16,7 @@ sys.path.insert(0, str(ROOT))
 
 from benches.phase import cycle_counts, differential_correction, edge_offsets, paired_offsets, phase_error  # noqa: E402
 from benches.waves import crossings, read_table  # noqa: E402
-from model.loop_step import frequency_step  # noqa: E402
+from model.loop_response import step_response as designed_step  # noqa: E402
 
 # At a fraction of 5/8 the MASH 1-1 repeats every 16 cycles, so every 16-cycle window of the lock figure
 # holds one whole period of its phase pattern and the windows differ only by the loop's own error.
@@ -544,6 +544,17 @@ wrdata settling.txt v(ref_clk) v(div_clk) v(vtune)
 """
 
 
+def predicted_change(step, pole, early=2, late=4):
+    """Frequency change that the designed loop gives for a reference step, in the bench's windows.
+
+    The linear loop of the model bench runs with the logic's pipeline at a trimmed loop gain, and each
+    cycle's frequency deviation follows from how far the divider's offset moves in it.
+    """
+    offsets = designed_step(step, early + late + 1, dac_pole_hz=pole)
+    deviations = (offsets[:-1] - offsets[1:]) / T_REF * N_TARGET * F_REF
+    return float(deviations[early:].mean() - deviations[:early].mean())
+
+
 # the model at the same preset
 
 KNOT_CODES = [0, 128, 256, 384, 512, 640, 768, 896, 1023]
@@ -753,8 +764,8 @@ def main():
                  for sign, name in ((+1, "advanced"), (-1, "retarded"))}
     errors = sum(response[0] for response in responses.values())
     sign, change, error = differential_correction(responses[+1][1], responses[+1][2], responses[-1][1], responses[-1][2])
-    gain = parameters["GAIN_RESET"] / 1024 * abs(preset["gain_hz_lsb"])
-    predicted = frequency_step(TRANSISTOR_STEP_PS * 1e-12, gain, N_TARGET * F_REF)
+    pole = dac_pole(setting, folder, preset["bank_load"])
+    predicted = predicted_change(TRANSISTOR_STEP_PS * 1e-12, pole)
     print(f"analog_power_mw = {supply_power(folder / 'transistor_advanced.txt', vdd, vdd18, short - 6 * T_REF):.2f}")
     print(f"count_errors = {errors}")
     print(f"correction_sign = {sign}")
@@ -763,7 +774,7 @@ def main():
     print(f"step_offset_difference_ps = {error * 1e12:.1f}")
 
     # the model at the same preset, the same steps and the same windows
-    params = model_parameters(folder, preset, dac_pole(setting, folder, preset["bank_load"]))
+    params = model_parameters(folder, preset, pole)
     cycles = int(TRANSISTOR_CYCLES)
     model = (model_change(folder, params, preset, +TRANSISTOR_STEP_PS, cycles) -
              model_change(folder, params, preset, -TRANSISTOR_STEP_PS, cycles)) / 2

@@ -1,4 +1,7 @@
-"""Phase-step response of the designed loop, cycle by cycle, with the logic's pipeline.
+"""Phase-step response of the designed loop, cycle by cycle.
+
+Its loop moves tune one cycle after the PFD event, one cycle ahead of the logic and of the model bench's
+linear loop (model/loop_response.py), so it serves only for the MASH's share of the lock figure.
 
 Run it to see how long the loop bench must run after its reference step, and how much of its
 figure the MASH alone makes:
@@ -40,13 +43,6 @@ def step_response(step=200e-12, cycles=500, gain=1.0, hz_per_lsb=K_OSCILLATOR, f
         tune = iir
         sampled = offset
     return np.array(offsets), np.array(deviations)
-
-
-def frequency_step(step, hz_per_lsb, f_out, early=2, late=4):
-    """Frequency change that the loop equations give for a reference step, measured as the loop bench
-    measures it: the mean over cycles early to early + late less the mean over the first early cycles."""
-    _, deviations = step_response(step, early + late, 1.0, hz_per_lsb, f_out)
-    return float(deviations[early:].mean() - deviations[:early].mean())
 
 
 def mash_window_means(fraction=0.6, cycles=100_000, seed=1, t_vco=1 / 3.7e9):

@@ -2,7 +2,8 @@ import pytest
 
 import numpy as np
 
-from benches.loop import KNOT_CODES, BenchError, band_table, check_log, logic_failures, model_error, reset_parameters
+from benches.loop import (KNOT_CODES, BenchError, band_table, check_log, logic_failures, model_error, predicted_change,
+                          reset_parameters)
 
 CLEAN = """Circuit: SCARLO closed loop on transistors
 Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
@@ -78,3 +79,10 @@ def test_model_error_is_relative_to_the_transistors_in_either_order():
     assert model_error(-0.5e6, 1.0e6) == pytest.approx(150.0)
     with pytest.raises(BenchError):
         model_error(1.0e6, 0.0)
+
+
+def test_predicted_change_is_linear_in_the_step_and_follows_its_sign():
+    one = predicted_change(100e-12, 17e6)
+    assert 0.2e6 < one < 0.6e6
+    assert predicted_change(200e-12, 17e6) == pytest.approx(2 * one)
+    assert predicted_change(-100e-12, 17e6) == pytest.approx(-one)
