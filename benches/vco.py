@@ -189,13 +189,20 @@ def band_deck(env, band, voltages, guess_hz, prefix):
 
 
 def ngspice(folder, deck_name, text):
+    """Runs a deck and returns what it printed to standard output.
+
+    Standard error goes to its own file: ngspice's notes there were seen to land inside an echoed
+    line of standard output when both shared one file, which lost a code of the tuning-voltage run.
+    """
     (folder / deck_name).write_text(text)
     log = folder / (Path(deck_name).stem + ".log")
-    with open(log, "w") as out:
-        result = subprocess.run(["ngspice", "-b", deck_name], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
+    errors = folder / (Path(deck_name).stem + ".err")
+    with open(log, "w") as out, open(errors, "w") as err:
+        result = subprocess.run(["ngspice", "-b", deck_name], cwd=folder, stdout=out, stderr=err)
     content = log.read_text(errors="replace")
-    if result.returncode != 0 or re.search(r"^\s*Error|simulation\(s\) aborted|Timestep too small", content, re.M):
-        raise BenchError(f"{deck_name} failed, see {log}")
+    both = content + errors.read_text(errors="replace")
+    if result.returncode != 0 or re.search(r"^\s*Error|simulation\(s\) aborted|Timestep too small", both, re.M):
+        raise BenchError(f"{deck_name} failed, see {log} and {errors}")
     return content
 
 

@@ -43,28 +43,61 @@ bands that cover 3.60 to 3.74 GHz.
 
 ## Divider
 
-| Figure (divider bench, schematic) | tt | slow | fast |
-| --- | --- | --- | --- |
-| Highest input tested (GHz) | 3.74 | 3.6 | 4.1 |
-| Period errors with p changing every period | 0 | 0 | 0 |
-| Oscillator edge to div_clk (ps) | 377 | 477 | 300 |
-| Current from vreg / vdd (mA) | 4.28 / 0.84 | 3.90 / 0.68 | 4.50 / 1.06 |
+The first two 2/3 cells are HBT CML on vreg and the last two CMOS on vdd. While div_hold is high every
+storing latch is set or cleared directly: the CMOS cells store their program bit whatever their clock
+does, and the CML cells steer each latch's whole tail through hold switches, so that the first period
+after release is the programmed modulus. div_clk rises with cell 2's mod_out and is a high pulse of about
+0.5 ns each period.
 
-Program bits set after div_clk edge n take effect for the period from edge n + 1 to edge n + 2.
+| Figure (divider bench, schematic, driven by the oscillator at its top band) | tt | slow | fast |
+| --- | --- | --- | --- |
+| Top frequency divided (GHz) | 3.961 | not run | 4.122 |
+| First period after a hold with f4 high, modulus 28 (oscillator cycles) | 28.44 | not run | 27.72 |
+| First period after a hold with f4 low, modulus 27 (oscillator cycles) | 27.15 | not run | 26.52 |
+| Period errors with p switched between 27 and 31 every period | 0 of 6 | not run | 0 of 7 |
+| Current from vreg / vdd, with the oscillator and buffer (mA) | 13.7 / 1.41 | not run | 15.6 / 1.67 |
+
+tt is from `make divider`; fast is a hand run of the same deck. At slow the deck's operating point does not
+converge and hand runs of the chain stop on a collapsed time step when p changes during a hold, which is
+open in signoff/pending. Program bits set after div_clk edge n take effect for the period from edge n + 1
+to edge n + 2.
 
 ## TDC
 
-| Figure (tdc bench, `make tdc`, schematic) | tt | slow | fast |
-| --- | --- | --- | --- |
-| Mean reading at -300 / 0 / +300 ps (ps) | -298.1 / -7.0 / 281.4 | -308.1 / -22.1 / 271.5 | -287.6 / 2.5 / 290.5 |
-| Gain (fit over six offsets from -300 to +300 ps) | 0.971 | 0.968 | 0.967 |
-| Offset of the fit (ps) | -7.9 | -19.6 | +1.8 |
-| Current, TDC without the reference buffer (mA) | 1.34 | 1.30 | 1.40 |
-| Reference buffer delay (ps) | 152 | 196 | 123 |
+Both PFD inputs have the same two-inverter buffer, the comparators are strobed through their own buffer
+(tdc_strobe), and a clamp across the integrator's outputs stops it storing charge beyond full scale.
 
-The reading is the mean of s x 50 ps over the last 64 of 80 cycles at each offset, with s = 2c - 7 from
-the count c of ones in the comparator code. These runs include the integrator's reset and its damped common-mode
-loop (doc/failures/tdc-common-mode-ringing.md).
+| Figure (TDC bench, `make tdc`, schematic) | tt | slow | fast |
+| --- | --- | --- | --- |
+| Static offset, fit over -200, 0 and +200 ps (ps) | +3.2 | -0.4 | +2.8 |
+| Gain | 0.976 | 0.971 | 0.971 |
+| Cycles to the linear range after a 1.2 ns error is removed | 1 | 2 | 1 |
+| PFD reset overlap (ps) | 159 | 221 | 114 |
+| Current, TDC without the reference buffer (uA) | 1369 | about 1323 | about 1434 |
+
+The bench loads ref_clk, div_clk and each code bit with 60, 40 and 15 fF of logic input and route
+estimate and drives div from the logic's level through 1 kohm with 50 ps edges. With div driven through
+200 ohm instead, the offset read about -7 ps at tt, so the loop's settling run drives div_clk through an
+inverter sized as the divider's own output stage. The model bench measures the TDC at its own pins with
+its own drive and reads -8.7 ps at tt (model bench, schematic).
+
+## Tuning DAC
+
+The top four bits are thermometer-coded into fifteen equal segments over a six-bit R-2R ladder, decoded
+in the cell, so the logic's tune[9:0] stays binary.
+
+| Figure (tune_dac bench, `make tune_dac`, schematic) | tt | slow | fast |
+| --- | --- | --- | --- |
+| vtune at code 0 / 1023 (mV) | 42.5 / 489.2 | 40.3 / 464.6 | 44.7 / 513.9 |
+| Step at 511 to 512 (LSB) | 1.000 | 0.988 | 1.008 |
+| Worst DNL (LSB) | 0.029 | 0.035 | 0.031 |
+| Output pole, DAC alone (MHz) | 29.7 | 24.2 | 36.9 |
+| Output pole with the bank's load (MHz, model bench) | 16.8 | 14.4 | 19.6 |
+| Glitch at 511 to 512 (LSB) | 0.021 | 0.013 | 0.010 |
+
+Over 30 fixed-seed mismatch samples at tt (`make tune_dac_mismatch`) the mid-scale step has a sigma of
+0.16 LSB, the worst DNL is 0.60 LSB and no sample is non-monotonic. Sample 21 has the worst transfer (1.01
+LSB of INL, 1.51 LSB at 511 to 512), and the model takes its curve.
 
 ## Closed loop
 
@@ -79,20 +112,52 @@ loop (doc/failures/tdc-common-mode-ringing.md).
 
 ![Lock transient at tt](plots/lock_transient_tt.png)
 
+## Loop model
+
+The model bench fits the real-number model at each corner from its own short transistor runs (oscillator
+at 15 points, TDC at three offsets, tuning DAC, divider latency, .noise and charge kicks), then runs the
+model around the logic and a linear loop with the logic's pipeline. Every figure below comes from the
+model, fitted to the schematic, in a local run of .ci/run on a clean clone of commit 7697604.
+Jitter and noise are estimates from simulated sensitivities and device noise, not a measurement
+of random jitter.
+
+| Figure (model bench) | tt | slow | fast |
+| --- | --- | --- | --- |
+| Integrated jitter, 10 kHz to 40 MHz, worst of 3.60 / 3.74 GHz and loop gain x0.85 to x1.15 (ps) | 1.055 | 1.049 | 1.068 |
+| Least / greatest bandwidth at N = 28.8, 29.4, 29.92 after trim (MHz) | 0.829 / 1.158 | 0.834 / 1.168 | 0.824 / 1.149 |
+| Peaking (dB) | 1.69 | 1.70 | 1.69 |
+| Lock time from reset, worst of six seeded starts (us) | 35.04 | 32.79 | 34.74 |
+| Chirp error, 100 ns windows, 40 MHz in 50 us (kHz rms) | 40.9 | 40.2 | 39.8 |
+| Search that cannot succeed flagged | yes | yes | yes |
+| TDC in-band noise, 10 kHz to 1 MHz (ps rms) | 0.238 | 0.233 | 0.240 |
+| Worst fractional spur (dBc) | -55.0 | -55.0 | -55.0 |
+| Oscillator phase noise at 1 MHz (dBc/Hz) | -111.9 | -111.4 | -111.9 |
+| Loop gain left after trim, measured | x0.90 to x1.05 | x0.91 to x1.14 | x0.90 to x1.02 |
+
+The bandwidth rows use the wider of the measured spread and +-15%. At tt the jitter splits as MASH 0.86 ps,
+TDC quantisation 0.32, oscillator 0.28, tuning DAC quantisation 0.26, TDC thermal 0.24, varactor bias 0.23,
+DAC thermal 0.13 and regulator 0.01 ps. The divider chain, the reference buffer and the bias cell's noise
+on the TDC currents are not in the budget. The start-up times of the regulator and the oscillator are
+typed in (the start-up bench at tt and the plan), because the start-up chain bench has no result yet.
+
+![Phase noise by source at tt](plots/phase_noise_by_source.png)
+
 ## Regulator and bias
 
-| Figure (regulator and startup benches, schematic) | tt | slow | fast |
+| Figure (regulator bench, `make regulator`, schematic, loaded by the oscillator, divider and buffer) | tt | slow | fast |
 | --- | --- | --- | --- |
-| vreg at 14 mA (V) | 1.4997 | 1.5008 | 1.4990 |
-| Rejection at 1 MHz (dB) | 37.7 | 35.0 | 37.9 |
-| Dropout at 20 mA (mV) | 19.8 | 26.7 | 15.2 |
-| Quiescent current at 14 mA (mA) | 0.78 | 0.73 | 0.83 |
-| vreg_ok after a 1 us supply ramp (us) | 1.24 | 1.53 | 0.95 |
-| vref (V) | 0.5998 | 0.6019 | 0.5994 |
+| vreg (V) | 1.4996 | 1.5049 | 1.4982 |
+| Load current (mA) | 13.48 | 11.96 | 15.15 |
+| Rejection at 1 MHz (dB) | 39.3 | 31.6 | 43.3 |
+| Loop unity gain (MHz) and phase margin (degrees) | 19.4, 65.2 | 10.6, 87.8 | 28.2, 54.4 |
+| Dropout at the real load (mV) | 13.4 | 15.6 | 11.6 |
+| Quiescent current (mA) | 0.76 | 0.68 | 0.86 |
+| vref (V) | 0.5999 | 0.6018 | 0.5995 |
+| vreg_ok after a 1 us supply ramp (us, startup bench) | 1.24 | 1.53 | 0.95 |
 
-The start-up figures are from `signoff sim signoff/scarlo.toml startup` at each corner after the bias
-cell's start-up detector was changed; the regulator figures are hand runs of its bench. At the fast
-corner vreg overshoots to 1.66 V for a moment during that start-up.
+The loop gain is measured with a Tian probe inside the loop. At 20 mA and the slow corner an earlier
+version of the bench gave 28.6 dB of rejection, below the 30 dB the regulator must hold to 20 mA, which is
+open in signoff/pending. At the fast corner vreg overshoots to 1.66 V for a moment during start-up.
 
 ## Output buffer
 
