@@ -31,69 +31,78 @@ buffer run from the IP's own 1.8 V to 1.5 V regulator.
 ## Results
 
 Every row of the specification, with its limit and where its figure comes from. "Schematic" means
-transistor netlists with estimated wire loads and no extracted layout; the runs are `signoff sim
-signoff/scarlo.toml BENCH --corner CORNER` (or `signoff run`, which runs every bench at every corner).
-Rows not met are listed in signoff/pending, which CI prints.
+transistor netlists with estimated wire loads and no extracted layout, and "model" the real-number model
+and linear loop fitted to the schematic at the same corner. Unless a row says otherwise, the figures are
+from a local run of .ci/run on a clean clone of commit 7697604 (62 minutes on 8 cores), which ran every
+bench at every corner through `signoff run`; a single bench at one corner is `signoff sim
+signoff/scarlo.toml BENCH --corner CORNER`. Rows not met are listed in signoff/pending, which CI prints.
 
-| Row | Limit | Figure | Corner | From | Run | Status |
-| --- | --- | --- | --- | --- | --- | --- |
-| Output range, low end | at most 3.60 GHz | 3.399 / 3.264 / 3.547 GHz | tt / slow / fast | schematic (bank not yet drawn) | vco bench | met on the schematic |
-| Output range, high end | at least 3.74 GHz | 3.961 / 3.809 / 4.123 GHz | tt / slow / fast | schematic | vco bench | met on the schematic |
-| Band overlap | at least 50 MHz | 74.4 / 60.9 / 89.1 MHz | tt / slow / fast | schematic | vco bench | met on the schematic |
-| Power | at most 50 mW | 28.4 mW for the analog blocks; the logic's power is not yet estimated | tt | schematic | loop bench's transistor run (`signoff sim ... loop --corner tt`) | pending: the power bench and the logic's power from the flow |
-| Reference spur | at most -40 dBc | not built yet | | | | pending |
-| Reference spur over mismatch | at most -40 dBc | not built yet | | | | pending |
-| Supply spur | at most -40 dBc | not built yet | | | | pending |
-| Integrated jitter | at most 2 ps | not built yet | | model | | pending |
-| Bandwidth | 0.8 to 1.2 MHz | not built yet | | model | | pending |
-| Peaking | at most 2 dB | not built yet | | model | | pending |
-| Lock time | at most 40 us | not built yet | | model | | pending |
-| Chirp error | at most 150 kHz | not built yet | | model | | pending |
-| Failed band search flagged | flag = 1 | not built yet | | model | | pending |
-| TDC in-band noise (stretch) | at most 0.5 ps | not built yet | | model | | printed only |
-| Fractional spur (stretch) | at most -40 dBc | not built yet | | model | | printed only |
-| Lock on transistors, typical | at most 20 ps | 14.4 ps | tt | settling run: behavioural oscillator and divider, the rest schematic | loop bench's settling deck at tt, by hand and in a local run of .ci/run | met |
-| Lock on transistors, every corner | at most 20 ps | 14.4 / 20.57 / 10.4 ps | tt / slow / fast | settling run | loop bench in a local run of .ci/run (fast also through `signoff sim`) | not met at slow; pending |
-| Model against transistors | at most 20% | not built yet | | | | pending |
-| Logic bench failures | 0 | not built yet | | | | pending |
-| Logic bench cases | at least 12 | not built yet | | | | pending |
-| Unknown outputs after reset | 0 | 0 | | RTL in Icarus | logic bench | met |
-| Setup and hold slack, violations | 0 | not built yet | | | | pending |
+| Row | Limit | tt / slow / fast | From | Bench | Status |
+| --- | --- | --- | --- | --- | --- |
+| Output range, low end | at most 3.60 GHz | 3.399 / 3.264 / 3.547 GHz | schematic (bank not yet drawn) | vco | met on the schematic |
+| Output range, high end | at least 3.74 GHz | 3.961 / 3.809 / 4.123 GHz | schematic | vco | met on the schematic |
+| Band overlap | at least 50 MHz | 74.4 / 60.8 / 89.2 MHz | schematic | vco | met on the schematic |
+| Power | at most 50 mW | 29.0 mW for the analog blocks at tt (24.7 at slow); the logic's power is not yet estimated | schematic | loop (transistor run) | pending: the power bench |
+| Reference spur | at most -40 dBc | not built yet | | | pending |
+| Reference spur over mismatch | at most -40 dBc | not built yet | | | pending |
+| Supply spur | at most -40 dBc | not built yet | | | pending |
+| Integrated jitter | at most 2 ps | 1.055 / 1.049 / 1.068 ps | model (estimate from simulated sensitivities and device noise) | model | met |
+| Bandwidth, least | at least 0.8 MHz | 0.829 / 0.834 / 0.824 MHz | model | model | met |
+| Bandwidth, greatest | at most 1.2 MHz | 1.158 / 1.168 / 1.149 MHz | model | model | met |
+| Peaking | at most 2 dB | 1.69 / 1.70 / 1.69 dB | model | model | met |
+| Lock time | at most 40 us | 35.04 / 32.79 / 34.74 us | model | model | met |
+| Chirp error | at most 150 kHz | 40.9 / 40.2 / 39.8 kHz | model | model | met |
+| Failed band search flagged | flag = 1 | 1 / 1 / 1 | model | model | met |
+| TDC in-band noise (stretch) | at most 0.5 ps | 0.238 / 0.233 / 0.240 ps | model | model | printed only, met |
+| Fractional spur (stretch) | at most -40 dBc | -55.0 / -55.0 / -55.0 dBc | model | model | printed only, met |
+| Lock on transistors, typical | at most 20 ps | 2.13 ps | settling run: behavioural oscillator and divider, the rest schematic | loop | met |
+| Lock on transistors, every corner | at most 20 ps | 2.13 / 1.29 ps / no result | settling run | loop | pending: the bench stops in its preset at fast |
+| Transistor run count, typical | 0 periods | 0 | schematic, whole IP | loop (transistor runs) | met |
+| Transistor run sign, typical | 1 | 1 (0.292 MHz for 100 ps) | schematic, whole IP | loop (transistor runs) | met |
+| Transistor run count, every corner | 0 periods | 0 / 0 / no result | schematic, whole IP | loop | pending, as above |
+| Transistor run sign, every corner | 1 | 1 / 1 / no result | schematic, whole IP | loop | pending, as above |
+| Model against transistors | at most 20% | 20.3 / 7.7% / no result | model against schematic | loop | pending: 0.3 points over at tt |
+| Logic bench failures | 0 | 0 (17 cases) | RTL around the model, Icarus | logic | met |
+| Logic bench cases | at least 12 | 17 | RTL around the model, Icarus | logic | met |
+| Unknown outputs after reset | 0 | 0 | RTL in Icarus | logic | met |
+| Setup and hold slack, violations | 0 | not built yet | | | pending |
 
-The closed loop on transistors would take about 13 hours a corner at the oscillator's 5 ps time step
-(whole_run_minutes = 768 at tt, the transistor run's CPU time scaled to the whole run), so the loop bench
-uses the two-run scheme. Its settling run keeps the reference buffer, TDC, tuning DAC and bias as
-transistors, puts the bank's measured load on vtune as a capacitor, and replaces the oscillator and
-divider with behavioural models fitted at the same corner (the oscillator's frequency against vtune from the bench's own transistor runs of the
-whole IP, the divider with the transistor chain's one-period latency); it gives phase_error_ps. It runs
-0.2 us after the loop closes, then advances the reference by 200 ps and runs 4.0 us more, not the 2.0 us
-first planned: the designed loop itself still shows 20.3 ps in the first of four windows ending 2.0 us
-after such a step, and 1.3 ps at 4.0 us, while the MASH's own phase error moves each 16-cycle mean by up
-to about 16 ps (model/loop_step.py, finding R3.1 of doc/design_review.rst). At tt the settling deck, run
-by hand, gave 14.4 ps in the last four windows (8.6, 14.4, 3.3 and -6.8 ps) with no missing divider edge.
-In the local run of .ci/run the tt figure was the same, and at slow the windows sat about 10 ps late on
-average (13.6, 20.6, 10.4 and 0.3 ps, so 20.57 ps), close to
-the TDC's own offset of -19.6 ps on its bench at slow; the loop settles to the TDC's zero, so that offset
-is the next thing to remove for lock_corners. At fast the windows gave 10.4 ps.
+The slow column of the three range rows is from `signoff sim signoff/scarlo.toml vco --corner slow` after
+the fix in doc/failures/vco-bench-log-interleaving.md; in the local CI run that bench lost one code of its
+tuning-voltage run at slow and gave no figure there. Both planted faults (loss of lock armed during
+calibration, the TDC DAC's units at half current) were caught in the same run.
+
+The closed loop on transistors would take about 11 hours a corner at the oscillator's 5 ps time step
+(whole_run_minutes = 676 at tt), so the loop bench uses the two-run scheme. The logic is compiled with the
+preset band, tuning code, integrator, gain and channel as its reset values, so no register is written in
+any run, and the divider is released 3.5 reference cycles after reset. Its settling run keeps the
+reference buffer, TDC, tuning DAC and bias as transistors, puts the bank's measured load on vtune as a
+capacitor, and replaces the oscillator and divider with behavioural models fitted at the same corner. It
+locks at N = 29.625, whose MASH 1-1 sequence repeats every 16 cycles, advances the reference by 100 ps
+0.2 us after the release and runs 2.0 us more; phase_error_ps is the largest of the last four 16-cycle
+means. Its two transistor runs simulate the whole IP with the logic in d_cosim for 10.5 reference cycles
+after the release, started from the preset's operating point, and step the reference by +100 ps in one
+and -100 ps in the other 3.5 cycles after the release. count_errors counts divider periods whose
+oscillator count differs from the programmed modulus, and correction_sign is the sign of the difference of
+the two frequency changes (last four periods less the first two after the step) against the difference
+of the errors the TDC saw. The bench prints that change beside the one the model bench's linear loop
+predicts (0.432 MHz at tt) and the real-number model's own, run at the same preset, steps and windows,
+which gives model_error_pct.
 
 ![Lock transient at tt](doc/plots/lock_transient_tt.png)
 
-The plot shows each cycle's offset (grey; the MASH spreads it over about 500 ps) and its 16-cycle means
-after the 200 ps step at 0.3 us, from the same hand run; benches/plots.py drew it from the offsets the
-loop bench computes (offsets.txt in a loop run's folder).
+The plot shows each cycle's offset (grey) and its 16-cycle means in the settling run at tt of the local CI
+run; benches/plots.py drew it from the offsets the loop bench writes (offsets.txt in its run folder).
 
-Its transistor run simulates the whole IP with the logic in d_cosim for fourteen reference cycles after
-the divider's release and advances the reference by 1 ns 3.5 cycles after the release. It gives
-count_errors (divider periods whose oscillator count differs from the programmed modulus), correction_sign
-and correction_mhz (the oscillator's mean frequency over the last four periods less that over the first two
-after the step, with its sign against the offset the TDC saw). At slow and fast it counted every period
-right and moved the oscillator the right way: +0.92 MHz for a divider 288 ps late at slow and +0.43 MHz
-for 1186 ps late at fast. At tt it also counted every
-period right, but the divider's first edge after the release came 2.3 ns early, so after the step it was
-still 1189 ps early, far beyond the TDC's 350 ps full scale, and the oscillator moved +0.38 MHz, the wrong
-sign; this is open in signoff/pending. The analog blocks drew 28.4 mW at tt. In a local run of .ci/run (59 minutes
-on 8 cores) the whole loop bench took 76.0 / 77.1 / 85.3 CPU minutes at tt / slow / fast, of which the
-transistor run took 37.8 / 28.9 / 42.9.
+| Loop bench part (CPU minutes, local CI run) | tt | slow |
+| --- | --- | --- |
+| Preset: reduced-deck oscillator runs, operating points, bank load | 13.7 | 12.8 |
+| Settling run | 33.7 | 30.2 |
+| Transistor run, advanced / retarded | 33.7 / 34.0 | 29.7 / 29.6 |
+| Whole bench | 116.6 | 103.6 |
+
+The loop bench's runs, at about 30 CPU minutes each, are over the 20 that CI's budget allows them, and
+the benches of the local CI run add up to about 330 CPU minutes (about 350 with the vco bench at slow, 19 CPU minutes); this is open in signoff/pending.
 
 A start-up bench of bias, regulator, oscillator and divider from a 1 us supply ramp
 (benches/startup_chain.sp, `make startup_chain CORNER=slow`) is written; its runs have not yet finished
@@ -110,8 +119,14 @@ ramp is not yet measured.
 | CONTROL bit 3 skips the 64-cycle bias fast start | the loop bench starts from a settled operating point and saves 0.5 us of transistor simulation |
 | The MASH restarts on the divider hold, loading the held channel word at the first div_clk edge | without it the first cycles after release ran at the previous word |
 | The vco bench runs 33 codes on seven bands and three codes on the rest | every curve is monotonic, and the full grid takes about an hour a corner |
-| The loop bench runs 4.0 us after its phase step | see the results above |
-| The TDC offset sweep runs by hand (`make tdc`) | it takes about 35 minutes a corner and no row reads it |
+| div23_cml has hold ports (`clk_p clk_n out_p out_n mod_in_p mod_in_n mod_out_p mod_out_n p hold hold_clock force_q force_mod force_s ibias vreg vdd vss`), and div_clk rises with cell 2's mod_out | the held chain must start from a known state in every latch, the CML ones included (review case R4.1) |
+| A leaf `tdc_strobe` buffers the comparators' strobe from ref_clk | the PFD's reference input then sees only its own buffer, matched to the divider input's (R4.3) |
+| The tuning DAC has four thermometer-coded top bits over a six-bit R-2R ladder | the plain ladder's mid-scale step had a sigma of 1.08 LSB (R4.8) |
+| regulator.spice holds the loop as `regulator_loop` with its feedback tap and amplifier input as ports, and `regulator` joins them | the regulator bench opens the loop there for its loop-gain probe |
+| CONTROL bit 4 bypasses calibration, and the logic takes its register presets as reset parameters | the transistor runs start in lock with no register write (R4.2) |
+| Kp is 7.05 LSB a 50 ps unit instead of 6.95 | the model bench's loop with the measured DAC pole (14 to 20 MHz with the bank's load) left 1.5% below the bandwidth's lower limit |
+| The loop bench locks at N = 29.625 and steps the reference by 100 ps, then runs 2.0 us | at a fraction of 5/8 the MASH repeats every 16 cycles, so the 16-cycle windows of the lock figure hold no MASH pattern (review case R3.1) |
+| The TDC bench runs by hand (`make tdc`) | no row reads it |
 
 ## Using it
 
@@ -122,8 +137,11 @@ Two commands do the whole set-up on a fresh machine with the EDA tools below:
 | `make loop` | Builds the co-simulated logic and runs the closed loop at the typical corner, printing its lock figures |
 | `make check` | Builds everything, runs the tests of the measurement code and the logic, then `signoff run signoff/scarlo.toml`, and prints signoff/pending; this is what `.ci/run` calls |
 
-`make vco`, `make tdc`, `make divider`, `make regulator` and `make startup` run one block bench at one
-corner (`CORNER=slow` or `CORNER=fast` for the others).
+`make vco`, `make tdc`, `make divider`, `make regulator`, `make tune_dac` and `make startup` run one
+block bench at one corner (`CORNER=slow` or `CORNER=fast` for the others); `make tune_dac_mismatch` runs
+the DAC bench over 30 fixed-seed mismatch samples. `make logic` lints and synthesises the logic and runs
+its Icarus tests and the logic bench, and `make logic-faults` checks that the tests catch each planted bug
+of tests/faults.
 
 The project needs ngspice 45 with XSPICE and d_cosim, Verilator, Icarus Verilog, Yosys, the IHP SG13G2
 PDK under `PDK_ROOT`, Python 3 with numpy, scipy, matplotlib and pytest, and the sign-off command
@@ -138,8 +156,8 @@ signoff/pending, which CI prints.
 | circuits/ | one leaf block a file, and the instance-only levels vco, divider, tdc and scarlo |
 | benches/ | ngspice decks, the command benches' scripts and their measurement code |
 | rtl/ | synthesisable SystemVerilog, top scarlo_core, and the co-simulation wrapper |
-| model/ | behavioural models and loop calculations |
-| tb/ | the logic's tests and the Icarus reset test |
-| signoff/ | scarlo.toml, the locked limits copy, pending |
-| doc/ | design review, logic notes, failures/, plots |
-| tests/ | tests of the measurement code; cases/ holds own inputs |
+| model/ | real-number SystemVerilog block models with their scenario bench and runner, the linear loop, the noise budget, and the settling run's behavioural divider |
+| tb/ | the logic's unit tests, the logic bench closed around the model, and the Icarus reset test |
+| signoff/ | scarlo.toml, the locked limits copies, pending |
+| doc/ | datasheet, design review, logic notes, failures/, plots |
+| tests/ | tests of the measurement code; cases/ holds own inputs, faults/ the planted test bugs |

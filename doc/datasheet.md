@@ -101,14 +101,19 @@ LSB of INL, 1.51 LSB at 511 to 512), and the model takes its curve.
 
 ## Closed loop
 
-| Figure (loop bench, tt) | Value | Run |
+| Figure (loop bench, schematic, local run of .ci/run) | tt | slow |
 | --- | --- | --- |
-| Preset for 3.70 GHz (N = 29.6) | band 19, code 473 | transistor oscillator runs of the whole IP |
-| Oscillator gain at the preset (kHz/LSB) | 99.71 | same |
-| Bank load on vtune (pF) | 1.067 | AC run of the bank |
-| Phase error, last four 16-cycle means after a 200 ps step (ps) | 14.4 | settling run, hand run of the bench's deck |
-| Divider periods miscounted in 14 cycles | 0 | transistor run |
-| Analog power (mW) | 28.4 | transistor run |
+| Preset for N = 29.625 (3.703 GHz) | band 19, code 505 | band 28, code 489 |
+| Oscillator gain at the preset (kHz/LSB) | 99.66 | 95.45 |
+| Bank load on vtune (pF) | 1.067 | 1.041 |
+| Phase error, last four 16-cycle means after a 100 ps step (ps, settling run) | 2.13 | 1.29 |
+| Largest offset after the step (ps, settling run) | 241.5 | 242.9 |
+| Divider periods miscounted in two transistor runs | 0 | 0 |
+| Frequency change after a 100 ps step: transistors / model / linear loop (MHz) | 0.292 / 0.351 / 0.432 | 0.311 / 0.335 / 0.432 |
+| Analog power (mW, transistor run) | 28.97 | 24.69 |
+
+At fast the bench stopped in its preset (doc/failures/loop-fast-preset-operating-point.md), so it has no
+figure there yet.
 
 ![Lock transient at tt](plots/lock_transient_tt.png)
 
