@@ -67,10 +67,13 @@ signoff/scarlo.toml BENCH --corner CORNER`. Rows not met are listed in signoff/p
 | Unknown outputs after reset | 0 | 0 | RTL in Icarus | logic | met |
 | Setup and hold slack, violations | 0 | not built yet | | | pending |
 
-The slow column of the three range rows is from `signoff sim signoff/scarlo.toml vco --corner slow` after
-the fix in doc/failures/vco-bench-log-interleaving.md; in the local CI run that bench lost one code of its
-tuning-voltage run at slow and gave no figure there. Both planted faults (loss of lock armed during
-calibration, the TDC DAC's units at half current) were caught in the same run.
+That local run ended `SIGNOFF FAIL`: at slow the vco bench lost one code of its tuning-voltage run to
+interleaved log output and gave no figure for the three range rows, which are not pending. The slow column
+of those rows is from `signoff sim signoff/scarlo.toml vco --corner slow` after the fix
+(doc/failures/vco-bench-log-interleaving.md); the whole run was not repeated after it, so `SIGNOFF OPEN` is
+expected from the next run of .ci/run but has not been seen. Every other item that failed in that run was
+on signoff/pending, and both planted faults (loss of lock armed during calibration, the TDC DAC's units at
+half current) were caught.
 
 The closed loop on transistors would take about 11 hours a corner at the oscillator's 5 ps time step
 (whole_run_minutes = 676 at tt), so the loop bench uses the two-run scheme. The logic is compiled with the
