@@ -6,7 +6,7 @@ BUILD := build
 
 RTL := $(sort $(wildcard rtl/*.sv))
 
-.PHONY: all cosim test logic logic-lint logic-reset logic-bench logic-faults loop vco tdc divider regulator startup startup_chain output_buffer tune_dac tune_dac_mismatch check clean
+.PHONY: all cosim test logic logic-lint logic-reset logic-bench logic-check logic-faults loop vco tdc divider regulator startup startup_chain output_buffer tune_dac tune_dac_mismatch check clean
 
 all: cosim
 
@@ -35,7 +35,7 @@ ICARUS := $(BUILD)/icarus
 LOGIC_TESTS := loop_filter_test mash_test lock_detect_test ramp_test
 MODEL_SV := $(sort $(wildcard model/*.sv))
 
-logic: logic-lint logic-reset
+logic: logic-lint logic-check
 	mkdir -p $(ICARUS)
 	for test in $(LOGIC_TESTS); do \
 	  iverilog -g2012 -o $(ICARUS)/$$test.vvp -s $$test $(RTL) tb/$$test.sv || exit 1; \
@@ -48,14 +48,16 @@ logic-lint:
 	mkdir -p $(BUILD)
 	yosys -q -l $(BUILD)/yosys_synth.log -p "read_slang $(RTL); synth -top scarlo_core; stat" > /dev/null
 
-# Icarus reset test and the logic bench around the real-number model, printing reset_unknowns,
-# failures and cases. vvp's status is kept through the output filter, so a failing reset test fails
-# the target before the bench runs.
+# Icarus reset test; prints reset_unknowns. vvp's status is kept through the output filter.
 logic-reset:
 	@mkdir -p $(ICARUS)
 	@iverilog -g2012 -o $(ICARUS)/reset_test.vvp -s reset_test $(RTL) tb/reset_test.sv
 	@vvp -n $(ICARUS)/reset_test.vvp > $(ICARUS)/reset_test.log; status=$$?; \
 	  grep -v '\$$finish' $(ICARUS)/reset_test.log; exit $$status
+
+# the sign-off bench logic: the reset test, then the logic bench, printing reset_unknowns, failures
+# and cases; a failing reset test fails the target before the bench runs
+logic-check: logic-reset
 	@$(MAKE) -s logic-bench
 
 LOGIC_CASES := lock_28_8 lock_29_4 lock_29_92 search_phase_a search_phase_b failed_search \

@@ -250,7 +250,7 @@ benches/cosim_smoke.sp checks the build. It drives both clocks from pulse source
 | --- | --- | --- |
 | lint | `verilator --lint-only -Wall --top-module scarlo_core rtl/*.sv` | no warnings |
 | synthesis | `yosys -p "read_slang rtl/*.sv; synth -top scarlo_core"` | reads and maps |
-| reset | `make -s logic-reset` (first part) | no output bit X or Z from reset onwards on two cores, one of them with reset presets; start-up sequence and its wait for vreg_ok; PFD release 4 ns after the divider; divider release of the preset core on edge 3; lock set and cleared; N = 30.8 and 29.92 + 2^-8 refused, refused cleared by a STATUS read and by an accepted word |
+| reset | `make -s logic-reset` | no output bit X or Z from reset onwards on two cores, one of them with reset presets; start-up sequence and its wait for vreg_ok; PFD release 4 ns after the divider; divider release of the preset core on edge 3; lock set and cleared; N = 30.8 and 29.92 + 2^-8 refused, refused cleared by a STATUS read and by an accepted word |
 | loop filter | tb/loop_filter_test.sv | tune within 1 LSB of the equations in real arithmetic, sign, polarity, saturation, override, ready falling with a new g or bandwidth and back within four cycles, a filter closed straight after reset on its reset values |
 | MASH | tb/mash_test.sv | every program value against a reference MASH model, mean modulus within 1e-4 of N over 2^16 cycles, moduli 27 to 31, phase swing under two periods and under 0.5 periods rms, no tone at fractions 1/256, 3/256, 129/256 and 255/256 (share of the modulus variance that repeats every 512 cycles under 0.05, against 1.0 for the reference without dither), a ramp across N = 29 that leaves the phase within 0.3 periods, word taken only on apply, integer channels |
 | lock detector | tb/lock_detect_test.sv | lock on exactly the 64th cycle of a window summing to 0 or +-62 and never for +-64 or -66, loss on exactly the 16th saturated cycle of either sign or of mixed signs, nothing while disarmed |
@@ -258,11 +258,11 @@ benches/cosim_smoke.sp checks the build. It drives both clocks from pulse source
 | logic bench | `make -s logic-bench` | the cases below, around the real-number model |
 | planted bugs | `make logic-faults` (tests/test_logic_faults.py) | every tests/faults/logic-*.patch makes the Icarus tests fail, and the clean copy passes |
 
-`make logic` runs the lint, the synthesis check, `logic-reset` and then the four unit tests. Every recipe keeps the test's exit status through its output filter, so a failing test fails the target. The unit tests print `failures = N`, and each exits with status 1 on any failure.
+`make logic` runs the lint, the synthesis check, `logic-check` (the reset test and the logic bench) and then the four unit tests. Every recipe keeps the test's exit status through its output filter, so a failing test fails the target. The unit tests print `failures = N`, and each exits with status 1 on any failure.
 
 ### Logic bench
 
-tb/logic_bench.sv wires scarlo_core to scarlo_analog_model (model/) at the typical parameters and runs one case per vvp run, so that every case starts from a cold model. `make -s logic-reset`, which the sign-off bench `logic` runs, prints reset_unknowns from the reset test and then, for the logic bench, each case with pass or fail, `failures = N` and `cases = N`. A case passes only if it says so, vvp ends normally and the model printed no error. The target fails if the model, its parameter file or the bench is missing or does not compile.
+tb/logic_bench.sv wires scarlo_core to scarlo_analog_model (model/) at the typical parameters and runs one case per vvp run, so that every case starts from a cold model. `make -s logic-check`, which the sign-off bench `logic` runs, prints reset_unknowns from the reset test and then, for the logic bench, each case with pass or fail, `failures = N` and `cases = N`. A case passes only if it says so, vvp ends normally and the model printed no error. The target fails if the model, its parameter file or the bench is missing or does not compile.
 
 | Case | Checks |
 | --- | --- |
