@@ -257,3 +257,11 @@ and the MASH, a Monte Carlo of the tuning ladder and nine planted bugs run again
        settling run of 2.2 us at N = 29.625, and the model and logic benches in minutes.
      - every bench prints its CPU minutes; the loop bench still takes about 100 CPU minutes a corner (listed in
        signoff/pending)
+   * - R4.12
+     - Minor findings of the same review: the level shifter's rppd loads are about 5.8 kohm against a
+       comment of 3 kohm; 103 devices in vco_core, vco_bank and tune_dac had no sizing comment; the
+       dither adds half an LSB to the mean fraction; writing CONTROL with only the apply bit opens the
+       loop.
+     - minor
+     - The new tuning DAC netlist has a comment on every device. The other three are not yet mended.
+     - open rows review_minor_* in signoff/pending
