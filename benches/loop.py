@@ -26,11 +26,14 @@ T_REF = 1 / F_REF
 K_NOMINAL = 100e3          # oscillator gain the loop gains were designed for, Hz per tuning LSB
 N_NOMINAL = 29.4
 STEP_PS = 100.0
-SETTLE_BEFORE_STEP = 0.2e-6
+RESET_END = T_REF / 4
+MASH_PERIOD = 16           # cycles over which the divider's offsets are averaged for the alignment
 SETTLE_AFTER_STEP = 2.0e-6
 TRANSISTOR_CYCLES = 10.5   # after the divider's release
 TRANSISTOR_STEP_CYCLES = 3.5
 TRANSISTOR_STEP_PS = 100.0
+RESET_END = T_REF / 4
+MASH_PERIOD = 16           # cycles over which the divider's offsets are averaged for the alignment
 WHOLE_RUN_LIMIT_MINUTES = 30.0
 # The settling run's largest time step. d_cosim cuts the analog step and discards its queued inputs
 # when an output lands more than its delay before the step's end. With a 100 ps delay the tt settling
@@ -163,25 +166,32 @@ OUTPUT_LOAD = "cload_p out_p 0 150f\ncload_n out_n 0 150f\n"
 # A charge of 0.8 pC across the tank starts the oscillator, as noise would, without upsetting the
 # operating point.
 KICK = "ikick {tank}_p {tank}_n pulse(0 16m 0 5p 5p 50p 1)"
-HELPER = "vhelp help_source 0 1.5\nrhelp help_source {vreg} 1"
+HELPER = "vhelp help_source 0 {volts}\nrhelp help_source {vreg} 1"
 
+
+# At the fast corner this deck's operating point failed at band 8, code 384, with and without nodesets;
+# a 100 Mohm shunt on every node converges it, and against the tank's and the DAC's impedances it moves
+# nothing that the runs measure.
+SHUNT = ".option rshunt=1e8"
 
 # reduced deck for the preset: regulator, bias, oscillator with bank and tuning DAC, and the
 # oscillator's loads (held divider and output buffer)
-
-def oscillator_deck(setting, band, code, nodesets=".include oscillator_nodeset.spice\n"):
-    levels = fixed_levels(BAND_PINS + TUNE_PINS + P_PINS + ["div_hold", "bias_rst"],
-                          bits(band, 5) + bits(code, 10) + bits(13, 4) + [1, 0])
-    return head(f"SCARLO oscillator at band {band}, code {code}", setting) + SUPPLIES + f"""
-{levels}
-xregulator vdd18 vreg vref vreg_ok ibias_reg vss regulator
+REDUCED = f"""xregulator vdd18 vreg vref vreg_ok ibias_reg vss regulator
 xbias vdd vss bias_rst vref ibias_reg ibias_vco ibias_cml1 ibias_cml2 ibias_buf ibias_int ibias_dac
 + vbias3 vbias2 vbias1 vbias0 bias
 rload_int ibias_int vss 10k
 rload_dac ibias_dac vss 10k
 xvco {' '.join(TUNE_PINS)} {' '.join(BAND_PINS)} vbias3 vbias2 vbias1 vbias0 oscillator_p oscillator_n vtune ibias_vco vreg vdd vss vco
 xdivider oscillator_p oscillator_n {' '.join(P_PINS)} div_hold div_clk ibias_cml1 ibias_cml2 vreg vdd vss divider
-xload_div div_clk vss cap_cmim w={LOGIC_LOADS['div_clk']}u l={LOGIC_LOADS['div_clk']}u
+"""
+
+def oscillator_deck(setting, band, code, nodesets=".include oscillator_nodeset.spice\n"):
+    levels = fixed_levels(BAND_PINS + TUNE_PINS + P_PINS + ["div_hold", "bias_rst"],
+                          bits(band, 5) + bits(code, 10) + bits(13, 4) + [1, 0])
+    return head(f"SCARLO oscillator at band {band}, code {code}", setting) + SUPPLIES + f"""
+{levels}
+{SHUNT}
+{REDUCED}xload_div div_clk vss cap_cmim w={LOGIC_LOADS['div_clk']}u l={LOGIC_LOADS['div_clk']}u
 xbuffer oscillator_p oscillator_n out_p out_n ibias_buf vreg vss output_buffer
 {OUTPUT_LOAD}
 {KICK.format(tank='xvco.tank')}
@@ -192,6 +202,71 @@ wrdata oscillator.txt v(oscillator_p)-v(oscillator_n) v(vtune)
 .endc
 .end
 """
+
+
+def release_deck(setting, stop, vdd):
+    """The reduced deck with the reference buffer and the logic, from reset to the divider's first edge.
+
+    Up to that edge the transistor runs and this deck share the oscillator's start, the logic's
+    release and the divider's count (the loop acts only after the first detector event, and the
+    detector's supply is not the oscillator's), so the edge's offset carries over to them.
+    """
+    return head("SCARLO release of the divider at the preset", setting) + SUPPLIES + \
+        reference_source(stop, stop + T_REF, vdd, 0.0) + f"""
+{SHUNT}
+{REDUCED}xbuffer oscillator_p oscillator_n out_p out_n ibias_buf vreg vss output_buffer
+{OUTPUT_LOAD}
+xreference ref_in ref_clk vdd vss ref_buffer
+{logic_loads()}
+* no detector here: the logic reads a mid-scale code until the divider's first edge ends the run
+{chr(10).join(f"rcode{k} code{k} {'vdd' if k < 3 else 'vss'} 1k" for k in range(7))}
+rpfd_rst pfd_rst vss 100k
+{logic(vdd, DRIVEN)}
+{KICK.format(tank='xvco.tank')}
+.include release_initial.spice
+.tran 5p {stop:.6e} 0 5.35p
+.control
+run
+wrdata release_run.txt v(ref_clk) v(div_clk) v(oscillator_p)-v(oscillator_n) v(vtune)
+.endc
+.end
+"""
+
+
+def first_edge(setting, folder, preset, released, vdd):
+    """The divider's first edge after the release in the reduced deck: its offset from the nearest
+    reference edge at the detector's inputs, and the oscillator's frequency before the release (divider
+    held) and after it (divider running).
+
+    As in the transistor runs, the deck starts from its operating point at the preset levels, given as
+    initial conditions: the logic drives its reset values only from its first event, and from the
+    operating point with its outputs low the oscillator was still 113 MHz below the channel at the
+    release (fast corner).
+    """
+    levels = oscillator_deck(setting, preset["band"], preset["code"])
+    initial = nodesets_from(folder, "release_operating_point", levels, "vreg", helper_volts=preset["vreg"])
+    (folder / "release_initial.spice").write_text(initial.replace(".nodeset ", ".ic "))
+    stop = released + 1.25 * T_REF
+    run_ngspice(folder, "release_run", release_deck(setting, stop, vdd), ".include release_initial.spice\n")
+    table = read_table(folder / "release_run.txt", columns=4)
+    time = table[:, 0]
+    reference = crossings(time, table[:, 1], vdd / 2, +1)
+    divider = crossings(time, table[:, 3], vdd / 2, +1)
+    oscillator = crossings(time, table[:, 5], 0.0, +1)
+    divider = divider[divider > released]
+    if divider.size == 0:
+        raise BenchError("the divider gave no edge within 1.25 reference periods of its release")
+    nearest = reference[np.argmin(np.abs(reference - divider[0]))]
+    before = oscillator[(oscillator > 4e-9) & (oscillator < released)]
+    after = oscillator[(oscillator > released + 1e-9) & (oscillator < divider[0])]
+    if before.size < 15 or after.size < 15:
+        raise BenchError(f"the oscillator gave {before.size} cycles between 4 ns and the release and "
+                         f"{after.size} between the release and the divider's first edge")
+    held = (before.size - 1) / (before[-1] - before[0])
+    running = (after.size - 1) / (after[-1] - after[0])
+    window = (time >= before[0]) & (time <= before[-1])
+    vtune = float(np.average(table[window, 7], weights=np.gradient(time[window])))
+    return float(divider[0] - nearest), float(held), float(running), vtune
 
 
 def whole_deck(setting, band, code):
@@ -214,19 +289,7 @@ wrdata unused.txt v(xtop.vtune)
 """
 
 
-def nodesets_from(folder, name, deck, helper_node):
-    """Node voltages of a deck's operating point, with vreg briefly held by a helper source.
-
-    The operating point of many blocks together does not always converge from nothing, so each deck
-    starts from these values as nodesets (guesses only: the helper is not in those decks).
-    """
-    deck = re.sub(r"^ikick .*$", HELPER.format(vreg=helper_node), deck, flags=re.MULTILINE)
-    deck = re.sub(r"^\.include \S*nodeset\.spice\n", "", deck, flags=re.MULTILINE)
-    deck = re.sub(r"^\.tran .*$", "", deck, flags=re.MULTILINE)
-    deck = re.sub(r"^run\nwrdata .*$", "op\nprint all > operating_point.txt", deck, flags=re.MULTILINE)
-    if "op\nprint all" not in deck:
-        raise BenchError(f"{name}: the deck has no run line to turn into an operating point")
-    run_ngspice(folder, name, deck)
+def read_operating_point(folder, name):
     lines = []
     for line in (folder / "operating_point.txt").read_text().splitlines():
         node, _, value = line.partition("=")
@@ -242,9 +305,37 @@ def nodesets_from(folder, name, deck, helper_node):
     return "\n".join(lines) + "\n"
 
 
+def nodesets_from(folder, name, deck, helper_node, helper_volts=1.5):
+    """Node voltages of a deck's operating point, with vreg briefly held by a helper source.
+
+    The operating point of many blocks together does not always converge from nothing, so each deck
+    starts from these values as nodesets (guesses only: the helper is not in those decks). A helper at
+    1.5 V holds vreg below what the regulator sets, which saturates the regulator's amplifier, and from
+    such values the oscillator at tt ran 21 MHz low for tens of nanoseconds. Values that a run takes as
+    initial conditions are therefore taken with the helper at the regulator's own output, where it
+    carries almost no current (printed). Solving those decks once more without the helper converged in
+    one tt run and failed in the next.
+    """
+    plain = re.sub(r"^\.include \S*nodeset\.spice\n", "", deck, flags=re.MULTILINE)
+    plain = re.sub(r"^\.tran .*$", "", plain, flags=re.MULTILINE)
+    plain = re.sub(r"^run\nwrdata .*$", "op\nprint all > operating_point.txt", plain, flags=re.MULTILINE)
+    if "op\nprint all" not in plain:
+        raise BenchError(f"{name}: the deck has no run line to turn into an operating point")
+    helped = re.sub(r"^ikick .*$", HELPER.format(vreg=helper_node, volts=f"{helper_volts:.5f}"), plain,
+                    flags=re.MULTILINE)
+    run_ngspice(folder, name, helped)
+    guesses = read_operating_point(folder, name)
+    for line in (folder / "operating_point.txt").read_text().splitlines():
+        if line.strip().startswith("vhelp#branch"):
+            print(f"{name}: the helper at {helper_volts:.4f} V carries {-float(line.split('=')[1]) * 1e3:.2f} mA")
+    return guesses
+
+
 def oscillator_frequency(setting, folder, band, code):
-    run_ngspice(folder, "oscillator", oscillator_deck(setting, band, code), ".include oscillator_nodeset.spice\n")
-    table = read_table(folder / "oscillator.txt", columns=2)
+    name = f"oscillator_{band}_{code}"
+    run_ngspice(folder, name, oscillator_deck(setting, band, code).replace("oscillator.txt", f"{name}.txt"),
+                ".include oscillator_nodeset.spice\n")
+    table = read_table(folder / f"{name}.txt", columns=2)
     time, swing, vtune = table[:, 0], table[:, 1], table[:, 3]
     edges = crossings(time, swing, 0.0, +1)
     edges = edges[edges > 4e-9]
@@ -255,44 +346,66 @@ def oscillator_frequency(setting, folder, band, code):
     return (edges.size - 1) / (edges[-1] - edges[0]), float(np.average(vtune[window], weights=np.gradient(time[window])))
 
 
-def choose_preset(measure, target):
-    """Band nearest the target at mid code, then two tuning points for the gain and the code.
+def choose_preset(measure, target, workers=1):
+    """Band nearest the target, then the tuning code from two points of that band.
 
-    measure(band, code) returns (frequency, vtune); each point is measured once. The bank adds
-    capacitance in equal steps, so 1/f^2 is close to linear in the band code: the two end bands give
-    the first guess, and the guess's neighbour on the target's side is measured only when the guess
-    lies more than half a band step away.
+    measure(band, code) returns (frequency, vtune); each point is measured once, and the points of a
+    round side by side on up to workers threads. The bank adds capacitance in equal steps, so 1/f^2 is
+    close to linear in the band code: the two end bands at mid code give the first guess (round one),
+    the guess is measured at codes 384 and 640 (round two), and its neighbour on the target's side
+    only when the guess's mid-code frequency lies more than half a band step away (round three).
     """
     measured = {}
 
+    def round_of(points):
+        points = [point for point in points if point not in measured]
+        with ThreadPoolExecutor(max(1, min(workers, len(points)))) as pool:
+            for point, value in zip(points, pool.map(lambda point: measure(*point), points)):
+                measured[point] = value
+
     def at(band, code):
-        if (band, code) not in measured:
-            measured[band, code] = measure(band, code)
         return measured[band, code][0]
 
+    below, above = 384, 640
+
+    def middle(band):
+        return (at(band, below) + at(band, above)) / 2
+
+    round_of([(0, 512), (31, 512)])
     low, high = at(0, 512), at(31, 512)
     if low == high:
         raise BenchError("the band code does not move the frequency")
     share = (target ** -2 - low ** -2) / (high ** -2 - low ** -2)
     guess = int(np.clip(round(31 * share), 0, 31))
     step = abs(high - low) / 31
-    if abs(at(guess, 512) - target) > step / 2:
+    round_of([(guess, below), (guess, above)])
+    candidates = [guess]
+    if abs(middle(guess) - target) > step / 2:
         rising = high > low
-        neighbour = guess + 1 if (at(guess, 512) < target) == rising else guess - 1
+        neighbour = guess + 1 if (middle(guess) < target) == rising else guess - 1
         if 0 <= neighbour <= 31:
-            at(neighbour, 512)
-    candidates = [band for band in range(32) if (band, 512) in measured]
-    band = min(candidates, key=lambda one: abs(at(one, 512) - target))
-    below, above = 384, 640
+            round_of([(neighbour, below), (neighbour, above)])
+            candidates.append(neighbour)
+    band = min(candidates, key=lambda one: abs(middle(one) - target))
     gain = (at(band, above) - at(band, below)) / (above - below)
     if gain == 0:
         raise BenchError(f"tuning does not move band {band}")
-    code = int(round(512 + (target - at(band, 512)) / gain))
+    code = int(round(below + (target - at(band, below)) / gain))
     if not 64 <= code <= 960:
         raise BenchError(f"band {band} reaches {target / 1e9:.4f} GHz only at code {code}")
     table = sorted((measured[key][1], measured[key][0]) for key in measured if key[0] == band)
     return {"band": band, "code": code, "gain_hz_lsb": gain, "table": table, "runs": len(measured),
             "points": {key: value[0] for key, value in measured.items()}}
+
+
+def operating_vreg(folder, band, code):
+    """vreg in the operating point of one of the preset's oscillator runs, from its initial solution."""
+    log = (folder / f"oscillator_{band}_{code}.log").read_text(errors="replace")
+    found = re.search(r"^vreg\s+(\S+)\s*$", log, flags=re.MULTILINE)
+    try:
+        return float(found.group(1))
+    except (AttributeError, ValueError):
+        raise BenchError(f"no vreg in the initial solution of the oscillator run at band {band}, code {code}") from None
 
 
 def find_preset(setting, folder):
@@ -301,7 +414,7 @@ def find_preset(setting, folder):
         print(f"oscillator at band {band}, code {code}: {frequency / 1e9:.5f} GHz, vtune {vtune:.4f} V")
         return frequency, vtune
 
-    return choose_preset(measure, N_TARGET * F_REF)
+    return choose_preset(measure, N_TARGET * F_REF, workers=3)
 
 
 # the logic, built with the preset as its reset state
@@ -351,10 +464,10 @@ def stimulus(folder):
     """d_source file for rst_n and the register port, which stays idle: the presets are reset values.
 
     The library is built with --x-initial-edge, so a reset held low from time zero reaches every
-    asynchronous-reset flop. The reference rises at 4 ns and every 8 ns after, so a change at a whole
-    multiple of 8 ns sits midway between its edges.
+    asynchronous-reset flop. The reference rises at 4 ns and every 8 ns after and falls at whole
+    multiples of 8 ns, so the reset ends at 2 ns, midway between the first fall and the first rise.
     """
-    rows = [(0.0, 0), (T_REF, 1)]
+    rows = [(0.0, 0), (RESET_END, 1)]
     lines = ["* time rst_n reg_addr[3:0] reg_wdata[15:0] reg_we"]
     for when, reset in rows:
         lines.append(f"{when:.6e} {reset}s " + " ".join(["0s"] * 21))
@@ -362,22 +475,31 @@ def stimulus(folder):
 
 
 def release_time(folder, vdd):
-    """Time of the divider's release, from the logic alone on an ideal reference of the same timing."""
+    """Release time and moduli, from the logic alone on an ideal reference of the same timing.
+
+    A stand-in div_clk rises at whole multiples of 8 ns, midway between reference edges. The MASH
+    steps on div_clk only, so the program bits just before each of its edges after the release give
+    the moduli of the divider's periods in the same order as in the transistor run: the bits read
+    before the k-th edge after the release set the period that follows the k-th divider edge.
+    """
+    cycles = MASH_PERIOD + 6
     deck = f"""SCARLO logic release timing
 vref ref_a 0 pulse(0 {vdd} {T_REF / 2:.6e} 20p 20p {T_REF / 2 - 20e-12:.6e} {T_REF:.6e})
+vdiv div_a 0 pulse(0 {vdd} {T_REF:.6e} 20p 20p {T_REF / 2 - 20e-12:.6e} {T_REF:.6e})
 vlow low 0 0
-asense [ref_a low low low low low low low low low] [ref_clk_d div_clk_d vreg_ok_n {' '.join(pin + '_d' for pin in CODE_PINS)}] probe_input
+asense [ref_a div_a low low low low low low low low] [ref_clk_d div_clk_d vreg_ok_n {' '.join(pin + '_d' for pin in CODE_PINS)}] probe_input
 .model probe_input adc_bridge(in_low={vdd / 2} in_high={vdd / 2} rise_delay=1p fall_delay=1p)
 ainvert vreg_ok_n vreg_ok_d high_level
 .model high_level d_inverter(rise_delay=1p fall_delay=1p)
 {logic(vdd, [], library="scarlo_cosim.so", analog=False)}
-adrive [div_hold_d] [div_hold_level] probe_output
+adrive [div_hold_d {' '.join(pin + '_d' for pin in P_PINS)}] [div_hold_level {' '.join(pin + '_level' for pin in P_PINS)}] probe_output
 .model probe_output dac_bridge(out_low=0 out_high=1 t_rise=1p t_fall=1p)
-.tran 100p {20 * T_REF:.6e}
+.tran 100p {(cycles + 4) * T_REF:.6e}
 .control
 run
 meas tran released when v(div_hold_level)=0.5 fall=last
 print released
+wrdata release.txt {' '.join(f'v({pin}_level)' for pin in P_PINS)}
 .endc
 .end
 """
@@ -387,15 +509,34 @@ print released
         released = float(found[-1])
     except (IndexError, ValueError):
         raise BenchError("the logic never released the divider in its timing run") from None
-    return released
+    table = read_table(folder / "release.txt", columns=4)
+    edges = (np.floor(released / T_REF) + 1 + np.arange(MASH_PERIOD)) * T_REF
+    if edges[-1] > table[-1, 0]:
+        raise BenchError("the logic's timing run ended before its stand-in divider edges")
+    rows = np.searchsorted(table[:, 0], edges - T_REF / 8)
+    moduli = 16 + sum((table[rows, 1 + 2 * bit] > 0.5).astype(int) << (3 - bit) for bit in range(4))
+    return released, moduli
 
 
-def reference_source(stop, step_at, high, step_ps):
-    """A 125 MHz square wave with 200 ps edges, advanced by step_ps from step_at on."""
+def aligned_advance(first_offset, moduli, n=N_TARGET):
+    """Reference advance that puts the divider's mean offset over the moduli's periods at zero.
+
+    With the oscillator on the channel, the divider edge after the k-th period lands
+    sum(moduli[:k]) / (n f_ref) after the first, while the reference edges stay T_REF apart.
+    """
+    ends = np.concatenate([[0.0], np.cumsum(moduli[:-1])]) / (n * F_REF)
+    offsets = first_offset + ends - np.arange(len(moduli)) * T_REF
+    return -float(np.mean(offsets))
+
+
+def reference_source(stop, step_at, high, step_ps, align_at=0.0, align_ps=0.0):
+    """A 125 MHz square wave with 200 ps edges, advanced by align_ps from align_at on and by step_ps more
+    from step_at on."""
     points, time = ["0 0"], T_REF / 2
     edge = 200e-12
     while time < stop + T_REF:
-        shift = -step_ps * 1e-12 if time >= step_at else 0.0
+        shift = -(align_ps * 1e-12 if align_at and time >= align_at else 0.0)
+        shift -= step_ps * 1e-12 if time >= step_at else 0.0
         rise = time + shift
         points += [f"{rise:.6e} 0", f"{rise + edge:.6e} {high}", f"{rise + T_REF / 2:.6e} {high}", f"{rise + T_REF / 2 + edge:.6e} 0"]
         time += T_REF
@@ -441,8 +582,9 @@ def logic(vdd, driven, behavioural=False, delay=100e-12, library=None, analog=Tr
     return "\n".join(lines) + "\n"
 
 
-def transistor_deck(setting, stop, step_at, saves, vdd, output, step_ps):
-    return head("SCARLO closed loop on transistors", setting) + SUPPLIES + reference_source(stop, step_at, vdd, step_ps) + f"""
+def transistor_deck(setting, stop, step_at, saves, vdd, output, step_ps, align_at, align_ps):
+    return head("SCARLO closed loop on transistors", setting) + SUPPLIES + \
+        reference_source(stop, step_at, vdd, step_ps, align_at, align_ps) + f"""
 {TOP}
 {OUTPUT_LOAD}
 {logic_loads()}
@@ -495,17 +637,17 @@ print load
     return load
 
 
-def settling_deck(setting, stop, step_at, preset, vdd):
+def settling_deck(setting, stop, step_at, preset, vdd, align_at=0.0, align_ps=0.0, output="settling.txt"):
     """Transistor reference path, TDC, bias and tuning DAC; the oscillator and divider are behavioural.
 
     The behavioural oscillator stands for coil, core and bank, so the bank is a capacitor on vtune here
     and the regulator, which feeds only the oscillator and the CML cells, is left out.
     """
     control = " ".join(f"{volts:.5f}" for volts, _ in preset["table"])
-    frequency = " ".join(f"{hertz:.6e}" for _, hertz in preset["table"])
+    frequency = " ".join(f"{hertz + preset['running_shift_hz']:.6e}" for _, hertz in preset["table"])
     driven = BAND_PINS + TUNE_PINS + ["pfd_rst", "bias_rst"]
     return head("SCARLO closed loop, behavioural oscillator and divider", setting) + SUPPLIES + \
-        reference_source(stop, step_at, vdd, STEP_PS) + f"""
+        reference_source(stop, step_at, vdd, STEP_PS, align_at, align_ps) + f"""
 * This deck's operating point fails gmin and source stepping, and the fallback leaves the XSPICE
 * sources unset, so rst_n stayed unknown and the logic never started. A 100 Mohm shunt on every node
 * lets it converge; against the integrator's 0.64 pF it is a 64 us time constant.
@@ -538,7 +680,7 @@ xdivider_n div_clk div_gate vss vss sg13_lv_nmos w=1.5u l=0.13u
 .tran 10p {stop:.6e} 0 {SETTLING_STEP * 1e12:.0f}p
 .control
 run
-wrdata settling.txt v(ref_clk) v(div_clk) v(vtune)
+wrdata {output} v(ref_clk) v(div_clk) v(vtune)
 .endc
 .end
 """
@@ -611,30 +753,49 @@ print pole
 
 
 def model_parameters(folder, preset, pole):
-    """The model's parameter file: this bench's oscillator and DAC figures, the rest typical."""
+    """The model's parameter file: this bench's oscillator and DAC figures, the rest typical.
+
+    The bands are those of the held divider, moved by the shift that the release run saw.
+    """
     typical = ROOT / "tests" / "cases" / "model_typical.params"
     kept = [line for line in typical.read_text().splitlines() if line.split("#", 1)[0].split()[:1] and
             line.split()[0] not in MODEL_OWN]
     lines = ["# loop bench: bands and DAC pole from this run, other figures typical"] + kept
     lines.append(f"dac_pole_hz {pole:.6e}")
     for band, frequencies in band_table(preset).items():
-        lines.append(f"osc_band_hz {band} " + " ".join(f"{value:.6e}" for value in frequencies))
+        lines.append(f"osc_band_hz {band} " + " ".join(f"{value + preset['running_shift_hz']:.6e}" for value in frequencies))
     path = folder / "model.params"
     path.write_text("\n".join(lines) + "\n")
     return path
 
 
-def model_change(folder, params, preset, step_ps, cycles):
-    """The model's frequency change after a reference step, from the step case of its runner."""
-    out = folder / f"model_step_{'advanced' if step_ps > 0 else 'retarded'}"
+def run_step_case(folder, params, preset, name, step_ps, cycles, align):
+    """The model's step case at the preset; returns its printed values."""
+    out = folder / name
     command = [sys.executable, str(ROOT / "model" / "run_model.py"), "--params", str(params), "--case", "step",
                "--n", f"{N_TARGET}", "--band", str(preset["band"]), "--code", str(preset["code"]),
-               "--step-ps", f"{step_ps}", "--cycles", str(cycles), "--out", str(out)]
+               "--step-ps", f"{step_ps}", "--align-ps", f"{align * 1e12:.3f}", "--cycles", str(cycles),
+               "--out", str(out)]
     result = subprocess.run(command, capture_output=True, text=True, cwd=ROOT)
-    (folder / f"{out.name}.log").write_text(result.stdout + result.stderr)
+    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
-        raise BenchError(f"the model's step case failed; see {folder / (out.name + '.log')}")
-    values = dict(line.split(" = ", 1) for line in result.stdout.splitlines() if " = " in line)
+        raise BenchError(f"the model's step case failed; see {folder / (name + '.log')}")
+    return dict(line.split(" = ", 1) for line in result.stdout.splitlines() if " = " in line)
+
+
+def model_first_offset(folder, params, preset):
+    """Offset of the model's first divider edge after the release, from a run with no step."""
+    values = run_step_case(folder, params, preset, "model_release", 0.0, int(TRANSISTOR_CYCLES), 0.0)
+    try:
+        return float(values["offset_ps_0"]) * 1e-12
+    except (KeyError, ValueError):
+        raise BenchError("the model's run with no step printed no offset for its first divider edge") from None
+
+
+def model_change(folder, params, preset, step_ps, cycles, align):
+    """The model's frequency change after a reference step, from the step case of its runner."""
+    name = f"model_step_{'advanced' if step_ps > 0 else 'retarded'}"
+    values = run_step_case(folder, params, preset, name, step_ps, cycles, align)
     try:
         return float(values["correction_mhz"]) * 1e6
     except (KeyError, ValueError):
@@ -673,7 +834,8 @@ def step_response(path, vdd, released, step_at):
     """One transistor run: count errors from the release on, and offsets and frequencies after the step.
 
     Every divider period from the release on is counted against the program bits; offsets and
-    oscillator frequencies are those of the periods that end after the step.
+    oscillator frequencies are those of the periods that end after the step. The offset of the first
+    divider edge after the release is returned last, to check the alignment.
     """
     table = read_table(path)
     time = table[:, 0]
@@ -688,11 +850,14 @@ def step_response(path, vdd, released, step_at):
     programs = sum((table[middles, 7 + 2 * bit] > vdd / 2).astype(int) << (3 - bit) for bit in range(4))
     # the chain takes the bits set in one period for the period after it
     errors = int(np.count_nonzero(counts[1:] != 16 + programs[:-1]))
-    after = divider[1:] > step_at + T_REF / 2
+    # The first period counted after the step starts at the divider edge compared with the first
+    # stepped reference edge, as the model's cycle 4 does; ends beyond step_at + T_REF / 2 picked one
+    # period more or less depending on that edge's offset.
+    after = divider[1:] > step_at + T_REF
     ends = divider[1:][after]
-    reference = reference[(reference > ends[0] - T_REF / 2) & (reference < ends[-1] + T_REF / 2)]
-    offsets = edge_offsets(reference, ends, T_REF)
-    return errors, offsets, frequencies[after]
+    first = divider[0] - reference[np.argmin(np.abs(reference - divider[0]))]
+    offsets = edge_offsets(reference[(reference > ends[0] - T_REF / 2) & (reference < ends[-1] + T_REF / 2)], ends, T_REF)
+    return errors, offsets, frequencies[after], first
 
 
 def supply_power(path, vdd, vdd18, after):
@@ -719,6 +884,8 @@ def main():
     print(f"preset_band = {preset['band']}")
     print(f"preset_code = {preset['code']}")
     print(f"kvco_khz_lsb = {preset['gain_hz_lsb'] / 1e3:.2f}")
+    preset["vreg"] = operating_vreg(folder, preset["band"], 640)
+    print(f"vreg_v = {preset['vreg']:.4f}")
     preset["bank_load"] = bank_load(setting, folder, preset["band"])
     print(f"bank_load_pf = {preset['bank_load'] * 1e12:.3f}")
     print(f"preset_cpu_minutes = {cpu_seconds() / 60:.2f}")
@@ -726,29 +893,80 @@ def main():
     parameters = reset_parameters(preset)
     build_libraries(folder, parameters)
     stimulus(folder)
-    released = release_time(folder, vdd)
+    released, moduli = release_time(folder, vdd)
     print(f"divider_release_ns = {released * 1e9:.3f}")
+    print("moduli_after_release = " + " ".join(str(value) for value in moduli))
+
+    # Started in lock means the divider's mean offset over the MASH pattern is near zero, as a settled
+    # loop holds it. The divider's first edge comes from the oscillator's phase at the release, so it
+    # is taken from the reduced deck run to that edge, and the reference is advanced from the first
+    # edge after the release by the amount that centres the pattern. Without it the runs started with
+    # a mean offset of about -200 ps at tt, and the retarded run left the detector's full scale.
+    first, held_frequency, running_frequency, held_vtune = first_edge(setting, folder, preset, released, vdd)
+    preset["points"][preset["band"], preset["code"]] = held_frequency
+    preset["table"] = sorted(preset["table"] + [(held_vtune, held_frequency)])
+    advance = aligned_advance(first, moduli)
+    align_at = released + T_REF / 2
+    print(f"first_offset_ps = {first * 1e12:.1f}")
+    print(f"preset_frequency_error_mhz = {(held_frequency - N_TARGET * F_REF) / 1e6:.3f}")
+    print(f"released_frequency_error_mhz = {(running_frequency - N_TARGET * F_REF) / 1e6:.3f}")
+    print(f"reference_advance_ps = {advance * 1e12:.1f}")
+
+    # The running divider loads the tank and the regulator differently from the held one, so the code
+    # is moved by what the first period after the release shows, and the logic built again with it.
+    # The first edge moves by under 0.05 oscillator cycles for a few MHz over that period.
+    preset["running_shift_hz"] = running_frequency - held_frequency
+    correction = int(round((N_TARGET * F_REF - running_frequency) / preset["gain_hz_lsb"]))
+    if correction:
+        preset["code"] += correction
+        if not 64 <= preset["code"] <= 960:
+            raise BenchError(f"the preset code moved to {preset['code']} after the release")
+        parameters = reset_parameters(preset)
+        build_libraries(folder, parameters)
+    print(f"preset_code_running = {preset['code']}")
 
     # The transistor runs start from the whole IP's operating point at the preset, taken with the
     # logic's reset levels as fixed inputs and given as initial conditions. The logic's outputs are low
     # in the runs' own operating point, and from there the bank and the tuning DAC took about 80 ns to
     # reach the preset, which put the divider 600 ps late before the first step.
     whole = whole_deck(setting, preset["band"], preset["code"])
-    initial = nodesets_from(folder, "operating_point", whole, "xtop.vreg").replace(".nodeset ", ".ic ")
+    # the helper at the regulator's own output, read from a preset run's operating point
+    initial = nodesets_from(folder, "operating_point", whole, "xtop.vreg", helper_volts=preset["vreg"])
+    initial = initial.replace(".nodeset ", ".ic ")
     (folder / "initial.spice").write_text(initial)
 
+    # The settling run is aligned in the same way from its own behavioural divider's first edge, and
+    # takes its 100 ps step on the first edge after the release, so it starts with that error alone.
+    # Unaligned, it started with the divider's natural mean offset (about -300 ps at fast) and its
+    # lock figure at fast was 17.0 ps with the tail still falling.
+    early = released + 1.25 * T_REF
+    run_ngspice(folder, "settling_first", settling_deck(setting, early, early + T_REF, preset, vdd,
+                                                        output="settling_first.txt"))
+    table = read_table(folder / "settling_first.txt", columns=3)
+    reference = crossings(table[:, 0], table[:, 1], vdd / 2, +1)
+    divider = crossings(table[:, 0], table[:, 3], vdd / 2, +1)
+    divider = divider[divider > released]
+    if divider.size == 0:
+        raise BenchError("the settling deck's divider gave no edge within 1.25 reference periods of its release")
+    settling_first = divider[0] - reference[np.argmin(np.abs(reference - divider[0]))]
+    settling_advance = aligned_advance(settling_first, moduli)
+    print(f"settling_first_offset_ps = {settling_first * 1e12:.1f}")
+    print(f"settling_reference_advance_ps = {settling_advance * 1e12:.1f}")
+
     # the settling run and the transistor runs, side by side
-    step_at = released + SETTLE_BEFORE_STEP
-    stop = step_at + SETTLE_AFTER_STEP
+    step_at = align_at
+    stop = released + SETTLE_AFTER_STEP
     jump = released + TRANSISTOR_STEP_CYCLES * T_REF
     short = released + TRANSISTOR_CYCLES * T_REF
     saves = ["v(ref_clk)", "v(div_clk)", "v(xtop.oscillator_p)-v(xtop.oscillator_n)"] + [f"v({pin})" for pin in P_PINS] + \
         ["i(vsupply)", "i(vsupply18)"]
     with ThreadPoolExecutor(3) as pool:
-        settling = pool.submit(run_ngspice, folder, "settling", settling_deck(setting, stop, step_at, preset, vdd))
+        settling = pool.submit(run_ngspice, folder, "settling",
+                               settling_deck(setting, stop, step_at, preset, vdd, align_at, settling_advance * 1e12))
         runs = {sign: pool.submit(run_ngspice, folder, f"transistor_{name}",
                                   transistor_deck(setting, short, jump, saves, vdd, f"transistor_{name}.txt",
-                                                  sign * TRANSISTOR_STEP_PS), ".include initial.spice\n")
+                                                  sign * TRANSISTOR_STEP_PS, align_at, advance * 1e12),
+                                  ".include initial.spice\n")
                 for sign, name in ((+1, "advanced"), (-1, "retarded"))}
         spent = {sign: job.result()[1] for sign, job in runs.items()}
         settling_spent = settling.result()[1]
@@ -763,6 +981,9 @@ def main():
     responses = {sign: step_response(folder / f"transistor_{name}.txt", vdd, released, jump)
                  for sign, name in ((+1, "advanced"), (-1, "retarded"))}
     errors = sum(response[0] for response in responses.values())
+    start = responses[+1][3]
+    print(f"transistor_first_offset_ps = {start * 1e12:.1f}")
+    print(f"alignment_error_ps = {(start - first - advance) * 1e12:.1f}")
     sign, change, error = differential_correction(responses[+1][1], responses[+1][2], responses[-1][1], responses[-1][2])
     pole = dac_pole(setting, folder, preset["bank_load"])
     predicted = predicted_change(TRANSISTOR_STEP_PS * 1e-12, pole)
@@ -776,8 +997,12 @@ def main():
     # the model at the same preset, the same steps and the same windows
     params = model_parameters(folder, preset, pole)
     cycles = int(TRANSISTOR_CYCLES)
-    model = (model_change(folder, params, preset, +TRANSISTOR_STEP_PS, cycles) -
-             model_change(folder, params, preset, -TRANSISTOR_STEP_PS, cycles)) / 2
+    model_first = model_first_offset(folder, params, preset)
+    model_advance = aligned_advance(model_first, moduli)
+    print(f"model_first_offset_ps = {model_first * 1e12:.1f}")
+    print(f"model_reference_advance_ps = {model_advance * 1e12:.1f}")
+    model = (model_change(folder, params, preset, +TRANSISTOR_STEP_PS, cycles, model_advance) -
+             model_change(folder, params, preset, -TRANSISTOR_STEP_PS, cycles, model_advance)) / 2
     print("model_error_pct compares the frequency change after the +-step (half the difference of the "
           "advanced and retarded runs) of the real-number model with that of the transistor runs")
     print(f"model_correction_mhz = {model / 1e6:.3f}")

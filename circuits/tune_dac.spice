@@ -168,95 +168,95 @@ xdelay_b0_n drive0 del0 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p
 xdelay_b0_p drive0 del0 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; twice the NMOS for equal edges
 
 * segment legs, 2R each, each worth the whole binary ladder (64 LSB)
-xswitch_seg1_n segleg1 segbar1 vss vss sg13_lv_nmos w=24u l=0.13u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u  ; 28 ohm, 0.14% of the 2R leg
-xswitch_seg1_p segleg1 segbar1 vdd vdd sg13_lv_pmos w=67u l=0.13u ng=12 as=14.4p ad=12.73p ps=83.33u pd=71.56u  ; 2.8x the NMOS, equal on-resistance within 3 ohm at every corner
+xswitch_seg1_n segleg1 segbar1 vss vss sg13_lv_nmos w=24u l=0.13u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u  ; 26 ohm at tt, 0.13% of the 2R leg
+xswitch_seg1_p segleg1 segbar1 vdd vdd sg13_lv_pmos w=67u l=0.13u ng=12 as=14.4p ad=12.73p ps=83.33u pd=71.56u  ; 2.8x the NMOS, on-resistance within 6 ohm of the NMOS at every corner
 xrseg_a1 segleg1 segmid1 vss rppd w=1u l=38u  ; unit R, 10 kohm, 2R as two units for matching
 xrseg_b1 segmid1 out vss rppd w=1u l=38u  ; unit R
-xswitch_seg2_n segleg2 segbar2 vss vss sg13_lv_nmos w=24u l=0.13u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u  ; 28 ohm, 0.14% of the 2R leg
-xswitch_seg2_p segleg2 segbar2 vdd vdd sg13_lv_pmos w=67u l=0.13u ng=12 as=14.4p ad=12.73p ps=83.33u pd=71.56u  ; 2.8x the NMOS, equal on-resistance within 3 ohm at every corner
+xswitch_seg2_n segleg2 segbar2 vss vss sg13_lv_nmos w=24u l=0.13u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u  ; 26 ohm at tt, 0.13% of the 2R leg
+xswitch_seg2_p segleg2 segbar2 vdd vdd sg13_lv_pmos w=67u l=0.13u ng=12 as=14.4p ad=12.73p ps=83.33u pd=71.56u  ; 2.8x the NMOS, on-resistance within 6 ohm of the NMOS at every corner
 xrseg_a2 segleg2 segmid2 vss rppd w=1u l=38u  ; unit R
 xrseg_b2 segmid2 out vss rppd w=1u l=38u  ; unit R
-xswitch_seg3_n segleg3 segbar3 vss vss sg13_lv_nmos w=24u l=0.13u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u  ; 28 ohm, 0.14% of the 2R leg
-xswitch_seg3_p segleg3 segbar3 vdd vdd sg13_lv_pmos w=67u l=0.13u ng=12 as=14.4p ad=12.73p ps=83.33u pd=71.56u  ; 2.8x the NMOS, equal on-resistance within 3 ohm at every corner
+xswitch_seg3_n segleg3 segbar3 vss vss sg13_lv_nmos w=24u l=0.13u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u  ; 26 ohm at tt, 0.13% of the 2R leg
+xswitch_seg3_p segleg3 segbar3 vdd vdd sg13_lv_pmos w=67u l=0.13u ng=12 as=14.4p ad=12.73p ps=83.33u pd=71.56u  ; 2.8x the NMOS, on-resistance within 6 ohm of the NMOS at every corner
 xrseg_a3 segleg3 segmid3 vss rppd w=1u l=38u  ; unit R
 xrseg_b3 segmid3 out vss rppd w=1u l=38u  ; unit R
-xswitch_seg4_n segleg4 segbar4 vss vss sg13_lv_nmos w=24u l=0.13u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u  ; 28 ohm, 0.14% of the 2R leg
-xswitch_seg4_p segleg4 segbar4 vdd vdd sg13_lv_pmos w=67u l=0.13u ng=12 as=14.4p ad=12.73p ps=83.33u pd=71.56u  ; 2.8x the NMOS, equal on-resistance within 3 ohm at every corner
+xswitch_seg4_n segleg4 segbar4 vss vss sg13_lv_nmos w=24u l=0.13u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u  ; 26 ohm at tt, 0.13% of the 2R leg
+xswitch_seg4_p segleg4 segbar4 vdd vdd sg13_lv_pmos w=67u l=0.13u ng=12 as=14.4p ad=12.73p ps=83.33u pd=71.56u  ; 2.8x the NMOS, on-resistance within 6 ohm of the NMOS at every corner
 xrseg_a4 segleg4 segmid4 vss rppd w=1u l=38u  ; unit R
 xrseg_b4 segmid4 out vss rppd w=1u l=38u  ; unit R
-xswitch_seg5_n segleg5 segbar5 vss vss sg13_lv_nmos w=24u l=0.13u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u  ; 28 ohm, 0.14% of the 2R leg
-xswitch_seg5_p segleg5 segbar5 vdd vdd sg13_lv_pmos w=67u l=0.13u ng=12 as=14.4p ad=12.73p ps=83.33u pd=71.56u  ; 2.8x the NMOS, equal on-resistance within 3 ohm at every corner
+xswitch_seg5_n segleg5 segbar5 vss vss sg13_lv_nmos w=24u l=0.13u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u  ; 26 ohm at tt, 0.13% of the 2R leg
+xswitch_seg5_p segleg5 segbar5 vdd vdd sg13_lv_pmos w=67u l=0.13u ng=12 as=14.4p ad=12.73p ps=83.33u pd=71.56u  ; 2.8x the NMOS, on-resistance within 6 ohm of the NMOS at every corner
 xrseg_a5 segleg5 segmid5 vss rppd w=1u l=38u  ; unit R
 xrseg_b5 segmid5 out vss rppd w=1u l=38u  ; unit R
-xswitch_seg6_n segleg6 segbar6 vss vss sg13_lv_nmos w=24u l=0.13u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u  ; 28 ohm, 0.14% of the 2R leg
-xswitch_seg6_p segleg6 segbar6 vdd vdd sg13_lv_pmos w=67u l=0.13u ng=12 as=14.4p ad=12.73p ps=83.33u pd=71.56u  ; 2.8x the NMOS, equal on-resistance within 3 ohm at every corner
+xswitch_seg6_n segleg6 segbar6 vss vss sg13_lv_nmos w=24u l=0.13u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u  ; 26 ohm at tt, 0.13% of the 2R leg
+xswitch_seg6_p segleg6 segbar6 vdd vdd sg13_lv_pmos w=67u l=0.13u ng=12 as=14.4p ad=12.73p ps=83.33u pd=71.56u  ; 2.8x the NMOS, on-resistance within 6 ohm of the NMOS at every corner
 xrseg_a6 segleg6 segmid6 vss rppd w=1u l=38u  ; unit R
 xrseg_b6 segmid6 out vss rppd w=1u l=38u  ; unit R
-xswitch_seg7_n segleg7 segbar7 vss vss sg13_lv_nmos w=24u l=0.13u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u  ; 28 ohm, 0.14% of the 2R leg
-xswitch_seg7_p segleg7 segbar7 vdd vdd sg13_lv_pmos w=67u l=0.13u ng=12 as=14.4p ad=12.73p ps=83.33u pd=71.56u  ; 2.8x the NMOS, equal on-resistance within 3 ohm at every corner
+xswitch_seg7_n segleg7 segbar7 vss vss sg13_lv_nmos w=24u l=0.13u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u  ; 26 ohm at tt, 0.13% of the 2R leg
+xswitch_seg7_p segleg7 segbar7 vdd vdd sg13_lv_pmos w=67u l=0.13u ng=12 as=14.4p ad=12.73p ps=83.33u pd=71.56u  ; 2.8x the NMOS, on-resistance within 6 ohm of the NMOS at every corner
 xrseg_a7 segleg7 segmid7 vss rppd w=1u l=38u  ; unit R
 xrseg_b7 segmid7 out vss rppd w=1u l=38u  ; unit R
-xswitch_seg8_n segleg8 segbar8 vss vss sg13_lv_nmos w=24u l=0.13u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u  ; 28 ohm, 0.14% of the 2R leg
-xswitch_seg8_p segleg8 segbar8 vdd vdd sg13_lv_pmos w=67u l=0.13u ng=12 as=14.4p ad=12.73p ps=83.33u pd=71.56u  ; 2.8x the NMOS, equal on-resistance within 3 ohm at every corner
+xswitch_seg8_n segleg8 segbar8 vss vss sg13_lv_nmos w=24u l=0.13u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u  ; 26 ohm at tt, 0.13% of the 2R leg
+xswitch_seg8_p segleg8 segbar8 vdd vdd sg13_lv_pmos w=67u l=0.13u ng=12 as=14.4p ad=12.73p ps=83.33u pd=71.56u  ; 2.8x the NMOS, on-resistance within 6 ohm of the NMOS at every corner
 xrseg_a8 segleg8 segmid8 vss rppd w=1u l=38u  ; unit R
 xrseg_b8 segmid8 out vss rppd w=1u l=38u  ; unit R
-xswitch_seg9_n segleg9 segbar9 vss vss sg13_lv_nmos w=24u l=0.13u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u  ; 28 ohm, 0.14% of the 2R leg
-xswitch_seg9_p segleg9 segbar9 vdd vdd sg13_lv_pmos w=67u l=0.13u ng=12 as=14.4p ad=12.73p ps=83.33u pd=71.56u  ; 2.8x the NMOS, equal on-resistance within 3 ohm at every corner
+xswitch_seg9_n segleg9 segbar9 vss vss sg13_lv_nmos w=24u l=0.13u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u  ; 26 ohm at tt, 0.13% of the 2R leg
+xswitch_seg9_p segleg9 segbar9 vdd vdd sg13_lv_pmos w=67u l=0.13u ng=12 as=14.4p ad=12.73p ps=83.33u pd=71.56u  ; 2.8x the NMOS, on-resistance within 6 ohm of the NMOS at every corner
 xrseg_a9 segleg9 segmid9 vss rppd w=1u l=38u  ; unit R
 xrseg_b9 segmid9 out vss rppd w=1u l=38u  ; unit R
-xswitch_seg10_n segleg10 segbar10 vss vss sg13_lv_nmos w=24u l=0.13u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u  ; 28 ohm, 0.14% of the 2R leg
-xswitch_seg10_p segleg10 segbar10 vdd vdd sg13_lv_pmos w=67u l=0.13u ng=12 as=14.4p ad=12.73p ps=83.33u pd=71.56u  ; 2.8x the NMOS, equal on-resistance within 3 ohm at every corner
+xswitch_seg10_n segleg10 segbar10 vss vss sg13_lv_nmos w=24u l=0.13u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u  ; 26 ohm at tt, 0.13% of the 2R leg
+xswitch_seg10_p segleg10 segbar10 vdd vdd sg13_lv_pmos w=67u l=0.13u ng=12 as=14.4p ad=12.73p ps=83.33u pd=71.56u  ; 2.8x the NMOS, on-resistance within 6 ohm of the NMOS at every corner
 xrseg_a10 segleg10 segmid10 vss rppd w=1u l=38u  ; unit R
 xrseg_b10 segmid10 out vss rppd w=1u l=38u  ; unit R
-xswitch_seg11_n segleg11 segbar11 vss vss sg13_lv_nmos w=24u l=0.13u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u  ; 28 ohm, 0.14% of the 2R leg
-xswitch_seg11_p segleg11 segbar11 vdd vdd sg13_lv_pmos w=67u l=0.13u ng=12 as=14.4p ad=12.73p ps=83.33u pd=71.56u  ; 2.8x the NMOS, equal on-resistance within 3 ohm at every corner
+xswitch_seg11_n segleg11 segbar11 vss vss sg13_lv_nmos w=24u l=0.13u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u  ; 26 ohm at tt, 0.13% of the 2R leg
+xswitch_seg11_p segleg11 segbar11 vdd vdd sg13_lv_pmos w=67u l=0.13u ng=12 as=14.4p ad=12.73p ps=83.33u pd=71.56u  ; 2.8x the NMOS, on-resistance within 6 ohm of the NMOS at every corner
 xrseg_a11 segleg11 segmid11 vss rppd w=1u l=38u  ; unit R
 xrseg_b11 segmid11 out vss rppd w=1u l=38u  ; unit R
-xswitch_seg12_n segleg12 segbar12 vss vss sg13_lv_nmos w=24u l=0.13u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u  ; 28 ohm, 0.14% of the 2R leg
-xswitch_seg12_p segleg12 segbar12 vdd vdd sg13_lv_pmos w=67u l=0.13u ng=12 as=14.4p ad=12.73p ps=83.33u pd=71.56u  ; 2.8x the NMOS, equal on-resistance within 3 ohm at every corner
+xswitch_seg12_n segleg12 segbar12 vss vss sg13_lv_nmos w=24u l=0.13u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u  ; 26 ohm at tt, 0.13% of the 2R leg
+xswitch_seg12_p segleg12 segbar12 vdd vdd sg13_lv_pmos w=67u l=0.13u ng=12 as=14.4p ad=12.73p ps=83.33u pd=71.56u  ; 2.8x the NMOS, on-resistance within 6 ohm of the NMOS at every corner
 xrseg_a12 segleg12 segmid12 vss rppd w=1u l=38u  ; unit R
 xrseg_b12 segmid12 out vss rppd w=1u l=38u  ; unit R
-xswitch_seg13_n segleg13 segbar13 vss vss sg13_lv_nmos w=24u l=0.13u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u  ; 28 ohm, 0.14% of the 2R leg
-xswitch_seg13_p segleg13 segbar13 vdd vdd sg13_lv_pmos w=67u l=0.13u ng=12 as=14.4p ad=12.73p ps=83.33u pd=71.56u  ; 2.8x the NMOS, equal on-resistance within 3 ohm at every corner
+xswitch_seg13_n segleg13 segbar13 vss vss sg13_lv_nmos w=24u l=0.13u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u  ; 26 ohm at tt, 0.13% of the 2R leg
+xswitch_seg13_p segleg13 segbar13 vdd vdd sg13_lv_pmos w=67u l=0.13u ng=12 as=14.4p ad=12.73p ps=83.33u pd=71.56u  ; 2.8x the NMOS, on-resistance within 6 ohm of the NMOS at every corner
 xrseg_a13 segleg13 segmid13 vss rppd w=1u l=38u  ; unit R
 xrseg_b13 segmid13 out vss rppd w=1u l=38u  ; unit R
-xswitch_seg14_n segleg14 segbar14 vss vss sg13_lv_nmos w=24u l=0.13u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u  ; 28 ohm, 0.14% of the 2R leg
-xswitch_seg14_p segleg14 segbar14 vdd vdd sg13_lv_pmos w=67u l=0.13u ng=12 as=14.4p ad=12.73p ps=83.33u pd=71.56u  ; 2.8x the NMOS, equal on-resistance within 3 ohm at every corner
+xswitch_seg14_n segleg14 segbar14 vss vss sg13_lv_nmos w=24u l=0.13u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u  ; 26 ohm at tt, 0.13% of the 2R leg
+xswitch_seg14_p segleg14 segbar14 vdd vdd sg13_lv_pmos w=67u l=0.13u ng=12 as=14.4p ad=12.73p ps=83.33u pd=71.56u  ; 2.8x the NMOS, on-resistance within 6 ohm of the NMOS at every corner
 xrseg_a14 segleg14 segmid14 vss rppd w=1u l=38u  ; unit R
 xrseg_b14 segmid14 out vss rppd w=1u l=38u  ; unit R
-xswitch_seg15_n segleg15 segbar15 vss vss sg13_lv_nmos w=24u l=0.13u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u  ; 28 ohm, 0.14% of the 2R leg
-xswitch_seg15_p segleg15 segbar15 vdd vdd sg13_lv_pmos w=67u l=0.13u ng=12 as=14.4p ad=12.73p ps=83.33u pd=71.56u  ; 2.8x the NMOS, equal on-resistance within 3 ohm at every corner
+xswitch_seg15_n segleg15 segbar15 vss vss sg13_lv_nmos w=24u l=0.13u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u  ; 26 ohm at tt, 0.13% of the 2R leg
+xswitch_seg15_p segleg15 segbar15 vdd vdd sg13_lv_pmos w=67u l=0.13u ng=12 as=14.4p ad=12.73p ps=83.33u pd=71.56u  ; 2.8x the NMOS, on-resistance within 6 ohm of the NMOS at every corner
 xrseg_a15 segleg15 segmid15 vss rppd w=1u l=38u  ; unit R
 xrseg_b15 segmid15 out vss rppd w=1u l=38u  ; unit R
 
 * binary ladder, bit 5 down to bit 0
-xswitch5_n leg5 drive5 vss vss sg13_lv_nmos w=24u l=0.13u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u  ; 28 ohm, 0.14% of the 2R leg
-xswitch5_p leg5 drive5 vdd vdd sg13_lv_pmos w=67u l=0.13u ng=12 as=14.4p ad=12.73p ps=83.33u pd=71.56u  ; 2.8x the NMOS, equal on-resistance within 3 ohm at every corner
+xswitch5_n leg5 drive5 vss vss sg13_lv_nmos w=24u l=0.13u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u  ; 26 ohm at tt, 0.13% of the 2R leg
+xswitch5_p leg5 drive5 vdd vdd sg13_lv_pmos w=67u l=0.13u ng=12 as=14.4p ad=12.73p ps=83.33u pd=71.56u  ; 2.8x the NMOS, on-resistance within 6 ohm of the NMOS at every corner
 xrleg_a5 leg5 mid5 vss rppd w=1u l=38u  ; unit R
 xrleg_b5 mid5 node5 vss rppd w=1u l=38u  ; unit R
 xrseries5 node5 node4 vss rppd w=1u l=38u  ; unit R
-xswitch4_n leg4 drive4 vss vss sg13_lv_nmos w=24u l=0.13u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u  ; 28 ohm, 0.14% of the 2R leg
-xswitch4_p leg4 drive4 vdd vdd sg13_lv_pmos w=67u l=0.13u ng=12 as=14.4p ad=12.73p ps=83.33u pd=71.56u  ; 2.8x the NMOS, equal on-resistance within 3 ohm at every corner
+xswitch4_n leg4 drive4 vss vss sg13_lv_nmos w=24u l=0.13u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u  ; 26 ohm at tt, 0.13% of the 2R leg
+xswitch4_p leg4 drive4 vdd vdd sg13_lv_pmos w=67u l=0.13u ng=12 as=14.4p ad=12.73p ps=83.33u pd=71.56u  ; 2.8x the NMOS, on-resistance within 6 ohm of the NMOS at every corner
 xrleg_a4 leg4 mid4 vss rppd w=1u l=38u  ; unit R
 xrleg_b4 mid4 node4 vss rppd w=1u l=38u  ; unit R
 xrseries4 node4 node3 vss rppd w=1u l=38u  ; unit R
-xswitch3_n leg3 drive3 vss vss sg13_lv_nmos w=24u l=0.13u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u  ; 28 ohm, 0.14% of the 2R leg
-xswitch3_p leg3 drive3 vdd vdd sg13_lv_pmos w=67u l=0.13u ng=12 as=14.4p ad=12.73p ps=83.33u pd=71.56u  ; 2.8x the NMOS, equal on-resistance within 3 ohm at every corner
+xswitch3_n leg3 drive3 vss vss sg13_lv_nmos w=24u l=0.13u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u  ; 26 ohm at tt, 0.13% of the 2R leg
+xswitch3_p leg3 drive3 vdd vdd sg13_lv_pmos w=67u l=0.13u ng=12 as=14.4p ad=12.73p ps=83.33u pd=71.56u  ; 2.8x the NMOS, on-resistance within 6 ohm of the NMOS at every corner
 xrleg_a3 leg3 mid3 vss rppd w=1u l=38u  ; unit R
 xrleg_b3 mid3 node3 vss rppd w=1u l=38u  ; unit R
 xrseries3 node3 node2 vss rppd w=1u l=38u  ; unit R
-xswitch2_n leg2 drive2 vss vss sg13_lv_nmos w=24u l=0.13u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u  ; 28 ohm, 0.14% of the 2R leg
-xswitch2_p leg2 drive2 vdd vdd sg13_lv_pmos w=67u l=0.13u ng=12 as=14.4p ad=12.73p ps=83.33u pd=71.56u  ; 2.8x the NMOS, equal on-resistance within 3 ohm at every corner
+xswitch2_n leg2 drive2 vss vss sg13_lv_nmos w=24u l=0.13u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u  ; 26 ohm at tt, 0.13% of the 2R leg
+xswitch2_p leg2 drive2 vdd vdd sg13_lv_pmos w=67u l=0.13u ng=12 as=14.4p ad=12.73p ps=83.33u pd=71.56u  ; 2.8x the NMOS, on-resistance within 6 ohm of the NMOS at every corner
 xrleg_a2 leg2 mid2 vss rppd w=1u l=38u  ; unit R
 xrleg_b2 mid2 node2 vss rppd w=1u l=38u  ; unit R
 xrseries2 node2 node1 vss rppd w=1u l=38u  ; unit R
-xswitch1_n leg1 drive1 vss vss sg13_lv_nmos w=24u l=0.13u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u  ; 28 ohm, 0.14% of the 2R leg
-xswitch1_p leg1 drive1 vdd vdd sg13_lv_pmos w=67u l=0.13u ng=12 as=14.4p ad=12.73p ps=83.33u pd=71.56u  ; 2.8x the NMOS, equal on-resistance within 3 ohm at every corner
+xswitch1_n leg1 drive1 vss vss sg13_lv_nmos w=24u l=0.13u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u  ; 26 ohm at tt, 0.13% of the 2R leg
+xswitch1_p leg1 drive1 vdd vdd sg13_lv_pmos w=67u l=0.13u ng=12 as=14.4p ad=12.73p ps=83.33u pd=71.56u  ; 2.8x the NMOS, on-resistance within 6 ohm of the NMOS at every corner
 xrleg_a1 leg1 mid1 vss rppd w=1u l=38u  ; unit R
 xrleg_b1 mid1 node1 vss rppd w=1u l=38u  ; unit R
 xrseries1 node1 node0 vss rppd w=1u l=38u  ; unit R
-xswitch0_n leg0 drive0 vss vss sg13_lv_nmos w=24u l=0.13u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u  ; 28 ohm, 0.14% of the 2R leg
-xswitch0_p leg0 drive0 vdd vdd sg13_lv_pmos w=67u l=0.13u ng=12 as=14.4p ad=12.73p ps=83.33u pd=71.56u  ; 2.8x the NMOS, equal on-resistance within 3 ohm at every corner
+xswitch0_n leg0 drive0 vss vss sg13_lv_nmos w=24u l=0.13u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u  ; 26 ohm at tt, 0.13% of the 2R leg
+xswitch0_p leg0 drive0 vdd vdd sg13_lv_pmos w=67u l=0.13u ng=12 as=14.4p ad=12.73p ps=83.33u pd=71.56u  ; 2.8x the NMOS, on-resistance within 6 ohm of the NMOS at every corner
 xrleg_a0 leg0 mid0 vss rppd w=1u l=38u  ; unit R
 xrleg_b0 mid0 node0 vss rppd w=1u l=38u  ; unit R
 
@@ -272,8 +272,8 @@ xrtop node5 out vss rppd w=1u l=38.07u  ; R plus half a leg switch (18 ohm), so 
 * The span is scaled to 0.373 vdd because the varactor biases cannot rise above about 1 V. It
 * starts 0.035 vdd up, and the varactor biases carry the same offset.
 xrout out vtune vss rppd w=1u l=35.4u  ; 9.2 kohm, 10.4 kohm with the ladder's 1.25 kohm
-xrshunt vtune vss vss rppd w=1u l=25.2u  ; 6.6 kohm shunt
-xroffset vdd vtune vss rppd w=0.5u l=215u  ; 112 kohm, 42 mV offset at code 0
+xrshunt vtune vss vss rppd w=1u l=25.2u  ; 6.5 kohm shunt
+xroffset vdd vtune vss rppd w=0.5u l=215u  ; 109 kohm, about 42 mV offset at code 0
 xcpole vtune vss cap_cmim w=30u l=30u  ; 1.35 pF on 3.9 kohm, pole near 30 MHz
 
 * wiring

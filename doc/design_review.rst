@@ -263,5 +263,11 @@ and the MASH, a Monte Carlo of the tuning ladder and nine planted bugs run again
        dither adds half an LSB to the mean fraction; writing CONTROL with only the apply bit opens the
        loop.
      - minor
-     - The new tuning DAC netlist has a comment on every device. The other three are not yet mended.
-     - open rows review_minor_* in signoff/pending
+     - The level shifter's loads are commented with their simulated 5.7 kohm (and its tail and bias
+       figures corrected), and every device of vco_core and vco_bank has a sizing comment; only comments
+       changed, checked by comparing the netlists with comments stripped. A CONTROL write with the apply
+       bit is now an apply alone and leaves the other bits. The dither's half-LSB offset (3.7 Hz) is kept
+       on purpose: a zero-mean dither was tried and left fractional patterns after a restart, lines of
+       -48 to -55 dBc against -57 to -61 dBc (doc/failures/logic-mash-zero-mean-dither.md).
+     - logic bench case channel_write and the reset test (apply-only write keeps the loop closed), planted
+       case logic-apply-writes-control; tb/mash_test.sv checks the 0.5 LSB mean input at every fraction

@@ -44,6 +44,7 @@ module model_bench;
   int    gain_word = 1024;
   int    polarity = 0;
   real   step_ps = 1000.0;
+  real   align_ps = 0.0;
   int    cycles = 14;
   real   run_us = 50.0;
   real   offset_hz = 0.0;
@@ -154,7 +155,10 @@ module model_bench;
     $display("cal_fail_seen = %0d", cal_fail_seen);
   endtask
 
-  // step: start in lock at a preset, no calibration, reference advanced at cycle 3.5 after release
+  // step: start in lock at a preset, no calibration, reference advanced from rising edge 4 after the
+  // release on.
+  // align_ps advances the reference from the first edge after the release, so that the divider's
+  // mean offset over the MASH pattern starts near zero (the phase a settled loop would hold).
   task automatic run_step();
     real         release_s;
     logic [15:0] control;
@@ -168,13 +172,16 @@ module model_bench;
     write_channel(n_channel);
     write_register(BAND, 16'(preset_band));
     write_register(PRESET, 16'(preset_word));
-    write_register(CONTROL, control | APPLY);
+    write_register(CONTROL, APPLY);
     write_register(CONTROL, control | LOOP_ENABLE);
     @(negedge div_hold);
     release_s = $realtime;
     $display("release_s = %.15e", release_s);
-    #(3.5 / analog.ref_hz);
-    analog.ref_phase_step_s = step_ps * 1e-12;
+    analog.ref_phase_step_s = align_ps * 1e-12;
+    // The reference takes a new step at its next falling edge, and the release comes just after
+    // rising edge 0, so a write 3 cycles later moves rising edge 4 (3.5 cycles moved edge 5).
+    #(3.0 / analog.ref_hz);
+    analog.ref_phase_step_s = (align_ps + step_ps) * 1e-12;
     $display("step_s = %.15e", $realtime);
     #(cycles / analog.ref_hz + 1e-12);
   endtask
@@ -186,7 +193,8 @@ module model_bench;
     analog.frequency_offset_hz = offset_hz;
     reset_logic();
     write_channel(n_channel);
-    write_register(CONTROL, APPLY | LOOP_ENABLE);
+    write_register(CONTROL, APPLY);
+    write_register(CONTROL, LOOP_ENABLE);
     #(run_us * 1e-6 - $realtime);
     read_register(STATUS, status);
     read_register(TRIMMED_GAIN, trimmed);
@@ -210,7 +218,8 @@ module model_bench;
     read_register(CHIRP_MODE, mode);
     write_register(CHIRP_MODE, (mode & ~CHIRP_SHAPE_AND_RUN) | CHIRP_SAWTOOTH);
     write_channel(n_channel);
-    write_register(CONTROL, APPLY | LOOP_ENABLE);
+    write_register(CONTROL, APPLY);
+    write_register(CONTROL, LOOP_ENABLE);
 
     fork
       wait (lock === 1'b1 && core.state == TRACK);
@@ -238,6 +247,7 @@ module model_bench;
     void'($value$plusargs("gain=%d", gain_word));
     void'($value$plusargs("polarity=%d", polarity));
     void'($value$plusargs("step_ps=%f", step_ps));
+    void'($value$plusargs("align_ps=%f", align_ps));
     void'($value$plusargs("cycles=%d", cycles));
     void'($value$plusargs("run_us=%f", run_us));
     void'($value$plusargs("offset_hz=%f", offset_hz));

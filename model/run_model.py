@@ -465,7 +465,7 @@ def run_step(arguments, parameters, out, program):
     values, (references, dividers) = simulate(out, program, {
         "params": arguments.params, "seed": arguments.seed, "case": "step", "n": arguments.n, "band": band,
         "preset": preset_word(code), "gain": gain_word(gain, arguments.n), "polarity": polarity,
-        "step_ps": arguments.step_ps, "cycles": arguments.cycles})
+        "step_ps": arguments.step_ps, "align_ps": arguments.align_ps, "cycles": arguments.cycles})
     report("preset_band", band)
     report("preset_code", f"{code:.2f}")
     report("kvco_khz_lsb", f"{gain / 1e3:.2f}")
@@ -595,6 +595,8 @@ def main(argv=None):
     parser.add_argument("--out", help="build and run folder (a temporary one if not given)")
     parser.add_argument("--n", type=float, default=29.6, help="channel, 28.8 to 29.92")
     parser.add_argument("--step-ps", type=float, default=1000.0, help="step: reference advance")
+    parser.add_argument("--align-ps", type=float, default=0.0,
+                        help="step: reference advance from the first edge after the release, before the step")
     parser.add_argument("--step-cycles", type=float, default=3.5, help=argparse.SUPPRESS)
     parser.add_argument("--cycles", type=int, default=14, help="step: reference cycles after the release")
     parser.add_argument("--band", type=int, help="step: preset band (default: the band nearest mid-code)")

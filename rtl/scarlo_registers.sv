@@ -1,7 +1,8 @@
 // Register block on ref_clk: control, channel word, presets, chirp settings and status.
 // Every register is written on a rising edge with reg_we, and reg_rdata is registered, so a read
-// returns one cycle after reg_addr is set. The channel word takes effect on the apply bit of
-// CONTROL, which is refused (the whole write dropped, refused set) when the word is out of range.
+// returns one cycle after reg_addr is set. A CONTROL write with the apply bit set only applies the
+// channel word, or sets refused when the word is out of range, and leaves the other CONTROL bits
+// as they were.
 
 module scarlo_registers #(
     parameter logic [4:0]  BAND_RESET = 5'd16,
@@ -79,16 +80,18 @@ module scarlo_registers #(
   logic [28:0] written;
   logic        write_control;
   logic        apply_request;
+  logic        control_update;
   logic        word_valid;
   logic        refused;
   logic        status_read;
 
-  assign written       = {n_int, n_frac};
-  assign word_valid    = (n_int == 5'd28 || n_int == 5'd29)
-                      && written >= CHANNEL_MIN && written <= CHANNEL_MAX;
-  assign write_control = reg_we && reg_addr == ADDR_CONTROL;
-  assign apply_request = write_control && reg_wdata[8];
-  assign status_read   = !reg_we && reg_addr == ADDR_STATUS;
+  assign written        = {n_int, n_frac};
+  assign word_valid     = (n_int == 5'd28 || n_int == 5'd29)
+                       && written >= CHANNEL_MIN && written <= CHANNEL_MAX;
+  assign write_control  = reg_we && reg_addr == ADDR_CONTROL;
+  assign apply_request  = write_control && reg_wdata[8];
+  assign control_update = write_control && !reg_wdata[8];
+  assign status_read    = !reg_we && reg_addr == ADDR_STATUS;
 
   // writes
   always_ff @(posedge clk or negedge rst_n)
@@ -113,7 +116,7 @@ module scarlo_registers #(
     end else if (reg_we) begin
       case (reg_addr)
         ADDR_CONTROL:
-          if (!reg_wdata[8] || word_valid) begin
+          if (control_update) begin
             loop_enable          <= reg_wdata[0];
             polarity             <= reg_wdata[1];
             tune_override_enable <= reg_wdata[2];
@@ -148,7 +151,7 @@ module scarlo_registers #(
       integrator_load <= 1'b0;
     else
       integrator_load <= (reg_we && reg_addr == ADDR_PRESET)
-                      || (write_control && reg_wdata[4] && !calibration_bypass && (!reg_wdata[8] || word_valid));
+                      || (control_update && reg_wdata[4] && !calibration_bypass);
 
   // applied channel, and the refused flag until STATUS is read or a word is accepted
   always_ff @(posedge clk or negedge rst_n)

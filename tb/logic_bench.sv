@@ -125,12 +125,13 @@ module logic_bench;
     return 29'($rtoi(n * 16777216.0 + 0.5));
   endfunction
 
-  task automatic write_channel(input real n, input logic [15:0] control);
+  // The apply write leaves the other CONTROL bits alone, so the loop is enabled by its own write.
+  task automatic write_channel(input real n);
     logic [28:0] word;
     word = channel_word(n);
     write_register(FRAC_LOW, word[15:0]);
     write_register(N_WORD, {word[23:16], 3'd0, word[28:24]});
-    write_register(CONTROL, control | APPLY);
+    write_register(CONTROL, APPLY);
   endtask
 
   // monitors, from the reset on
@@ -228,7 +229,8 @@ module logic_bench;
       write_register(CHIRP_LENGTH, 16'd6250);
       write_register(CHIRP_MODE, RETURN_4_MHZ_US | SAWTOOTH);
     end
-    write_channel(n, LOOP_ENABLE);
+    write_channel(n);
+    write_register(CONTROL, LOOP_ENABLE);
     wait_lock(60.0);
     check("lock asserted", lock === 1'b1);
     check("cal_fail low", cal_fail === 1'b0);
@@ -314,6 +316,7 @@ module logic_bench;
 
   initial begin
     logic [15:0] status;
+    logic [15:0] control;
     real         mean_hz;
     int          others;
     realtime     release_time;
@@ -372,7 +375,8 @@ module logic_bench;
     end else if (case_name == "failed_search") begin
       analog.frequency_offset_hz = 300.0e6;
       reset_logic();
-      write_channel(29.4, LOOP_ENABLE);
+      write_channel(29.4);
+      write_register(CONTROL, LOOP_ENABLE);
       wait_lock(60.0);
       wait_cycles(1000);
       check("cal_fail set", cal_fail === 1'b1);
@@ -383,7 +387,8 @@ module logic_bench;
     end else if (case_name == "div_clk_stopped") begin
       analog.div_clk_stopped = 1'b1;
       reset_logic();
-      write_channel(29.4, LOOP_ENABLE);
+      write_channel(29.4);
+      write_register(CONTROL, LOOP_ENABLE);
       wait_lock(20.0);
       check("cal_fail set by the timeout", cal_fail === 1'b1);
       check("lock never asserted", lock_rises == 0);
@@ -392,7 +397,8 @@ module logic_bench;
     end else if (case_name == "vreg_ok_late") begin
       analog.vreg_ok_delay_s = 8.0e-6;
       reset_logic();
-      write_channel(29.4, LOOP_ENABLE);
+      write_channel(29.4);
+      write_register(CONTROL, LOOP_ENABLE);
       wait_cycles(500);
       check("divider held while vreg_ok is low", div_hold === 1'b1 && vreg_ok === 1'b0);
       check("no failure while waiting", cal_fail === 1'b0);
@@ -408,9 +414,12 @@ module logic_bench;
       cold_start(29.4, 1.0);
       if (lock === 1'b1) begin
         lock_time = -1.0;
-        write_channel(29.0, LOOP_ENABLE);
+        write_channel(29.0);
         wait_cycles(3);
         check("search restarted on the channel write", core.state == WAIT_CLOCK && lock === 1'b0);
+        read_register(CONTROL, control);
+        check("loop_enable kept by the apply", control[0] === 1'b1 && core.loop_enable === 1'b1);
+        check("divider running after the apply", div_hold === 1'b0);
         reset_time = $realtime;
         wait_lock(45.0);
         check("lock at the new channel", lock === 1'b1 && cal_fail === 1'b0);
@@ -427,7 +436,7 @@ module logic_bench;
     end else if (case_name == "refused_30_8") begin
       cold_start(29.4, 1.0);
       if (lock === 1'b1) begin
-        write_channel(30.8, LOOP_ENABLE);
+        write_channel(30.8);
         read_register(STATUS, status);
         check("refused flagged", status[12] === 1'b1);
         check("channel kept", core.channel == channel_word(29.4));
@@ -439,7 +448,7 @@ module logic_bench;
     end else if (case_name == "integer_from_fraction") begin
       cold_start(28.9, 1.0);
       if (lock === 1'b1) begin
-        write_channel(29.0, LOOP_ENABLE);
+        write_channel(29.0);
         wait_cycles(3);
         check("search restarted on the channel write", core.state == WAIT_CLOCK && lock === 1'b0);
         reset_time = $realtime;

@@ -169,6 +169,31 @@ module mash_test;
   int  recorded [];
   real last_share;
 
+  // The first stage's input summed over a window follows exactly from the moduli and the MASH state
+  // at both ends, so its mean is known to a fraction of an LSB, far finer than the mean modulus shows.
+  // With the state after edge k as A1, C1 (first carry, delayed) and C2, the moduli after edges s+1
+  // to e sum to N_int (e - s) + sum(C1 over s to e-1) + C2_e - C2_s.
+  logic [23:0] start_a1;
+  logic        start_c1;
+  logic        start_c2;
+  logic [23:0] start_fraction;
+
+  task automatic mark_start();
+    start_a1       = mash.accumulator1;
+    start_c1       = mash.carry1_last;
+    start_c2       = mash.carry2_last;
+    start_fraction = mash.word[23:0];
+  endtask
+
+  function automatic real input_error(input longint carries_sum, input int cycles);
+    longint first_carries;
+    longint inputs;
+    first_carries = carries_sum - longint'(mash.carry2_last) + longint'(start_c2) - longint'(start_c1)
+                  + longint'(mash.carry1_last);
+    inputs = first_carries * 64'sd16777216 + longint'(mash.accumulator1) - longint'(start_a1);
+    return real'(inputs - longint'(cycles) * longint'(start_fraction)) / real'(cycles);
+  endfunction
+
   task automatic measure(input string name, input real wanted);
     longint sum;
     real    phase_sum;
@@ -181,6 +206,8 @@ module mash_test;
     real    phase;
     real    phase_low;
     real    phase_high;
+    real    fraction_error;
+    real    expected_error;
 
     sum     = 0;
     lowest  = 99;
@@ -191,6 +218,7 @@ module mash_test;
     phase_sum    = 0.0;
     phase_square = 0.0;
     recorded = new[CYCLES];
+    mark_start();
     for (int i = 0; i < CYCLES; i++) begin
       @(posedge div_clk);
       #100;
@@ -210,10 +238,11 @@ module mash_test;
       phase_square += phase * phase;
     end
     mean = real'(sum) / real'(CYCLES);
+    fraction_error = input_error(sum - longint'(CYCLES) * longint'(mash.word[28:24]), CYCLES);
     rms  = $sqrt(phase_square / real'(CYCLES) - (phase_sum / real'(CYCLES)) ** 2);
     last_share = periodic_share(recorded, CYCLES);
-    $display("mash_test: %-24s mean %.6f wanted %.6f moduli %0d to %0d phase %.3f periods p-p, %.3f rms, periodic share %.4f",
-             name, mean, wanted, lowest, highest, phase_high - phase_low, rms, last_share);
+    $display("mash_test: %-24s mean %.6f wanted %.6f moduli %0d to %0d phase %.3f periods p-p, %.3f rms, periodic share %.4f, input %+.4f LSB",
+             name, mean, wanted, lowest, highest, phase_high - phase_low, rms, last_share, fraction_error);
     // The MASH 1-1 phase is about 0.41 periods rms; an undelayed first carry gives about 0.6.
     if (rms > 0.5) begin
       $display("mash_test: %s phase is %.3f periods rms", name, rms);
@@ -221,6 +250,15 @@ module mash_test;
     end
     if (mean - wanted > 1.0e-4 || wanted - mean > 1.0e-4) begin
       $display("mash_test: %s mean is off by %.2e", name, mean - wanted);
+      failures++;
+    end
+    // The dither of 0 or +1 LSB adds half an LSB to the mean input (3.7 Hz at the output). That
+    // offset is kept on purpose: it walks the first accumulator off the k/256 grid after a restart,
+    // which a zero-mean dither does not. Over 2^16 cycles the LFSR's bit leaves about 0.004 LSB.
+    expected_error = start_fraction == 24'd0 ? 0.0 : 0.5;
+    if (fraction_error > expected_error + 0.1 || fraction_error < expected_error - 0.1) begin
+      $display("mash_test: %s mean input is %+.4f LSB off the fraction, %+.1f expected", name,
+               fraction_error, expected_error);
       failures++;
     end
     // The divider edge moves by e2[n] - e2[n-1] oscillator periods, less than two peak to peak.
@@ -283,6 +321,10 @@ module mash_test;
         failures++;
       end
     end
+
+    // the loop bench's channel
+    apply(29, 0.625);
+    measure("N_int 29 fraction 5/8", 29.625);
 
     // An integer channel entered from a fractional one, as after the gain trim's two points at
     // N -/+ 1/256, must give the integer modulus every cycle and no tone.

@@ -86,3 +86,15 @@ def test_predicted_change_is_linear_in_the_step_and_follows_its_sign():
     assert 0.2e6 < one < 0.6e6
     assert predicted_change(200e-12, 17e6) == pytest.approx(2 * one)
     assert predicted_change(-100e-12, 17e6) == pytest.approx(-one)
+
+
+def test_aligned_advance_centres_the_divider_offsets():
+    from benches.loop import F_REF, N_TARGET, T_REF, aligned_advance
+    moduli = np.array([29, 30, 29, 30, 30, 29, 30, 29, 30, 30, 29, 30, 29, 30, 30, 29])
+    first = -150e-12
+    advance = aligned_advance(first, moduli)
+    ends = np.concatenate([[0.0], np.cumsum(moduli[:-1])]) / (N_TARGET * F_REF)
+    offsets = first + advance + ends - np.arange(moduli.size) * T_REF
+    assert np.mean(offsets) == pytest.approx(0.0, abs=1e-15)
+    # a later first edge needs a smaller advance by the same amount
+    assert aligned_advance(first + 50e-12, moduli) == pytest.approx(advance - 50e-12)

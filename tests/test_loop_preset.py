@@ -51,4 +51,4 @@ def test_guess_on_a_capacitive_bank_needs_no_neighbour():
     target = measure(13, 512)[0]
     preset = choose_preset(measure, target)
     assert preset["band"] == 13 and preset["code"] == 512
-    assert preset["runs"] == 5
+    assert preset["runs"] == 4

@@ -78,19 +78,30 @@ half current) were caught.
 The closed loop on transistors would take about 11 hours a corner at the oscillator's 5 ps time step
 (whole_run_minutes = 676 at tt), so the loop bench uses the two-run scheme. The logic is compiled with the
 preset band, tuning code, integrator, gain and channel as its reset values, so no register is written in
-any run, and the divider is released 3.5 reference cycles after reset. Its settling run keeps the
-reference buffer, TDC, tuning DAC and bias as transistors, puts the bank's measured load on vtune as a
-capacitor, and replaces the oscillator and divider with behavioural models fitted at the same corner. It
-locks at N = 29.625, whose MASH 1-1 sequence repeats every 16 cycles, advances the reference by 100 ps
-0.2 us after the release and runs 2.0 us more; phase_error_ps is the largest of the last four 16-cycle
-means. Its two transistor runs simulate the whole IP with the logic in d_cosim for 10.5 reference cycles
-after the release, started from the preset's operating point, and step the reference by +100 ps in one
-and -100 ps in the other 3.5 cycles after the release. count_errors counts divider periods whose
-oscillator count differs from the programmed modulus, and correction_sign is the sign of the difference of
-the two frequency changes (last four periods less the first two after the step) against the difference
-of the errors the TDC saw. The bench prints that change beside the one the model bench's linear loop
-predicts (0.432 MHz at tt) and the real-number model's own, run at the same preset, steps and windows,
-which gives model_error_pct.
+any run, and the divider is released on the third reference edge after reset (20.1 ns). The preset comes
+from short runs of a reduced deck (regulator, bias, oscillator with bank and tuning DAC, held divider and
+output buffer): the two end bands, then the nearest band at two codes, side by side. A last reduced-deck
+run with the reference buffer and the logic goes from reset to the divider's first edge. It gives the
+oscillator's frequency with the divider running, which moves the code by what the release changes, and the
+first edge's offset. With the moduli the logic gives after the release, that offset sets how far the
+reference is advanced from the first edge after the release, so that the divider's mean offset over
+sixteen periods starts at zero as in a settled loop. Runs that start from an operating point as initial
+conditions use the deck's own operating point, solved without the helper source that holds vreg for the
+first solution.
+
+Its settling run keeps the reference buffer, TDC, tuning DAC and bias as transistors, puts the bank's
+measured load on vtune as a capacitor, and replaces the oscillator and divider with behavioural models
+fitted at the same corner. It locks at N = 29.625, whose MASH 1-1 sequence repeats every 16 cycles, starts
+with the divider's natural offset after the release, advances the reference by 100 ps 0.2 us after the
+release and runs 2.0 us more; phase_error_ps is the largest of the last four 16-cycle means. Its two
+transistor runs simulate the whole IP with the logic in d_cosim for 10.5 reference cycles after the
+release, started from the whole IP's operating point at the preset, and step the reference by +100 ps in
+one and -100 ps in the other 3.5 cycles after the release. count_errors counts divider periods whose
+oscillator count differs from the programmed modulus, and correction_sign is the sign of the difference
+of the two frequency changes (last four periods less the first two after the step) against the
+difference of the errors the TDC saw. The bench prints that change beside the one the model bench's
+linear loop predicts and the real-number model's own, run at the same preset, steps and windows and
+aligned the same way from its own first edge, which gives model_error_pct.
 
 ![Lock transient at tt](doc/plots/lock_transient_tt.png)
 

@@ -18,7 +18,7 @@ The logic closes the loop between the TDC and the tuning DAC, sets the divider m
 
 ## Normal operation
 
-After reset, bias_rst stays high for 64 reference cycles (0.5 us) while the divider and the PFD are held. The sequencer then waits in HOLD until loop_enable is set. Writing the channel word and then CONTROL with loop_enable and apply is all that software has to do. The sequencer waits for vreg_ok, releases the divider at the integer part of the channel and checks that div_clk runs, then searches the band, closes the loop and trims its gain, and finally tracks the channel with lock asserted. With the typical model parameters (tests/cases/model_typical.params) the logic bench sees lock 31.6 to 37.1 us after the reset over its cold-start cases, within the specification's 40 us (lock_29_4: 32.8 us). These figures come from the logic bench in Icarus around the real-number model, not from transistors.
+After reset, bias_rst stays high for 64 reference cycles (0.5 us) while the divider and the PFD are held. The sequencer then waits in HOLD until loop_enable is set. Writing the channel word, then CONTROL with apply and then CONTROL with loop_enable is all that software has to do. The sequencer waits for vreg_ok, releases the divider at the integer part of the channel and checks that div_clk runs, then searches the band, closes the loop and trims its gain, and finally tracks the channel with lock asserted. With the typical model parameters (tests/cases/model_typical.params) the logic bench sees lock 31.6 to 36.6 us after the reset over its cold-start cases, within the specification's 40 us (lock_29_4: 32.3 us). These figures come from the logic bench in Icarus around the real-number model, not from transistors.
 
 | Step | State | What happens | Time in the logic bench |
 | --- | --- | --- | --- |
@@ -125,7 +125,7 @@ Registers are written on a rising edge of ref_clk while reg_we is high. reg_rdat
 
 | Address | Name | Bits | Reset | Meaning |
 | --- | --- | --- | --- | --- |
-| 0 | CONTROL | [0] loop_enable, [1] polarity, [2] tune override enable, [3] fast-start skip, [4] calibration bypass, [8] apply | CONTROL_RESET | apply is write-only and reads 0 |
+| 0 | CONTROL | [0] loop_enable, [1] polarity, [2] tune override enable, [3] fast-start skip, [4] calibration bypass, [8] apply | CONTROL_RESET | apply is write-only and reads 0; a write with apply set changes no other bit |
 | 1 | N_WORD | [4:0] N_int, [15:8] fraction[23:16] | N_INT_RESET, N_FRAC_RESET | takes effect on apply |
 | 2 | FRAC_LOW | [15:0] fraction[15:0] | N_FRAC_RESET | N = N_int + fraction / 2^24 |
 | 3 | BAND | [4:0] band | BAND_RESET | used with calibration bypass |
@@ -141,7 +141,7 @@ Registers are written on a rising edge of ref_clk while reg_we is high. reg_rdat
 | 14 | SEARCH_COUNT | [9:0] latest band-search count | 0 | read only |
 | 15 | TRIMMED_GAIN | [15:0] g from the gain trim, 1.0 = 1024 | 1024 | read only |
 
-The channel word is written to N_WORD and FRAC_LOW in either order and applied by writing CONTROL with bit 8 set. The apply is refused when N_int is not 28 or 29 or the word lies outside 28.8 to 29.92 (each rounded to the nearest word, 0x1CCCCCCD to 0x1DEB851F). A refused apply drops the whole CONTROL write and sets refused, which stays set until STATUS is read or a word is accepted. For example N = 30.8 is refused, and so is 29.92 + 2^-8. Note that writing CONTROL with the apply bit also writes its other bits, so the apply of a new channel is normally written together with loop_enable.
+The channel word is written to N_WORD and FRAC_LOW in either order and applied by writing CONTROL with bit 8 set. Such a write is an apply and nothing else: the other CONTROL bits keep their values whatever the write carries, so a new channel can be applied with 0x0100 while the loop stays closed. To change loop_enable or another CONTROL bit, write CONTROL with bit 8 clear, before or after the apply. The apply is refused when N_int is not 28 or 29 or the word lies outside 28.8 to 29.92 (each rounded to the nearest word, 0x1CCCCCCD to 0x1DEB851F). A refused apply keeps the applied channel and sets refused, which stays set until STATUS is read or a word is accepted. For example N = 30.8 is refused, and so is 29.92 + 2^-8.
 
 Without calibration bypass an applied channel restarts the band search from WAIT_CLOCK (unless the loop is not enabled, when it waits for loop_enable), and band, integrator and gain come from the sequencer. With calibration bypass the band is BAND, the integrator comes from PRESET, the gain is GAIN, there is no search and no trim, and an applied word goes to the MASH at once through a holding register and a toggle, which div_clk synchronises before the MASH loads the word. Keep at least four reference cycles between applies. While the divider is held the MASH is held in restart: its accumulators are cleared (the first to one half, which centres the divider's phase error from the first cycles), p gives the held word's integer part, and the first div_clk edge after the release loads the held word directly. The MASH takes the reference-side reset, because div_clk is stopped whenever that reset is released.
 
@@ -180,6 +180,8 @@ The code input is counted and used to select the filter steps before the samplin
 ## MASH 1-1
 
 Two 24-bit accumulators work modulo 2^24. The first adds the fraction of the word in use (the applied word plus the chirp offset) and one LSB of dither from a 23-bit LFSR (x^23 + x^18 + 1). The second accumulates the first accumulator's registered value, and the first stage's carry and the word's integer part are delayed one cycle to match, so y = c1 + c2[n] - c2[n-1] is the usual MASH 1-1 sequence one cycle later and the two 24-bit adders work side by side. Without the delay of the integer part, every change of N_int (a trim point or a chirp across N = 29) would add or drop one oscillator period. y lies in -1 to +2, the modulus is N_int + y and p = modulus - 16 is registered on the rising edge of div_clk. An integer channel with no chirp offset clears both accumulators and stops the dither, so it divides by N_int every cycle.
+
+The dither of 0 or +1 LSB puts the mean fraction half an LSB (2^-25, about 3.7 Hz at the output) above the channel, and we keep it that way. A restart puts the first accumulator at one half, on the grid of every k/256 pattern, and the half-LSB drift is what walks it off that grid within a few hundred cycles. A zero-mean dither of -1 or +1 LSB was tried: from a restart it left a periodic share of 0.045 to 0.73 at 1/256, 3/256, 129/256, 255/256 and 5/8 and loop-filtered lines of -48 to -55 dBc, against about 0.005 and -57 to -61 dBc with the biased dither (doc/failures/logic-mash-zero-mean-dither.md). tb/mash_test.sv pins the offset at 0.5 LSB.
 
 The modulus must stay within 27 to 31. Icarus and other simulators check this with an immediate assertion that calls $error. Under Verilator the check prints a line beginning with `%Error: scarlo_mash` instead, for the reason given under co-simulation, and benches must search their output for it.
 
@@ -242,7 +244,7 @@ Verilator is a two-state simulator and starts with every flop at zero. Without -
 
 A $error or $fatal inside the co-simulated logic hangs ngspice. Verilator's error count takes a lock in a simulation context that the ngspice shim has already freed, and the process then waits for ever. This is why the MASH prints its range error instead.
 
-benches/cosim_smoke.sp checks the build. It drives both clocks from pulse sources, writes a preset of 300, the channel word 28.8 and loop_enable from tests/cases/cosim_smoke.vec, and holds the code one unit above mid-scale and then one unit below. Because the calibration bypass bit is not set in that stimulus, the logic now runs its calibration there instead of closing the loop on the preset, and the deck reads tune 512 throughout (see the open items).
+benches/cosim_smoke.sp checks the build. It drives both clocks from pulse sources, writes a preset of 300, the channel word 28.8, the calibration bypass, the apply and then loop_enable with the bypass from tests/cases/cosim_smoke.vec, and holds the code one unit above mid-scale and then one unit below. An ngspice run of the deck on the Verilator build reads tune 300 at the preset, 309 and 292 after the two codes, 4 ns from div_hold to pfd_rst and a mean modulus of 28.8002.
 
 ## Tests
 
@@ -250,9 +252,9 @@ benches/cosim_smoke.sp checks the build. It drives both clocks from pulse source
 | --- | --- | --- |
 | lint | `verilator --lint-only -Wall --top-module scarlo_core rtl/*.sv` | no warnings |
 | synthesis | `yosys -p "read_slang rtl/*.sv; synth -top scarlo_core"` | reads and maps |
-| reset | `make -s logic-reset` | no output bit X or Z from reset onwards on two cores, one of them with reset presets; start-up sequence and its wait for vreg_ok; PFD release 4 ns after the divider; divider release of the preset core on edge 3; lock set and cleared; N = 30.8 and 29.92 + 2^-8 refused, refused cleared by a STATUS read and by an accepted word |
+| reset | `make -s logic-reset` | no output bit X or Z from reset onwards on two cores, one of them with reset presets; start-up sequence and its wait for vreg_ok; PFD release 4 ns after the divider; divider release of the preset core on edge 3; lock set and cleared; N = 30.8 and 29.92 + 2^-8 refused, refused cleared by a STATUS read and by an accepted word; an apply-only write (0x0100) that leaves CONTROL at 0x0011 and the divider running |
 | loop filter | tb/loop_filter_test.sv | tune within 1 LSB of the equations in real arithmetic, sign, polarity, saturation, override, ready falling with a new g or bandwidth and back within four cycles, a filter closed straight after reset on its reset values |
-| MASH | tb/mash_test.sv | every program value against a reference MASH model, mean modulus within 1e-4 of N over 2^16 cycles, moduli 27 to 31, phase swing under two periods and under 0.5 periods rms, no tone at fractions 1/256, 3/256, 129/256 and 255/256 (share of the modulus variance that repeats every 512 cycles under 0.05, against 1.0 for the reference without dither), a ramp across N = 29 that leaves the phase within 0.3 periods, word taken only on apply, integer channels |
+| MASH | tb/mash_test.sv | every program value against a reference MASH model, mean modulus within 1e-4 of N over 2^16 cycles, mean first-stage input 0.5 LSB above the fraction within 0.1 LSB over the same cycles, none at integer channels (computed exactly from the moduli and the accumulator state at both ends, at every fraction measured, 1/256 and 5/8 among them), moduli 27 to 31, phase swing under two periods and under 0.5 periods rms, no tone at fractions 1/256, 3/256, 129/256 and 255/256 (share of the modulus variance that repeats every 512 cycles under 0.05, against 1.0 for the reference without dither), a ramp across N = 29 that leaves the phase within 0.3 periods, word taken only on apply, integer channels |
 | lock detector | tb/lock_detect_test.sv | lock on exactly the 64th cycle of a window summing to 0 or +-62 and never for +-64 or -66, loss on exactly the 16th saturated cycle of either sign or of mixed signs, nothing while disarmed |
 | chirp ramp | tb/ramp_test.sv | sawtooth peak, return slope and period, landing on zero; triangle down at the same slope for a falling step; no period without a shape; stop clears the offset |
 | logic bench | `make -s logic-bench` | the cases below, around the real-number model |
@@ -273,9 +275,9 @@ tb/logic_bench.sv wires scarlo_core to scarlo_analog_model (model/) at the typic
 | vreg_ok_late | vreg_ok 8 us after the fast start: divider held meanwhile, no failure, lock afterwards |
 | trim_gain_half, trim_gain_double | cold start with the oscillator gain x0.5 and x2 (x1 is lock_29_4) |
 | loss_of_lock_positive, loss_of_lock_negative | reference stepped by +-2 ns in lock: lock falls after exactly 16 saturated codes of the step's sign, search restarts |
-| channel_write | a new channel in lock restarts the search within 3 cycles and locks at the new frequency |
+| channel_write | a new channel applied in lock by an apply-only write restarts the search within 3 cycles, keeps loop_enable (CONTROL read back) and the divider running, and locks at the new frequency |
 | chirps | three 40 MHz, 50 us sawtooth chirps keep lock and band, at most 2 saturated cycles in a row |
-| refused_30_8 | N = 30.8 in lock is refused and flagged, the channel and lock stay |
+| refused_30_8 | N = 30.8 applied in lock is refused and flagged, the channel and lock stay |
 | integer_from_fraction | N = 29 applied from 28.9 locks with modulus 29 on 2000 divider cycles in a row |
 | closed_after_reset | a core with CONTROL_RESET = 0x19 and presets: divider released on edge 3 with the products ready, lock within 10 us, band kept |
 
@@ -283,6 +285,6 @@ In the last run of `make -s logic-bench` every one of the 17 cases passed, in ab
 
 ## Open items
 
-- tests/cases/cosim_smoke.vec was written for the first version, where loop_enable alone closed the loop on the preset. Its two CONTROL writes need the calibration bypass bit (0x0110 and 0x0011 instead of 0x0100 and 0x0001). With that change a hand run of benches/cosim_smoke.sp on a scratch copy gave 300, 309 and 292 for tune, 4 ns from div_hold to pfd_rst and a mean modulus of 28.8002 again.
+- The zero-mean dither breaks up the pattern of a fraction of k/256 much more slowly than the biased one after a restart, so the biased dither stays (see the MASH section). tb/mash_test.sv does not restart between fractions, so a restart case with a bound on the periodic share is still to be added.
 - The logic has not been through the OpenROAD flow yet. The widest single-cycle paths of the sequencer are the count comparison (a 40-bit subtraction after a 10 x 5-bit product) and the trim's 36-bit difference. Both change only at the end of a count or an average, so they can be registered in stages if the flow shows negative slack. Yosys maps the whole logic to about 15200 generic cells.
 - The last partial step of a sawtooth return gets no feed-forward, which leaves up to one return step's code change (about 0.3 codes) for the loop to remove.

@@ -6,6 +6,6 @@ operating point, both from the nodesets of band 16, code 512 and without them. A
 converged with a 100 Mohm shunt on every node and gave 3.6897 GHz, which with 3.7030 GHz at code 512 is a
 plausible gain.
 
-Not fixed yet: the shunt is to go into the reduced oscillator deck, as it went into the settling deck, and
-the bench then needs a run at every corner. lock_corners, lock_corners_count, lock_corners_sign and
-model_agreement have no fast figure until then.
+Fix: the reduced deck carries the same 100 Mohm shunt (`.option rshunt=1e8`) as the settling deck. With it
+the fast preset converged (band 8, code 510, 106.3 kHz/LSB, `signoff sim ... loop --corner fast`), and at
+tt one oscillator run's operating point then failed from the nodesets and converged without them.
