@@ -331,6 +331,31 @@ def nodesets_from(folder, name, deck, helper_node, helper_volts=1.5):
     return guesses
 
 
+TOP_PORTS = set("vdd18 vdd vss ref_in out_p out_n div_hold pfd_rst bias_rst ref_clk div_clk vreg_ok".split() +
+                BAND_PINS + TUNE_PINS + P_PINS + CODE_PINS)
+
+
+def top_level_nodesets(path):
+    """The reduced deck's initial conditions as nodesets for the whole IP, inside xtop where not a port.
+
+    The logic's drive nodes keep their names, and the reduced deck's own load on div_clk is left out.
+    Nodesets are guesses only, so a node that the whole IP does not have is ignored.
+    """
+    lines = []
+    for line in path.read_text().splitlines():
+        found = re.match(r"\.ic v\((\S+)\)=(\S+)$", line)
+        if not found:
+            continue
+        node, value = found.groups()
+        if node.startswith("xload") or node in CODE_PINS or node == "pfd_rst":
+            continue
+        name = node if node in TOP_PORTS or node.endswith("_drive") else f"xtop.{node}"
+        lines.append(f".nodeset v({name})={value}")
+    if len(lines) < 50:
+        raise BenchError(f"{path.name} gave only {len(lines)} nodesets for the whole IP")
+    return "\n".join(lines) + "\n"
+
+
 def oscillator_frequency(setting, folder, band, code):
     name = f"oscillator_{band}_{code}"
     run_ngspice(folder, name, oscillator_deck(setting, band, code).replace("oscillator.txt", f"{name}.txt"),
@@ -930,8 +955,17 @@ def main():
     # in the runs' own operating point, and from there the bank and the tuning DAC took about 80 ns to
     # reach the preset, which put the divider 600 ps late before the first step.
     whole = whole_deck(setting, preset["band"], preset["code"])
-    # the helper at the regulator's own output, read from a preset run's operating point
-    initial = nodesets_from(folder, "operating_point", whole, "xtop.vreg", helper_volts=preset["vreg"])
+    # The helper at 1.5 V, as for the nodesets, started from the release run's operating point with its
+    # node names mapped into the top level. From nothing it failed in three of four runs at fast, each
+    # after 10 to 13 minutes (doc/failures/loop-fast-whole-operating-point.md); from the mapped values
+    # it converged there in 3 minutes. Solving from nothing is kept as the fallback.
+    (folder / "operating_point_mapped.spice").write_text(top_level_nodesets(folder / "release_initial.spice"))
+    try:
+        initial = nodesets_from(folder, "operating_point",
+                                whole.replace("\n.end\n", "\n.include operating_point_mapped.spice\n.end\n"), "xtop.vreg")
+    except BenchError as error:
+        print(f"operating_point: {error}; solved again without the mapped values")
+        initial = nodesets_from(folder, "operating_point_plain", whole, "xtop.vreg")
     initial = initial.replace(".nodeset ", ".ic ")
     (folder / "initial.spice").write_text(initial)
 

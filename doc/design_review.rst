@@ -181,9 +181,12 @@ and the MASH, a Monte Carlo of the tuning ladder and nine planted bugs run again
      - serious
      - The loop closes only with the products ready, which takes four cycles after a GAIN or BANDWIDTH
        write and none after reset. The logic takes its presets as reset values, so the transistor runs
-       start in lock with no register write and release the divider 3.5 cycles after reset. Two runs of
-       10.5 cycles step the reference by +100 and -100 ps, and correction_sign comes from the difference
-       of their responses, printed beside the loop equations' prediction.
+       start in lock with no register write and release the divider on the third reference edge after
+       reset. Started in lock also means in phase: a reduced-deck run to the divider's first edge and
+       the logic's moduli set a reference advance that centres the divider's offsets, and the code is
+       moved by what the running divider does to the frequency. Two runs of 10.5 cycles after the
+       release step the reference by +100 and -100 ps, and correction_sign comes from the difference of
+       their responses, printed beside the loop equations' prediction.
      - tb/loop_filter_test (loop closed straight after reset), logic bench case closed_after_reset; loop
        bench rows lock_typical_count, lock_typical_sign, lock_corners_count, lock_corners_sign
    * - R4.3
@@ -255,8 +258,8 @@ and the MASH, a Monte Carlo of the tuning ladder and nine planted bugs run again
      - minor
      - No preamble (reset presets), the preset from a reduced deck with at most six oscillator runs, a
        settling run of 2.2 us at N = 29.625, and the model and logic benches in minutes.
-     - every bench prints its CPU minutes; the loop bench still takes about 100 CPU minutes a corner (listed in
-       signoff/pending)
+     - every bench prints its CPU minutes; with one ngspice thread a run the loop bench still takes 114 to 131
+       CPU minutes a corner in hand runs (listed in signoff/pending)
    * - R4.12
      - Minor findings of the same review: the level shifter's rppd loads are about 5.8 kohm against a
        comment of 3 kohm; 103 devices in vco_core, vco_bank and tune_dac had no sizing comment; the

@@ -32,17 +32,25 @@ buffer run from the IP's own 1.8 V to 1.5 V regulator.
 
 Every row of the specification, with its limit and where its figure comes from. "Schematic" means
 transistor netlists with estimated wire loads and no extracted layout, and "model" the real-number model
-and linear loop fitted to the schematic at the same corner. Unless a row says otherwise, the figures are
-from a local run of .ci/run on a clean clone of commit 7697604 (62 minutes on 8 cores), which ran every
-bench at every corner through `signoff run`; a single bench at one corner is `signoff sim
-signoff/scarlo.toml BENCH --corner CORNER`. Rows not met are listed in signoff/pending, which CI prints.
+and linear loop fitted to the schematic at the same corner. The vco, model and logic figures are from a
+local run of .ci/run on a clean clone of commit 1416ab2, which ran those benches at every corner through
+`signoff run` (their figures equal those of the earlier run on 7697604). That run's loop bench did not
+finish: its whole-IP operating point failed at fast, and with the helper at the regulator's own output
+the slow transistor runs gave two divider edges, so the run was stopped and the bench changed back to the
+earlier operating point. The loop rows at tt and slow are from hand runs of `signoff sim signoff/scarlo.toml
+loop --corner CORNER` with the bench as committed except its last change (the whole IP's operating point
+now starts from the release run's solution, which converged at fast where the plain start failed). The
+fast column is from an earlier hand run whose operating point converged, before the model's step timing
+and the settling run's alignment were mended, with the model's figure recomputed after that mend. No whole
+run of .ci/run has covered the committed loop bench. Rows not met are listed in signoff/pending, which CI
+prints.
 
 | Row | Limit | tt / slow / fast | From | Bench | Status |
 | --- | --- | --- | --- | --- | --- |
 | Output range, low end | at most 3.60 GHz | 3.399 / 3.264 / 3.547 GHz | schematic (bank not yet drawn) | vco | met on the schematic |
 | Output range, high end | at least 3.74 GHz | 3.961 / 3.809 / 4.123 GHz | schematic | vco | met on the schematic |
 | Band overlap | at least 50 MHz | 74.4 / 60.8 / 89.2 MHz | schematic | vco | met on the schematic |
-| Power | at most 50 mW | 29.0 mW for the analog blocks at tt (24.7 at slow); the logic's power is not yet estimated | schematic | loop (transistor run) | pending: the power bench |
+| Power | at most 50 mW | 28.94 mW for the analog blocks at tt (24.69 at slow); the logic's power is not yet estimated | schematic | loop (transistor run, hand) | pending: the power bench |
 | Reference spur | at most -40 dBc | not built yet | | | pending |
 | Reference spur over mismatch | at most -40 dBc | not built yet | | | pending |
 | Supply spur | at most -40 dBc | not built yet | | | pending |
@@ -55,25 +63,23 @@ signoff/scarlo.toml BENCH --corner CORNER`. Rows not met are listed in signoff/p
 | Failed band search flagged | flag = 1 | 1 / 1 / 1 | model | model | met |
 | TDC in-band noise (stretch) | at most 0.5 ps | 0.238 / 0.233 / 0.240 ps | model | model | printed only, met |
 | Fractional spur (stretch) | at most -40 dBc | -55.0 / -55.0 / -55.0 dBc | model | model | printed only, met |
-| Lock on transistors, typical | at most 20 ps | 2.13 ps | settling run: behavioural oscillator and divider, the rest schematic | loop | met |
-| Lock on transistors, every corner | at most 20 ps | 2.13 / 1.29 ps / no result | settling run | loop | pending: the bench stops in its preset at fast |
-| Transistor run count, typical | 0 periods | 0 | schematic, whole IP | loop (transistor runs) | met |
-| Transistor run sign, typical | 1 | 1 (0.292 MHz for 100 ps) | schematic, whole IP | loop (transistor runs) | met |
-| Transistor run count, every corner | 0 periods | 0 / 0 / no result | schematic, whole IP | loop | pending, as above |
-| Transistor run sign, every corner | 1 | 1 / 1 / no result | schematic, whole IP | loop | pending, as above |
-| Model against transistors | at most 20% | 20.3 / 7.7% / no result | model against schematic | loop | pending: 0.3 points over at tt |
+| Lock on transistors, typical | at most 20 ps | 11.56 ps | settling run: behavioural oscillator and divider, the rest schematic | loop (hand run) | met |
+| Lock on transistors, every corner | at most 20 ps | 11.56 / 15.47 / 16.99 ps (fast from the earlier, unaligned settling run) | settling run | loop (hand runs) | met where printed |
+| Transistor run count, typical | 0 periods | 0 | schematic, whole IP | loop (transistor runs, hand) | met |
+| Transistor run sign, typical | 1 | 1 (0.386 MHz for 100 ps) | schematic, whole IP | loop (transistor runs, hand) | met |
+| Transistor run count, every corner | 0 periods | 0 / 0 / 10 | schematic, whole IP | loop (hand runs) | pending: the divider miscounts at fast |
+| Transistor run sign, every corner | 1 | 1 / 1 / 1 | schematic, whole IP | loop (hand runs) | met |
+| Model against transistors | at most 20% | 19.6 / 5.7 / 48% | model against schematic | loop (hand runs) | pending: fast, where the divider miscounts |
 | Logic bench failures | 0 | 0 (17 cases) | RTL around the model, Icarus | logic | met |
 | Logic bench cases | at least 12 | 17 | RTL around the model, Icarus | logic | met |
 | Unknown outputs after reset | 0 | 0 | RTL in Icarus | logic | met |
 | Setup and hold slack, violations | 0 | not built yet | | | pending |
 
-That local run ended `SIGNOFF FAIL`: at slow the vco bench lost one code of its tuning-voltage run to
-interleaved log output and gave no figure for the three range rows, which are not pending. The slow column
-of those rows is from `signoff sim signoff/scarlo.toml vco --corner slow` after the fix
-(doc/failures/vco-bench-log-interleaving.md); the whole run was not repeated after it, so `SIGNOFF OPEN` is
-expected from the next run of .ci/run but has not been seen. Every other item that failed in that run was
-on signoff/pending, and both planted faults (loss of lock armed during calibration, the TDC DAC's units at
-half current) were caught.
+In that run the logic bench passed its 17 cases, and the run was stopped before its fault checks. By
+hand, both fault patches still apply, and the planted logic slip (loss of lock armed during calibration)
+still fails the logic bench with 13 failures of 17 cases. The TDC DAC's units at half current were caught
+by bandwidth_high in the run on 7697604, and the TDC and the model bench have not changed since. No whole
+run of .ci/run of the committed tree has finished, so its verdict has not been seen.
 
 The closed loop on transistors would take about 11 hours a corner at the oscillator's 5 ps time step
 (whole_run_minutes = 676 at tt), so the loop bench uses the two-run scheme. The logic is compiled with the
@@ -85,9 +91,9 @@ run with the reference buffer and the logic goes from reset to the divider's fir
 oscillator's frequency with the divider running, which moves the code by what the release changes, and the
 first edge's offset. With the moduli the logic gives after the release, that offset sets how far the
 reference is advanced from the first edge after the release, so that the divider's mean offset over
-sixteen periods starts at zero as in a settled loop. Runs that start from an operating point as initial
-conditions use the deck's own operating point, solved without the helper source that holds vreg for the
-first solution.
+sixteen periods starts at zero as in a settled loop. Runs that start from an operating point take it as
+initial conditions: the release run's is solved with the helper source on vreg at the regulator's own
+output, and the whole IP's with the helper at 1.5 V, starting from the release run's solution.
 
 Its settling run keeps the reference buffer, TDC, tuning DAC and bias as transistors, puts the bank's
 measured load on vtune as a capacitor, and replaces the oscillator and divider with behavioural models
@@ -108,15 +114,15 @@ aligned the same way from its own first edge, which gives model_error_pct.
 The plot shows each cycle's offset (grey) and its 16-cycle means in the settling run at tt of the local CI
 run; benches/plots.py drew it from the offsets the loop bench writes (offsets.txt in its run folder).
 
-| Loop bench part (CPU minutes, local CI run) | tt | slow |
+| Loop bench part (CPU minutes, hand runs, one ngspice thread, three corners side by side) | tt | slow |
 | --- | --- | --- |
-| Preset: reduced-deck oscillator runs, operating points, bank load | 13.7 | 12.8 |
-| Settling run | 33.7 | 30.2 |
-| Transistor run, advanced / retarded | 33.7 / 34.0 | 29.7 / 29.6 |
-| Whole bench | 116.6 | 103.6 |
+| Preset: reduced-deck oscillator runs, operating points, bank load | 11.68 | 11.29 |
+| Settling run | 34.80 | 30.61 |
+| Transistor run, advanced / retarded | 35.95 / 35.97 | 30.82 / 31.49 |
+| Whole bench | 130.74 | 114.32 |
 
-The loop bench's runs, at about 30 CPU minutes each, are over the 20 that CI's budget allows them, and
-the benches of the local CI run add up to about 330 CPU minutes (about 350 with the vco bench at slow, 19 CPU minutes); this is open in signoff/pending.
+Each of the loop bench's runs still takes about 30 CPU minutes against the 20 that CI's budget allows it,
+and the whole bench about 115 a corner, so CI passes its 300 CPU minutes; this is open in signoff/pending.
 
 A start-up bench of bias, regulator, oscillator and divider from a 1 us supply ramp
 (benches/startup_chain.sp, `make startup_chain CORNER=slow`) is written; its runs have not yet finished

@@ -101,19 +101,22 @@ LSB of INL, 1.51 LSB at 511 to 512), and the model takes its curve.
 
 ## Closed loop
 
-| Figure (loop bench, schematic, local run of .ci/run) | tt | slow |
-| --- | --- | --- |
-| Preset for N = 29.625 (3.703 GHz) | band 19, code 505 | band 28, code 489 |
-| Oscillator gain at the preset (kHz/LSB) | 99.66 | 95.45 |
-| Bank load on vtune (pF) | 1.067 | 1.041 |
-| Phase error, last four 16-cycle means after a 100 ps step (ps, settling run) | 2.13 | 1.29 |
-| Largest offset after the step (ps, settling run) | 241.5 | 242.9 |
-| Divider periods miscounted in two transistor runs | 0 | 0 |
-| Frequency change after a 100 ps step: transistors / model / linear loop (MHz) | 0.292 / 0.351 / 0.432 | 0.311 / 0.335 / 0.432 |
-| Analog power (mW, transistor run) | 28.97 | 24.69 |
+| Figure (loop bench, schematic, hand runs of signoff sim) | tt | slow | fast |
+| --- | --- | --- | --- |
+| Preset for N = 29.625 (3.703 GHz), code after the release | band 19, code 501 | band 28, code 488 | band 8, code 514 |
+| Oscillator gain at the preset (kHz/LSB) | 100.91 | 96.30 | 106.26 |
+| Frequency error at the preset with the divider running (MHz) | -0.142 | -0.537 | -0.472 |
+| Reference advance that centres the divider's offsets (ps) | 73.7 | -19.6 | 408.2 |
+| First divider offset, transistor run less prediction (ps) | 4.7 | 42.6 | 4.6 |
+| Phase error, last four 16-cycle means (ps, settling run) | 11.56 | 15.47 | 16.99 (unaligned run) |
+| Divider periods miscounted in two transistor runs | 0 | 0 | 10 |
+| Frequency change after a 100 ps step: transistors / model / linear loop (MHz) | 0.386 / 0.310 / 0.356 | 0.354 / 0.334 / 0.332 | 0.284 / 0.421 / 0.378 |
+| Analog power (mW, transistor run) | 28.94 | 24.69 | 34.61 |
 
-At fast the bench stopped in its preset (doc/failures/loop-fast-preset-operating-point.md), so it has no
-figure there yet.
+The fast column is from an earlier hand run of the bench, before the settling run was aligned and the
+model's step moved to rising edge 4 (its model figure was recomputed after that). Its transistor runs
+miscount ten periods (doc/failures/loop-fast-divider-miscount.md), which also spoils the comparison with
+the model there. The lock transient below is from the earlier run on 7697604, before the alignment.
 
 ![Lock transient at tt](plots/lock_transient_tt.png)
 
