@@ -32,8 +32,6 @@ SETTLE_AFTER_STEP = 2.0e-6
 TRANSISTOR_CYCLES = 10.5   # after the divider's release
 TRANSISTOR_STEP_CYCLES = 3.5
 TRANSISTOR_STEP_PS = 100.0
-RESET_END = T_REF / 4
-MASH_PERIOD = 16           # cycles over which the divider's offsets are averaged for the alignment
 WHOLE_RUN_LIMIT_MINUTES = 30.0
 # The settling run's largest time step. d_cosim cuts the analog step and discards its queued inputs
 # when an output lands more than its delay before the step's end. With a 100 ps delay the tt settling
