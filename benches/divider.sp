@@ -1,4 +1,4 @@
-* Divider chain on the oscillator: hold releases with cell 4 high and low, moduli 27 and 31
+* Divider chain on the oscillator: hold releases with cell 4 high and low, moduli 27 and 28 in turn
 .include $ROOT/circuits/coil.spice
 .include $ROOT/circuits/vco_core.spice
 .include $ROOT/circuits/vco_bank.spice
@@ -15,11 +15,13 @@
 * schedule
 * Hold 1 is armed at arm1 and asserted when cell 3's output (f4, cell 4's clock) and cell 4's own
 * output (f5) are next both high; hold 2 is armed at arm2 and asserted when both are next low. Each
-* is released at a fixed time. The word changes inside each hold, and the 27/31 alternation starts
-* inside hold 2.
+* is released at a fixed time. The word changes inside each hold, and the 27/28 alternation starts
+* inside hold 2. 27 and 28 differ in p2, p1 and p0, and the logic changes them 100 ps after each
+* div_clk edge, about the co-simulated logic's delay in the loop bench: at the fast corner that put
+* the bits inside cell 1's reading window until the program latch went in.
 .param vdd=1.2
 .param vreg_level=1.5
-.param logic_delay=1.8n
+.param logic_delay=0.1n
 .param start=3n
 .param arm1=11n
 .param word1={arm1 + 8.5n}
@@ -72,7 +74,7 @@ cdiv_clk div_clk 0 40f
 * A 0.8 pC kick across the tank starts the oscillator, as noise would.
 ikick xvco.tank_p xvco.tank_n pulse(0 16m 0 5p 5p 50p 1)
 
-* logic: hold requests, word schedule and the 27/31 toggle
+* logic: hold requests, word schedule and the 27/28 toggle
 * The chain is held from the start, as the sequencer holds it, which also gives the operating point
 * a defined state in every latch.
 vstart start_v 0 pwl(0 1 {start} 1 {start + 10p} 0)
@@ -82,18 +84,24 @@ varm2 arm2_v 0 pwl(0 0 {arm2} 0 {arm2 + 10p} 1)
 vrelease2 release2_v 0 pwl(0 0 {release2} 0 {release2 + 10p} 1)
 vtoggle_rst toggle_rst_v 0 pwl(0 1 {word2 + 1n} 1 {word2 + 1n + 10p} 0)
 vtoggle_on toggle_on_v 0 pwl(0 0 {word2} 0 {word2 + 10p} 1)
-aschedule [start_v arm1_v release1_v arm2_v release2_v toggle_rst_v toggle_on_v]
-+ [start_d arm1_d release1_d arm2_d release2_d toggle_rst_d toggle_on_d] schedule_bridge
+vafter_word1 after_word1_v 0 pwl(0 0 {word1} 0 {word1 + 10p} 1)
+aschedule [arm1_v release1_v arm2_v release2_v toggle_rst_v toggle_on_v after_word1_v]
++ [arm1_d release1_d arm2_d release2_d toggle_rst_d toggle_on_d after_word1_d] schedule_bridge
 acells [xdivider.f4 xdivider.f5 div_clk] [f4_d f5_d div_clk_d] cmos_bridge
 aboth_high [f4_d f5_d] both_high and2
 aboth_low [f4_d f5_d] both_low nor2
 ahold1 arm1_d both_high NULL release1_d hold1 NULL register_fast
 ahold2 arm2_d both_low NULL release2_d hold2 NULL register_fast
-ahold [start_d hold1 hold2] hold_d or3
+ahold12 [hold1 hold2] hold12_d or2
 atoggle toggle_n div_clk_d NULL toggle_rst_d toggle_q toggle_n register_logic
 anot_on toggle_on_d toggle_off invert
 ap2_d [toggle_off toggle_q] p2_d or2
-aout [hold_d p2_d] [hold_unit p2_unit] to_analog
+* p1 = p0 = not after_word1 or (toggle_on and toggle_n), from inputs that are low at the operating point:
+* the same word built as before_word1 or (toggle_on and toggle_n), before_word1 high there, failed the
+* operating point at tt
+aon_low_b [toggle_on_d toggle_n] on_low_b nand2
+ap10_d [after_word1_d on_low_b] p10_d nand2
+aout [hold12_d p2_d p10_d] [hold12_unit p2_unit p10_unit] to_analog
 .model schedule_bridge adc_bridge(in_low=0.45 in_high=0.55 rise_delay=1p fall_delay=1p)
 .model cmos_bridge adc_bridge(in_low={0.45*vdd} in_high={0.55*vdd} rise_delay=1p fall_delay=1p)
 .model to_analog dac_bridge(out_low=0 out_high=1 t_rise=50p t_fall=50p)
@@ -101,16 +109,18 @@ aout [hold_d p2_d] [hold_unit p2_unit] to_analog
 .model and2 d_and(rise_delay=1p fall_delay=1p)
 .model nor2 d_nor(rise_delay=1p fall_delay=1p)
 .model or2 d_or(rise_delay=1p fall_delay=1p)
-.model or3 d_or(rise_delay=1p fall_delay=1p)
+.model nand2 d_nand(rise_delay=1p fall_delay=1p)
 .model register_fast d_dff(clk_delay=1p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p)
 .model register_logic d_dff(clk_delay={logic_delay} set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p)
 
-* logic outputs through 1 kohm: 31 before hold 1, 28 in hold 1, 27 in hold 2, then 27 and 31 in turn
-ehold hold_source 0 hold_unit 0 {vdd}
+* logic outputs through 1 kohm: 31 before hold 1, 28 in hold 1, 27 in hold 2, then 27 and 28 in turn
+* The start hold is analog: with all three holds through the logic's bridge, the operating point
+* failed at fast once the program latch was in.
+bhold hold_source 0 v={vdd}*max(v(start_v), v(hold12_unit))
 ep2 p2_source 0 p2_unit 0 {vdd}
 vp3 p3_source 0 {vdd}
-vp1 p1_source 0 pwl(0 {vdd} {word1} {vdd} {word1 + 50p} 0 {word2} 0 {word2 + 50p} {vdd})
-vp0 p0_source 0 pwl(0 {vdd} {word1} {vdd} {word1 + 50p} 0 {word2} 0 {word2 + 50p} {vdd})
+ep1 p1_source 0 p10_unit 0 {vdd}
+ep0 p0_source 0 p10_unit 0 {vdd}
 rhold hold_source hold 1k
 rp3 p3_source p3 1k
 rp2 p2_source p2 1k
@@ -183,14 +193,14 @@ print cell4_hold_high_v f4_hold_high_v cell4_hold_low_v f4_hold_low_v
 print modulus_high first_period_high_cycles first_error_high_cycles
 print modulus_low first_period_low_cycles first_error_low_cycles
 
-* oscillator frequency over the 27/31 run, as many whole cycles as fit
+* oscillator frequency over the 27/28 run, as many whole cycles as fit
 let span_cycles = floor((t_stop - release2 - 0.5e-9)*f_release2) - 1
 meas tran run_start when swing=0 rise=1 from=$&release2
 meas tran run_end when swing=0 rise=$&span_cycles from=$&release2
 let f_run = (span_cycles - 1)/(run_end - run_start)
 
 * div_clk rising edges after release 2; the release stands for edge 0
-let count = floor((t_stop - release2)*f_run/31)
+let count = floor((t_stop - release2)*f_run/28)
 let edge = vector(count + 1)
 let edge[0] = release2
 let k = 1
@@ -219,7 +229,7 @@ let count_errors = 0
 let period_checks = 0
 let worst_miss_cycles = 0
 let periods_27 = 0
-let periods_31 = 0
+let periods_28 = 0
 let k = 1
 while k lt count
   let expected = word[k - 1]
@@ -235,15 +245,15 @@ while k lt count
   if expected eq 27
     let periods_27 = periods_27 + 1
   end
-  if expected eq 31
-    let periods_31 = periods_31 + 1
+  if expected eq 28
+    let periods_28 = periods_28 + 1
   end
   let k = k + 1
 end
 let f_osc_ghz = f_run/1e9
-print f_osc_ghz period_checks periods_27 periods_31 count_errors worst_miss_cycles
+print f_osc_ghz period_checks periods_27 periods_28 count_errors worst_miss_cycles
 
-* supply currents and swings over the 27/31 run
+* supply currents and swings over the 27/28 run
 meas tran ivreg avg i(vregulator) from=$&run_start to=$&run_end
 meas tran ivdd avg i(vsupply) from=$&run_start to=$&run_end
 meas tran clock_pp pp v(xdivider.xcell1.ckp) from=$&run_start to=$&run_end

@@ -274,3 +274,27 @@ and the MASH, a Monte Carlo of the tuning ladder and nine planted bugs run again
        -48 to -55 dBc against -57 to -61 dBc (doc/failures/logic-mash-zero-mean-dither.md).
      - logic bench case channel_write and the reset test (apply-only write keeps the loop closed), planted
        case logic-apply-writes-control; tb/mash_test.sv checks the 0.5 LSB mean input at every fraction
+
+Cases found in the project's own runs
+-------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - At the fast corner the transistor runs miscounted ten divider periods: the logic's new program
+       bits, 100 ps after the div_clk edge, reached cell 1 while its swallow latch still read p0 (+0.7 to
+       +1.7 oscillator cycles after the edge), so the output edge moved one cycle back and forth. The
+       divider bench had switched only p2, 1.8 ns after the edge.
+     - serious
+     - A leaf block, div_program_latch, passes p to the cells only while cell 4's output f5 is low (about
+       +8 to +16 cycles) or the chain is held. The latency is unchanged. The divider bench switches p2,
+       p1 and p0 between 27 and 28, 0.1 ns after each edge.
+     - divider bench (`make divider`) at tt and fast; loop bench rows lock_corners_count and
+       model_agreement

@@ -11,7 +11,7 @@ buffer run from the IP's own 1.8 V to 1.5 V regulator.
 
 ```
  vdd18 ─► regulator ─► vreg 1.5 V: vco_core, div23_cml x2, output_buffer          vreg_ok ─► logic
- vdd 1.2 V: bias, ref_buffer, pfd, tdc, div23_cmos x2, tune_dac, logic
+ vdd 1.2 V: bias, ref_buffer, pfd, tdc, div23_cmos x2, div_program_latch, tune_dac, logic
 
  ref_in ► ref_buffer ► ref_clk ─┬──────────────► pfd ─up/dn─► tdc_integrator ─► tdc_comparator x7 ─┐
                                 │                 ▲                 ▲                              │ code[6:0]
@@ -19,7 +19,7 @@ buffer run from the IP's own 1.8 V to 1.5 V regulator.
                                 │                 │                                                ▼
                                 │   div23_cmos x2 ◄ cml_to_cmos ◄ div23_cml x2 ◄─┐      logic: loop filter, MASH 1-1,
                                 │     ▲ p[3:2], div_hold     ▲ p[1:0]            │      registers, sequencer,
-                                │     └───────────────────── p[3:0] ◄────────────┼───── lock detector
+                                │     └── div_program_latch ◄ p[3:0] ◄───────────┼───── lock detector
                                 │   coil ══ vco_core ══ vco_bank ◄── band[4:0] ◄─┼───────────┤
                                 │              │            ▲ vtune              │           │
                                 │              │       tune_dac ◄── tune[9:0] ◄──┼───────────┘
@@ -34,15 +34,9 @@ Every row of the specification, with its limit and where its figure comes from. 
 transistor netlists with estimated wire loads and no extracted layout, and "model" the real-number model
 and linear loop fitted to the schematic at the same corner. The vco, model and logic figures are from a
 local run of .ci/run on a clean clone of commit 1416ab2, which ran those benches at every corner through
-`signoff run` (their figures equal those of the earlier run on 7697604). That run's loop bench did not
-finish: its whole-IP operating point failed at fast, and with the helper at the regulator's own output
-the slow transistor runs gave two divider edges, so the run was stopped and the bench changed back to the
-earlier operating point. The loop rows at tt and slow are from hand runs of `signoff sim signoff/scarlo.toml
-loop --corner CORNER` with the bench as committed except its last change (the whole IP's operating point
-now starts from the release run's solution, which converged at fast where the plain start failed). The
-fast column is from an earlier hand run whose operating point converged, before the model's step timing
-and the settling run's alignment were mended, with the model's figure recomputed after that mend. No whole
-run of .ci/run has covered the committed loop bench. Rows not met are listed in signoff/pending, which CI
+`signoff run` (their figures equal those of the earlier run on 7697604). The loop rows are from hand runs of
+`signoff sim signoff/scarlo.toml loop --corner CORNER` at the three corners with the bench and circuits as
+committed, the divider's program latch included. Rows not met are listed in signoff/pending, which CI
 prints.
 
 | Row | Limit | tt / slow / fast | From | Bench | Status |
@@ -50,7 +44,7 @@ prints.
 | Output range, low end | at most 3.60 GHz | 3.399 / 3.264 / 3.547 GHz | schematic (bank not yet drawn) | vco | met on the schematic |
 | Output range, high end | at least 3.74 GHz | 3.961 / 3.809 / 4.123 GHz | schematic | vco | met on the schematic |
 | Band overlap | at least 50 MHz | 74.4 / 60.8 / 89.2 MHz | schematic | vco | met on the schematic |
-| Power | at most 50 mW | 28.94 mW for the analog blocks at tt (24.69 at slow); the logic's power is not yet estimated | schematic | loop (transistor run, hand) | pending: the power bench |
+| Power | at most 50 mW | 28.98 / 24.70 / 34.55 mW for the analog blocks; the logic's power is not yet estimated | schematic | loop (transistor run, hand) | pending: the power bench |
 | Reference spur | at most -40 dBc | not built yet | | | pending |
 | Reference spur over mismatch | at most -40 dBc | not built yet | | | pending |
 | Supply spur | at most -40 dBc | not built yet | | | pending |
@@ -63,13 +57,13 @@ prints.
 | Failed band search flagged | flag = 1 | 1 / 1 / 1 | model | model | met |
 | TDC in-band noise (stretch) | at most 0.5 ps | 0.238 / 0.233 / 0.240 ps | model | model | printed only, met |
 | Fractional spur (stretch) | at most -40 dBc | -55.0 / -55.0 / -55.0 dBc | model | model | printed only, met |
-| Lock on transistors, typical | at most 20 ps | 11.56 ps | settling run: behavioural oscillator and divider, the rest schematic | loop (hand run) | met |
-| Lock on transistors, every corner | at most 20 ps | 11.56 / 15.47 / 16.99 ps (fast from the earlier, unaligned settling run) | settling run | loop (hand runs) | met where printed |
+| Lock on transistors, typical | at most 20 ps | 11.15 ps | settling run: behavioural oscillator and divider, the rest schematic | loop (hand run) | met |
+| Lock on transistors, every corner | at most 20 ps | 11.15 / 15.81 / 5.30 ps | settling run | loop (hand runs) | met |
 | Transistor run count, typical | 0 periods | 0 | schematic, whole IP | loop (transistor runs, hand) | met |
-| Transistor run sign, typical | 1 | 1 (0.386 MHz for 100 ps) | schematic, whole IP | loop (transistor runs, hand) | met |
-| Transistor run count, every corner | 0 periods | 0 / 0 / 10 | schematic, whole IP | loop (hand runs) | pending: the divider miscounts at fast |
+| Transistor run sign, typical | 1 | 1 (0.385 MHz for 100 ps) | schematic, whole IP | loop (transistor runs, hand) | met |
+| Transistor run count, every corner | 0 periods | 0 / 0 / 0 | schematic, whole IP | loop (hand runs) | met |
 | Transistor run sign, every corner | 1 | 1 / 1 / 1 | schematic, whole IP | loop (hand runs) | met |
-| Model against transistors | at most 20% | 19.6 / 5.7 / 48% | model against schematic | loop (hand runs) | pending: fast, where the divider miscounts |
+| Model against transistors | at most 20% | 19.3 / 5.8 / 3.9% | model against schematic | loop (hand runs) | met |
 | Logic bench failures | 0 | 0 (17 cases) | RTL around the model, Icarus | logic | met |
 | Logic bench cases | at least 12 | 17 | RTL around the model, Icarus | logic | met |
 | Unknown outputs after reset | 0 | 0 | RTL in Icarus | logic | met |
@@ -140,6 +134,7 @@ ramp is not yet measured.
 | The MASH restarts on the divider hold, loading the held channel word at the first div_clk edge | without it the first cycles after release ran at the previous word |
 | The vco bench runs 33 codes on seven bands and three codes on the rest | every curve is monotonic, and the full grid takes about an hour a corner |
 | div23_cml has hold ports (`clk_p clk_n out_p out_n mod_in_p mod_in_n mod_out_p mod_out_n p hold hold_clock force_q force_mod force_s ibias vreg vdd vss`), and div_clk rises with cell 2's mod_out | the held chain must start from a known state in every latch, the CML ones included (review case R4.1) |
+| A leaf `div_program_latch` passes p[3:0] to the divider cells only while cell 4's output f5 is low or the chain is held (`div_program_latch: p3 p2 p1 p0 f5 hold q3 q2 q1 q0 vdd vss`) | at the fast corner the logic's new bits reached cell 1 inside its reading window, 0.6 cycles after the div_clk edge, and the chain miscounted; the logic now has about 15 oscillator cycles after div_clk to settle p |
 | A leaf `tdc_strobe` buffers the comparators' strobe from ref_clk | the PFD's reference input then sees only its own buffer, matched to the divider input's (R4.3) |
 | The tuning DAC has four thermometer-coded top bits over a six-bit R-2R ladder | the plain ladder's mid-scale step had a sigma of 1.08 LSB (R4.8) |
 | regulator.spice holds the loop as `regulator_loop` with its feedback tap and amplifier input as ports, and `regulator` joins them | the regulator bench opens the loop there for its loop-gain probe |

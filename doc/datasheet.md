@@ -47,7 +47,10 @@ The first two 2/3 cells are HBT CML on vreg and the last two CMOS on vdd. While 
 storing latch is set or cleared directly: the CMOS cells store their program bit whatever their clock
 does, and the CML cells steer each latch's whole tail through hold switches, so that the first period
 after release is the programmed modulus. div_clk rises with cell 2's mod_out and is a high pulse of about
-0.5 ns each period.
+0.5 ns each period. The program bits reach the cells through div_program_latch, which passes them only
+while cell 4's output is low (about 8 to 16 oscillator cycles after the div_clk edge) or the chain is
+held, so the logic may change p at any time from the div_clk edge to about 15 cycles (3.6 ns at modulus 27
+and 4.1 GHz) after it.
 
 | Figure (divider bench, schematic, driven by the oscillator at its top band) | tt | slow | fast |
 | --- | --- | --- | --- |
@@ -107,16 +110,17 @@ LSB of INL, 1.51 LSB at 511 to 512), and the model takes its curve.
 | Oscillator gain at the preset (kHz/LSB) | 100.91 | 96.30 | 106.26 |
 | Frequency error at the preset with the divider running (MHz) | -0.142 | -0.537 | -0.472 |
 | Reference advance that centres the divider's offsets (ps) | 73.7 | -19.6 | 408.2 |
-| First divider offset, transistor run less prediction (ps) | 4.7 | 42.6 | 4.6 |
-| Phase error, last four 16-cycle means (ps, settling run) | 11.56 | 15.47 | 16.99 (unaligned run) |
-| Divider periods miscounted in two transistor runs | 0 | 0 | 10 |
-| Frequency change after a 100 ps step: transistors / model / linear loop (MHz) | 0.386 / 0.310 / 0.356 | 0.354 / 0.334 / 0.332 | 0.284 / 0.421 / 0.378 |
-| Analog power (mW, transistor run) | 28.94 | 24.69 | 34.61 |
+| First divider offset, transistor run less prediction (ps) | 4.7 | 42.6 | -10.1 |
+| Phase error, last four 16-cycle means (ps, settling run) | 11.15 | 15.81 | 5.30 |
+| Divider periods miscounted in two transistor runs | 0 | 0 | 0 |
+| Frequency change after a 100 ps step: transistors / model / linear loop (MHz) | 0.385 / 0.310 / 0.356 | 0.354 / 0.334 / 0.332 | 0.438 / 0.421 / 0.378 |
+| Model against transistors (%) | 19.3 | 5.8 | 3.9 |
+| Analog power (mW, transistor run) | 28.98 | 24.70 | 34.55 |
 
-The fast column is from an earlier hand run of the bench, before the settling run was aligned and the
-model's step moved to rising edge 4 (its model figure was recomputed after that). Its transistor runs
-miscount ten periods (doc/failures/loop-fast-divider-miscount.md), which also spoils the comparison with
-the model there. The lock transient below is from the earlier run on 7697604, before the alignment.
+All three columns are from hand runs of the bench with the divider's program latch in. Before the latch,
+the fast transistor runs miscounted ten periods and the model was 48% off there
+(doc/failures/loop-fast-divider-miscount.md). The lock transient below is from the earlier run on
+7697604, before the alignment.
 
 ![Lock transient at tt](plots/lock_transient_tt.png)
 

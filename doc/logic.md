@@ -179,7 +179,7 @@ The code input is counted and used to select the filter steps before the samplin
 
 ## MASH 1-1
 
-Two 24-bit accumulators work modulo 2^24. The first adds the fraction of the word in use (the applied word plus the chirp offset) and one LSB of dither from a 23-bit LFSR (x^23 + x^18 + 1). The second accumulates the first accumulator's registered value, and the first stage's carry and the word's integer part are delayed one cycle to match, so y = c1 + c2[n] - c2[n-1] is the usual MASH 1-1 sequence one cycle later and the two 24-bit adders work side by side. Without the delay of the integer part, every change of N_int (a trim point or a chirp across N = 29) would add or drop one oscillator period. y lies in -1 to +2, the modulus is N_int + y and p = modulus - 16 is registered on the rising edge of div_clk. An integer channel with no chirp offset clears both accumulators and stops the dither, so it divides by N_int every cycle.
+Two 24-bit accumulators work modulo 2^24. The first adds the fraction of the word in use (the applied word plus the chirp offset) and one LSB of dither from a 23-bit LFSR (x^23 + x^18 + 1). The second accumulates the first accumulator's registered value, and the first stage's carry and the word's integer part are delayed one cycle to match, so y = c1 + c2[n] - c2[n-1] is the usual MASH 1-1 sequence one cycle later and the two 24-bit adders work side by side. Without the delay of the integer part, every change of N_int (a trim point or a chirp across N = 29) would add or drop one oscillator period. y lies in -1 to +2, the modulus is N_int + y and p = modulus - 16 is registered on the rising edge of div_clk. The divider passes p to its cells through div_program_latch only while its last cell's output is low, about 8 to 16 oscillator cycles after the div_clk edge (fast corner, top band), so p must settle within about 15 oscillator cycles, 3.6 ns at modulus 27 and 4.1 GHz, after the rising edge of div_clk at the divider's pins; a change even 0.1 ns after the edge is safe (divider bench). An integer channel with no chirp offset clears both accumulators and stops the dither, so it divides by N_int every cycle.
 
 The dither of 0 or +1 LSB puts the mean fraction half an LSB (2^-25, about 3.7 Hz at the output) above the channel, and we keep it that way. A restart puts the first accumulator at one half, on the grid of every k/256 pattern, and the half-LSB drift is what walks it off that grid within a few hundred cycles. A zero-mean dither of -1 or +1 LSB was tried: from a restart it left a periodic share of 0.045 to 0.73 at 1/256, 3/256, 129/256, 255/256 and 5/8 and loop-filtered lines of -48 to -55 dBc, against about 0.005 and -57 to -61 dBc with the biased dither (doc/failures/logic-mash-zero-mean-dither.md). tb/mash_test.sv pins the offset at 0.5 LSB.
 
