@@ -15,8 +15,10 @@
 * schedule
 * Hold 1 is armed at arm1 and asserted when cell 3's output (f4, cell 4's clock) and cell 4's own
 * output (f5) are next both high; hold 2 is armed at arm2 and asserted when both are next low. Each
-* is released at a fixed time. The word changes inside each hold, and the 27/28 alternation starts
-* inside hold 2. 27 and 28 differ in p2, p1 and p0, and the logic changes them 100 ps after each
+* is released at a fixed time. The word changes inside each hold, one reference cycle (8 ns) before
+* the release, as the sequencer keeps at least that much between a held word change and the release;
+* with 1.5 ns the held cells had not settled (first period 19.15 for 27 at tt). The 27/28 alternation
+* starts inside hold 2. 27 and 28 differ in p2, p1 and p0, and the logic changes them 100 ps after each
 * div_clk edge, about the co-simulated logic's delay in the loop bench: at the fast corner that put
 * the bits inside cell 1's reading window until the program latch went in.
 .param vdd=1.2
@@ -24,11 +26,11 @@
 .param logic_delay=0.1n
 .param start=3n
 .param arm1=11n
-.param word1={arm1 + 8.5n}
-.param release1={arm1 + 10n}
+.param word1={arm1 + 10n}
+.param release1={arm1 + 18n}
 .param arm2={release1 + 8n}
-.param word2={arm2 + 8.5n}
-.param release2={arm2 + 10n}
+.param word2={arm2 + 10n}
+.param release2={arm2 + 18n}
 .param tstop={release2 + 62n}
 
 * supplies through their source impedance

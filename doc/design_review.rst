@@ -173,8 +173,8 @@ and the MASH, a Monte Carlo of the tuning ladder and nine planted bugs run again
        tail, so cell 1 stores q = 1 and cell 2 its program bit with its clock clamped. div_clk now rises
        with cell 2's mod_out, two oscillator cycles earlier than before.
      - divider bench (`make divider`), first period after release with f4 high and low at every corner:
-       28.44 and 27.15 cycles for moduli 28 and 27 at tt, 27.72 and 26.52 at fast (within one cycle); at
-       slow the bench's operating point fails (listed in signoff/pending)
+       27.74 and 26.75 cycles for moduli 28 and 27 at tt, 27.73 and 26.55 at fast (within one cycle), with the
+       program latch in; at slow the bench's operating point fails (listed in signoff/pending)
    * - R4.2
      - The transistor run showed no correction: the filter's gain products were built one bit of g a
        cycle, nothing held the loop until they were ready, and the run ended before they were.
@@ -295,6 +295,8 @@ Cases found in the project's own runs
      - serious
      - A leaf block, div_program_latch, passes p to the cells only while cell 4's output f5 is low (about
        +8 to +16 cycles) or the chain is held. The latency is unchanged. The divider bench switches p2,
-       p1 and p0 between 27 and 28, 0.1 ns after each edge.
-     - divider bench (`make divider`) at tt and fast; loop bench rows lock_corners_count and
-       model_agreement
+       p1 and p0 between 27 and 28, 0.1 ns after each edge, and changes a held word one reference cycle
+       before the release, as the sequencer does: 1.5 ns was too short once the latch was in
+       (doc/failures/divider-hold-word-settling.md).
+     - divider bench (`make divider`): 0 of 7 and 0 of 8 periods miscounted at tt and fast; loop bench rows
+       lock_corners_count (0 at every corner) and model_agreement (3.9% at fast)

@@ -33,8 +33,10 @@ buffer run from the IP's own 1.8 V to 1.5 V regulator.
 Every row of the specification, with its limit and where its figure comes from. "Schematic" means
 transistor netlists with estimated wire loads and no extracted layout, and "model" the real-number model
 and linear loop fitted to the schematic at the same corner. The vco, model and logic figures are from a
-local run of .ci/run on a clean clone of commit 1416ab2, which ran those benches at every corner through
-`signoff run` (their figures equal those of the earlier run on 7697604). The loop rows are from hand runs of
+local run of .ci/run on a clean clone of commit c4ef001 (vco at tt and slow; at fast from the run on
+1416ab2, as that corner timed out, see below). The model's figures equal the earlier runs' except at fast,
+where the divider with its program latch measures a latency of 67.6 ps and the worst seeded lock and the
+chirp error moved (34.74 to 31.76 us, 39.8 to 41.1 kHz). The loop rows are from hand runs of
 `signoff sim signoff/scarlo.toml loop --corner CORNER` at the three corners with the bench and circuits as
 committed, the divider's program latch included. Rows not met are listed in signoff/pending, which CI
 prints.
@@ -52,8 +54,8 @@ prints.
 | Bandwidth, least | at least 0.8 MHz | 0.829 / 0.834 / 0.824 MHz | model | model | met |
 | Bandwidth, greatest | at most 1.2 MHz | 1.158 / 1.168 / 1.149 MHz | model | model | met |
 | Peaking | at most 2 dB | 1.69 / 1.70 / 1.69 dB | model | model | met |
-| Lock time | at most 40 us | 35.04 / 32.79 / 34.74 us | model | model | met |
-| Chirp error | at most 150 kHz | 40.9 / 40.2 / 39.8 kHz | model | model | met |
+| Lock time | at most 40 us | 35.04 / 32.79 / 31.76 us | model | model | met |
+| Chirp error | at most 150 kHz | 40.9 / 40.2 / 41.1 kHz | model | model | met |
 | Failed band search flagged | flag = 1 | 1 / 1 / 1 | model | model | met |
 | TDC in-band noise (stretch) | at most 0.5 ps | 0.238 / 0.233 / 0.240 ps | model | model | printed only, met |
 | Fractional spur (stretch) | at most -40 dBc | -55.0 / -55.0 / -55.0 dBc | model | model | printed only, met |
@@ -69,11 +71,14 @@ prints.
 | Unknown outputs after reset | 0 | 0 | RTL in Icarus | logic | met |
 | Setup and hold slack, violations | 0 | not built yet | | | pending |
 
-In that run the logic bench passed its 17 cases, and the run was stopped before its fault checks. By
-hand, both fault patches still apply, and the planted logic slip (loss of lock armed during calibration)
-still fails the logic bench with 13 failures of 17 cases. The TDC DAC's units at half current were caught
-by bandwidth_high in the run on 7697604, and the TDC and the model bench have not changed since. No whole
-run of .ci/run of the committed tree has finished, so its verdict has not been seen.
+A local run of .ci/run on a clean clone of c4ef001 (the program latch in, 8 cores, with hand runs of the
+divider bench beside it) took 101 minutes and ended SIGNOFF FAIL on one cause: the vco bench at fast
+passed its 20-minute time-out under that load, so range_low, range_high and band_overlap had no fast
+value (their tt and slow values equal the earlier run's). The vco bench's time-out is now 40 minutes.
+Everything else in that run came out as listed: the loop rows at the three corners equal the hand runs'
+in the table, the logic bench passed its 17 cases, both planted slips (the logic's, and the TDC DAC's
+units at half current) were caught, and only the rows of signoff/pending failed otherwise. The landing
+CI of 63c024c, before the latch, passed.
 
 The closed loop on transistors would take about 11 hours a corner at the oscillator's 5 ps time step
 (whole_run_minutes = 676 at tt), so the loop bench uses the two-run scheme. The logic is compiled with the

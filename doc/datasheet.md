@@ -50,17 +50,18 @@ after release is the programmed modulus. div_clk rises with cell 2's mod_out and
 0.5 ns each period. The program bits reach the cells through div_program_latch, which passes them only
 while cell 4's output is low (about 8 to 16 oscillator cycles after the div_clk edge) or the chain is
 held, so the logic may change p at any time from the div_clk edge to about 15 cycles (3.6 ns at modulus 27
-and 4.1 GHz) after it.
+and 4.1 GHz) after it. A held chain needs about 2 ns after a change of p before div_hold falls; the sequencer
+keeps at least one reference cycle between them.
 
 | Figure (divider bench, schematic, driven by the oscillator at its top band) | tt | slow | fast |
 | --- | --- | --- | --- |
 | Top frequency divided (GHz) | 3.961 | not run | 4.122 |
-| First period after a hold with f4 high, modulus 28 (oscillator cycles) | 28.44 | not run | 27.72 |
-| First period after a hold with f4 low, modulus 27 (oscillator cycles) | 27.15 | not run | 26.52 |
-| Period errors with p switched between 27 and 31 every period | 0 of 6 | not run | 0 of 7 |
-| Current from vreg / vdd, with the oscillator and buffer (mA) | 13.7 / 1.41 | not run | 15.6 / 1.67 |
+| First period after a hold with f4 high, modulus 28 (oscillator cycles) | 27.74 | not run | 27.73 |
+| First period after a hold with f4 low, modulus 27 (oscillator cycles) | 26.75 | not run | 26.55 |
+| Period errors with p2, p1 and p0 switched between 27 and 28 every period, 0.1 ns after each edge | 0 of 7 | not run | 0 of 8 |
+| Current from vreg / vdd, with the oscillator and buffer (mA) | 13.7 / 1.43 | not run | 15.6 / 1.70 |
 
-tt is from `make divider`; fast is a hand run of the same deck. At slow the deck's operating point does not
+Both columns are from hand runs of `signoff sim signoff/scarlo.toml divider --corner C` with the program latch in (the deck `make divider` runs). At slow the deck's operating point does not
 converge and hand runs of the chain stop on a collapsed time step when p changes during a hold, which is
 open in signoff/pending. Program bits set after div_clk edge n take effect for the period from edge n + 1
 to edge n + 2.
@@ -129,7 +130,9 @@ the fast transistor runs miscounted ten periods and the model was 48% off there
 The model bench fits the real-number model at each corner from its own short transistor runs (oscillator
 at 15 points, TDC at three offsets, tuning DAC, divider latency, .noise and charge kicks), then runs the
 model around the logic and a linear loop with the logic's pipeline. Every figure below comes from the
-model, fitted to the schematic, in a local run of .ci/run on a clean clone of commit 7697604.
+model, fitted to the schematic, in a local run of .ci/run on a clean clone of commit 7697604, except the
+fast column's lock time and chirp error, from the run on c4ef001 after the divider's program latch went in
+(its other figures there equal these).
 Jitter and noise are estimates from simulated sensitivities and device noise, not a measurement
 of random jitter.
 
@@ -138,8 +141,8 @@ of random jitter.
 | Integrated jitter, 10 kHz to 40 MHz, worst of 3.60 / 3.74 GHz and loop gain x0.85 to x1.15 (ps) | 1.055 | 1.049 | 1.068 |
 | Least / greatest bandwidth at N = 28.8, 29.4, 29.92 after trim (MHz) | 0.829 / 1.158 | 0.834 / 1.168 | 0.824 / 1.149 |
 | Peaking (dB) | 1.69 | 1.70 | 1.69 |
-| Lock time from reset, worst of six seeded starts (us) | 35.04 | 32.79 | 34.74 |
-| Chirp error, 100 ns windows, 40 MHz in 50 us (kHz rms) | 40.9 | 40.2 | 39.8 |
+| Lock time from reset, worst of six seeded starts (us) | 35.04 | 32.79 | 31.76 |
+| Chirp error, 100 ns windows, 40 MHz in 50 us (kHz rms) | 40.9 | 40.2 | 41.1 |
 | Search that cannot succeed flagged | yes | yes | yes |
 | TDC in-band noise, 10 kHz to 1 MHz (ps rms) | 0.238 | 0.233 | 0.240 |
 | Worst fractional spur (dBc) | -55.0 | -55.0 | -55.0 |
