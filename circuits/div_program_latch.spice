@@ -30,10 +30,10 @@ xbit0 p0 q0 en enb vdd vss div_program_latch_bit
 
 * one bit: clocked input inverter, storage inverter and clocked feedback inverter
 .subckt div_program_latch_bit d q en enb vdd vss
-XIP1 I_p d vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ stacked pair at twice width
-XIP2 x enb I_p vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ stacked pair at twice width
-XIN2 x en I_n vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ stacked pair at twice width
-XIN1 I_n d vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ stacked pair at twice width
+XIP1 I_p d vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ stacked pair at inverter width: the bits have about 15 cycles to settle
+XIP2 x enb I_p vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ stacked pair at inverter width: the bits have about 15 cycles to settle
+XIN2 x en I_n vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ stacked pair at inverter width: the bits have about 15 cycles to settle
+XIN1 I_n d vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ stacked pair at inverter width: the bits have about 15 cycles to settle
 XOP q x vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ drives one level shifter or one cell input
 XON q x vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ drives one level shifter or one cell input
 XFP1 F_p q vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ feedback, cut while the input is on; it only holds x
