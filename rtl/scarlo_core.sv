@@ -99,9 +99,12 @@ module scarlo_core #(
       .rst_sync_n(ref_rst_n)
   );
 
-  // vreg_ok is sampled from the release of rst_n itself, so that a logic reset with the regulator
-  // already in regulation can close the loop on the third reference edge.
-  scarlo_sync vreg_ok_synchroniser (
+  // vreg_ok is sampled from the release of rst_n itself and, like the reset, passes its second flop
+  // on the falling edge. A logic reset with the regulator already in regulation can then release
+  // the divider on the second rising reference edge.
+  scarlo_sync #(
+      .HALF_CYCLE(1'b1)
+  ) vreg_ok_synchroniser (
       .clk       (ref_clk),
       .rst_n     (rst_n),
       .level     (vreg_ok),

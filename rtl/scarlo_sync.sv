@@ -1,7 +1,8 @@
-// Two-flop synchroniser for a level
+// Two-flop synchroniser for a level, optionally with its second flop on the falling edge
 
 module scarlo_sync #(
-    parameter logic RESET_VALUE = 1'b0
+    parameter logic RESET_VALUE = 1'b0,
+    parameter bit   HALF_CYCLE = 1'b0
 ) (
     input  logic clk,
     input  logic rst_n,
@@ -12,12 +13,23 @@ module scarlo_sync #(
   logic stage;
 
   always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) begin
-      stage      <= RESET_VALUE;
-      level_sync <= RESET_VALUE;
-    end else begin
-      stage      <= level;
-      level_sync <= stage;
-    end
+    if (!rst_n)
+      stage <= RESET_VALUE;
+    else
+      stage <= level;
+
+  if (HALF_CYCLE) begin : falling
+    always_ff @(negedge clk or negedge rst_n)
+      if (!rst_n)
+        level_sync <= RESET_VALUE;
+      else
+        level_sync <= stage;
+  end else begin : rising
+    always_ff @(posedge clk or negedge rst_n)
+      if (!rst_n)
+        level_sync <= RESET_VALUE;
+      else
+        level_sync <= stage;
+  end
 
 endmodule

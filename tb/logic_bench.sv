@@ -180,7 +180,7 @@ module logic_bench;
     rst_n      = 1'b1;
     reset_time = $realtime;
     watching   = 1'b1;
-    // the register block leaves reset on the second reference edge
+    // the logic leaves reset half a cycle before the second reference edge
     wait_cycles(3);
   endtask
 
@@ -342,7 +342,7 @@ module logic_bench;
           reset_time   = $realtime;
         end
       end
-      check("divider released on the third reference edge", release_time == 3.0);
+      check("divider released on the second reference edge", release_time == 2.0);
       check("gain products ready at the release", preset_core.products_ready);
       repeat (1250) begin
         @(posedge preset_ref_clk);

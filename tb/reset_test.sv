@@ -126,6 +126,12 @@ module reset_test;
     if (preset_pfd_fall < 0.0)
       preset_pfd_fall = real'(edge_count) + (ref_clk ? 0.0 : 0.5);
 
+  int preset_tune_move = -1;
+
+  always @(preset_tune)
+    if (checking && rst_n && preset_tune_move < 0 && preset_tune !== 10'd300)
+      preset_tune_move = edge_count;
+
   // register port
   task automatic write_register(input logic [3:0] address, input logic [15:0] data);
     @(negedge ref_clk);
@@ -160,12 +166,15 @@ module reset_test;
     scan();
     #100000 rst_n = 1'b1;
 
-    // the preset core releases the divider on the third rising edge and the PFD half a cycle later
+    // The preset core releases the divider on the second rising edge and the PFD half a cycle
+    // later. The PFD's first edge is then edge 3, and with the code one unit high tune first moves
+    // on edge 5.
     repeat (6) @(posedge ref_clk);
-    expect_value("preset core: rising edge of the divider release", int'(preset_hold_fall), 3);
-    expect_value("preset core: PFD release in half cycles", int'(2.0 * preset_pfd_fall), 7);
+    expect_value("preset core: rising edge of the divider release", int'(preset_hold_fall), 2);
+    expect_value("preset core: PFD release in half cycles", int'(2.0 * preset_pfd_fall), 5);
     expect_value("preset core: band", int'(preset_band), 20);
-    expect_value("preset core: tune at the preset", int'(preset_tune), 300);
+    expect_value("preset core: rising edge of the first tune move", preset_tune_move, 5);
+    expect_value("preset core: tune after its first move", int'(preset_tune), 301);
     expect_value("preset core: bias fast start skipped", int'(preset_bias_rst), 0);
 
     // bias fast start

@@ -103,19 +103,20 @@ scarlo_core and scarlo_cosim take the reset values of the registers as parameter
 | N_INT_RESET | 29 | N_WORD, applied channel |
 | N_FRAC_RESET | 0x666666 | N_WORD and FRAC_LOW, applied channel |
 
-With CONTROL_RESET = 0x19 (loop_enable, fast-start skip and calibration bypass) the sequencer leaves reset in HOLD with bias_rst low, the filter's gain products are built from GAIN_RESET and BANDWIDTH_RESET at reset and so are ready, and vreg_ok is synchronised from the release of rst_n itself. Counting the rising edges of ref_clk from the first one after rst_n rises as edge 1:
+With CONTROL_RESET = 0x19 (loop_enable, fast-start skip and calibration bypass) the sequencer leaves reset in HOLD with bias_rst low, and the filter's gain products are built from GAIN_RESET and BANDWIDTH_RESET at reset, so ready is already high. The reset synchroniser and the vreg_ok synchroniser take their first flop on a rising edge of ref_clk and their second on the falling edge after it. The logic therefore leaves reset half a cycle before the second rising edge and closes the loop on that edge. Counting the rising edges of ref_clk from the first one after rst_n rises as edge 1:
 
 | ref_clk edge | Event |
 | --- | --- |
-| 2 (rising) | the logic's reset is released, vreg_ok_sync is high if vreg_ok was |
-| 3 (rising) | div_hold falls, state becomes TRACK |
-| 3.5 (falling) | pfd_rst falls |
-| 4 (rising) | first reference edge measured by the PFD |
-| 4.5 (falling) | comparators strobe and hold code for the cycle |
-| 5 (rising) | code counted and sampled, filter steps selected |
-| 6 (rising) | integrator, IIR state and tune updated for the first time |
+| 1 (rising) | first flops of the reset and vreg_ok synchronisers set |
+| 1.5 (falling) | the logic's reset is released, vreg_ok_sync is high if vreg_ok was at edge 1 |
+| 2 (rising) | div_hold falls, state becomes TRACK |
+| 2.5 (falling) | pfd_rst falls |
+| 3 (rising) | first reference edge measured by the PFD |
+| 3.5 (falling) | comparators strobe and hold code for the cycle |
+| 4 (rising) | code counted and sampled, filter steps selected |
+| 5 (rising) | integrator, IIR state and tune updated for the first time |
 
-The reset test checks the divider release on edge 3 and the PFD release on the falling edge after it, and the logic bench's closed_after_reset case runs such a core around the model (band 19, code 473, N = 29.5723) to lock. vreg_ok must be high when rst_n rises for this timing, otherwise the release follows two edges after vreg_ok rises.
+In the loop bench's timing run (reference rising at 4 ns and every 8 ns after, rst_n released at 2 ns, 100 ps output delay) div_hold falls at 12.1 ns and pfd_rst at 16.1 ns. An earlier release, on edge 1, would need rst_n to pass a single flop, and we keep two because rst_n may be released anywhere in the cycle. The reset test checks the divider release on edge 2, the PFD release on the falling edge after it and the first move of tune on edge 5, and the logic bench's closed_after_reset case runs such a core around the model (band 19, code 473, N = 29.5723) to lock. vreg_ok must be high at edge 1 for this timing, otherwise the divider is released on the second rising edge after vreg_ok rises.
 
 In steady operation a PFD event at rising edge n moves tune at edge n + 2. With the DAC pole this is the three-cycle loop delay that the gains were designed for.
 
@@ -252,7 +253,7 @@ benches/cosim_smoke.sp checks the build. It drives both clocks from pulse source
 | --- | --- | --- |
 | lint | `verilator --lint-only -Wall --top-module scarlo_core rtl/*.sv` | no warnings |
 | synthesis | `yosys -p "read_slang rtl/*.sv; synth -top scarlo_core"` | reads and maps |
-| reset | `make -s logic-reset` | no output bit X or Z from reset onwards on two cores, one of them with reset presets; start-up sequence and its wait for vreg_ok; PFD release 4 ns after the divider; divider release of the preset core on edge 3; lock set and cleared; N = 30.8 and 29.92 + 2^-8 refused, refused cleared by a STATUS read and by an accepted word; an apply-only write (0x0100) that leaves CONTROL at 0x0011 and the divider running |
+| reset | `make -s logic-reset` | no output bit X or Z from reset onwards on two cores, one of them with reset presets; start-up sequence and its wait for vreg_ok; PFD release 4 ns after the divider; divider release of the preset core on edge 2 and its first tune move on edge 5; lock set and cleared; N = 30.8 and 29.92 + 2^-8 refused, refused cleared by a STATUS read and by an accepted word; an apply-only write (0x0100) that leaves CONTROL at 0x0011 and the divider running |
 | loop filter | tb/loop_filter_test.sv | tune within 1 LSB of the equations in real arithmetic, sign, polarity, saturation, override, ready falling with a new g or bandwidth and back within four cycles, a filter closed straight after reset on its reset values |
 | MASH | tb/mash_test.sv | every program value against a reference MASH model, mean modulus within 1e-4 of N over 2^16 cycles, mean first-stage input 0.5 LSB above the fraction within 0.1 LSB over the same cycles, none at integer channels (computed exactly from the moduli and the accumulator state at both ends, at every fraction measured, 1/256 and 5/8 among them), moduli 27 to 31, phase swing under two periods and under 0.5 periods rms, no tone at fractions 1/256, 3/256, 129/256 and 255/256 (share of the modulus variance that repeats every 512 cycles under 0.05, against 1.0 for the reference without dither), a ramp across N = 29 that leaves the phase within 0.3 periods, word taken only on apply, integer channels |
 | lock detector | tb/lock_detect_test.sv | lock on exactly the 64th cycle of a window summing to 0 or +-62 and never for +-64 or -66, loss on exactly the 16th saturated cycle of either sign or of mixed signs, nothing while disarmed |
@@ -279,7 +280,7 @@ tb/logic_bench.sv wires scarlo_core to scarlo_analog_model (model/) at the typic
 | chirps | three 40 MHz, 50 us sawtooth chirps keep lock and band, at most 2 saturated cycles in a row |
 | refused_30_8 | N = 30.8 applied in lock is refused and flagged, the channel and lock stay |
 | integer_from_fraction | N = 29 applied from 28.9 locks with modulus 29 on 2000 divider cycles in a row |
-| closed_after_reset | a core with CONTROL_RESET = 0x19 and presets: divider released on edge 3 with the products ready, lock within 10 us, band kept |
+| closed_after_reset | a core with CONTROL_RESET = 0x19 and presets: divider released on edge 2 with the products ready, lock within 10 us, band kept |
 
 In the last run of `make -s logic-bench` every one of the 17 cases passed, in about 1 CPU minute.
 
