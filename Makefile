@@ -62,7 +62,9 @@ logic-check: logic-reset
 
 LOGIC_CASES := lock_28_8 lock_29_4 lock_29_92 search_phase_a search_phase_b failed_search \
   div_clk_stopped vreg_ok_late trim_gain_half trim_gain_double loss_of_lock_positive \
-  loss_of_lock_negative channel_write chirps refused_30_8 integer_from_fraction closed_after_reset
+  loss_of_lock_negative channel_write chirps refused_30_8 integer_from_fraction closed_after_reset \
+  refused_29_95 chirp_refused_29_9 chirp_apply_refused chirp_triangle chirp_down channel_write_in_chirp \
+  lone_saturated_codes saturated_in_calibration failed_search_hole
 LOGIC_SEEDS := search_phase_a=2 search_phase_b=3
 
 # One run a case, so that every case starts from a cold model. A case passes only if it says so,

@@ -1,8 +1,8 @@
 // Register block on ref_clk: control, channel word, presets, chirp settings and status.
 // Every register is written on a rising edge with reg_we, and reg_rdata is registered, so a read
 // returns one cycle after reg_addr is set. A CONTROL write with the apply bit set only applies the
-// channel word, or sets refused when the word is out of range, and leaves the other CONTROL bits
-// as they were.
+// channel word and leaves the other CONTROL bits as they were. An apply or a chirp write that would
+// put the channel or the chirp's far end outside 28.8 to 29.92 is dropped and sets refused.
 
 module scarlo_registers #(
     parameter logic [4:0]  BAND_RESET = 5'd16,
@@ -85,6 +85,16 @@ module scarlo_registers #(
   logic        refused;
   logic        status_read;
 
+  logic               write_chirp;
+  logic [28:0]        channel_next;
+  logic signed [15:0] step_next;
+  logic [15:0]        length_next;
+  logic [1:0]         shape_next;
+  logic signed [32:0] span;
+  logic signed [33:0] chirp_end;
+  logic               span_valid;
+  logic               chirp_refused;
+
   assign written        = {n_int, n_frac};
   assign word_valid     = (n_int == 5'd28 || n_int == 5'd29)
                        && written >= CHANNEL_MIN && written <= CHANNEL_MAX;
@@ -92,6 +102,22 @@ module scarlo_registers #(
   assign apply_request  = write_control && reg_wdata[8];
   assign control_update = write_control && !reg_wdata[8];
   assign status_read    = !reg_we && reg_addr == ADDR_STATUS;
+
+  // Chirp span, checked against the settings as they would be after this write. The ramp moves the
+  // word from the channel to channel + step x length and back, so only that far end needs a check.
+  // The product changes only on register writes.
+  assign write_chirp  = reg_we && (reg_addr == ADDR_CHIRP_STEP || reg_addr == ADDR_CHIRP_LENGTH
+                                || reg_addr == ADDR_CHIRP_MODE);
+  assign channel_next = apply_request ? written : channel;
+  assign step_next    = reg_we && reg_addr == ADDR_CHIRP_STEP ? reg_wdata : chirp_step;
+  assign length_next  = reg_we && reg_addr == ADDR_CHIRP_LENGTH ? reg_wdata : chirp_length;
+  assign shape_next   = reg_we && reg_addr == ADDR_CHIRP_MODE ? reg_wdata[1:0] : chirp_shape;
+  assign span         = 33'(step_next) * 33'(signed'({1'b0, length_next}));
+  assign chirp_end    = 34'(signed'({1'b0, channel_next})) + 34'(span);
+  assign span_valid   = !(shape_next == 2'd1 || shape_next == 2'd2)
+                     || (chirp_end >= 34'(signed'({1'b0, CHANNEL_MIN}))
+                         && chirp_end <= 34'(signed'({1'b0, CHANNEL_MAX})));
+  assign chirp_refused = write_chirp && !span_valid;
 
   // writes
   always_ff @(posedge clk or negedge rst_n)
@@ -113,7 +139,7 @@ module scarlo_registers #(
       chirp_shape          <= 2'd0;
       chirp_run            <= 1'b0;
       chirp_return         <= CHIRP_RETURN_RESET;
-    end else if (reg_we) begin
+    end else if (reg_we && !chirp_refused) begin
       case (reg_addr)
         ADDR_CONTROL:
           if (control_update) begin
@@ -160,11 +186,11 @@ module scarlo_registers #(
       channel_apply <= 1'b0;
       refused       <= 1'b0;
     end else begin
-      channel_apply <= apply_request && word_valid;
-      if (apply_request && word_valid) begin
+      channel_apply <= apply_request && word_valid && span_valid;
+      if (apply_request && word_valid && span_valid) begin
         channel <= written;
         refused <= 1'b0;
-      end else if (apply_request) begin
+      end else if (apply_request || chirp_refused) begin
         refused <= 1'b1;
       end else if (status_read) begin
         refused <= 1'b0;

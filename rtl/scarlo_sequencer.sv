@@ -103,6 +103,8 @@ module scarlo_sequencer #(
   logic [1:0]  closed_age;
   logic        pfd_hold_low;
   logic        saturated;
+  logic [1:0]  saturated_before;
+  logic        settle_restart;
 
   logic [28:0]        calibration_channel;
   logic [28:0]        point_one;
@@ -159,6 +161,19 @@ module scarlo_sequencer #(
   assign step_magnitude = chirp_step < 0 ? 16'(-chirp_step) : chirp_step;
   assign move_magnitude = channel_move < 0 ? 30'(-channel_move) : 30'(channel_move);
   assign saturated      = phase_error == 4'sd7 || phase_error == -4'sd7;
+
+  // The settle waits restart on the fourth saturated code in a row and on every one after it. Lone
+  // codes of 0 or 7 are normal in a settled loop (one in 20 cycles for stretches at N = 28.8), and
+  // restarting on each of them can run the wait into its time-out.
+  assign settle_restart = (saturated && saturated_before == 2'd3) || !filter_run;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n)
+      saturated_before <= 2'd0;
+    else if (!saturated)
+      saturated_before <= 2'd0;
+    else if (saturated_before != 2'd3)
+      saturated_before <= saturated_before + 2'd1;
 
   // search decision on the latest count
   assign x_now = 40'(signed'({3'd0, calibration_channel, 8'd0}))
@@ -450,7 +465,7 @@ module scarlo_sequencer #(
                     step    <= 4'd3;
                   end
                 end else begin
-                  settle <= saturated || !filter_run ? 12'd0 : settle + 12'd1;
+                  settle <= settle_restart ? 12'd0 : settle + 12'd1;
                 end
               default: begin
                 sum <= sum + 34'(integrator);
@@ -500,7 +515,7 @@ module scarlo_sequencer #(
                     step    <= 4'd3;
                   end
                 end else begin
-                  settle <= saturated || !filter_run ? 12'd0 : settle + 12'd1;
+                  settle <= settle_restart ? 12'd0 : settle + 12'd1;
                 end
               4'd4: begin
                 sum <= sum + 34'(integrator);

@@ -7,8 +7,10 @@ module logic_bench;
   localparam logic [3:0] CONTROL = 4'd0, N_WORD = 4'd1, FRAC_LOW = 4'd2, CHIRP_STEP = 4'd8,
                          CHIRP_LENGTH = 4'd9, CHIRP_MODE = 4'd10, STATUS = 4'd12, TRIMMED_GAIN = 4'd15;
   localparam logic [15:0] LOOP_ENABLE = 16'h0001, APPLY = 16'h0100;
-  localparam logic [15:0] SAWTOOTH = 16'h0001, CHIRP_RUN = 16'h0004, RETURN_4_MHZ_US = 16'd268 << 4;
-  localparam logic [3:0] WAIT_CLOCK = 4'd8, BAND_SEARCH = 4'd2, TRACK = 4'd5, FAILED = 4'd6;
+  localparam logic [15:0] SAWTOOTH = 16'h0001, TRIANGLE = 16'h0002, CHIRP_RUN = 16'h0004,
+                          RETURN_4_MHZ_US = 16'd268 << 4;
+  localparam logic [3:0] WAIT_CLOCK = 4'd8, BAND_SEARCH = 4'd2, ACQUIRE = 4'd3, GAIN_TRIM = 4'd4,
+                         TRACK = 4'd5, FAILED = 4'd6;
   localparam real F_REF = 125.0e6;
   localparam real K_NOMINAL = 100.0e3;
 
@@ -144,6 +146,8 @@ module logic_bench;
   int      lock_falls = 0;
   int      run_at_fall = -1;
   int      sign_at_fall = 0;
+  int      lost_in_calibration = 0;
+  int      moduli_outside = 0;
   bit      watching = 1'b0;
 
   always @(posedge ref_clk)
@@ -153,6 +157,8 @@ module logic_bench;
       #0.001;
       if (core.lost && core.state != TRACK)
         lost_outside_track++;
+      if (core.lost && (core.state == ACQUIRE || core.state == GAIN_TRIM))
+        lost_in_calibration++;
       if (!was_locked && lock) begin
         lock_rises++;
         if (lock_time < 0.0)
@@ -171,6 +177,14 @@ module logic_bench;
       end
       if (core.state == TRACK && core.filter_run && saturated_run > longest_tracking_run)
         longest_tracking_run = saturated_run;
+    end
+
+  // every divider cycle's modulus, which must stay within 27 to 31
+  always @(posedge div_clk)
+    if (watching && !div_hold) begin
+      #0.1;
+      if (p < 4'd11 || p > 4'd15)
+        moduli_outside++;
     end
 
   task automatic reset_logic();
@@ -216,8 +230,78 @@ module logic_bench;
     return 1024.0 * K_NOMINAL / slope * n / 29.4;
   endfunction
 
+  // Model frequency at a mean tuning code. The loop dithers tune between the two codes about the
+  // mean, so it sees the DAC's transfer error of both.
+  function automatic real model_hz(input real code_mean);
+    int  low;
+    real low_hz;
+    real high_hz;
+    low = $rtoi($floor(code_mean));
+    if (low < 0) low = 0;
+    if (low > 1022) low = 1022;
+    low_hz  = analog.oscillator.tuned_hz(real'(low) + analog.tune_dac.error_lsb[low]);
+    high_hz = analog.oscillator.tuned_hz(real'(low + 1) + analog.tune_dac.error_lsb[low + 1]);
+    return low_hz + (high_hz - low_hz) * (code_mean - real'(low));
+  endfunction
+
+  function automatic real code_for(input real hz);
+    real low;
+    real high;
+    real middle;
+    low  = 0.0;
+    high = 1023.0;
+    repeat (40) begin
+      middle = 0.5 * (low + high);
+      if (model_hz(middle) < hz)
+        low = middle;
+      else
+        high = middle;
+    end
+    return 0.5 * (low + high);
+  endfunction
+
+  // The trim's gain ratio, K_nominal / K_measured x 1024, as the model's own curve between the two
+  // trim points gives it, and the trimmed gain from the RTL's own words. The RTL takes N / 29.4 as
+  // channel x 35666 / 2^29 and the product's bits 30 to 15, both truncated.
+  task automatic check_trim();
+    logic [15:0] gain_read;
+    logic [15:0] ratio_word;
+    logic [47:0] n_factor;
+    logic [47:0] exact_word;
+    real         codes;
+    real         ratio_model;
+    real         n_channel;
+    real         wanted;
+
+    read_register(TRIMMED_GAIN, gain_read);
+    ratio_word = core.sequencer.oscillator_gain;
+    n_channel  = real'(core.channel) / 16777216.0;
+    n_factor   = (48'(core.channel) * 48'd35666) >> 29;
+    exact_word = (48'(ratio_word) * n_factor) >> 15;
+    $display("logic_bench: %s: trimmed gain %0d from ratio %0d, %0d from the RTL's words, %.2f exact",
+             case_name, gain_read, ratio_word, exact_word, real'(ratio_word) * n_channel / 29.4);
+    check("trimmed gain is the ratio x N / 29.4 in the RTL's words", 48'(gain_read) == exact_word);
+    check("trimmed gain within 1.5 LSB of the ratio x N / 29.4",
+          real'(gain_read) <= real'(ratio_word) * n_channel / 29.4 + 0.01
+          && real'(gain_read) >= real'(ratio_word) * n_channel / 29.4 - 1.5);
+
+    codes = code_for(real'(core.sequencer.point_two) / 16777216.0 * F_REF)
+          - code_for(real'(core.sequencer.point_one) / 16777216.0 * F_REF);
+    if (codes < 0.0)
+      codes = -codes;
+    ratio_model = 1024.0 * K_NOMINAL * codes / (F_REF / 32.0);
+    $display("logic_bench: %s: gain ratio %0d, %.1f from the model between the trim points (%+.2f%%)",
+             case_name, ratio_word, ratio_model, 100.0 * (real'(ratio_word) / ratio_model - 1.0));
+    check("gain ratio within 1% of the model between the trim points",
+          real'(ratio_word) > 0.99 * ratio_model && real'(ratio_word) < 1.01 * ratio_model);
+    wanted = ratio_model * n_channel / 29.4;
+    check("trimmed gain within 1% of the model x N / 29.4",
+          real'(gain_read) > 0.99 * wanted && real'(gain_read) < 1.01 * wanted);
+  endtask
+
   // cold start at channel n: search, acquisition, trim and lock within 40 us of the reset
-  task automatic cold_start(input real n, input real scale, input bit program_chirp = 1'b0);
+  task automatic cold_start(input real n, input real scale, input bit program_chirp = 1'b0,
+                            input logic signed [15:0] step = 16'sd859, input logic [15:0] shape = SAWTOOTH);
     logic [15:0] gain_read;
     real         mean_hz;
     real         wanted;
@@ -225,9 +309,9 @@ module logic_bench;
     analog.gain_scale = scale;
     reset_logic();
     if (program_chirp) begin
-      write_register(CHIRP_STEP, 16'd859);
+      write_register(CHIRP_STEP, step);
       write_register(CHIRP_LENGTH, 16'd6250);
-      write_register(CHIRP_MODE, RETURN_4_MHZ_US | SAWTOOTH);
+      write_register(CHIRP_MODE, RETURN_4_MHZ_US | shape);
     end
     write_channel(n);
     write_register(CONTROL, LOOP_ENABLE);
@@ -249,10 +333,12 @@ module logic_bench;
 
     read_register(TRIMMED_GAIN, gain_read);
     wanted = expected_gain(n, scale);
-    $display("logic_bench: %s: trimmed gain %0d, expected %.0f from the model's slope", case_name,
-             gain_read, wanted);
-    check("trimmed gain within 5% of the model", real'(gain_read) > 0.95 * wanted && real'(gain_read) < 1.05 * wanted);
+    $display("logic_bench: %s: trimmed gain %0d, %.0f from the model's slope about the tracking code",
+             case_name, gain_read, wanted);
+    check("trimmed gain within 5% of the model's slope about the tracking code",
+          real'(gain_read) > 0.95 * wanted && real'(gain_read) < 1.05 * wanted);
     check("no saturated run in tracking", longest_tracking_run <= 2);
+    check_trim();
   endtask
 
   // loss of lock on a reference step: lock falls after exactly 16 saturated codes of the step's sign
@@ -271,47 +357,140 @@ module logic_bench;
     check("search restarted", core.state == WAIT_CLOCK || core.state == BAND_SEARCH);
   endtask
 
-  // the chirp of the specification, three times with its sawtooth return
-  task automatic chirps();
+  // Chirps of 40 MHz in 50 us (step 859 for 6250 cycles) from channel n, calibrated at their centre.
+  // A sawtooth period is 6250 cycles up and about 1250 back, a triangle 12500.
+  task automatic chirps(input real n, input logic signed [15:0] step, input logic [15:0] shape,
+                        input int wanted_periods);
     logic [4:0] band_locked;
     int         periods;
     bit         start_last;
     bit         lock_held;
     bit         band_held;
+    real        lowest;
+    real        highest;
+    real        offset;
 
-    cold_start(29.2, 1.0, 1'b1);
+    cold_start(n, 1.0, 1'b1, step, shape);
     if (lock !== 1'b1)
       return;
     band_locked = band;
     longest_tracking_run = 0;
-    write_register(CHIRP_MODE, RETURN_4_MHZ_US | SAWTOOTH | CHIRP_RUN);
+    moduli_outside = 0;
+    write_register(CHIRP_MODE, RETURN_4_MHZ_US | shape | CHIRP_RUN);
 
     periods    = 0;
     start_last = core.start_toggle;
     lock_held  = 1'b1;
     band_held  = 1'b1;
-    // a chirp period is 6250 cycles up and about 1250 back
-    for (int cycle = 0; cycle < 30000 && periods < 3; cycle++) begin
+    lowest     = 0.0;
+    highest    = 0.0;
+    for (int cycle = 0; cycle < 30000 && periods < wanted_periods; cycle++) begin
       @(posedge ref_clk);
       if (core.start_toggle != start_last)
         periods++;
       start_last = core.start_toggle;
       lock_held &= lock === 1'b1;
       band_held &= band == band_locked;
+      offset = real'(core.ramp_offset) / 16777216.0;
+      if (offset < lowest) lowest = offset;
+      if (offset > highest) highest = offset;
     end
-    write_register(CHIRP_MODE, RETURN_4_MHZ_US | SAWTOOTH);
-    for (int cycle = 0; cycle < 10000 && (core.chirp.control != 3'd0 || core.chirp.shadow_busy); cycle++) begin
+    write_register(CHIRP_MODE, RETURN_4_MHZ_US | shape);
+    for (int cycle = 0; cycle < 15000 && (core.chirp.control != 3'd0 || core.chirp.shadow_busy); cycle++) begin
       @(posedge ref_clk);
       lock_held &= lock === 1'b1;
       band_held &= band == band_locked;
     end
-    $display("logic_bench: %s: longest saturated run during the chirps %0d", case_name, longest_tracking_run);
-    check("three chirps started", periods == 3);
-    check("last chirp ended", core.chirp.control == 3'd0 && !core.chirp.shadow_busy);
-    check("lock held over three chirps", lock_held);
-    check("band held over three chirps", band_held);
+    $display("logic_bench: %s: %0d periods, offset %+.4f to %+.4f, longest saturated run %0d, %0d moduli outside 27 to 31",
+             case_name, periods, lowest, highest, longest_tracking_run, moduli_outside);
+    check("every chirp started", periods == wanted_periods);
+    check("last chirp ended", core.chirp.control == 3'd0 && !core.chirp.shadow_busy && core.ramp_offset == 0);
+    check("chirp span reached", step > 0 ? highest > 0.3199 && lowest == 0.0 : lowest < -0.3199 && highest == 0.0);
+    check("lock held over the chirps", lock_held);
+    check("band held over the chirps", band_held);
     check("no saturated run during the chirps", longest_tracking_run <= 2);
+    check("moduli within 27 to 31", moduli_outside == 0);
     check("state still tracking", core.state == TRACK);
+  endtask
+
+  // A saturated code forced on the logic's input for one cycle, as the comparators would give it.
+  // The model's own TDC is not touched.
+  task automatic force_saturated(input int cycles, input bit positive);
+    @(negedge ref_clk);
+    #0.5;
+    if (positive)
+      force core.code = 7'b1111111;
+    else
+      force core.code = 7'b0000000;
+    repeat (cycles) @(negedge ref_clk);
+    #0.5;
+    release core.code;
+  endtask
+
+  // Lone saturated codes, pairs and triples during the acquisition and trim waits, then a run of
+  // four: only the run restarts the wait.
+  task automatic lone_saturated_codes();
+    int  injected;
+    int  restarts;
+    int  run_restarts;
+    int  waited;
+    int  settle_start;
+    bit  positive;
+
+    analog.gain_scale = 1.0;
+    reset_logic();
+    write_channel(29.4);
+    write_register(CONTROL, LOOP_ENABLE);
+
+    injected = 0;
+    restarts = 0;
+    positive = 1'b1;
+    for (int wait_index = 0; wait_index < 2; wait_index++) begin
+      // the wait, once the loop has settled for 40 cycles
+      waited = 0;
+      while (!(core.state == (wait_index == 0 ? ACQUIRE : GAIN_TRIM) && core.sequencer.step == (wait_index == 0 ? 4'd6 : 4'd3)
+               && core.sequencer.settle >= 12'd40) && waited < 10000) begin
+        @(posedge ref_clk);
+        waited++;
+      end
+      check($sformatf("wait %0d reached", wait_index), waited < 10000);
+      for (int group = 0; group < 6; group++) begin
+        settle_start = int'(core.sequencer.settle);
+        force_saturated(1 + group % 3, positive);
+        positive = !positive;
+        injected++;
+        repeat (2) @(posedge ref_clk);
+        #0.001;
+        if (int'(core.sequencer.settle) < settle_start)
+          restarts++;
+        repeat (60) @(posedge ref_clk);
+      end
+    end
+
+    // a run of four in the trim's wait, which must restart it
+    run_restarts = 0;
+    if (core.state == GAIN_TRIM && core.sequencer.step == 4'd3) begin
+      settle_start = int'(core.sequencer.settle);
+      force_saturated(4, 1'b1);
+      repeat (2) @(posedge ref_clk);
+      #0.001;
+      if (int'(core.sequencer.settle) < settle_start)
+        run_restarts++;
+    end
+    $display("logic_bench: %s: %0d groups of 1 to 3 saturated codes, %0d restarts; run of four restarted %0d times",
+             case_name, injected, restarts, run_restarts);
+    check("no restart on 1 to 3 saturated codes", restarts == 0);
+    check("restart on a run of four", run_restarts == 1);
+
+    wait_lock(60.0);
+    check("lock asserted", lock === 1'b1);
+    check("cal_fail low", cal_fail === 1'b0);
+    if (lock_time > 0.0)
+      $display("logic_bench: %s: lock %.2f us after reset", case_name, (lock_time - reset_time) / 1000.0);
+    check("lock within 40 us", lock_time > 0.0 && lock_time - reset_time <= 40000.0);
+    check("no loss of lock outside tracking", lost_outside_track == 0);
+    if (lock === 1'b1)
+      check_trim();
   endtask
 
   initial begin
@@ -320,6 +499,9 @@ module logic_bench;
     real         mean_hz;
     int          others;
     realtime     release_time;
+    logic [15:0] mode;
+    bit          start_last;
+    int          starts;
 
     if (!$value$plusargs("case=%s", case_name))
       $fatal(1, "logic_bench: no case, give +case=NAME");
@@ -431,7 +613,158 @@ module logic_bench;
       end
 
     end else if (case_name == "chirps") begin
-      chirps();
+      chirps(29.2, 16'sd859, SAWTOOTH, 3);
+    end else if (case_name == "chirp_triangle") begin
+      chirps(29.3, 16'sd859, TRIANGLE, 2);
+    end else if (case_name == "chirp_down") begin
+      chirps(29.6, -16'sd859, SAWTOOTH, 2);
+
+    end else if (case_name == "chirp_refused_29_9") begin
+      // The chirp would end at 30.22. It is set up while the shape is off, and the write that
+      // starts it is refused.
+      cold_start(29.9, 1.0);
+      if (lock === 1'b1) begin
+        write_register(CHIRP_STEP, 16'd859);
+        write_register(CHIRP_LENGTH, 16'd6250);
+        read_register(STATUS, status);
+        check("step and length taken with the shape off", core.chirp_step == 16'sd859 && core.chirp_length == 16'd6250
+              && status[12] === 1'b0);
+        moduli_outside = 0;
+        lock_falls     = 0;
+        start_last     = core.start_toggle;
+        starts         = 0;
+        write_register(CHIRP_MODE, RETURN_4_MHZ_US | SAWTOOTH | CHIRP_RUN);
+        read_register(STATUS, status);
+        check("refused flagged", status[12] === 1'b1);
+        read_register(CHIRP_MODE, mode);
+        check("CHIRP_MODE kept", mode == RETURN_4_MHZ_US);
+        repeat (8000) begin
+          @(posedge ref_clk);
+          if (core.start_toggle != start_last)
+            starts++;
+          start_last = core.start_toggle;
+        end
+        $display("logic_bench: %s: %0d chirp starts, %0d lock falls, %0d moduli outside 27 to 31", case_name,
+                 starts, lock_falls, moduli_outside);
+        check("no chirp started", starts == 0 && core.ramp_offset == 0);
+        check("no lock lost", lock_falls == 0 && lock === 1'b1 && core.state == TRACK);
+        check("moduli within 27 to 31", moduli_outside == 0);
+      end
+
+    end else if (case_name == "chirp_apply_refused") begin
+      // A chirp from 29.5 ends at 29.82 and is accepted. Moving its channel to 29.9 is refused
+      // because the chirp would then end at 30.22, and the same for 28.7 downwards.
+      cold_start(29.5, 1.0, 1'b1);
+      if (lock === 1'b1) begin
+        moduli_outside = 0;
+        lock_falls     = 0;
+        write_channel(29.9);
+        read_register(STATUS, status);
+        check("refused flagged", status[12] === 1'b1);
+        check("channel kept", core.channel == channel_word(29.5));
+        wait_cycles(100);
+        check("still tracking in lock", core.state == TRACK && lock === 1'b1 && lock_falls == 0);
+        write_register(CHIRP_MODE, RETURN_4_MHZ_US);
+        write_register(CHIRP_STEP, -16'sd859);
+        write_register(CHIRP_MODE, RETURN_4_MHZ_US | SAWTOOTH);
+        read_register(STATUS, status);
+        check("downward chirp from 29.5 accepted", status[12] === 1'b0 && core.chirp_shape == 2'd1);
+        write_channel(28.95);
+        read_register(STATUS, status);
+        check("downward chirp from 28.95 refused", status[12] === 1'b1 && core.channel == channel_word(29.5));
+        wait_cycles(100);
+        check("lock held", core.state == TRACK && lock === 1'b1 && lock_falls == 0);
+        check("moduli within 27 to 31", moduli_outside == 0);
+      end
+
+    end else if (case_name == "channel_write_in_chirp") begin
+      // a channel applied halfway up a running chirp stops it, searches again and chirps on
+      cold_start(29.2, 1.0, 1'b1);
+      if (lock === 1'b1) begin
+        write_register(CHIRP_MODE, RETURN_4_MHZ_US | SAWTOOTH | CHIRP_RUN);
+        wait_cycles(3000);
+        check("chirp running", core.ramp_offset > 0);
+        moduli_outside = 0;
+        lost_outside_track = 0;
+        write_channel(29.5);
+        wait_cycles(3);
+        check("search restarted on the channel write", core.state == WAIT_CLOCK && lock === 1'b0);
+        wait (core.state == BAND_SEARCH);
+        check("ramp stopped when the search starts", core.ramp_offset == 0 && core.chirp.control == 3'd0);
+        reset_time = $realtime;
+        lock_time  = -1.0;
+        wait_lock(45.0);
+        if (lock_time > 0.0)
+          $display("logic_bench: %s: lock %.2f us after the write, calibrated at %.4f", case_name,
+                   (lock_time - reset_time) / 1000.0, real'(core.sequencer.calibration_channel) / 16777216.0);
+        check("lock at the new channel", lock === 1'b1 && cal_fail === 1'b0);
+        check("calibrated at the new chirp centre", core.sequencer.calibration_channel == channel_word(29.5) + 29'd2684375);
+        start_last = core.start_toggle;
+        starts     = 0;
+        repeat (8000) begin
+          @(posedge ref_clk);
+          if (core.start_toggle != start_last)
+            starts++;
+          start_last = core.start_toggle;
+        end
+        check("chirps again from the new channel", starts >= 1 && lock === 1'b1 && core.state == TRACK);
+        check("moduli within 27 to 31", moduli_outside == 0);
+        check("no loss of lock outside tracking", lost_outside_track == 0);
+      end
+
+    end else if (case_name == "refused_29_95") begin
+      // fractions beyond the range with the integer part allowed
+      cold_start(29.4, 1.0);
+      if (lock === 1'b1) begin
+        write_channel(29.95);
+        read_register(STATUS, status);
+        check("29.95 refused", status[12] === 1'b1);
+        write_channel(28.75);
+        read_register(STATUS, status);
+        check("28.75 refused", status[12] === 1'b1);
+        check("channel kept", core.channel == channel_word(29.4));
+        wait_cycles(100);
+        check("still tracking in lock", core.state == TRACK && lock === 1'b1 && lock_falls == 0);
+      end
+
+    end else if (case_name == "lone_saturated_codes") begin
+      lone_saturated_codes();
+
+    end else if (case_name == "saturated_in_calibration") begin
+      // 20 saturated codes in a row in the acquisition's wait: the wait restarts, loss of lock is
+      // not armed and the calibration goes on
+      analog.gain_scale = 1.0;
+      reset_logic();
+      write_channel(29.4);
+      write_register(CONTROL, LOOP_ENABLE);
+      wait (core.state == ACQUIRE && core.sequencer.step == 4'd6 && core.sequencer.settle >= 12'd100);
+      force_saturated(20, 1'b1);
+      wait_lock(60.0);
+      $display("logic_bench: %s: loss of lock in calibration on %0d cycles, lock %.2f us after reset", case_name,
+               lost_in_calibration, lock_time > 0.0 ? (lock_time - reset_time) / 1000.0 : -1.0);
+      check("loss of lock never in calibration", lost_in_calibration == 0 && lost_outside_track == 0);
+      check("lock asserted", lock === 1'b1 && cal_fail === 1'b0);
+      check("lock within 40 us", lock_time > 0.0 && lock_time - reset_time <= 40000.0);
+
+    end else if (case_name == "failed_search_hole") begin
+      // Bands 17 and below moved 100 MHz down and 18 and above 100 MHz up leave 3.675 GHz
+      // (N = 29.4) out of reach of every band. The search ends inside the range and fails on |x|.
+      wait (analog.loaded);
+      for (int b = 0; b < 32; b++)
+        for (int knot = 0; knot < 9; knot++)
+          analog.oscillator.band_hz[b * 9 + knot] += b <= 17 ? -100.0e6 : 100.0e6;
+      reset_logic();
+      write_channel(29.4);
+      write_register(CONTROL, LOOP_ENABLE);
+      wait_lock(60.0);
+      wait_cycles(1000);
+      $display("logic_bench: %s: band %0d, x %.1f counts", case_name, band,
+               real'(core.sequencer.x_acquire) / 16777216.0 / 29.0);
+      check("cal_fail set", cal_fail === 1'b1);
+      check("kept band inside the range", band != 5'd0 && band != 5'd31);
+      check("lock never asserted", lock_rises == 0);
+      check("loop held open", div_hold === 1'b1 && pfd_rst === 1'b1);
+      check("state FAILED", core.state == FAILED);
 
     end else if (case_name == "refused_30_8") begin
       cold_start(29.4, 1.0);

@@ -252,6 +252,45 @@ module reset_test;
       problems++;
     end
 
+    // Chirp span, 859 x 6250 = 0.32 of N. Step and length are taken while the shape is off.
+    write_register(4'd8, 16'd859);
+    write_register(4'd9, 16'd6250);
+    write_register(4'd10, 16'h10C1);
+    read_register(4'd12, status);
+    expect_value("refused after a chirp from 28.8 up", int'(status[12]), 0);
+    write_register(4'd1, {8'hE6, 3'd0, 5'd29});
+    write_register(4'd2, 16'h6666);
+    write_register(4'd0, 16'h0100);
+    read_register(4'd12, status);
+    expect_value("refused after applying 29.9 under the chirp", int'(status[12]), 1);
+    expect_value("channel kept under the chirp", int'(dut.channel), 29'h1CCCCCCD);
+    write_register(4'd1, {8'h80, 3'd0, 5'd29});
+    write_register(4'd2, 16'h0000);
+    write_register(4'd0, 16'h0100);
+    read_register(4'd12, status);
+    expect_value("refused after applying 29.5 under the chirp", int'(status[12]), 0);
+    write_register(4'd8, -16'sd859);
+    read_register(4'd12, status);
+    expect_value("refused after a downward step from 29.5", int'(status[12]), 0);
+    write_register(4'd1, {8'hE6, 3'd0, 5'd28});
+    write_register(4'd2, 16'h6666);
+    write_register(4'd0, 16'h0100);
+    read_register(4'd12, status);
+    expect_value("refused after applying 28.9 under the downward chirp", int'(status[12]), 1);
+    write_register(4'd8, -16'sd5000);
+    read_register(4'd12, status);
+    expect_value("refused after a step to below 28.8", int'(status[12]), 1);
+    read_register(4'd8, status);
+    expect_value("CHIRP_STEP kept", int'(signed'(status)), -859);
+    write_register(4'd10, 16'h10C0);
+    write_register(4'd8, 16'd2000);
+    write_register(4'd10, 16'h10C2);
+    read_register(4'd12, status);
+    expect_value("refused after a triangle from 29.5 to 30.25", int'(status[12]), 1);
+    read_register(4'd10, status);
+    expect_value("CHIRP_MODE kept", int'(status), 16'h10C0);
+    expect_value("channel after the chirp writes", int'(dut.channel), 29'h1D800000);
+
     // open the loop again
     write_register(4'd0, 16'h0010);
     repeat (4) @(posedge ref_clk);

@@ -18,7 +18,7 @@ The logic closes the loop between the TDC and the tuning DAC, sets the divider m
 
 ## Normal operation
 
-After reset, bias_rst stays high for 64 reference cycles (0.5 us) while the divider and the PFD are held. The sequencer then waits in HOLD until loop_enable is set. Writing the channel word, then CONTROL with apply and then CONTROL with loop_enable is all that software has to do. The sequencer waits for vreg_ok, releases the divider at the integer part of the channel and checks that div_clk runs, then searches the band, closes the loop and trims its gain, and finally tracks the channel with lock asserted. With the typical model parameters (tests/cases/model_typical.params) the logic bench sees lock 31.6 to 36.6 us after the reset over its cold-start cases, within the specification's 40 us (lock_29_4: 32.3 us). These figures come from the logic bench in Icarus around the real-number model, not from transistors.
+After reset, bias_rst stays high for 64 reference cycles (0.5 us) while the divider and the PFD are held. The sequencer then waits in HOLD until loop_enable is set. Writing the channel word, then CONTROL with apply and then CONTROL with loop_enable is all that software has to do. The sequencer waits for vreg_ok, releases the divider at the integer part of the channel and checks that div_clk runs, then searches the band, closes the loop and trims its gain, and finally tracks the channel with lock asserted. With the typical model parameters (tests/cases/model_typical.params) the logic bench sees lock 31.2 to 33.2 us after the reset over its cold-start cases, within the specification's 40 us (lock_29_4: 31.2 us). These figures come from the logic bench in Icarus around the real-number model, not from transistors.
 
 | Step | State | What happens | Time in the logic bench |
 | --- | --- | --- | --- |
@@ -26,7 +26,7 @@ After reset, bias_rst stays high for 64 reference cycles (0.5 us) while the divi
 | Supply | WAIT_SUPPLY | wait for the synchronised vreg_ok, timeout 2048 cycles (16.4 us) | 1.24 us in the model |
 | Clock | WAIT_CLOCK | divider released at {N_int, 0}, tune at 512, one handshake through div_clk, timeout 256 cycles | 0.3 us in the model |
 | Band search | BAND_SEARCH | five binary decisions and one neighbour count, each 32 cycles of settling and a 256-cycle count | 14.1 us |
-| Acquisition | ACQUIRE | integrator preset from the count, divider held and released, 4.5 us after the TDC last saturated, then a 256-cycle average of the integrator | 7 to 9 us |
+| Acquisition | ACQUIRE | integrator preset from the count, divider held and released, 4.5 us of settling, then a 256-cycle average of the integrator | 6.8 to 8.8 us |
 | Gain trim | GAIN_TRIM | channel stepped by 1/32 with its nominal code change fed forward, settle again, second average, gain arithmetic | 7.6 us |
 | Tracking | TRACK | back to the channel with the trimmed gain, lock after a 64-cycle window | 0.5 us to lock |
 
@@ -44,7 +44,7 @@ The kept band must have |x| of at most 72 (35 MHz, half the varactor span less m
 
 The first point is half a trim step from the channel, on the side away from the range centre (N = 29.36), and the second half a step on the other side, so the two points straddle the channel. The integrator preset is 512 + 625/128 x x1 codes, where x1 is x at the first point, which is the code change for the count's frequency error at the nominal 100 kHz per code. The divider is held, the MASH restarts at the first point's word, and the divider is released on a rising edge of ref_clk with the PFD half a cycle later, exactly as in the bypass sequence below.
 
-The settle counter restarts whenever the TDC is saturated. When it reaches 563 cycles (4.5 us) the integrator is summed over 256 cycles. The second point is 1/32 away (3.9 MHz, about 39 codes). Its word goes to the MASH, and two cycles later the nominal code change of 39.0625 codes is added to both the integrator and the IIR state at once, so the TDC sees only the error of the estimate. If the first average and a move of up to 78 codes (an oscillator at half its nominal gain) would cross the tuning DAC's mid-scale step between codes 511 and 512, the step goes the other way. The same settle and average follow.
+The settle counter restarts on the fourth saturated TDC code in a row (0 or 7, either sign) and on every further one of that run, and while the filter is not running. Lone saturated codes, and pairs and triples, do not restart it, because a settled loop gives them now and then (one in 20 cycles for stretches at N = 28.8), and restarting on each of them cost several microseconds and could run the wait into its time-out. When the counter reaches 563 cycles (4.5 us) the integrator is summed over 256 cycles. The second point is 1/32 away (3.9 MHz, about 39 codes). Its word goes to the MASH, and two cycles later the nominal code change of 39.0625 codes is added to both the integrator and the IIR state at once, so the TDC sees only the error of the estimate. If the first average and a move of up to 78 codes (an oscillator at half its nominal gain) would cross the tuning DAC's mid-scale step between codes 511 and 512, the step goes the other way. The same settle and average follow.
 
 The averages give the oscillator gain ratio and the loop's normalisation:
 
@@ -87,7 +87,9 @@ A chirp is programmed with CHIRP_STEP (a signed fraction step per divider cycle,
 
 A shadow scarlo_ramp on ref_clk, started two cycles after the toggle, follows the same sequence. For each cycle it adds the step's code change, step x 1250 x ratio / 2^18, to the integrator (the ramp feed-forward), and the return's code change while the sawtooth returns. The last, partial return step gets none. With calibration bypass the GAIN register stands in for the ratio, which puts the N / 29.4 factor (within 2%) into the estimate. After each period the control waits 8 cycles and starts the next while run is set. An applied channel, a hold or a restart of the MASH stops the div_clk ramp, and leaving tracking stops the shadow.
 
-In the logic bench three such chirps from N = 29.2, calibrated at their centre, kept lock and band with at most one saturated TDC cycle in a row (chirps case).
+The ramp moves the word from the channel to channel + step x length and back, so the register block checks that far end. A CHIRP_STEP, CHIRP_LENGTH or CHIRP_MODE write that leaves a shape programmed (sawtooth or triangle) with its far end outside 28.8 to 29.92 is dropped, and so is an apply whose channel would put the programmed chirp's far end there. Either sets refused, the registers keep their values and the loop goes on as it was. Both signs of step and both ends of the range are checked. For example the specification's chirp (step 859, length 6250, 0.32 of N) is refused from N = 29.9 because it would end at 30.22, where N_int = 30 and the MASH's +2 would ask for modulus 32. To change step and length together, switch the shape off first.
+
+In the logic bench three such chirps from N = 29.2, calibrated at their centre, kept lock and band with at most one saturated TDC cycle in a row (chirps case), and so did two triangles from 29.3 and two downward sawtooth chirps from 29.6.
 
 ## Starting in lock without register writes
 
@@ -137,12 +139,12 @@ Registers are written on a rising edge of ref_clk while reg_we is high. reg_rdat
 | 8 | CHIRP_STEP | [15:0] signed step per divider cycle, 2^-24 of N | 0 | |
 | 9 | CHIRP_LENGTH | [15:0] divider cycles of the ramp | 0 | |
 | 10 | CHIRP_MODE | [1:0] shape (0 off, 1 sawtooth, 2 triangle), [2] run, [15:4] return step in 16 x 2^-24 of N per cycle | 268 << 4 | 268 is 4.0 MHz/us |
-| 12 | STATUS | [3:0] state, [8:4] band, [9] lock, [10] cal_fail, [11] vreg_ok, [12] refused | | read only; reading it clears refused |
+| 12 | STATUS | [3:0] state, [8:4] band, [9] lock, [10] cal_fail, [11] vreg_ok, [12] refused | | read only; refused is set by a refused apply or chirp write, reading STATUS clears it |
 | 13 | TUNE | [9:0] tune | | read only |
 | 14 | SEARCH_COUNT | [9:0] latest band-search count | 0 | read only |
 | 15 | TRIMMED_GAIN | [15:0] g from the gain trim, 1.0 = 1024 | 1024 | read only |
 
-The channel word is written to N_WORD and FRAC_LOW in either order and applied by writing CONTROL with bit 8 set. Such a write is an apply and nothing else: the other CONTROL bits keep their values whatever the write carries, so a new channel can be applied with 0x0100 while the loop stays closed. To change loop_enable or another CONTROL bit, write CONTROL with bit 8 clear, before or after the apply. The apply is refused when N_int is not 28 or 29 or the word lies outside 28.8 to 29.92 (each rounded to the nearest word, 0x1CCCCCCD to 0x1DEB851F). A refused apply keeps the applied channel and sets refused, which stays set until STATUS is read or a word is accepted. For example N = 30.8 is refused, and so is 29.92 + 2^-8.
+The channel word is written to N_WORD and FRAC_LOW in either order and applied by writing CONTROL with bit 8 set. Such a write is an apply and nothing else: the other CONTROL bits keep their values whatever the write carries, so a new channel can be applied with 0x0100 while the loop stays closed. To change loop_enable or another CONTROL bit, write CONTROL with bit 8 clear, before or after the apply. The apply is refused when N_int is not 28 or 29, when the word lies outside 28.8 to 29.92 (each rounded to the nearest word, 0x1CCCCCCD to 0x1DEB851F), or when a programmed chirp would leave that range from the new channel (see Chirp). A refused apply keeps the applied channel and sets refused, which stays set until STATUS is read or a word is accepted. For example N = 30.8 is refused, and so are 29.92 + 2^-8 and 29.95.
 
 Without calibration bypass an applied channel restarts the band search from WAIT_CLOCK (unless the loop is not enabled, when it waits for loop_enable), and band, integrator and gain come from the sequencer. With calibration bypass the band is BAND, the integrator comes from PRESET, the gain is GAIN, there is no search and no trim, and an applied word goes to the MASH at once through a holding register and a toggle, which div_clk synchronises before the MASH loads the word. Keep at least four reference cycles between applies. While the divider is held the MASH is held in restart: its accumulators are cleared (the first to one half, which centres the divider's phase error from the first cycles), p gives the held word's integer part, and the first div_clk edge after the release loads the held word directly. The MASH takes the reference-side reset, because div_clk is stopped whenever that reset is released.
 
@@ -253,13 +255,13 @@ benches/cosim_smoke.sp checks the build. It drives both clocks from pulse source
 | --- | --- | --- |
 | lint | `verilator --lint-only -Wall --top-module scarlo_core rtl/*.sv` | no warnings |
 | synthesis | `yosys -p "read_slang rtl/*.sv; synth -top scarlo_core"` | reads and maps |
-| reset | `make -s logic-reset` | no output bit X or Z from reset onwards on two cores, one of them with reset presets; start-up sequence and its wait for vreg_ok; PFD release 4 ns after the divider; divider release of the preset core on edge 2 and its first tune move on edge 5; lock set and cleared; N = 30.8 and 29.92 + 2^-8 refused, refused cleared by a STATUS read and by an accepted word; an apply-only write (0x0100) that leaves CONTROL at 0x0011 and the divider running |
+| reset | `make -s logic-reset` | no output bit X or Z from reset onwards on two cores, one of them with reset presets; start-up sequence and its wait for vreg_ok; PFD release 4 ns after the divider; divider release of the preset core on edge 2 and its first tune move on edge 5; lock set and cleared; N = 30.8 and 29.92 + 2^-8 refused, refused cleared by a STATUS read and by an accepted word; chirp writes and applies refused or taken at both ends of the range for both signs of step, with CHIRP_STEP, CHIRP_MODE and the channel kept when refused; an apply-only write (0x0100) that leaves CONTROL at 0x0011 and the divider running |
 | loop filter | tb/loop_filter_test.sv | tune within 1 LSB of the equations in real arithmetic, sign, polarity, saturation, override, ready falling with a new g or bandwidth and back within four cycles, a filter closed straight after reset on its reset values |
 | MASH | tb/mash_test.sv | every program value against a reference MASH model, mean modulus within 1e-4 of N over 2^16 cycles, mean first-stage input 0.5 LSB above the fraction within 0.1 LSB over the same cycles, none at integer channels (computed exactly from the moduli and the accumulator state at both ends, at every fraction measured, 1/256 and 5/8 among them), moduli 27 to 31, phase swing under two periods and under 0.5 periods rms, no tone at fractions 1/256, 3/256, 129/256 and 255/256 (share of the modulus variance that repeats every 512 cycles under 0.05, against 1.0 for the reference without dither), a ramp across N = 29 that leaves the phase within 0.3 periods, word taken only on apply, integer channels |
 | lock detector | tb/lock_detect_test.sv | lock on exactly the 64th cycle of a window summing to 0 or +-62 and never for +-64 or -66, loss on exactly the 16th saturated cycle of either sign or of mixed signs, nothing while disarmed |
 | chirp ramp | tb/ramp_test.sv | sawtooth peak, return slope and period, landing on zero; triangle down at the same slope for a falling step; no period without a shape; stop clears the offset |
 | logic bench | `make -s logic-bench` | the cases below, around the real-number model |
-| planted bugs | `make logic-faults` (tests/test_logic_faults.py) | every tests/faults/logic-*.patch makes the Icarus tests fail, and the clean copy passes |
+| planted bugs | `make logic-faults` (tests/test_logic_faults.py) | every tests/faults/logic-*.patch makes the Icarus tests or a logic bench case fail, and the clean copy passes both |
 
 `make logic` runs the lint, the synthesis check, `logic-check` (the reset test and the logic bench) and then the four unit tests. Every recipe keeps the test's exit status through its output filter, so a failing test fails the target. The unit tests print `failures = N`, and each exits with status 1 on any failure.
 
@@ -269,7 +271,7 @@ tb/logic_bench.sv wires scarlo_core to scarlo_analog_model (model/) at the typic
 
 | Case | Checks |
 | --- | --- |
-| lock_28_8, lock_29_4, lock_29_92 | cold start: lock within 40 us of reset, cal_fail low, no loss of lock outside tracking, frequency within 50 kHz of N x 125 MHz, tune inside 100 to 924, trimmed gain within 5% of the model's own slope, no saturated run over 2 cycles in tracking |
+| lock_28_8, lock_29_4, lock_29_92 | cold start: lock within 40 us of reset, cal_fail low, no loss of lock outside tracking, frequency within 50 kHz of N x 125 MHz, tune inside 100 to 924, trimmed gain within 5% of the model's slope about the tracking code, no saturated run over 2 cycles in tracking, and the trim checks below |
 | search_phase_a, search_phase_b | the same at N = 29.023 at two count phases: the second has every band 7.1 MHz (half a count) faster, which moves each count against its window (the oscillator's start phase, seeds 2 and 3, moves it by only 3%) |
 | failed_search | every band 300 MHz fast: cal_fail set, lock never asserted, loop held open, state FAILED |
 | div_clk_stopped | cal_fail from the div_clk timeout, lock never asserted |
@@ -281,11 +283,21 @@ tb/logic_bench.sv wires scarlo_core to scarlo_analog_model (model/) at the typic
 | refused_30_8 | N = 30.8 applied in lock is refused and flagged, the channel and lock stay |
 | integer_from_fraction | N = 29 applied from 28.9 locks with modulus 29 on 2000 divider cycles in a row |
 | closed_after_reset | a core with CONTROL_RESET = 0x19 and presets: divider released on edge 2 with the products ready, lock within 10 us, band kept |
+| refused_29_95 | 29.95 and 28.75 (N_int allowed, fraction out of range) applied in lock are refused, the channel and lock stay |
+| chirp_refused_29_9 | in lock at 29.9, step 859 and length 6250 taken with the shape off, the CHIRP_MODE write that starts the sawtooth refused and flagged, no chirp start, no lock lost and moduli within 27 to 31 for 8000 cycles |
+| chirp_apply_refused | with a chirp from 29.5 programmed, 29.9 refused, then with the step made -859, 28.95 refused, lock and moduli kept |
+| chirp_triangle, chirp_down | two triangles from 29.3 and two downward sawtooth chirps from 29.6 (step -859), each reaching its full 0.32 of N: lock and band held, at most 2 saturated cycles in a row, moduli within 27 to 31 |
+| channel_write_in_chirp | 29.5 applied halfway up a running chirp from 29.2: search restarted, ramp stopped before the search, lock at the new channel calibrated at its chirp centre, chirps again from there |
+| lone_saturated_codes | 1, 2 and 3 saturated codes in a row forced on code during the acquisition and trim waits never restart them, a run of four does, lock within 40 us |
+| saturated_in_calibration | 20 saturated codes in a row during the acquisition's wait: loss of lock never fires in calibration, lock within 40 us |
+| failed_search_hole | bands 0 to 17 moved 100 MHz down and 18 to 31 up, so 29.4 lies in a hole: the search ends inside the range (band 17, about 7.5 counts off), cal_fail set, lock never asserted, loop held open |
 
-In the last run of `make -s logic-bench` every one of the 17 cases passed, in about 1 CPU minute.
+Every case that locks from a cold start also checks the gain trim against the model and against the RTL's own arithmetic. The trim's ratio K_nominal / K_measured x 1024 must lie within 1% of the ratio that the model's curve (with the tuning DAC's transfer error) gives between the two trim points, and TRIMMED_GAIN within 1% of that ratio times N / 29.4. TRIMMED_GAIN must also equal the ratio word times channel x 35666 / 2^29, shifted down by 15, exactly as the sequencer forms it, and lie within 1.5 LSB below the ratio times N / 29.4 in real numbers. Without the N / 29.4 factor (tests/faults/logic-trim-without-n-factor.patch) every such case away from N = 29.4 fails, lock_28_8 and lock_29_92 among them, because the factor moves the gain by 2.1% at the ends of the range. The trim errors in the last run were -0.38% to +0.29%.
+
+In the last run of `make -s logic-bench` every one of the 26 cases passed, in about 1 CPU minute.
 
 ## Open items
 
 - The zero-mean dither breaks up the pattern of a fraction of k/256 much more slowly than the biased one after a restart, so the biased dither stays (see the MASH section). tb/mash_test.sv does not restart between fractions, so a restart case with a bound on the periodic share is still to be added.
-- The logic has not been through the OpenROAD flow yet. The widest single-cycle paths of the sequencer are the count comparison (a 40-bit subtraction after a 10 x 5-bit product) and the trim's 36-bit difference. Both change only at the end of a count or an average, so they can be registered in stages if the flow shows negative slack. Yosys maps the whole logic to about 15200 generic cells.
+- The logic has not been through the OpenROAD flow yet. The widest single-cycle paths of the sequencer are the count comparison (a 40-bit subtraction after a 10 x 5-bit product) and the trim's 36-bit difference. Both change only at the end of a count or an average, so they can be registered in stages if the flow shows negative slack. Yosys maps the whole logic to about 16900 generic cells. About 1800 of them are the chirp span check's 16 x 17 multiplier in the register block, which changes only on register writes and so can be a multicycle path, or can be folded into a shift-and-add multiplier if the register port holds off for 17 cycles after a chirp or channel write.
 - The last partial step of a sawtooth return gets no feed-forward, which leaves up to one return step's code change (about 0.3 codes) for the loop to remove.
