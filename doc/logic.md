@@ -296,6 +296,25 @@ Every case that locks from a cold start also checks the gain trim against the mo
 
 In the last run of `make -s logic-bench` every one of the 26 cases passed, in about 1 CPU minute.
 
+### Planted bugs
+
+Each patch in tests/faults is applied to a scratch copy of rtl/ and tb/. `make logic-faults` runs the unit tests and the reset test on it, then the logic bench's cases in name order, and stops at the first failure. The last run gave:
+
+| Patch | Bug | First caught by |
+| --- | --- | --- |
+| logic-apply-writes-control | an apply also writes the other CONTROL bits | reset test |
+| logic-chirp-span-upper-only | only the upper end of a chirp is checked | reset test |
+| logic-lock-window-minus-2 | lock window widened to -2 units | lock detector test |
+| logic-loss-after-8 | loss of lock after 8 saturated codes | lock detector test |
+| logic-loss-positive-only | loss of lock on positive saturation only | lock detector test |
+| logic-mash-carry-undelayed | first-stage carry not delayed | MASH test |
+| logic-mash-integer-undelayed | integer part not delayed | MASH test |
+| logic-mash-no-dither | no LFSR dither | MASH test |
+| logic-settle-restart-on-lone-code | waits restart on every saturated code | logic bench, lone_saturated_codes |
+| logic-trim-without-n-factor | trimmed gain without N / 29.4 | logic bench, channel_write_in_chirp (first case away from N = 29.4) |
+
+The sign-off fault fault_logic.patch (loss of lock armed whenever the filter runs) is not run by this target. With it applied, 21 of the 26 bench cases fail. saturated_in_calibration fails on its own check, loss of lock in calibration, and the others because lock rises during calibration and the trim is read before it has finished.
+
 ## Open items
 
 - The zero-mean dither breaks up the pattern of a fraction of k/256 much more slowly than the biased one after a restart, so the biased dither stays (see the MASH section). tb/mash_test.sv does not restart between fractions, so a restart case with a bound on the periodic share is still to be added.
