@@ -6,11 +6,11 @@
 * point moves by only about 0.1 ps for each ps of input edge, against 0.2 to 0.35 ps for a balanced
 * inverter. ref_clk and div still need similar edges (see ref_buffer).
 Xrip1 refs ref vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ minimum PMOS, only resets between rising edges
-Xrin1 refs ref vss vss sg13_lv_nmos w=6u l=0.13u ng=2 m=1 ad=1.02p as=2.04p pd=0.68u ps=7.36u $ fast pull-down on the rising edge, about 8 fF on the pin
+Xrin1 refs ref vss vss sg13_lv_nmos w=6u l=0.13u ng=2 m=1 as=2.04p ad=1.14p ps=13.36u pd=6.76u $ fast pull-down on the rising edge, about 8 fF on the pin
 Xrip2 refi refs vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 m=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u $ drives the clock inverter and the AOI, about 7 fF
 Xrin2 refi refs vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ second stage
 Xdip1 divs div vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ same as the reference side
-Xdin1 divs div vss vss sg13_lv_nmos w=6u l=0.13u ng=2 m=1 ad=1.02p as=2.04p pd=0.68u ps=7.36u $ same as the reference side
+Xdin1 divs div vss vss sg13_lv_nmos w=6u l=0.13u ng=2 m=1 as=2.04p ad=1.14p ps=13.36u pd=6.76u $ same as the reference side
 Xdip2 divi divs vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 m=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u $ same as the reference side
 Xdin2 divi divs vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ same as the reference side
 
@@ -37,8 +37,8 @@ Xrqn1 rq reset vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1 ad=0.68p as=0.68p pd=4
 Xrqn2 rq ry vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ NOR q pull-down
 Xrb1p rqb rq vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 m=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u $ output buffer first stage, fanout about 3
 Xrb1n rqb rq vss vss sg13_lv_nmos w=0.75u l=0.13u ng=1 m=1 ad=0.255p as=0.255p pd=2.18u ps=2.18u $ output buffer first stage
-Xrb2p up rqb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 m=1 ad=0.68p as=1.36p pd=0.68u ps=5.36u $ drives the 320 uA steering pair, about 40 fF
-Xrb2n up rqb vss vss sg13_lv_nmos w=2u l=0.13u ng=2 m=1 ad=0.34p as=0.68p pd=0.68u ps=3.36u $ drives the 320 uA steering pair
+Xrb2p up rqb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 m=1 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ drives the 320 uA steering pair, about 40 fF
+Xrb2n up rqb vss vss sg13_lv_nmos w=2u l=0.13u ng=2 m=1 as=0.68p ad=0.38p ps=5.36u pd=2.76u $ drives the 320 uA steering pair
 
 * divider side
 Xdinvp divb divi vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ clock inverter, 2x PMOS for equal edges
@@ -63,8 +63,8 @@ Xdqn1 dq reset vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1 ad=0.68p as=0.68p pd=4
 Xdqn2 dq dy vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ NOR q pull-down
 Xdb1p dqb dq vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 m=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u $ output buffer first stage, fanout about 3
 Xdb1n dqb dq vss vss sg13_lv_nmos w=0.75u l=0.13u ng=1 m=1 ad=0.255p as=0.255p pd=2.18u ps=2.18u $ output buffer first stage
-Xdb2p dn dqb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 m=1 ad=0.68p as=1.36p pd=0.68u ps=5.36u $ drives the 320 uA steering pair, about 40 fF
-Xdb2n dn dqb vss vss sg13_lv_nmos w=2u l=0.13u ng=2 m=1 ad=0.34p as=0.68p pd=0.68u ps=3.36u $ drives the 320 uA steering pair
+Xdb2p dn dqb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 m=1 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ drives the 320 uA steering pair, about 40 fF
+Xdb2n dn dqb vss vss sg13_lv_nmos w=2u l=0.13u ng=2 m=1 as=0.68p ad=0.38p ps=5.36u pd=2.76u $ drives the 320 uA steering pair
 
 * coincidence detect
 * Two stacks with the inputs in swapped order keep both sides' loads and delays equal
@@ -78,8 +78,8 @@ Xann4 an2 rq vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ad=0.17p as=0.17p pd=1
 * external clear
 Xxip rstb rst vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ rst inverter
 Xxin rstb rst vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ rst inverter
-Xrsp1 reset both vdd vdd sg13_lv_pmos w=6u l=0.13u ng=4 m=1 ad=1.02p as=1.53p pd=1.36u ps=4.42u $ reset NAND, its rising edge on eight NOR gates (about 20 fF) sets the overlap
-Xrsp2 reset rstb vdd vdd sg13_lv_pmos w=6u l=0.13u ng=4 m=1 ad=1.02p as=1.53p pd=1.36u ps=4.42u $ reset NAND
+Xrsp1 reset both vdd vdd sg13_lv_pmos w=6u l=0.13u ng=4 m=1 as=1.59p ad=1.14p ps=11.12u pd=7.52u $ reset NAND, its rising edge on eight NOR gates (about 20 fF) sets the overlap
+Xrsp2 reset rstb vdd vdd sg13_lv_pmos w=6u l=0.13u ng=4 m=1 as=1.59p ad=1.14p ps=11.12u pd=7.52u $ reset NAND
 Xrsn1 reset both rs1 vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ reset NAND series pair
 Xrsn2 rs1 rstb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ reset NAND series pair
 

@@ -8,10 +8,10 @@ Xcin clkb clk vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 ad=0.34p as=0.34p pd=2.
 * StrongARM core
 * The left side carries in_p and ref_n, so it wins when (in_p - in_n) exceeds (ref_p - ref_n)
 Xtail tail clkb vss vss sg13_lv_nmos w=3u l=0.13u ng=1 m=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u $ evaluation tail
-Xina dl in_p tail vss sg13_lv_nmos w=2u l=0.13u ng=2 m=1 ad=0.34p as=0.68p pd=0.68u ps=3.36u $ input pair, about 3 fF a gate on the integrator
-Xrfa dl ref_n tail vss sg13_lv_nmos w=2u l=0.13u ng=2 m=1 ad=0.34p as=0.68p pd=0.68u ps=3.36u $ threshold pair, equal to the input pair
-Xinb dr in_n tail vss sg13_lv_nmos w=2u l=0.13u ng=2 m=1 ad=0.34p as=0.68p pd=0.68u ps=3.36u $ input pair
-Xrfb dr ref_p tail vss sg13_lv_nmos w=2u l=0.13u ng=2 m=1 ad=0.34p as=0.68p pd=0.68u ps=3.36u $ threshold pair
+Xina dl in_p tail vss sg13_lv_nmos w=2u l=0.13u ng=2 m=1 as=0.68p ad=0.38p ps=5.36u pd=2.76u $ input pair, about 3 fF a gate on the integrator
+Xrfa dl ref_n tail vss sg13_lv_nmos w=2u l=0.13u ng=2 m=1 as=0.68p ad=0.38p ps=5.36u pd=2.76u $ threshold pair, equal to the input pair
+Xinb dr in_n tail vss sg13_lv_nmos w=2u l=0.13u ng=2 m=1 as=0.68p ad=0.38p ps=5.36u pd=2.76u $ input pair
+Xrfb dr ref_p tail vss sg13_lv_nmos w=2u l=0.13u ng=2 m=1 as=0.68p ad=0.38p ps=5.36u pd=2.76u $ threshold pair
 Xnl ol or dl vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ cross-coupled NMOS
 Xnr or ol dr vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ cross-coupled NMOS
 Xpl ol or vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ cross-coupled PMOS

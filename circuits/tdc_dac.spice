@@ -2,7 +2,7 @@
 .subckt tdc_dac q6 q5 q4 q3 q2 q1 q0 out_p out_n ibias vdd vss
 
 * bias mirror, 2 uA units
-Xbd ibias ibias vss vss sg13_lv_nmos w=25u l=2u ng=25 m=1 ad=4.42p as=4.42p pd=9.84u ps=9.84u $ diode, 25 units of 2 uA, about 0.45 V
+Xbd ibias ibias vss vss sg13_lv_nmos w=25u l=2u ng=25 m=1 as=4.9p ad=4.9p ps=35.8u pd=35.8u $ diode, 25 units of 2 uA, about 0.45 V
 
 * unit 6
 Xsrc6 t6 ibias vss vss sg13_lv_nmos w=1u l=2u ng=1 m=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ 2 uA, same unit as the diode, long channel for matching

@@ -2,13 +2,13 @@
 .subckt tdc_integrator up dn rst dac_p dac_n out_p out_n ibias vdd vss
 
 * bias mirror, 10 uA units
-Xbd ibias ibias vss vss sg13_lv_nmos w=12.5u l=1u ng=5 m=1 ad=2.55p as=2.55p pd=4.54u ps=4.54u $ diode, five 10 uA units, about 0.45 V
-Xtup tail_up ibias vss vss sg13_lv_nmos w=80u l=1u ng=32 m=1 ad=13.6p as=14.45p pd=10.88u ps=16.56u $ 320 uA up source, 32 units
-Xtdn tail_dn ibias vss vss sg13_lv_nmos w=80u l=1u ng=32 m=1 ad=13.6p as=14.45p pd=10.88u ps=16.56u $ 320 uA down source, 32 units
-Xttail tail1 ibias vss vss sg13_lv_nmos w=50u l=1u ng=20 m=1 ad=8.5p as=9.35p pd=6.8u ps=12.48u $ 200 uA first-stage tail, 20 units
-Xtl2p out_p ibias vss vss sg13_lv_nmos w=37.5u l=1u ng=15 m=1 ad=6.8p as=6.8p pd=7.94u ps=7.94u $ 150 uA second-stage load, 15 units
-Xtl2n out_n ibias vss vss sg13_lv_nmos w=37.5u l=1u ng=15 m=1 ad=6.8p as=6.8p pd=7.94u ps=7.94u $ 150 uA second-stage load, 15 units
-Xtcm tail_cm ibias vss vss sg13_lv_nmos w=5u l=1u ng=2 m=1 ad=0.85p as=1.7p pd=0.68u ps=6.36u $ 20 uA common-mode amplifier tail, 2 units
+Xbd ibias ibias vss vss sg13_lv_nmos w=12.5u l=1u ng=5 m=1 as=2.75p ad=2.75p ps=17.2u pd=17.2u $ diode, five 10 uA units, about 0.45 V
+Xtup tail_up ibias vss vss sg13_lv_nmos w=80u l=1u ng=32 m=1 as=15.95p ad=15.2p ps=97.76u pd=92.16u $ 320 uA up source, 32 units
+Xtdn tail_dn ibias vss vss sg13_lv_nmos w=80u l=1u ng=32 m=1 as=15.95p ad=15.2p ps=97.76u pd=92.16u $ 320 uA down source, 32 units
+Xttail tail1 ibias vss vss sg13_lv_nmos w=50u l=1u ng=20 m=1 as=10.25p ad=9.5p ps=63.2u pd=57.6u $ 200 uA first-stage tail, 20 units
+Xtl2p out_p ibias vss vss sg13_lv_nmos w=37.5u l=1u ng=15 m=1 as=7.5p ad=7.5p ps=46u pd=46u $ 150 uA second-stage load, 15 units
+Xtl2n out_n ibias vss vss sg13_lv_nmos w=37.5u l=1u ng=15 m=1 as=7.5p ad=7.5p ps=46u pd=46u $ 150 uA second-stage load, 15 units
+Xtcm tail_cm ibias vss vss sg13_lv_nmos w=5u l=1u ng=2 m=1 as=1.7p ad=0.95p ps=11.36u pd=5.76u $ 20 uA common-mode amplifier tail, 2 units
 Xtin tail_in ibias vss vss sg13_lv_nmos w=2.5u l=1u ng=1 m=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u $ 10 uA input common-mode amplifier tail, 1 unit
 
 * up and down steering
@@ -17,21 +17,21 @@ Xiup upb up vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1 ad=0.68p as=0.68p pd=4.68
 Xiun upb up vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ complement for the dump switch
 Xidp dnb dn vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ complement for the dump switch
 Xidn dnb dn vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ complement for the dump switch
-Xsup dac_p up tail_up vss sg13_lv_nmos w=8u l=0.13u ng=2 m=1 ad=1.36p as=2.72p pd=0.68u ps=9.36u $ 320 uA switch, about 0.1 V drop when on
-Xsud vdd upb tail_up vss sg13_lv_nmos w=8u l=0.13u ng=2 m=1 ad=1.36p as=2.72p pd=0.68u ps=9.36u $ dump switch, same size for an equal source node
-Xsdn dac_n dn tail_dn vss sg13_lv_nmos w=8u l=0.13u ng=2 m=1 ad=1.36p as=2.72p pd=0.68u ps=9.36u $ 320 uA switch
-Xsdd vdd dnb tail_dn vss sg13_lv_nmos w=8u l=0.13u ng=2 m=1 ad=1.36p as=2.72p pd=0.68u ps=9.36u $ dump switch
+Xsup dac_p up tail_up vss sg13_lv_nmos w=8u l=0.13u ng=2 m=1 as=2.72p ad=1.52p ps=17.36u pd=8.76u $ 320 uA switch, about 0.1 V drop when on
+Xsud vdd upb tail_up vss sg13_lv_nmos w=8u l=0.13u ng=2 m=1 as=2.72p ad=1.52p ps=17.36u pd=8.76u $ dump switch, same size for an equal source node
+Xsdn dac_n dn tail_dn vss sg13_lv_nmos w=8u l=0.13u ng=2 m=1 as=2.72p ad=1.52p ps=17.36u pd=8.76u $ 320 uA switch
+Xsdd vdd dnb tail_dn vss sg13_lv_nmos w=8u l=0.13u ng=2 m=1 as=2.72p ad=1.52p ps=17.36u pd=8.76u $ dump switch
 
 * first stage
-Xin1 o1n dac_p tail1 vss sg13_lv_nmos w=16u l=0.25u ng=4 m=1 ad=2.72p as=4.08p pd=1.36u ps=10.04u $ input pair, 100 uA each, gm about 1.5 mS
-Xin2 o1p dac_n tail1 vss sg13_lv_nmos w=16u l=0.25u ng=4 m=1 ad=2.72p as=4.08p pd=1.36u ps=10.04u $ input pair
-Xld1 o1n pcm vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2 m=1 ad=1.36p as=2.72p pd=0.68u ps=9.36u $ 100 uA load, set by the common-mode loop
-Xld2 o1p pcm vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2 m=1 ad=1.36p as=2.72p pd=0.68u ps=9.36u $ 100 uA load
+Xin1 o1n dac_p tail1 vss sg13_lv_nmos w=16u l=0.25u ng=4 m=1 as=4.24p ad=3.04p ps=26.12u pd=17.52u $ input pair, 100 uA each, gm about 1.5 mS
+Xin2 o1p dac_n tail1 vss sg13_lv_nmos w=16u l=0.25u ng=4 m=1 as=4.24p ad=3.04p ps=26.12u pd=17.52u $ input pair
+Xld1 o1n pcm vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2 m=1 as=2.72p ad=1.52p ps=17.36u pd=8.76u $ 100 uA load, set by the common-mode loop
+Xld2 o1p pcm vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2 m=1 as=2.72p ad=1.52p ps=17.36u pd=8.76u $ 100 uA load
 
 * second stage
-Xop2 out_p o1p vdd vdd sg13_lv_pmos w=24u l=0.25u ng=4 m=1 ad=4.08p as=6.12p pd=1.36u ps=14.04u $ 150 uA idle, sources the 320 uA pulse current
-Xon2 out_n o1n vdd vdd sg13_lv_pmos w=24u l=0.25u ng=4 m=1 ad=4.08p as=6.12p pd=1.36u ps=14.04u $ 150 uA idle
-XRzp o1p zp vss rppd w=1u l=2u $ nulling resistor, about 1 kohm
+Xop2 out_p o1p vdd vdd sg13_lv_pmos w=24u l=0.25u ng=4 m=1 as=6.36p ad=4.56p ps=38.12u pd=25.52u $ 150 uA idle, sources the 320 uA pulse current
+Xon2 out_n o1n vdd vdd sg13_lv_pmos w=24u l=0.25u ng=4 m=1 as=6.36p ad=4.56p ps=38.12u pd=25.52u $ 150 uA idle
+XRzp o1p zp vss rppd w=1u l=2u $ 580 ohm, a little under 1/gm of the second stage (about 0.74 kohm), so the right-half-plane zero sits near 2.6 GHz
 XCcp zp out_p cap_cmim w=16u l=16u $ Miller capacitor, about 0.4 pF
 XRzn o1n zn vss rppd w=1u l=2u $ nulling resistor
 XCcn zn out_n cap_cmim w=16u l=16u $ Miller capacitor
@@ -64,8 +64,8 @@ XRin dac_n icm vss rhigh w=0.5u l=20u $ sense
 Xci1 vdd icm tail_in vss sg13_lv_nmos w=2u l=0.5u ng=1 m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ input common-mode pair, 5 uA each
 Xci2 pin ref_in tail_in vss sg13_lv_nmos w=2u l=0.5u ng=1 m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ input common-mode pair
 Xcid pin pin vdd vdd sg13_lv_pmos w=4u l=1u ng=1 m=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ injector diode, 5 uA, wide so the pair below keeps its drain headroom
-Xcip dac_p pin vdd vdd sg13_lv_pmos w=16u l=1u ng=4 m=1 ad=2.72p as=4.08p pd=1.36u ps=10.04u $ injector, 20 uA nominal, range 0 to 40 uA
-Xcin dac_n pin vdd vdd sg13_lv_pmos w=16u l=1u ng=4 m=1 ad=2.72p as=4.08p pd=1.36u ps=10.04u $ injector
+Xcip dac_p pin vdd vdd sg13_lv_pmos w=16u l=1u ng=4 m=1 as=4.24p ad=3.04p ps=26.12u pd=17.52u $ injector, 20 uA nominal, range 0 to 40 uA
+Xcin dac_n pin vdd vdd sg13_lv_pmos w=16u l=1u ng=4 m=1 as=4.24p ad=3.04p ps=26.12u pd=17.52u $ injector
 
 * overload clamp
 * Beyond about 0.45 V of differential output the PMOS on the high side conducts, and two mirrors
@@ -74,12 +74,12 @@ Xcin dac_n pin vdd vdd sg13_lv_pmos w=16u l=1u ng=4 m=1 ad=2.72p as=4.08p pd=1.3
 * source are the two outputs, so the clamp needs no bias and is deep in subthreshold over the linear
 * range (about 0.18 V differential). A higher mirror ratio overshoots: at 2:1 and the fast corner a
 * 1.2 ns error read as code 3 instead of 0.
-Xkp kp out_n out_p out_p sg13_lv_pmos w=8u l=0.13u ng=2 m=1 ad=1.36p as=2.72p pd=0.68u ps=9.36u $ senses out_p above out_n, own well on its source
+Xkp kp out_n out_p out_p sg13_lv_pmos w=8u l=0.13u ng=2 m=1 as=2.72p ad=1.52p ps=17.36u pd=8.76u $ senses out_p above out_n, own well on its source
 Xkpd kp kp vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ NMOS diode
 Xkpm kpp kp vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ one to one into the PMOS diode
 Xkpp kpp kpp vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ PMOS diode
 Xkps dac_p kpp vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ one to one into the virtual ground on the same side
-Xkn kn out_p out_n out_n sg13_lv_pmos w=8u l=0.13u ng=2 m=1 ad=1.36p as=2.72p pd=0.68u ps=9.36u $ senses out_n above out_p
+Xkn kn out_p out_n out_n sg13_lv_pmos w=8u l=0.13u ng=2 m=1 as=2.72p ad=1.52p ps=17.36u pd=8.76u $ senses out_n above out_p
 Xknd kn kn vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ NMOS diode
 Xknm knp kn vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ one to one
 Xknp knp knp vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ PMOS diode
