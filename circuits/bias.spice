@@ -47,7 +47,7 @@ XMst pg su vss vss sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.6
 XMout vraw pg vdd vdd sg13_lv_pmos w=80u l=2u ng=20 as=16.4p ad=15.2p ps=96.2u pd=87.6u $ 100 uA into R2, low source impedance for the reset charge
 XR2 vraw vss vss rppd w=1u l=23.06u  $ 0.6 V at 100 uA
 XRf vraw vref vss rppd w=0.5u l=437.75u  $ filter, 225 kohm
-XCf vref vss cap_cmim w=81.6u l=81.6u  $ filter, 10 pF, pole near 70 kHz
+XCf vref vss cap_cmim w=57.7u l=57.7u m=2  $ filter, 10 pF in two units, pole near 70 kHz
 XMsw vraw rst vref vss sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u $ shorts XRf while rst is high
 cw_vref vref vss 10f
 
@@ -73,9 +73,9 @@ XRv1 vbias1 vbias0 vss rppd w=1u l=27.69u  $ 7.2 kohm, 0.12 step to vbias1
 XRv2 vbias2 vbias1 vss rppd w=1u l=55.38u  $ 14.4 kohm, 0.24 step to vbias2
 XRv3 vbias3 vbias2 vss rppd w=1u l=36.92u  $ 9.6 kohm, 0.16 step to vbias3
 XRv4 vdd vbias3 vss rppd w=1u l=35.77u  $ 9.3 kohm, top, 0.155 of vdd
-XCv3 vbias3 vss cap_cmim w=25u l=25u  $ 0.9 pF, a few MHz with the ladder
-XCv2 vbias2 vss cap_cmim w=25u l=25u  $ 0.9 pF, a few MHz with the ladder
-XCv1 vbias1 vss cap_cmim w=25u l=25u  $ 0.9 pF, a few MHz with the ladder
-XCv0 vbias0 vss cap_cmim w=25u l=25u  $ 0.9 pF, a few MHz with the ladder
+XCv3 vbias3 vss cap_cmim w=25u l=25u  $ 0.94 pF; with the ladder, vdd ripple is down 3 dB at 10 MHz here
+XCv2 vbias2 vss cap_cmim w=25u l=25u  $ 0.94 pF, 6 MHz here
+XCv1 vbias1 vss cap_cmim w=25u l=25u  $ 0.94 pF, 4.8 MHz here
+XCv0 vbias0 vss cap_cmim w=25u l=25u  $ 0.94 pF, 4.7 MHz here; nothing below that is filtered
 
 .ends bias

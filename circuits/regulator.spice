@@ -23,7 +23,7 @@ XMld1 ea1 ea1 vss vss sg13_hv_nmos w=5u l=0.7u ng=1 as=1.7p ad=1.7p ps=10.68u pd
 XMld2 eax ea1 vss vss sg13_hv_nmos w=5u l=0.7u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u $ matched to Mld1
 cw_tail_well tail vss 150f
 XRz eax lag vss rppd w=1u l=19.2u  $ lag zero, sets the mid-band gain
-XCz lag vss cap_cmim w=100u l=100u m=4  $ 60 pF, lag zero near 500 kHz
+XCz lag vss cap_cmim w=70.71u l=70.71u m=8  $ 60 pF in eight units under the 5625 um2 limit, lag zero near 500 kHz
 
 * gate driver and pass device
 * The pass gate is set by a 1:40 copy whose drain the servo holds at 1.5 V, so vdd18 ripple moves both
@@ -44,7 +44,7 @@ XMs2 vcas msense stail stail sg13_hv_pmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.
 cw_stail_well stail vss 50f
 XMsl1 s1 s1 vss vss sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ mirror load
 XMsl2 vcas s1 vss vss sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ matched to Msl1
-XCcas vcas vss cap_cmim w=80u l=80u  $ slows the servo well below 1 MHz
+XCcas vcas vss cap_cmim w=56.57u l=56.57u m=2  $ 9.6 pF in two units, slows the servo well below 1 MHz
 XMpass vreg gate vdd18 vdd18 sg13_hv_pmos w=12000u l=0.45u ng=240 as=2295p ad=2280p ps=12191.8u pd=12091.2u $ wide for a low Vdsat at 0.21 V headroom, about 25 mV dropout at 20 mA
 cw_gate gate vss 20f
 
@@ -57,7 +57,7 @@ XCff vreg fb_tap cap_cmim w=14u l=14u  $ 0.3 pF, phase lead near the 20 MHz cros
 cw_fb fb_tap vss 5f
 
 * output capacitor
-XCout vreg vss cap_cmim w=100u l=100u m=20  $ 300 pF, 200000 um2
+XCout vreg vss cap_cmim w=70.71u l=70.71u m=40  $ 300 pF, 40 units of 5000 um2
 cw_vreg vreg vss 20f
 
 * under-voltage comparator
