@@ -2,17 +2,17 @@
 .subckt cmos_to_cml in out_p out_n vreg vss
 
 * bias
-XRA vreg vth vss rppd w=0.5u l=26u $ 13.3 kohm, switching point vth near 0.92 V
-XRB vth nb vss rppd w=0.5u l=11u $ 5.7 kohm, 44 uA with RA
-XMB nb nb vss vss sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 44 uA diode
+XRA vreg vth vss rppd w=0.5u l=21u $ 11 kohm, switching point vth near 0.97 V
+XRB vth nb vss rppd w=0.5u l=23u $ 12 kohm, about 48 uA with RA
+XMB nb nb vss vss sg13_lv_nmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ wide diode, so the tail keeps its current with 0.14 V
 XCTH vth vss cap_cmim w=6u l=6u $ 54 fF keeps input kick off the threshold
 
 * current switch
-XMIN out_n in cs vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ steers the tail from a 1.2 V swing
-XMTH out_p vth cs vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ matched to the input switch
-XMT cs nb vss vss sg13_lv_nmos w=1u l=0.5u m=2 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 2:1 mirror, 73 to 84 uA tail
-XRLP vreg out_p vss rppd w=0.5u l=11u $ 5.7 kohm, 0.42 to 0.46 V swing at tt
-XRLN vreg out_n vss rppd w=0.5u l=11u $ 5.7 kohm, 0.42 to 0.46 V swing at tt
+XMIN out_n in cs vss sg13_hv_nmos w=20u l=0.45u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u $ thick oxide, its drain reaches vreg while the gate is at 0 V
+XMTH out_p vth cs vss sg13_hv_nmos w=20u l=0.45u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u $ matched to the input switch
+XMT cs nb vss vss sg13_lv_nmos w=8u l=0.5u m=2 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ 2:1 mirror, about 95 uA tail
+XRLP vreg out_p vss rppd w=0.5u l=11u $ 5.7 kohm, 0.45 to 0.51 V swing from slow to fast
+XRLN vreg out_n vss rppd w=0.5u l=11u $ 5.7 kohm, 0.45 to 0.51 V swing from slow to fast
 cw_out_p out_p vss 8f
 cw_out_n out_n vss 8f
 cw_cs cs vss 3f

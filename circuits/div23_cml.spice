@@ -10,32 +10,36 @@ XRCMC vcm vcm_lo vss rppd w=0.5u l=6.6u $ about 3.6 kohm, vcm_lo is the clock lo
 XCCM vcm vss cap_cmim w=10u l=10u $ 150 fF keeps clock kick-back off the bias
 XCCMH vcm_hi vss cap_cmim w=10u l=10u $ 150 fF, the clamp below draws only its charge
 XCCML vcm_lo vss cap_cmim w=10u l=10u $ 150 fF, the clamp below draws only its charge
-XMBREF vref ibias vss vss sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 1:1, 50 uA into the reference resistor
+XMBREF vref_low ibias vss vss sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 1:1, 50 uA into the reference resistor
+XMBREFC vref vref vref_low vss sg13_hv_nmos w=8u l=0.45u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u $ diode cascode, the mirror keeps about 0.4 V of the 1.3 V
 XRREF vreg vref vss rppd w=0.5u l=7.4u $ about 4 kohm, half the logic swing below vreg
 XCREF vref vss cap_cmim w=10u l=10u $ 150 fF holds the single-ended gate reference
 
 * hold gates
 * While hold is high, each latch stores its force level: a1 and out take force_q, a2 and mod_out
 * take force_mod, s takes force_s. A hold switch on one side of the latch takes the whole tail, so
-* the state is set whatever the clock does. One thin-oxide NAND on vdd and one thick-oxide inverter
-* on vreg make each switch gate, which swings the whole of vreg: 1.5 V against clock gates that peak
-* near 1.2 V. Every path has the same two stages, so the latches are released together.
+* the state is set whatever the clock does. The switches are HBTs whose bases swing the whole of
+* vreg. Their emitters sit on the tail one Vbe below vreg, above the clocked pairs' emitters, so
+* the clocked side is starved. A thin-oxide switch there had 1.5 V from gate to drain when off, and
+* a thick-oxide one needed about ten times the width to win against the clock. One thin-oxide NAND
+* on vdd and one thick-oxide inverter on vreg drive each base. Every path has the same two stages,
+* so the latches are released together.
 XIqN q_b force_q vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ static
 XIqP q_b force_q vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ static
 XGq_setN1 q_set_x hold q_set_n vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ two-high, assert edge, not timed
 XGq_setN2 q_set_n force_q vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ two-high, assert edge, not timed
 XGq_setP1 q_set_x hold vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ release edge into the thick-oxide gate
 XGq_setP2 q_set_x force_q vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ static
-XGq_setON hold_q_set q_set_x vss vss sg13_hv_nmos w=6u l=0.45u $ release edge into up to three switch gates, 30 fF
-XGq_setOP hold_q_set q_set_x vreg vreg sg13_hv_pmos w=2u l=0.45u $ assert edge; a vdd-level gate leaves it 0.3 V from on
+XGq_setON hold_q_set q_set_x vss vss sg13_hv_nmos w=6u l=0.45u as=2.04p ad=2.04p ps=12.68u pd=12.68u $ release edge into up to three switch bases
+XGq_setOP hold_q_set q_set_x vreg vreg sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ assert edge; a vdd-level gate leaves it 0.3 V from on
 cw_q_set_x q_set_x vss 2f
 cw_hold_q_set hold_q_set vss 5f
 XGq_clearN1 q_clear_x hold q_clear_n vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ two-high, assert edge, not timed
 XGq_clearN2 q_clear_n q_b vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ two-high, assert edge, not timed
 XGq_clearP1 q_clear_x hold vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ release edge into the thick-oxide gate
 XGq_clearP2 q_clear_x q_b vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ static
-XGq_clearON hold_q_clear q_clear_x vss vss sg13_hv_nmos w=6u l=0.45u $ release edge into up to three switch gates, 30 fF
-XGq_clearOP hold_q_clear q_clear_x vreg vreg sg13_hv_pmos w=2u l=0.45u $ assert edge; a vdd-level gate leaves it 0.3 V from on
+XGq_clearON hold_q_clear q_clear_x vss vss sg13_hv_nmos w=6u l=0.45u as=2.04p ad=2.04p ps=12.68u pd=12.68u $ release edge into up to three switch bases
+XGq_clearOP hold_q_clear q_clear_x vreg vreg sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ assert edge; a vdd-level gate leaves it 0.3 V from on
 cw_q_clear_x q_clear_x vss 2f
 cw_hold_q_clear hold_q_clear vss 5f
 XImodN mod_b force_mod vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ static
@@ -44,16 +48,16 @@ XGmod_setN1 mod_set_x hold mod_set_n vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0
 XGmod_setN2 mod_set_n force_mod vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ two-high, assert edge, not timed
 XGmod_setP1 mod_set_x hold vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ release edge into the thick-oxide gate
 XGmod_setP2 mod_set_x force_mod vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ static
-XGmod_setON hold_mod_set mod_set_x vss vss sg13_hv_nmos w=6u l=0.45u $ release edge into up to three switch gates, 30 fF
-XGmod_setOP hold_mod_set mod_set_x vreg vreg sg13_hv_pmos w=2u l=0.45u $ assert edge; a vdd-level gate leaves it 0.3 V from on
+XGmod_setON hold_mod_set mod_set_x vss vss sg13_hv_nmos w=6u l=0.45u as=2.04p ad=2.04p ps=12.68u pd=12.68u $ release edge into up to three switch bases
+XGmod_setOP hold_mod_set mod_set_x vreg vreg sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ assert edge; a vdd-level gate leaves it 0.3 V from on
 cw_mod_set_x mod_set_x vss 2f
 cw_hold_mod_set hold_mod_set vss 5f
 XGmod_clearN1 mod_clear_x hold mod_clear_n vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ two-high, assert edge, not timed
 XGmod_clearN2 mod_clear_n mod_b vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ two-high, assert edge, not timed
 XGmod_clearP1 mod_clear_x hold vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ release edge into the thick-oxide gate
 XGmod_clearP2 mod_clear_x mod_b vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ static
-XGmod_clearON hold_mod_clear mod_clear_x vss vss sg13_hv_nmos w=6u l=0.45u $ release edge into up to three switch gates, 30 fF
-XGmod_clearOP hold_mod_clear mod_clear_x vreg vreg sg13_hv_pmos w=2u l=0.45u $ assert edge; a vdd-level gate leaves it 0.3 V from on
+XGmod_clearON hold_mod_clear mod_clear_x vss vss sg13_hv_nmos w=6u l=0.45u as=2.04p ad=2.04p ps=12.68u pd=12.68u $ release edge into up to three switch bases
+XGmod_clearOP hold_mod_clear mod_clear_x vreg vreg sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ assert edge; a vdd-level gate leaves it 0.3 V from on
 cw_mod_clear_x mod_clear_x vss 2f
 cw_hold_mod_clear hold_mod_clear vss 5f
 XIsN s_b force_s vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ static
@@ -62,16 +66,16 @@ XGs_setN1 s_set_x hold s_set_n vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p p
 XGs_setN2 s_set_n force_s vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ two-high, assert edge, not timed
 XGs_setP1 s_set_x hold vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ release edge into the thick-oxide gate
 XGs_setP2 s_set_x force_s vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ static
-XGs_setON hold_s_set s_set_x vss vss sg13_hv_nmos w=6u l=0.45u $ release edge into up to three switch gates, 30 fF
-XGs_setOP hold_s_set s_set_x vreg vreg sg13_hv_pmos w=2u l=0.45u $ assert edge; a vdd-level gate leaves it 0.3 V from on
+XGs_setON hold_s_set s_set_x vss vss sg13_hv_nmos w=6u l=0.45u as=2.04p ad=2.04p ps=12.68u pd=12.68u $ release edge into up to three switch bases
+XGs_setOP hold_s_set s_set_x vreg vreg sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ assert edge; a vdd-level gate leaves it 0.3 V from on
 cw_s_set_x s_set_x vss 2f
 cw_hold_s_set hold_s_set vss 5f
 XGs_clearN1 s_clear_x hold s_clear_n vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ two-high, assert edge, not timed
 XGs_clearN2 s_clear_n s_b vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ two-high, assert edge, not timed
 XGs_clearP1 s_clear_x hold vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ release edge into the thick-oxide gate
 XGs_clearP2 s_clear_x s_b vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ static
-XGs_clearON hold_s_clear s_clear_x vss vss sg13_hv_nmos w=6u l=0.45u $ release edge into up to three switch gates, 30 fF
-XGs_clearOP hold_s_clear s_clear_x vreg vreg sg13_hv_pmos w=2u l=0.45u $ assert edge; a vdd-level gate leaves it 0.3 V from on
+XGs_clearON hold_s_clear s_clear_x vss vss sg13_hv_nmos w=6u l=0.45u as=2.04p ad=2.04p ps=12.68u pd=12.68u $ release edge into up to three switch bases
+XGs_clearOP hold_s_clear s_clear_x vreg vreg sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ assert edge; a vdd-level gate leaves it 0.3 V from on
 cw_s_clear_x s_clear_x vss 2f
 cw_hold_s_clear hold_s_clear vss 5f
 
@@ -114,8 +118,8 @@ XMLA1S LA1_t ibias vss vss sg13_lv_nmos w=2u l=0.5u m=8 as=0.68p ad=0.68p ps=4.6
 cw_a1n a1n vss 5f
 cw_a1 a1 vss 5f
 * while held, a1 = force_q
-XKA1S a1n hold_q_set LA1_t vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ takes the tail with 0.3 V more gate than the clock
-XKA1C a1 hold_q_clear LA1_t vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ takes the tail with 0.3 V more gate than the clock
+XKA1S a1n hold_q_set LA1_t vss npn13G2 Nx=1 $ base at vreg takes the tail from the clocked pairs
+XKA1C a1 hold_q_clear LA1_t vss npn13G2 Nx=1 $ base at vreg takes the tail from the clocked pairs
 
 * prescaler slave, open while clk is high
 XRLB1X vreg out_n vss rppd w=1u l=3.9u $ 1 kohm, 0.4 V swing at 0.4 mA
@@ -130,8 +134,8 @@ XMLB1S LB1_t ibias vss vss sg13_lv_nmos w=2u l=0.5u m=8 as=0.68p ad=0.68p ps=4.6
 cw_out_n out_n vss 10f
 cw_out_p out_p vss 10f
 * while held, out = force_q
-XKB1S out_n hold_q_set LB1_t vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ takes the tail with 0.3 V more gate than the clock
-XKB1C out_p hold_q_clear LB1_t vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ takes the tail with 0.3 V more gate than the clock
+XKB1S out_n hold_q_set LB1_t vss npn13G2 Nx=1 $ base at vreg takes the tail from the clocked pairs
+XKB1C out_p hold_q_clear LB1_t vss npn13G2 Nx=1 $ base at vreg takes the tail from the clocked pairs
 
 * end-of-cycle master, open while clk is low: mod_in and not q
 XRLA2X vreg a2 vss rppd w=1u l=3.9u $ 1 kohm, 0.4 V swing at 0.4 mA
@@ -147,8 +151,8 @@ XMLA2S LA2_t ibias vss vss sg13_lv_nmos w=2u l=0.5u m=8 as=0.68p ad=0.68p ps=4.6
 cw_a2 a2 vss 5f
 cw_a2n a2n vss 5f
 * while held, a2 = force_mod
-XKA2S a2n hold_mod_set LA2_t vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ takes the tail with 0.3 V more gate than the clock
-XKA2C a2 hold_mod_clear LA2_t vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ takes the tail with 0.3 V more gate than the clock
+XKA2S a2n hold_mod_set LA2_t vss npn13G2 Nx=1 $ base at vreg takes the tail from the clocked pairs
+XKA2C a2 hold_mod_clear LA2_t vss npn13G2 Nx=1 $ base at vreg takes the tail from the clocked pairs
 
 * end-of-cycle slave, drives mod_out
 XRLB2X vreg mod_out_n vss rppd w=1u l=3.9u $ 1 kohm, 0.4 V swing at 0.4 mA
@@ -163,8 +167,8 @@ XMLB2S LB2_t ibias vss vss sg13_lv_nmos w=2u l=0.5u m=8 as=0.68p ad=0.68p ps=4.6
 cw_mod_out_n mod_out_n vss 10f
 cw_mod_out_p mod_out_p vss 10f
 * while held, mod_out = force_mod
-XKB2S mod_out_n hold_mod_set LB2_t vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ takes the tail with 0.3 V more gate than the clock
-XKB2C mod_out_p hold_mod_clear LB2_t vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ takes the tail with 0.3 V more gate than the clock
+XKB2S mod_out_n hold_mod_set LB2_t vss npn13G2 Nx=1 $ base at vreg takes the tail from the clocked pairs
+XKB2C mod_out_p hold_mod_clear LB2_t vss npn13G2 Nx=1 $ base at vreg takes the tail from the clocked pairs
 
 * swallow latch: s = end of cycle and p
 XRLB3X vreg s vss rppd w=1u l=3.9u $ 1 kohm, 0.4 V swing at 0.4 mA
@@ -180,8 +184,8 @@ XMLB3S LB3_t ibias vss vss sg13_lv_nmos w=2u l=0.5u m=8 as=0.68p ad=0.68p ps=4.6
 cw_s s vss 5f
 cw_sn sn vss 5f
 * while held, s = force_s
-XKB3S sn hold_s_set LB3_t vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ takes the tail with 0.3 V more gate than the clock
-XKB3C s hold_s_clear LB3_t vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ takes the tail with 0.3 V more gate than the clock
+XKB3S sn hold_s_set LB3_t vss npn13G2 Nx=1 $ base at vreg takes the tail from the clocked pairs
+XKB3C s hold_s_clear LB3_t vss npn13G2 Nx=1 $ base at vreg takes the tail from the clocked pairs
 
 * mod_in_p carries only its wire load, because LA2 reads mod_in_n against vref
 cw_mod_in_p mod_in_p vss 8f
