@@ -265,4 +265,6 @@ let cell1_clock_pp_v = clock_pp
 print ivreg_ma ivdd_ma cell1_clock_pp_v
 .endc
 
+* largest voltage on any sg13_lv device over the run
+.include $ROOT/benches/divider_stress.inc
 .end

@@ -58,4 +58,7 @@ echo "vreg_ok_end_v = $&ok_end"
 echo "bias_idd_ua = $&bias_idd"
 echo "ibias_ua = $&ibias_ua"
 .endc
+
+* largest voltage on any sg13_lv device over the run
+.include $ROOT/benches/startup_stress.inc
 .end

@@ -18,6 +18,7 @@ sys.path.insert(0, str(ROOT))
 from benches.tuning import (band_overlap, central, code_grid, frequency, gain_at, local_slopes,  # noqa: E402
                             slope_ratio)
 from benches.waves import read_table  # noqa: E402
+from benches import stress  # noqa: E402
 
 BANDS = 32
 MID_BAND = 16
@@ -40,6 +41,15 @@ LADDER_KOHM = 60.0
 FULL_BANDS = (0, 8, 12, 16, 20, 24, 31)
 SHORT_CODES = (0, 512, 1023)
 OUTPUT_RANGE_GHZ = (3.60, 3.74)
+
+# Stress runs start from the operating point, so the start-up's first swings count too. The top band
+# has the largest swing and every bank switch open, the bottom band every switch closed, and code 0
+# puts vtune lowest under the varactor gates. The last run repeats the top band on vreg at 1.70 V,
+# above the 1.66 V that vreg reaches during a fast-corner supply ramp, and is printed on its own.
+STRESS_RUNS = ((31, 0, VREG), (31, 1023, VREG), (16, 0, VREG), (16, 1023, VREG), (0, 0, VREG), (0, 1023, VREG),
+               (31, 1023, 1.70))
+STRESS_CYCLES = 30
+CORE_HBTS = ("xcore.xq_p", "xcore.xq_n")
 
 
 class BenchError(RuntimeError):
@@ -186,6 +196,78 @@ def band_deck(env, band, voltages, guess_hz, prefix):
         ]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def oscillator_stress(env, folder, voltages):
+    """Largest voltage on any sg13_lv device and the core HBTs' peak Vce and Vcb over the stress runs."""
+    _, subckts = stress.read_deck(env["netlist"])
+    lines = ["* oscillator stress: thin-oxide devices and core HBTs from the operating point"]
+    lines += surroundings(env)
+    oscillator = [
+        "xcoil tank_p tank_n vreg 0 coil",
+        "xcore tank_p tank_n out_p out_n ibias vreg 0 vco_core",
+        "xbank tank_p tank_n band4 band3 band2 band1 band0 vtune vbias3 vbias2 vbias1 vbias0 vdd 0 vco_bank",
+        "vdac dac_src 0 0",
+        rppd("rdac", "dac_src", "vtune", 3.9),
+        "xcdac vtune 0 cap_cmim w=30u l=30u",
+    ]
+    mos, hbts = stress.flatten(stress.logical_lines("\n".join(lines[1:] + oscillator)), subckts)
+
+    # The bench's stand-in for the first CML clock pair has its drains on a 1.5 V load, where the real
+    # cell's clock switches sit on emitter nodes, so only the oscillator's own devices are judged.
+    mos = [device for device in mos if device[0].split(".")[0] in ("xcoil", "xcore", "xbank")]
+    if not mos or not all(any(name == hbt[0] for hbt in hbts) for name in CORE_HBTS):
+        raise BenchError("the stress deck has no sg13_lv device or lacks a core HBT")
+    lines += ["", "* oscillator", *oscillator, "",
+              f"ikick tank_p tank_n pulse(0 {KICK_CHARGE / 50e-12:.4g} 0 5p 5p 50p 1)",
+              "", ".option method=trap", ".control"]
+    by_code = dict(voltages)
+    for band, code, vreg in STRESS_RUNS:
+        guess = 3.40e9 + 17.5e6 * band
+        lines += [f"alter vband{k} dc = {env['vdd'] * bit(band, k)}" for k in range(5)]
+        lines += [f"alter vreg_src dc = {vreg}", f"alter vdac dc = {by_code[code]:.9g}",
+                  f"tran {1 / (STEPS_PER_CYCLE * guess * 1.15):.4g} {STRESS_CYCLES / guess:.4g}"]
+        for name, drain, gate, source in mos:
+            terms = [stress.difference(gate, source), stress.difference(gate, drain), stress.difference(drain, source)]
+            lines += [f"let s{k} = vecmax({term})" for k, term in enumerate(terms)]
+            lines.append(f"echo \"LV {band} {code} {vreg} {name} $&s0 $&s1 $&s2\"")
+        for name, collector, base, emitter in hbts:
+            lines += [f"let vce = vecmax({stress.voltage(collector)}-{stress.voltage(emitter)})",
+                      f"let vcb = vecmax({stress.voltage(collector)}-{stress.voltage(base)})",
+                      f"echo \"HBT {band} {code} {vreg} {name} $&vce $&vcb\""]
+    lines += [".endc", ".end"]
+    log = ngspice(folder, "stress.sp", "\n".join(lines) + "\n")
+    return stress_figures(log, len(mos), len(hbts))
+
+
+def stress_figures(log, mos_count, hbt_count):
+    """Figures from the stress runs' log: worst sg13_lv device, core Vce and Vcb against BVCEO and BVCBO."""
+    number = r"([-+\d.eE]+)"
+    lv = re.findall(rf"^LV (\d+) (\d+) {number} (\S+) {number} {number} {number}$", log, re.M)
+    hbt = re.findall(rf"^HBT (\d+) (\d+) {number} (\S+) {number} {number}$", log, re.M)
+    if len(lv) != mos_count * len(STRESS_RUNS) or len(hbt) != hbt_count * len(STRESS_RUNS):
+        raise BenchError("the stress run did not report every device in every run")
+    results = {}
+    device = None
+    for label, at_nominal in (("", True), ("_vreg_1p7", False)):
+        lv_stress = {f"{name} (band {band}, code {code}, vreg {vreg} V)": max(map(float, volts))
+                     for band, code, vreg, name, *volts in lv if (float(vreg) == VREG) == at_nominal}
+        core = [(float(vce), float(vcb)) for _, _, vreg, name, vce, vcb in hbt
+                if name in CORE_HBTS and (float(vreg) == VREG) == at_nominal]
+        name, worst = stress.worst(lv_stress)
+        device = device or name
+        vce = max(pair[0] for pair in core)
+        vcb = max(pair[1] for pair in core)
+        results[f"lv_stress_max{label}_v"] = worst
+        results[f"lv_stress_margin{label}_v"] = stress.LV_LIMIT_V - worst
+        results[f"core_vce_peak{label}_v"] = vce
+        results[f"core_vcb_peak{label}_v"] = vcb
+        results[f"bvceo_margin{label}_v"] = stress.BVCEO_MIN_V - vce
+        results[f"bvceo_typical_margin{label}_v"] = stress.BVCEO_TYPICAL_V - vce
+        results[f"bvcbo_margin{label}_v"] = stress.BVCBO_MIN_V - vcb
+    results["bvceo_min_v"] = stress.BVCEO_MIN_V
+    results["bvcbo_min_v"] = stress.BVCBO_MIN_V
+    return device, results
 
 
 def ngspice(folder, deck_name, text):
@@ -339,11 +421,14 @@ def main():
     voltages, biases = settled_voltages(env, folder, codes)
 
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        stress_job = pool.submit(oscillator_stress, env, folder, voltages)
         jobs = [pool.submit(measure_band, env, folder, band, voltages) for band in range(BANDS)]
         rows = [row for job in jobs for row in job.result()]
+        stress_device, stress_results = stress_job.result()
     write_table(folder / "tuning.csv", rows)
 
     results = figures(rows)
+    results.update(stress_results)
     results.update(operating_figures(folder))
     results["vtune_span_v"] = voltages[-1][1] - voltages[0][1]
     for k, volts in enumerate(biases):
@@ -352,6 +437,7 @@ def main():
     results["cpu_minutes"] = cpu_seconds() / 60
     for name, value in results.items():
         print(f"{name} = {value:.6g}")
+    print(f"worst sg13_lv device: {stress_device}")
 
 
 if __name__ == "__main__":
