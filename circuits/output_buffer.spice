@@ -22,7 +22,7 @@ cw_bn bn vss 5f
 * switching pair and loads
 XQp out_n bp tail vss npn13G2 Nx=4  $ 4 mA peak, below the peak-fT density
 XQn out_p bn tail vss npn13G2 Nx=4  $ matched to XQp
-XRlp vreg out_p vss rppd w=20u l=4.9u  $ 67 ohm; the load pole is near 13 GHz, so the swing is set by current, 4 mA x 67 ohm = 270 mV, plus the tail's own peaking (326 mV at tt in the bench)
+XRlp vreg out_p vss rppd w=20u l=4.9u  $ 67 ohm, a pole near 13 GHz with the 150 fF load, so the swing is 4 mA x 67 ohm plus what the tail's capacitance adds at twice the frequency: 302 to 364 mV from a 300 mV drive
 XRln vreg out_n vss rppd w=20u l=4.9u  $ matched to XRlp
 cw_outp out_p vss 15f
 cw_outn out_n vss 15f
