@@ -139,8 +139,13 @@ rstop stop_value 0 1meg
 
 * A held chain leaves its keeper rails and clamped clock nodes without a DC path, so the operating
 * point needs a small shunt on every node (100 Mohm) and a larger gmin. The bias core gets its typical
-* levels as guesses.
+* levels as guesses. At fast, gmin and source stepping both fail on this deck (the bias core's diode
+* is where they stop), so there every node starts from the deck's own fast solution.
+.if (vdd > 1.23)
+.include $ROOT/benches/divider_fast.nodeset
+.else
 .nodeset v(xbias.pg)=0.61 v(xbias.va)=0.68 v(xbias.vb)=0.68 v(xbias.ve)=0.63
+.endif
 .option method=trap rshunt=1e8 gmin=1e-9
 .tran 5p {tstop} 0 5p
 

@@ -1,9 +1,10 @@
 * sg13_lv stress: largest gate-to-source, gate-to-drain and drain-to-source voltage of every
 * thin-oxide device over the whole run. Written by benches/stress.py from the deck and its circuits.
 .control
-let lv_gs = vector(31)
-let lv_gd = vector(31)
-let lv_ds = vector(31)
+* every entry starts at 99 V, so one that is never measured fails the rule
+let lv_gs = vector(31)*0 + 99
+let lv_gd = vector(31)*0 + 99
+let lv_ds = vector(31)*0 + 99
 let lv_gs[0] = vecmax(abs(v(xbias.pg)-v(vdd)))
 let lv_gd[0] = vecmax(abs(v(xbias.pg)-v(xbias.va)))
 let lv_ds[0] = vecmax(abs(v(xbias.va)-v(vdd)))

@@ -132,9 +132,10 @@ def control_block(mos, chunk=25):
         "* sg13_lv stress: largest gate-to-source, gate-to-drain and drain-to-source voltage of every",
         "* thin-oxide device over the whole run. Written by benches/stress.py from the deck and its circuits.",
         ".control",
-        f"let lv_gs = vector({count})",
-        f"let lv_gd = vector({count})",
-        f"let lv_ds = vector({count})",
+        "* every entry starts at 99 V, so one that is never measured fails the rule",
+        f"let lv_gs = vector({count})*0 + 99",
+        f"let lv_gd = vector({count})*0 + 99",
+        f"let lv_ds = vector({count})*0 + 99",
     ]
     for k, (_, drain, gate, source) in enumerate(mos):
         lines += [
