@@ -11,5 +11,5 @@ their tails are held. The same change passed at tt in the bench.
 Not yet fixed. The first hold of both runs gave 28.82 and 28.84 oscillator cycles for modulus 28.
 
 With the HBT hold switches of commit 6fedee3 the bench's own operating point converges at slow and the
-transient passes both word changes without a time-step collapse. What that run shows is in
-divider-slow-first-period.md.
+transient passes both word changes without a time-step collapse. What that run shows is in the
+note on the long first period after a hold release at slow.
