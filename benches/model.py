@@ -37,7 +37,6 @@ WORST_DAC_CURVE = ((0, 0.0), (63, -0.16), (64, -0.17), (127, -0.33), (128, -0.30
                    (1023, 0.0))
 WORKERS = 2
 VREG_STEP = 0.05
-CHANNELS = (28.8, 29.4, 29.92)
 
 # impulse sensitivity: kicks of this charge across the tank, each a few cycles after the last has settled
 KICKS = 20
@@ -63,8 +62,17 @@ PFD_RESET_PS = 150.0
 DIVIDER_HZ = 3.7e9
 DIVIDER_PROGRAM = 13
 
+# Channels for every loop row. Each lock run has its own seed (the oscillator's start phase) and
+# count phase (every band moved by that fraction of one band-search count).
+GRID = (28.8, 29.023, 29.24, 29.4, 29.5, 29.84, 29.92)
 LOCK_SEEDS = (1, 2, 3)
-LOCK_CHANNELS = (28.8, 29.92)
+COUNT_PHASES = {1: 0.0, 2: 1 / 3, 3: 2 / 3}
+# fractional spur: near-integer channels, small fractions and the ends of the range
+SPUR_CHANNELS = (28.8, 28.8 + 1 / 1024, 28.999, 29.0, 29.001, 29 + 1 / 256, 29.4, 29.5, 29.92)
+# the oscillator's local slope about each operating code, from runs this many codes either side
+SLOPE_HALF_CODES = 20
+TABLE_SLOPE_TOLERANCE = 0.02
+DESIGN_WINDOW = (0.85, 1.15)
 
 
 class BenchError(RuntimeError):
@@ -634,36 +642,129 @@ def runner(folder, params, case, extra, name):
 
 
 def model_cases(folder, params):
-    """Lock over seeds, chirp and the failed search through the runner; failures are listed, not hidden."""
+    """Lock over the grid and seeds, spur runs, chirp and the failed search, through the runner.
+
+    Returns failures, figures, the runs that never locked, each lock run's figures and each spur run's
+    line; failures are listed, not hidden.
+    """
+    results = {"failures": [], "figures": {}, "unlocked": [], "locks": [], "spurs": []}
     if not (ROOT / "model" / "run_model.py").is_file():
-        return ["model/run_model.py is missing, so lock, chirp and failed_search are not run"], {}, []
-    jobs = [("lock", ["--seed", str(seed), "--n", f"{channel}"], f"lock_{seed}_{channel}")
-            for seed in LOCK_SEEDS for channel in LOCK_CHANNELS]
+        results["failures"].append("model/run_model.py is missing, so lock, spur, chirp and failed_search are not run")
+        return results
+    jobs = [("lock", ["--seed", str(seed), "--n", f"{channel}", "--count-phase", f"{COUNT_PHASES[seed]:.6f}"],
+             f"lock_{seed}_{channel}") for channel in GRID for seed in LOCK_SEEDS]
+    jobs += [("spur", ["--seed", "1", "--n", f"{channel:.9f}", "--run-us", "400"], f"spur_{channel:.6f}")
+             for channel in SPUR_CHANNELS]
     jobs += [("chirp", ["--seed", "1"], "chirp"), ("failed_search", ["--seed", "1"], "failed_search")]
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        results = list(pool.map(lambda job: runner(folder, params, *job), jobs))
+        outcomes = list(pool.map(lambda job: runner(folder, params, *job), jobs))
 
-    failures, figures, locks, unlocked = [], {}, [], []
-    for (case, _, name), (status, values) in zip(jobs, results):
-        wanted = {"lock": "lock_us", "chirp": "chirp_khz", "failed_search": "search_failure_flagged"}[case]
+    failures = results["failures"]
+    for (case, extra, name), (status, values) in zip(jobs, outcomes):
+        wanted = {"lock": "lock_us", "spur": "spur_dbc", "chirp": "chirp_khz",
+                  "failed_search": "search_failure_flagged"}[case]
         path = folder / f"{name}.log"
         log = path.read_text() if path.is_file() else ""
         never = re.search(r"^(lock|chirp): no lock (?:in tracking )?within (\S+) us", log, re.M)
-        if status != 0 and never and case == "lock":
-            # a whole run that never locked: the design failed, the simulation did not
-            locks.append(float(never.group(2)))
-            unlocked.append(name)
+        if case == "lock":
+            run = {"name": name, "channel": float(extra[3]), "seed": int(extra[1])}
+            if status != 0 and never:
+                # a whole run that never locked: the design failed, the simulation did not
+                run["lock_us"] = float(never.group(2))
+                results["unlocked"].append(name)
+            elif status != 0 or wanted not in values:
+                failures.append(f"{name}: the runner exited {status} without {wanted} ({name}.log)")
+                continue
+            else:
+                run.update(lock_us=float(values["lock_us"]), band=int(values["track_band"]),
+                           code=float(values["track_code"]))
+            if values.get("cal_fail") == "0" and values.get("trimmed_gain", "none") != "none":
+                run["trimmed_gain"] = int(values["trimmed_gain"])
+            results["locks"].append(run)
+        elif case == "spur":
+            if status != 0 or wanted not in values:
+                failures.append(f"{name}: the runner exited {status} without {wanted} ({name}.log)")
+                continue
+            results["spurs"].append({"channel": float(extra[3]), "level_dbc": float(values["spur_dbc"]),
+                                     "offset_hz": float(values["spur_khz"]) * 1e3,
+                                     "detected": values.get("spur_detected") == "1"})
         elif status != 0 and never and case == "chirp":
-            unlocked.append(name)
+            results["unlocked"].append(name)
         elif status != 0 or wanted not in values:
             failures.append(f"{name}: the runner exited {status} without {wanted} ({name}.log)")
-        elif case == "lock":
-            locks.append(float(values[wanted]))
         else:
-            figures[wanted] = float(values[wanted])
-    if locks and len(locks) == len(LOCK_SEEDS) * len(LOCK_CHANNELS):
-        figures["lock_us"] = max(locks)
-    return failures, figures, unlocked
+            results["figures"][wanted] = float(values[wanted])
+    return results
+
+
+def slowest_lock(locks):
+    """The run with the longest lock time; None unless every grid channel has all its seeds."""
+    if len(locks) != len(GRID) * len(LOCK_SEEDS):
+        return None
+    return max(locks, key=lambda run: run["lock_us"])
+
+
+def local_slopes(env, folder, places):
+    """Measured oscillator slope (Hz per LSB) about each (band, code), from runs SLOPE_HALF_CODES either side."""
+    codes = {band: sorted({min(max(round(code) + side * SLOPE_HALF_CODES, 0), 1023) for side in (-1, 1)
+                           for place_band, code in places if place_band == band})
+             for band in {band for band, _ in places}}
+    wanted = sorted({code for values in codes.values() for code in values})
+    settled, _ = vco.settled_voltages(env, folder, wanted)
+    volts = dict(settled)
+
+    def one(band):
+        prefix = f"slope{band:02d}"
+        text = vco.band_deck(env, band, [(code, volts[code]) for code in codes[band]], 3.40e9 + 17.5e6 * band, prefix)
+        run(folder, prefix, text)
+        found = {}
+        for code in codes[band]:
+            table = read_table(folder / f"{prefix}_{code:04d}.txt")
+            found[code] = frequency(table[:, 0], table[:, 1], vco.CYCLES)
+        return band, found
+
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        measured = dict(pool.map(one, sorted(codes)))
+    slopes = {}
+    for band, code in places:
+        low = min(max(round(code) - SLOPE_HALF_CODES, 0), 1023)
+        high = min(max(round(code) + SLOPE_HALF_CODES, 0), 1023)
+        slopes[band, code] = (measured[band][high] - measured[band][low]) / (high - low)
+    return slopes
+
+
+def table_slope(table, band, code, half=SLOPE_HALF_CODES):
+    """Slope of a band of the fitted table about code (Hz per LSB), over the same codes as the runs."""
+    low, high = max(round(code) - half, 0), min(round(code) + half, 1023)
+    knots = np.array(TABLE_CODES, float)
+    return float((np.interp(high, knots, table[band]) - np.interp(low, knots, table[band])) / (high - low))
+
+
+def trimmed_loop_gain(trimmed_gain, slope_hz_lsb, channel, tdc_gain):
+    """Loop-gain factor left after the trim, against the design's 100 kHz/LSB at N = 29.4 and unit TDC gain."""
+    if slope_hz_lsb <= 0 or trimmed_gain <= 0 or tdc_gain <= 0:
+        raise BenchError(f"no loop gain at N = {channel}: trimmed gain {trimmed_gain}, slope {slope_hz_lsb:.4g} Hz/LSB, "
+                         f"TDC gain {tdc_gain:.4g}")
+    return (trimmed_gain / 1024) * (slope_hz_lsb / loop_response.K_NOMINAL) * (loop_response.N_NOMINAL / channel) * tdc_gain
+
+
+def loop_rows(runs, dac_pole_hz):
+    """Bandwidth and peaking of each run's loop gain, and the run that sets each row."""
+    for run in runs:
+        run["bandwidth_hz"], run["peaking_db"] = loop_response.bandwidth_and_peaking(gain=run["loop_gain"],
+                                                                                    dac_pole_hz=dac_pole_hz)
+    if not runs:
+        raise BenchError("no lock run gave a trimmed gain, so the loop has no bandwidth")
+    return {"bandwidth_min": min(runs, key=lambda run: run["bandwidth_hz"]),
+            "bandwidth_max": max(runs, key=lambda run: run["bandwidth_hz"]),
+            "peaking": max(runs, key=lambda run: run["peaking_db"])}
+
+
+def worst_spur(spurs):
+    """The highest line over the spur runs; None unless every spur channel gave one."""
+    if len(spurs) != len(SPUR_CHANNELS):
+        return None
+    return max(spurs, key=lambda spur: spur["level_dbc"])
 
 
 # the bench
@@ -779,67 +880,114 @@ def main():
     params = folder / "model.params"
     params.write_text(parameter_text(env["corner"], table, dac_pole, carry, latency, tdc_gain, tdc_offset, notes))
 
-    # linear loop
-    # The trim leaves the varactor's slope about the trim point, its own residual and the TDC's gain.
-    # Together they must stay within the +-15% that the gains were designed for; the wider of the
-    # measured spread and that budget is used.
-    unit_ps = 50.0 / tdc_gain
-    tables = {band: (list(TABLE_CODES), table[band]) for band in range(BANDS)}
-    loop = noise_budget.loop_spread(tables, CHANNELS, F_REF)
-    for channel, (band, code, least, most) in loop["places"].items():
-        print(f"channel {channel}: band {band}, code {code:.0f}, slope against the trim x{least:.3f} to x{most:.3f} "
-              "over a 400-code window")
-    low, high = loop["low"] * tdc_gain, loop["high"] * tdc_gain
-    print(f"loop gain left after trim: x{low:.3f} to x{high:.3f} measured (slope, trim residual and other terms "
-          f"x{loop['low']:.3f} to x{loop['high']:.3f}, TDC gain x{tdc_gain:.3f}); used x{min(low, 0.85):.3f} to "
-          f"x{max(high, 1.15):.3f}")
-    low, high = min(low, 0.85), max(high, 1.15)
-    corners = [loop_response.bandwidth_and_peaking(gain=factor, dac_pole_hz=dac_pole) for factor in (low, high)]
-    say("bandwidth_min_mhz", min(corner for corner, _ in corners) / 1e6)
-    say("bandwidth_max_mhz", max(corner for corner, _ in corners) / 1e6)
-    say("peaking_db", max(peak for _, peak in corners))
-
-    # noise budget
-    before = cpu_seconds()
-    channels = [(28.8, 28.8), (29.92, 29.92), (28.999, 28.999), (29.001, 29.001), (29.0, 28.9), (29.4, 29.4),
-                (29 + 1 / 256, 29 + 1 / 256), (29.5, 29.5), (28.8 + 1 / 1024, 28.8 + 1 / 1024)]
-    sequences = mash_sequences(folder, channels, noise_budget.MASH_CYCLES)
-    spent["mash"] = cpu_seconds() - before
-    sources = noise_budget.Sources(
-        oscillator=oscillator, kvco_hz_v=kvco_volt, kvco_hz_lsb=kvco_lsb, pushing_hz_v=pushing,
-        dac_noise=(dac_noise[:, 0], dac_noise[:, 1] ** 2),
-        vbias_noise=[(part[:, 0], part[:, 1] ** 2) for part in vbias_noise],
-        vreg_noise=(vreg_noise[:, 0], vreg_noise[:, 1] ** 2),
-        tdc_static=(static[:, 0], static[:, 1] ** 2), tdc_pulsed=(pulsed[:, 0], pulsed[:, 1] ** 2),
-        tdc_seconds_per_amp=T_REF * unit_ps * 1e-12 / TDC_UNIT_CHARGE, pfd_reset_s=PFD_RESET_PS * 1e-12,
-        unit_ps=unit_ps, dac_pole_hz=dac_pole)
-    budget = noise_budget.budget(sources, sequences, gains=(low, 1.0, high))
-    spent["budget"] = cpu_seconds() - before - spent["mash"]
-    say("jitter_ps", budget["jitter_ps"])
-    say("tdc_noise_ps", budget["tdc_noise_ps"])
-    say("frac_spur_dbc", budget["frac_spur_dbc"])
-    print(f"worst jitter at {budget['worst'][0] / 1e9:.2f} GHz, loop gain x{budget['worst'][1]:.3f}; TDC noise "
-          f"integrated from 10 kHz to 1 MHz; worst spur at N = {budget['spur_at'][0]:.6g} "
-          f"(entered from {budget['spur_at'][1]:.6g}), {budget['spur_at'][2] / 1e3:.1f} kHz offset")
-    print("not in the budget: jitter of the divider chain and the reference buffer (no device-noise run of them here), "
-          "and the bias cell's noise on the TDC's currents (its benches use ideal 50 uA bias)")
-    print(f"{'source':<28} {'ps rms':>8}")
-    for name, value in budget["by_source"].items():
-        print(f"{name:<28} {value:8.3f}")
-    title = (f"{env['corner']} corner, {budget['worst'][0] / 1e9:.2f} GHz, loop gain x{budget['worst'][1]:.2f}; "
-             "model bench estimate from schematic runs")
-    noise_budget.write_curves(folder / "phase_noise_by_source.csv", budget["curves"], title)
-    noise_budget.plot(folder / "phase_noise_by_source.csv", folder / "phase_noise_by_source.png")
-
     # real-number model
     before = cpu_seconds()
-    failures, figures, unlocked = model_cases(folder, params)
+    cases = model_cases(folder, params)
     spent["model"] = cpu_seconds() - before
-    for name, value in figures.items():
-        say(name, value)
-    for name in unlocked:
+    failures = cases["failures"]
+    for name in cases["unlocked"]:
         print(f"model case {name} never locked in its run; a lock case then counts its whole run as lock_us, "
               "and the chirp case gives no chirp_khz")
+
+    # lock time
+    print(f"{'lock run':<18} {'lock us':>8} {'band':>5} {'code':>8} {'trimmed g':>10}")
+    for lock_run in cases["locks"]:
+        print(f"{lock_run['name']:<18} {lock_run['lock_us']:8.2f} {lock_run.get('band', '-'):>5} "
+              f"{lock_run.get('code', float('nan')):8.1f} {lock_run.get('trimmed_gain', '-'):>10}")
+    slowest = slowest_lock(cases["locks"])
+    if slowest is not None:
+        say("lock_us", slowest["lock_us"])
+        print(f"slowest lock at N = {slowest['channel']:g}, seed {slowest['seed']}")
+    else:
+        failures.append(f"{len(cases['locks'])} of {len(GRID) * len(LOCK_SEEDS)} lock runs gave a lock time")
+
+    # loop gain after trim
+    trimmed = [lock_run for lock_run in cases["locks"] if "trimmed_gain" in lock_run and "band" in lock_run]
+    for lock_run in cases["locks"]:
+        if lock_run not in trimmed:
+            failures.append(f"{lock_run['name']}: no trimmed gain and operating code, so it gives no loop gain")
+    places = sorted({(lock_run["band"], lock_run["code"]) for lock_run in trimmed})
+    slopes = timed("slopes", local_slopes, env, folder, places) if places else {}
+    print(f"{'lock run':<18} {'band':>5} {'code':>7} {'slope kHz':>10} {'table':>7} {'loop gain':>10}")
+    table_ok = True
+    for lock_run in trimmed:
+        slope = slopes[lock_run["band"], lock_run["code"]]
+        ratio = table_slope(table, lock_run["band"], lock_run["code"]) / slope
+        table_ok = table_ok and abs(ratio - 1) <= TABLE_SLOPE_TOLERANCE
+        lock_run["loop_gain"] = trimmed_loop_gain(lock_run["trimmed_gain"], slope, lock_run["channel"], tdc_gain)
+        print(f"{lock_run['name']:<18} {lock_run['band']:5d} {lock_run['code']:7.1f} {slope / 1e3:10.2f} x{ratio:6.3f} "
+              f"x{lock_run['loop_gain']:9.3f}")
+    print(f"loop gain = trimmed g x measured slope about the operating code / 100 kHz x 29.4 / N x TDC gain "
+          f"{tdc_gain:.4f}; slopes from oscillator runs {SLOPE_HALF_CODES} codes either side. The fitted table's "
+          f"slope is {'within' if table_ok else 'not within'} {TABLE_SLOPE_TOLERANCE:.0%} of every measured one "
+          "(column table), and the measured slopes are used.")
+    rows = loop_rows(trimmed, dac_pole) if trimmed else None
+    if rows is not None:
+        for row, key, scale, digits in (("bandwidth_min_mhz", "bandwidth_min", 1e-6, 4),
+                                        ("bandwidth_max_mhz", "bandwidth_max", 1e-6, 4), ("peaking_db", "peaking", 1, 3)):
+            lock_run = rows[key]
+            value = lock_run["peaking_db"] if key == "peaking" else lock_run["bandwidth_hz"] * scale
+            say(row, value, digits)
+            print(f"  at N = {lock_run['channel']:g}, seed {lock_run['seed']}, loop gain x{lock_run['loop_gain']:.3f}")
+        gains = [lock_run["loop_gain"] for lock_run in trimmed]
+        window = [loop_response.bandwidth_and_peaking(gain=factor, dac_pole_hz=dac_pole) for factor in DESIGN_WINDOW]
+        outside = [lock_run["name"] for lock_run in trimmed
+                   if not DESIGN_WINDOW[0] <= lock_run["loop_gain"] <= DESIGN_WINDOW[1]]
+        print(f"check only: loop gains x{min(gains):.3f} to x{max(gains):.3f} against the design window "
+              f"x{DESIGN_WINDOW[0]} to x{DESIGN_WINDOW[1]} ({'all inside' if not outside else 'outside: ' + ', '.join(outside)}); "
+              f"the window's ends give {window[0][0] / 1e6:.3f} and {window[1][0] / 1e6:.3f} MHz, "
+              f"{max(window[0][1], window[1][1]):.2f} dB at most")
+
+    # noise budget
+    unit_ps = 50.0 / tdc_gain
+    channel_gains = {channel: [lock_run["loop_gain"] for lock_run in trimmed if lock_run["channel"] == channel] for channel in GRID}
+    missing = [channel for channel, gains in channel_gains.items() if not gains]
+    if missing:
+        failures.append("no loop gain at N = " + ", ".join(f"{channel:g}" for channel in missing) +
+                        ", so jitter_ps and tdc_noise_ps are not given")
+    else:
+        before = cpu_seconds()
+        sequences = mash_sequences(folder, [(channel, channel) for channel in GRID], noise_budget.MASH_CYCLES)
+        spent["mash"] = cpu_seconds() - before
+        sources = noise_budget.Sources(
+            oscillator=oscillator, kvco_hz_v=kvco_volt, kvco_hz_lsb=kvco_lsb, pushing_hz_v=pushing,
+            dac_noise=(dac_noise[:, 0], dac_noise[:, 1] ** 2),
+            vbias_noise=[(part[:, 0], part[:, 1] ** 2) for part in vbias_noise],
+            vreg_noise=(vreg_noise[:, 0], vreg_noise[:, 1] ** 2),
+            tdc_static=(static[:, 0], static[:, 1] ** 2), tdc_pulsed=(pulsed[:, 0], pulsed[:, 1] ** 2),
+            tdc_seconds_per_amp=T_REF * unit_ps * 1e-12 / TDC_UNIT_CHARGE, pfd_reset_s=PFD_RESET_PS * 1e-12,
+            unit_ps=unit_ps, dac_pole_hz=dac_pole)
+        budget = timed("budget", noise_budget.budget, sources, sequences, channel_gains)
+        worst_channel, worst_gain = budget["worst"]
+        say("jitter_ps", budget["jitter_ps"])
+        print(f"  at N = {worst_channel:g} ({worst_channel * F_REF / 1e9:.4f} GHz), loop gain x{worst_gain:.3f}, "
+              "each channel at its own lock runs' loop gains")
+        say("tdc_noise_ps", budget["tdc_noise_ps"])
+        print(f"  at N = {budget['tdc_worst']:g}, integrated from 10 kHz to 1 MHz")
+        print("not in the budget: jitter of the divider chain and the reference buffer (no device-noise lock_run of them "
+              "here), and the bias cell's noise on the TDC's currents (its benches use ideal 50 uA bias)")
+        print(f"{'source':<28} {'ps rms':>8}")
+        for name, value in budget["by_source"].items():
+            print(f"{name:<28} {value:8.3f}")
+        title = (f"{env['corner']} corner, N = {worst_channel:g}, loop gain x{worst_gain:.2f}; "
+                 "model bench estimate from schematic runs")
+        noise_budget.write_curves(folder / "phase_noise_by_source.csv", budget["curves"], title)
+        noise_budget.plot(folder / "phase_noise_by_source.csv", folder / "phase_noise_by_source.png")
+
+    # fractional spur
+    for spur in cases["spurs"]:
+        print(f"spur lock_run at N = {spur['channel']:.6f}: {spur['level_dbc']:.1f} dBc at {spur['offset_hz'] / 1e3:.1f} kHz"
+              + ("" if spur["detected"] else " (no line above the floor; the figure is the level a line could hide at)"))
+    spur = worst_spur(cases["spurs"])
+    if spur is not None:
+        say("frac_spur_dbc", spur["level_dbc"])
+        print(f"  at N = {spur['channel']:.6f}, {spur['offset_hz'] / 1e3:.1f} kHz offset, from the real-number "
+              "model's output phase at the reference edges after lock")
+    else:
+        failures.append(f"{len(cases['spurs'])} of {len(SPUR_CHANNELS)} spur runs gave a figure")
+
+    for name, value in cases["figures"].items():
+        say(name, value)
     for failure in failures:
         print(f"model case failed: {failure}")
 
@@ -849,7 +997,7 @@ def main():
     say("wall_minutes", (time.monotonic() - began) / 60)
     say("cpu_minutes", cpu_seconds() / 60)
     if failures:
-        raise BenchError(f"{len(failures)} model case(s) failed")
+        raise BenchError(f"{len(failures)} model check(s) failed")
 
 
 if __name__ == "__main__":

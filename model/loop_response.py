@@ -93,28 +93,6 @@ def bandwidth_and_peaking(frequency=None, **options):
     return float(corner), float(max(magnitude.max(), 0.0))
 
 
-def gain_window(codes, frequencies, code, trim_codes=39, window=400):
-    """Loop-gain factors left after a trim at code: least and greatest over a chirp window.
-
-    The trim measures the secant slope over trim_codes about code; the loop then runs anywhere within
-    window codes centred there (clipped to the tuning range), at the local slope.
-    """
-    codes, frequencies = np.asarray(codes, float), np.asarray(frequencies, float)
-    if codes.ndim != 1 or codes.shape != frequencies.shape or codes.size < 3 or np.any(np.diff(codes) <= 0):
-        raise ValueError("a tuning curve needs three or more points at rising codes")
-    low_code, high_code = codes[0], codes[-1]
-    half = trim_codes / 2
-    trim_low = float(np.clip(code - half, low_code, high_code - trim_codes))
-    trimmed = (np.interp(trim_low + trim_codes, codes, frequencies) - np.interp(trim_low, codes, frequencies)) / trim_codes
-    if trimmed == 0:
-        raise ValueError("the tuning curve is flat where the trim runs")
-    start = float(np.clip(code - window / 2, low_code, high_code - window))
-    grid = np.linspace(start, start + window, 81)
-    slopes = np.gradient(np.interp(grid, codes, frequencies), grid)
-    ratios = slopes / trimmed
-    return float(ratios.min()), float(ratios.max())
-
-
 if __name__ == "__main__":
     for factor in (0.85, 1.0, 1.15):
         corner, peak = bandwidth_and_peaking(gain=factor)

@@ -47,6 +47,7 @@ module model_bench;
   real   align_ps = 0.0;
   int    cycles = 14;
   real   run_us = 50.0;
+  int    hold_cycles = 0;
   real   offset_hz = 0.0;
   int    chirp_step = 859;
   int    chirp_length = 6250;
@@ -195,7 +196,17 @@ module model_bench;
     write_channel(n_channel);
     write_register(CONTROL, APPLY);
     write_register(CONTROL, LOOP_ENABLE);
-    #(run_us * 1e-6 - $realtime);
+
+    // With hold_cycles set, the run ends that many cycles after lock in tracking instead of at run_us.
+    if (hold_cycles > 0) begin
+      fork
+        wait (lock === 1'b1 && core.state == TRACK);
+        #(run_us * 1e-6 - $realtime);
+      join_any
+      if (lock === 1'b1 && core.state == TRACK) #(hold_cycles / analog.ref_hz);
+    end else
+      #(run_us * 1e-6 - $realtime);
+
     read_register(STATUS, status);
     read_register(TRIMMED_GAIN, trimmed);
     $display("status_word = %0d", status);
@@ -250,6 +261,7 @@ module model_bench;
     void'($value$plusargs("align_ps=%f", align_ps));
     void'($value$plusargs("cycles=%d", cycles));
     void'($value$plusargs("run_us=%f", run_us));
+    void'($value$plusargs("hold_cycles=%d", hold_cycles));
     void'($value$plusargs("offset_hz=%f", offset_hz));
     void'($value$plusargs("chirp_step=%d", chirp_step));
     void'($value$plusargs("chirp_length=%d", chirp_length));

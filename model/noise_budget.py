@@ -25,11 +25,12 @@ F_REF = loop_response.F_REF
 BAND_LOW, BAND_HIGH = 10e3, 40e6
 TDC_BAND_HIGH = 1e6
 MASH_CYCLES = 1 << 17
+MASH_SEGMENT = 1 << 14
 ISF_HARMONICS = 4
-TRIM_RESIDUAL = 0.02
-OTHER_SPREAD = 0.01
 SPUR_LOW = 10e3
-OUTPUTS = ((3.60e9, 28.8), (3.74e9, 29.92))
+LINE_LOBE_BINS = 3
+FLOOR_SPAN_BINS = 64
+LINE_MARGIN_DB = 10.0
 
 
 def log_interp(at, frequency, density):
@@ -44,11 +45,33 @@ def log_interp(at, frequency, density):
 
 
 def integrate(frequency, density, low=BAND_LOW, high=BAND_HIGH):
-    """Integral of a density over [low, high] on a log grid, trapezoidal in log frequency."""
-    grid = np.logspace(np.log10(low), np.log10(high), 2000)
-    floor = np.maximum(np.asarray(density, float), 1e-300)
-    values = np.exp(np.interp(np.log(grid), np.log(frequency), np.log(floor)))
-    return float(np.trapezoid(values * grid, np.log(grid)))
+    """Integral of a density over [low, high], trapezoidal on its own points.
+
+    The spectrum's own points are kept, so narrow lines on a fine grid count in full; the two ends are
+    interpolated log-log.
+    """
+    frequency, density = np.asarray(frequency, float), np.asarray(density, float)
+    if frequency.ndim != 1 or frequency.shape != density.shape or frequency.size < 2 or np.any(np.diff(frequency) <= 0):
+        raise ValueError("a spectrum needs two or more points at rising frequencies")
+    if low < frequency[0] or high > frequency[-1] or not low < high:
+        raise ValueError(f"the spectrum from {frequency[0]:g} to {frequency[-1]:g} Hz does not cover {low:g} to {high:g} Hz")
+    inside = (frequency > low) & (frequency < high)
+    ends = log_interp(np.array([low, high]), frequency, np.maximum(density, 1e-300))
+    points = np.concatenate([[low], frequency[inside], [high]])
+    values = np.concatenate([[ends[0]], density[inside], [ends[1]]])
+    return float(np.trapezoid(values, points))
+
+
+def budget_grid(segment=MASH_SEGMENT):
+    """Offsets for the budget: every bin of the MASH spectrum from its second one, and a log grid below.
+
+    The MASH's spectrum has lines one bin wide. A log grid steps over them (800 points read 16% low at
+    N = 29.4), and log points between two bins cut a line's share, so above the second bin the grid is
+    the bins alone.
+    """
+    spacing = F_REF / segment
+    below = np.logspace(np.log10(BAND_LOW) - 0.5, np.log10(2 * spacing), 40, endpoint=False)
+    return np.concatenate([below, np.arange(2, segment // 2 + 1) * spacing])
 
 
 def isf_series(phases, sensitivity, harmonics=ISF_HARMONICS):
@@ -85,33 +108,6 @@ def oscillator_phase_noise(phases, sensitivity, frequency, current_psd, carrier_
     at_1mhz = 10 * np.log10(phase_psd(1e6) / 2)
     return {"phase_psd": phase_psd, "carrier_hz": carrier_hz, "at_1mhz_dbc": float(at_1mhz),
             "isf_mean": mean, "isf_amplitudes": amplitudes}
-
-
-def channel_place(codes, tables, target):
-    """Band that the search would pick for a frequency (nearest at mid code) and the code there."""
-    best = min(tables, key=lambda band: abs(np.interp(512, codes, tables[band]) - target))
-    frequencies = np.asarray(tables[best], float)
-    if not frequencies[0] <= target <= frequencies[-1]:
-        raise ValueError(f"{target / 1e9:.4f} GHz lies outside band {best}")
-    return best, float(np.interp(target, frequencies, codes))
-
-
-def loop_spread(tables, channels, reference_hz=F_REF):
-    """Least and greatest loop-gain factor after trim, over the channels and a 400-code chirp window.
-
-    tables maps band to (codes, frequencies). The varactor's slope about the trim point comes from the
-    fitted curve; the trim residual and the other terms are taken from the budget.
-    """
-    codes = np.asarray(next(iter(tables.values()))[0], float)
-    curves = {band: np.asarray(values[1], float) for band, values in tables.items()}
-    low, high, places = np.inf, -np.inf, {}
-    for channel in channels:
-        band, code = channel_place(codes, curves, channel * reference_hz)
-        least, most = loop_response.gain_window(codes, curves[band], code)
-        places[channel] = (band, code, least, most)
-        low = min(low, least * (1 - TRIM_RESIDUAL - OTHER_SPREAD))
-        high = max(high, most * (1 + TRIM_RESIDUAL + OTHER_SPREAD))
-    return {"low": low, "high": high, "places": places}
 
 
 @dataclass
@@ -157,28 +153,52 @@ def divider_error(moduli, carrier_hz, ratio=None):
 
 def mash_psd(moduli, carrier_hz, ratio=None):
     error = divider_error(moduli, carrier_hz, ratio)
-    frequency, density = signal.welch(error, fs=F_REF, window="hann", nperseg=1 << 14, detrend="linear")
+    frequency, density = signal.welch(error, fs=F_REF, window="hann", nperseg=MASH_SEGMENT, detrend="linear")
     return frequency[1:], np.maximum(density[1:], 1e-60)
 
 
-def spur_dbc(moduli, carrier_hz, closed, low=SPUR_LOW, ratio=None):
-    """Largest discrete line of the output phase from the divider's MASH error, in dBc.
+def phase_spectrum(phase, sample_hz):
+    """One-sided spectrum of a phase record (rad), scaled so that the bins of a line sum to its power.
 
-    A line of phase amplitude beta carries beta^2/2 of the periodogram's power and stands at
-    20 log10(beta / 2) dBc, so a line's power P gives 10 log10(P / 2). The window spreads a line
-    over its neighbouring bins, so five bins are summed and divided by the window's noise bandwidth.
+    A line of amplitude beta gives beta^2 / 2 summed over its window lobe, which stands at
+    10 log10(P / 2) dBc as a sideband.
     """
-    error = divider_error(moduli, carrier_hz, ratio)
-    window = signal.windows.hann(error.size)
-    spectrum = np.fft.rfft((error - error.mean()) * window)
-    power = 2 * np.abs(spectrum) ** 2 / np.sum(window) ** 2
-    frequency = np.fft.rfftfreq(error.size, 1 / F_REF)
-    phase_power = (2 * np.pi * carrier_hz) ** 2 * power * np.abs(closed(np.maximum(frequency, 1.0))) ** 2
-    bandwidth = error.size * np.sum(window ** 2) / np.sum(window) ** 2
-    lines = np.convolve(phase_power, np.ones(5), mode="same") / bandwidth
-    keep = frequency >= low
-    worst = int(np.argmax(np.where(keep, lines, 0.0)))
-    return 10 * np.log10(max(lines[worst], 1e-30) / 2), float(frequency[worst])
+    phase = np.asarray(phase, float)
+    if phase.ndim != 1 or phase.size < 1024 or not np.all(np.isfinite(phase)):
+        raise ValueError("a phase record needs 1024 or more finite samples")
+    window = signal.windows.hann(phase.size, sym=False)
+    spectrum = np.fft.rfft((phase - phase.mean()) * window)
+    power = 2 * np.abs(spectrum) ** 2 / (phase.size * np.sum(window ** 2))
+    return np.fft.rfftfreq(phase.size, 1 / sample_hz), power
+
+
+def worst_line(phase, sample_hz, low=SPUR_LOW, lobe=LINE_LOBE_BINS, span=FLOOR_SPAN_BINS, margin_db=LINE_MARGIN_DB):
+    """Largest discrete line of a phase record above low, judged against the local noise floor.
+
+    A line is a bin that tops its neighbours and whose lobe (lobe bins either side) holds margin_db more
+    than the floor would in as many bins. The floor is the median of the bins from lobe + 1 to span
+    either side, over ln 2 because the median of a noise periodogram sits that far below its mean.
+    The line's level is its lobe less that floor. With no line found, the figure is the largest
+    level that a line could have hidden under the margin, and detected is False.
+    """
+    frequency, power = phase_spectrum(phase, sample_hz)
+    width = 2 * lobe + 1
+    best, limit = None, None
+    for k in range(max(lobe, int(np.ceil(low / frequency[1]))), frequency.size - lobe):
+        near = np.concatenate([power[max(k - span, 0):k - lobe], power[k + lobe + 1:k + span + 1]])
+        floor = np.median(near) / np.log(2) * width
+        total = float(np.sum(power[k - lobe:k + lobe + 1]))
+        hidden = floor * (10 ** (margin_db / 10) - 1)
+        if limit is None or hidden > limit[0]:
+            limit = (hidden, frequency[k])
+        if power[k] < power[k - 1] or power[k] < power[k + 1] or total < floor * 10 ** (margin_db / 10):
+            continue
+        if best is None or total - floor > best[0]:
+            best = (total - floor, frequency[k])
+    if limit is None:
+        raise ValueError(f"the phase record has no bins above {low:g} Hz")
+    level, where = best if best is not None else limit
+    return {"level_dbc": 10 * np.log10(max(level, 1e-30) / 2), "offset_hz": float(where), "detected": best is not None}
 
 
 def tdc_time_psd(frequency, sources, mean_offset_s):
@@ -230,47 +250,39 @@ def jitter_ps(frequency, density, carrier_hz, low=BAND_LOW, high=BAND_HIGH):
     return np.sqrt(integrate(frequency, density, low, high)) / (2 * np.pi * carrier_hz) * 1e12
 
 
-def budget(sources, sequences, gains):
-    """Jitter at each carrier and loop-gain factor, the worst total, the TDC's in-band noise and the worst spur.
+def budget(sources, sequences, channel_gains):
+    """Jitter at each channel and loop-gain factor, the worst total and the TDC's in-band noise.
 
-    sequences maps (N, N before it was entered) to the MASH's moduli; the carriers' own channels must be in it.
+    channel_gains maps N to the loop-gain factors found there; sequences maps (N, N before it was
+    entered) to the MASH's moduli and must hold every N of channel_gains.
     """
-    frequency = np.logspace(np.log10(BAND_LOW) - 0.5, np.log10(BAND_HIGH) + 0.2, 800)
-    worst = None
-    for carrier_hz, channel in OUTPUTS:
+    if not channel_gains or not all(channel_gains.values()):
+        raise ValueError("the budget needs a loop-gain factor at every channel")
+    frequency = budget_grid()
+    worst, tdc = None, []
+    for channel, gains in channel_gains.items():
         key = next((key for key in sequences if abs(key[0] - channel) < 1e-9), None)
         if key is None:
             raise ValueError(f"no MASH sequence at N = {channel}")
+        carrier_hz = channel * F_REF
         for gain in gains:
             parts = terms(frequency, sources, sequences[key], carrier_hz, gain, programmed_ratio(channel))
             by_source = {name: jitter_ps(frequency, density, carrier_hz) for name, density in parts.items()}
             total = float(np.sqrt(sum(value ** 2 for value in by_source.values())))
             if worst is None or total > worst[0]:
-                worst = (total, carrier_hz, gain, by_source, parts)
-    total, carrier_hz, gain, by_source, parts = worst
-    by_source["total"] = total
+                worst = (total, channel, gain, by_source, parts)
 
-    # TDC in-band noise, referred to its input, over 10 kHz to 1 MHz
-    tdc = []
-    for _, channel in OUTPUTS:
-        key = next(key for key in sequences if abs(key[0] - channel) < 1e-9)
-        error = divider_error(sequences[key], channel * F_REF, programmed_ratio(channel))
+        # TDC in-band noise, referred to its input
+        error = divider_error(sequences[key], carrier_hz, programmed_ratio(channel))
         thermal, quantisation = tdc_time_psd(frequency, sources, np.mean(np.abs(error)))
-        tdc.append(np.sqrt(integrate(frequency, thermal + quantisation, BAND_LOW, TDC_BAND_HIGH)) * 1e12)
+        tdc.append((np.sqrt(integrate(frequency, thermal + quantisation, BAND_LOW, TDC_BAND_HIGH)) * 1e12, channel))
 
-    spurs = []
-    for (channel, start), moduli in sequences.items():
-        carrier = channel * F_REF
-        for factor in gains:
-            def closed(at, factor=factor):
-                return loop_response.closed_loop(at, gain=factor, dac_pole_hz=sources.dac_pole_hz)
-            level, where = spur_dbc(moduli, carrier, closed, ratio=programmed_ratio(channel))
-            spurs.append((level, channel, start, where))
-    spur = max(spurs)
+    total, channel, gain, by_source, parts = worst
+    by_source["total"] = total
     curves = {"frequency_hz": frequency, **parts}
     curves["total"] = sum(parts.values())
-    return {"jitter_ps": total, "worst": (carrier_hz, gain), "by_source": by_source, "curves": curves,
-            "tdc_noise_ps": max(tdc), "frac_spur_dbc": spur[0], "spur_at": spur[1:]}
+    return {"jitter_ps": total, "worst": (channel, gain), "by_source": by_source, "curves": curves,
+            "tdc_noise_ps": max(tdc)[0], "tdc_worst": max(tdc)[1]}
 
 
 def write_curves(path, curves, title):

@@ -17,7 +17,7 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
-CASES = ("lock", "chirp", "failed_search", "step")
+CASES = ("lock", "chirp", "failed_search", "step", "spur")
 KNOT_CODES = (0, 128, 256, 384, 512, 640, 768, 896, 1023)
 SINGLE_KEYS = ("ref_hz", "dac_pole_hz", "divider_latency_s", "tdc_unit_ps", "tdc_offset_ps", "tdc_full_scale_ps",
                "tdc_overload_recovery_cycles", "tdc_gain", "vreg_start_s", "osc_start_s")
@@ -39,6 +39,14 @@ CHIRP_WINDOW_S = 100e-9
 CHIRP_SETTLE_S = 2e-6
 # A channel the bank cannot reach: every band is moved this far below it.
 UNREACHABLE_MARGIN_HZ = 50e6
+# cycles of one band-search count window, and the cycles a lock run goes on after lock
+COUNT_CYCLES = 256
+LOCK_HOLD_CYCLES = 256
+# The spur case lets the loop settle after lock, then takes the output phase over a record long
+# enough to resolve lines down to SPUR_LOW_HZ.
+SPUR_SETTLE_CYCLES = 1024
+SPUR_CYCLES = 1 << 15
+SPUR_LOW_HZ = 10e3
 # A guard against a hung simulator only; every run ends by its own count of cycles long before.
 SIMULATION_TIMEOUT_S = 900
 
@@ -165,6 +173,43 @@ def unreachable_offset(parameters, target_hz):
     """frequency_offset_hz that leaves every band at least UNREACHABLE_MARGIN_HZ below target_hz."""
     highest = max(max(knots) for knots in parameters["bands"].values())
     return target_hz - UNREACHABLE_MARGIN_HZ - highest
+
+
+def count_phase_offset(parameters, n, fraction):
+    """frequency_offset_hz that moves every band by this fraction of one band-search count at channel n.
+
+    The search counts div_clk at the integer part over COUNT_CYCLES reference cycles, so one count is
+    N_int x ref_hz / COUNT_CYCLES (about 14.2 MHz). The divider is released on a reference edge, so the
+    oscillator's start phase moves the count's phase by a few percent only; an offset reaches the rest.
+    """
+    if not 0 <= fraction < 1:
+        raise ModelError(f"a count phase is a fraction of a count, 0 to 1, not {fraction}")
+    whole = 28 if n < 29 else 29
+    return fraction * whole * parameters["ref_hz"] / COUNT_CYCLES
+
+
+def tracked_place(bands, tunes):
+    """Band and mean tuning code over the records of a locked stretch; the band must not change."""
+    bands, tunes = np.asarray(bands, float), np.asarray(tunes, float)
+    if bands.size == 0 or bands.size != tunes.size:
+        raise ModelError("no tracking records to take the operating code from")
+    if np.ptp(bands) != 0:
+        raise ModelError(f"the band changed while tracking ({int(bands.min())} to {int(bands.max())})")
+    return int(bands[0]), float(tunes.mean())
+
+
+def output_phase_error(phases, n):
+    """Oscillator phase at each reference edge less n cycles an edge, in rad, with its mean and slope removed.
+
+    The slope is the mean frequency error, which is no spur.
+    """
+    phases = np.asarray(phases, float)
+    if phases.ndim != 1 or phases.size < 1024:
+        raise ModelError("the output phase needs 1024 or more reference edges")
+    index = np.arange(phases.size)
+    error = (phases - phases[0]) - n * index
+    error = error - np.polyval(np.polyfit(index, error, 1), index)
+    return 2 * np.pi * error
 
 
 def search_band(parameters, target_hz):
@@ -498,10 +543,15 @@ def run_step(arguments, parameters, out, program):
 
 def run_cold_start(arguments, parameters, out, program, unreachable):
     target = arguments.n * parameters["ref_hz"]
-    offset = unreachable_offset(parameters, target) if unreachable else 0.0
+    if unreachable:
+        offset = unreachable_offset(parameters, target)
+    else:
+        offset = count_phase_offset(parameters, arguments.n, arguments.count_phase)
+    hold = {"lock": LOCK_HOLD_CYCLES, "spur": SPUR_SETTLE_CYCLES + SPUR_CYCLES}.get(arguments.case, 0)
     values, (references, _) = simulate(out, program, {
-        "params": arguments.params, "seed": arguments.seed, "case": arguments.case, "n": arguments.n,
-        "run_us": arguments.run_us, "offset_hz": offset})
+        "params": arguments.params, "seed": arguments.seed, "case": "lock" if arguments.case == "spur" else arguments.case,
+        "n": f"{channel_word(arguments.n):.10f}", "run_us": arguments.run_us, "offset_hz": offset,
+        "hold_cycles": hold})
     times, states, locks, cal_fails = references[:, 0], references[:, 5], references[:, 6], references[:, 7]
     counts = references[:, 2]
     reset_end = times[0]
@@ -510,8 +560,7 @@ def run_cold_start(arguments, parameters, out, program, unreachable):
     report("final_band", int(references[-1, 4]))
     report("cal_fail", int(cal_fails[-1]))
     report("lock", int(locks[-1]))
-    if unreachable:
-        report("frequency_offset_mhz", f"{offset / 1e6:.1f}")
+    report("frequency_offset_mhz", f"{offset / 1e6:.3f}")
     if not np.any(states == BAND_SEARCH):
         print(f"{arguments.case}: the logic never entered band search (state {BAND_SEARCH}) in {arguments.run_us} us, "
               "so this case has no figure: the logic has no calibration yet", file=sys.stderr)
@@ -531,6 +580,24 @@ def run_cold_start(arguments, parameters, out, program, unreachable):
         return 1
     report("lock_us", f"{(locked_at - reset_end) * 1e6:.2f}")
     report("lock_held", int(np.all(locks[times >= locked_at] == 1)))
+    after = times >= locked_at
+    band, code = tracked_place(references[after, 4], references[after, 3])
+    report("track_band", band)
+    report("track_code", f"{code:.2f}")
+    if arguments.case != "spur":
+        return 0
+
+    # output phase after the loop has settled from lock; scipy is loaded for this case only
+    sys.path.insert(0, str(ROOT))
+    from model import noise_budget
+    phases = references[after, 1][SPUR_SETTLE_CYCLES:]
+    if phases.size < SPUR_CYCLES:
+        raise ModelError(f"{phases.size} reference edges after lock and settling, {SPUR_CYCLES} needed")
+    line = noise_budget.worst_line(output_phase_error(phases[:SPUR_CYCLES], channel_word(arguments.n)),
+                                   parameters["ref_hz"], SPUR_LOW_HZ)
+    report("spur_dbc", f"{line['level_dbc']:.2f}")
+    report("spur_khz", f"{line['offset_hz'] / 1e3:.2f}")
+    report("spur_detected", int(line["detected"]))
     return 0
 
 
@@ -601,7 +668,10 @@ def main(argv=None):
     parser.add_argument("--cycles", type=int, default=14, help="step: reference cycles after the release")
     parser.add_argument("--band", type=int, help="step: preset band (default: the band nearest mid-code)")
     parser.add_argument("--code", type=float, help="step: preset tuning code (default: on the channel)")
-    parser.add_argument("--run-us", type=float, default=60.0, help="lock, failed_search and chirp: run length")
+    parser.add_argument("--run-us", type=float, default=60.0,
+                        help="lock, spur, failed_search and chirp: run length (lock and spur end earlier once locked)")
+    parser.add_argument("--count-phase", type=float, default=0.0,
+                        help="lock and spur: every band moved by this fraction of one band-search count")
     parser.add_argument("--rtl", default=str(ROOT / "rtl"), help="logic sources (default rtl/)")
     arguments = parser.parse_args(argv)
     arguments.params = str(Path(arguments.params).resolve())

@@ -37,33 +37,6 @@ def test_bandwidth_follows_gain_and_tdc_unit():
         loop_response.bandwidth_and_peaking(gain=0.5)[0], rel=1e-6)
 
 
-def test_gain_window():
-    codes = np.array([0, 128, 256, 384, 512, 640, 768, 896, 1023], float)
-    assert loop_response.gain_window(codes, 3.6e9 + 1e5 * codes, 512) == pytest.approx((1.0, 1.0))
-    # slope doubles above code 512: a window below it sees x1 only, a trim astride it x1.5 on average
-    bent = 3.6e9 + 1e5 * codes + 1e5 * np.maximum(codes - 512, 0)
-    assert loop_response.gain_window(codes, bent, 300) == pytest.approx((1.0, 1.0))
-    least, most = loop_response.gain_window(codes, bent, 512)
-    assert least == pytest.approx(2 / 3, rel=0.02) and most == pytest.approx(4 / 3, rel=0.02)
-    with pytest.raises(ValueError):
-        loop_response.gain_window(codes[::-1], bent, 512)
-
-
-def test_loop_spread_picks_both_ends_in_either_order():
-    codes = [0, 128, 256, 384, 512, 640, 768, 896, 1023]
-    flat = 1e5 * np.array(codes, float)
-    bent = flat + 0.4e5 * np.maximum(np.array(codes, float) - 512, 0)
-    for first, second in ((flat, bent), (bent, flat)):
-        tables = {0: (codes, 3.55e9 + first), 1: (codes, 3.70e9 + second)}
-        spread = noise_budget.loop_spread(tables, (29.0, 30.0), 125e6)
-        places = spread["places"]
-        assert places[29.0][0] == 0 and places[30.0][0] == 1
-        least = min(place[2] for place in places.values())
-        most = max(place[3] for place in places.values())
-        assert least < 0.95 and most >= 1.0
-        assert spread["low"] == pytest.approx(least * 0.97) and spread["high"] == pytest.approx(most * 1.03)
-
-
 # oscillator
 
 def test_isf_series_known_wave():
@@ -194,8 +167,44 @@ def test_divider_latency():
 # noise budget
 
 def test_integrate_known_answer():
-    frequency = np.logspace(3, 8, 50)
+    frequency = np.logspace(3, 8, 2000)
     assert noise_budget.integrate(frequency, 1 / frequency ** 2, 1e4, 1e6) == pytest.approx(1e-4 - 1e-6, rel=1e-3)
+    # a flat density on a coarse grid, ends inside the grid
+    assert noise_budget.integrate([1e3, 1e8], [2e-20, 2e-20], 1e4, 4e7) == pytest.approx(2e-20 * (4e7 - 1e4))
+
+
+def test_integrate_counts_narrow_lines_in_full():
+    # lines one bin wide on a 7.6 kHz grid: the integral is their direct sum
+    spacing = 125e6 / 2 ** 14
+    frequency = np.arange(1, 2 ** 13 + 1) * spacing
+    density = np.full(frequency.size, 1e-30)
+    density[[100, 1000, 3000, 5000]] = [1e-12, 4e-12, 2e-12, 3e-12]
+    direct = np.sum(density[(frequency >= 10e3) & (frequency <= 40e6)]) * spacing
+    assert noise_budget.integrate(frequency, density) == pytest.approx(direct, rel=0.02)
+
+
+def test_integrate_fails_on_a_spectrum_short_of_the_band():
+    with pytest.raises(ValueError):
+        noise_budget.integrate([2e4, 1e8], [1e-20, 1e-20], 1e4, 4e7)
+    with pytest.raises(ValueError):
+        noise_budget.integrate([1e3, 1e3], [1e-20, 1e-20], 1e4, 4e7)
+
+
+def test_mash_integral_on_the_budget_grid_matches_a_direct_sum():
+    # N = 29.4 is a pattern of five moduli: its MASH spectrum is a few lines one bin wide, which the
+    # old 800-point log grid read 16% low
+    carrier = 29.4 * 125e6
+    moduli = mash(0.4, 1 << 17, 0.0) + 1
+    bins, density = noise_budget.mash_psd(moduli, carrier, 29.4)
+    closed = np.abs(loop_response.closed_loop(bins)) ** 2
+    band = (bins >= 10e3) & (bins <= 40e6)
+    direct = np.sum((density * closed)[band]) * (bins[1] - bins[0])
+    grid = noise_budget.budget_grid()
+    on_grid = noise_budget.log_interp(grid, bins, density) * np.abs(loop_response.closed_loop(grid)) ** 2
+    assert noise_budget.integrate(grid, on_grid) == pytest.approx(direct, rel=0.02)
+    old = np.logspace(3.5, 7.8, 800)
+    old_values = noise_budget.log_interp(old, bins, density) * np.abs(loop_response.closed_loop(old)) ** 2
+    assert noise_budget.integrate(old, old_values) < 0.95 * direct
 
 
 def test_log_interp_rejects_garbled_spectra():
@@ -205,15 +214,49 @@ def test_log_interp_rejects_garbled_spectra():
         noise_budget.log_interp(1e6, [1e7, 1e3], [1e-20, 1e-20])
 
 
-def test_spur_of_a_known_line():
-    carrier = 3.7e9
-    cycles = 1 << 15
-    beta = 0.01
-    error = beta / (2 * np.pi * carrier) * np.sin(2 * np.pi * 1024 * np.arange(cycles) / cycles)
-    moduli = 29.5 + np.diff(np.concatenate([[0.0], error])) * carrier
-    level, where = noise_budget.spur_dbc(moduli, carrier, lambda at: np.ones_like(at))
-    assert level == pytest.approx(20 * np.log10(beta / 2), abs=0.1)
-    assert where == pytest.approx(1024 * 125e6 / cycles, rel=1e-3)
+def phase_with_lines(lines, cycles=1 << 15, noise=1e-4, seed=1):
+    """Phase in rad at 125 MHz: white noise plus lines of (amplitude, bin) at fractional bins."""
+    index = np.arange(cycles)
+    phase = np.random.default_rng(seed).normal(0, noise, cycles)
+    for amplitude, place in lines:
+        phase += amplitude * np.cos(2 * np.pi * place * index / cycles + 0.3)
+    return phase
+
+
+def test_worst_line_known_level_and_offset():
+    # on a bin and half-way between two, above a floor of white noise
+    for place in (1000, 1000.5):
+        line = noise_budget.worst_line(phase_with_lines([(0.02, place)]), 125e6)
+        assert line["detected"]
+        assert line["level_dbc"] == pytest.approx(20 * np.log10(0.01), abs=0.3)
+        assert line["offset_hz"] == pytest.approx(place * 125e6 / 2 ** 15, abs=125e6 / 2 ** 15)
+
+
+def test_worst_line_picks_the_larger_in_either_order():
+    for first, second in ((0.02, 0.005), (0.005, 0.02)):
+        line = noise_budget.worst_line(phase_with_lines([(first, 700), (second, 2100)]), 125e6)
+        assert line["level_dbc"] == pytest.approx(20 * np.log10(0.01), abs=0.3)
+        assert line["offset_hz"] == pytest.approx((700 if first > second else 2100) * 125e6 / 2 ** 15, rel=1e-3)
+
+
+def test_worst_line_ignores_the_floor_and_low_offsets():
+    # no line: the figure is the level a line could hide at, about 10 dB over the floor in seven bins
+    quiet = noise_budget.worst_line(phase_with_lines([]), 125e6)
+    assert not quiet["detected"]
+    floor = (1e-4) ** 2 * 2 / 2 ** 15 * 7
+    assert quiet["level_dbc"] == pytest.approx(10 * np.log10(floor * 9 / 2), abs=2.0)
+    # a line below 10 kHz does not count
+    low = noise_budget.worst_line(phase_with_lines([(0.02, 2)]), 125e6)
+    assert not low["detected"]
+
+
+def test_worst_line_fails_on_a_garbled_record():
+    with pytest.raises(ValueError):
+        noise_budget.worst_line(np.zeros(100), 125e6)
+    broken = phase_with_lines([])
+    broken[10] = np.nan
+    with pytest.raises(ValueError):
+        noise_budget.worst_line(broken, 125e6)
 
 
 def test_divider_error_of_alternating_moduli():
@@ -249,20 +292,31 @@ def mash(fraction, cycles, dither):
     return np.array(moduli)
 
 
-def test_budget_worst_follows_the_noisier_carrier():
+def test_budget_worst_follows_the_noisier_channel():
     sources = flat_sources()
     quiet = np.full(1 << 14, 29)
     noisy = mash(0.8, 1 << 14, 1e-3) + 1
-    for low, high, worst in ((noisy - 1, quiet, 3.60e9), (quiet - 1, noisy, 3.74e9)):
+    for low, high, worst in ((noisy - 1, quiet, 28.8), (quiet - 1, noisy, 29.92)):
         sequences = {(28.8, 28.8): low, (29.92, 29.92): high}
-        result = noise_budget.budget(sources, sequences, gains=(0.85, 1.15))
+        result = noise_budget.budget(sources, sequences, {28.8: [0.9, 1.1], 29.92: [1.0]})
         assert result["worst"][0] == worst
         assert result["by_source"]["MASH through the divider"] > 0.1
 
 
-def test_budget_needs_the_carriers_sequences():
+def test_budget_takes_the_worse_loop_gain_in_either_order():
+    sources = flat_sources()
+    sequences = {(29.4, 29.4): mash(0.4, 1 << 14, 1e-3) + 1}
+    for gains in ((0.85, 1.3), (1.3, 0.85)):
+        result = noise_budget.budget(sources, sequences, {29.4: list(gains)})
+        # a wider loop passes more of the MASH, which dominates here
+        assert result["worst"] == (29.4, 1.3)
+
+
+def test_budget_needs_every_sequence_and_gain():
     with pytest.raises(ValueError):
-        noise_budget.budget(flat_sources(), {(29.4, 29.4): np.full(4096, 29)}, gains=(1.0,))
+        noise_budget.budget(flat_sources(), {(29.4, 29.4): np.full(4096, 29)}, {29.5: [1.0]})
+    with pytest.raises(ValueError):
+        noise_budget.budget(flat_sources(), {(29.4, 29.4): np.full(4096, 29)}, {29.4: []})
 
 
 # parameter file and runner
@@ -282,55 +336,125 @@ def test_parameter_file_lines():
 
 def test_missing_runner_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(bench, "ROOT", tmp_path)
-    failures, figures, _ = bench.model_cases(tmp_path, tmp_path / "model.params")
-    assert failures and not figures
+    results = bench.model_cases(tmp_path, tmp_path / "model.params")
+    assert results["failures"] and not results["figures"] and not results["locks"]
 
 
-def fake_runner(locks, failing=()):
+LOCK_NAMES = [f"lock_{seed}_{channel}" for channel in bench.GRID for seed in bench.LOCK_SEEDS]
+
+
+def fake_runner(locks, failing=(), spur=-60.0):
     def runner(folder, params, case, extra, name):
         if name in failing:
             return 1, {}
         if case == "lock":
-            return 0, {"lock_us": str(locks[name])}
+            return 0, {"lock_us": str(locks[name]), "cal_fail": "0", "trimmed_gain": "1050", "track_band": "16",
+                       "track_code": "500.5"}
+        if case == "spur":
+            return 0, {"spur_dbc": f"{spur}", "spur_khz": "125.0", "spur_detected": "1"}
         return 0, {"chirp_khz": "52.0"} if case == "chirp" else {"search_failure_flagged": "1"}
     return runner
 
 
+def test_model_cases_run_the_grid_with_seeds_and_count_phases(tmp_path, monkeypatch):
+    seen = []
+
+    def runner(folder, params, case, extra, name):
+        seen.append((case, extra))
+        return 1, {}
+    monkeypatch.setattr(bench, "runner", runner)
+    bench.model_cases(tmp_path, tmp_path / "model.params")
+    locks = [extra for case, extra in seen if case == "lock"]
+    assert {float(extra[3]) for extra in locks} == set(bench.GRID) and len(locks) == 21
+    assert {(extra[1], extra[5]) for extra in locks} == {("1", "0.000000"), ("2", "0.333333"), ("3", "0.666667")}
+    assert len([case for case, _ in seen if case == "spur"]) == len(bench.SPUR_CHANNELS)
+
+
 def test_model_cases_take_the_slowest_lock(tmp_path, monkeypatch):
-    names = [f"lock_{seed}_{channel}" for seed in bench.LOCK_SEEDS for channel in bench.LOCK_CHANNELS]
     for order in (1, -1):
-        locks = {name: 20.0 + order * k for k, name in enumerate(names)}
+        locks = {name: 20.0 + order * k for k, name in enumerate(LOCK_NAMES)}
         monkeypatch.setattr(bench, "runner", fake_runner(locks))
-        failures, figures, unlocked = bench.model_cases(tmp_path, tmp_path / "model.params")
-        assert not failures and not unlocked
-        assert figures["lock_us"] == max(locks.values())
-        assert figures["chirp_khz"] == 52.0 and figures["search_failure_flagged"] == 1.0
+        results = bench.model_cases(tmp_path, tmp_path / "model.params")
+        assert not results["failures"] and not results["unlocked"]
+        slowest = bench.slowest_lock(results["locks"])
+        assert slowest["lock_us"] == max(locks.values())
+        assert slowest["channel"] == (bench.GRID[-1] if order == 1 else bench.GRID[0])
+        assert results["locks"][0]["trimmed_gain"] == 1050 and results["locks"][0]["code"] == 500.5
+        assert results["figures"] == {"chirp_khz": 52.0, "search_failure_flagged": 1.0}
+        assert bench.worst_spur(results["spurs"])["level_dbc"] == -60.0
 
 
 def test_model_cases_report_a_failed_lock(tmp_path, monkeypatch):
-    names = [f"lock_{seed}_{channel}" for seed in bench.LOCK_SEEDS for channel in bench.LOCK_CHANNELS]
-    monkeypatch.setattr(bench, "runner", fake_runner({name: 20.0 for name in names}, failing=(names[-1],)))
-    failures, figures, _ = bench.model_cases(tmp_path, tmp_path / "model.params")
-    assert len(failures) == 1 and "lock_us" not in figures
+    monkeypatch.setattr(bench, "runner", fake_runner({name: 20.0 for name in LOCK_NAMES}, failing=(LOCK_NAMES[-1],)))
+    results = bench.model_cases(tmp_path, tmp_path / "model.params")
+    assert len(results["failures"]) == 1 and bench.slowest_lock(results["locks"]) is None
 
 
 def test_a_lock_case_that_never_locks_counts_its_whole_run(tmp_path, monkeypatch):
-    names = [f"lock_{seed}_{channel}" for seed in bench.LOCK_SEEDS for channel in bench.LOCK_CHANNELS]
-    (tmp_path / f"{names[0]}.log").write_text("final_state = 6\nlock: no lock within 60.0 us\n")
+    (tmp_path / f"{LOCK_NAMES[0]}.log").write_text("final_state = 6\nlock: no lock within 60.0 us\n")
     (tmp_path / "chirp.log").write_text("chirp: no lock in tracking within 60.0 us, so the ramp never started\n")
-    monkeypatch.setattr(bench, "runner", fake_runner({name: 20.0 for name in names}, failing=(names[0], "chirp")))
-    failures, figures, unlocked = bench.model_cases(tmp_path, tmp_path / "model.params")
-    assert not failures
-    assert figures["lock_us"] == 60.0 and "chirp_khz" not in figures
-    assert unlocked == [names[0], "chirp"]
+    monkeypatch.setattr(bench, "runner", fake_runner({name: 20.0 for name in LOCK_NAMES},
+                                                     failing=(LOCK_NAMES[0], "chirp")))
+    results = bench.model_cases(tmp_path, tmp_path / "model.params")
+    assert not results["failures"]
+    assert bench.slowest_lock(results["locks"])["lock_us"] == 60.0 and "chirp_khz" not in results["figures"]
+    assert results["unlocked"] == [LOCK_NAMES[0], "chirp"]
+    assert "trimmed_gain" not in results["locks"][0]
 
 
 def test_a_crashed_lock_case_is_a_failure_not_a_figure(tmp_path, monkeypatch):
-    names = [f"lock_{seed}_{channel}" for seed in bench.LOCK_SEEDS for channel in bench.LOCK_CHANNELS]
-    (tmp_path / f"{names[0]}.log").write_text("%Error: model_bench.sv:88: modulus 32\n")
-    monkeypatch.setattr(bench, "runner", fake_runner({name: 20.0 for name in names}, failing=(names[0],)))
-    failures, figures, unlocked = bench.model_cases(tmp_path, tmp_path / "model.params")
-    assert len(failures) == 1 and "lock_us" not in figures and not unlocked
+    (tmp_path / f"{LOCK_NAMES[0]}.log").write_text("%Error: model_bench.sv:88: modulus 32\n")
+    monkeypatch.setattr(bench, "runner", fake_runner({name: 20.0 for name in LOCK_NAMES}, failing=(LOCK_NAMES[0],)))
+    results = bench.model_cases(tmp_path, tmp_path / "model.params")
+    assert len(results["failures"]) == 1 and not results["unlocked"]
+    assert bench.slowest_lock(results["locks"]) is None
+
+
+def test_a_failed_spur_run_leaves_no_spur_figure(tmp_path, monkeypatch):
+    spur = f"spur_{bench.SPUR_CHANNELS[0]:.6f}"
+    monkeypatch.setattr(bench, "runner", fake_runner({name: 20.0 for name in LOCK_NAMES}, failing=(spur,)))
+    results = bench.model_cases(tmp_path, tmp_path / "model.params")
+    assert len(results["failures"]) == 1 and bench.worst_spur(results["spurs"]) is None
+
+
+def test_worst_spur_in_either_order():
+    spurs = [{"channel": channel, "level_dbc": -70.0, "offset_hz": 1e5, "detected": True}
+             for channel in bench.SPUR_CHANNELS]
+    for index in (0, len(spurs) - 1):
+        changed = [dict(spur) for spur in spurs]
+        changed[index]["level_dbc"] = -45.0
+        assert bench.worst_spur(changed)["channel"] == bench.SPUR_CHANNELS[index]
+
+
+# loop gain after trim
+
+def test_trimmed_loop_gain_known_answers():
+    assert bench.trimmed_loop_gain(1024, 100e3, 29.4, 1.0) == pytest.approx(1.0)
+    assert bench.trimmed_loop_gain(2048, 100e3, 29.4, 1.0) == pytest.approx(2.0)
+    assert bench.trimmed_loop_gain(1024, 100e3, 29.4, 2.0) == pytest.approx(2.0)
+    # a perfect trim (g = K_nominal / K x N / 29.4) leaves the TDC gain alone
+    assert bench.trimmed_loop_gain(1024 * 100 / 80 * 28.8 / 29.4, 80e3, 28.8, 0.97) == pytest.approx(0.97)
+    with pytest.raises(bench.BenchError):
+        bench.trimmed_loop_gain(1024, -100e3, 29.4, 1.0)
+
+
+def test_table_slope():
+    fit = {"fixed": 7.0e-20, "step": -1.2e-22, "varactor": {code: -3e-24 * code for code in bench.TABLE_CODES}}
+    table = bench.band_table(fit)
+    expected = (table[5][4] - table[5][3]) / 128
+    assert bench.table_slope(table, 5, 448) == pytest.approx(expected)
+    # clipped at the end of the range
+    assert bench.table_slope(table, 5, 1020) == pytest.approx((table[5][8] - np.interp(1000, bench.TABLE_CODES, table[5])) / 23)
+
+
+def test_loop_rows_pick_each_end_in_either_order():
+    for gains in ((0.8, 1.0, 1.3), (1.3, 1.0, 0.8)):
+        runs = [{"channel": 29.0 + k / 10, "seed": 1, "loop_gain": gain} for k, gain in enumerate(gains)]
+        rows = bench.loop_rows(runs, 17e6)
+        assert rows["bandwidth_min"]["loop_gain"] == 0.8 and rows["bandwidth_max"]["loop_gain"] == 1.3
+        assert rows["bandwidth_max"]["bandwidth_hz"] > 1.4 * rows["bandwidth_min"]["bandwidth_hz"]
+    with pytest.raises(bench.BenchError):
+        bench.loop_rows([], 17e6)
 
 
 def test_level_includes_an_unlisted_leaf_and_fails_on_an_unknown_one(tmp_path, monkeypatch):

@@ -120,6 +120,37 @@ def test_unreachable_offset(tmp_path):
     assert highest + offset == pytest.approx(3.7e9 - rm.UNREACHABLE_MARGIN_HZ)
 
 
+def test_count_phase_offset(tmp_path):
+    parameters = rm.read_parameters(synthetic_parameters(tmp_path / "p.params"))
+    # one count is N_int x 125 MHz / 256: 14.16 MHz at N_int = 29, 13.67 MHz at 28
+    assert rm.count_phase_offset(parameters, 29.4, 0.5) == pytest.approx(29 * 125e6 / 512)
+    assert rm.count_phase_offset(parameters, 28.8, 1 / 3) == pytest.approx(28 * 125e6 / 768)
+    assert rm.count_phase_offset(parameters, 29.92, 0.0) == 0.0
+    for fraction in (1.0, -0.1):
+        with pytest.raises(rm.ModelError):
+            rm.count_phase_offset(parameters, 29.4, fraction)
+
+
+def test_tracked_place():
+    assert rm.tracked_place([16, 16, 16, 16], [500, 502, 501, 505]) == (16, pytest.approx(502.0))
+    with pytest.raises(rm.ModelError, match="band changed"):
+        rm.tracked_place([16, 17], [500, 500])
+    with pytest.raises(rm.ModelError):
+        rm.tracked_place([], [])
+
+
+def test_output_phase_error():
+    edges = np.arange(4096)
+    wobble = 0.01 * np.sin(2 * np.pi * edges / 64)
+    # a channel of 29.4 with a small frequency error and a wobble of 0.01 cycles
+    phases = 1234.5 + (29.4 + 1e-6) * edges + wobble
+    error = rm.output_phase_error(phases, 29.4)
+    assert np.ptp(error) == pytest.approx(2 * np.pi * 0.02, rel=0.03)
+    assert np.corrcoef(error, wobble)[0, 1] > 0.999
+    with pytest.raises(rm.ModelError):
+        rm.output_phase_error(phases[:100], 29.4)
+
+
 def kinked_band(band, below_hz, above_hz):
     """Knots of a band at its straight code-512 frequency, with one slope below code 512 and another above."""
     middle = 3.5e9 + band * 10e6 + 512 * 100e3
@@ -383,3 +414,28 @@ def test_model_rejects_a_bad_file(tmp_path, compiled_bench, edit, message):
     path.write_text(edit(path.read_text()))
     with pytest.raises(rm.ModelError, match=message):
         rm.simulate(out, program, {"params": path, "case": "step"})
+
+
+@needs_icarus
+def test_lock_case_ends_after_lock_with_its_place(tmp_path):
+    result = run(["--params", str(TYPICAL), "--case", "lock", "--n", "29.24", "--seed", "2", "--count-phase", "0.5",
+                  "--out", str(tmp_path)])
+    assert result.returncode == 0, result.stdout + result.stderr
+    values = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert float(values["lock_us"]) < 40 and values["lock_held"] == "1"
+    assert float(values["frequency_offset_mhz"]) == pytest.approx(29 * 125 / 512, abs=1e-3)
+    assert 900 < int(values["trimmed_gain"]) < 1200
+    assert 0 <= int(values["track_band"]) <= 31 and 100 < float(values["track_code"]) < 924
+    # the run stops LOCK_HOLD_CYCLES after lock, not at --run-us
+    references, _ = rm.read_records(tmp_path / "records.txt")
+    assert references[-1, 0] < (float(values["lock_us"]) + 3.0) * 1e-6
+
+
+@needs_icarus
+def test_spur_case_gives_a_line(tmp_path):
+    result = run(["--params", str(TYPICAL), "--case", "spur", "--n", "29.001", "--run-us", "400", "--out", str(tmp_path)])
+    assert result.returncode == 0, result.stdout + result.stderr
+    values = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert -120 < float(values["spur_dbc"]) < -30
+    assert float(values["spur_khz"]) >= rm.SPUR_LOW_HZ / 1e3
+    assert values["spur_detected"] in ("0", "1")
