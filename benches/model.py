@@ -682,26 +682,20 @@ def say(name, value, digits=4):
     print(f"{name} = {value:.{digits}g}", flush=True)
 
 
-def main():
-    began = time.monotonic()
-    env = environment()
-    folder = Path(env["dir"])
-    folder.mkdir(parents=True, exist_ok=True)
+def timed(spent, label, function, *arguments):
+    before = cpu_seconds()
+    result = function(*arguments)
+    spent[label] = spent.get(label, 0.0) + cpu_seconds() - before
+    return result
+
+
+def measure_corner(env, folder, spent):
+    """Block runs at the corner and the parameter file fitted from them; CPU seconds go into spent."""
     vdd = env["vdd"]
-    spent = {}
-
-    def timed(label, function, *arguments):
-        before = cpu_seconds()
-        result = function(*arguments)
-        spent[label] = spent.get(label, 0.0) + cpu_seconds() - before
-        return result
-
-    print("Every noise and jitter figure below is an estimate from simulated sensitivities and .noise of the "
-          "schematic at this corner, not a measurement of random jitter.")
 
     # oscillator
-    voltages, _ = timed("oscillator", vco.settled_voltages, env, folder, list(TABLE_CODES))
-    measured, pushing = timed("oscillator", oscillator_runs, env, folder, voltages)
+    voltages, _ = timed(spent, "oscillator", vco.settled_voltages, env, folder, list(TABLE_CODES))
+    measured, pushing = timed(spent, "oscillator", oscillator_runs, env, folder, voltages)
     fit, worst = fit_tank(measured)
     table = band_table(fit)
     span = voltages[-1][1] - voltages[0][1]
@@ -724,7 +718,7 @@ def main():
         spent["oscillator"] += cpu_seconds() - before
     phases, sensitivity, cycle = impulse_sensitivity(read_table(folder / "kicks.txt"), read_table(folder / "clean.txt"),
                                                      times, period)
-    timed("oscillator", run, folder, "tank_noise", tank_noise_deck(env, volts_mid, "tank_noise"))
+    timed(spent, "oscillator", run, folder, "tank_noise", tank_noise_deck(env, volts_mid, "tank_noise"))
     tank = read_table(folder / "tank_noise.txt")
     oscillator = noise_budget.oscillator_phase_noise(phases, sensitivity, tank[:, 0], tank[:, 1] ** 2, 1 / cycle)
     say("isf_rms_rad_pc", np.sqrt(np.mean(sensitivity ** 2)) * 1e-12)
@@ -733,21 +727,21 @@ def main():
           "from .noise at the operating point, taken as stationary over the cycle")
 
     # tuning DAC
-    timed("tune_dac", run, folder, "dac", dac_decks(env, 512))
+    timed(spent, "tune_dac", run, folder, "dac", dac_decks(env, 512))
     dac_pole = pole_frequency(read_table(folder / "dac_ac.txt"))
     dac_noise = read_table(folder / "dac_noise.txt")
-    carry, lsb = timed("tune_dac", carry_errors, env, folder, voltages)
+    carry, lsb = timed(spent, "tune_dac", carry_errors, env, folder, voltages)
     say("dac_pole_mhz", dac_pole / 1e6)
     say("dac_lsb_mv", lsb * 1e3)
     say("dac_mid_step_lsb", 1 + carry[512] - carry[511])
 
     # bias and regulator
-    timed("supplies", run, folder, "supplies", supply_noise_deck(env, env["vdd18"]))
+    timed(spent, "supplies", run, folder, "supplies", supply_noise_deck(env, env["vdd18"]))
     vbias_noise = [read_table(folder / f"noise_vbias{k}.txt") for k in range(4)]
     vreg_noise = read_table(folder / "noise_vreg.txt")
 
     # TDC
-    delay = timed("tdc", buffer_delay, env, folder)
+    delay = timed(spent, "tdc", buffer_delay, env, folder)
     decks = [(offset, tdc_deck(env, offset, delay, f"tdc_{k}")) for k, offset in enumerate(TDC_OFFSETS_PS)]
     decks.append(("noise0", tdc_noise_deck(env, False)))
     decks.append(("noise1", tdc_noise_deck(env, True)))
@@ -765,7 +759,7 @@ def main():
     pulsed = read_table(folder / "tdc_noise_1.txt")
 
     # divider
-    timed("divider", run, folder, "divider", divider_deck(env))
+    timed(spent, "divider", run, folder, "divider", divider_deck(env))
     latency, early = divider_latency(read_table(folder / "divider.txt"), vdd)
     say("divider_latency_ps", latency * 1e12)
     say("divider_first_count_early_cycles", early)
@@ -778,6 +772,25 @@ def main():
           "start-up bench at tt and osc_start_s 0.3e-6 from the plan, at every corner")
     params = folder / "model.params"
     params.write_text(parameter_text(env["corner"], table, dac_pole, carry, latency, tdc_gain, tdc_offset, notes))
+
+    return {"voltages": voltages, "measured": measured, "fit": fit, "worst": worst, "table": table,
+            "kvco_lsb": kvco_lsb, "kvco_volt": kvco_volt, "pushing": pushing, "oscillator": oscillator,
+            "dac_pole": dac_pole, "dac_noise": dac_noise, "carry": carry, "lsb": lsb,
+            "vbias_noise": vbias_noise, "vreg_noise": vreg_noise, "tdc_gain": tdc_gain, "tdc_offset": tdc_offset,
+            "tdc_static": static, "tdc_pulsed": pulsed, "latency": latency, "early": early, "params": params}
+
+
+def main():
+    began = time.monotonic()
+    env = environment()
+    folder = Path(env["dir"])
+    folder.mkdir(parents=True, exist_ok=True)
+    spent = {}
+
+    print("Every noise and jitter figure below is an estimate from simulated sensitivities and .noise of the "
+          "schematic at this corner, not a measurement of random jitter.")
+    blocks = measure_corner(env, folder, spent)
+    table, dac_pole, tdc_gain, params = blocks["table"], blocks["dac_pole"], blocks["tdc_gain"], blocks["params"]
 
     # linear loop
     # The trim leaves the varactor's slope about the trim point, its own residual and the TDC's gain.
@@ -806,11 +819,13 @@ def main():
     sequences = mash_sequences(folder, channels, noise_budget.MASH_CYCLES)
     spent["mash"] = cpu_seconds() - before
     sources = noise_budget.Sources(
-        oscillator=oscillator, kvco_hz_v=kvco_volt, kvco_hz_lsb=kvco_lsb, pushing_hz_v=pushing,
-        dac_noise=(dac_noise[:, 0], dac_noise[:, 1] ** 2),
-        vbias_noise=[(part[:, 0], part[:, 1] ** 2) for part in vbias_noise],
-        vreg_noise=(vreg_noise[:, 0], vreg_noise[:, 1] ** 2),
-        tdc_static=(static[:, 0], static[:, 1] ** 2), tdc_pulsed=(pulsed[:, 0], pulsed[:, 1] ** 2),
+        oscillator=blocks["oscillator"], kvco_hz_v=blocks["kvco_volt"], kvco_hz_lsb=blocks["kvco_lsb"],
+        pushing_hz_v=blocks["pushing"],
+        dac_noise=(blocks["dac_noise"][:, 0], blocks["dac_noise"][:, 1] ** 2),
+        vbias_noise=[(part[:, 0], part[:, 1] ** 2) for part in blocks["vbias_noise"]],
+        vreg_noise=(blocks["vreg_noise"][:, 0], blocks["vreg_noise"][:, 1] ** 2),
+        tdc_static=(blocks["tdc_static"][:, 0], blocks["tdc_static"][:, 1] ** 2),
+        tdc_pulsed=(blocks["tdc_pulsed"][:, 0], blocks["tdc_pulsed"][:, 1] ** 2),
         tdc_seconds_per_amp=T_REF * unit_ps * 1e-12 / TDC_UNIT_CHARGE, pfd_reset_s=PFD_RESET_PS * 1e-12,
         unit_ps=unit_ps, dac_pole_hz=dac_pole)
     budget = noise_budget.budget(sources, sequences, gains=(low, 1.0, high))
