@@ -979,7 +979,7 @@ def main():
               "each channel at its own lock runs' loop gains")
         say("tdc_noise_ps", budget["tdc_noise_ps"])
         print(f"  at N = {budget['tdc_worst']:g}, integrated from 10 kHz to 1 MHz")
-        print("not in the budget: jitter of the divider chain and the reference buffer (no device-noise lock_run of them "
+        print("not in the budget: jitter of the divider chain and the reference buffer (no device-noise run of them "
               "here), and the bias cell's noise on the TDC's currents (its benches use ideal 50 uA bias)")
         print(f"{'source':<28} {'ps rms':>8}")
         for name, value in budget["by_source"].items():
@@ -991,7 +991,7 @@ def main():
 
     # fractional spur
     for spur in cases["spurs"]:
-        print(f"spur lock_run at N = {spur['channel']:.6f}: {spur['level_dbc']:.1f} dBc at {spur['offset_hz'] / 1e3:.1f} kHz"
+        print(f"spur run at N = {spur['channel']:.6f}: {spur['level_dbc']:.1f} dBc at {spur['offset_hz'] / 1e3:.1f} kHz"
               + ("" if spur["detected"] else " (no line above the floor; the figure is the level a line could hide at)"))
     spur = worst_spur(cases["spurs"])
     if spur is not None:
