@@ -176,22 +176,26 @@ def worst_line(phase, sample_hz, low=SPUR_LOW, lobe=LINE_LOBE_BINS, span=FLOOR_S
     """Largest discrete line of a phase record above low, judged against the local noise floor.
 
     A line is a bin that tops its neighbours and whose lobe (lobe bins either side) holds margin_db more
-    than the floor would in as many bins. The floor is the median of the bins from lobe + 1 to span
-    either side, over ln 2 because the median of a noise periodogram sits that far below its mean.
-    The line's level is its lobe less that floor. With no line found, the figure is the largest
-    level that a line could have hidden under the margin, and detected is False.
+    than the floor would in as many bins, and margin_db more than its shoulders (the next lobe + 1 bins
+    either side), so that a broad hump of noise under the loop's peaking does not count. The floor is
+    the median of the bins from lobe + 1 to span either side, over ln 2 because the median of a noise
+    periodogram sits that far below its mean. The line's level is its lobe less that floor. With no
+    line found, the figure is the largest level that a line could have hidden under the margin, and
+    detected is False.
     """
     frequency, power = phase_spectrum(phase, sample_hz)
     width = 2 * lobe + 1
+    margin = 10 ** (margin_db / 10)
     best, limit = None, None
-    for k in range(max(lobe, int(np.ceil(low / frequency[1]))), frequency.size - lobe):
+    for k in range(max(2 * lobe + 1, int(np.ceil(low / frequency[1]))), frequency.size - 2 * lobe - 1):
         near = np.concatenate([power[max(k - span, 0):k - lobe], power[k + lobe + 1:k + span + 1]])
         floor = np.median(near) / np.log(2) * width
         total = float(np.sum(power[k - lobe:k + lobe + 1]))
-        hidden = floor * (10 ** (margin_db / 10) - 1)
-        if limit is None or hidden > limit[0]:
-            limit = (hidden, frequency[k])
-        if power[k] < power[k - 1] or power[k] < power[k + 1] or total < floor * 10 ** (margin_db / 10):
+        shoulders = np.concatenate([power[k - 2 * lobe - 1:k - lobe], power[k + lobe + 1:k + 2 * lobe + 2]])
+        if limit is None or floor * (margin - 1) > limit[0]:
+            limit = (floor * (margin - 1), frequency[k])
+        if power[k] < power[k - 1] or power[k] < power[k + 1] or total < floor * margin \
+                or total < np.mean(shoulders) * width * margin:
             continue
         if best is None or total - floor > best[0]:
             best = (total - floor, frequency[k])

@@ -1,5 +1,6 @@
 import numpy as np
 import pytest
+from scipy import signal
 
 from benches import model as bench
 from model import loop_response, noise_budget
@@ -248,6 +249,21 @@ def test_worst_line_ignores_the_floor_and_low_offsets():
     # a line below 10 kHz does not count
     low = noise_budget.worst_line(phase_with_lines([(0.02, 2)]), 125e6)
     assert not low["detected"]
+
+
+def test_worst_line_passes_over_a_broad_hump():
+    # noise filtered to about 40 kHz around 740 kHz, as the loop's peaking shapes it, stands well above
+    # the floor but is no line; a weaker true line elsewhere is the one found
+    cycles = 1 << 15
+    noise = np.random.default_rng(2).normal(0, 1, cycles)
+    b, a = signal.butter(2, [720e3, 760e3], btype="bandpass", fs=125e6)
+    hump = signal.lfilter(b, a, noise)
+    hump *= 0.02 / hump.std()
+    quiet_line = noise_budget.worst_line(phase_with_lines([]) + hump, 125e6)
+    assert not quiet_line["detected"]
+    line = noise_budget.worst_line(phase_with_lines([(0.005, 3000)]) + hump, 125e6)
+    assert line["detected"] and line["offset_hz"] == pytest.approx(3000 * 125e6 / cycles, rel=1e-3)
+    assert line["level_dbc"] == pytest.approx(20 * np.log10(0.0025), abs=0.5)
 
 
 def test_worst_line_fails_on_a_garbled_record():
