@@ -667,20 +667,20 @@ def model_cases(folder, params):
         log = path.read_text() if path.is_file() else ""
         never = re.search(r"^(lock|chirp): no lock (?:in tracking )?within (\S+) us", log, re.M)
         if case == "lock":
-            run = {"name": name, "channel": float(extra[3]), "seed": int(extra[1])}
+            lock_run = {"name": name, "channel": float(extra[3]), "seed": int(extra[1])}
             if status != 0 and never:
                 # a whole run that never locked: the design failed, the simulation did not
-                run["lock_us"] = float(never.group(2))
+                lock_run["lock_us"] = float(never.group(2))
                 results["unlocked"].append(name)
             elif status != 0 or wanted not in values:
                 failures.append(f"{name}: the runner exited {status} without {wanted} ({name}.log)")
                 continue
             else:
-                run.update(lock_us=float(values["lock_us"]), band=int(values["track_band"]),
-                           code=float(values["track_code"]))
+                lock_run.update(lock_us=float(values["lock_us"]), band=int(values["track_band"]),
+                                code=float(values["track_code"]))
             if values.get("cal_fail") == "0" and values.get("trimmed_gain", "none") != "none":
-                run["trimmed_gain"] = int(values["trimmed_gain"])
-            results["locks"].append(run)
+                lock_run["trimmed_gain"] = int(values["trimmed_gain"])
+            results["locks"].append(lock_run)
         elif case == "spur":
             if status != 0 or wanted not in values:
                 failures.append(f"{name}: the runner exited {status} without {wanted} ({name}.log)")
@@ -701,7 +701,7 @@ def slowest_lock(locks):
     """The run with the longest lock time; None unless every grid channel has all its seeds."""
     if len(locks) != len(GRID) * len(LOCK_SEEDS):
         return None
-    return max(locks, key=lambda run: run["lock_us"])
+    return max(locks, key=lambda lock_run: lock_run["lock_us"])
 
 
 def local_slopes(env, folder, places):
@@ -750,14 +750,14 @@ def trimmed_loop_gain(trimmed_gain, slope_hz_lsb, channel, tdc_gain):
 
 def loop_rows(runs, dac_pole_hz):
     """Bandwidth and peaking of each run's loop gain, and the run that sets each row."""
-    for run in runs:
-        run["bandwidth_hz"], run["peaking_db"] = loop_response.bandwidth_and_peaking(gain=run["loop_gain"],
-                                                                                    dac_pole_hz=dac_pole_hz)
     if not runs:
         raise BenchError("no lock run gave a trimmed gain, so the loop has no bandwidth")
-    return {"bandwidth_min": min(runs, key=lambda run: run["bandwidth_hz"]),
-            "bandwidth_max": max(runs, key=lambda run: run["bandwidth_hz"]),
-            "peaking": max(runs, key=lambda run: run["peaking_db"])}
+    for lock_run in runs:
+        lock_run["bandwidth_hz"], lock_run["peaking_db"] = loop_response.bandwidth_and_peaking(
+            gain=lock_run["loop_gain"], dac_pole_hz=dac_pole_hz)
+    return {"bandwidth_min": min(runs, key=lambda lock_run: lock_run["bandwidth_hz"]),
+            "bandwidth_max": max(runs, key=lambda lock_run: lock_run["bandwidth_hz"]),
+            "peaking": max(runs, key=lambda lock_run: lock_run["peaking_db"])}
 
 
 def worst_spur(spurs):
