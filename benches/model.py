@@ -667,7 +667,7 @@ def model_cases(folder, params):
         log = path.read_text() if path.is_file() else ""
         never = re.search(r"^(lock|chirp): no lock (?:in tracking )?within (\S+) us", log, re.M)
         if case == "lock":
-            lock_run = {"name": name, "channel": float(extra[3]), "seed": int(extra[1])}
+            lock_run = {"name": name, "channel": float(extra[3]), "seed": int(extra[1]), "locked": status == 0}
             if status != 0 and never:
                 # a whole run that never locked: the design failed, the simulation did not
                 lock_run["lock_us"] = float(never.group(2))
@@ -676,18 +676,20 @@ def model_cases(folder, params):
                 failures.append(f"{name}: the runner exited {status} without {wanted} ({name}.log)")
                 continue
             else:
-                lock_run.update(lock_us=float(values["lock_us"]), band=int(values["track_band"]),
-                                code=float(values["track_code"]))
-            if values.get("cal_fail") == "0" and values.get("trimmed_gain", "none") != "none":
-                lock_run["trimmed_gain"] = int(values["trimmed_gain"])
+                lock_run["lock_us"] = float(values["lock_us"])
+            if values.get("closed_loop_gain", "-1") != "-1" and "closed_loop_band" in values:
+                lock_run.update(gain_word=int(values["closed_loop_gain"]), band=int(values["closed_loop_band"]),
+                                code=float(values["closed_loop_code"]))
             results["locks"].append(lock_run)
         elif case == "spur":
-            if status != 0 or wanted not in values:
+            if status != 0 and never:
+                results["unlocked"].append(name)
+            elif status != 0 or wanted not in values:
                 failures.append(f"{name}: the runner exited {status} without {wanted} ({name}.log)")
-                continue
-            results["spurs"].append({"channel": float(extra[3]), "level_dbc": float(values["spur_dbc"]),
-                                     "offset_hz": float(values["spur_khz"]) * 1e3,
-                                     "detected": values.get("spur_detected") == "1"})
+            else:
+                results["spurs"].append({"channel": float(extra[3]), "level_dbc": float(values["spur_dbc"]),
+                                         "offset_hz": float(values["spur_khz"]) * 1e3,
+                                         "detected": values.get("spur_detected") == "1"})
         elif status != 0 and never and case == "chirp":
             results["unlocked"].append(name)
         elif status != 0 or wanted not in values:
@@ -740,18 +742,19 @@ def table_slope(table, band, code, half=SLOPE_HALF_CODES):
     return float((np.interp(high, knots, table[band]) - np.interp(low, knots, table[band])) / (high - low))
 
 
-def trimmed_loop_gain(trimmed_gain, slope_hz_lsb, channel, tdc_gain):
-    """Loop-gain factor left after the trim, against the design's 100 kHz/LSB at N = 29.4 and unit TDC gain."""
-    if slope_hz_lsb <= 0 or trimmed_gain <= 0 or tdc_gain <= 0:
-        raise BenchError(f"no loop gain at N = {channel}: trimmed gain {trimmed_gain}, slope {slope_hz_lsb:.4g} Hz/LSB, "
+def loop_gain_factor(gain_word, slope_hz_lsb, channel, tdc_gain):
+    """Loop-gain factor of a filter gain word (1.0 = 1024) against the design's 100 kHz/LSB at N = 29.4 and
+    unit TDC gain."""
+    if slope_hz_lsb <= 0 or gain_word <= 0 or tdc_gain <= 0:
+        raise BenchError(f"no loop gain at N = {channel}: filter gain {gain_word}, slope {slope_hz_lsb:.4g} Hz/LSB, "
                          f"TDC gain {tdc_gain:.4g}")
-    return (trimmed_gain / 1024) * (slope_hz_lsb / loop_response.K_NOMINAL) * (loop_response.N_NOMINAL / channel) * tdc_gain
+    return (gain_word / 1024) * (slope_hz_lsb / loop_response.K_NOMINAL) * (loop_response.N_NOMINAL / channel) * tdc_gain
 
 
 def loop_rows(runs, dac_pole_hz):
     """Bandwidth and peaking of each run's loop gain, and the run that sets each row."""
     if not runs:
-        raise BenchError("no lock run gave a trimmed gain, so the loop has no bandwidth")
+        raise BenchError("no lock run closed its loop, so the loop has no bandwidth")
     for lock_run in runs:
         lock_run["bandwidth_hz"], lock_run["peaking_db"] = loop_response.bandwidth_and_peaking(
             gain=lock_run["loop_gain"], dac_pole_hz=dac_pole_hz)
@@ -899,65 +902,67 @@ def main():
     spent["model"] = cpu_seconds() - before
     failures = cases["failures"]
     for name in cases["unlocked"]:
-        print(f"model case {name} never locked in its run; a lock case then counts its whole run as lock_us, "
-              "and the chirp case gives no chirp_khz")
+        print(f"model case {name} never locked in its run: a lock case then counts its whole run as lock_us and "
+              "its loop gain is the filter's gain while the loop last ran closed, a spur case gives no line, and "
+              "the chirp case gives no chirp_khz")
 
     # lock time
-    print(f"{'lock run':<18} {'lock us':>8} {'band':>5} {'code':>8} {'trimmed g':>10}")
+    print(f"{'lock run':<18} {'lock us':>8} {'band':>5} {'code':>8} {'filter g':>9}")
     for lock_run in cases["locks"]:
         print(f"{lock_run['name']:<18} {lock_run['lock_us']:8.2f} {lock_run.get('band', '-'):>5} "
-              f"{lock_run.get('code', float('nan')):8.1f} {lock_run.get('trimmed_gain', '-'):>10}")
+              f"{lock_run.get('code', float('nan')):8.1f} {lock_run.get('gain_word', '-'):>9}")
     slowest = slowest_lock(cases["locks"])
     if slowest is not None:
         say("lock_us", slowest["lock_us"])
-        print(f"slowest lock at N = {slowest['channel']:g}, seed {slowest['seed']}")
-    else:
-        failures.append(f"{len(cases['locks'])} of {len(GRID) * len(LOCK_SEEDS)} lock runs gave a lock time")
+        print(f"  at N = {slowest['channel']:g}, seed {slowest['seed']}")
 
     # loop gain after trim
-    trimmed = [lock_run for lock_run in cases["locks"] if "trimmed_gain" in lock_run and "band" in lock_run]
+    looped = [lock_run for lock_run in cases["locks"] if "gain_word" in lock_run]
     for lock_run in cases["locks"]:
-        if lock_run not in trimmed:
-            failures.append(f"{lock_run['name']}: no trimmed gain and operating code, so it gives no loop gain")
-    places = sorted({(lock_run["band"], lock_run["code"]) for lock_run in trimmed})
+        if lock_run not in looped:
+            print(f"{lock_run['name']}: the loop never closed, so this run gives no loop gain")
+    places = sorted({(lock_run["band"], lock_run["code"]) for lock_run in looped})
     slopes = timed(spent, "slopes", local_slopes, env, folder, places) if places else {}
     print(f"{'lock run':<18} {'band':>5} {'code':>7} {'slope kHz':>10} {'table':>7} {'loop gain':>10}")
     table_ok = True
-    for lock_run in trimmed:
+    for lock_run in looped:
         slope = slopes[lock_run["band"], lock_run["code"]]
         ratio = table_slope(table, lock_run["band"], lock_run["code"]) / slope
         table_ok = table_ok and abs(ratio - 1) <= TABLE_SLOPE_TOLERANCE
-        lock_run["loop_gain"] = trimmed_loop_gain(lock_run["trimmed_gain"], slope, lock_run["channel"], tdc_gain)
+        lock_run["loop_gain"] = loop_gain_factor(lock_run["gain_word"], slope, lock_run["channel"], tdc_gain)
         print(f"{lock_run['name']:<18} {lock_run['band']:5d} {lock_run['code']:7.1f} {slope / 1e3:10.2f} x{ratio:6.3f} "
-              f"x{lock_run['loop_gain']:9.3f}")
-    print(f"loop gain = trimmed g x measured slope about the operating code / 100 kHz x 29.4 / N x TDC gain "
+              f"x{lock_run['loop_gain']:9.3f}" + ("" if lock_run["locked"] else "  (never locked)"))
+    print(f"loop gain = filter g / 1024 x measured slope about the operating code / 100 kHz x 29.4 / N x TDC gain "
           f"{tdc_gain:.4f}; slopes from oscillator runs {SLOPE_HALF_CODES} codes either side. The fitted table's "
           f"slope is {'within' if table_ok else 'not within'} {TABLE_SLOPE_TOLERANCE:.0%} of every measured one "
           "(column table), and the measured slopes are used.")
-    rows = loop_rows(trimmed, dac_pole) if trimmed else None
-    if rows is not None:
+    if looped:
+        rows = loop_rows(looped, dac_pole)
         for row, key, scale, digits in (("bandwidth_min_mhz", "bandwidth_min", 1e-6, 4),
                                         ("bandwidth_max_mhz", "bandwidth_max", 1e-6, 4), ("peaking_db", "peaking", 1, 3)):
             lock_run = rows[key]
             value = lock_run["peaking_db"] if key == "peaking" else lock_run["bandwidth_hz"] * scale
             say(row, value, digits)
             print(f"  at N = {lock_run['channel']:g}, seed {lock_run['seed']}, loop gain x{lock_run['loop_gain']:.3f}")
-        gains = [lock_run["loop_gain"] for lock_run in trimmed]
+        gains = [lock_run["loop_gain"] for lock_run in looped]
         window = [loop_response.bandwidth_and_peaking(gain=factor, dac_pole_hz=dac_pole) for factor in DESIGN_WINDOW]
-        outside = [lock_run["name"] for lock_run in trimmed
+        outside = [lock_run["name"] for lock_run in looped
                    if not DESIGN_WINDOW[0] <= lock_run["loop_gain"] <= DESIGN_WINDOW[1]]
         print(f"check only: loop gains x{min(gains):.3f} to x{max(gains):.3f} against the design window "
               f"x{DESIGN_WINDOW[0]} to x{DESIGN_WINDOW[1]} ({'all inside' if not outside else 'outside: ' + ', '.join(outside)}); "
               f"the window's ends give {window[0][0] / 1e6:.3f} and {window[1][0] / 1e6:.3f} MHz, "
               f"{max(window[0][1], window[1][1]):.2f} dB at most")
+    else:
+        print("no lock run closed its loop, so bandwidth_min_mhz, bandwidth_max_mhz and peaking_db are not given")
 
     # noise budget
     unit_ps = 50.0 / tdc_gain
-    channel_gains = {channel: [lock_run["loop_gain"] for lock_run in trimmed if lock_run["channel"] == channel] for channel in GRID}
+    channel_gains = {channel: [lock_run["loop_gain"] for lock_run in looped if lock_run["channel"] == channel]
+                     for channel in GRID}
     missing = [channel for channel, gains in channel_gains.items() if not gains]
     if missing:
-        failures.append("no loop gain at N = " + ", ".join(f"{channel:g}" for channel in missing) +
-                        ", so jitter_ps and tdc_noise_ps are not given")
+        print("no loop gain at N = " + ", ".join(f"{channel:g}" for channel in missing) +
+              ", so jitter_ps and tdc_noise_ps are not given")
     else:
         before = cpu_seconds()
         sequences = mash_sequences(folder, [(channel, channel) for channel in GRID], noise_budget.MASH_CYCLES)
@@ -999,7 +1004,7 @@ def main():
         print(f"  at N = {spur['channel']:.6f}, {spur['offset_hz'] / 1e3:.1f} kHz offset, from the real-number "
               "model's output phase at the reference edges after lock")
     else:
-        failures.append(f"{len(cases['spurs'])} of {len(SPUR_CHANNELS)} spur runs gave a figure")
+        print(f"{len(cases['spurs'])} of {len(SPUR_CHANNELS)} spur runs gave a line, so frac_spur_dbc is not given")
 
     for name, value in cases["figures"].items():
         say(name, value)

@@ -10,7 +10,7 @@ module model_bench;
   localparam logic [15:0] CHIRP_SAWTOOTH = 16'h0001, CHIRP_RUN = 16'h0004, CHIRP_SHAPE_AND_RUN = 16'h0007;
   localparam logic [15:0] LOOP_ENABLE = 16'h0001, POLARITY = 16'h0002, FAST_START_SKIP = 16'h0008,
                           CALIBRATION_BYPASS = 16'h0010, APPLY = 16'h0100;
-  localparam logic [3:0] TRACK = 4'd5;
+  localparam logic [3:0] ACQUIRE = 4'd3, GAIN_TRIM = 4'd4, TRACK = 4'd5;
 
   logic        rst_n = 1'b1;
   logic [3:0]  reg_addr = 4'd0;
@@ -108,6 +108,12 @@ module model_bench;
     for (int i = 0; i < 7; i++) count += value[i];
     return count;
   endfunction
+
+  // the loop filter's gain on the last cycle with the loop closed, -1 if it never closed
+  int closed_loop_gain = -1;
+  always @(posedge ref_clk)
+    if (rst_n && (core.state == ACQUIRE || core.state == GAIN_TRIM || core.state == TRACK))
+      closed_loop_gain = core.filter_gain;
 
   bit reset_applied = 1'b0;
   always @(negedge rst_n) reset_applied = 1'b1;
@@ -211,6 +217,7 @@ module model_bench;
     read_register(TRIMMED_GAIN, trimmed);
     $display("status_word = %0d", status);
     $display("trimmed_gain = %0d", trimmed);
+    $display("closed_loop_gain = %0d", closed_loop_gain);
   endtask
 
   // chirp: cold start, then the sawtooth once locked, with the logic's own return slope. The run

@@ -188,14 +188,21 @@ def count_phase_offset(parameters, n, fraction):
     return fraction * whole * parameters["ref_hz"] / COUNT_CYCLES
 
 
-def tracked_place(bands, tunes):
-    """Band and mean tuning code over the records of a locked stretch; the band must not change."""
-    bands, tunes = np.asarray(bands, float), np.asarray(tunes, float)
-    if bands.size == 0 or bands.size != tunes.size:
-        raise ModelError("no tracking records to take the operating code from")
-    if np.ptp(bands) != 0:
-        raise ModelError(f"the band changed while tracking ({int(bands.min())} to {int(bands.max())})")
-    return int(bands[0]), float(tunes.mean())
+def closed_loop_place(states, bands, tunes, cycles=LOCK_HOLD_CYCLES):
+    """Band and mean tuning code over the last cycles records with the loop closed; None if it never closed.
+
+    The band must not change in that stretch.
+    """
+    states, bands, tunes = (np.asarray(values, float) for values in (states, bands, tunes))
+    if not states.size == bands.size == tunes.size:
+        raise ModelError("the records' columns differ in length")
+    closed = np.flatnonzero(np.isin(states, CLOSED_LOOP_STATES))[-cycles:]
+    if closed.size == 0:
+        return None
+    if np.ptp(bands[closed]) != 0:
+        raise ModelError(f"the band changed while the loop was closed ({int(bands[closed].min())} to "
+                         f"{int(bands[closed].max())})")
+    return int(bands[closed[0]]), float(tunes[closed].mean())
 
 
 def output_phase_error(phases, n):
@@ -574,6 +581,13 @@ def run_cold_start(arguments, parameters, out, program, unreachable):
     closed = np.isin(states, CLOSED_LOOP_STATES)
     report("longest_saturated_cycles", longest_run(closed & ((counts == 0) | (counts == 7))))
     report("trimmed_gain", values.get("trimmed_gain", "none"))
+
+    # where and with which filter gain the loop last ran closed, locked or not
+    place = closed_loop_place(states, references[:, 4], references[:, 3])
+    if place is not None:
+        report("closed_loop_gain", values.get("closed_loop_gain", "none"))
+        report("closed_loop_band", place[0])
+        report("closed_loop_code", f"{place[1]:.2f}")
     locked_at = first_time(times, locks == 1)
     if locked_at is None:
         print(f"lock: no lock within {arguments.run_us} us", file=sys.stderr)
@@ -581,9 +595,6 @@ def run_cold_start(arguments, parameters, out, program, unreachable):
     report("lock_us", f"{(locked_at - reset_end) * 1e6:.2f}")
     report("lock_held", int(np.all(locks[times >= locked_at] == 1)))
     after = times >= locked_at
-    band, code = tracked_place(references[after, 4], references[after, 3])
-    report("track_band", band)
-    report("track_code", f"{code:.2f}")
     if arguments.case != "spur":
         return 0
 

@@ -364,8 +364,8 @@ def fake_runner(locks, failing=(), spur=-60.0):
         if name in failing:
             return 1, {}
         if case == "lock":
-            return 0, {"lock_us": str(locks[name]), "cal_fail": "0", "trimmed_gain": "1050", "track_band": "16",
-                       "track_code": "500.5"}
+            return 0, {"lock_us": str(locks[name]), "cal_fail": "0", "trimmed_gain": "1050", "closed_loop_gain": "1050",
+                       "closed_loop_band": "16", "closed_loop_code": "500.5"}
         if case == "spur":
             return 0, {"spur_dbc": f"{spur}", "spur_khz": "125.0", "spur_detected": "1"}
         return 0, {"chirp_khz": "52.0"} if case == "chirp" else {"search_failure_flagged": "1"}
@@ -395,7 +395,7 @@ def test_model_cases_take_the_slowest_lock(tmp_path, monkeypatch):
         slowest = bench.slowest_lock(results["locks"])
         assert slowest["lock_us"] == max(locks.values())
         assert slowest["channel"] == (bench.GRID[-1] if order == 1 else bench.GRID[0])
-        assert results["locks"][0]["trimmed_gain"] == 1050 and results["locks"][0]["code"] == 500.5
+        assert results["locks"][0]["gain_word"] == 1050 and results["locks"][0]["code"] == 500.5
         assert results["figures"] == {"chirp_khz": 52.0, "search_failure_flagged": 1.0}
         assert bench.worst_spur(results["spurs"])["level_dbc"] == -60.0
 
@@ -415,7 +415,29 @@ def test_a_lock_case_that_never_locks_counts_its_whole_run(tmp_path, monkeypatch
     assert not results["failures"]
     assert bench.slowest_lock(results["locks"])["lock_us"] == 60.0 and "chirp_khz" not in results["figures"]
     assert results["unlocked"] == [LOCK_NAMES[0], "chirp"]
-    assert "trimmed_gain" not in results["locks"][0]
+    assert "gain_word" not in results["locks"][0] and not results["locks"][0]["locked"]
+
+
+def test_a_run_that_never_locked_keeps_the_gain_its_loop_ran_with(tmp_path, monkeypatch):
+    # the TDC fault: acquisition never settles, the loop ran closed at the untrimmed gain and then failed
+    (tmp_path / f"{LOCK_NAMES[0]}.log").write_text("lock: no lock within 60.0 us\n")
+    spur = f"spur_{bench.SPUR_CHANNELS[0]:.6f}"
+    (tmp_path / f"{spur}.log").write_text("lock: no lock within 400.0 us\n")
+    plain = fake_runner({name: 20.0 for name in LOCK_NAMES})
+
+    def runner(folder, params, case, extra, name):
+        if name == LOCK_NAMES[0]:
+            return 1, {"cal_fail": "1", "trimmed_gain": "1024", "closed_loop_gain": "1024", "closed_loop_band": "12",
+                       "closed_loop_code": "413.0"}
+        if name == spur:
+            return 1, {}
+        return plain(folder, params, case, extra, name)
+    monkeypatch.setattr(bench, "runner", runner)
+    results = bench.model_cases(tmp_path, tmp_path / "model.params")
+    assert not results["failures"] and results["unlocked"] == [LOCK_NAMES[0], spur]
+    first = results["locks"][0]
+    assert first["gain_word"] == 1024 and first["band"] == 12 and first["lock_us"] == 60.0
+    assert bench.worst_spur(results["spurs"]) is None
 
 
 def test_a_crashed_lock_case_is_a_failure_not_a_figure(tmp_path, monkeypatch):
@@ -444,14 +466,14 @@ def test_worst_spur_in_either_order():
 
 # loop gain after trim
 
-def test_trimmed_loop_gain_known_answers():
-    assert bench.trimmed_loop_gain(1024, 100e3, 29.4, 1.0) == pytest.approx(1.0)
-    assert bench.trimmed_loop_gain(2048, 100e3, 29.4, 1.0) == pytest.approx(2.0)
-    assert bench.trimmed_loop_gain(1024, 100e3, 29.4, 2.0) == pytest.approx(2.0)
+def test_loop_gain_factor_known_answers():
+    assert bench.loop_gain_factor(1024, 100e3, 29.4, 1.0) == pytest.approx(1.0)
+    assert bench.loop_gain_factor(2048, 100e3, 29.4, 1.0) == pytest.approx(2.0)
+    assert bench.loop_gain_factor(1024, 100e3, 29.4, 2.0) == pytest.approx(2.0)
     # a perfect trim (g = K_nominal / K x N / 29.4) leaves the TDC gain alone
-    assert bench.trimmed_loop_gain(1024 * 100 / 80 * 28.8 / 29.4, 80e3, 28.8, 0.97) == pytest.approx(0.97)
+    assert bench.loop_gain_factor(1024 * 100 / 80 * 28.8 / 29.4, 80e3, 28.8, 0.97) == pytest.approx(0.97)
     with pytest.raises(bench.BenchError):
-        bench.trimmed_loop_gain(1024, -100e3, 29.4, 1.0)
+        bench.loop_gain_factor(1024, -100e3, 29.4, 1.0)
 
 
 def test_table_slope():

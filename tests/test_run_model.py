@@ -131,12 +131,17 @@ def test_count_phase_offset(tmp_path):
             rm.count_phase_offset(parameters, 29.4, fraction)
 
 
-def test_tracked_place():
-    assert rm.tracked_place([16, 16, 16, 16], [500, 502, 501, 505]) == (16, pytest.approx(502.0))
+def test_closed_loop_place():
+    states = [2, 2, 3, 3, 4, 5, 5, 6]
+    bands = [20, 19, 18, 18, 18, 18, 18, 18]
+    tunes = [512, 512, 500, 502, 501, 505, 506, 506]
+    # the last three closed-loop records: states 4, 5 and 5
+    assert rm.closed_loop_place(states, bands, tunes, cycles=3) == (18, pytest.approx(504.0))
+    assert rm.closed_loop_place([0, 1, 2], [16, 16, 16], [512, 512, 512]) is None
     with pytest.raises(rm.ModelError, match="band changed"):
-        rm.tracked_place([16, 17], [500, 500])
+        rm.closed_loop_place([3, 5], [16, 17], [500, 500])
     with pytest.raises(rm.ModelError):
-        rm.tracked_place([], [])
+        rm.closed_loop_place([3, 5], [16], [500, 500])
 
 
 def test_output_phase_error():
@@ -425,7 +430,8 @@ def test_lock_case_ends_after_lock_with_its_place(tmp_path):
     assert float(values["lock_us"]) < 40 and values["lock_held"] == "1"
     assert float(values["frequency_offset_mhz"]) == pytest.approx(29 * 125 / 512, abs=1e-3)
     assert 900 < int(values["trimmed_gain"]) < 1200
-    assert 0 <= int(values["track_band"]) <= 31 and 100 < float(values["track_code"]) < 924
+    assert 0 <= int(values["closed_loop_band"]) <= 31 and 100 < float(values["closed_loop_code"]) < 924
+    assert values["closed_loop_gain"] == values["trimmed_gain"]
     # the run stops LOCK_HOLD_CYCLES after lock, not at --run-us
     references, _ = rm.read_records(tmp_path / "records.txt")
     assert references[-1, 0] < (float(values["lock_us"]) + 3.0) * 1e-6
