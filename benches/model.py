@@ -37,6 +37,9 @@ WORST_DAC_CURVE = ((0, 0.0), (63, -0.16), (64, -0.17), (127, -0.33), (128, -0.30
                    (1023, 0.0))
 WORKERS = 2
 VREG_STEP = 0.05
+# Largest time step of the loop bench's transistor runs. Trap's frequency error goes as the square of
+# the step, so every oscillator run whose frequency sets the loop's preset uses this step too.
+OSCILLATOR_STEP = 5.35e-12
 CHANNELS = (28.8, 29.4, 29.92)
 
 # impulse sensitivity: kicks of this charge across the tank, each a few cycles after the last has settled
@@ -58,6 +61,20 @@ TDC_WINDOW_START = 24e-9
 TDC_UNIT_VOLTS = 0.025       # integrator differential per signed code unit, nominal
 TDC_UNIT_CHARGE = 16e-15     # DAC charge per signed code unit and cycle (2 uA units over 8 ns)
 PFD_RESET_PS = 150.0
+# cell 2's mod_out, which drives div_clk through cml_to_cmos: 0.4 V below vreg, 50 ps edges
+MOD_OUT_HIGH = 1.5
+MOD_OUT_SWING = 0.4
+
+
+def divider_driver(source, node):
+    """div_clk's driver as in the divider: cml_to_cmos fed by a copy of cell 2's mod_out.
+
+    A plain source through a resistor gives the PFD a slower or faster edge than the loop does, and the
+    offset that the TDC reads moves with that edge.
+    """
+    return [f"bmod_p mod_p 0 v={MOD_OUT_HIGH - MOD_OUT_SWING}+{MOD_OUT_SWING}*v({source})/{{vdd}}",
+            f"bmod_n mod_n 0 v={MOD_OUT_HIGH}-{MOD_OUT_SWING}*v({source})/{{vdd}}",
+            f"xdriver mod_n mod_p {node} vdd 0 cml_to_cmos"]
 
 # divider chain: oscillator drive and the program word for N = 29
 DIVIDER_HZ = 3.7e9
@@ -135,6 +152,10 @@ def oscillator_runs(env, folder, voltages):
         band, codes, vreg = job
         prefix = f"band{band:02d}" if vreg == 1.5 else "pushing"
         text = vco.band_deck(env, band, [(code, by_code[code]) for code in codes], 3.40e9 + 17.5e6 * band, prefix)
+        sized = f"let step = 1/({vco.STEPS_PER_CYCLE}*fast)"
+        if sized not in text:
+            raise BenchError("the oscillator deck's time step line was not found")
+        text = text.replace(sized, f"let step = {OSCILLATOR_STEP:.4e}")
         if vreg != 1.5:
             supply = f"vreg_src vreg_in 0 {vco.VREG}"
             if supply not in text:
@@ -374,7 +395,7 @@ def tdc_deck(env, offset_ps, delay, prefix):
         "rref ref_src ref_in 50",
         "xbuf ref_in ref_clk vdd 0 ref_buffer",
         f"vdiv div_src 0 pulse(0 {vdd} {launch:.6e} 50p 50p 3.95n 8n)",
-        "rdiv div_src div 200",
+        *divider_driver("div_src", "div"),
         "vrst rst_src 0 pwl(0 {vdd} 5.1n {vdd} 5.15n 0)",
         "rrst rst_src rst 1k",
         "xtdc ref_clk div rst code6 code5 code4 code3 code2 code1 code0 ibias_int ibias_dac vdd 0 tdc",
@@ -418,16 +439,22 @@ def tdc_mean_units(table, vdd):
 
 
 def buffer_delay(env, folder):
-    lines = deck_head(env, "* reference buffer delay") + [
+    """Delay of the reference buffer less that of the divider's output stage, each from its own source."""
+    lines = deck_head(env, "* reference buffer and divider output stage delays") + [
         "vdd vdd 0 {vdd}",
         "vref ref_src 0 pulse(0 {vdd} 1n 200p 200p 3.8n 8n)",
         "rref ref_src ref_in 50",
         "xbuf ref_in ref_clk vdd 0 ref_buffer",
         cap("cref_clk", "ref_clk", "0", 60e-15),
+        "vdiv div_src 0 pulse(0 {vdd} 1.075n 50p 50p 3.95n 8n)",
+        *divider_driver("div_src", "div"),
+        cap("cdiv", "div", "0", 40e-15),
         ".control",
         "tran 2p 20n 0 20p",
         "meas tran edge when v(ref_clk)={vdd/2} rise=2",
-        "let delay = edge - 9.1e-9",
+        "meas tran div_edge when v(div)={vdd/2} rise=2",
+        "* both sources cross half way at 9.1 ns",
+        "let delay = edge - div_edge",
         "echo \"BUFFER $&delay\"",
         ".endc",
         ".end",
@@ -689,9 +716,14 @@ def timed(spent, label, function, *arguments):
     return result
 
 
-def measure_corner(env, folder, spent):
-    """Block runs at the corner and the parameter file fitted from them; CPU seconds go into spent."""
+def measure_corner(env, folder, spent, noise=True):
+    """Block runs at the corner and the parameter file fitted from them; CPU seconds go into spent.
+
+    With noise off, the runs that only the noise budget reads (kicks, tank, supplies and TDC noise) are
+    left out, and so are their keys in the result.
+    """
     vdd = env["vdd"]
+    found = {}
 
     # oscillator
     voltages, _ = timed(spent, "oscillator", vco.settled_voltages, env, folder, list(TABLE_CODES))
@@ -708,23 +740,8 @@ def measure_corner(env, folder, spent):
     say("osc_fit_error_mhz", worst / 1e6)
     say("kvco_khz_lsb", kvco_lsb / 1e3)
     say("pushing_mhz_v", pushing / 1e6)
-
-    volts_mid = dict(voltages)[512]
-    kicked, times, period = kick_deck(env, volts_mid, measured[MID_BAND, 512], "kicks")
-    clean, _, _ = kick_deck(env, volts_mid, measured[MID_BAND, 512], "clean", kicked=False)
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        before = cpu_seconds()
-        list(pool.map(lambda job: run(folder, *job), [("kicks", kicked), ("clean", clean)]))
-        spent["oscillator"] += cpu_seconds() - before
-    phases, sensitivity, cycle = impulse_sensitivity(read_table(folder / "kicks.txt"), read_table(folder / "clean.txt"),
-                                                     times, period)
-    timed(spent, "oscillator", run, folder, "tank_noise", tank_noise_deck(env, volts_mid, "tank_noise"))
-    tank = read_table(folder / "tank_noise.txt")
-    oscillator = noise_budget.oscillator_phase_noise(phases, sensitivity, tank[:, 0], tank[:, 1] ** 2, 1 / cycle)
-    say("isf_rms_rad_pc", np.sqrt(np.mean(sensitivity ** 2)) * 1e-12)
-    say("osc_pn_1mhz_dbc", oscillator["at_1mhz_dbc"])
-    print(f"oscillator noise: impulse sensitivity from {KICKS} kicks against a run without them, device noise "
-          "from .noise at the operating point, taken as stationary over the cycle")
+    if noise:
+        found["oscillator"] = oscillator_noise(env, folder, spent, dict(voltages)[512], measured[MID_BAND, 512])
 
     # tuning DAC
     timed(spent, "tune_dac", run, folder, "dac", dac_decks(env, 512))
@@ -736,15 +753,17 @@ def measure_corner(env, folder, spent):
     say("dac_mid_step_lsb", 1 + carry[512] - carry[511])
 
     # bias and regulator
-    timed(spent, "supplies", run, folder, "supplies", supply_noise_deck(env, env["vdd18"]))
-    vbias_noise = [read_table(folder / f"noise_vbias{k}.txt") for k in range(4)]
-    vreg_noise = read_table(folder / "noise_vreg.txt")
+    if noise:
+        timed(spent, "supplies", run, folder, "supplies", supply_noise_deck(env, env["vdd18"]))
+        found["vbias_noise"] = [read_table(folder / f"noise_vbias{k}.txt") for k in range(4)]
+        found["vreg_noise"] = read_table(folder / "noise_vreg.txt")
 
     # TDC
     delay = timed(spent, "tdc", buffer_delay, env, folder)
     decks = [(offset, tdc_deck(env, offset, delay, f"tdc_{k}")) for k, offset in enumerate(TDC_OFFSETS_PS)]
-    decks.append(("noise0", tdc_noise_deck(env, False)))
-    decks.append(("noise1", tdc_noise_deck(env, True)))
+    if noise:
+        decks.append(("noise0", tdc_noise_deck(env, False)))
+        decks.append(("noise1", tdc_noise_deck(env, True)))
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         jobs = [pool.submit(run, folder, f"tdc_{k}", text) for k, (_, text) in enumerate(decks)]
         before = cpu_seconds()
@@ -755,8 +774,9 @@ def measure_corner(env, folder, spent):
     tdc_gain, tdc_offset = np.polyfit([offset * 1e12 for offset, _ in points], [units * 50.0 for _, units in points], 1)
     say("tdc_gain", tdc_gain)
     say("tdc_offset_ps", tdc_offset)
-    static = read_table(folder / "tdc_noise_0.txt")
-    pulsed = read_table(folder / "tdc_noise_1.txt")
+    if noise:
+        found["tdc_static"] = read_table(folder / "tdc_noise_0.txt")
+        found["tdc_pulsed"] = read_table(folder / "tdc_noise_1.txt")
 
     # divider
     timed(spent, "divider", run, folder, "divider", divider_deck(env))
@@ -773,11 +793,32 @@ def measure_corner(env, folder, spent):
     params = folder / "model.params"
     params.write_text(parameter_text(env["corner"], table, dac_pole, carry, latency, tdc_gain, tdc_offset, notes))
 
-    return {"voltages": voltages, "measured": measured, "fit": fit, "worst": worst, "table": table,
-            "kvco_lsb": kvco_lsb, "kvco_volt": kvco_volt, "pushing": pushing, "oscillator": oscillator,
-            "dac_pole": dac_pole, "dac_noise": dac_noise, "carry": carry, "lsb": lsb,
-            "vbias_noise": vbias_noise, "vreg_noise": vreg_noise, "tdc_gain": tdc_gain, "tdc_offset": tdc_offset,
-            "tdc_static": static, "tdc_pulsed": pulsed, "latency": latency, "early": early, "params": params}
+    found.update({"voltages": voltages, "measured": measured, "fit": fit, "worst": worst, "table": table,
+                  "kvco_lsb": kvco_lsb, "kvco_volt": kvco_volt, "pushing": pushing, "dac_pole": dac_pole,
+                  "dac_noise": dac_noise, "carry": carry, "lsb": lsb, "tdc_gain": tdc_gain,
+                  "tdc_offset": tdc_offset, "tdc_delay": delay, "latency": latency, "early": early,
+                  "params": params})
+    return found
+
+
+def oscillator_noise(env, folder, spent, volts, hertz):
+    """Phase noise of band 16 at mid code from the kicks' impulse sensitivity and the tank's device noise."""
+    kicked, times, period = kick_deck(env, volts, hertz, "kicks")
+    clean, _, _ = kick_deck(env, volts, hertz, "clean", kicked=False)
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        before = cpu_seconds()
+        list(pool.map(lambda job: run(folder, *job), [("kicks", kicked), ("clean", clean)]))
+        spent["oscillator"] = spent.get("oscillator", 0.0) + cpu_seconds() - before
+    phases, sensitivity, cycle = impulse_sensitivity(read_table(folder / "kicks.txt"), read_table(folder / "clean.txt"),
+                                                     times, period)
+    timed(spent, "oscillator", run, folder, "tank_noise", tank_noise_deck(env, volts, "tank_noise"))
+    tank = read_table(folder / "tank_noise.txt")
+    oscillator = noise_budget.oscillator_phase_noise(phases, sensitivity, tank[:, 0], tank[:, 1] ** 2, 1 / cycle)
+    say("isf_rms_rad_pc", np.sqrt(np.mean(sensitivity ** 2)) * 1e-12)
+    say("osc_pn_1mhz_dbc", oscillator["at_1mhz_dbc"])
+    print(f"oscillator noise: impulse sensitivity from {KICKS} kicks against a run without them, device noise "
+          "from .noise at the operating point, taken as stationary over the cycle")
+    return oscillator
 
 
 def main():
