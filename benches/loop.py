@@ -1,4 +1,4 @@
-"""Closed-loop bench: the whole IP with its logic in d_cosim, started in lock at N = 29.625 from its own preset."""
+"""Closed-loop bench: the model bench's block runs, then the whole IP with its logic in d_cosim, started in lock."""
 
 import os
 import re
@@ -14,13 +14,19 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from benches.phase import cycle_counts, differential_correction, edge_offsets, paired_offsets, phase_error  # noqa: E402
+from benches import model as model_bench  # noqa: E402
+from benches.model import OSCILLATOR_STEP, measure_corner  # noqa: E402
+from benches.phase import (cycle_counts, differential_correction, edge_offsets, paired_offsets, pattern_offset,  # noqa: E402
+                           phase_error)
 from benches.waves import crossings, read_table  # noqa: E402
 from model.loop_response import step_response as designed_step  # noqa: E402
 
-# At a fraction of 5/8 the MASH 1-1 repeats every 16 cycles, so every 16-cycle window of the lock figure
-# holds one whole period of its phase pattern and the windows differ only by the loop's own error.
-N_TARGET = 29.625
+# At 28 + 3/8 the MASH 1-1 repeats every 16 cycles from its restart, dither included, so every 16-cycle
+# window of the lock figure holds one whole period of its phase pattern. It is also the only such
+# channel at N_int = 28 that programs all of 27 to 30: 28 and 29 from the start, 27 and 30 in the
+# eleventh and twelfth periods after the release, so p2 toggles and p1p0 takes every value.
+N_TARGET = 28.375
+COUNTED_MODULI = (27, 28, 29, 30)
 F_REF = 125e6
 T_REF = 1 / F_REF
 K_NOMINAL = 100e3          # oscillator gain the loop gains were designed for, Hz per tuning LSB
@@ -29,8 +35,14 @@ STEP_PS = 100.0
 RESET_END = T_REF / 4
 MASH_PERIOD = 16           # cycles over which the divider's offsets are averaged for the alignment
 SETTLE_AFTER_STEP = 2.0e-6
-TRANSISTOR_CYCLES = 10.5   # after the divider's release
-TRANSISTOR_STEP_CYCLES = 3.5
+# The runs go on to the thirteenth divider edge so that the counted periods reach 27 and 30; the
+# step comes six periods before the end, which keeps the correction's window of two plus four periods.
+TRANSISTOR_CYCLES = 13.5   # after the divider's release
+TRANSISTOR_STEP_CYCLES = 6.5
+# limits on the start, checked over the periods before the step
+START_VREG_LIMIT = 5e-3
+START_OFFSET_LIMIT = 50e-12
+START_FREQUENCY_LIMIT = 0.5e6
 TRANSISTOR_STEP_PS = 100.0
 WHOLE_RUN_LIMIT_MINUTES = 30.0
 # The settling run's largest time step. d_cosim cuts the analog step and discards its queued inputs
@@ -167,10 +179,10 @@ KICK = "ikick {tank}_p {tank}_n pulse(0 16m 0 5p 5p 50p 1)"
 HELPER = "vhelp help_source 0 {volts}\nrhelp help_source {vreg} 1"
 
 
-# At the fast corner this deck's operating point failed at band 8, code 384, with and without nodesets;
-# a 100 Mohm shunt on every node converges it, and against the tank's and the DAC's impedances it moves
-# nothing that the runs measure.
-SHUNT = ".option rshunt=1e8"
+# At the fast corner this deck's operating point failed at band 8, code 384, with and without nodesets,
+# and a shunt on every node converges it. At 100 Mohm the shunt loaded the bandgap's filter and lifted
+# vref by 9 mV and vreg by 24 mV at tt; at 10 Gohm vreg is within 0.3 mV of the unshunted whole IP.
+SHUNT = ".option rshunt=1e10"
 
 # reduced deck for the preset: regulator, bias, oscillator with bank and tuning DAC, and the
 # oscillator's loads (held divider and output buffer)
@@ -183,7 +195,8 @@ xvco {' '.join(TUNE_PINS)} {' '.join(BAND_PINS)} vbias3 vbias2 vbias1 vbias0 osc
 xdivider oscillator_p oscillator_n {' '.join(P_PINS)} div_hold div_clk ibias_cml1 ibias_cml2 vreg vdd vss divider
 """
 
-def oscillator_deck(setting, band, code, nodesets=".include oscillator_nodeset.spice\n"):
+def oscillator_deck(setting, band, code):
+    """The reduced deck at fixed levels, the divider held; its operating point starts the release run."""
     levels = fixed_levels(BAND_PINS + TUNE_PINS + P_PINS + ["div_hold", "bias_rst"],
                           bits(band, 5) + bits(code, 10) + bits(13, 4) + [1, 0])
     return head(f"SCARLO oscillator at band {band}, code {code}", setting) + SUPPLIES + f"""
@@ -193,7 +206,7 @@ def oscillator_deck(setting, band, code, nodesets=".include oscillator_nodeset.s
 xbuffer oscillator_p oscillator_n out_p out_n ibias_buf vreg vss output_buffer
 {OUTPUT_LOAD}
 {KICK.format(tank='xvco.tank')}
-{nodesets}.tran 5p 9n
+.tran 5p 9n 0 {OSCILLATOR_STEP * 1e12:.2f}p
 .control
 run
 wrdata oscillator.txt v(oscillator_p)-v(oscillator_n) v(vtune)
@@ -222,7 +235,7 @@ rpfd_rst pfd_rst vss 100k
 {logic(vdd, DRIVEN)}
 {KICK.format(tank='xvco.tank')}
 .include release_initial.spice
-.tran 5p {stop:.6e} 0 5.35p
+.tran 5p {stop:.6e} 0 {OSCILLATOR_STEP * 1e12:.2f}p
 .control
 run
 wrdata release_run.txt v(ref_clk) v(div_clk) v(oscillator_p)-v(oscillator_n) v(vtune)
@@ -233,8 +246,8 @@ wrdata release_run.txt v(ref_clk) v(div_clk) v(oscillator_p)-v(oscillator_n) v(v
 
 def first_edge(setting, folder, preset, released, vdd):
     """The divider's first edge after the release in the reduced deck: its offset from the nearest
-    reference edge at the detector's inputs, and the oscillator's frequency before the release (divider
-    held) and after it (divider running).
+    reference edge at the detector's inputs, the oscillator's frequency before the release (divider
+    held) and after it (divider running), vtune while held, and vreg in the deck's own operating point.
 
     As in the transistor runs, the deck starts from its operating point at the preset levels, given as
     initial conditions: the logic drives its reset values only from its first event, and from the
@@ -242,7 +255,7 @@ def first_edge(setting, folder, preset, released, vdd):
     release (fast corner).
     """
     levels = oscillator_deck(setting, preset["band"], preset["code"])
-    initial = nodesets_from(folder, "release_operating_point", levels, "vreg", helper_volts=preset["vreg"])
+    initial, values = own_operating_point(folder, "release_operating_point", levels, "vreg")
     (folder / "release_initial.spice").write_text(initial.replace(".nodeset ", ".ic "))
     stop = released + 1.25 * T_REF
     run_ngspice(folder, "release_run", release_deck(setting, stop, vdd), ".include release_initial.spice\n")
@@ -264,7 +277,7 @@ def first_edge(setting, folder, preset, released, vdd):
     running = (after.size - 1) / (after[-1] - after[0])
     window = (time >= before[0]) & (time <= before[-1])
     vtune = float(np.average(table[window, 7], weights=np.gradient(time[window])))
-    return float(divider[0] - nearest), float(held), float(running), vtune
+    return float(divider[0] - nearest), float(held), float(running), vtune, values["vreg"]
 
 
 def whole_deck(setting, band, code):
@@ -287,46 +300,63 @@ wrdata unused.txt v(xtop.vtune)
 """
 
 
-def read_operating_point(folder, name):
-    lines = []
+def operating_values(folder, name):
+    """Node voltages from the print of an operating point, node names as ngspice prints them."""
+    values = {}
     for line in (folder / "operating_point.txt").read_text().splitlines():
         node, _, value = line.partition("=")
         node, value = node.strip(), value.strip()
         if not value or "#" in node or node.startswith(("help", "@")):
             continue
         try:
-            lines.append(f".nodeset v({node})={float(value):.6g}")
+            values[node] = float(value)
         except ValueError:
-            raise BenchError(f"operating point: cannot read {line!r}") from None
-    if len(lines) < 50:
-        raise BenchError(f"{name}: the operating point gave only {len(lines)} node voltages")
-    return "\n".join(lines) + "\n"
+            raise BenchError(f"{name}: cannot read {line!r} in its operating point") from None
+    if len(values) < 50:
+        raise BenchError(f"{name}: the operating point gave only {len(values)} node voltages")
+    return values
 
 
-def nodesets_from(folder, name, deck, helper_node, helper_volts=1.5):
-    """Node voltages of a deck's operating point, with vreg briefly held by a helper source.
+def nodesets_from(folder, name, deck, nodesets=None, helper=None):
+    """A deck's operating point: its node voltages as nodeset lines, and as a dict.
 
-    The operating point of many blocks together does not always converge from nothing, so each deck
-    starts from these values as nodesets (guesses only: the helper is not in those decks). A helper at
-    1.5 V holds vreg below what the regulator sets, which saturates the regulator's amplifier, and from
-    such values the oscillator at tt ran 21 MHz low for tens of nanoseconds. Values that a run takes as
-    initial conditions are therefore taken with the helper at the regulator's own output, where it
-    carries almost no current (printed). Solving those decks once more without the helper converged in
-    one tt run and failed in the next.
+    nodesets names a file of guesses to start from; if the operating point fails from them it is
+    solved again from nothing. helper, a (node, volts) pair, holds that node through 1 ohm and is only
+    used to get guesses: a helper away from the regulator's own output saturates the regulator's
+    amplifier, and from such values the oscillator at tt ran 21 MHz low for tens of nanoseconds.
     """
-    plain = re.sub(r"^\.include \S*nodeset\.spice\n", "", deck, flags=re.MULTILINE)
-    plain = re.sub(r"^\.tran .*$", "", plain, flags=re.MULTILINE)
+    plain = re.sub(r"^\.tran .*$", "", deck, flags=re.MULTILINE)
     plain = re.sub(r"^run\nwrdata .*$", "op\nprint all > operating_point.txt", plain, flags=re.MULTILINE)
     if "op\nprint all" not in plain:
         raise BenchError(f"{name}: the deck has no run line to turn into an operating point")
-    helped = re.sub(r"^ikick .*$", HELPER.format(vreg=helper_node, volts=f"{helper_volts:.5f}"), plain,
-                    flags=re.MULTILINE)
-    run_ngspice(folder, name, helped)
-    guesses = read_operating_point(folder, name)
-    for line in (folder / "operating_point.txt").read_text().splitlines():
-        if line.strip().startswith("vhelp#branch"):
-            print(f"{name}: the helper at {helper_volts:.4f} V carries {-float(line.split('=')[1]) * 1e3:.2f} mA")
-    return guesses
+    if helper:
+        plain = re.sub(r"^ikick .*$", HELPER.format(vreg=helper[0], volts=f"{helper[1]:.5f}"), plain, flags=re.MULTILINE)
+    include = f".include {nodesets}\n" if nodesets else None
+    if include:
+        plain = plain.replace("\n.end\n", f"\n{include}.end\n")
+    run_ngspice(folder, name, plain, include)
+    values = operating_values(folder, name)
+    if helper:
+        for line in (folder / "operating_point.txt").read_text().splitlines():
+            if line.strip().startswith("vhelp#branch"):
+                print(f"{name}: the helper at {helper[1]:.4f} V carries {-float(line.split('=')[1]) * 1e3:.2f} mA")
+    lines = "".join(f".nodeset v({node})={value:.6g}\n" for node, value in values.items())
+    return lines, values
+
+
+def own_operating_point(folder, name, deck, vreg_node, nodesets=None):
+    """The operating point with nothing holding vreg, so the regulator sits at its own output.
+
+    Where it fails from the given guesses and from nothing, it is solved once more from the values of a
+    run with a helper holding vreg at 1.5 V, as guesses only.
+    """
+    try:
+        return nodesets_from(folder, name, deck, nodesets)
+    except BenchError as failure:
+        print(f"{name}: {failure}; solved again from the values with a helper on vreg")
+    guesses, _ = nodesets_from(folder, f"{name}_helped", deck, nodesets, helper=(vreg_node, 1.5))
+    (folder / f"{name}_guesses.spice").write_text(guesses)
+    return nodesets_from(folder, name, deck, f"{name}_guesses.spice")
 
 
 TOP_PORTS = set("vdd18 vdd vss ref_in out_p out_n div_hold pfd_rst bias_rst ref_clk div_clk vreg_ok".split() +
@@ -354,90 +384,44 @@ def top_level_nodesets(path):
     return "\n".join(lines) + "\n"
 
 
-def oscillator_frequency(setting, folder, band, code):
-    name = f"oscillator_{band}_{code}"
-    run_ngspice(folder, name, oscillator_deck(setting, band, code).replace("oscillator.txt", f"{name}.txt"),
-                ".include oscillator_nodeset.spice\n")
-    table = read_table(folder / f"{name}.txt", columns=2)
-    time, swing, vtune = table[:, 0], table[:, 1], table[:, 3]
-    edges = crossings(time, swing, 0.0, +1)
-    edges = edges[edges > 4e-9]
-    if edges.size < 15:
-        raise BenchError(f"the oscillator gave {edges.size} cycles after 4 ns at band {band}, code {code}")
-    # vtune carries ripple from the varactors, so it is averaged over whole oscillator cycles
-    window = (time >= edges[0]) & (time <= edges[-1])
-    return (edges.size - 1) / (edges[-1] - edges[0]), float(np.average(vtune[window], weights=np.gradient(time[window])))
+def choose_preset(table, voltages, target):
+    """Band, tuning code and oscillator gain for the target, from the model bench's fitted tank.
 
-
-def choose_preset(measure, target, workers=1):
-    """Band nearest the target, then the tuning code from two points of that band.
-
-    measure(band, code) returns (frequency, vtune); each point is measured once, and the points of a
-    round side by side on up to workers threads. The bank adds capacitance in equal steps, so 1/f^2 is
-    close to linear in the band code: the two end bands at mid code give the first guess (round one),
-    the guess is measured at codes 384 and 640 (round two), and its neighbour on the target's side
-    only when the guess's mid-code frequency lies more than half a band step away (round three).
+    table holds each band's frequencies at the codes of voltages, a list of (code, vtune). The band
+    whose mid-code frequency lies nearest the target is taken, and the code is found from 1/f^2, which
+    the fit makes linear between its codes. The gain is taken over 128 codes either side of the code.
     """
-    measured = {}
+    codes = np.array([code for code, _ in voltages], float)
+    if codes.size < 3 or np.any(np.diff(codes) <= 0) or sorted(table) != list(range(32)):
+        raise BenchError("the fitted tank needs all 32 bands at three or more rising codes")
 
-    def round_of(points):
-        points = [point for point in points if point not in measured]
-        with ThreadPoolExecutor(max(1, min(workers, len(points)))) as pool:
-            for point, value in zip(points, pool.map(lambda point: measure(*point), points)):
-                measured[point] = value
+    def inverse(band):
+        values = np.asarray(table[band], float)
+        if values.shape != codes.shape or not np.all(np.isfinite(values)) or np.any(values <= 0):
+            raise BenchError(f"band {band} of the fitted tank is not a curve of {codes.size} frequencies")
+        return values ** -2
 
-    def at(band, code):
-        return measured[band, code][0]
+    def frequency(band, code):
+        return float(np.interp(code, codes, inverse(band))) ** -0.5
 
-    below, above = 384, 640
-
-    def middle(band):
-        return (at(band, below) + at(band, above)) / 2
-
-    round_of([(0, 512), (31, 512)])
-    low, high = at(0, 512), at(31, 512)
-    if low == high:
-        raise BenchError("the band code does not move the frequency")
-    share = (target ** -2 - low ** -2) / (high ** -2 - low ** -2)
-    guess = int(np.clip(round(31 * share), 0, 31))
-    step = abs(high - low) / 31
-    round_of([(guess, below), (guess, above)])
-    candidates = [guess]
-    if abs(middle(guess) - target) > step / 2:
-        rising = high > low
-        neighbour = guess + 1 if (middle(guess) < target) == rising else guess - 1
-        if 0 <= neighbour <= 31:
-            round_of([(neighbour, below), (neighbour, above)])
-            candidates.append(neighbour)
-    band = min(candidates, key=lambda one: abs(middle(one) - target))
-    gain = (at(band, above) - at(band, below)) / (above - below)
-    if gain == 0:
-        raise BenchError(f"tuning does not move band {band}")
-    code = int(round(below + (target - at(band, below)) / gain))
+    band = min(range(32), key=lambda one: abs(frequency(one, 512) - target))
+    curve = inverse(band)
+    if not (np.all(np.diff(curve) > 0) or np.all(np.diff(curve) < 0)):
+        raise BenchError(f"band {band} of the fitted tank is not monotonic in the code")
+    order = np.argsort(curve)
+    code = int(round(float(np.interp(target ** -2, curve[order], codes[order]))))
     if not 64 <= code <= 960:
         raise BenchError(f"band {band} reaches {target / 1e9:.4f} GHz only at code {code}")
-    table = sorted((measured[key][1], measured[key][0]) for key in measured if key[0] == band)
-    return {"band": band, "code": code, "gain_hz_lsb": gain, "table": table, "runs": len(measured),
-            "points": {key: value[0] for key, value in measured.items()}}
-
-
-def operating_vreg(folder, band, code):
-    """vreg in the operating point of one of the preset's oscillator runs, from its initial solution."""
-    log = (folder / f"oscillator_{band}_{code}.log").read_text(errors="replace")
-    found = re.search(r"^vreg\s+(\S+)\s*$", log, flags=re.MULTILINE)
-    try:
-        return float(found.group(1))
-    except (AttributeError, ValueError):
-        raise BenchError(f"no vreg in the initial solution of the oscillator run at band {band}, code {code}") from None
-
-
-def find_preset(setting, folder):
-    def measure(band, code):
-        frequency, vtune = oscillator_frequency(setting, folder, band, code)
-        print(f"oscillator at band {band}, code {code}: {frequency / 1e9:.5f} GHz, vtune {vtune:.4f} V")
-        return frequency, vtune
-
-    return choose_preset(measure, N_TARGET * F_REF, workers=3)
+    low, high = max(code - 128, 0), min(code + 128, 1023)
+    gain = (frequency(band, high) - frequency(band, low)) / (high - low)
+    # POLARITY stays at its reset value, so a tuning path that runs the other way is a design fault
+    if gain <= 0:
+        raise BenchError(f"the oscillator's gain at band {band}, code {code} is {gain / 1e3:.1f} kHz/LSB, "
+                         "against the positive gain that the logic's reset polarity expects")
+    points = {(one, int(knot)): float(frequency(one, knot)) for one in range(32) for knot in codes}
+    rows = sorted((volts, points[band, int(knot)]) for knot, (_, volts) in zip(codes, voltages))
+    return {"band": band, "code": code, "gain_hz_lsb": gain, "table": rows, "points": points,
+            "fitted_hz": frequency(band, code)}
 
 
 # the logic, built with the preset as its reset state
@@ -446,10 +430,12 @@ def reset_parameters(preset):
     """Verilog parameters that make the logic come out of reset in lock at the preset, with no writes."""
     whole = int(N_TARGET)
     fraction = int(round((N_TARGET - whole) * (1 << 24)))
-    gain = int(round(1024 * K_NOMINAL / abs(preset["gain_hz_lsb"]) * N_TARGET / N_NOMINAL))
+    if preset["gain_hz_lsb"] <= 0:
+        raise BenchError("the oscillator's gain is not positive, and POLARITY stays at its reset value")
+    gain = int(round(1024 * K_NOMINAL / preset["gain_hz_lsb"] * N_TARGET / N_NOMINAL))
     if not 0 < gain <= 0xFFFF:
         raise BenchError(f"gain normalisation {gain} is out of the register's range")
-    control = LOOP_ENABLE | FAST_START_SKIP | CALIBRATION_BYPASS | (POLARITY if preset["gain_hz_lsb"] < 0 else 0)
+    control = LOOP_ENABLE | FAST_START_SKIP | CALIBRATION_BYPASS
     return {"N_INT_RESET": whole, "N_FRAC_RESET": fraction, "BAND_RESET": preset["band"],
             "PRESET_RESET": preset["code"] << 6, "GAIN_RESET": gain, "CONTROL_RESET": control}
 
@@ -614,7 +600,7 @@ def transistor_deck(setting, stop, step_at, saves, vdd, output, step_ps, align_a
 {logic(vdd, DRIVEN)}
 {KICK.format(tank='xtop.xvco.tank')}
 .include initial.spice
-.tran 5p {stop:.6e} 0 5.35p
+.tran 5p {stop:.6e} 0 {OSCILLATOR_STEP * 1e12:.2f}p
 .control
 run
 wrdata {output} {' '.join(saves)}
@@ -854,13 +840,17 @@ def loop_offsets(path, vdd, after, stop):
 
 
 def step_response(path, vdd, released, step_at):
-    """One transistor run: count errors from the release on, and offsets and frequencies after the step.
+    """One transistor run: counts from the release on, the start before the step, and the response after it.
 
-    Every divider period from the release on is counted against the program bits; offsets and
-    oscillator frequencies are those of the periods that end after the step. The offset of the first
-    divider edge after the release is returned last, to check the alignment.
+    Every divider period from the release on is counted against the program bits, and the moduli of
+    the compared periods are kept. Offsets and oscillator frequencies are those of the periods that end
+    after the step. The start is read from the divider edges before the step: their offsets, the
+    oscillator's mean frequency between the first and the last of them, and vreg's mean from the
+    release to the step. The offset of the first divider edge after the release checks the alignment.
     """
     table = read_table(path)
+    if table.shape[1] < 20:
+        raise BenchError(f"{path.name} has {table.shape[1]} columns, not the run's ten saved vectors")
     time = table[:, 0]
     reference = crossings(time, table[:, 1], vdd / 2, +1)
     divider = crossings(time, table[:, 3], vdd / 2, +1)
@@ -873,14 +863,53 @@ def step_response(path, vdd, released, step_at):
     programs = sum((table[middles, 7 + 2 * bit] > vdd / 2).astype(int) << (3 - bit) for bit in range(4))
     # the chain takes the bits set in one period for the period after it
     errors = int(np.count_nonzero(counts[1:] != 16 + programs[:-1]))
+
+    # start: edges before the step, all compared with reference edges that the step has not moved
+    before = divider[divider < step_at - T_REF / 4]
+    if before.size < 3:
+        raise BenchError(f"only {before.size} divider edges before the step")
+    start_offsets = edge_offsets(reference[(reference > before[0] - T_REF / 2) & (reference < before[-1] + T_REF / 2)],
+                                 before, T_REF)
+    inside = oscillator[(oscillator >= before[0]) & (oscillator <= before[-1])]
+    window = (time >= released) & (time <= step_at)
+    if inside.size < 30 or np.count_nonzero(window) < 10:
+        raise BenchError("too few oscillator edges or points before the step")
+    start_frequency = (inside.size - 1) / (inside[-1] - inside[0])
+    vreg = float(np.average(table[window, 19], weights=np.gradient(time[window])))
+
     # The first period counted after the step starts at the divider edge compared with the first
-    # stepped reference edge, as the model's cycle 4 does; ends beyond step_at + T_REF / 2 picked one
-    # period more or less depending on that edge's offset.
+    # stepped reference edge, as the model's first cycle after the step does; ends beyond
+    # step_at + T_REF / 2 picked one period more or less depending on that edge's offset.
     after = divider[1:] > step_at + T_REF
     ends = divider[1:][after]
     first = divider[0] - reference[np.argmin(np.abs(reference - divider[0]))]
     offsets = edge_offsets(reference[(reference > ends[0] - T_REF / 2) & (reference < ends[-1] + T_REF / 2)], ends, T_REF)
-    return errors, offsets, frequencies[after], first
+    return {"errors": errors, "counted": set((16 + programs[:-1]).tolist()), "offsets": offsets,
+            "frequencies": frequencies[after], "first": float(first), "start_offsets": start_offsets,
+            "start_frequency": float(start_frequency), "start_vreg": vreg}
+
+
+def start_check(response, name, moduli, vreg_own):
+    """Prints a run's start before the step and returns what breaks the limits on it.
+
+    The mean offset is the one over the MASH pattern: the pattern that the moduli put on the first
+    edges is taken out, so a few edges give what a settled loop holds on average.
+    """
+    offset = pattern_offset(response["start_offsets"], moduli, N_TARGET * F_REF, F_REF)
+    error = response["start_frequency"] - N_TARGET * F_REF
+    vreg = response["start_vreg"]
+    print(f"{name}_start_vreg_v = {vreg:.4f}")
+    print(f"{name}_start_offset_ps = {offset * 1e12:.1f}")
+    print(f"{name}_start_frequency_error_mhz = {error / 1e6:.3f}")
+    failures = []
+    if abs(vreg - vreg_own) > START_VREG_LIMIT:
+        failures.append(f"{name}: vreg {vreg:.4f} V before the step, {(vreg - vreg_own) * 1e3:+.1f} mV from the "
+                        "regulator's own output")
+    if abs(offset) > START_OFFSET_LIMIT:
+        failures.append(f"{name}: mean divider offset {offset * 1e12:.1f} ps before the step")
+    if abs(error) > START_FREQUENCY_LIMIT:
+        failures.append(f"{name}: oscillator {error / 1e6:+.3f} MHz from the channel before the step")
+    return failures
 
 
 def supply_power(path, vdd, vdd18, after):
@@ -896,22 +925,26 @@ def supply_power(path, vdd, vdd18, after):
 
 
 def main():
-    setting = environment()
+    setting = model_bench.environment()
     folder, vdd = Path(setting["dir"]), float(setting["vdd"])
-    vdd18 = float(os.environ.get("SIGNOFF_VDD18", 1.8))
+    vdd18 = setting["vdd18"]
+    folder.mkdir(parents=True, exist_ok=True)
 
-    # preset from the reduced deck
-    nodesets = nodesets_from(folder, "oscillator_operating_point", oscillator_deck(setting, 16, 512), "vreg")
-    (folder / "oscillator_nodeset.spice").write_text(nodesets)
-    preset = find_preset(setting, folder)
+    # the model bench's block runs at this corner, without its noise runs
+    block_seconds = {}
+    (folder / "blocks").mkdir(exist_ok=True)
+    blocks = measure_corner(setting, folder / "blocks", block_seconds, noise=False)
+    for label, seconds in block_seconds.items():
+        print(f"blocks_{label}_cpu_minutes = {seconds / 60:.2f}")
+    ngspice_before = cpu_seconds()
+
+    # preset from the fitted tank
+    preset = choose_preset(blocks["table"], blocks["voltages"], N_TARGET * F_REF)
     print(f"preset_band = {preset['band']}")
     print(f"preset_code = {preset['code']}")
     print(f"kvco_khz_lsb = {preset['gain_hz_lsb'] / 1e3:.2f}")
-    preset["vreg"] = operating_vreg(folder, preset["band"], 640)
-    print(f"vreg_v = {preset['vreg']:.4f}")
     preset["bank_load"] = bank_load(setting, folder, preset["band"])
     print(f"bank_load_pf = {preset['bank_load'] * 1e12:.3f}")
-    print(f"preset_cpu_minutes = {cpu_seconds() / 60:.2f}")
 
     parameters = reset_parameters(preset)
     build_libraries(folder, parameters)
@@ -925,20 +958,21 @@ def main():
     # is taken from the reduced deck run to that edge, and the reference is advanced from the first
     # edge after the release by the amount that centres the pattern. Without it the runs started with
     # a mean offset of about -200 ps at tt, and the retarded run left the detector's full scale.
-    first, held_frequency, running_frequency, held_vtune = first_edge(setting, folder, preset, released, vdd)
-    preset["points"][preset["band"], preset["code"]] = held_frequency
-    preset["table"] = sorted(preset["table"] + [(held_vtune, held_frequency)])
+    first, held_frequency, running_frequency, held_vtune, vreg_own = first_edge(setting, folder, preset, released, vdd)
     advance = aligned_advance(first, moduli)
     align_at = released + T_REF / 2
+    print(f"vreg_own_v = {vreg_own:.4f}")
     print(f"first_offset_ps = {first * 1e12:.1f}")
+    print(f"fitted_frequency_error_mhz = {(preset['fitted_hz'] - N_TARGET * F_REF) / 1e6:.3f}")
     print(f"preset_frequency_error_mhz = {(held_frequency - N_TARGET * F_REF) / 1e6:.3f}")
     print(f"released_frequency_error_mhz = {(running_frequency - N_TARGET * F_REF) / 1e6:.3f}")
     print(f"reference_advance_ps = {advance * 1e12:.1f}")
 
-    # The running divider loads the tank and the regulator differently from the held one, so the code
-    # is moved by what the first period after the release shows, and the logic built again with it.
+    # The model bench's oscillator has stand-in loads and an ideal vreg, and the running divider loads
+    # the tank unlike the held one, so the code is moved by what the first period after the release
+    # shows and the logic built again with it. The fitted table is shifted by the same difference.
     # The first edge moves by under 0.05 oscillator cycles for a few MHz over that period.
-    preset["running_shift_hz"] = running_frequency - held_frequency
+    preset["running_shift_hz"] = running_frequency - preset["fitted_hz"]
     correction = int(round((N_TARGET * F_REF - running_frequency) / preset["gain_hz_lsb"]))
     if correction:
         preset["code"] += correction
@@ -952,20 +986,15 @@ def main():
     # logic's reset levels as fixed inputs and given as initial conditions. The logic's outputs are low
     # in the runs' own operating point, and from there the bank and the tuning DAC took about 80 ns to
     # reach the preset, which put the divider 600 ps late before the first step.
+    # Nothing holds vreg in it. It starts from the release run's operating point with the node names
+    # mapped into the top level; from nothing it failed in three of four runs at fast, each after 10 to
+    # 13 minutes (doc/failures/loop-fast-whole-operating-point.md).
     whole = whole_deck(setting, preset["band"], preset["code"])
-    # The helper at 1.5 V, as for the nodesets, started from the release run's operating point with its
-    # node names mapped into the top level. From nothing it failed in three of four runs at fast, each
-    # after 10 to 13 minutes (doc/failures/loop-fast-whole-operating-point.md); from the mapped values
-    # it converged there in 3 minutes. Solving from nothing is kept as the fallback.
     (folder / "operating_point_mapped.spice").write_text(top_level_nodesets(folder / "release_initial.spice"))
-    try:
-        initial = nodesets_from(folder, "operating_point",
-                                whole.replace("\n.end\n", "\n.include operating_point_mapped.spice\n.end\n"), "xtop.vreg")
-    except BenchError as error:
-        print(f"operating_point: {error}; solved again without the mapped values")
-        initial = nodesets_from(folder, "operating_point_plain", whole, "xtop.vreg")
-    initial = initial.replace(".nodeset ", ".ic ")
-    (folder / "initial.spice").write_text(initial)
+    initial, values = own_operating_point(folder, "operating_point", whole, "xtop.vreg", "operating_point_mapped.spice")
+    (folder / "initial.spice").write_text(initial.replace(".nodeset ", ".ic "))
+    print(f"operating_point_vreg_v = {values['xtop.vreg']:.4f}")
+    print(f"preset_cpu_minutes = {(cpu_seconds() - ngspice_before) / 60:.2f}")
 
     # The settling run is aligned in the same way from its own behavioural divider's first edge, and
     # takes its 100 ps step on the first edge after the release, so it starts with that error alone.
@@ -991,7 +1020,7 @@ def main():
     jump = released + TRANSISTOR_STEP_CYCLES * T_REF
     short = released + TRANSISTOR_CYCLES * T_REF
     saves = ["v(ref_clk)", "v(div_clk)", "v(xtop.oscillator_p)-v(xtop.oscillator_n)"] + [f"v({pin})" for pin in P_PINS] + \
-        ["i(vsupply)", "i(vsupply18)"]
+        ["i(vsupply)", "i(vsupply18)", "v(xtop.vreg)"]
     with ThreadPoolExecutor(3) as pool:
         settling = pool.submit(run_ngspice, folder, "settling",
                                settling_deck(setting, stop, step_at, preset, vdd, align_at, settling_advance * 1e12))
@@ -1009,22 +1038,33 @@ def main():
     estimate = max(spent.values()) / short * stop / 60
     print(f"whole_run_minutes = {estimate:.1f}")
 
-    # transistor runs: counts, and the correction from the difference of the two responses
+    # transistor runs: the start, the counts, and the correction from the difference of the two responses
     responses = {sign: step_response(folder / f"transistor_{name}.txt", vdd, released, jump)
                  for sign, name in ((+1, "advanced"), (-1, "retarded"))}
-    errors = sum(response[0] for response in responses.values())
-    start = responses[+1][3]
+    failures = []
+    for sign, name in ((+1, "advanced"), (-1, "retarded")):
+        failures += start_check(responses[sign], name, moduli, vreg_own)
+    errors = sum(response["errors"] for response in responses.values())
+    counted = sorted(set().union(*(response["counted"] for response in responses.values())))
+    start = responses[+1]["first"]
     print(f"transistor_first_offset_ps = {start * 1e12:.1f}")
     print(f"alignment_error_ps = {(start - first - advance) * 1e12:.1f}")
-    sign, change, error = differential_correction(responses[+1][1], responses[+1][2], responses[-1][1], responses[-1][2])
+    sign, change, error = differential_correction(responses[+1]["offsets"], responses[+1]["frequencies"],
+                                                  responses[-1]["offsets"], responses[-1]["frequencies"])
     pole = dac_pole(setting, folder, preset["bank_load"])
     predicted = predicted_change(TRANSISTOR_STEP_PS * 1e-12, pole)
     print(f"analog_power_mw = {supply_power(folder / 'transistor_advanced.txt', vdd, vdd18, short - 6 * T_REF):.2f}")
+    print("counted_moduli = " + " ".join(str(value) for value in counted))
     print(f"count_errors = {errors}")
     print(f"correction_sign = {sign}")
     print(f"correction_mhz = {change / 2e6:.3f}")
     print(f"predicted_mhz = {predicted / 1e6:.3f}")
     print(f"step_offset_difference_ps = {error * 1e12:.1f}")
+    missing = sorted(set(COUNTED_MODULI) - set(counted))
+    if missing:
+        failures.append("the counted periods hold no modulus " + ", ".join(map(str, missing)))
+    if failures:
+        raise BenchError("; ".join(failures))
 
     # the model at the same preset, the same steps and the same windows
     params = model_parameters(folder, preset, pole)
@@ -1054,7 +1094,7 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except BenchError as error:
+    except (BenchError, model_bench.BenchError, ValueError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         for process in list(RUNNING):
             process.kill()

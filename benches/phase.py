@@ -100,3 +100,23 @@ def paired_offsets(reference, divider, period):
     offsets = nearest - reference
     kept = np.abs(offsets) <= period / 2
     return reference[kept], offsets[kept], int(np.count_nonzero(~kept))
+
+
+def pattern_offset(offsets, moduli, channel_hz, reference_hz, window=16):
+    """Mean divider offset over the MASH pattern, from the offsets of the first edges after the release.
+
+    With the oscillator on the channel, edge k lands sum(moduli[:k]) / channel_hz - k / reference_hz after edge
+    0, relative to its own reference edge. That pattern is taken out of each offset and its mean over
+    the first window periods put back, so a few edges give the mean offset that the whole pattern holds.
+    moduli[k] is the modulus of the period that follows edge k.
+    """
+    offsets, moduli = np.asarray(offsets, float), np.asarray(moduli, float)
+    if offsets.ndim != 1 or offsets.size == 0 or not np.all(np.isfinite(offsets)):
+        raise ValueError("offsets must be a 1-D list of numbers")
+    if moduli.ndim != 1 or moduli.size < max(window, offsets.size) or np.any(moduli < 16):
+        raise ValueError(f"need {max(window, offsets.size)} moduli of 16 or more, have {moduli.size}")
+    if channel_hz <= 0 or reference_hz <= 0:
+        raise ValueError("the channel and reference frequencies must be positive")
+    count = max(window, offsets.size)
+    pattern = np.concatenate([[0.0], np.cumsum(moduli[:count - 1])]) / channel_hz - np.arange(count) / reference_hz
+    return float(np.mean(offsets - pattern[:offsets.size]) + np.mean(pattern[:window]))

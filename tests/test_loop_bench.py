@@ -2,8 +2,9 @@ import pytest
 
 import numpy as np
 
-from benches.loop import (KNOT_CODES, BenchError, band_table, check_log, logic_failures, model_error, predicted_change,
-                          reset_parameters)
+from benches.loop import (F_REF, KNOT_CODES, N_TARGET, T_REF, TRANSISTOR_CYCLES, TRANSISTOR_STEP_CYCLES, BenchError,
+                          band_table, check_log, logic_failures, model_error, predicted_change, reset_parameters,
+                          start_check, step_response)
 
 CLEAN = """Circuit: SCARLO closed loop on transistors
 Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
@@ -40,17 +41,18 @@ def test_reset_parameters_hold_the_preset():
     parameters = reset_parameters({"band": 17, "code": 482, "gain_hz_lsb": 98e3})
     assert parameters["BAND_RESET"] == 17
     assert parameters["PRESET_RESET"] == 482 << 6
-    assert parameters["N_INT_RESET"] == 29 and parameters["N_FRAC_RESET"] == 0xA00000
-    # g = 1024 x (100 / 98) x (29.625 / 29.4)
-    assert parameters["GAIN_RESET"] == 1053
-    # polarity follows the sign of the measured gain
-    assert parameters["CONTROL_RESET"] & 0b10 == 0
-    assert reset_parameters({"band": 17, "code": 482, "gain_hz_lsb": -98e3})["CONTROL_RESET"] & 0b10 == 0b10
+    assert parameters["N_INT_RESET"] == 28 and parameters["N_FRAC_RESET"] == 0x600000
+    # g = 1024 x (100 / 98) x (28.375 / 29.4)
+    assert parameters["GAIN_RESET"] == 1008
+    # loop enable, fast-start skip and calibration bypass; polarity stays at reset
+    assert parameters["CONTROL_RESET"] == 0b11001
 
 
-def test_reset_parameters_refuse_a_gain_out_of_range():
+def test_reset_parameters_refuse_a_gain_out_of_range_or_inverted():
     with pytest.raises(BenchError):
         reset_parameters({"band": 17, "code": 482, "gain_hz_lsb": 1.0})
+    with pytest.raises(BenchError):
+        reset_parameters({"band": 17, "code": 482, "gain_hz_lsb": -98e3})
 
 
 def tank(band, code):
@@ -98,3 +100,98 @@ def test_aligned_advance_centres_the_divider_offsets():
     assert np.mean(offsets) == pytest.approx(0.0, abs=1e-15)
     # a later first edge needs a smaller advance by the same amount
     assert aligned_advance(first + 50e-12, moduli) == pytest.approx(advance - 50e-12)
+
+
+# The RTL MASH at 28 + 3/8 after its restart: the first period after the first divider edge runs at the
+# held integer part, then the 16-cycle pattern.
+RUN_MODULI = [28, 28, 29, 28, 29, 28, 28, 29, 28, 29, 27, 30, 27, 29, 29, 27, 30, 27, 29]
+RELEASED = 4.1e-9
+VREG = 1.524
+
+
+def transistor_run(path, mean_offset=0.0, frequency_error=0.0, vreg=VREG, miscount=None):
+    """A wrdata table like a transistor run's: clocks, oscillator, p3 to p0, supply currents and vreg.
+
+    The oscillator runs frequency_error off the channel, the divider edges follow its cycles by the
+    moduli, and the reference is placed so that the mean offset over the first 16 edges is mean_offset.
+    miscount moves one divider edge by an oscillator cycle.
+    """
+    vdd, step = 1.2, 5e-12
+    stop = RELEASED + TRANSISTOR_CYCLES * T_REF
+    time = np.arange(0, stop, step)
+    hertz = N_TARGET * F_REF + frequency_error
+    oscillator = np.sin(2 * np.pi * hertz * (time - 1e-12))
+    first_cycle = int(np.ceil(RELEASED * hertz)) + 28
+    cycles = first_cycle + np.concatenate([[0], np.cumsum(RUN_MODULI)])
+    divider = cycles / hertz + 1e-12 + 150e-12
+    if miscount is not None:
+        divider[miscount] += 1 / hertz
+    pattern = divider[:16] - divider[0] - np.arange(16) * T_REF
+    base = divider[0] + np.mean(pattern) - mean_offset
+    reference = base + np.arange(-3, 20) * T_REF
+
+    def clock(edges, high):
+        points = sorted([edge, edge + 20e-12, edge + high, edge + high + 20e-12] for edge in edges)
+        times = np.concatenate([[0.0], np.ravel(points)])
+        levels = np.concatenate([[0.0], np.tile([0.0, vdd, vdd, 0.0], len(points))])
+        return np.interp(time, times, levels)
+
+    bits = np.zeros((time.size, 4))
+    for k in range(len(RUN_MODULI) - 1):
+        inside = (time >= divider[k] + 0.2e-9) & (time < divider[k + 1])
+        for bit in range(4):
+            bits[inside, bit] = vdd * ((RUN_MODULI[k + 1] - 16) >> (3 - bit) & 1)
+    columns = [clock(reference, T_REF / 2), clock(divider, 1e-9), oscillator, *bits.T,
+               np.full(time.size, -10e-3), np.full(time.size, -15e-3), np.full(time.size, vreg)]
+    table = np.column_stack([value for column in columns for value in (time, column)])
+    np.savetxt(path, table)
+    return path
+
+
+def start_of(path):
+    return step_response(path, 1.2, RELEASED, RELEASED + TRANSISTOR_STEP_CYCLES * T_REF)
+
+
+def test_run_started_in_lock_counts_every_modulus_and_passes(tmp_path):
+    response = start_of(transistor_run(tmp_path / "run.txt"))
+    assert response["errors"] == 0
+    assert response["counted"] == {27, 28, 29, 30}
+    assert response["start_frequency"] == pytest.approx(N_TARGET * F_REF, abs=20e3)
+    assert response["start_vreg"] == pytest.approx(VREG)
+    assert start_check(response, "run", RUN_MODULI, VREG) == []
+
+
+@pytest.mark.parametrize("offset", [+70e-12, -70e-12])
+def test_start_offset_beyond_50_ps_fails_either_way(tmp_path, offset):
+    response = start_of(transistor_run(tmp_path / "run.txt", mean_offset=offset))
+    failures = start_check(response, "run", RUN_MODULI, VREG)
+    assert len(failures) == 1 and "offset" in failures[0]
+    # 30 ps passes, on either side
+    quiet = start_of(transistor_run(tmp_path / "quiet.txt", mean_offset=offset * 3 / 7))
+    assert start_check(quiet, "run", RUN_MODULI, VREG) == []
+
+
+@pytest.mark.parametrize("error", [+0.8e6, -0.8e6])
+def test_start_frequency_beyond_half_a_megahertz_fails_either_way(tmp_path, error):
+    response = start_of(transistor_run(tmp_path / "run.txt", frequency_error=error))
+    assert response["start_frequency"] - N_TARGET * F_REF == pytest.approx(error, abs=20e3)
+    assert any("MHz" in failure for failure in start_check(response, "run", RUN_MODULI, VREG))
+
+
+@pytest.mark.parametrize("vreg", [VREG + 8e-3, VREG - 8e-3])
+def test_start_vreg_away_from_the_regulator_fails_either_way(tmp_path, vreg):
+    response = start_of(transistor_run(tmp_path / "run.txt", vreg=vreg))
+    failures = start_check(response, "run", RUN_MODULI, VREG)
+    assert len(failures) == 1 and "vreg" in failures[0]
+    assert start_check(response, "run", RUN_MODULI, vreg + 3e-3) == []
+
+
+def test_a_period_counted_wrong_is_an_error(tmp_path):
+    assert start_of(transistor_run(tmp_path / "run.txt", miscount=5))["errors"] == 2
+
+
+def test_a_run_without_the_vreg_column_fails(tmp_path):
+    path = transistor_run(tmp_path / "run.txt")
+    np.savetxt(path, np.loadtxt(path)[:, :18])
+    with pytest.raises(BenchError):
+        start_of(path)

@@ -1,7 +1,8 @@
 import numpy as np
 import pytest
 
-from benches.phase import cycle_counts, differential_correction, edge_offsets, paired_offsets, phase_error, window_means
+from benches.phase import (cycle_counts, differential_correction, edge_offsets, paired_offsets, pattern_offset, phase_error,
+                           window_means)
 
 PERIOD = 8e-9
 
@@ -112,3 +113,42 @@ def test_paired_offsets_skip_a_missing_divider_edge():
 def test_paired_offsets_raise_on_too_few_edges():
     with pytest.raises(ValueError):
         paired_offsets([1.0], [1.0], PERIOD)
+
+
+# MASH 1-1 at 28 + 3/8 from its restart, as the RTL gives it
+MODULI = [28, 29, 28, 29, 28, 28, 29, 28, 29, 27, 30, 27, 29, 29, 27, 30]
+CHANNEL = 28.375 * 125e6
+
+
+def edges_on_channel(count, offset):
+    """Divider edge offsets of an oscillator exactly on the channel, edge 0 at offset."""
+    ends = np.concatenate([[0.0], np.cumsum(MODULI[:count - 1])]) / CHANNEL
+    return offset + ends - np.arange(count) * PERIOD
+
+
+def test_pattern_offset_gives_the_mean_over_the_pattern_from_a_few_edges():
+    whole = edges_on_channel(16, 40e-12)
+    # the pattern alone swings by about 250 ps, and six edges carry part of it
+    assert np.ptp(whole) > 400e-12
+    assert pattern_offset(whole[:6], MODULI, CHANNEL, 1 / PERIOD) == pytest.approx(np.mean(whole), abs=1e-15)
+    assert pattern_offset(whole, MODULI, CHANNEL, 1 / PERIOD) == pytest.approx(np.mean(whole), abs=1e-15)
+
+
+def test_pattern_offset_follows_the_sign_and_size_of_the_offset():
+    zero = pattern_offset(edges_on_channel(6, 0.0), MODULI, CHANNEL, 1 / PERIOD)
+    late = pattern_offset(edges_on_channel(6, 30e-12), MODULI, CHANNEL, 1 / PERIOD)
+    early = pattern_offset(edges_on_channel(6, -60e-12), MODULI, CHANNEL, 1 / PERIOD)
+    assert late - zero == pytest.approx(30e-12, abs=1e-15)
+    assert early - zero == pytest.approx(-60e-12, abs=1e-15)
+
+
+def test_pattern_offset_of_an_integer_channel_is_the_plain_mean():
+    offsets = np.array([10e-12, -20e-12, 40e-12])
+    assert pattern_offset(offsets, [29] * 16, 29 / PERIOD, 1 / PERIOD) == pytest.approx(np.mean(offsets), abs=1e-18)
+
+
+@pytest.mark.parametrize("offsets, moduli", [([], MODULI), ([0.0, np.nan], MODULI), ([0.0], MODULI[:8]),
+                                             ([[0.0]], MODULI), ([0.0], [0] * 16)])
+def test_pattern_offset_refuses_garbled_input(offsets, moduli):
+    with pytest.raises(ValueError):
+        pattern_offset(offsets, moduli, CHANNEL, 1 / PERIOD)
