@@ -13,18 +13,22 @@ vref ref_src 0 pulse(0 {vdd} 1n 200p 200p 3.8n 8n)
 rref ref_src ref_in 50
 xbuf ref_in ref_clk vdd_buf 0 ref_buffer
 
-* divider from logic, 1 kohm and 50 ps edges
+* divider: its output stage as in the loop, cml_to_cmos fed by a copy of cell 2's mod_out (0.4 V
+* below 1.5 V, 50 ps edges). A source through a resistor gives the PFD another edge, and the offset
+* that the TDC reads moves with it.
 * One pulse source a segment, in series, so that the offset steps without restarting the run.
 * Offsets are set near -200, 0 and +200 ps, then +1.2 ns, 0, -1.2 ns and 0; the bench measures
-* the real offset of every edge at the TDC's pins.
-vseg1 div_src seg1 pulse(0 {vdd} 0.985n 50p 50p 3.95n 8n 17)
-vseg2 seg1 seg2 pulse(0 {vdd} 137.185n 50p 50p 3.95n 8n 16)
-vseg3 seg2 seg3 pulse(0 {vdd} 265.385n 50p 50p 3.95n 8n 16)
-vseg4 seg3 seg4 pulse(0 {vdd} 394.385n 50p 50p 3.95n 8n 8)
-vseg5 seg4 seg5 pulse(0 {vdd} 457.185n 50p 50p 3.95n 8n 8)
-vseg6 seg5 seg6 pulse(0 {vdd} 519.985n 50p 50p 3.95n 8n 8)
-vseg7 seg6 0 pulse(0 {vdd} 585.185n 50p 50p 3.95n 8n 8)
-rdiv div_src div 1k
+* the real offset of every edge at the TDC's pins. The starts allow for the stage's 0.33 ns delay.
+vseg1 div_src seg1 pulse(0 {vdd} 0.685n 50p 50p 3.95n 8n 17)
+vseg2 seg1 seg2 pulse(0 {vdd} 136.885n 50p 50p 3.95n 8n 16)
+vseg3 seg2 seg3 pulse(0 {vdd} 265.085n 50p 50p 3.95n 8n 16)
+vseg4 seg3 seg4 pulse(0 {vdd} 394.085n 50p 50p 3.95n 8n 8)
+vseg5 seg4 seg5 pulse(0 {vdd} 456.885n 50p 50p 3.95n 8n 8)
+vseg6 seg5 seg6 pulse(0 {vdd} 519.685n 50p 50p 3.95n 8n 8)
+vseg7 seg6 0 pulse(0 {vdd} 584.885n 50p 50p 3.95n 8n 8)
+bmod_p mod_p 0 v=1.1+0.4*v(div_src)/{vdd}
+bmod_n mod_n 0 v=1.5-0.4*v(div_src)/{vdd}
+xdriver mod_n mod_p div vdd_buf 0 cml_to_cmos
 
 * rst clears the PFD and the integrator from the operating point and is released midway between reference edges
 vrst rst_src 0 pwl(0 {vdd} 5.1n {vdd} 5.15n 0)

@@ -1,0 +1,14 @@
+# vreg lifted by the reduced deck's shunt
+
+The loop bench took "the regulator's own output" from the reduced deck (regulator, bias, oscillator,
+held divider and output buffer), 1.524 V at tt. Solved with nothing holding vreg, the whole IP's
+operating point at tt (band 8, code 502) gave 1.4996 V. The bias cell's vref read 0.6092 V in the
+reduced deck and 0.5999 V in the whole IP, while its bandgap output vraw read 0.6187 V and 0.5999 V.
+
+Cause: the reduced deck carries `.option rshunt` for its operating point at fast, and at 100 Mohm the
+shunt on every node loaded the bandgap's high-impedance nodes and its 225 kohm filter. vreg follows
+vref by 2.5, so it sat 24 mV high. This is also why a helper held at 1.526 V on the whole IP carried
+13.6 mA at tt (doc/failures/loop-fast-whole-operating-point.md): it fought a regulator that sets 1.50 V.
+
+Fix: the shunt is 10 Gohm. The same operating point then gives vref 0.59997 V and vreg 1.4998 V, within
+0.3 mV of the whole IP without a shunt (hand runs of the bench's own deck at tt).
