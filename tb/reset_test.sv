@@ -126,6 +126,12 @@ module reset_test;
     if (preset_pfd_fall < 0.0)
       preset_pfd_fall = real'(edge_count) + (ref_clk ? 0.0 : 0.5);
 
+  int preset_tune_move = -1;
+
+  always @(preset_tune)
+    if (checking && rst_n && preset_tune_move < 0 && preset_tune !== 10'd300)
+      preset_tune_move = edge_count;
+
   // register port
   task automatic write_register(input logic [3:0] address, input logic [15:0] data);
     @(negedge ref_clk);
@@ -160,12 +166,15 @@ module reset_test;
     scan();
     #100000 rst_n = 1'b1;
 
-    // the preset core releases the divider on the third rising edge and the PFD half a cycle later
+    // The preset core releases the divider on the second rising edge and the PFD half a cycle
+    // later. The PFD's first edge is then edge 3, and with the code one unit high tune first moves
+    // on edge 5.
     repeat (6) @(posedge ref_clk);
-    expect_value("preset core: rising edge of the divider release", int'(preset_hold_fall), 3);
-    expect_value("preset core: PFD release in half cycles", int'(2.0 * preset_pfd_fall), 7);
+    expect_value("preset core: rising edge of the divider release", int'(preset_hold_fall), 2);
+    expect_value("preset core: PFD release in half cycles", int'(2.0 * preset_pfd_fall), 5);
     expect_value("preset core: band", int'(preset_band), 20);
-    expect_value("preset core: tune at the preset", int'(preset_tune), 300);
+    expect_value("preset core: rising edge of the first tune move", preset_tune_move, 5);
+    expect_value("preset core: tune after its first move", int'(preset_tune), 301);
     expect_value("preset core: bias fast start skipped", int'(preset_bias_rst), 0);
 
     // bias fast start
@@ -242,6 +251,45 @@ module reset_test;
       $display("reset_test: a refused word reached the divider, program values %b", p_seen);
       problems++;
     end
+
+    // Chirp span, 859 x 6250 = 0.32 of N. Step and length are taken while the shape is off.
+    write_register(4'd8, 16'd859);
+    write_register(4'd9, 16'd6250);
+    write_register(4'd10, 16'h10C1);
+    read_register(4'd12, status);
+    expect_value("refused after a chirp from 28.8 up", int'(status[12]), 0);
+    write_register(4'd1, {8'hE6, 3'd0, 5'd29});
+    write_register(4'd2, 16'h6666);
+    write_register(4'd0, 16'h0100);
+    read_register(4'd12, status);
+    expect_value("refused after applying 29.9 under the chirp", int'(status[12]), 1);
+    expect_value("channel kept under the chirp", int'(dut.channel), 29'h1CCCCCCD);
+    write_register(4'd1, {8'h80, 3'd0, 5'd29});
+    write_register(4'd2, 16'h0000);
+    write_register(4'd0, 16'h0100);
+    read_register(4'd12, status);
+    expect_value("refused after applying 29.5 under the chirp", int'(status[12]), 0);
+    write_register(4'd8, -16'sd859);
+    read_register(4'd12, status);
+    expect_value("refused after a downward step from 29.5", int'(status[12]), 0);
+    write_register(4'd1, {8'hE6, 3'd0, 5'd28});
+    write_register(4'd2, 16'h6666);
+    write_register(4'd0, 16'h0100);
+    read_register(4'd12, status);
+    expect_value("refused after applying 28.9 under the downward chirp", int'(status[12]), 1);
+    write_register(4'd8, -16'sd5000);
+    read_register(4'd12, status);
+    expect_value("refused after a step to below 28.8", int'(status[12]), 1);
+    read_register(4'd8, status);
+    expect_value("CHIRP_STEP kept", int'(signed'(status)), -859);
+    write_register(4'd10, 16'h10C0);
+    write_register(4'd8, 16'd2000);
+    write_register(4'd10, 16'h10C2);
+    read_register(4'd12, status);
+    expect_value("refused after a triangle from 29.5 to 30.25", int'(status[12]), 1);
+    read_register(4'd10, status);
+    expect_value("CHIRP_MODE kept", int'(status), 16'h10C0);
+    expect_value("channel after the chirp writes", int'(dut.channel), 29'h1D800000);
 
     // open the loop again
     write_register(4'd0, 16'h0010);
