@@ -42,8 +42,8 @@ UNREACHABLE_MARGIN_HZ = 50e6
 # cycles of one band-search count window, and the cycles a lock run goes on after lock
 COUNT_CYCLES = 256
 LOCK_HOLD_CYCLES = 256
-# The spur case lets the loop settle after lock, then takes the output phase over a record long
-# enough to resolve lines down to SPUR_LOW_HZ.
+# The spur case lets the loop settle after lock, then takes the output phase over 2^15 cycles (3.8 kHz
+# bins). A line needs its lobe and shoulders inside the record, so lines are found from about 27 kHz.
 SPUR_SETTLE_CYCLES = 1024
 SPUR_CYCLES = 1 << 15
 SPUR_LOW_HZ = 10e3
