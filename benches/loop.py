@@ -16,7 +16,8 @@ sys.path.insert(0, str(ROOT))
 
 from benches.phase import cycle_counts, differential_correction, edge_offsets, paired_offsets, phase_error  # noqa: E402
 from benches.waves import crossings, read_table  # noqa: E402
-from model.loop_response import step_response as designed_step  # noqa: E402
+from model.loop_response import offset_response, settled_loop_gain, step_response as designed_step  # noqa: E402
+from model.run_model import ModelError, read_parameters  # noqa: E402
 
 # At a fraction of 5/8 the MASH 1-1 repeats every 16 cycles, so every 16-cycle window of the lock figure
 # holds one whole period of its phase pattern and the windows differ only by the loop's own error.
@@ -25,6 +26,8 @@ F_REF = 125e6
 T_REF = 1 / F_REF
 K_NOMINAL = 100e3          # oscillator gain the loop gains were designed for, Hz per tuning LSB
 N_NOMINAL = 29.4
+# With the MASH's own swing of up to about 225 ps at N_int = 28, a larger step would take the TDC past
+# its 350 ps full scale, where the loop is no longer the linear one it is held against.
 STEP_PS = 100.0
 RESET_END = T_REF / 4
 MASH_PERIOD = 16           # cycles over which the divider's offsets are averaged for the alignment
@@ -33,10 +36,14 @@ TRANSISTOR_CYCLES = 10.5   # after the divider's release
 TRANSISTOR_STEP_CYCLES = 3.5
 TRANSISTOR_STEP_PS = 100.0
 WHOLE_RUN_LIMIT_MINUTES = 30.0
+# The settling and transistor runs go side by side; a shared machine can ask for fewer at a time.
+PARALLEL_RUNS = int(os.environ.get("SCARLO_LOOP_RUNS", "3"))
 # The settling run's largest time step. d_cosim cuts the analog step and discards its queued inputs
 # when an output lands more than its delay before the step's end. With a 100 ps delay the tt settling
 # run lost a behavioural divider edge; with the delay at this step it lost none, so it is kept there.
 SETTLING_STEP = 200e-12
+# edge of the oscillator probe in the settling deck's short first run; slower edges cost fewer time points
+PROBE_EDGE = 20e-12
 
 # CONTROL bits (doc/logic.md)
 LOOP_ENABLE, POLARITY, FAST_START_SKIP, CALIBRATION_BYPASS = 1 << 0, 1 << 1, 1 << 3, 1 << 4
@@ -660,15 +667,27 @@ print load
     return load
 
 
-def settling_deck(setting, stop, step_at, preset, vdd, align_at=0.0, align_ps=0.0, output="settling.txt"):
+def oscillator_table(preset):
+    """The behavioural oscillator's control voltages and frequencies, as the settling deck gives them."""
+    return [(float(f"{volts:.5f}"), float(f"{hertz + preset['running_shift_hz']:.6e}")) for volts, hertz in preset["table"]]
+
+
+def settling_deck(setting, stop, step_at, preset, vdd, align_at=0.0, align_ps=0.0, output="settling.txt",
+                  divider_delay=1e-12, probe=False):
     """Transistor reference path, TDC, bias and tuning DAC; the oscillator and divider are behavioural.
 
     The behavioural oscillator stands for coil, core and bank, so the bank is a capacitor on vtune here
-    and the regulator, which feeds only the oscillator and the CML cells, is left out.
+    and the regulator, which feeds only the oscillator and the CML cells, is left out. With probe the
+    oscillator's edges are also brought out (vco_probe), which only a short run can afford.
     """
-    control = " ".join(f"{volts:.5f}" for volts, _ in preset["table"])
-    frequency = " ".join(f"{hertz + preset['running_shift_hz']:.6e}" for _, hertz in preset["table"])
-    driven = BAND_PINS + TUNE_PINS + ["pfd_rst", "bias_rst"]
+    table = oscillator_table(preset)
+    control = " ".join(f"{volts:.5f}" for volts, _ in table)
+    frequency = " ".join(f"{hertz:.6e}" for _, hertz in table)
+    driven = BAND_PINS + TUNE_PINS + P_PINS + ["pfd_rst", "bias_rst"]
+    probe_lines = ("aprobe_vco [vco_clock] [vco_probe] oscillator_probe\n"
+                   f".model oscillator_probe dac_bridge(out_low=0 out_high=1 t_rise={PROBE_EDGE * 1e12:.0f}p "
+                   f"t_fall={PROBE_EDGE * 1e12:.0f}p)\n") if probe else ""
+    saves = "v(ref_clk) v(div_clk) v(vtune) " + (" ".join(f"v({pin})" for pin in P_PINS) if not probe else "v(vco_probe)")
     return head("SCARLO closed loop, behavioural oscillator and divider", setting) + SUPPLIES + \
         reference_source(stop, step_at, vdd, STEP_PS, align_at, align_ps) + f"""
 * This deck's operating point fails gmin and source stepping, and the fallback leaves the XSPICE
@@ -691,8 +710,8 @@ xtdc ref_clk div_clk pfd_rst {' '.join(CODE_PINS)} ibias_int ibias_dac vdd vss t
 aoscillator vtune vco_clock oscillator_model
 .model oscillator_model d_osc(cntl_array=[{control}] freq_array=[{frequency}] duty_cycle=0.5 init_phase=0 rise_delay=1e-12 fall_delay=1e-12)
 * the divider's output stage, sized as cml_to_cmos's, so that div_clk has the edge the PFD sees
-ainvert_divider div_clock div_clock_n divider_invert
-.model divider_invert d_inverter(rise_delay=1p fall_delay=1p)
+{probe_lines}ainvert_divider div_clock div_clock_n divider_invert
+.model divider_invert d_inverter(rise_delay={divider_delay * 1e12:.1f}p fall_delay={divider_delay * 1e12:.1f}p)
 adivider_out [div_clock_n] [div_drive] divider_output
 .model divider_output dac_bridge(out_low=0 out_high={vdd} t_rise=50p t_fall=50p)
 rdivider_out div_drive div_gate 200
@@ -703,7 +722,7 @@ xdivider_n div_clk div_gate vss vss sg13_lv_nmos w=1.5u l=0.13u
 .tran 10p {stop:.6e} 0 {SETTLING_STEP * 1e12:.0f}p
 .control
 run
-wrdata {output} v(ref_clk) v(div_clk) v(vtune)
+wrdata {output} {saves}
 .endc
 .end
 """
@@ -830,6 +849,211 @@ def model_error(model, transistor):
     if transistor == 0:
         raise BenchError("the transistor runs show no correction to compare the model with")
     return abs(model - transistor) / abs(transistor) * 100
+
+
+def worst_part(parts):
+    """Name and value of the largest of several percentages."""
+    if not parts:
+        raise BenchError("nothing to compare the model with")
+    for name, value in parts.items():
+        if not np.isfinite(value):
+            raise BenchError(f"the model's {name} error is not a number")
+    name = max(parts, key=parts.get)
+    return name, parts[name]
+
+
+# settling run against the linear loop and the model
+
+def cycle_series(reference, values, first, cycles):
+    """Values on a grid of reference cycles counted from the edge at first, NaN where an edge is missing."""
+    reference, values = np.asarray(reference, float), np.asarray(values, float)
+    if reference.shape != values.shape or reference.ndim != 1:
+        raise BenchError("reference edges and their values differ in shape")
+    index = np.round((reference - first) / T_REF).astype(int)
+    if np.any(np.abs(reference - first - index * T_REF) > T_REF / 4):
+        raise BenchError("a reference edge lies off the 8 ns grid")
+    series = np.full(cycles, np.nan)
+    inside = (index >= 0) & (index < cycles)
+    series[index[inside]] = values[inside]
+    return series
+
+
+def judged_means(series, window=MASH_PERIOD, count=4):
+    """Means of the last count whole windows of a per-cycle series."""
+    series = np.asarray(series, float)
+    if series.ndim != 1 or series.size < window * count:
+        raise BenchError(f"need {window * count} cycles for the judged windows, have {series.size}")
+    tail = series[-window * count:].reshape(count, window)
+    if np.any(np.all(np.isnan(tail), axis=1)):
+        raise BenchError("a judged window has no divider edge")
+    return np.nanmean(tail, axis=1)
+
+
+def decline(means, settled):
+    """How far a straight line through the window means moves toward the settled offset, first to last."""
+    means = np.asarray(means, float)
+    if means.size < 2 or not np.all(np.isfinite(means)):
+        raise BenchError("need two or more window means to fit a decay")
+    slope = np.polyfit(np.arange(means.size), means, 1)[0]
+    toward = np.sign(settled - np.mean(means)) or 1.0
+    return float(slope * (means.size - 1) * toward)
+
+
+def tail_check(run, loop, settled, spread, allowance=2.0):
+    """Judged means of the run against the linear loop's over the same windows, in ps.
+
+    Each mean may differ from the loop's by the allowance plus the MASH pattern's own spread over those
+    windows, and the run's fitted decay toward the settled offset may fall short of the loop's by no
+    more than that. Returns the tolerance, the largest difference, both declines and the failures.
+    """
+    run, loop = np.asarray(run, float), np.asarray(loop, float)
+    if run.shape != loop.shape or run.ndim != 1 or not np.all(np.isfinite(run)) or not np.all(np.isfinite(loop)):
+        raise BenchError("the run's and the loop's window means differ in number or are not numbers")
+    if not np.isfinite(spread) or spread < 0:
+        raise BenchError(f"the MASH spread {spread} is not a size")
+    tolerance = allowance + spread
+    difference = float(np.max(np.abs(run - loop)))
+    declines = decline(run, settled), decline(loop, settled)
+    failures = []
+    if difference > tolerance:
+        failures.append(f"the settling run's window means differ from the linear loop's by {difference:.2f} ps, "
+                        f"beyond {tolerance:.2f} ps")
+    if declines[0] < declines[1] - tolerance:
+        failures.append(f"the settling run's means decay by {declines[0]:.2f} ps over the judged windows against "
+                        f"the linear loop's {declines[1]:.2f} ps")
+    return tolerance, difference, declines, failures
+
+
+def program_moduli(time, programs, divider, vdd):
+    """Modulus of every divider period after the first, from the program bits in the period before it.
+
+    programs holds the p[3:0] traces, most significant first. The chain takes the bits set in one
+    period for the period after it, so entry k belongs to the period from edge k + 1 to edge k + 2.
+    """
+    time, divider = np.asarray(time, float), np.asarray(divider, float)
+    if divider.size < 3:
+        raise BenchError("need three divider edges or more to read the moduli")
+    middles = np.searchsorted(time, (divider[:-2] + divider[1:-1]) / 2)
+    if middles[-1] >= time.size:
+        raise BenchError("the program bits end before the divider edges")
+    word = sum((np.asarray(bit)[middles] > vdd / 2).astype(int) << (len(programs) - 1 - k)
+               for k, bit in enumerate(programs))
+    return 16 + word
+
+
+def oscillator_cycles(time, control, table):
+    """Oscillator cycles run since the first time point, as XSPICE's d_osc counts them.
+
+    The frequency is the table's piecewise-linear value at each accepted time point (straight on past
+    both ends), held back over the step before it.
+    """
+    time, control = np.asarray(time, float), np.asarray(control, float)
+    volts, hertz = (np.asarray(column, float) for column in zip(*table))
+    if volts.size < 2 or np.any(np.diff(volts) <= 0):
+        raise BenchError("the oscillator table needs two or more points at rising control voltages")
+    if time.size < 2 or time.shape != control.shape or np.any(np.diff(time) < 0):
+        raise BenchError("the control trace needs two or more points in time order")
+    frequency = np.interp(control, volts, hertz)
+    low, high = control < volts[0], control > volts[-1]
+    frequency[low] = hertz[0] + (control[low] - volts[0]) * (hertz[1] - hertz[0]) / (volts[1] - volts[0])
+    frequency[high] = hertz[-1] + (control[high] - volts[-1]) * (hertz[-1] - hertz[-2]) / (volts[-1] - volts[-2])
+    return np.concatenate([[0.0], np.cumsum(frequency[1:] * np.diff(time))])
+
+
+def lost_cycles(cycles_at_edges, moduli):
+    """Oscillator cycles each divider period ran beyond its modulus; one means a lost oscillator event."""
+    cycles_at_edges, moduli = np.asarray(cycles_at_edges, float), np.asarray(moduli, float)
+    if cycles_at_edges.size != moduli.size + 1 or moduli.size == 0:
+        raise BenchError("need one divider edge more than moduli")
+    return np.diff(cycles_at_edges) - moduli
+
+
+def divider_stage(edge, oscillator, cosim_delay):
+    """Time from the oscillator edge that ends a divider period to the divider's output edge.
+
+    The co-simulated divider answers cosim_delay after the oscillator edge, so its edge comes from the
+    last oscillator edge at least that long before it.
+    """
+    oscillator = np.asarray(oscillator, float)
+    earlier = oscillator[oscillator <= edge - cosim_delay]
+    if earlier.size == 0:
+        raise BenchError("no oscillator edge precedes the settling deck's first divider edge")
+    return float(edge - earlier[-1])
+
+
+def preset_slope(points, band, code):
+    """Oscillator gain in Hz per LSB about a code, from the measured points of its band.
+
+    On a measured code the two neighbouring segments are averaged, because the loop works on both.
+    """
+    codes = sorted(key[1] for key in points if key[0] == band)
+    if len(codes) < 2:
+        raise BenchError(f"band {band} has fewer than two measured codes")
+
+    def segment(low, high):
+        return (points[band, high] - points[band, low]) / (high - low)
+
+    if code in codes[1:-1]:
+        k = codes.index(code)
+        return (segment(codes[k - 1], code) + segment(code, codes[k + 1])) / 2
+    k = int(np.clip(np.searchsorted(codes, code), 1, len(codes) - 1))
+    return segment(codes[k - 1], codes[k])
+
+
+def nearest_edges(edges, times):
+    """Index of the edge nearest each time."""
+    edges, times = np.asarray(edges, float), np.asarray(times, float)
+    if edges.size < 2:
+        raise BenchError("need two edges or more")
+    place = np.clip(np.searchsorted(edges, times), 1, edges.size - 1)
+    return np.where(np.abs(edges[place - 1] - times) <= np.abs(edges[place] - times), place - 1, place)
+
+
+def printed_offsets(values, cycles):
+    """Per-cycle offsets in ps that the model's step case printed, NaN where it found no divider edge."""
+    series = np.full(cycles, np.nan)
+    for k in range(cycles):
+        text = values.get(f"offset_ps_{k}")
+        if text is None:
+            raise BenchError(f"the model's step case printed no offset for cycle {k}")
+        if text.strip() == "none":
+            continue
+        try:
+            series[k] = float(text)
+        except ValueError:
+            raise BenchError(f"the model's step case printed {text!r} for cycle {k}") from None
+    return series
+
+
+def mash_offsets(moduli, n=N_TARGET):
+    """The divider's own phase from its moduli at each edge, in ps, from the first edge of the list."""
+    moduli = np.asarray(moduli, float)
+    if moduli.ndim != 1 or not np.all((moduli >= 16) & (moduli <= 31)):
+        raise BenchError("moduli must be a list of 16 to 31")
+    return np.concatenate([[0.0], np.cumsum(moduli - n)]) / (n * F_REF) * 1e12
+
+
+def step_figures(series, start, step_ps, window=MASH_PERIOD, band=0.2):
+    """Peak error and settling time of a step response, from per-cycle offsets in ps.
+
+    The offsets are averaged over sliding windows from the step's edge (start) on, which takes out the
+    MASH pattern, and held against the mean of the last four windows. The peak is the largest such
+    mean, and the settling time the centre of the first window from which every later one stays
+    within band of the step, in ns after the step's edge.
+    """
+    series = np.asarray(series, float)
+    if series.ndim != 1 or series.size < start + 5 * window or step_ps == 0:
+        raise BenchError(f"need {start + 5 * window} cycles and a step to measure a step response")
+    after = series[start:]
+    if np.count_nonzero(np.isnan(after)) > 2:
+        raise BenchError("more than two cycles of the step response have no divider edge")
+    settled = np.nanmean(after[-4 * window:])
+    means = np.array([np.nanmean(after[k:k + window]) for k in range(after.size - window + 1)]) - settled
+    outside = np.nonzero(np.abs(means) > band * abs(step_ps))[0]
+    if outside.size and outside[-1] >= means.size - window:
+        raise BenchError("the step response does not settle within the run")
+    first = outside[-1] + 1 if outside.size else 0
+    return float(np.max(np.abs(means))), (first + (window - 1) / 2) * T_REF * 1e9
 
 
 # analysis
@@ -967,34 +1191,55 @@ def main():
     initial = initial.replace(".nodeset ", ".ic ")
     (folder / "initial.spice").write_text(initial)
 
-    # The settling run is aligned in the same way from its own behavioural divider's first edge, and
-    # takes its 100 ps step on the first edge after the release, so it starts with that error alone.
+    # The settling decks, the linear loop and the model all take the corner's parameter file.
+    pole = dac_pole(setting, folder, preset["bank_load"])
+    params = model_parameters(folder, preset, pole)
+    try:
+        fitted = read_parameters(params)
+    except ModelError as error:
+        raise BenchError(str(error)) from None
+
+    # The settling run is aligned in the same way from its own behavioural divider's first edge.
     # Unaligned, it started with the divider's natural mean offset (about -300 ps at fast) and its
-    # lock figure at fast was 17.0 ps with the tail still falling.
+    # lock figure at fast was 17.0 ps with the tail still falling. This short run also brings out the
+    # oscillator's edges, so the divider's output stage is timed and its latency set to the fitted one.
     early = released + 1.25 * T_REF
     run_ngspice(folder, "settling_first", settling_deck(setting, early, early + T_REF, preset, vdd,
-                                                        output="settling_first.txt"))
-    table = read_table(folder / "settling_first.txt", columns=3)
+                                                        output="settling_first.txt", probe=True))
+    table = read_table(folder / "settling_first.txt", columns=4)
     reference = crossings(table[:, 0], table[:, 1], vdd / 2, +1)
     divider = crossings(table[:, 0], table[:, 3], vdd / 2, +1)
+    oscillator = crossings(table[:, 0], table[:, 7], 0.5, +1) - PROBE_EDGE / 2
     divider = divider[divider > released]
     if divider.size == 0:
         raise BenchError("the settling deck's divider gave no edge within 1.25 reference periods of its release")
-    settling_first = divider[0] - reference[np.argmin(np.abs(reference - divider[0]))]
+    stage = divider_stage(divider[0], oscillator, SETTLING_STEP)
+    latency = fitted["divider_latency_s"]
+    divider_delay = 1e-12 + max(0.0, latency - stage)
+    print(f"divider_latency_fitted_ps = {latency * 1e12:.1f}")
+    print(f"settling_divider_latency_ps = {(stage + divider_delay - 1e-12) * 1e12:.1f}")
+    if latency < stage:
+        print("the behavioural divider's latency is not fitted: d_cosim's output delay and the output stage alone "
+              "take longer than the corner's divider")
+    else:
+        print("the behavioural divider's latency is fitted to the corner's divider measurement")
+    print("the behavioural divider's read point is not fitted: it takes p on oscillator cycle 12 of each period")
+    settling_first = divider[0] - reference[np.argmin(np.abs(reference - divider[0]))] + divider_delay - 1e-12
     settling_advance = aligned_advance(settling_first, moduli)
     print(f"settling_first_offset_ps = {settling_first * 1e12:.1f}")
     print(f"settling_reference_advance_ps = {settling_advance * 1e12:.1f}")
 
-    # the settling run and the transistor runs, side by side
-    step_at = align_at
+    # the settling run and the transistor runs, side by side, stepped on the same edge
     stop = released + SETTLE_AFTER_STEP
     jump = released + TRANSISTOR_STEP_CYCLES * T_REF
     short = released + TRANSISTOR_CYCLES * T_REF
     saves = ["v(ref_clk)", "v(div_clk)", "v(xtop.oscillator_p)-v(xtop.oscillator_n)"] + [f"v({pin})" for pin in P_PINS] + \
         ["i(vsupply)", "i(vsupply18)"]
-    with ThreadPoolExecutor(3) as pool:
+    print(f"parallel_runs = {PARALLEL_RUNS}")
+    with ThreadPoolExecutor(PARALLEL_RUNS) as pool:
         settling = pool.submit(run_ngspice, folder, "settling",
-                               settling_deck(setting, stop, step_at, preset, vdd, align_at, settling_advance * 1e12))
+                               settling_deck(setting, stop, jump, preset, vdd, align_at, settling_advance * 1e12,
+                                             divider_delay=divider_delay))
         runs = {sign: pool.submit(run_ngspice, folder, f"transistor_{name}",
                                   transistor_deck(setting, short, jump, saves, vdd, f"transistor_{name}.txt",
                                                   sign * TRANSISTOR_STEP_PS, align_at, advance * 1e12),
@@ -1017,7 +1262,6 @@ def main():
     print(f"transistor_first_offset_ps = {start * 1e12:.1f}")
     print(f"alignment_error_ps = {(start - first - advance) * 1e12:.1f}")
     sign, change, error = differential_correction(responses[+1][1], responses[+1][2], responses[-1][1], responses[-1][2])
-    pole = dac_pole(setting, folder, preset["bank_load"])
     predicted = predicted_change(TRANSISTOR_STEP_PS * 1e-12, pole)
     print(f"analog_power_mw = {supply_power(folder / 'transistor_advanced.txt', vdd, vdd18, short - 6 * T_REF):.2f}")
     print(f"count_errors = {errors}")
@@ -1027,7 +1271,6 @@ def main():
     print(f"step_offset_difference_ps = {error * 1e12:.1f}")
 
     # the model at the same preset, the same steps and the same windows
-    params = model_parameters(folder, preset, pole)
     cycles = int(TRANSISTOR_CYCLES)
     model_first = model_first_offset(folder, params, preset)
     model_advance = aligned_advance(model_first, moduli)
@@ -1035,21 +1278,94 @@ def main():
     print(f"model_reference_advance_ps = {model_advance * 1e12:.1f}")
     model = (model_change(folder, params, preset, +TRANSISTOR_STEP_PS, cycles, model_advance) -
              model_change(folder, params, preset, -TRANSISTOR_STEP_PS, cycles, model_advance)) / 2
-    print("model_error_pct compares the frequency change after the +-step (half the difference of the "
-          "advanced and retarded runs) of the real-number model with that of the transistor runs")
     print(f"model_correction_mhz = {model / 1e6:.3f}")
-    print(f"model_error_pct = {model_error(model, change / 2):.1f}")
 
+    # lock figure from the settling run
     if estimate <= WHOLE_RUN_LIMIT_MINUTES:
         raise BenchError("the whole transistor run would fit the time limit, so it, not the settling run, must give the lock figure")
     print("phase_error_ps comes from the settling run (behavioural oscillator and divider, fitted at this corner)")
     reference, offsets, missing = loop_offsets(folder / "settling.txt", vdd, released + T_REF, stop)
     print(f"missing_divider_edges = {missing}")
     print(f"phase_error_ps = {abs(phase_error(offsets)):.2f}")
-    print(f"step_peak_ps = {np.max(np.abs(offsets[reference > step_at])):.1f}")
-    np.savetxt(folder / "offsets.txt", np.column_stack([reference, offsets]), header="reference edge (s), offset (ps)")
-    print(f"cpu_minutes = {cpu_seconds() / 60:.2f}")
+    print(f"step_peak_ps = {np.max(np.abs(offsets[reference > jump])):.1f}")
+    failures = []
 
+    # Every divider period must hold as many oscillator cycles as the fitted table gives over v(vtune),
+    # because d_cosim can drop an oscillator event without a word.
+    table = read_table(folder / "settling.txt", columns=7)
+    time = table[:, 0]
+    divider = crossings(time, table[:, 3], vdd / 2, +1)
+    divider = divider[divider > released]
+    run_moduli = program_moduli(time, [table[:, 7 + 2 * bit] for bit in range(4)], divider, vdd)
+    counted = oscillator_cycles(time, table[:, 5], oscillator_table(preset))
+    extra = lost_cycles(np.interp(divider[1:], time, counted), run_moduli)
+    lost = int(np.count_nonzero(np.abs(extra) > 0.5))
+    print(f"divider_periods_checked = {extra.size}")
+    print(f"divider_period_cycle_error = {np.max(np.abs(extra)):.3f}")
+    print(f"lost_oscillator_events = {lost}")
+    if lost:
+        failures.append(f"{lost} divider periods of the settling run differ from their modulus by more than half an "
+                        "oscillator cycle: an oscillator event was lost")
+
+    # the linear loop with the corner's TDC, DAC pole and oscillator, and the logic's gains and gain word
+    edges = crossings(time, table[:, 1], vdd / 2, +1)
+    stepped = edges[edges > jump][0]
+    after = int(round((reference[-1] - stepped) / T_REF)) + 1
+    run_series = cycle_series(reference, offsets, stepped, after)
+    slope = preset_slope(preset["points"], preset["band"], preset["code"])
+    factor = settled_loop_gain(parameters["GAIN_RESET"], slope, N_TARGET, fitted["tdc_gain"])
+    settled = -fitted["tdc_offset_ps"] / fitted["tdc_gain"]
+    lead = int(TRANSISTOR_STEP_CYCLES - 0.5)
+    advance_steps = np.where(np.arange(lead + after) >= lead, STEP_PS * 1e-12, 0.0)
+    linear = offset_response(advance_steps, gain=factor, dac_pole_hz=fitted["dac_pole_hz"],
+                             zero_offset=settled * 1e-12)[lead:] * 1e12
+    print(f"linear_loop_gain = {factor:.3f} (oscillator {slope / 1e3:.1f} kHz/LSB at the preset, gain word "
+          f"{parameters['GAIN_RESET']}, TDC gain {fitted['tdc_gain']:.3f}, DAC pole {fitted['dac_pole_hz'] / 1e6:.1f} MHz)")
+    print(f"linear_loop_settled_ps = {settled:.1f}")
+    run_means, loop_means = judged_means(run_series), judged_means(linear)
+    print("settling_window_means_ps = " + " ".join(f"{value:.2f}" for value in run_means))
+    print("linear_loop_window_means_ps = " + " ".join(f"{value:.2f}" for value in loop_means))
+
+    # the MASH's own phase over the same windows, from the moduli the run programmed
+    own = mash_offsets(run_moduli)
+    paired = nearest_edges(divider[1:], reference)
+    mash_series = cycle_series(reference, own[paired], stepped, after)
+    spread = float(np.ptp(judged_means(mash_series)))
+    tolerance, difference, declines, missed = tail_check(run_means, loop_means, settled, spread)
+    span = (run_means.size - 1) * MASH_PERIOD * T_REF * 1e6
+    print(f"mash_window_spread_ps = {spread:.2f}")
+    print(f"tail_difference_ps = {difference:.2f} (allowed {tolerance:.2f})")
+    print(f"settling_decay_ps_per_us = {declines[0] / span:.2f}")
+    print(f"linear_loop_decay_ps_per_us = {declines[1] / span:.2f}")
+    failures += missed
+
+    # the model on the settling run's step, windows and alignment
+    model_cycles = lead + after
+    values = run_step_case(folder, params, preset, "model_settling", STEP_PS, model_cycles, model_advance)
+    model_series = printed_offsets(values, model_cycles)
+    model_peak, model_settle = step_figures(model_series, lead, STEP_PS)
+    run_peak, run_settle = step_figures(run_series, 0, STEP_PS)
+    print(f"settling_peak_ps = {run_peak:.1f}")
+    print(f"model_peak_ps = {model_peak:.1f}")
+    print(f"settling_time_ns = {run_settle:.0f}")
+    print(f"model_settling_time_ns = {model_settle:.0f}")
+    parts = {"correction": model_error(model, change / 2), "peak": model_error(model_peak, run_peak),
+             "settling time": model_error(model_settle, run_settle)}
+    for name, value in parts.items():
+        print(f"model_error_{name.replace(' ', '_')}_pct = {value:.1f}")
+    worst, value = worst_part(parts)
+    print("model_error_pct is the worst of three comparisons of the real-number model: its frequency change after "
+          "the +-step against the transistor runs' (half the difference of the advanced and retarded runs), and "
+          "its peak error and 20% settling time after the settling run's step against the settling run's "
+          f"(16-cycle means); here the {worst}")
+    print(f"model_error_pct = {value:.1f}")
+
+    np.savetxt(folder / "offsets.txt", np.column_stack([reference, offsets, np.interp(
+        np.round((reference - stepped) / T_REF), np.arange(after), linear, left=np.nan)]),
+        header="reference edge (s), offset (ps), linear loop (ps)")
+    print(f"cpu_minutes = {cpu_seconds() / 60:.2f}")
+    if failures:
+        raise BenchError("; ".join(failures))
 
 if __name__ == "__main__":
     try:

@@ -115,6 +115,48 @@ def gain_window(codes, frequencies, code, trim_codes=39, window=400):
     return float(ratios.min()), float(ratios.max())
 
 
+def offset_response(advance, gain=1.0, unit_ps=UNIT_PS, dac_pole_hz=DAC_POLE_HZ, delay=TUNE_DELAY_CYCLES,
+                    zero_offset=0.0):
+    """Divider-to-reference offset at each edge when edge k is advanced by advance[k] from a settled start.
+
+    zero_offset is the divider offset at which the TDC reads zero, so the loop settles there and not at
+    zero. With advance held at one value and zero_offset at 0 this is step_response.
+    """
+    advance = np.asarray(advance, float)
+    if advance.ndim != 1 or advance.size == 0 or not np.all(np.isfinite(advance)):
+        raise ValueError("advance must be a 1-D array of numbers")
+    kp = KP_UNIT / (unit_ps * 1e-12)
+    ki = KI_UNIT / (unit_ps * 1e-12)
+    per_lsb = T_REF * gain * K_NOMINAL / (N_NOMINAL * F_REF)
+    settle = np.exp(-2 * np.pi * dac_pole_hz * T_REF)
+    share = (1 - settle) / (2 * np.pi * dac_pole_hz * T_REF)
+    divider, integrator, iir, vtune = 0.0, 0.0, 0.0, 0.0
+    tunes = [0.0] * delay
+    offsets = []
+    for shift in advance:
+        offsets.append(divider + shift)
+        seen = offsets[-1] - zero_offset
+        tune = tunes[0]
+        average = tune + (vtune - tune) * share
+        vtune = tune + (vtune - tune) * settle
+        divider -= per_lsb * average
+        integrator += ki * seen
+        iir += LAMBDA * (integrator + kp * seen - iir)
+        tunes = tunes[1:] + [iir]
+    return np.array(offsets)
+
+
+def settled_loop_gain(gain_word, oscillator_hz_lsb, n, tdc_gain=1.0):
+    """Loop-gain factor of a run at a fixed normalisation word (1024 = 1) and a measured oscillator gain.
+
+    The logic scales its filter output by the word, the oscillator turns codes into frequency, and the
+    divider ratio n stands where the gains assume N_NOMINAL.
+    """
+    if gain_word <= 0 or n <= 0 or tdc_gain <= 0:
+        raise ValueError("gain word, channel and TDC gain must be positive")
+    return gain_word / 1024 * abs(oscillator_hz_lsb) / K_NOMINAL * N_NOMINAL / n * tdc_gain
+
+
 if __name__ == "__main__":
     for factor in (0.85, 1.0, 1.15):
         corner, peak = bandwidth_and_peaking(gain=factor)
