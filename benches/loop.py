@@ -1222,6 +1222,9 @@ def main():
     initial, values = own_operating_point(folder, "operating_point", whole, "xtop.vreg", "operating_point_mapped.spice")
     (folder / "initial.spice").write_text(initial.replace(".nodeset ", ".ic "))
     print(f"operating_point_vreg_v = {values['xtop.vreg']:.4f}")
+    if abs(values["xtop.vreg"] - vreg_own) > START_VREG_LIMIT:
+        raise BenchError(f"the whole IP's operating point has vreg at {values['xtop.vreg']:.4f} V, against "
+                         f"{vreg_own:.4f} V from the regulator in the reduced deck")
     print(f"preset_cpu_minutes = {(cpu_seconds() - ngspice_before) / 60:.2f}")
 
     # The settling decks, the linear loop and the model all take the corner's parameter file.
