@@ -1168,6 +1168,7 @@ def main():
 
     # preset from the fitted tank
     preset = choose_preset(blocks["table"], blocks["voltages"], N_TARGET * F_REF)
+    preset["params"] = blocks["params"]
     print(f"preset_band = {preset['band']}")
     print(f"preset_code = {preset['code']}")
     print(f"kvco_khz_lsb = {preset['gain_hz_lsb'] / 1e3:.2f}")
