@@ -358,16 +358,22 @@ def nodesets_from(folder, name, deck, nodesets=None, helper=None):
 def own_operating_point(folder, name, deck, vreg_node, nodesets=None):
     """The operating point with nothing holding vreg, so the regulator sits at its own output.
 
-    Where it fails from the given guesses and from nothing, it is solved once more from the values of a
-    run with a helper holding vreg at 1.5 V, as guesses only.
+    Without guesses it starts from the values of a run with a helper holding vreg at 1.5 V: from
+    nothing the reduced deck's operating point failed at tt after 7 minutes. Where it fails from given
+    guesses and from nothing, the helper's values are tried last.
     """
+    helped = f"{name}_guesses.spice"
+    if nodesets is None:
+        guesses, _ = nodesets_from(folder, f"{name}_helped", deck, helper=(vreg_node, 1.5))
+        (folder / helped).write_text(guesses)
+        return nodesets_from(folder, name, deck, helped)
     try:
         return nodesets_from(folder, name, deck, nodesets)
     except BenchError as failure:
         print(f"{name}: {failure}; solved again from the values with a helper on vreg")
     guesses, _ = nodesets_from(folder, f"{name}_helped", deck, nodesets, helper=(vreg_node, 1.5))
-    (folder / f"{name}_guesses.spice").write_text(guesses)
-    return nodesets_from(folder, name, deck, f"{name}_guesses.spice")
+    (folder / helped).write_text(guesses)
+    return nodesets_from(folder, name, deck, helped)
 
 
 TOP_PORTS = set("vdd18 vdd vss ref_in out_p out_n div_hold pfd_rst bias_rst ref_clk div_clk vreg_ok".split() +
