@@ -1170,7 +1170,7 @@ def main():
     blocks = measure_corner(setting, folder / "blocks", block_seconds, noise=False)
     for label, seconds in block_seconds.items():
         print(f"blocks_{label}_cpu_minutes = {seconds / 60:.2f}")
-    ngspice_before = cpu_seconds()
+    before = cpu_seconds()
 
     # preset from the fitted tank
     preset = choose_preset(blocks["table"], blocks["voltages"], N_TARGET * F_REF)
@@ -1187,13 +1187,16 @@ def main():
     released, moduli = release_time(folder, vdd)
     print(f"divider_release_ns = {released * 1e9:.3f}")
     print("moduli_after_release = " + " ".join(str(value) for value in moduli))
+    print(f"logic_cpu_minutes = {(cpu_seconds() - before) / 60:.2f}")
 
     # Started in lock means the divider's mean offset over the MASH pattern is near zero, as a settled
     # loop holds it. The divider's first edge comes from the oscillator's phase at the release, so it
     # is taken from the reduced deck run to that edge, and the reference is advanced from the first
     # edge after the release by the amount that centres the pattern. Without it the runs started with
     # a mean offset of about -200 ps at tt, and the retarded run left the detector's full scale.
+    before = cpu_seconds()
     first, held_frequency, running_frequency, held_vtune, vreg_own = first_edge(setting, folder, preset, released, vdd)
+    print(f"release_cpu_minutes = {(cpu_seconds() - before) / 60:.2f}")
     advance = aligned_advance(first, moduli)
     align_at = released + T_REF / 2
     print(f"vreg_own_v = {vreg_own:.4f}")
@@ -1224,6 +1227,7 @@ def main():
     # Nothing holds vreg in it. It starts from the release run's operating point with the node names
     # mapped into the top level; from nothing it failed in three of four runs at fast, each after 10 to
     # 13 minutes (doc/failures/loop-fast-whole-operating-point.md).
+    before = cpu_seconds()
     whole = whole_deck(setting, preset["band"], preset["code"])
     (folder / "operating_point_mapped.spice").write_text(top_level_nodesets(folder / "release_initial.spice"))
     initial, values = own_operating_point(folder, "operating_point", whole, "xtop.vreg", "operating_point_mapped.spice")
@@ -1232,7 +1236,7 @@ def main():
     if abs(values["xtop.vreg"] - vreg_own) > START_VREG_LIMIT:
         raise BenchError(f"the whole IP's operating point has vreg at {values['xtop.vreg']:.4f} V, against "
                          f"{vreg_own:.4f} V from the regulator in the reduced deck")
-    print(f"preset_cpu_minutes = {(cpu_seconds() - ngspice_before) / 60:.2f}")
+    print(f"operating_point_cpu_minutes = {(cpu_seconds() - before) / 60:.2f}")
 
     # The settling decks, the linear loop and the model all take the corner's parameter file.
     pole = dac_pole(setting, folder, preset["bank_load"])
