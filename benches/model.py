@@ -778,7 +778,7 @@ def loop_gain_factor(gain_word, slope_hz_lsb, channel, tdc_gain):
     if slope_hz_lsb <= 0 or gain_word <= 0 or tdc_gain <= 0:
         raise BenchError(f"no loop gain at N = {channel}: filter gain {gain_word}, slope {slope_hz_lsb:.4g} Hz/LSB, "
                          f"TDC gain {tdc_gain:.4g}")
-    return (gain_word / 1024) * (slope_hz_lsb / loop_response.K_NOMINAL) * (loop_response.N_NOMINAL / channel) * tdc_gain
+    return loop_response.settled_loop_gain(gain_word, slope_hz_lsb, channel, tdc_gain)
 
 
 def loop_rows(runs, dac_pole_hz):

@@ -2,7 +2,8 @@ import pytest
 
 import numpy as np
 
-from benches.loop import (F_REF, KNOT_CODES, N_TARGET, T_REF, TRANSISTOR_CYCLES, TRANSISTOR_STEP_CYCLES, BenchError,
+from benches.loop import (COUNT_CYCLES, F_REF, KNOT_CODES, N_TARGET, T_REF, TRANSISTOR_CYCLES, TRANSISTOR_STEP_CYCLES,
+                          BenchError,
                           band_table, check_log, logic_failures, model_error, predicted_change, reset_parameters,
                           start_check, step_response)
 
@@ -105,11 +106,11 @@ def test_aligned_advance_centres_the_divider_offsets():
 # The RTL MASH at 28 + 3/8 after its restart: the first period after the first divider edge runs at the
 # held integer part, then the 16-cycle pattern.
 RUN_MODULI = [28, 28, 29, 28, 29, 28, 28, 29, 28, 29, 27, 30, 27, 29, 29, 27, 30, 27, 29]
-RELEASED = 4.1e-9
+RELEASED = 9.1e-9
 VREG = 1.524
 
 
-def transistor_run(path, mean_offset=0.0, frequency_error=0.0, vreg=VREG, miscount=None):
+def transistor_run(path, mean_offset=0.0, frequency_error=0.0, vreg=VREG, miscount=None, cycles=COUNT_CYCLES):
     """A wrdata table like a transistor run's: clocks, oscillator, p3 to p0, supply currents and vreg.
 
     The oscillator runs frequency_error off the channel, the divider edges follow its cycles by the
@@ -117,7 +118,7 @@ def transistor_run(path, mean_offset=0.0, frequency_error=0.0, vreg=VREG, miscou
     miscount moves one divider edge by an oscillator cycle.
     """
     vdd, step = 1.2, 5e-12
-    stop = RELEASED + TRANSISTOR_CYCLES * T_REF
+    stop = RELEASED + cycles * T_REF
     time = np.arange(0, stop, step)
     hertz = N_TARGET * F_REF + frequency_error
     oscillator = np.sin(2 * np.pi * hertz * (time - 1e-12))
@@ -149,13 +150,16 @@ def transistor_run(path, mean_offset=0.0, frequency_error=0.0, vreg=VREG, miscou
 
 
 def start_of(path):
-    return step_response(path, 1.2, RELEASED, RELEASED + TRANSISTOR_STEP_CYCLES * T_REF)
+    return step_response(path, 1.2, RELEASED, RELEASED + TRANSISTOR_STEP_CYCLES * T_REF,
+                         RELEASED + TRANSISTOR_CYCLES * T_REF)
 
 
 def test_run_started_in_lock_counts_every_modulus_and_passes(tmp_path):
     response = start_of(transistor_run(tmp_path / "run.txt"))
     assert response["errors"] == 0
     assert response["counted"] == {27, 28, 29, 30}
+    # the correction's window is the same six periods in the longer run
+    assert response["frequencies"].size == 6 and response["offsets"].size == 6
     assert response["start_frequency"] == pytest.approx(N_TARGET * F_REF, abs=20e3)
     assert response["start_vreg"] == pytest.approx(VREG)
     assert start_check(response, "run", RUN_MODULI, VREG) == []
@@ -195,3 +199,10 @@ def test_a_run_without_the_vreg_column_fails(tmp_path):
     np.savetxt(path, np.loadtxt(path)[:, :18])
     with pytest.raises(BenchError):
         start_of(path)
+
+
+def test_the_short_run_counts_no_27_or_30(tmp_path):
+    response = start_of(transistor_run(tmp_path / "run.txt", cycles=TRANSISTOR_CYCLES))
+    assert response["errors"] == 0
+    assert response["counted"] == {28, 29}
+    assert response["frequencies"].size == 6
