@@ -186,23 +186,33 @@ def worst_line(phase, sample_hz, low=SPUR_LOW, lobe=LINE_LOBE_BINS, span=FLOOR_S
     frequency, power = phase_spectrum(phase, sample_hz)
     width = 2 * lobe + 1
     margin = 10 ** (margin_db / 10)
-    best, limit = None, None
-    for k in range(max(2 * lobe + 1, int(np.ceil(low / frequency[1]))), frequency.size - 2 * lobe - 1):
-        near = np.concatenate([power[max(k - span, 0):k - lobe], power[k + lobe + 1:k + span + 1]])
-        floor = np.median(near) / np.log(2) * width
-        total = float(np.sum(power[k - lobe:k + lobe + 1]))
-        shoulders = np.concatenate([power[k - 2 * lobe - 1:k - lobe], power[k + lobe + 1:k + 2 * lobe + 2]])
-        if limit is None or floor * (margin - 1) > limit[0]:
-            limit = (floor * (margin - 1), frequency[k])
-        if power[k] < power[k - 1] or power[k] < power[k + 1] or total < floor * margin \
-                or total < np.mean(shoulders) * width * margin:
-            continue
-        if best is None or total - floor > best[0]:
-            best = (total - floor, frequency[k])
-    if limit is None:
+    first = max(2 * lobe + 1, int(np.ceil(low / frequency[1])))
+    last = frequency.size - 2 * lobe - 1
+    if last <= first:
         raise ValueError(f"the phase record has no bins above {low:g} Hz")
-    level, where = best if best is not None else limit
-    return {"level_dbc": 10 * np.log10(max(level, 1e-30) / 2), "offset_hz": float(where), "detected": best is not None}
+
+    # floor, lobe and shoulders of every candidate bin; the spectrum is mirrored at its ends, so that
+    # bins near them get a floor from the side they have
+    padded = np.pad(power, span, mode="reflect")
+    windows = np.lib.stride_tricks.sliding_window_view(padded, 2 * span + 1)[first:last]
+    outside = np.concatenate([windows[:, :span - lobe], windows[:, span + lobe + 1:]], axis=1)
+    floor = np.median(outside, axis=1) / np.log(2) * width
+    total = windows[:, span - lobe:span + lobe + 1].sum(axis=1)
+    shoulders = np.concatenate([windows[:, span - 2 * lobe - 1:span - lobe],
+                                windows[:, span + lobe + 1:span + 2 * lobe + 2]], axis=1).mean(axis=1) * width
+    centre = windows[:, span]
+    peak = (centre >= windows[:, span - 1]) & (centre >= windows[:, span + 1])
+    lines = peak & (total >= floor * margin) & (total >= shoulders * margin)
+    where = frequency[first:last]
+
+    if np.any(lines):
+        excess = np.where(lines, total - floor, -np.inf)
+        k = int(np.argmax(excess))
+        level, detected = excess[k], True
+    else:
+        k = int(np.argmax(floor))
+        level, detected = floor[k] * (margin - 1), False
+    return {"level_dbc": 10 * np.log10(max(level, 1e-30) / 2), "offset_hz": float(where[k]), "detected": detected}
 
 
 def tdc_time_psd(frequency, sources, mean_offset_s):
