@@ -127,10 +127,8 @@ module model_bench;
   end
 
   // The chirp ramp's offset (fraction LSB) that the MASH takes at this edge. The runner sets
-  // SCARLO_RAMP when the logic has its ramp, whose instance the bench reads hierarchically. Lock
-  // and spur runs leave these rows out (+divider_records=0), which saves about a sixth of their time.
-  int divider_records = 1;
-  always @(posedge div_clk) if (records != 0 && reset_applied && divider_records != 0)
+  // SCARLO_RAMP when the logic has its ramp, whose instance the bench reads hierarchically.
+  always @(posedge div_clk) if (records != 0 && reset_applied)
 `ifdef SCARLO_RAMP
     $fdisplay(records, "div %.15e %0d", $realtime, core.ramp.offset);
 `else
@@ -271,7 +269,6 @@ module model_bench;
     void'($value$plusargs("cycles=%d", cycles));
     void'($value$plusargs("run_us=%f", run_us));
     void'($value$plusargs("hold_cycles=%d", hold_cycles));
-    void'($value$plusargs("divider_records=%d", divider_records));
     void'($value$plusargs("offset_hz=%f", offset_hz));
     void'($value$plusargs("chirp_step=%d", chirp_step));
     void'($value$plusargs("chirp_length=%d", chirp_length));

@@ -558,7 +558,7 @@ def run_cold_start(arguments, parameters, out, program, unreachable):
     values, (references, _) = simulate(out, program, {
         "params": arguments.params, "seed": arguments.seed, "case": "lock" if arguments.case == "spur" else arguments.case,
         "n": f"{channel_word(arguments.n):.10f}", "run_us": arguments.run_us, "offset_hz": offset,
-        "hold_cycles": hold, "divider_records": 0})
+        "hold_cycles": hold})
     times, states, locks, cal_fails = references[:, 0], references[:, 5], references[:, 6], references[:, 7]
     counts = references[:, 2]
     reset_end = times[0]
