@@ -1217,10 +1217,11 @@ def main():
     latency = fitted["divider_latency_s"]
     divider_delay = 1e-12 + max(0.0, latency - stage)
     print(f"divider_latency_fitted_ps = {latency * 1e12:.1f}")
+    print(f"settling_divider_stage_ps = {stage * 1e12:.1f}")
     print(f"settling_divider_latency_ps = {(stage + divider_delay - 1e-12) * 1e12:.1f}")
     if latency < stage:
         print("the behavioural divider's latency is not fitted: d_cosim's output delay and the output stage alone "
-              "take longer than the corner's divider")
+              "take longer than the corner's divider, and the alignment takes out the difference")
     else:
         print("the behavioural divider's latency is fitted to the corner's divider measurement")
     print("the behavioural divider's read point is not fitted: it takes p on oscillator cycle 12 of each period")

@@ -13,8 +13,8 @@ def lock_transient(offsets_file, png, title):
     import matplotlib.pyplot as plt
 
     data = np.loadtxt(offsets_file, ndmin=2)
-    if data.shape[0] < 32 or data.shape[1] != 2:
-        raise ValueError(f"{offsets_file}: expected two columns and 32 rows or more")
+    if data.shape[0] < 32 or data.shape[1] not in (2, 3) or not np.all(np.isfinite(data[:, :2])):
+        raise ValueError(f"{offsets_file}: expected two or three columns of numbers and 32 rows or more")
     time, offset = data[:, 0] * 1e6, data[:, 1]
     whole = offset.size // 16 * 16
     means = offset[offset.size - whole:].reshape(-1, 16).mean(axis=1)
@@ -22,6 +22,8 @@ def lock_transient(offsets_file, png, title):
     figure, axes = plt.subplots(figsize=(6, 3.2), dpi=100)
     axes.plot(time, offset, ".", markersize=1.5, color="0.6", label="each cycle")
     axes.plot(centres, means, "-", color="C0", label="16-cycle mean")
+    if data.shape[1] == 3:
+        axes.plot(time, data[:, 2], "-", color="C1", linewidth=0.8, label="linear loop")
     axes.axhline(20, color="C3", linewidth=0.8, linestyle="--")
     axes.axhline(-20, color="C3", linewidth=0.8, linestyle="--")
     axes.set_xlabel("time (us)")
