@@ -33,8 +33,8 @@ F_REF = 125e6
 T_REF = 1 / F_REF
 K_NOMINAL = 100e3          # oscillator gain the loop gains were designed for, Hz per tuning LSB
 N_NOMINAL = 29.4
-# With the MASH's own swing of up to about 225 ps at N_int = 28, a larger step would take the TDC past
-# its 350 ps full scale, where the loop is no longer the linear one it is held against.
+# The MASH's own phase swings by up to about 250 ps at this channel, so a larger step would take the TDC
+# past its 350 ps full scale, where the loop is no longer the linear one it is held against.
 STEP_PS = 100.0
 # The logic's reset synchroniser takes a rising and then a falling reference edge after rst_n, and the
 # divider is released on the rise after them. With rst_n at 0.5 ns and the first rise at 1 ns that is
@@ -732,31 +732,6 @@ def predicted_change(step, pole, early=2, late=4):
 # the model at the same preset
 
 KNOT_CODES = [0, 128, 256, 384, 512, 640, 768, 896, 1023]
-MODEL_OWN = ("osc_band_hz", "dac_pole_hz", "dac_error_lsb")
-
-
-def band_table(preset):
-    """Frequencies of every band at the model's knot codes, from this bench's own oscillator runs.
-
-    The preset's band takes its measured points, extended linearly in 1/f^2 beyond them; the other
-    bands are offset in 1/f^2 by the step that the two end bands give. Only the preset's band is used
-    by the step response, so the others need only be plausible.
-    """
-    points = preset["points"]
-    band = preset["band"]
-    if (0, 512) not in points or (31, 512) not in points:
-        raise BenchError("the end bands were not measured at mid code")
-    step = (points[31, 512] ** -2 - points[0, 512] ** -2) / 31
-    codes = sorted(code for key, code in points if key == band)
-    inverse = [points[band, code] ** -2 for code in codes]
-    if len(codes) < 2:
-        raise BenchError(f"band {band} has fewer than two measured codes")
-    knots = np.interp(KNOT_CODES, codes, inverse)
-    for edge, (first, second) in ((0, (0, 1)), (-1, (-2, -1))):
-        slope = (inverse[second] - inverse[first]) / (codes[second] - codes[first])
-        outside = np.array(KNOT_CODES) < codes[0] if edge == 0 else np.array(KNOT_CODES) > codes[-1]
-        knots[outside] = inverse[edge] + slope * (np.array(KNOT_CODES)[outside] - codes[edge])
-    return {other: (knots + step * (other - band)) ** -0.5 for other in range(32)}
 
 
 def dac_pole(setting, folder, load):
@@ -784,20 +759,41 @@ print pole
         raise BenchError("the tuning DAC's pole was not printed") from None
 
 
-def model_parameters(folder, preset, pole):
-    """The model's parameter file: this bench's oscillator and DAC figures, the rest typical.
+def shifted_parameters(text, pole, shift_hz):
+    """A parameter file's text with the tuning DAC's pole replaced and every band moved by shift_hz."""
+    lines, poles, bands = [], 0, set()
+    for number, line in enumerate(text.splitlines(), 1):
+        fields = line.split("#", 1)[0].split()
+        if fields[:1] == ["dac_pole_hz"]:
+            poles += 1
+            line = f"dac_pole_hz {pole:.6e}"
+        elif fields[:1] == ["osc_band_hz"]:
+            try:
+                band, hertz = int(fields[1]), [float(field) for field in fields[2:]]
+            except (IndexError, ValueError):
+                raise BenchError(f"parameter file line {number}: cannot read {line.strip()!r}") from None
+            if len(hertz) != len(KNOT_CODES) or band in bands:
+                raise BenchError(f"parameter file line {number}: band {band} needs {len(KNOT_CODES)} frequencies, once")
+            bands.add(band)
+            line = f"osc_band_hz {band} " + " ".join(f"{value + shift_hz:.6e}" for value in hertz)
+        lines.append(line)
+    if poles != 1 or bands != set(range(32)):
+        raise BenchError(f"the parameter file has {poles} DAC poles and {len(bands)} of the 32 bands")
+    return "\n".join(lines) + "\n"
 
-    The bands are those of the held divider, moved by the shift that the release run saw.
+
+def model_parameters(folder, preset, pole):
+    """The model's parameter file: the corner's own fit, with the DAC pole at the preset band's load.
+
+    The bands are moved by the shift that the release run saw, as the settling run's oscillator is.
     """
-    typical = ROOT / "tests" / "cases" / "model_typical.params"
-    kept = [line for line in typical.read_text().splitlines() if line.split("#", 1)[0].split()[:1] and
-            line.split()[0] not in MODEL_OWN]
-    lines = ["# loop bench: bands and DAC pole from this run, other figures typical"] + kept
-    lines.append(f"dac_pole_hz {pole:.6e}")
-    for band, frequencies in band_table(preset).items():
-        lines.append(f"osc_band_hz {band} " + " ".join(f"{value + preset['running_shift_hz']:.6e}" for value in frequencies))
+    base = Path(preset["params"])
+    if not base.is_file():
+        raise BenchError(f"no parameter file from the block runs at {base}")
     path = folder / "model.params"
-    path.write_text("\n".join(lines) + "\n")
+    path.write_text("# loop bench: the block runs' fit at this corner, the tuning DAC's pole with the preset band's "
+                    "load and the bands moved by the release run's shift\n" +
+                    shifted_parameters(base.read_text(), pole, preset["running_shift_hz"]))
     return path
 
 
@@ -1317,8 +1313,6 @@ def main():
     missing = sorted(set(COUNTED_MODULI) - set(counted))
     if missing:
         failures.append("the counted periods hold no modulus " + ", ".join(map(str, missing)))
-    if failures:
-        raise BenchError("; ".join(failures))
 
     # the model at the same preset, the same steps and the same windows
     cycles = int(TRANSISTOR_CYCLES)
@@ -1338,7 +1332,6 @@ def main():
     print(f"missing_divider_edges = {missing}")
     print(f"phase_error_ps = {abs(phase_error(offsets)):.2f}")
     print(f"step_peak_ps = {np.max(np.abs(offsets[reference > jump])):.1f}")
-    failures = []
 
     # Every divider period must hold as many oscillator cycles as the fitted table gives over v(vtune),
     # because d_cosim can drop an oscillator event without a word.

@@ -3,9 +3,8 @@ import pytest
 import numpy as np
 
 from benches.loop import (COUNT_CYCLES, F_REF, KNOT_CODES, N_TARGET, T_REF, TRANSISTOR_CYCLES, TRANSISTOR_STEP_CYCLES,
-                          BenchError,
-                          band_table, check_log, logic_failures, model_error, predicted_change, reset_parameters,
-                          start_check, step_response)
+                          BenchError, check_log, logic_failures, model_error, predicted_change, reset_parameters,
+                          shifted_parameters, start_check, step_response)
 
 CLEAN = """Circuit: SCARLO closed loop on transistors
 Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
@@ -56,24 +55,28 @@ def test_reset_parameters_refuse_a_gain_out_of_range_or_inverted():
         reset_parameters({"band": 17, "code": 482, "gain_hz_lsb": -98e3})
 
 
-def tank(band, code):
-    # 1 nH with 2.0 pF, less 20 fF a band code and 0.02 fF a tuning code: 1/f^2 linear in both
-    capacitance = 2.0e-12 - 20e-15 * band - 0.02e-15 * (code - 512)
-    return 1 / (2 * np.pi * (1e-9 * capacitance) ** 0.5)
+PARAMETERS = "\n".join(["# fitted", "ref_hz 125e6", "dac_pole_hz 16.8e6  # with the bank"] +
+                       [f"osc_band_hz {band} " + " ".join(f"{3.4e9 + 20e6 * band + 1e5 * code:.6e}" for code in KNOT_CODES)
+                        for band in range(32)] + ["tdc_gain 0.97"]) + "\n"
 
 
-def test_band_table_rebuilds_a_linear_tank_from_five_points():
-    points = {(0, 512): tank(0, 512), (31, 512): tank(31, 512)}
-    points.update({(13, code): tank(13, code) for code in (384, 512, 640)})
-    table = band_table({"band": 13, "points": points})
-    assert sorted(table) == list(range(32))
-    for band in (0, 13, 20, 31):
-        assert table[band] == pytest.approx([tank(band, code) for code in KNOT_CODES], rel=1e-9)
+def test_shifted_parameters_move_every_band_and_set_the_pole():
+    text = shifted_parameters(PARAMETERS, 14.4e6, -0.25e6)
+    lines = text.splitlines()
+    assert "dac_pole_hz 1.440000e+07" in lines
+    assert "tdc_gain 0.97" in lines and "# fitted" in lines
+    band = next(line for line in lines if line.startswith("osc_band_hz 7 ")).split()
+    assert float(band[2]) == pytest.approx(3.4e9 + 140e6 - 0.25e6)
+    assert float(band[-1]) == pytest.approx(3.4e9 + 140e6 + 1e5 * 1023 - 0.25e6)
 
 
-def test_band_table_needs_the_end_bands():
+def test_shifted_parameters_refuse_a_garbled_file():
     with pytest.raises(BenchError):
-        band_table({"band": 13, "points": {(13, 384): 3.6e9, (13, 640): 3.62e9, (0, 512): 3.4e9}})
+        shifted_parameters(PARAMETERS.replace("dac_pole_hz 16.8e6", ""), 14.4e6, 0.0)
+    with pytest.raises(BenchError):
+        shifted_parameters(PARAMETERS.replace("osc_band_hz 31 ", "osc_band_hz 30 "), 14.4e6, 0.0)
+    with pytest.raises(BenchError):
+        shifted_parameters(PARAMETERS.replace("osc_band_hz 5 3.", "osc_band_hz 5 x."), 14.4e6, 0.0)
 
 
 def test_model_error_is_relative_to_the_transistors_in_either_order():
