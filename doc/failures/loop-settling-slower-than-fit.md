@@ -1,0 +1,29 @@
+# Settling run slower than the fitted loop
+
+The first loop bench run with the new tail check (`signoff sim signoff/scarlo.toml loop --corner tt` on
+commit 853c2ff, N = 29.625, 100 ps step on rising edge 4, schematic with behavioural oscillator and
+divider) failed. Its judged 16-cycle means were -11.81, -11.30, -10.61 and -9.92 ps, where the fitted
+linear loop gives -3.98, -2.43, -0.95 and +0.40 ps over the same windows. The MASH pattern at 5/8 repeats
+inside every window, so its spread is 0 and the allowance stays at 2 ps, against a difference of 10.3 ps.
+The run's means also rose by only 1.9 ps over the judged windows (5.0 ps/us) against the loop's 4.4 ps
+(11.4 ps/us). No oscillator event was lost: every divider period held its modulus to within 0.004
+cycles of the fitted table integrated over vtune.
+
+The whole response shows the same. The run's 16-cycle means after the step were 104.8, 72.3, 41.4, 19.3,
+5.0, -3.9, -9.2, -12.1, -13.5 and -13.7 ps, the linear loop's 94.0, 63.3, 34.9, 15.7, 3.8, -3.2, -6.8,
+-8.2, -8.2 and -7.4 ps. So the run pulls the step in more slowly and undershoots further. The real-number
+model sides with the linear loop (peak 91.4 against 115.7 ps, 20% settling at 484 against 532 ns), so
+model_error_pct came out at 21.0, from the peak.
+
+The linear loop was set up as the bench sets it: 87.9 kHz/LSB from the behavioural oscillator's table at
+the preset, gain word 1022, TDC gain 0.971 and offset -7.9 ps from the typical parameter file, DAC pole
+16.8 MHz with the bank's load. A coarse least-squares fit of the linear loop to the run's means lands
+near 0.7 of that loop gain and still leaves 4.6 ps rms, so a gain error alone does not explain it. Three causes are open and
+none is checked yet. The TDC figures in that run were typical values, not the corner's own measurement,
+and the TDC bench and the model bench's TDC deck disagree on the offset (+3.2 against -8.7 ps at tt). The
+behavioural oscillator's table bends at the preset (116.7 kHz/LSB below it, 87.9 above), because its
+middle point comes from the release run at another time step, and the loop works across the bend. The
+linear loop and the model treat the sigma-delta TDC as a plain gain.
+
+Nothing is fixed yet. The bench now fails on this check, and lock_typical, lock_corners and
+model_agreement have no value until the run and the fit agree.
