@@ -18,12 +18,16 @@ model_error_pct came out at 21.0, from the peak.
 The linear loop was set up as the bench sets it: 87.9 kHz/LSB from the behavioural oscillator's table at
 the preset, gain word 1022, TDC gain 0.971 and offset -7.9 ps from the typical parameter file, DAC pole
 16.8 MHz with the bank's load. A coarse least-squares fit of the linear loop to the run's means lands
-near 0.7 of that loop gain and still leaves 4.6 ps rms, so a gain error alone does not explain it. Three causes are open and
-none is checked yet. The TDC figures in that run were typical values, not the corner's own measurement,
-and the TDC bench and the model bench's TDC deck disagree on the offset (+3.2 against -8.7 ps at tt). The
-behavioural oscillator's table bends at the preset (116.7 kHz/LSB below it, 87.9 above), because its
-middle point comes from the release run at another time step, and the loop works across the bend. The
-linear loop and the model treat the sigma-delta TDC as a plain gain.
+near 0.7 of that loop gain and still leaves 4.6 ps rms, so a gain error alone does not explain it. The
+real-number model has a sigma-delta TDC of its own and still agrees with the linear loop, so we look for
+the difference in what the settling run has as transistors (reference buffer, TDC, tuning DAC) or in its
+oscillator table. Two causes are open and neither is checked yet. The TDC figures in that run were
+typical values, not the corner's own measurement, and the TDC bench and the model bench's TDC deck
+disagree on the offset (+3.2 against -8.7 ps at tt), so one of them drives the detector unlike the loop.
+The behavioural oscillator's table bends at the preset (116.7 kHz/LSB below it, 87.9 above), because its
+middle point comes from the release run at another time step, and the loop works across the bend.
 
-Nothing is fixed yet. The bench now fails on this check, and lock_typical, lock_corners and
+The loop bench has since changed in both respects: the settling deck's table is the block runs' fitted
+tank with no point from the release run, and the TDC's gain and offset are the corner's own. The run has
+not been repeated with them. Nothing is fixed yet. The bench fails on this check, and lock_typical, lock_corners and
 model_agreement have no value until the run and the fit agree.
