@@ -1,4 +1,4 @@
-"""Closed-loop bench: the whole IP with its logic in d_cosim, started in lock at N = 29.625 from its own preset."""
+"""Closed-loop bench: the model bench's block runs, then the whole IP with its logic in d_cosim, started in lock."""
 
 import os
 import re
@@ -14,29 +14,52 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from benches.phase import cycle_counts, differential_correction, edge_offsets, paired_offsets, phase_error  # noqa: E402
+from benches import model as model_bench  # noqa: E402
+from benches.model import OSCILLATOR_STEP, measure_corner  # noqa: E402
+from benches.phase import (cycle_counts, differential_correction, edge_offsets, paired_offsets, pattern_offset,  # noqa: E402
+                           phase_error)
 from benches.waves import crossings, read_table  # noqa: E402
-from model.loop_response import step_response as designed_step  # noqa: E402
+from model.loop_response import offset_response, settled_loop_gain, step_response as designed_step  # noqa: E402
+from model.run_model import ModelError, read_parameters  # noqa: E402
 
-# At a fraction of 5/8 the MASH 1-1 repeats every 16 cycles, so every 16-cycle window of the lock figure
-# holds one whole period of its phase pattern and the windows differ only by the loop's own error.
-N_TARGET = 29.625
+# At 28 + 3/8 the MASH 1-1 repeats every 16 cycles from its restart, dither included, so every 16-cycle
+# window of the lock figure holds one whole period of its phase pattern. It is also the only such
+# channel at N_int = 28 that programs all of 27 to 30: 28 and 29 from the start, 27 and 30 in the
+# eleventh and twelfth periods after the release, so p2 toggles and p1p0 takes every value. The
+# advanced run goes on to the thirteenth divider edge to count them.
+N_TARGET = 28.375
+COUNTED_MODULI = (27, 28, 29, 30)
 F_REF = 125e6
 T_REF = 1 / F_REF
 K_NOMINAL = 100e3          # oscillator gain the loop gains were designed for, Hz per tuning LSB
 N_NOMINAL = 29.4
+# The MASH's own phase swings by up to about 250 ps at this channel, so a larger step would take the TDC
+# past its 350 ps full scale, where the loop is no longer the linear one it is held against.
 STEP_PS = 100.0
-RESET_END = T_REF / 4
+# The logic's reset synchroniser takes a rising and then a falling reference edge after rst_n, and the
+# divider is released on the rise after them. With rst_n at 0.5 ns and the first rise at 1 ns that is
+# the rise at 9 ns, where rst_n at 2 ns and a first rise at 4 ns gave 12 ns.
+REFERENCE_START = 1e-9
+RESET_END = 0.5e-9
 MASH_PERIOD = 16           # cycles over which the divider's offsets are averaged for the alignment
 SETTLE_AFTER_STEP = 2.0e-6
 TRANSISTOR_CYCLES = 10.5   # after the divider's release
 TRANSISTOR_STEP_CYCLES = 3.5
+COUNT_CYCLES = 13.25       # the advanced run's length
+# limits on the start, checked over the periods before the step
+START_VREG_LIMIT = 5e-3
+START_OFFSET_LIMIT = 50e-12
+START_FREQUENCY_LIMIT = 0.5e6
 TRANSISTOR_STEP_PS = 100.0
 WHOLE_RUN_LIMIT_MINUTES = 30.0
+# The settling and transistor runs go side by side; a shared machine can ask for fewer at a time.
+PARALLEL_RUNS = int(os.environ.get("SCARLO_LOOP_RUNS", "3"))
 # The settling run's largest time step. d_cosim cuts the analog step and discards its queued inputs
 # when an output lands more than its delay before the step's end. With a 100 ps delay the tt settling
 # run lost a behavioural divider edge; with the delay at this step it lost none, so it is kept there.
 SETTLING_STEP = 200e-12
+# edge of the oscillator probe in the settling deck's short first run; slower edges cost fewer time points
+PROBE_EDGE = 20e-12
 
 # CONTROL bits (doc/logic.md)
 LOOP_ENABLE, POLARITY, FAST_START_SKIP, CALIBRATION_BYPASS = 1 << 0, 1 << 1, 1 << 3, 1 << 4
@@ -167,10 +190,10 @@ KICK = "ikick {tank}_p {tank}_n pulse(0 16m 0 5p 5p 50p 1)"
 HELPER = "vhelp help_source 0 {volts}\nrhelp help_source {vreg} 1"
 
 
-# At the fast corner this deck's operating point failed at band 8, code 384, with and without nodesets;
-# a 100 Mohm shunt on every node converges it, and against the tank's and the DAC's impedances it moves
-# nothing that the runs measure.
-SHUNT = ".option rshunt=1e8"
+# At the fast corner this deck's operating point failed at band 8, code 384, with and without nodesets,
+# and a shunt on every node converges it. At 100 Mohm the shunt loaded the bandgap's filter and lifted
+# vref by 9 mV and vreg by 24 mV at tt; at 10 Gohm vreg is within 0.3 mV of the unshunted whole IP.
+SHUNT = ".option rshunt=1e10"
 
 # reduced deck for the preset: regulator, bias, oscillator with bank and tuning DAC, and the
 # oscillator's loads (held divider and output buffer)
@@ -183,7 +206,8 @@ xvco {' '.join(TUNE_PINS)} {' '.join(BAND_PINS)} vbias3 vbias2 vbias1 vbias0 osc
 xdivider oscillator_p oscillator_n {' '.join(P_PINS)} div_hold div_clk ibias_cml1 ibias_cml2 vreg vdd vss divider
 """
 
-def oscillator_deck(setting, band, code, nodesets=".include oscillator_nodeset.spice\n"):
+def oscillator_deck(setting, band, code):
+    """The reduced deck at fixed levels, the divider held; its operating point starts the release run."""
     levels = fixed_levels(BAND_PINS + TUNE_PINS + P_PINS + ["div_hold", "bias_rst"],
                           bits(band, 5) + bits(code, 10) + bits(13, 4) + [1, 0])
     return head(f"SCARLO oscillator at band {band}, code {code}", setting) + SUPPLIES + f"""
@@ -193,7 +217,7 @@ def oscillator_deck(setting, band, code, nodesets=".include oscillator_nodeset.s
 xbuffer oscillator_p oscillator_n out_p out_n ibias_buf vreg vss output_buffer
 {OUTPUT_LOAD}
 {KICK.format(tank='xvco.tank')}
-{nodesets}.tran 5p 9n
+.tran 5p 9n 0 {OSCILLATOR_STEP * 1e12:.2f}p
 .control
 run
 wrdata oscillator.txt v(oscillator_p)-v(oscillator_n) v(vtune)
@@ -222,7 +246,7 @@ rpfd_rst pfd_rst vss 100k
 {logic(vdd, DRIVEN)}
 {KICK.format(tank='xvco.tank')}
 .include release_initial.spice
-.tran 5p {stop:.6e} 0 5.35p
+.tran 5p {stop:.6e} 0 {OSCILLATOR_STEP * 1e12:.2f}p
 .control
 run
 wrdata release_run.txt v(ref_clk) v(div_clk) v(oscillator_p)-v(oscillator_n) v(vtune)
@@ -233,8 +257,8 @@ wrdata release_run.txt v(ref_clk) v(div_clk) v(oscillator_p)-v(oscillator_n) v(v
 
 def first_edge(setting, folder, preset, released, vdd):
     """The divider's first edge after the release in the reduced deck: its offset from the nearest
-    reference edge at the detector's inputs, and the oscillator's frequency before the release (divider
-    held) and after it (divider running).
+    reference edge at the detector's inputs, the oscillator's frequency before the release (divider
+    held) and after it (divider running), vtune while held, and vreg in the deck's own operating point.
 
     As in the transistor runs, the deck starts from its operating point at the preset levels, given as
     initial conditions: the logic drives its reset values only from its first event, and from the
@@ -242,7 +266,7 @@ def first_edge(setting, folder, preset, released, vdd):
     release (fast corner).
     """
     levels = oscillator_deck(setting, preset["band"], preset["code"])
-    initial = nodesets_from(folder, "release_operating_point", levels, "vreg", helper_volts=preset["vreg"])
+    initial, values = own_operating_point(folder, "release_operating_point", levels, "vreg")
     (folder / "release_initial.spice").write_text(initial.replace(".nodeset ", ".ic "))
     stop = released + 1.25 * T_REF
     run_ngspice(folder, "release_run", release_deck(setting, stop, vdd), ".include release_initial.spice\n")
@@ -264,7 +288,7 @@ def first_edge(setting, folder, preset, released, vdd):
     running = (after.size - 1) / (after[-1] - after[0])
     window = (time >= before[0]) & (time <= before[-1])
     vtune = float(np.average(table[window, 7], weights=np.gradient(time[window])))
-    return float(divider[0] - nearest), float(held), float(running), vtune
+    return float(divider[0] - nearest), float(held), float(running), vtune, values["vreg"]
 
 
 def whole_deck(setting, band, code):
@@ -287,46 +311,69 @@ wrdata unused.txt v(xtop.vtune)
 """
 
 
-def read_operating_point(folder, name):
-    lines = []
+def operating_values(folder, name):
+    """Node voltages from the print of an operating point, node names as ngspice prints them."""
+    values = {}
     for line in (folder / "operating_point.txt").read_text().splitlines():
         node, _, value = line.partition("=")
         node, value = node.strip(), value.strip()
         if not value or "#" in node or node.startswith(("help", "@")):
             continue
         try:
-            lines.append(f".nodeset v({node})={float(value):.6g}")
+            values[node] = float(value)
         except ValueError:
-            raise BenchError(f"operating point: cannot read {line!r}") from None
-    if len(lines) < 50:
-        raise BenchError(f"{name}: the operating point gave only {len(lines)} node voltages")
-    return "\n".join(lines) + "\n"
+            raise BenchError(f"{name}: cannot read {line!r} in its operating point") from None
+    if len(values) < 50:
+        raise BenchError(f"{name}: the operating point gave only {len(values)} node voltages")
+    return values
 
 
-def nodesets_from(folder, name, deck, helper_node, helper_volts=1.5):
-    """Node voltages of a deck's operating point, with vreg briefly held by a helper source.
+def nodesets_from(folder, name, deck, nodesets=None, helper=None):
+    """A deck's operating point: its node voltages as nodeset lines, and as a dict.
 
-    The operating point of many blocks together does not always converge from nothing, so each deck
-    starts from these values as nodesets (guesses only: the helper is not in those decks). A helper at
-    1.5 V holds vreg below what the regulator sets, which saturates the regulator's amplifier, and from
-    such values the oscillator at tt ran 21 MHz low for tens of nanoseconds. Values that a run takes as
-    initial conditions are therefore taken with the helper at the regulator's own output, where it
-    carries almost no current (printed). Solving those decks once more without the helper converged in
-    one tt run and failed in the next.
+    nodesets names a file of guesses to start from; if the operating point fails from them it is
+    solved again from nothing. helper, a (node, volts) pair, holds that node through 1 ohm and is only
+    used to get guesses: a helper away from the regulator's own output saturates the regulator's
+    amplifier, and from such values the oscillator at tt ran 21 MHz low for tens of nanoseconds.
     """
-    plain = re.sub(r"^\.include \S*nodeset\.spice\n", "", deck, flags=re.MULTILINE)
-    plain = re.sub(r"^\.tran .*$", "", plain, flags=re.MULTILINE)
+    plain = re.sub(r"^\.tran .*$", "", deck, flags=re.MULTILINE)
     plain = re.sub(r"^run\nwrdata .*$", "op\nprint all > operating_point.txt", plain, flags=re.MULTILINE)
     if "op\nprint all" not in plain:
         raise BenchError(f"{name}: the deck has no run line to turn into an operating point")
-    helped = re.sub(r"^ikick .*$", HELPER.format(vreg=helper_node, volts=f"{helper_volts:.5f}"), plain,
-                    flags=re.MULTILINE)
-    run_ngspice(folder, name, helped)
-    guesses = read_operating_point(folder, name)
-    for line in (folder / "operating_point.txt").read_text().splitlines():
-        if line.strip().startswith("vhelp#branch"):
-            print(f"{name}: the helper at {helper_volts:.4f} V carries {-float(line.split('=')[1]) * 1e3:.2f} mA")
-    return guesses
+    if helper:
+        plain = re.sub(r"^ikick .*$", HELPER.format(vreg=helper[0], volts=f"{helper[1]:.5f}"), plain, flags=re.MULTILINE)
+    include = f".include {nodesets}\n" if nodesets else None
+    if include:
+        plain = plain.replace("\n.end\n", f"\n{include}.end\n")
+    run_ngspice(folder, name, plain, include)
+    values = operating_values(folder, name)
+    if helper:
+        for line in (folder / "operating_point.txt").read_text().splitlines():
+            if line.strip().startswith("vhelp#branch"):
+                print(f"{name}: the helper at {helper[1]:.4f} V carries {-float(line.split('=')[1]) * 1e3:.2f} mA")
+    lines = "".join(f".nodeset v({node})={value:.6g}\n" for node, value in values.items())
+    return lines, values
+
+
+def own_operating_point(folder, name, deck, vreg_node, nodesets=None):
+    """The operating point with nothing holding vreg, so the regulator sits at its own output.
+
+    Without guesses it starts from the values of a run with a helper holding vreg at 1.5 V: from
+    nothing the reduced deck's operating point failed at tt after 7 minutes. Where it fails from given
+    guesses and from nothing, the helper's values are tried last.
+    """
+    helped = f"{name}_guesses.spice"
+    if nodesets is None:
+        guesses, _ = nodesets_from(folder, f"{name}_helped", deck, helper=(vreg_node, 1.5))
+        (folder / helped).write_text(guesses)
+        return nodesets_from(folder, name, deck, helped)
+    try:
+        return nodesets_from(folder, name, deck, nodesets)
+    except BenchError as failure:
+        print(f"{name}: {failure}; solved again from the values with a helper on vreg")
+    guesses, _ = nodesets_from(folder, f"{name}_helped", deck, nodesets, helper=(vreg_node, 1.5))
+    (folder / helped).write_text(guesses)
+    return nodesets_from(folder, name, deck, helped)
 
 
 TOP_PORTS = set("vdd18 vdd vss ref_in out_p out_n div_hold pfd_rst bias_rst ref_clk div_clk vreg_ok".split() +
@@ -354,90 +401,44 @@ def top_level_nodesets(path):
     return "\n".join(lines) + "\n"
 
 
-def oscillator_frequency(setting, folder, band, code):
-    name = f"oscillator_{band}_{code}"
-    run_ngspice(folder, name, oscillator_deck(setting, band, code).replace("oscillator.txt", f"{name}.txt"),
-                ".include oscillator_nodeset.spice\n")
-    table = read_table(folder / f"{name}.txt", columns=2)
-    time, swing, vtune = table[:, 0], table[:, 1], table[:, 3]
-    edges = crossings(time, swing, 0.0, +1)
-    edges = edges[edges > 4e-9]
-    if edges.size < 15:
-        raise BenchError(f"the oscillator gave {edges.size} cycles after 4 ns at band {band}, code {code}")
-    # vtune carries ripple from the varactors, so it is averaged over whole oscillator cycles
-    window = (time >= edges[0]) & (time <= edges[-1])
-    return (edges.size - 1) / (edges[-1] - edges[0]), float(np.average(vtune[window], weights=np.gradient(time[window])))
+def choose_preset(table, voltages, target):
+    """Band, tuning code and oscillator gain for the target, from the model bench's fitted tank.
 
-
-def choose_preset(measure, target, workers=1):
-    """Band nearest the target, then the tuning code from two points of that band.
-
-    measure(band, code) returns (frequency, vtune); each point is measured once, and the points of a
-    round side by side on up to workers threads. The bank adds capacitance in equal steps, so 1/f^2 is
-    close to linear in the band code: the two end bands at mid code give the first guess (round one),
-    the guess is measured at codes 384 and 640 (round two), and its neighbour on the target's side
-    only when the guess's mid-code frequency lies more than half a band step away (round three).
+    table holds each band's frequencies at the codes of voltages, a list of (code, vtune). The band
+    whose mid-code frequency lies nearest the target is taken, and the code is found from 1/f^2, which
+    the fit makes linear between its codes. The gain is taken over 128 codes either side of the code.
     """
-    measured = {}
+    codes = np.array([code for code, _ in voltages], float)
+    if codes.size < 3 or np.any(np.diff(codes) <= 0) or sorted(table) != list(range(32)):
+        raise BenchError("the fitted tank needs all 32 bands at three or more rising codes")
 
-    def round_of(points):
-        points = [point for point in points if point not in measured]
-        with ThreadPoolExecutor(max(1, min(workers, len(points)))) as pool:
-            for point, value in zip(points, pool.map(lambda point: measure(*point), points)):
-                measured[point] = value
+    def inverse(band):
+        values = np.asarray(table[band], float)
+        if values.shape != codes.shape or not np.all(np.isfinite(values)) or np.any(values <= 0):
+            raise BenchError(f"band {band} of the fitted tank is not a curve of {codes.size} frequencies")
+        return values ** -2
 
-    def at(band, code):
-        return measured[band, code][0]
+    def frequency(band, code):
+        return float(np.interp(code, codes, inverse(band))) ** -0.5
 
-    below, above = 384, 640
-
-    def middle(band):
-        return (at(band, below) + at(band, above)) / 2
-
-    round_of([(0, 512), (31, 512)])
-    low, high = at(0, 512), at(31, 512)
-    if low == high:
-        raise BenchError("the band code does not move the frequency")
-    share = (target ** -2 - low ** -2) / (high ** -2 - low ** -2)
-    guess = int(np.clip(round(31 * share), 0, 31))
-    step = abs(high - low) / 31
-    round_of([(guess, below), (guess, above)])
-    candidates = [guess]
-    if abs(middle(guess) - target) > step / 2:
-        rising = high > low
-        neighbour = guess + 1 if (middle(guess) < target) == rising else guess - 1
-        if 0 <= neighbour <= 31:
-            round_of([(neighbour, below), (neighbour, above)])
-            candidates.append(neighbour)
-    band = min(candidates, key=lambda one: abs(middle(one) - target))
-    gain = (at(band, above) - at(band, below)) / (above - below)
-    if gain == 0:
-        raise BenchError(f"tuning does not move band {band}")
-    code = int(round(below + (target - at(band, below)) / gain))
+    band = min(range(32), key=lambda one: abs(frequency(one, 512) - target))
+    curve = inverse(band)
+    if not (np.all(np.diff(curve) > 0) or np.all(np.diff(curve) < 0)):
+        raise BenchError(f"band {band} of the fitted tank is not monotonic in the code")
+    order = np.argsort(curve)
+    code = int(round(float(np.interp(target ** -2, curve[order], codes[order]))))
     if not 64 <= code <= 960:
         raise BenchError(f"band {band} reaches {target / 1e9:.4f} GHz only at code {code}")
-    table = sorted((measured[key][1], measured[key][0]) for key in measured if key[0] == band)
-    return {"band": band, "code": code, "gain_hz_lsb": gain, "table": table, "runs": len(measured),
-            "points": {key: value[0] for key, value in measured.items()}}
-
-
-def operating_vreg(folder, band, code):
-    """vreg in the operating point of one of the preset's oscillator runs, from its initial solution."""
-    log = (folder / f"oscillator_{band}_{code}.log").read_text(errors="replace")
-    found = re.search(r"^vreg\s+(\S+)\s*$", log, flags=re.MULTILINE)
-    try:
-        return float(found.group(1))
-    except (AttributeError, ValueError):
-        raise BenchError(f"no vreg in the initial solution of the oscillator run at band {band}, code {code}") from None
-
-
-def find_preset(setting, folder):
-    def measure(band, code):
-        frequency, vtune = oscillator_frequency(setting, folder, band, code)
-        print(f"oscillator at band {band}, code {code}: {frequency / 1e9:.5f} GHz, vtune {vtune:.4f} V")
-        return frequency, vtune
-
-    return choose_preset(measure, N_TARGET * F_REF, workers=3)
+    low, high = max(code - 128, 0), min(code + 128, 1023)
+    gain = (frequency(band, high) - frequency(band, low)) / (high - low)
+    # POLARITY stays at its reset value, so a tuning path that runs the other way is a design fault
+    if gain <= 0:
+        raise BenchError(f"the oscillator's gain at band {band}, code {code} is {gain / 1e3:.1f} kHz/LSB, "
+                         "against the positive gain that the logic's reset polarity expects")
+    points = {(one, int(knot)): float(frequency(one, knot)) for one in range(32) for knot in codes}
+    rows = sorted((volts, points[band, int(knot)]) for knot, (_, volts) in zip(codes, voltages))
+    return {"band": band, "code": code, "gain_hz_lsb": gain, "table": rows, "points": points,
+            "fitted_hz": frequency(band, code)}
 
 
 # the logic, built with the preset as its reset state
@@ -446,10 +447,12 @@ def reset_parameters(preset):
     """Verilog parameters that make the logic come out of reset in lock at the preset, with no writes."""
     whole = int(N_TARGET)
     fraction = int(round((N_TARGET - whole) * (1 << 24)))
-    gain = int(round(1024 * K_NOMINAL / abs(preset["gain_hz_lsb"]) * N_TARGET / N_NOMINAL))
+    if preset["gain_hz_lsb"] <= 0:
+        raise BenchError("the oscillator's gain is not positive, and POLARITY stays at its reset value")
+    gain = int(round(1024 * K_NOMINAL / preset["gain_hz_lsb"] * N_TARGET / N_NOMINAL))
     if not 0 < gain <= 0xFFFF:
         raise BenchError(f"gain normalisation {gain} is out of the register's range")
-    control = LOOP_ENABLE | FAST_START_SKIP | CALIBRATION_BYPASS | (POLARITY if preset["gain_hz_lsb"] < 0 else 0)
+    control = LOOP_ENABLE | FAST_START_SKIP | CALIBRATION_BYPASS
     return {"N_INT_RESET": whole, "N_FRAC_RESET": fraction, "BAND_RESET": preset["band"],
             "PRESET_RESET": preset["code"] << 6, "GAIN_RESET": gain, "CONTROL_RESET": control}
 
@@ -487,8 +490,7 @@ def stimulus(folder):
     """d_source file for rst_n and the register port, which stays idle: the presets are reset values.
 
     The library is built with --x-initial-edge, so a reset held low from time zero reaches every
-    asynchronous-reset flop. The reference rises at 4 ns and every 8 ns after and falls at whole
-    multiples of 8 ns, so the reset ends at 2 ns, midway between the first fall and the first rise.
+    asynchronous-reset flop.
     """
     rows = [(0.0, 0), (RESET_END, 1)]
     lines = ["* time rst_n reg_addr[3:0] reg_wdata[15:0] reg_we"]
@@ -500,15 +502,15 @@ def stimulus(folder):
 def release_time(folder, vdd):
     """Release time and moduli, from the logic alone on an ideal reference of the same timing.
 
-    A stand-in div_clk rises at whole multiples of 8 ns, midway between reference edges. The MASH
+    A stand-in div_clk rises midway between rising reference edges. The MASH
     steps on div_clk only, so the program bits just before each of its edges after the release give
     the moduli of the divider's periods in the same order as in the transistor run: the bits read
     before the k-th edge after the release set the period that follows the k-th divider edge.
     """
     cycles = MASH_PERIOD + 6
     deck = f"""SCARLO logic release timing
-vref ref_a 0 pulse(0 {vdd} {T_REF / 2:.6e} 20p 20p {T_REF / 2 - 20e-12:.6e} {T_REF:.6e})
-vdiv div_a 0 pulse(0 {vdd} {T_REF:.6e} 20p 20p {T_REF / 2 - 20e-12:.6e} {T_REF:.6e})
+vref ref_a 0 pulse(0 {vdd} {REFERENCE_START:.6e} 20p 20p {T_REF / 2 - 20e-12:.6e} {T_REF:.6e})
+vdiv div_a 0 pulse(0 {vdd} {REFERENCE_START + T_REF / 2:.6e} 20p 20p {T_REF / 2 - 20e-12:.6e} {T_REF:.6e})
 vlow low 0 0
 asense [ref_a div_a low low low low low low low low] [ref_clk_d div_clk_d vreg_ok_n {' '.join(pin + '_d' for pin in CODE_PINS)}] probe_input
 .model probe_input adc_bridge(in_low={vdd / 2} in_high={vdd / 2} rise_delay=1p fall_delay=1p)
@@ -533,7 +535,8 @@ wrdata release.txt {' '.join(f'v({pin}_level)' for pin in P_PINS)}
     except (IndexError, ValueError):
         raise BenchError("the logic never released the divider in its timing run") from None
     table = read_table(folder / "release.txt", columns=4)
-    edges = (np.floor(released / T_REF) + 1 + np.arange(MASH_PERIOD)) * T_REF
+    stand_in = REFERENCE_START + T_REF / 2
+    edges = stand_in + (np.floor((released - stand_in) / T_REF) + 1 + np.arange(MASH_PERIOD)) * T_REF
     if edges[-1] > table[-1, 0]:
         raise BenchError("the logic's timing run ended before its stand-in divider edges")
     rows = np.searchsorted(table[:, 0], edges - T_REF / 8)
@@ -555,7 +558,7 @@ def aligned_advance(first_offset, moduli, n=N_TARGET):
 def reference_source(stop, step_at, high, step_ps, align_at=0.0, align_ps=0.0):
     """A 125 MHz square wave with 200 ps edges, advanced by align_ps from align_at on and by step_ps more
     from step_at on."""
-    points, time = ["0 0"], T_REF / 2
+    points, time = ["0 0"], REFERENCE_START
     edge = 200e-12
     while time < stop + T_REF:
         shift = -(align_ps * 1e-12 if align_at and time >= align_at else 0.0)
@@ -614,7 +617,7 @@ def transistor_deck(setting, stop, step_at, saves, vdd, output, step_ps, align_a
 {logic(vdd, DRIVEN)}
 {KICK.format(tank='xtop.xvco.tank')}
 .include initial.spice
-.tran 5p {stop:.6e} 0 5.35p
+.tran 5p {stop:.6e} 0 {OSCILLATOR_STEP * 1e12:.2f}p
 .control
 run
 wrdata {output} {' '.join(saves)}
@@ -660,15 +663,27 @@ print load
     return load
 
 
-def settling_deck(setting, stop, step_at, preset, vdd, align_at=0.0, align_ps=0.0, output="settling.txt"):
+def oscillator_table(preset):
+    """The behavioural oscillator's control voltages and frequencies, as the settling deck gives them."""
+    return [(float(f"{volts:.5f}"), float(f"{hertz + preset['running_shift_hz']:.6e}")) for volts, hertz in preset["table"]]
+
+
+def settling_deck(setting, stop, step_at, preset, vdd, align_at=0.0, align_ps=0.0, output="settling.txt",
+                  divider_delay=1e-12, probe=False):
     """Transistor reference path, TDC, bias and tuning DAC; the oscillator and divider are behavioural.
 
     The behavioural oscillator stands for coil, core and bank, so the bank is a capacitor on vtune here
-    and the regulator, which feeds only the oscillator and the CML cells, is left out.
+    and the regulator, which feeds only the oscillator and the CML cells, is left out. With probe the
+    oscillator's edges are also brought out (vco_probe), which only a short run can afford.
     """
-    control = " ".join(f"{volts:.5f}" for volts, _ in preset["table"])
-    frequency = " ".join(f"{hertz + preset['running_shift_hz']:.6e}" for _, hertz in preset["table"])
-    driven = BAND_PINS + TUNE_PINS + ["pfd_rst", "bias_rst"]
+    table = oscillator_table(preset)
+    control = " ".join(f"{volts:.5f}" for volts, _ in table)
+    frequency = " ".join(f"{hertz:.6e}" for _, hertz in table)
+    driven = BAND_PINS + TUNE_PINS + P_PINS + ["pfd_rst", "bias_rst"]
+    probe_lines = ("aprobe_vco [vco_clock] [vco_probe] oscillator_probe\n"
+                   f".model oscillator_probe dac_bridge(out_low=0 out_high=1 t_rise={PROBE_EDGE * 1e12:.0f}p "
+                   f"t_fall={PROBE_EDGE * 1e12:.0f}p)\n") if probe else ""
+    saves = "v(ref_clk) v(div_clk) v(vtune) " + (" ".join(f"v({pin})" for pin in P_PINS) if not probe else "v(vco_probe)")
     return head("SCARLO closed loop, behavioural oscillator and divider", setting) + SUPPLIES + \
         reference_source(stop, step_at, vdd, STEP_PS, align_at, align_ps) + f"""
 * This deck's operating point fails gmin and source stepping, and the fallback leaves the XSPICE
@@ -691,8 +706,8 @@ xtdc ref_clk div_clk pfd_rst {' '.join(CODE_PINS)} ibias_int ibias_dac vdd vss t
 aoscillator vtune vco_clock oscillator_model
 .model oscillator_model d_osc(cntl_array=[{control}] freq_array=[{frequency}] duty_cycle=0.5 init_phase=0 rise_delay=1e-12 fall_delay=1e-12)
 * the divider's output stage, sized as cml_to_cmos's, so that div_clk has the edge the PFD sees
-ainvert_divider div_clock div_clock_n divider_invert
-.model divider_invert d_inverter(rise_delay=1p fall_delay=1p)
+{probe_lines}ainvert_divider div_clock div_clock_n divider_invert
+.model divider_invert d_inverter(rise_delay={divider_delay * 1e12:.1f}p fall_delay={divider_delay * 1e12:.1f}p)
 adivider_out [div_clock_n] [div_drive] divider_output
 .model divider_output dac_bridge(out_low=0 out_high={vdd} t_rise=50p t_fall=50p)
 rdivider_out div_drive div_gate 200
@@ -703,7 +718,7 @@ xdivider_n div_clk div_gate vss vss sg13_lv_nmos w=1.5u l=0.13u
 .tran 10p {stop:.6e} 0 {SETTLING_STEP * 1e12:.0f}p
 .control
 run
-wrdata {output} v(ref_clk) v(div_clk) v(vtune)
+wrdata {output} {saves}
 .endc
 .end
 """
@@ -723,31 +738,6 @@ def predicted_change(step, pole, early=2, late=4):
 # the model at the same preset
 
 KNOT_CODES = [0, 128, 256, 384, 512, 640, 768, 896, 1023]
-MODEL_OWN = ("osc_band_hz", "dac_pole_hz", "dac_error_lsb")
-
-
-def band_table(preset):
-    """Frequencies of every band at the model's knot codes, from this bench's own oscillator runs.
-
-    The preset's band takes its measured points, extended linearly in 1/f^2 beyond them; the other
-    bands are offset in 1/f^2 by the step that the two end bands give. Only the preset's band is used
-    by the step response, so the others need only be plausible.
-    """
-    points = preset["points"]
-    band = preset["band"]
-    if (0, 512) not in points or (31, 512) not in points:
-        raise BenchError("the end bands were not measured at mid code")
-    step = (points[31, 512] ** -2 - points[0, 512] ** -2) / 31
-    codes = sorted(code for key, code in points if key == band)
-    inverse = [points[band, code] ** -2 for code in codes]
-    if len(codes) < 2:
-        raise BenchError(f"band {band} has fewer than two measured codes")
-    knots = np.interp(KNOT_CODES, codes, inverse)
-    for edge, (first, second) in ((0, (0, 1)), (-1, (-2, -1))):
-        slope = (inverse[second] - inverse[first]) / (codes[second] - codes[first])
-        outside = np.array(KNOT_CODES) < codes[0] if edge == 0 else np.array(KNOT_CODES) > codes[-1]
-        knots[outside] = inverse[edge] + slope * (np.array(KNOT_CODES)[outside] - codes[edge])
-    return {other: (knots + step * (other - band)) ** -0.5 for other in range(32)}
 
 
 def dac_pole(setting, folder, load):
@@ -775,20 +765,41 @@ print pole
         raise BenchError("the tuning DAC's pole was not printed") from None
 
 
-def model_parameters(folder, preset, pole):
-    """The model's parameter file: this bench's oscillator and DAC figures, the rest typical.
+def shifted_parameters(text, pole, shift_hz):
+    """A parameter file's text with the tuning DAC's pole replaced and every band moved by shift_hz."""
+    lines, poles, bands = [], 0, set()
+    for number, line in enumerate(text.splitlines(), 1):
+        fields = line.split("#", 1)[0].split()
+        if fields[:1] == ["dac_pole_hz"]:
+            poles += 1
+            line = f"dac_pole_hz {pole:.6e}"
+        elif fields[:1] == ["osc_band_hz"]:
+            try:
+                band, hertz = int(fields[1]), [float(field) for field in fields[2:]]
+            except (IndexError, ValueError):
+                raise BenchError(f"parameter file line {number}: cannot read {line.strip()!r}") from None
+            if len(hertz) != len(KNOT_CODES) or band in bands:
+                raise BenchError(f"parameter file line {number}: band {band} needs {len(KNOT_CODES)} frequencies, once")
+            bands.add(band)
+            line = f"osc_band_hz {band} " + " ".join(f"{value + shift_hz:.6e}" for value in hertz)
+        lines.append(line)
+    if poles != 1 or bands != set(range(32)):
+        raise BenchError(f"the parameter file has {poles} DAC poles and {len(bands)} of the 32 bands")
+    return "\n".join(lines) + "\n"
 
-    The bands are those of the held divider, moved by the shift that the release run saw.
+
+def model_parameters(folder, preset, pole):
+    """The model's parameter file: the corner's own fit, with the DAC pole at the preset band's load.
+
+    The bands are moved by the shift that the release run saw, as the settling run's oscillator is.
     """
-    typical = ROOT / "tests" / "cases" / "model_typical.params"
-    kept = [line for line in typical.read_text().splitlines() if line.split("#", 1)[0].split()[:1] and
-            line.split()[0] not in MODEL_OWN]
-    lines = ["# loop bench: bands and DAC pole from this run, other figures typical"] + kept
-    lines.append(f"dac_pole_hz {pole:.6e}")
-    for band, frequencies in band_table(preset).items():
-        lines.append(f"osc_band_hz {band} " + " ".join(f"{value + preset['running_shift_hz']:.6e}" for value in frequencies))
+    base = Path(preset["params"])
+    if not base.is_file():
+        raise BenchError(f"no parameter file from the block runs at {base}")
     path = folder / "model.params"
-    path.write_text("\n".join(lines) + "\n")
+    path.write_text("# loop bench: the block runs' fit at this corner, the tuning DAC's pole with the preset band's "
+                    "load and the bands moved by the release run's shift\n" +
+                    shifted_parameters(base.read_text(), pole, preset["running_shift_hz"]))
     return path
 
 
@@ -832,6 +843,211 @@ def model_error(model, transistor):
     return abs(model - transistor) / abs(transistor) * 100
 
 
+def worst_part(parts):
+    """Name and value of the largest of several percentages."""
+    if not parts:
+        raise BenchError("nothing to compare the model with")
+    for name, value in parts.items():
+        if not np.isfinite(value):
+            raise BenchError(f"the model's {name} error is not a number")
+    name = max(parts, key=parts.get)
+    return name, parts[name]
+
+
+# settling run against the linear loop and the model
+
+def cycle_series(reference, values, first, cycles):
+    """Values on a grid of reference cycles counted from the edge at first, NaN where an edge is missing."""
+    reference, values = np.asarray(reference, float), np.asarray(values, float)
+    if reference.shape != values.shape or reference.ndim != 1:
+        raise BenchError("reference edges and their values differ in shape")
+    index = np.round((reference - first) / T_REF).astype(int)
+    if np.any(np.abs(reference - first - index * T_REF) > T_REF / 4):
+        raise BenchError("a reference edge lies off the 8 ns grid")
+    series = np.full(cycles, np.nan)
+    inside = (index >= 0) & (index < cycles)
+    series[index[inside]] = values[inside]
+    return series
+
+
+def judged_means(series, window=MASH_PERIOD, count=4):
+    """Means of the last count whole windows of a per-cycle series."""
+    series = np.asarray(series, float)
+    if series.ndim != 1 or series.size < window * count:
+        raise BenchError(f"need {window * count} cycles for the judged windows, have {series.size}")
+    tail = series[-window * count:].reshape(count, window)
+    if np.any(np.all(np.isnan(tail), axis=1)):
+        raise BenchError("a judged window has no divider edge")
+    return np.nanmean(tail, axis=1)
+
+
+def decline(means, settled):
+    """How far a straight line through the window means moves toward the settled offset, first to last."""
+    means = np.asarray(means, float)
+    if means.size < 2 or not np.all(np.isfinite(means)):
+        raise BenchError("need two or more window means to fit a decay")
+    slope = np.polyfit(np.arange(means.size), means, 1)[0]
+    toward = np.sign(settled - np.mean(means)) or 1.0
+    return float(slope * (means.size - 1) * toward)
+
+
+def tail_check(run, loop, settled, spread, allowance=2.0):
+    """Judged means of the run against the linear loop's over the same windows, in ps.
+
+    Each mean may differ from the loop's by the allowance plus the MASH pattern's own spread over those
+    windows, and the run's fitted decay toward the settled offset may fall short of the loop's by no
+    more than that. Returns the tolerance, the largest difference, both declines and the failures.
+    """
+    run, loop = np.asarray(run, float), np.asarray(loop, float)
+    if run.shape != loop.shape or run.ndim != 1 or not np.all(np.isfinite(run)) or not np.all(np.isfinite(loop)):
+        raise BenchError("the run's and the loop's window means differ in number or are not numbers")
+    if not np.isfinite(spread) or spread < 0:
+        raise BenchError(f"the MASH spread {spread} is not a size")
+    tolerance = allowance + spread
+    difference = float(np.max(np.abs(run - loop)))
+    declines = decline(run, settled), decline(loop, settled)
+    failures = []
+    if difference > tolerance:
+        failures.append(f"the settling run's window means differ from the linear loop's by {difference:.2f} ps, "
+                        f"beyond {tolerance:.2f} ps")
+    if declines[0] < declines[1] - tolerance:
+        failures.append(f"the settling run's means decay by {declines[0]:.2f} ps over the judged windows against "
+                        f"the linear loop's {declines[1]:.2f} ps")
+    return tolerance, difference, declines, failures
+
+
+def program_moduli(time, programs, divider, vdd):
+    """Modulus of every divider period after the first, from the program bits in the period before it.
+
+    programs holds the p[3:0] traces, most significant first. The chain takes the bits set in one
+    period for the period after it, so entry k belongs to the period from edge k + 1 to edge k + 2.
+    """
+    time, divider = np.asarray(time, float), np.asarray(divider, float)
+    if divider.size < 3:
+        raise BenchError("need three divider edges or more to read the moduli")
+    middles = np.searchsorted(time, (divider[:-2] + divider[1:-1]) / 2)
+    if middles[-1] >= time.size:
+        raise BenchError("the program bits end before the divider edges")
+    word = sum((np.asarray(bit)[middles] > vdd / 2).astype(int) << (len(programs) - 1 - k)
+               for k, bit in enumerate(programs))
+    return 16 + word
+
+
+def oscillator_cycles(time, control, table):
+    """Oscillator cycles run since the first time point, as XSPICE's d_osc counts them.
+
+    The frequency is the table's piecewise-linear value at each accepted time point (straight on past
+    both ends), held back over the step before it.
+    """
+    time, control = np.asarray(time, float), np.asarray(control, float)
+    volts, hertz = (np.asarray(column, float) for column in zip(*table))
+    if volts.size < 2 or np.any(np.diff(volts) <= 0):
+        raise BenchError("the oscillator table needs two or more points at rising control voltages")
+    if time.size < 2 or time.shape != control.shape or np.any(np.diff(time) < 0):
+        raise BenchError("the control trace needs two or more points in time order")
+    frequency = np.interp(control, volts, hertz)
+    low, high = control < volts[0], control > volts[-1]
+    frequency[low] = hertz[0] + (control[low] - volts[0]) * (hertz[1] - hertz[0]) / (volts[1] - volts[0])
+    frequency[high] = hertz[-1] + (control[high] - volts[-1]) * (hertz[-1] - hertz[-2]) / (volts[-1] - volts[-2])
+    return np.concatenate([[0.0], np.cumsum(frequency[1:] * np.diff(time))])
+
+
+def lost_cycles(cycles_at_edges, moduli):
+    """Oscillator cycles each divider period ran beyond its modulus; one means a lost oscillator event."""
+    cycles_at_edges, moduli = np.asarray(cycles_at_edges, float), np.asarray(moduli, float)
+    if cycles_at_edges.size != moduli.size + 1 or moduli.size == 0:
+        raise BenchError("need one divider edge more than moduli")
+    return np.diff(cycles_at_edges) - moduli
+
+
+def divider_stage(edge, oscillator, cosim_delay):
+    """Time from the oscillator edge that ends a divider period to the divider's output edge.
+
+    The co-simulated divider answers cosim_delay after the oscillator edge, so its edge comes from the
+    last oscillator edge at least that long before it.
+    """
+    oscillator = np.asarray(oscillator, float)
+    earlier = oscillator[oscillator <= edge - cosim_delay]
+    if earlier.size == 0:
+        raise BenchError("no oscillator edge precedes the settling deck's first divider edge")
+    return float(edge - earlier[-1])
+
+
+def preset_slope(points, band, code):
+    """Oscillator gain in Hz per LSB about a code, from the measured points of its band.
+
+    On a measured code the two neighbouring segments are averaged, because the loop works on both.
+    """
+    codes = sorted(key[1] for key in points if key[0] == band)
+    if len(codes) < 2:
+        raise BenchError(f"band {band} has fewer than two measured codes")
+
+    def segment(low, high):
+        return (points[band, high] - points[band, low]) / (high - low)
+
+    if code in codes[1:-1]:
+        k = codes.index(code)
+        return (segment(codes[k - 1], code) + segment(code, codes[k + 1])) / 2
+    k = int(np.clip(np.searchsorted(codes, code), 1, len(codes) - 1))
+    return segment(codes[k - 1], codes[k])
+
+
+def nearest_edges(edges, times):
+    """Index of the edge nearest each time."""
+    edges, times = np.asarray(edges, float), np.asarray(times, float)
+    if edges.size < 2:
+        raise BenchError("need two edges or more")
+    place = np.clip(np.searchsorted(edges, times), 1, edges.size - 1)
+    return np.where(np.abs(edges[place - 1] - times) <= np.abs(edges[place] - times), place - 1, place)
+
+
+def printed_offsets(values, cycles):
+    """Per-cycle offsets in ps that the model's step case printed, NaN where it found no divider edge."""
+    series = np.full(cycles, np.nan)
+    for k in range(cycles):
+        text = values.get(f"offset_ps_{k}")
+        if text is None:
+            raise BenchError(f"the model's step case printed no offset for cycle {k}")
+        if text.strip() == "none":
+            continue
+        try:
+            series[k] = float(text)
+        except ValueError:
+            raise BenchError(f"the model's step case printed {text!r} for cycle {k}") from None
+    return series
+
+
+def mash_offsets(moduli, n=N_TARGET):
+    """The divider's own phase from its moduli at each edge, in ps, from the first edge of the list."""
+    moduli = np.asarray(moduli, float)
+    if moduli.ndim != 1 or not np.all((moduli >= 16) & (moduli <= 31)):
+        raise BenchError("moduli must be a list of 16 to 31")
+    return np.concatenate([[0.0], np.cumsum(moduli - n)]) / (n * F_REF) * 1e12
+
+
+def step_figures(series, start, step_ps, window=MASH_PERIOD, band=0.2):
+    """Peak error and settling time of a step response, from per-cycle offsets in ps.
+
+    The offsets are averaged over sliding windows from the step's edge (start) on, which takes out the
+    MASH pattern, and held against the mean of the last four windows. The peak is the largest such
+    mean, and the settling time the centre of the first window from which every later one stays
+    within band of the step, in ns after the step's edge.
+    """
+    series = np.asarray(series, float)
+    if series.ndim != 1 or series.size < start + 5 * window or step_ps == 0:
+        raise BenchError(f"need {start + 5 * window} cycles and a step to measure a step response")
+    after = series[start:]
+    if np.count_nonzero(np.isnan(after)) > 2:
+        raise BenchError("more than two cycles of the step response have no divider edge")
+    settled = np.nanmean(after[-4 * window:])
+    means = np.array([np.nanmean(after[k:k + window]) for k in range(after.size - window + 1)]) - settled
+    outside = np.nonzero(np.abs(means) > band * abs(step_ps))[0]
+    if outside.size and outside[-1] >= means.size - window:
+        raise BenchError("the step response does not settle within the run")
+    first = outside[-1] + 1 if outside.size else 0
+    return float(np.max(np.abs(means))), (first + (window - 1) / 2) * T_REF * 1e9
+
+
 # analysis
 
 def loop_offsets(path, vdd, after, stop):
@@ -853,14 +1069,18 @@ def loop_offsets(path, vdd, after, stop):
     return kept, offsets * 1e12, missing
 
 
-def step_response(path, vdd, released, step_at):
-    """One transistor run: count errors from the release on, and offsets and frequencies after the step.
+def step_response(path, vdd, released, step_at, end):
+    """One transistor run: counts from the release on, the start before the step, and the response after it.
 
-    Every divider period from the release on is counted against the program bits; offsets and
-    oscillator frequencies are those of the periods that end after the step. The offset of the first
-    divider edge after the release is returned last, to check the alignment.
+    Every divider period from the release on is counted against the program bits, and the moduli of
+    the compared periods are kept. Offsets and oscillator frequencies are those of the periods that end
+    after the step and before end. The start is read from the divider edges before the step: their offsets, the
+    oscillator's mean frequency between the first and the last of them, and vreg's mean from the
+    release to the step. The offset of the first divider edge after the release checks the alignment.
     """
     table = read_table(path)
+    if table.shape[1] < 20:
+        raise BenchError(f"{path.name} has {table.shape[1]} columns, not the run's ten saved vectors")
     time = table[:, 0]
     reference = crossings(time, table[:, 1], vdd / 2, +1)
     divider = crossings(time, table[:, 3], vdd / 2, +1)
@@ -873,14 +1093,53 @@ def step_response(path, vdd, released, step_at):
     programs = sum((table[middles, 7 + 2 * bit] > vdd / 2).astype(int) << (3 - bit) for bit in range(4))
     # the chain takes the bits set in one period for the period after it
     errors = int(np.count_nonzero(counts[1:] != 16 + programs[:-1]))
+
+    # start: edges before the step, all compared with reference edges that the step has not moved
+    before = divider[divider < step_at - T_REF / 4]
+    if before.size < 3:
+        raise BenchError(f"only {before.size} divider edges before the step")
+    start_offsets = edge_offsets(reference[(reference > before[0] - T_REF / 2) & (reference < before[-1] + T_REF / 2)],
+                                 before, T_REF)
+    inside = oscillator[(oscillator >= before[0]) & (oscillator <= before[-1])]
+    window = (time >= released) & (time <= step_at)
+    if inside.size < 30 or np.count_nonzero(window) < 10:
+        raise BenchError("too few oscillator edges or points before the step")
+    start_frequency = (inside.size - 1) / (inside[-1] - inside[0])
+    vreg = float(np.average(table[window, 19], weights=np.gradient(time[window])))
+
     # The first period counted after the step starts at the divider edge compared with the first
-    # stepped reference edge, as the model's cycle 4 does; ends beyond step_at + T_REF / 2 picked one
-    # period more or less depending on that edge's offset.
-    after = divider[1:] > step_at + T_REF
+    # stepped reference edge, as the model's first cycle after the step does; ends beyond
+    # step_at + T_REF / 2 picked one period more or less depending on that edge's offset.
+    after = (divider[1:] > step_at + T_REF) & (divider[1:] < end)
     ends = divider[1:][after]
     first = divider[0] - reference[np.argmin(np.abs(reference - divider[0]))]
     offsets = edge_offsets(reference[(reference > ends[0] - T_REF / 2) & (reference < ends[-1] + T_REF / 2)], ends, T_REF)
-    return errors, offsets, frequencies[after], first
+    return {"errors": errors, "counted": set((16 + programs[:-1]).tolist()), "offsets": offsets,
+            "frequencies": frequencies[after], "first": float(first), "start_offsets": start_offsets,
+            "start_frequency": float(start_frequency), "start_vreg": vreg}
+
+
+def start_check(response, name, moduli, vreg_own):
+    """Prints a run's start before the step and returns what breaks the limits on it.
+
+    The mean offset is the one over the MASH pattern: the pattern that the moduli put on the first
+    edges is taken out, so a few edges give what a settled loop holds on average.
+    """
+    offset = pattern_offset(response["start_offsets"], moduli, N_TARGET * F_REF, F_REF)
+    error = response["start_frequency"] - N_TARGET * F_REF
+    vreg = response["start_vreg"]
+    print(f"{name}_start_vreg_v = {vreg:.4f}")
+    print(f"{name}_start_offset_ps = {offset * 1e12:.1f}")
+    print(f"{name}_start_frequency_error_mhz = {error / 1e6:.3f}")
+    failures = []
+    if abs(vreg - vreg_own) > START_VREG_LIMIT:
+        failures.append(f"{name}: vreg {vreg:.4f} V before the step, {(vreg - vreg_own) * 1e3:+.1f} mV from the "
+                        "regulator's own output")
+    if abs(offset) > START_OFFSET_LIMIT:
+        failures.append(f"{name}: mean divider offset {offset * 1e12:.1f} ps before the step")
+    if abs(error) > START_FREQUENCY_LIMIT:
+        failures.append(f"{name}: oscillator {error / 1e6:+.3f} MHz from the channel before the step")
+    return failures
 
 
 def supply_power(path, vdd, vdd18, after):
@@ -896,22 +1155,27 @@ def supply_power(path, vdd, vdd18, after):
 
 
 def main():
-    setting = environment()
+    setting = model_bench.environment()
     folder, vdd = Path(setting["dir"]), float(setting["vdd"])
-    vdd18 = float(os.environ.get("SIGNOFF_VDD18", 1.8))
+    vdd18 = setting["vdd18"]
+    folder.mkdir(parents=True, exist_ok=True)
 
-    # preset from the reduced deck
-    nodesets = nodesets_from(folder, "oscillator_operating_point", oscillator_deck(setting, 16, 512), "vreg")
-    (folder / "oscillator_nodeset.spice").write_text(nodesets)
-    preset = find_preset(setting, folder)
+    # the model bench's block runs at this corner, without its noise runs
+    block_seconds = {}
+    (folder / "blocks").mkdir(exist_ok=True)
+    blocks = measure_corner(setting, folder / "blocks", block_seconds, noise=False)
+    for label, seconds in block_seconds.items():
+        print(f"blocks_{label}_cpu_minutes = {seconds / 60:.2f}")
+    before = cpu_seconds()
+
+    # preset from the fitted tank
+    preset = choose_preset(blocks["table"], blocks["voltages"], N_TARGET * F_REF)
+    preset["params"] = blocks["params"]
     print(f"preset_band = {preset['band']}")
     print(f"preset_code = {preset['code']}")
     print(f"kvco_khz_lsb = {preset['gain_hz_lsb'] / 1e3:.2f}")
-    preset["vreg"] = operating_vreg(folder, preset["band"], 640)
-    print(f"vreg_v = {preset['vreg']:.4f}")
     preset["bank_load"] = bank_load(setting, folder, preset["band"])
     print(f"bank_load_pf = {preset['bank_load'] * 1e12:.3f}")
-    print(f"preset_cpu_minutes = {cpu_seconds() / 60:.2f}")
 
     parameters = reset_parameters(preset)
     build_libraries(folder, parameters)
@@ -919,26 +1183,30 @@ def main():
     released, moduli = release_time(folder, vdd)
     print(f"divider_release_ns = {released * 1e9:.3f}")
     print("moduli_after_release = " + " ".join(str(value) for value in moduli))
+    print(f"logic_cpu_minutes = {(cpu_seconds() - before) / 60:.2f}")
 
     # Started in lock means the divider's mean offset over the MASH pattern is near zero, as a settled
     # loop holds it. The divider's first edge comes from the oscillator's phase at the release, so it
     # is taken from the reduced deck run to that edge, and the reference is advanced from the first
     # edge after the release by the amount that centres the pattern. Without it the runs started with
     # a mean offset of about -200 ps at tt, and the retarded run left the detector's full scale.
-    first, held_frequency, running_frequency, held_vtune = first_edge(setting, folder, preset, released, vdd)
-    preset["points"][preset["band"], preset["code"]] = held_frequency
-    preset["table"] = sorted(preset["table"] + [(held_vtune, held_frequency)])
+    before = cpu_seconds()
+    first, held_frequency, running_frequency, held_vtune, vreg_own = first_edge(setting, folder, preset, released, vdd)
+    print(f"release_cpu_minutes = {(cpu_seconds() - before) / 60:.2f}")
     advance = aligned_advance(first, moduli)
     align_at = released + T_REF / 2
+    print(f"vreg_own_v = {vreg_own:.4f}")
     print(f"first_offset_ps = {first * 1e12:.1f}")
+    print(f"fitted_frequency_error_mhz = {(preset['fitted_hz'] - N_TARGET * F_REF) / 1e6:.3f}")
     print(f"preset_frequency_error_mhz = {(held_frequency - N_TARGET * F_REF) / 1e6:.3f}")
     print(f"released_frequency_error_mhz = {(running_frequency - N_TARGET * F_REF) / 1e6:.3f}")
     print(f"reference_advance_ps = {advance * 1e12:.1f}")
 
-    # The running divider loads the tank and the regulator differently from the held one, so the code
-    # is moved by what the first period after the release shows, and the logic built again with it.
+    # The model bench's oscillator has stand-in loads and an ideal vreg, and the running divider loads
+    # the tank unlike the held one, so the code is moved by what the first period after the release
+    # shows and the logic built again with it. The fitted table is shifted by the same difference.
     # The first edge moves by under 0.05 oscillator cycles for a few MHz over that period.
-    preset["running_shift_hz"] = running_frequency - held_frequency
+    preset["running_shift_hz"] = running_frequency - preset["fitted_hz"]
     correction = int(round((N_TARGET * F_REF - running_frequency) / preset["gain_hz_lsb"]))
     if correction:
         preset["code"] += correction
@@ -952,82 +1220,111 @@ def main():
     # logic's reset levels as fixed inputs and given as initial conditions. The logic's outputs are low
     # in the runs' own operating point, and from there the bank and the tuning DAC took about 80 ns to
     # reach the preset, which put the divider 600 ps late before the first step.
+    # Nothing holds vreg in it. It starts from the release run's operating point with the node names
+    # mapped into the top level; from nothing it failed in three of four runs at fast, each after 10 to
+    # 13 minutes (doc/failures/loop-fast-whole-operating-point.md).
+    before = cpu_seconds()
     whole = whole_deck(setting, preset["band"], preset["code"])
-    # The helper at 1.5 V, as for the nodesets, started from the release run's operating point with its
-    # node names mapped into the top level. From nothing it failed in three of four runs at fast, each
-    # after 10 to 13 minutes (doc/failures/loop-fast-whole-operating-point.md); from the mapped values
-    # it converged there in 3 minutes. Solving from nothing is kept as the fallback.
     (folder / "operating_point_mapped.spice").write_text(top_level_nodesets(folder / "release_initial.spice"))
-    try:
-        initial = nodesets_from(folder, "operating_point",
-                                whole.replace("\n.end\n", "\n.include operating_point_mapped.spice\n.end\n"), "xtop.vreg")
-    except BenchError as error:
-        print(f"operating_point: {error}; solved again without the mapped values")
-        initial = nodesets_from(folder, "operating_point_plain", whole, "xtop.vreg")
-    initial = initial.replace(".nodeset ", ".ic ")
-    (folder / "initial.spice").write_text(initial)
+    initial, values = own_operating_point(folder, "operating_point", whole, "xtop.vreg", "operating_point_mapped.spice")
+    (folder / "initial.spice").write_text(initial.replace(".nodeset ", ".ic "))
+    print(f"operating_point_vreg_v = {values['xtop.vreg']:.4f}")
+    if abs(values["xtop.vreg"] - vreg_own) > START_VREG_LIMIT:
+        raise BenchError(f"the whole IP's operating point has vreg at {values['xtop.vreg']:.4f} V, against "
+                         f"{vreg_own:.4f} V from the regulator in the reduced deck")
+    print(f"operating_point_cpu_minutes = {(cpu_seconds() - before) / 60:.2f}")
 
-    # The settling run is aligned in the same way from its own behavioural divider's first edge, and
-    # takes its 100 ps step on the first edge after the release, so it starts with that error alone.
+    # The settling decks, the linear loop and the model all take the corner's parameter file.
+    pole = dac_pole(setting, folder, preset["bank_load"])
+    params = model_parameters(folder, preset, pole)
+    try:
+        fitted = read_parameters(params)
+    except ModelError as error:
+        raise BenchError(str(error)) from None
+
+    # The settling run is aligned in the same way from its own behavioural divider's first edge.
     # Unaligned, it started with the divider's natural mean offset (about -300 ps at fast) and its
-    # lock figure at fast was 17.0 ps with the tail still falling.
+    # lock figure at fast was 17.0 ps with the tail still falling. This short run also brings out the
+    # oscillator's edges, so the divider's output stage is timed and its latency set to the fitted one.
     early = released + 1.25 * T_REF
     run_ngspice(folder, "settling_first", settling_deck(setting, early, early + T_REF, preset, vdd,
-                                                        output="settling_first.txt"))
-    table = read_table(folder / "settling_first.txt", columns=3)
+                                                        output="settling_first.txt", probe=True))
+    table = read_table(folder / "settling_first.txt", columns=4)
     reference = crossings(table[:, 0], table[:, 1], vdd / 2, +1)
     divider = crossings(table[:, 0], table[:, 3], vdd / 2, +1)
+    oscillator = crossings(table[:, 0], table[:, 7], 0.5, +1) - PROBE_EDGE / 2
     divider = divider[divider > released]
     if divider.size == 0:
         raise BenchError("the settling deck's divider gave no edge within 1.25 reference periods of its release")
-    settling_first = divider[0] - reference[np.argmin(np.abs(reference - divider[0]))]
+    stage = divider_stage(divider[0], oscillator, SETTLING_STEP)
+    latency = fitted["divider_latency_s"]
+    divider_delay = 1e-12 + max(0.0, latency - stage)
+    print(f"divider_latency_fitted_ps = {latency * 1e12:.1f}")
+    print(f"settling_divider_stage_ps = {stage * 1e12:.1f}")
+    print(f"settling_divider_latency_ps = {(stage + divider_delay - 1e-12) * 1e12:.1f}")
+    if latency < stage:
+        print("the behavioural divider's latency is not fitted: d_cosim's output delay and the output stage alone "
+              "take longer than the corner's divider, and the alignment takes out the difference")
+    else:
+        print("the behavioural divider's latency is fitted to the corner's divider measurement")
+    print("the behavioural divider's read point is not fitted: it takes p on oscillator cycle 12 of each period")
+    settling_first = divider[0] - reference[np.argmin(np.abs(reference - divider[0]))] + divider_delay - 1e-12
     settling_advance = aligned_advance(settling_first, moduli)
     print(f"settling_first_offset_ps = {settling_first * 1e12:.1f}")
     print(f"settling_reference_advance_ps = {settling_advance * 1e12:.1f}")
 
-    # the settling run and the transistor runs, side by side
-    step_at = align_at
+    # the settling run and the transistor runs, side by side, stepped on the same edge
     stop = released + SETTLE_AFTER_STEP
     jump = released + TRANSISTOR_STEP_CYCLES * T_REF
     short = released + TRANSISTOR_CYCLES * T_REF
+    counted_stop = released + COUNT_CYCLES * T_REF
     saves = ["v(ref_clk)", "v(div_clk)", "v(xtop.oscillator_p)-v(xtop.oscillator_n)"] + [f"v({pin})" for pin in P_PINS] + \
-        ["i(vsupply)", "i(vsupply18)"]
-    with ThreadPoolExecutor(3) as pool:
+        ["i(vsupply)", "i(vsupply18)", "v(xtop.vreg)"]
+    print(f"parallel_runs = {PARALLEL_RUNS}")
+    with ThreadPoolExecutor(PARALLEL_RUNS) as pool:
         settling = pool.submit(run_ngspice, folder, "settling",
-                               settling_deck(setting, stop, step_at, preset, vdd, align_at, settling_advance * 1e12))
+                               settling_deck(setting, stop, jump, preset, vdd, align_at, settling_advance * 1e12,
+                                             divider_delay=divider_delay))
         runs = {sign: pool.submit(run_ngspice, folder, f"transistor_{name}",
-                                  transistor_deck(setting, short, jump, saves, vdd, f"transistor_{name}.txt",
+                                  transistor_deck(setting, length, jump, saves, vdd, f"transistor_{name}.txt",
                                                   sign * TRANSISTOR_STEP_PS, align_at, advance * 1e12),
                                   ".include initial.spice\n")
-                for sign, name in ((+1, "advanced"), (-1, "retarded"))}
+                for sign, name, length in ((+1, "advanced", counted_stop), (-1, "retarded", short))}
         spent = {sign: job.result()[1] for sign, job in runs.items()}
         settling_spent = settling.result()[1]
 
     for sign, name in ((+1, "advanced"), (-1, "retarded")):
         print(f"transistor_{name}_cpu_minutes = {spent[sign] / 60:.2f}")
     print(f"settling_cpu_minutes = {settling_spent / 60:.2f}")
-    estimate = max(spent.values()) / short * stop / 60
+    estimate = spent[-1] / short * stop / 60
     print(f"whole_run_minutes = {estimate:.1f}")
 
-    # transistor runs: counts, and the correction from the difference of the two responses
-    responses = {sign: step_response(folder / f"transistor_{name}.txt", vdd, released, jump)
+    # transistor runs: the start, the counts, and the correction from the difference of the two responses
+    responses = {sign: step_response(folder / f"transistor_{name}.txt", vdd, released, jump, short)
                  for sign, name in ((+1, "advanced"), (-1, "retarded"))}
-    errors = sum(response[0] for response in responses.values())
-    start = responses[+1][3]
+    failures = []
+    for sign, name in ((+1, "advanced"), (-1, "retarded")):
+        failures += start_check(responses[sign], name, moduli, vreg_own)
+    errors = sum(response["errors"] for response in responses.values())
+    counted = sorted(set().union(*(response["counted"] for response in responses.values())))
+    start = responses[+1]["first"]
     print(f"transistor_first_offset_ps = {start * 1e12:.1f}")
     print(f"alignment_error_ps = {(start - first - advance) * 1e12:.1f}")
-    sign, change, error = differential_correction(responses[+1][1], responses[+1][2], responses[-1][1], responses[-1][2])
-    pole = dac_pole(setting, folder, preset["bank_load"])
+    sign, change, error = differential_correction(responses[+1]["offsets"], responses[+1]["frequencies"],
+                                                  responses[-1]["offsets"], responses[-1]["frequencies"])
     predicted = predicted_change(TRANSISTOR_STEP_PS * 1e-12, pole)
     print(f"analog_power_mw = {supply_power(folder / 'transistor_advanced.txt', vdd, vdd18, short - 6 * T_REF):.2f}")
+    print("counted_moduli = " + " ".join(str(value) for value in counted))
     print(f"count_errors = {errors}")
     print(f"correction_sign = {sign}")
     print(f"correction_mhz = {change / 2e6:.3f}")
     print(f"predicted_mhz = {predicted / 1e6:.3f}")
     print(f"step_offset_difference_ps = {error * 1e12:.1f}")
+    missing = sorted(set(COUNTED_MODULI) - set(counted))
+    if missing:
+        failures.append("the counted periods hold no modulus " + ", ".join(map(str, missing)))
 
     # the model at the same preset, the same steps and the same windows
-    params = model_parameters(folder, preset, pole)
     cycles = int(TRANSISTOR_CYCLES)
     model_first = model_first_offset(folder, params, preset)
     model_advance = aligned_advance(model_first, moduli)
@@ -1035,26 +1332,98 @@ def main():
     print(f"model_reference_advance_ps = {model_advance * 1e12:.1f}")
     model = (model_change(folder, params, preset, +TRANSISTOR_STEP_PS, cycles, model_advance) -
              model_change(folder, params, preset, -TRANSISTOR_STEP_PS, cycles, model_advance)) / 2
-    print("model_error_pct compares the frequency change after the +-step (half the difference of the "
-          "advanced and retarded runs) of the real-number model with that of the transistor runs")
     print(f"model_correction_mhz = {model / 1e6:.3f}")
-    print(f"model_error_pct = {model_error(model, change / 2):.1f}")
 
+    # lock figure from the settling run
     if estimate <= WHOLE_RUN_LIMIT_MINUTES:
         raise BenchError("the whole transistor run would fit the time limit, so it, not the settling run, must give the lock figure")
     print("phase_error_ps comes from the settling run (behavioural oscillator and divider, fitted at this corner)")
     reference, offsets, missing = loop_offsets(folder / "settling.txt", vdd, released + T_REF, stop)
     print(f"missing_divider_edges = {missing}")
     print(f"phase_error_ps = {abs(phase_error(offsets)):.2f}")
-    print(f"step_peak_ps = {np.max(np.abs(offsets[reference > step_at])):.1f}")
-    np.savetxt(folder / "offsets.txt", np.column_stack([reference, offsets]), header="reference edge (s), offset (ps)")
-    print(f"cpu_minutes = {cpu_seconds() / 60:.2f}")
+    print(f"step_peak_ps = {np.max(np.abs(offsets[reference > jump])):.1f}")
 
+    # Every divider period must hold as many oscillator cycles as the fitted table gives over v(vtune),
+    # because d_cosim can drop an oscillator event without a word.
+    table = read_table(folder / "settling.txt", columns=7)
+    time = table[:, 0]
+    divider = crossings(time, table[:, 3], vdd / 2, +1)
+    divider = divider[divider > released]
+    run_moduli = program_moduli(time, [table[:, 7 + 2 * bit] for bit in range(4)], divider, vdd)
+    counted = oscillator_cycles(time, table[:, 5], oscillator_table(preset))
+    extra = lost_cycles(np.interp(divider[1:], time, counted), run_moduli)
+    lost = int(np.count_nonzero(np.abs(extra) > 0.5))
+    print(f"divider_periods_checked = {extra.size}")
+    print(f"divider_period_cycle_error = {np.max(np.abs(extra)):.3f}")
+    print(f"lost_oscillator_events = {lost}")
+    if lost:
+        failures.append(f"{lost} divider periods of the settling run differ from their modulus by more than half an "
+                        "oscillator cycle: an oscillator event was lost")
+
+    # the linear loop with the corner's TDC, DAC pole and oscillator, and the logic's gains and gain word
+    edges = crossings(time, table[:, 1], vdd / 2, +1)
+    stepped = edges[edges > jump][0]
+    after = int(round((reference[-1] - stepped) / T_REF)) + 1
+    run_series = cycle_series(reference, offsets, stepped, after)
+    slope = preset_slope(preset["points"], preset["band"], preset["code"])
+    factor = settled_loop_gain(parameters["GAIN_RESET"], slope, N_TARGET, fitted["tdc_gain"])
+    settled = -fitted["tdc_offset_ps"] / fitted["tdc_gain"]
+    lead = int(TRANSISTOR_STEP_CYCLES - 0.5)
+    advance_steps = np.where(np.arange(lead + after) >= lead, STEP_PS * 1e-12, 0.0)
+    linear = offset_response(advance_steps, gain=factor, dac_pole_hz=fitted["dac_pole_hz"],
+                             zero_offset=settled * 1e-12)[lead:] * 1e12
+    print(f"linear_loop_gain = {factor:.3f} (oscillator {slope / 1e3:.1f} kHz/LSB at the preset, gain word "
+          f"{parameters['GAIN_RESET']}, TDC gain {fitted['tdc_gain']:.3f}, DAC pole {fitted['dac_pole_hz'] / 1e6:.1f} MHz)")
+    print(f"linear_loop_settled_ps = {settled:.1f}")
+    run_means, loop_means = judged_means(run_series), judged_means(linear)
+    print("settling_window_means_ps = " + " ".join(f"{value:.2f}" for value in run_means))
+    print("linear_loop_window_means_ps = " + " ".join(f"{value:.2f}" for value in loop_means))
+
+    # the MASH's own phase over the same windows, from the moduli the run programmed
+    own = mash_offsets(run_moduli)
+    paired = nearest_edges(divider[1:], reference)
+    mash_series = cycle_series(reference, own[paired], stepped, after)
+    spread = float(np.ptp(judged_means(mash_series)))
+    tolerance, difference, declines, missed = tail_check(run_means, loop_means, settled, spread)
+    span = (run_means.size - 1) * MASH_PERIOD * T_REF * 1e6
+    print(f"mash_window_spread_ps = {spread:.2f}")
+    print(f"tail_difference_ps = {difference:.2f} (allowed {tolerance:.2f})")
+    print(f"settling_decay_ps_per_us = {declines[0] / span:.2f}")
+    print(f"linear_loop_decay_ps_per_us = {declines[1] / span:.2f}")
+    failures += missed
+
+    # the model on the settling run's step, windows and alignment
+    model_cycles = lead + after
+    values = run_step_case(folder, params, preset, "model_settling", STEP_PS, model_cycles, model_advance)
+    model_series = printed_offsets(values, model_cycles)
+    model_peak, model_settle = step_figures(model_series, lead, STEP_PS)
+    run_peak, run_settle = step_figures(run_series, 0, STEP_PS)
+    print(f"settling_peak_ps = {run_peak:.1f}")
+    print(f"model_peak_ps = {model_peak:.1f}")
+    print(f"settling_time_ns = {run_settle:.0f}")
+    print(f"model_settling_time_ns = {model_settle:.0f}")
+    parts = {"correction": model_error(model, change / 2), "peak": model_error(model_peak, run_peak),
+             "settling time": model_error(model_settle, run_settle)}
+    for name, value in parts.items():
+        print(f"model_error_{name.replace(' ', '_')}_pct = {value:.1f}")
+    worst, value = worst_part(parts)
+    print("model_error_pct is the worst of three comparisons of the real-number model: its frequency change after "
+          "the +-step against the transistor runs' (half the difference of the advanced and retarded runs), and "
+          "its peak error and 20% settling time after the settling run's step against the settling run's "
+          f"(16-cycle means); here the {worst}")
+    print(f"model_error_pct = {value:.1f}")
+
+    np.savetxt(folder / "offsets.txt", np.column_stack([reference, offsets, np.interp(
+        np.round((reference - stepped) / T_REF), np.arange(after), linear, left=np.nan)]),
+        header="reference edge (s), offset (ps), linear loop (ps)")
+    print(f"cpu_minutes = {cpu_seconds() / 60:.2f}")
+    if failures:
+        raise BenchError("; ".join(failures))
 
 if __name__ == "__main__":
     try:
         main()
-    except BenchError as error:
+    except (BenchError, model_bench.BenchError, ValueError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         for process in list(RUNNING):
             process.kill()

@@ -93,26 +93,46 @@ def bandwidth_and_peaking(frequency=None, **options):
     return float(corner), float(max(magnitude.max(), 0.0))
 
 
-def gain_window(codes, frequencies, code, trim_codes=39, window=400):
-    """Loop-gain factors left after a trim at code: least and greatest over a chirp window.
+def offset_response(advance, gain=1.0, unit_ps=UNIT_PS, dac_pole_hz=DAC_POLE_HZ, delay=TUNE_DELAY_CYCLES,
+                    zero_offset=0.0):
+    """Divider-to-reference offset at each edge when edge k is advanced by advance[k] from a settled start.
 
-    The trim measures the secant slope over trim_codes about code; the loop then runs anywhere within
-    window codes centred there (clipped to the tuning range), at the local slope.
+    zero_offset is the divider offset at which the TDC reads zero, so the loop settles there and not at
+    zero. With advance held at one value and zero_offset at 0 this is step_response.
     """
-    codes, frequencies = np.asarray(codes, float), np.asarray(frequencies, float)
-    if codes.ndim != 1 or codes.shape != frequencies.shape or codes.size < 3 or np.any(np.diff(codes) <= 0):
-        raise ValueError("a tuning curve needs three or more points at rising codes")
-    low_code, high_code = codes[0], codes[-1]
-    half = trim_codes / 2
-    trim_low = float(np.clip(code - half, low_code, high_code - trim_codes))
-    trimmed = (np.interp(trim_low + trim_codes, codes, frequencies) - np.interp(trim_low, codes, frequencies)) / trim_codes
-    if trimmed == 0:
-        raise ValueError("the tuning curve is flat where the trim runs")
-    start = float(np.clip(code - window / 2, low_code, high_code - window))
-    grid = np.linspace(start, start + window, 81)
-    slopes = np.gradient(np.interp(grid, codes, frequencies), grid)
-    ratios = slopes / trimmed
-    return float(ratios.min()), float(ratios.max())
+    advance = np.asarray(advance, float)
+    if advance.ndim != 1 or advance.size == 0 or not np.all(np.isfinite(advance)):
+        raise ValueError("advance must be a 1-D array of numbers")
+    kp = KP_UNIT / (unit_ps * 1e-12)
+    ki = KI_UNIT / (unit_ps * 1e-12)
+    per_lsb = T_REF * gain * K_NOMINAL / (N_NOMINAL * F_REF)
+    settle = np.exp(-2 * np.pi * dac_pole_hz * T_REF)
+    share = (1 - settle) / (2 * np.pi * dac_pole_hz * T_REF)
+    divider, integrator, iir, vtune = 0.0, 0.0, 0.0, 0.0
+    tunes = [0.0] * delay
+    offsets = []
+    for shift in advance:
+        offsets.append(divider + shift)
+        seen = offsets[-1] - zero_offset
+        tune = tunes[0]
+        average = tune + (vtune - tune) * share
+        vtune = tune + (vtune - tune) * settle
+        divider -= per_lsb * average
+        integrator += ki * seen
+        iir += LAMBDA * (integrator + kp * seen - iir)
+        tunes = tunes[1:] + [iir]
+    return np.array(offsets)
+
+
+def settled_loop_gain(gain_word, oscillator_hz_lsb, n, tdc_gain=1.0):
+    """Loop-gain factor of a run at a fixed normalisation word (1024 = 1) and a measured oscillator gain.
+
+    The logic scales its filter output by the word, the oscillator turns codes into frequency, and the
+    divider ratio n stands where the gains assume N_NOMINAL.
+    """
+    if gain_word <= 0 or n <= 0 or tdc_gain <= 0:
+        raise ValueError("gain word, channel and TDC gain must be positive")
+    return gain_word / 1024 * abs(oscillator_hz_lsb) / K_NOMINAL * N_NOMINAL / n * tdc_gain
 
 
 if __name__ == "__main__":

@@ -10,7 +10,7 @@ module model_bench;
   localparam logic [15:0] CHIRP_SAWTOOTH = 16'h0001, CHIRP_RUN = 16'h0004, CHIRP_SHAPE_AND_RUN = 16'h0007;
   localparam logic [15:0] LOOP_ENABLE = 16'h0001, POLARITY = 16'h0002, FAST_START_SKIP = 16'h0008,
                           CALIBRATION_BYPASS = 16'h0010, APPLY = 16'h0100;
-  localparam logic [3:0] TRACK = 4'd5;
+  localparam logic [3:0] ACQUIRE = 4'd3, GAIN_TRIM = 4'd4, TRACK = 4'd5;
 
   logic        rst_n = 1'b1;
   logic [3:0]  reg_addr = 4'd0;
@@ -47,6 +47,7 @@ module model_bench;
   real   align_ps = 0.0;
   int    cycles = 14;
   real   run_us = 50.0;
+  int    hold_cycles = 0;
   real   offset_hz = 0.0;
   int    chirp_step = 859;
   int    chirp_length = 6250;
@@ -107,6 +108,12 @@ module model_bench;
     for (int i = 0; i < 7; i++) count += value[i];
     return count;
   endfunction
+
+  // the loop filter's gain on the last cycle with the loop closed, -1 if it never closed
+  int closed_loop_gain = -1;
+  always @(posedge ref_clk)
+    if (rst_n && (core.state == ACQUIRE || core.state == GAIN_TRIM || core.state == TRACK))
+      closed_loop_gain = core.filter_gain;
 
   bit reset_applied = 1'b0;
   always @(negedge rst_n) reset_applied = 1'b1;
@@ -195,11 +202,22 @@ module model_bench;
     write_channel(n_channel);
     write_register(CONTROL, APPLY);
     write_register(CONTROL, LOOP_ENABLE);
-    #(run_us * 1e-6 - $realtime);
+
+    // With hold_cycles set, the run ends that many cycles after lock in tracking instead of at run_us.
+    if (hold_cycles > 0) begin
+      fork
+        wait (lock === 1'b1 && core.state == TRACK);
+        #(run_us * 1e-6 - $realtime);
+      join_any
+      if (lock === 1'b1 && core.state == TRACK) #(hold_cycles / analog.ref_hz);
+    end else
+      #(run_us * 1e-6 - $realtime);
+
     read_register(STATUS, status);
     read_register(TRIMMED_GAIN, trimmed);
     $display("status_word = %0d", status);
     $display("trimmed_gain = %0d", trimmed);
+    $display("closed_loop_gain = %0d", closed_loop_gain);
   endtask
 
   // chirp: cold start, then the sawtooth once locked, with the logic's own return slope. The run
@@ -250,6 +268,7 @@ module model_bench;
     void'($value$plusargs("align_ps=%f", align_ps));
     void'($value$plusargs("cycles=%d", cycles));
     void'($value$plusargs("run_us=%f", run_us));
+    void'($value$plusargs("hold_cycles=%d", hold_cycles));
     void'($value$plusargs("offset_hz=%f", offset_hz));
     void'($value$plusargs("chirp_step=%d", chirp_step));
     void'($value$plusargs("chirp_length=%d", chirp_length));
