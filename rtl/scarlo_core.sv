@@ -11,7 +11,8 @@ module scarlo_core #(
     parameter logic [1:0]  BANDWIDTH_RESET = 2'd0,
     parameter logic [4:0]  CONTROL_RESET = 5'd0,
     parameter logic [4:0]  N_INT_RESET = 5'd29,
-    parameter logic [23:0] N_FRAC_RESET = 24'h666666
+    parameter logic [23:0] N_FRAC_RESET = 24'h666666,
+    parameter logic [23:0] MASH_START_RESET = 24'h800000
 ) (
     input  logic        ref_clk,
     input  logic        div_clk,
@@ -305,8 +306,9 @@ module scarlo_core #(
   // enabled, so div_clk is stopped whenever that reset is released, and a div_clk synchroniser
   // would keep the MASH in reset for the first two cycles after the hold.
   scarlo_mash #(
-      .N_INT_RESET (N_INT_RESET),
-      .N_FRAC_RESET(N_FRAC_RESET)
+      .N_INT_RESET     (N_INT_RESET),
+      .N_FRAC_RESET    (N_FRAC_RESET),
+      .MASH_START_RESET(MASH_START_RESET)
   ) mash (
       .div_clk     (div_clk),
       .rst_n       (ref_rst_n),

@@ -10,7 +10,8 @@ module scarlo_cosim #(
     parameter BANDWIDTH_RESET = 0,
     parameter CONTROL_RESET = 0,
     parameter N_INT_RESET = 29,
-    parameter N_FRAC_RESET = 24'h666666
+    parameter N_FRAC_RESET = 24'h666666,
+    parameter MASH_START_RESET = 24'h800000
 ) (
     input  wire [31:0] inputs,
     output wire [23:0] outputs
@@ -27,7 +28,8 @@ module scarlo_cosim #(
       .BANDWIDTH_RESET(BANDWIDTH_RESET[1:0]),
       .CONTROL_RESET  (CONTROL_RESET[4:0]),
       .N_INT_RESET    (N_INT_RESET[4:0]),
-      .N_FRAC_RESET   (N_FRAC_RESET[23:0])
+      .N_FRAC_RESET   (N_FRAC_RESET[23:0]),
+      .MASH_START_RESET(MASH_START_RESET[23:0])
   ) core (
       .ref_clk  (inputs[31]),
       .div_clk  (inputs[30]),

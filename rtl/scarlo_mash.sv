@@ -6,7 +6,8 @@
 
 module scarlo_mash #(
     parameter logic [4:0]  N_INT_RESET = 5'd29,
-    parameter logic [23:0] N_FRAC_RESET = 24'h666666
+    parameter logic [23:0] N_FRAC_RESET = 24'h666666,
+    parameter logic [23:0] MASH_START_RESET = 24'h800000
 ) (
     input  logic        div_clk,
     input  logic        rst_n,
@@ -113,7 +114,8 @@ module scarlo_mash #(
     if (!restart_n) begin
       // Starting the first accumulator at one half centres the divider's phase error on zero
       // from the first cycles on. From zero it would sit half a period of the fraction late.
-      accumulator1 <= 24'h800000;
+      // A simulation that starts in lock may choose another start for the order of its moduli.
+      accumulator1 <= MASH_START_RESET;
       accumulator2 <= 24'd0;
       carry1_last  <= 1'b0;
       carry2_last  <= 1'b0;
