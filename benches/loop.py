@@ -58,6 +58,8 @@ PARALLEL_RUNS = int(os.environ.get("SCARLO_LOOP_RUNS", "3"))
 # when an output lands more than its delay before the step's end. With a 100 ps delay the tt settling
 # run lost a behavioural divider edge; with the delay at this step it lost none, so it is kept there.
 SETTLING_STEP = 200e-12
+# The model's settling case must end this close to the channel, as a locked loop does.
+MODEL_FREQUENCY_LIMIT = 0.5e6
 # edge of the oscillator probe in the settling deck's short first run; slower edges cost fewer time points
 PROBE_EDGE = 20e-12
 
@@ -1001,19 +1003,19 @@ def nearest_edges(edges, times):
     return np.where(np.abs(edges[place - 1] - times) <= np.abs(edges[place] - times), place - 1, place)
 
 
-def printed_offsets(values, cycles):
-    """Per-cycle offsets in ps that the model's step case printed, NaN where it found no divider edge."""
+def printed_series(values, prefix, cycles):
+    """Per-cycle values that the model's step case printed as PREFIX_k, NaN where it printed none."""
     series = np.full(cycles, np.nan)
     for k in range(cycles):
-        text = values.get(f"offset_ps_{k}")
+        text = values.get(f"{prefix}_{k}")
         if text is None:
-            raise BenchError(f"the model's step case printed no offset for cycle {k}")
+            raise BenchError(f"the model's step case printed no {prefix} for cycle {k}")
         if text.strip() == "none":
             continue
         try:
             series[k] = float(text)
         except ValueError:
-            raise BenchError(f"the model's step case printed {text!r} for cycle {k}") from None
+            raise BenchError(f"the model's step case printed {text!r} for {prefix} of cycle {k}") from None
     return series
 
 
@@ -1025,7 +1027,7 @@ def mash_offsets(moduli, n=N_TARGET):
     return np.concatenate([[0.0], np.cumsum(moduli - n)]) / (n * F_REF) * 1e12
 
 
-def step_figures(series, start, step_ps, window=MASH_PERIOD, band=0.2):
+def step_figures(series, start, step_ps, name="the step response", window=MASH_PERIOD, band=0.2):
     """Peak error and settling time of a step response, from per-cycle offsets in ps.
 
     The offsets are averaged over sliding windows from the step's edge (start) on, which takes out the
@@ -1035,15 +1037,15 @@ def step_figures(series, start, step_ps, window=MASH_PERIOD, band=0.2):
     """
     series = np.asarray(series, float)
     if series.ndim != 1 or series.size < start + 5 * window or step_ps == 0:
-        raise BenchError(f"need {start + 5 * window} cycles and a step to measure a step response")
+        raise BenchError(f"{name}: need {start + 5 * window} cycles and a step")
     after = series[start:]
     if np.count_nonzero(np.isnan(after)) > 2:
-        raise BenchError("more than two cycles of the step response have no divider edge")
+        raise BenchError(f"{name}: more than two cycles have no divider edge")
     settled = np.nanmean(after[-4 * window:])
     means = np.array([np.nanmean(after[k:k + window]) for k in range(after.size - window + 1)]) - settled
     outside = np.nonzero(np.abs(means) > band * abs(step_ps))[0]
     if outside.size and outside[-1] >= means.size - window:
-        raise BenchError("the step response does not settle within the run")
+        raise BenchError(f"{name}: does not settle within the run")
     first = outside[-1] + 1 if outside.size else 0
     return float(np.max(np.abs(means))), (first + (window - 1) / 2) * T_REF * 1e9
 
@@ -1395,9 +1397,16 @@ def main():
     # the model on the settling run's step, windows and alignment
     model_cycles = lead + after
     values = run_step_case(folder, params, preset, "model_settling", STEP_PS, model_cycles, model_advance)
-    model_series = printed_offsets(values, model_cycles)
-    model_peak, model_settle = step_figures(model_series, lead, STEP_PS)
-    run_peak, run_settle = step_figures(run_series, 0, STEP_PS)
+    model_series = printed_series(values, "offset_ps", model_cycles)
+    # The register block drops a channel outside its range, and the model then runs at its reset channel.
+    model_frequency = np.nanmean(printed_series(values, "frequency_mhz", model_cycles)[-4 * MASH_PERIOD:]) * 1e6
+    print(f"model_frequency_error_mhz = {(model_frequency - N_TARGET * F_REF) / 1e6:.3f}")
+    if not abs(model_frequency - N_TARGET * F_REF) <= MODEL_FREQUENCY_LIMIT:
+        failures.append(f"the model's settling case ends {(model_frequency - N_TARGET * F_REF) / 1e6:+.3f} MHz from "
+                        "the channel, so it did not run at the bench's channel")
+        raise BenchError("; ".join(failures))
+    model_peak, model_settle = step_figures(model_series, lead, STEP_PS, "the model's step response")
+    run_peak, run_settle = step_figures(run_series, 0, STEP_PS, "the settling run's step response")
     print(f"settling_peak_ps = {run_peak:.1f}")
     print(f"model_peak_ps = {model_peak:.1f}")
     print(f"settling_time_ns = {run_settle:.0f}")

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from benches.loop import (F_REF, N_TARGET, T_REF, BenchError, cycle_series, decline, divider_stage, judged_means,
-                          lost_cycles, mash_offsets, nearest_edges, oscillator_cycles, preset_slope, printed_offsets,
+                          lost_cycles, mash_offsets, nearest_edges, oscillator_cycles, preset_slope, printed_series,
                           program_moduli, step_figures, tail_check, worst_part)
 from model import loop_response
 
@@ -216,14 +216,15 @@ def test_step_figures_refuse_a_run_that_has_not_settled():
         step_figures(holes, 0, 100.0)
 
 
-def test_printed_offsets():
-    values = {"offset_ps_0": "12.5", "offset_ps_1": "none", "offset_ps_2": "-3.0"}
-    series = printed_offsets(values, 3)
+def test_printed_series():
+    values = {"offset_ps_0": "12.5", "offset_ps_1": "none", "offset_ps_2": "-3.0", "frequency_mhz_0": "3703.1"}
+    series = printed_series(values, "offset_ps", 3)
     assert series[0] == 12.5 and np.isnan(series[1]) and series[2] == -3.0
+    assert printed_series(values, "frequency_mhz", 1)[0] == 3703.1
     with pytest.raises(BenchError):
-        printed_offsets(values, 4)
+        printed_series(values, "offset_ps", 4)
     with pytest.raises(BenchError):
-        printed_offsets({**values, "offset_ps_2": "1.0e"}, 3)
+        printed_series({**values, "offset_ps_2": "1.0e"}, "offset_ps", 3)
 
 
 def test_worst_part_in_either_order():
