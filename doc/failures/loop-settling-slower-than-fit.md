@@ -21,13 +21,18 @@ the preset, gain word 1022, TDC gain 0.971 and offset -7.9 ps from the typical p
 near 0.7 of that loop gain and still leaves 4.6 ps rms, so a gain error alone does not explain it. The
 real-number model has a sigma-delta TDC of its own and still agrees with the linear loop, so we look for
 the difference in what the settling run has as transistors (reference buffer, TDC, tuning DAC) or in its
-oscillator table. Two causes are open and neither is checked yet. The TDC figures in that run were
-typical values, not the corner's own measurement, and the TDC bench and the model bench's TDC deck
-disagree on the offset (+3.2 against -8.7 ps at tt), so one of them drives the detector unlike the loop.
-The behavioural oscillator's table bends at the preset (116.7 kHz/LSB below it, 87.9 above), because its
-middle point comes from the release run at another time step, and the loop works across the bend.
+oscillator table. The table bends at the preset (116.7 kHz/LSB below it, 87.9 above), because its middle
+point comes from the release run at another time step, and the loop works across the bend. That is not
+the cause. The same settling deck with a straight table through the middle point at the secant gain
+(100.95 kHz/LSB, loop gain 0.971), in a separate run with the reference moved by 248 ps to keep the alignment,
+gave judged means of -10.41, -9.81, -9.48 and -8.82 ps against the loop's -1.40, -0.04, +1.18 and
++2.25 ps (11.1 ps apart), and a rise of 1.5 against 3.7 ps. Its early means follow the loop within a few
+ps (66.4 against 58.5, 12.1 against 9.9, -6.2 against -5.2 ps), and only the tail stays near -10 ps while
+the loop heads for +8 ps. The likely cause left is the TDC in the loop. Its gain and offset in that run were the
+typical file's, and the TDC bench and the model bench's TDC deck disagree on the offset (+3.2 against
+-8.7 ps at tt), so one of them drives the detector unlike the loop.
 
-The loop bench has since changed in both respects: the settling deck's table is the block runs' fitted
-tank with no point from the release run, and the TDC's gain and offset are the corner's own. The run has
-not been repeated with them. Nothing is fixed yet. The bench fails on this check, and lock_typical, lock_corners and
-model_agreement have no value until the run and the fit agree.
+The loop bench has since changed: the settling deck's table is the block runs' fitted tank with no
+point from the release run, and the TDC's gain and offset are the corner's own. The run has not been
+repeated with them. Nothing is fixed yet. The bench fails on this check, and lock_typical,
+lock_corners and model_agreement have no value until the run and the fit agree.
