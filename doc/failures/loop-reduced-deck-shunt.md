@@ -12,3 +12,10 @@ vref by 2.5, so it sat 24 mV high. This is also why a helper held at 1.526 V on 
 
 Fix: the shunt is 10 Gohm. The same operating point then gives vref 0.59997 V and vreg 1.4998 V, within
 0.3 mV of the whole IP without a shunt (hand runs of the bench's own deck at tt).
+
+With the weaker shunt the reduced deck's operating point at tt failed from nothing after 7 minutes in
+the first loop bench run with it (`signoff sim signoff/scarlo.toml loop --corner tt`, commit cd80607).
+It converged in about a minute from the values of a run with a helper holding vreg at 1.5 V, where the
+helper carried 0.15 mA, and the bench now always starts that deck from them. In the same run the whole
+IP's operating point, solved from the reduced deck's values with nothing on vreg, gave vreg 1.4996 V
+against 1.4998 V from the reduced deck, and the transistor runs held 1.5029 V on average before the step.
