@@ -22,12 +22,12 @@ from benches.waves import crossings, read_table  # noqa: E402
 from model.loop_response import offset_response, settled_loop_gain, step_response as designed_step  # noqa: E402
 from model.run_model import ModelError, read_parameters  # noqa: E402
 
-# At 28 + 3/8 the MASH 1-1 repeats every 16 cycles from its restart, dither included, so every 16-cycle
-# window of the lock figure holds one whole period of its phase pattern. It is also the only such
-# channel at N_int = 28 that programs all of 27 to 30: 28 and 29 from the start, 27 and 30 in the
-# eleventh and twelfth periods after the release, so p2 toggles and p1p0 takes every value. The
-# advanced run goes on to the thirteenth divider edge to count them.
-N_TARGET = 28.375
+# At 28 + 7/8 the MASH 1-1 repeats every 16 cycles from its restart, dither included, so every 16-cycle
+# window of the lock figure holds one whole period of its phase pattern. From the restart's accumulator
+# of one half it programs 28, 29 and 30 only, never 27, so p2 stays high. Every channel at N_int = 28
+# that gives 27 from that start lies below 28.5, out of the oscillator's reach at fast (3.559 GHz at
+# band 0, code 0), and the bench fails on the missing modulus until the start state can be chosen.
+N_TARGET = 28.875
 COUNTED_MODULI = (27, 28, 29, 30)
 F_REF = 125e6
 T_REF = 1 / F_REF
@@ -45,7 +45,6 @@ MASH_PERIOD = 16           # cycles over which the divider's offsets are average
 SETTLE_AFTER_STEP = 2.0e-6
 TRANSISTOR_CYCLES = 10.5   # after the divider's release
 TRANSISTOR_STEP_CYCLES = 3.5
-COUNT_CYCLES = 13.25       # the advanced run's length
 # limits on the start, checked over the periods before the step
 START_VREG_LIMIT = 5e-3
 START_OFFSET_LIMIT = 50e-12
@@ -1119,6 +1118,12 @@ def step_response(path, vdd, released, step_at, end):
             "start_frequency": float(start_frequency), "start_vreg": vreg}
 
 
+def counted_failures(counted):
+    """What the counted periods miss of the moduli that the count must cover."""
+    missing = sorted(set(COUNTED_MODULI) - set(counted))
+    return ["the counted periods hold no modulus " + ", ".join(map(str, missing))] if missing else []
+
+
 def start_check(response, name, moduli, vreg_own):
     """Prints a run's start before the step and returns what breaks the limits on it.
 
@@ -1277,7 +1282,6 @@ def main():
     stop = released + SETTLE_AFTER_STEP
     jump = released + TRANSISTOR_STEP_CYCLES * T_REF
     short = released + TRANSISTOR_CYCLES * T_REF
-    counted_stop = released + COUNT_CYCLES * T_REF
     saves = ["v(ref_clk)", "v(div_clk)", "v(xtop.oscillator_p)-v(xtop.oscillator_n)"] + [f"v({pin})" for pin in P_PINS] + \
         ["i(vsupply)", "i(vsupply18)", "v(xtop.vreg)"]
     print(f"parallel_runs = {PARALLEL_RUNS}")
@@ -1289,14 +1293,14 @@ def main():
                                   transistor_deck(setting, length, jump, saves, vdd, f"transistor_{name}.txt",
                                                   sign * TRANSISTOR_STEP_PS, align_at, advance * 1e12),
                                   ".include initial.spice\n")
-                for sign, name, length in ((+1, "advanced", counted_stop), (-1, "retarded", short))}
+                for sign, name, length in ((+1, "advanced", short), (-1, "retarded", short))}
         spent = {sign: job.result()[1] for sign, job in runs.items()}
         settling_spent = settling.result()[1]
 
     for sign, name in ((+1, "advanced"), (-1, "retarded")):
         print(f"transistor_{name}_cpu_minutes = {spent[sign] / 60:.2f}")
     print(f"settling_cpu_minutes = {settling_spent / 60:.2f}")
-    estimate = spent[-1] / short * stop / 60
+    estimate = max(spent.values()) / short * stop / 60
     print(f"whole_run_minutes = {estimate:.1f}")
 
     # transistor runs: the start, the counts, and the correction from the difference of the two responses
@@ -1320,9 +1324,7 @@ def main():
     print(f"correction_mhz = {change / 2e6:.3f}")
     print(f"predicted_mhz = {predicted / 1e6:.3f}")
     print(f"step_offset_difference_ps = {error * 1e12:.1f}")
-    missing = sorted(set(COUNTED_MODULI) - set(counted))
-    if missing:
-        failures.append("the counted periods hold no modulus " + ", ".join(map(str, missing)))
+    failures += counted_failures(counted)
 
     # the model at the same preset, the same steps and the same windows
     cycles = int(TRANSISTOR_CYCLES)

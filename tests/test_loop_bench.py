@@ -2,8 +2,8 @@ import pytest
 
 import numpy as np
 
-from benches.loop import (COUNT_CYCLES, F_REF, KNOT_CODES, N_TARGET, T_REF, TRANSISTOR_CYCLES, TRANSISTOR_STEP_CYCLES,
-                          BenchError, check_log, logic_failures, model_error, predicted_change, reset_parameters,
+from benches.loop import (F_REF, KNOT_CODES, N_TARGET, T_REF, TRANSISTOR_CYCLES, TRANSISTOR_STEP_CYCLES, BenchError,
+                          check_log, counted_failures, logic_failures, model_error, predicted_change, reset_parameters,
                           shifted_parameters, start_check, step_response)
 
 CLEAN = """Circuit: SCARLO closed loop on transistors
@@ -41,9 +41,9 @@ def test_reset_parameters_hold_the_preset():
     parameters = reset_parameters({"band": 17, "code": 482, "gain_hz_lsb": 98e3})
     assert parameters["BAND_RESET"] == 17
     assert parameters["PRESET_RESET"] == 482 << 6
-    assert parameters["N_INT_RESET"] == 28 and parameters["N_FRAC_RESET"] == 0x600000
-    # g = 1024 x (100 / 98) x (28.375 / 29.4)
-    assert parameters["GAIN_RESET"] == 1008
+    assert parameters["N_INT_RESET"] == 28 and parameters["N_FRAC_RESET"] == 0xE00000
+    # g = 1024 x (100 / 98) x (28.875 / 29.4)
+    assert parameters["GAIN_RESET"] == 1026
     # loop enable, fast-start skip and calibration bypass; polarity stays at reset
     assert parameters["CONTROL_RESET"] == 0b11001
 
@@ -106,14 +106,14 @@ def test_aligned_advance_centres_the_divider_offsets():
     assert aligned_advance(first + 50e-12, moduli) == pytest.approx(advance - 50e-12)
 
 
-# The RTL MASH at 28 + 3/8 after its restart: the first period after the first divider edge runs at the
+# The RTL MASH at 28 + 7/8 after its restart: the first period after the first divider edge runs at the
 # held integer part, then the 16-cycle pattern.
-RUN_MODULI = [28, 28, 29, 28, 29, 28, 28, 29, 28, 29, 27, 30, 27, 29, 29, 27, 30, 27, 29]
+RUN_MODULI = [28, 28, 29, 30, 28, 29, 29, 28, 30, 29, 28, 29, 29, 29, 29, 29, 29, 28, 29]
 RELEASED = 9.1e-9
 VREG = 1.524
 
 
-def transistor_run(path, mean_offset=0.0, frequency_error=0.0, vreg=VREG, miscount=None, cycles=COUNT_CYCLES):
+def transistor_run(path, mean_offset=0.0, frequency_error=0.0, vreg=VREG, miscount=None, cycles=TRANSISTOR_CYCLES):
     """A wrdata table like a transistor run's: clocks, oscillator, p3 to p0, supply currents and vreg.
 
     The oscillator runs frequency_error off the channel, the divider edges follow its cycles by the
@@ -157,11 +157,10 @@ def start_of(path):
                          RELEASED + TRANSISTOR_CYCLES * T_REF)
 
 
-def test_run_started_in_lock_counts_every_modulus_and_passes(tmp_path):
+def test_run_started_in_lock_counts_its_moduli_and_passes(tmp_path):
     response = start_of(transistor_run(tmp_path / "run.txt"))
     assert response["errors"] == 0
-    assert response["counted"] == {27, 28, 29, 30}
-    # the correction's window is the same six periods in the longer run
+    assert response["counted"] == {28, 29, 30}
     assert response["frequencies"].size == 6 and response["offsets"].size == 6
     assert response["start_frequency"] == pytest.approx(N_TARGET * F_REF, abs=20e3)
     assert response["start_vreg"] == pytest.approx(VREG)
@@ -204,8 +203,15 @@ def test_a_run_without_the_vreg_column_fails(tmp_path):
         start_of(path)
 
 
-def test_the_short_run_counts_no_27_or_30(tmp_path):
-    response = start_of(transistor_run(tmp_path / "run.txt", cycles=TRANSISTOR_CYCLES))
+def test_the_correction_keeps_six_periods_in_a_longer_run(tmp_path):
+    response = start_of(transistor_run(tmp_path / "run.txt", cycles=TRANSISTOR_CYCLES + 2.75))
     assert response["errors"] == 0
-    assert response["counted"] == {28, 29}
     assert response["frequencies"].size == 6
+
+
+def test_a_missing_modulus_fails_in_either_order():
+    assert counted_failures([27, 28, 29, 30]) == []
+    assert counted_failures([30, 29, 28, 27, 26]) == []
+    assert "27" in counted_failures([28, 29, 30])[0]
+    assert "27, 30" in counted_failures([29, 28])[0]
+    assert counted_failures([]) != []
