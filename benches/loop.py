@@ -193,6 +193,9 @@ HELPER = "vhelp help_source 0 {volts}\nrhelp help_source {vreg} 1"
 # and a shunt on every node converges it. At 100 Mohm the shunt loaded the bandgap's filter and lifted
 # vref by 9 mV and vreg by 24 mV at tt; at 10 Gohm vreg is within 0.3 mV of the unshunted whole IP.
 SHUNT = ".option rshunt=1e10"
+# The fast corner's reduced deck did not converge with the weaker shunt alone, even with a helper on
+# vreg, so its guesses come from an operating point with the stronger one.
+GUESS_SHUNT = ".option rshunt=1e8"
 
 # reduced deck for the preset: regulator, bias, oscillator with bank and tuning DAC, and the
 # oscillator's loads (held divider and output buffer)
@@ -357,22 +360,28 @@ def nodesets_from(folder, name, deck, nodesets=None, helper=None):
 def own_operating_point(folder, name, deck, vreg_node, nodesets=None):
     """The operating point with nothing holding vreg, so the regulator sits at its own output.
 
-    Without guesses it starts from the values of a run with a helper holding vreg at 1.5 V: from
-    nothing the reduced deck's operating point failed at tt after 7 minutes. Where it fails from given
-    guesses and from nothing, the helper's values are tried last.
+    Without guesses the reduced deck starts from its operating point with the stronger shunt, or failing
+    that with a helper holding vreg at 1.5 V as well: from nothing it failed at tt after 7 minutes, and
+    at fast even with the helper. Where a deck fails from given guesses and from nothing, the helper's
+    values are tried last.
     """
-    helped = f"{name}_guesses.spice"
+    guessed = f"{name}_guesses.spice"
     if nodesets is None:
-        guesses, _ = nodesets_from(folder, f"{name}_helped", deck, helper=(vreg_node, 1.5))
-        (folder / helped).write_text(guesses)
-        return nodesets_from(folder, name, deck, helped)
+        rough = deck.replace(SHUNT, GUESS_SHUNT)
+        try:
+            guesses, _ = nodesets_from(folder, f"{name}_rough", rough)
+        except BenchError as failure:
+            print(f"{name}_rough: {failure}; solved again with a helper on vreg")
+            guesses, _ = nodesets_from(folder, f"{name}_helped", rough, helper=(vreg_node, 1.5))
+        (folder / guessed).write_text(guesses)
+        return nodesets_from(folder, name, deck, guessed)
     try:
         return nodesets_from(folder, name, deck, nodesets)
     except BenchError as failure:
         print(f"{name}: {failure}; solved again from the values with a helper on vreg")
     guesses, _ = nodesets_from(folder, f"{name}_helped", deck, nodesets, helper=(vreg_node, 1.5))
-    (folder / helped).write_text(guesses)
-    return nodesets_from(folder, name, deck, helped)
+    (folder / guessed).write_text(guesses)
+    return nodesets_from(folder, name, deck, guessed)
 
 
 TOP_PORTS = set("vdd18 vdd vss ref_in out_p out_n div_hold pfd_rst bias_rst ref_clk div_clk vreg_ok".split() +
