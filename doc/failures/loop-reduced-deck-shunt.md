@@ -19,3 +19,9 @@ It converged in about a minute from the values of a run with a helper holding vr
 helper carried 0.15 mA, and the bench now always starts that deck from them. In the same run the whole
 IP's operating point, solved from the reduced deck's values with nothing on vreg, gave vreg 1.4996 V
 against 1.4998 V from the reduced deck, and the transistor runs held 1.5029 V on average before the step.
+
+At fast (band 0, code 539) the reduced deck's operating point with the 10 Gohm shunt failed even with
+the helper on vreg, after 7 minutes (`signoff sim signoff/scarlo.toml loop --corner fast`, commit
+102bf19). The bench now takes its guesses from the operating point with the 100 Mohm shunt and then
+solves the deck with the weaker one from them. In a hand run of those two steps at fast this took 49 s
+and gave vreg 1.4984 V and vref 0.5996 V.
