@@ -33,7 +33,7 @@ F_REF = 125e6
 T_REF = 1 / F_REF
 K_NOMINAL = 100e3          # oscillator gain the loop gains were designed for, Hz per tuning LSB
 N_NOMINAL = 29.4
-# The MASH's own phase swings by up to about 250 ps at this channel, so a larger step would take the TDC
+# The MASH's own phase swings by up to about 210 ps at this channel, so a larger step would take the TDC
 # past its 350 ps full scale, where the loop is no longer the linear one it is held against.
 STEP_PS = 100.0
 # The logic's reset synchroniser takes a rising and then a falling reference edge after rst_n, and the
