@@ -22,18 +22,18 @@ from benches.waves import crossings, read_table  # noqa: E402
 from model.loop_response import offset_response, settled_loop_gain, step_response as designed_step  # noqa: E402
 from model.run_model import ModelError, read_parameters  # noqa: E402
 
-# At 28 + 3/8 the MASH 1-1 repeats every 16 cycles from its restart, dither included, so every 16-cycle
-# window of the lock figure holds one whole period of its phase pattern. It is also the only such
-# channel at N_int = 28 that programs all of 27 to 30: 28 and 29 from the start, 27 and 30 in the
-# eleventh and twelfth periods after the release, so p2 toggles and p1p0 takes every value. The
-# advanced run goes on to the thirteenth divider edge to count them.
-N_TARGET = 28.375
+# At 28 + 7/8 the MASH 1-1 repeats every 16 cycles from its restart, dither included, so every 16-cycle
+# window of the lock figure holds one whole period of its phase pattern. From the restart's accumulator
+# of one half it programs 28, 29 and 30 only, never 27, so p2 stays high. Every channel at N_int = 28
+# that gives 27 from that start lies below 28.5, out of the oscillator's reach at fast (3.559 GHz at
+# band 0, code 0), and the bench fails on the missing modulus until the start state can be chosen.
+N_TARGET = 28.875
 COUNTED_MODULI = (27, 28, 29, 30)
 F_REF = 125e6
 T_REF = 1 / F_REF
 K_NOMINAL = 100e3          # oscillator gain the loop gains were designed for, Hz per tuning LSB
 N_NOMINAL = 29.4
-# The MASH's own phase swings by up to about 250 ps at this channel, so a larger step would take the TDC
+# The MASH's own phase swings by up to about 210 ps at this channel, so a larger step would take the TDC
 # past its 350 ps full scale, where the loop is no longer the linear one it is held against.
 STEP_PS = 100.0
 # The logic's reset synchroniser takes a rising and then a falling reference edge after rst_n, and the
@@ -45,7 +45,6 @@ MASH_PERIOD = 16           # cycles over which the divider's offsets are average
 SETTLE_AFTER_STEP = 2.0e-6
 TRANSISTOR_CYCLES = 10.5   # after the divider's release
 TRANSISTOR_STEP_CYCLES = 3.5
-COUNT_CYCLES = 13.25       # the advanced run's length
 # limits on the start, checked over the periods before the step
 START_VREG_LIMIT = 5e-3
 START_OFFSET_LIMIT = 50e-12
@@ -58,6 +57,8 @@ PARALLEL_RUNS = int(os.environ.get("SCARLO_LOOP_RUNS", "3"))
 # when an output lands more than its delay before the step's end. With a 100 ps delay the tt settling
 # run lost a behavioural divider edge; with the delay at this step it lost none, so it is kept there.
 SETTLING_STEP = 200e-12
+# The model's settling case must end this close to the channel, as a locked loop does.
+MODEL_FREQUENCY_LIMIT = 0.5e6
 # edge of the oscillator probe in the settling deck's short first run; slower edges cost fewer time points
 PROBE_EDGE = 20e-12
 
@@ -194,6 +195,9 @@ HELPER = "vhelp help_source 0 {volts}\nrhelp help_source {vreg} 1"
 # and a shunt on every node converges it. At 100 Mohm the shunt loaded the bandgap's filter and lifted
 # vref by 9 mV and vreg by 24 mV at tt; at 10 Gohm vreg is within 0.3 mV of the unshunted whole IP.
 SHUNT = ".option rshunt=1e10"
+# The fast corner's reduced deck did not converge with the weaker shunt alone, even with a helper on
+# vreg, so its guesses come from an operating point with the stronger one.
+GUESS_SHUNT = ".option rshunt=1e8"
 
 # reduced deck for the preset: regulator, bias, oscillator with bank and tuning DAC, and the
 # oscillator's loads (held divider and output buffer)
@@ -358,22 +362,28 @@ def nodesets_from(folder, name, deck, nodesets=None, helper=None):
 def own_operating_point(folder, name, deck, vreg_node, nodesets=None):
     """The operating point with nothing holding vreg, so the regulator sits at its own output.
 
-    Without guesses it starts from the values of a run with a helper holding vreg at 1.5 V: from
-    nothing the reduced deck's operating point failed at tt after 7 minutes. Where it fails from given
-    guesses and from nothing, the helper's values are tried last.
+    Without guesses the reduced deck starts from its operating point with the stronger shunt, or failing
+    that with a helper holding vreg at 1.5 V as well: from nothing it failed at tt after 7 minutes, and
+    at fast even with the helper. Where a deck fails from given guesses and from nothing, the helper's
+    values are tried last.
     """
-    helped = f"{name}_guesses.spice"
+    guessed = f"{name}_guesses.spice"
     if nodesets is None:
-        guesses, _ = nodesets_from(folder, f"{name}_helped", deck, helper=(vreg_node, 1.5))
-        (folder / helped).write_text(guesses)
-        return nodesets_from(folder, name, deck, helped)
+        rough = deck.replace(SHUNT, GUESS_SHUNT)
+        try:
+            guesses, _ = nodesets_from(folder, f"{name}_rough", rough)
+        except BenchError as failure:
+            print(f"{name}_rough: {failure}; solved again with a helper on vreg")
+            guesses, _ = nodesets_from(folder, f"{name}_helped", rough, helper=(vreg_node, 1.5))
+        (folder / guessed).write_text(guesses)
+        return nodesets_from(folder, name, deck, guessed)
     try:
         return nodesets_from(folder, name, deck, nodesets)
     except BenchError as failure:
         print(f"{name}: {failure}; solved again from the values with a helper on vreg")
     guesses, _ = nodesets_from(folder, f"{name}_helped", deck, nodesets, helper=(vreg_node, 1.5))
-    (folder / helped).write_text(guesses)
-    return nodesets_from(folder, name, deck, helped)
+    (folder / guessed).write_text(guesses)
+    return nodesets_from(folder, name, deck, guessed)
 
 
 TOP_PORTS = set("vdd18 vdd vss ref_in out_p out_n div_hold pfd_rst bias_rst ref_clk div_clk vreg_ok".split() +
@@ -1001,19 +1011,19 @@ def nearest_edges(edges, times):
     return np.where(np.abs(edges[place - 1] - times) <= np.abs(edges[place] - times), place - 1, place)
 
 
-def printed_offsets(values, cycles):
-    """Per-cycle offsets in ps that the model's step case printed, NaN where it found no divider edge."""
+def printed_series(values, prefix, cycles):
+    """Per-cycle values that the model's step case printed as PREFIX_k, NaN where it printed none."""
     series = np.full(cycles, np.nan)
     for k in range(cycles):
-        text = values.get(f"offset_ps_{k}")
+        text = values.get(f"{prefix}_{k}")
         if text is None:
-            raise BenchError(f"the model's step case printed no offset for cycle {k}")
+            raise BenchError(f"the model's step case printed no {prefix} for cycle {k}")
         if text.strip() == "none":
             continue
         try:
             series[k] = float(text)
         except ValueError:
-            raise BenchError(f"the model's step case printed {text!r} for cycle {k}") from None
+            raise BenchError(f"the model's step case printed {text!r} for {prefix} of cycle {k}") from None
     return series
 
 
@@ -1025,7 +1035,7 @@ def mash_offsets(moduli, n=N_TARGET):
     return np.concatenate([[0.0], np.cumsum(moduli - n)]) / (n * F_REF) * 1e12
 
 
-def step_figures(series, start, step_ps, window=MASH_PERIOD, band=0.2):
+def step_figures(series, start, step_ps, name="the step response", window=MASH_PERIOD, band=0.2):
     """Peak error and settling time of a step response, from per-cycle offsets in ps.
 
     The offsets are averaged over sliding windows from the step's edge (start) on, which takes out the
@@ -1035,15 +1045,15 @@ def step_figures(series, start, step_ps, window=MASH_PERIOD, band=0.2):
     """
     series = np.asarray(series, float)
     if series.ndim != 1 or series.size < start + 5 * window or step_ps == 0:
-        raise BenchError(f"need {start + 5 * window} cycles and a step to measure a step response")
+        raise BenchError(f"{name}: need {start + 5 * window} cycles and a step")
     after = series[start:]
     if np.count_nonzero(np.isnan(after)) > 2:
-        raise BenchError("more than two cycles of the step response have no divider edge")
+        raise BenchError(f"{name}: more than two cycles have no divider edge")
     settled = np.nanmean(after[-4 * window:])
     means = np.array([np.nanmean(after[k:k + window]) for k in range(after.size - window + 1)]) - settled
     outside = np.nonzero(np.abs(means) > band * abs(step_ps))[0]
     if outside.size and outside[-1] >= means.size - window:
-        raise BenchError("the step response does not settle within the run")
+        raise BenchError(f"{name}: does not settle within the run")
     first = outside[-1] + 1 if outside.size else 0
     return float(np.max(np.abs(means))), (first + (window - 1) / 2) * T_REF * 1e9
 
@@ -1117,6 +1127,12 @@ def step_response(path, vdd, released, step_at, end):
     return {"errors": errors, "counted": set((16 + programs[:-1]).tolist()), "offsets": offsets,
             "frequencies": frequencies[after], "first": float(first), "start_offsets": start_offsets,
             "start_frequency": float(start_frequency), "start_vreg": vreg}
+
+
+def counted_failures(counted):
+    """What the counted periods miss of the moduli that the count must cover."""
+    missing = sorted(set(COUNTED_MODULI) - set(counted))
+    return ["the counted periods hold no modulus " + ", ".join(map(str, missing))] if missing else []
 
 
 def start_check(response, name, moduli, vreg_own):
@@ -1277,7 +1293,6 @@ def main():
     stop = released + SETTLE_AFTER_STEP
     jump = released + TRANSISTOR_STEP_CYCLES * T_REF
     short = released + TRANSISTOR_CYCLES * T_REF
-    counted_stop = released + COUNT_CYCLES * T_REF
     saves = ["v(ref_clk)", "v(div_clk)", "v(xtop.oscillator_p)-v(xtop.oscillator_n)"] + [f"v({pin})" for pin in P_PINS] + \
         ["i(vsupply)", "i(vsupply18)", "v(xtop.vreg)"]
     print(f"parallel_runs = {PARALLEL_RUNS}")
@@ -1289,14 +1304,14 @@ def main():
                                   transistor_deck(setting, length, jump, saves, vdd, f"transistor_{name}.txt",
                                                   sign * TRANSISTOR_STEP_PS, align_at, advance * 1e12),
                                   ".include initial.spice\n")
-                for sign, name, length in ((+1, "advanced", counted_stop), (-1, "retarded", short))}
+                for sign, name, length in ((+1, "advanced", short), (-1, "retarded", short))}
         spent = {sign: job.result()[1] for sign, job in runs.items()}
         settling_spent = settling.result()[1]
 
     for sign, name in ((+1, "advanced"), (-1, "retarded")):
         print(f"transistor_{name}_cpu_minutes = {spent[sign] / 60:.2f}")
     print(f"settling_cpu_minutes = {settling_spent / 60:.2f}")
-    estimate = spent[-1] / short * stop / 60
+    estimate = max(spent.values()) / short * stop / 60
     print(f"whole_run_minutes = {estimate:.1f}")
 
     # transistor runs: the start, the counts, and the correction from the difference of the two responses
@@ -1320,9 +1335,7 @@ def main():
     print(f"correction_mhz = {change / 2e6:.3f}")
     print(f"predicted_mhz = {predicted / 1e6:.3f}")
     print(f"step_offset_difference_ps = {error * 1e12:.1f}")
-    missing = sorted(set(COUNTED_MODULI) - set(counted))
-    if missing:
-        failures.append("the counted periods hold no modulus " + ", ".join(map(str, missing)))
+    failures += counted_failures(counted)
 
     # the model at the same preset, the same steps and the same windows
     cycles = int(TRANSISTOR_CYCLES)
@@ -1395,9 +1408,16 @@ def main():
     # the model on the settling run's step, windows and alignment
     model_cycles = lead + after
     values = run_step_case(folder, params, preset, "model_settling", STEP_PS, model_cycles, model_advance)
-    model_series = printed_offsets(values, model_cycles)
-    model_peak, model_settle = step_figures(model_series, lead, STEP_PS)
-    run_peak, run_settle = step_figures(run_series, 0, STEP_PS)
+    model_series = printed_series(values, "offset_ps", model_cycles)
+    # The register block drops a channel outside its range, and the model then runs at its reset channel.
+    model_frequency = np.nanmean(printed_series(values, "frequency_mhz", model_cycles)[-4 * MASH_PERIOD:]) * 1e6
+    print(f"model_frequency_error_mhz = {(model_frequency - N_TARGET * F_REF) / 1e6:.3f}")
+    if not abs(model_frequency - N_TARGET * F_REF) <= MODEL_FREQUENCY_LIMIT:
+        failures.append(f"the model's settling case ends {(model_frequency - N_TARGET * F_REF) / 1e6:+.3f} MHz from "
+                        "the channel, so it did not run at the bench's channel")
+        raise BenchError("; ".join(failures))
+    model_peak, model_settle = step_figures(model_series, lead, STEP_PS, "the model's step response")
+    run_peak, run_settle = step_figures(run_series, 0, STEP_PS, "the settling run's step response")
     print(f"settling_peak_ps = {run_peak:.1f}")
     print(f"model_peak_ps = {model_peak:.1f}")
     print(f"settling_time_ns = {run_settle:.0f}")
