@@ -330,11 +330,11 @@ def operating_values(folder, name):
     return values
 
 
-def nodesets_from(folder, name, deck, nodesets=None, helper=None):
+def nodesets_from(folder, name, deck, nodesets=None, helper=None, retry=True):
     """A deck's operating point: its node voltages as nodeset lines, and as a dict.
 
     nodesets names a file of guesses to start from; if the operating point fails from them it is
-    solved again from nothing. helper, a (node, volts) pair, holds that node through 1 ohm and is only
+    solved again from nothing, unless retry is off. helper, a (node, volts) pair, holds that node through 1 ohm and is only
     used to get guesses: a helper away from the regulator's own output saturates the regulator's
     amplifier, and from such values the oscillator at tt ran 21 MHz low for tens of nanoseconds.
     """
@@ -347,7 +347,7 @@ def nodesets_from(folder, name, deck, nodesets=None, helper=None):
     include = f".include {nodesets}\n" if nodesets else None
     if include:
         plain = plain.replace("\n.end\n", f"\n{include}.end\n")
-    run_ngspice(folder, name, plain, include)
+    run_ngspice(folder, name, plain, include if retry else None)
     values = operating_values(folder, name)
     if helper:
         for line in (folder / "operating_point.txt").read_text().splitlines():
@@ -360,26 +360,23 @@ def nodesets_from(folder, name, deck, nodesets=None, helper=None):
 def own_operating_point(folder, name, deck, vreg_node, nodesets=None):
     """The operating point with nothing holding vreg, so the regulator sits at its own output.
 
-    Without guesses the reduced deck starts from its operating point with the stronger shunt, or failing
-    that with a helper holding vreg at 1.5 V as well: from nothing it failed at tt after 7 minutes, and
-    at fast even with the helper. Where a deck fails from given guesses and from nothing, the helper's
-    values are tried last.
+    Given guesses are tried first, without falling back on nothing. Otherwise the deck starts from its
+    operating point with the stronger shunt, or failing that with a helper holding vreg at 1.5 V as
+    well. From nothing the reduced deck failed at tt after 7 minutes and at fast even with the helper,
+    and the whole IP failed at fast from the reduced deck's values.
     """
-    guessed = f"{name}_guesses.spice"
-    if nodesets is None:
-        rough = deck.replace(SHUNT, GUESS_SHUNT)
+    if nodesets:
         try:
-            guesses, _ = nodesets_from(folder, f"{name}_rough", rough)
+            return nodesets_from(folder, name, deck, nodesets, retry=False)
         except BenchError as failure:
-            print(f"{name}_rough: {failure}; solved again with a helper on vreg")
-            guesses, _ = nodesets_from(folder, f"{name}_helped", rough, helper=(vreg_node, 1.5))
-        (folder / guessed).write_text(guesses)
-        return nodesets_from(folder, name, deck, guessed)
+            print(f"{name}: {failure}; solved again from its operating point with the stronger shunt")
+    rough = deck.replace(SHUNT, GUESS_SHUNT) if SHUNT in deck else deck.replace("\n.end\n", f"\n{GUESS_SHUNT}\n.end\n")
     try:
-        return nodesets_from(folder, name, deck, nodesets)
+        guesses, _ = nodesets_from(folder, f"{name}_rough", rough, nodesets)
     except BenchError as failure:
-        print(f"{name}: {failure}; solved again from the values with a helper on vreg")
-    guesses, _ = nodesets_from(folder, f"{name}_helped", deck, nodesets, helper=(vreg_node, 1.5))
+        print(f"{name}_rough: {failure}; solved again with a helper on vreg")
+        guesses, _ = nodesets_from(folder, f"{name}_helped", rough, nodesets, helper=(vreg_node, 1.5))
+    guessed = f"{name}_guesses.spice"
     (folder / guessed).write_text(guesses)
     return nodesets_from(folder, name, deck, guessed)
 
