@@ -275,6 +275,201 @@ and the MASH, a Monte Carlo of the tuning ladder and nine planted bugs run again
      - logic bench case channel_write and the reset test (apply-only write keeps the loop closed), planted
        case logic-apply-writes-control; tb/mash_test.sv checks the 0.5 LSB mean input at every fraction
 
+Cases from the review of the calibrated loop
+--------------------------------------------
+
+The calibrated loop (logic, model and lock at three corners) was read as a whole, with the Icarus logic
+bench, scratch patches of the RTL, about 70 runs of the model's scenario runner and short ngspice runs of
+the oscillator, settling and output-buffer decks. A further pass over the fixes added R6.14 to R6.18, and a
+trial run of the stock OpenROAD flow added R6.19. Rows marked open are listed in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R6.1
+     - A chirp's span was never range-checked: channel 29.9 with step 859 and length 6250 was accepted,
+       searched at N = 30.06 with N_int = 30, and the MASH's +2 asked the chain for modulus 32, which
+       programs 0.
+     - serious
+     - The register block drops a CHIRP_STEP, CHIRP_LENGTH or CHIRP_MODE write, and a channel apply, that
+       would leave a programmed shape with channel plus step times length outside 28.8 to 29.92 (both ends,
+       both signs), and sets the refused bit (STATUS[12]).
+     - logic bench cases chirp_refused_29_9 and chirp_apply_refused (no chirp start, no lock lost, modulus
+       within 27 to 31); planted case logic-chirp-span-upper-only, caught by the reset test
+   * - R6.2
+     - The acquisition and trim waits restarted on a single code of 0 or 7, which a settled loop gives
+       now and then; at N = 29.24 the model locked in 39.65 us, and lone codes closer than 562 cycles could
+       set a false cal_fail.
+     - serious
+     - The waits restart only on the fourth saturated code in a row and on every later one of that run.
+     - logic bench case lone_saturated_codes; planted case logic-settle-restart-on-lone-code; model bench
+       lock over the grid of N (worst 33.5 us at tt)
+   * - R6.3
+     - The bandwidth and peaking rows were a budget: a trim 10% wrong left them unchanged.
+     - serious
+     - For each channel of the grid (28.8, 29.023, 29.24, 29.4, 29.5, 29.84, 29.92) and three seeds, the
+       loop gain is the model's own gain word after trim times the oscillator's slope measured 20 codes
+       either side of the operating code, times 29.4/N and the TDC gain. The fitted table's slope was
+       checked against the measured one and is not within 2% (x0.949 to x1.035 at tt), so the measured
+       slopes are used. The +-15% window is printed as a check only.
+     - model bench rows bandwidth_low, bandwidth_high and peaking with their worst channel; the planted
+       fault tdc_dac_units_at_half_current moves bandwidth_high to 2.23 MHz at tt
+   * - R6.4
+     - The trim's N/29.4 factor was covered by nothing: without it every logic bench case passed.
+     - serious
+     - The logic bench checks every cold start's trim within 1% of the model's own oscillator curve between
+       the two trim points, and TRIMMED_GAIN bit for bit against the sequencer's arithmetic.
+     - logic bench (trim errors -0.38% to +0.29%); planted case logic-trim-without-n-factor, caught by
+       channel_write_in_chirp (at N = 29.4 the factor is exactly 1)
+   * - R6.5
+     - Lock time and jitter were taken at N = 28.8 and 29.92 only, where neither is worst.
+     - serious
+     - The same grid and seeds as R6.3; seeds 2 and 3 also move every band by a third and two thirds of a
+       search count. Each row prints its worst channel.
+     - model bench rows lock_time and jitter (worst at N = 28.8 and 29.5 at tt)
+   * - R6.6
+     - model_error_pct compared a model with the typical corner's TDC and divider against every corner's
+       transistors, over six cycles only.
+     - serious
+     - The loop bench runs the model bench's block measurements (measure_corner) at its own corner and
+       takes that parameter file. model_error_pct is the worst of the correction against the transistor
+       runs and the peak and 20% settling time against the settling run, each printed by name.
+     - model_agreement (open: the peak misses by 21% at tt)
+   * - R6.7
+     - The settling run ended before the loop settled, and the lock figure took the largest of the last
+       four means with no trend check.
+     - serious
+     - The judged means are printed beside the fitted linear loop's over the same windows, with its decay,
+       and the lock figure is withheld when they differ by more than 2 ps plus the MASH pattern's spread or
+       decay more slowly.
+     - lock_typical, lock_corners (open: the run's tail sits about 10 ps from the loop's at tt,
+       doc/failures/loop-settling-slower-than-fit.md)
+   * - R6.8
+     - "Started in lock" was asserted, not measured, with the helper holding vreg at 1.5 V.
+     - serious
+     - The whole IP's operating point is solved at the regulator's own output (a solution with a helper on
+       vreg may serve only as its guesses) and checked within 5 mV of the reduced deck's. Before the step each run prints vreg, the divider's mean offset over the MASH
+       pattern and the oscillator's mean frequency error; beyond 5 mV, 50 ps or 0.5 MHz the count and sign
+       figures are withheld.
+     - lock_typical_count, lock_typical_sign, lock_corners_count, lock_corners_sign
+   * - R6.9
+     - The count proof exercised moduli 29 and 30 only.
+     - serious
+     - The runs lock at N = 28.875, and the MASH's first accumulator restarts at 7/16 (a reset parameter of
+       the logic), so the ten counted periods hold 27, 28, 29 and 30. The bench prints the set and withholds
+       count_errors if one is missing.
+     - lock_*_count with counted_moduli printed
+   * - R6.10
+     - The unregulated 1.2 V supply tunes the oscillator at about -64 MHz/V through the varactor biases
+       and the DAC's span.
+     - serious
+     - A quiet tuning reference (tune_reference, vtref of about 1.05 V from vreg) for the DAC ladder and
+       the varactor biases, with pushing from vdd of 2 MHz/V or less.
+     - open: built with the drawn bank; the vco bench's pushing figures and the supply-spur bench's vdd case
+   * - R6.11
+     - Thin-oxide devices across the 1.5 V rail: the CML hold switches, cmos_to_cml and cml_to_cmos, and
+       vreg's start-up overshoot to 1.66 V at fast.
+     - serious
+     - The CML cells' hold switches are npn13G2 devices (a thick-oxide switch needed ten times the width),
+       cmos_to_cml has a thick-oxide input pair and a cascoded reference mirror. The divider, vco and
+       start-up benches print the largest voltage across any sg13_lv device and name it, and the vco bench
+       prints the core HBTs' peak Vce and Vcb beside BVCEO and BVCBO (1.251 V and 1.202 V at fast, 0.149 V
+       under BVCEO's minimum).
+     - open where still above 1.32 V: div23_cmos's PMOS stack node (1.68 V at tt), the bank's unit 3 and
+       switches at fast (1.351 V, removed by R6.10's reference), and the follower sinks with vreg at its
+       start-up peak (doc/failures/div23cmos-stack-node-stress.md, vco-bank-thin-oxide-fast.md,
+       vreg-start-overshoot-fast.md)
+   * - R6.12
+     - The coil had no temperature coefficient, so 125 C ran the tank at its 27 C loss.
+     - serious
+     - tc1 = 0.0035/K on the coil's loss resistors, Q = 10 at 27 C. The divider bench now converges at slow.
+     - vco bench at slow (3.244 to 3.791 GHz, overlap 61.1 MHz); divider bench at slow runs with no count
+       error, but its first periods after a hold are +1.15 and +2.62 cycles (open,
+       doc/failures/divider-slow-first-period.md)
+   * - R6.13
+     - CI spent 87 minutes of its 120 on 8 cores, the loop bench 101 to 129 CPU minutes a corner.
+     - serious
+     - The divider is released on the second reference edge, 9.1 ns into the run (the reference rises at
+       1 ns, rst_n at 0.5 ns, and both reset synchronisers' second flop clocks on the falling edge); the
+       preset comes from the model bench's block runs, which the loop bench runs once.
+     - every bench's CPU minutes and the CI wall time (ci_cpu_budget in signoff/pending)
+   * - R6.14
+     - A reference copied from the 0.6 V vref cannot bias the upper varactor units.
+     - serious
+     - vtref of about 1.05 V, run from vreg.
+     - open: built with the drawn bank
+   * - R6.15
+     - Moduli 28 to 31 never change p3 or p2, so the CMOS cells' program latch was not exercised at
+       N_int = 29.
+     - serious
+     - N_int = 28 with 27 to 30 counted (R6.9).
+     - lock_*_count with counted_moduli printed
+   * - R6.16
+     - A single transistor run cannot show the sign, because the MASH's share of a period's frequency
+       exceeds a step's correction.
+     - serious
+     - The advanced and retarded pair is kept, and each run is shorter before the release instead.
+     - lock_*_sign
+   * - R6.17
+     - A settling run long enough for a 2 ps residual would take about 490 cycles.
+     - serious
+     - About 250 cycles are kept after a 100 ps step on the transistor runs' edge, held against the linear
+       loop's tail (R6.7). The step stays at 100 ps because the MASH swing at 28.875 (about 210 ps) plus a
+       larger step would pass the TDC's 350 ps full scale.
+     - lock_typical, lock_corners
+   * - R6.18
+     - vtref has no fast start and nothing waits for it, so the first search count can run 20 MHz high.
+     - serious
+     - tune_reference's filter shorted by bias_rst, and band search started only once vtref is within 0.5%.
+     - open: built with the drawn bank; start-up bench
+   * - R6.19
+     - The logic is 22,048 cells and 1,729 flip-flops on a free-running clock, 23.8 to 60.5 mW, with
+       negative setup slack at slow and 48 minutes of detailed routing.
+     - serious
+     - Clock gating, sequential calibration arithmetic and narrow datapaths, to the plan's targets.
+     - open: flow and power benches (logic_setup_slack, logic_hold_slack, logic_violations, power)
+
+Minor findings of the same review, and where each stands:
+
+- The output buffer gives 289 to 298 mV at fast from the oscillator's real drive. Open, with the spur
+  benches' output buffer work; its own bench gives 302 mV at fast with the ideal drive.
+- The preset's oscillator runs used a 5 ps step against the transistor runs' 5.35 ps. The preset now
+  comes from the model bench's block runs, shifted by what the release run with the divider running shows.
+- The bench set POLARITY from the measured gain. It stays at its reset value, and a measured gain of the
+  wrong sign fails the bench.
+- The behavioural divider's read point and latency were not fitted. Its latency is set from the corner's
+  divider where the output stage allows, and the bench prints that the read point (cycle 12) is not fitted.
+- Lost oscillator events in the settling run were not counted. Every divider period is now held against
+  the fitted table integrated over v(vtune).
+- frac_spur summed five bins of a linear MASH. Lines now come from the real-number model's output phase,
+  found against the local floor and their shoulders.
+- The planted logic slip was caught through an early lock. The case saturated_in_calibration now fails on
+  loss of lock during calibration itself.
+- The logic bench lacked cases for a fraction above 29.92 with N_int = 29, a failed search inside the
+  range, a triangle, a downward chirp and a channel write during a chirp. Added: refused_29_95,
+  failed_search_hole, chirp_triangle, chirp_down, channel_write_in_chirp.
+- The noise integral's log grid read up to 16% low. It now integrates on the spectrum's own bins, within
+  2% of a direct sum (tests/test_model_bench.py).
+- vreg_start_s and osc_start_s are typed at every corner. Still typed, and the model bench says so.
+- Junction perimeters far from the kit's formula in the TDC, PFD and reference buffer, and none on the
+  CML cells' thick-oxide drivers. 42 devices now follow the formula.
+- MIM devices above rule MIM.g in the regulator and bias cell. Split into units.
+- Three false sizing reasons (output buffer load, bias ladder, integrator nulling resistor). Corrected.
+- Benches that no row reads never run in CI. Still so; their figures in the datasheet name their runs.
+- The regulator's phase margin is shown at one load only. Open.
+- The crossings row predates the divider's latest change. Open in signoff/pending.
+- The model bench's TDC deck read -8.7 ps where the TDC bench read +3.2 ps. Both now drive div through
+  cml_to_cmos from a copy of cell 2's mod_out, as the loop does, and read +2.6 and +3.4 ps at tt
+  (doc/failures/model-bench-tdc-driver.md).
+- The bank switches' gates and junctions hang from vdd and push the tank by 2.3 to 4.7 MHz/V. Open, with
+  R6.10.
+
 Cases found in the project's own runs
 -------------------------------------
 
