@@ -340,7 +340,8 @@ trial run of the stock OpenROAD flow added R6.19. Rows marked open are listed in
      - The loop bench runs the model bench's block measurements (measure_corner) at its own corner and
        takes that parameter file. model_error_pct is the worst of the correction against the transistor
        runs and the peak and 20% settling time against the settling run, each printed by name.
-     - model_agreement (open: the peak misses by 21% at tt)
+     - model_agreement: 9.6 / 25.8 / 4.3% at tt / slow / fast in the local CI run on d6eb739 (open: the slow
+       settling run's peak, 126.6 against 93.9 ps)
    * - R6.7
      - The settling run ended before the loop settled, and the lock figure took the largest of the last
        four means with no trend check.
@@ -348,8 +349,8 @@ trial run of the stock OpenROAD flow added R6.19. Rows marked open are listed in
      - The judged means are printed beside the fitted linear loop's over the same windows, with its decay,
        and the lock figure is withheld when they differ by more than 2 ps plus the MASH pattern's spread or
        decay more slowly.
-     - lock_typical, lock_corners (open: the run's tail sits about 10 ps from the loop's at tt,
-       doc/failures/loop-settling-slower-than-fit.md)
+     - lock_typical, lock_corners: fast 12.43 ps with the tail 1.2 ps off; withheld at tt (3.2 ps off) and
+       slow (10.0 ps off), open (doc/failures/loop-settling-slower-than-fit.md)
    * - R6.8
      - "Started in lock" was asserted, not measured, with the helper holding vreg at 1.5 V.
      - serious
@@ -357,7 +358,8 @@ trial run of the stock OpenROAD flow added R6.19. Rows marked open are listed in
        vreg may serve only as its guesses) and checked within 5 mV of the reduced deck's. Before the step each run prints vreg, the divider's mean offset over the MASH
        pattern and the oscillator's mean frequency error; beyond 5 mV, 50 ps or 0.5 MHz the count and sign
        figures are withheld.
-     - lock_typical_count, lock_typical_sign, lock_corners_count, lock_corners_sign
+     - lock_typical_count, lock_typical_sign, lock_corners_count, lock_corners_sign: fast 0 and 1; withheld at
+       tt and slow, where the runs start 0.576 and 0.642 MHz off (open, doc/failures/loop-start-bounds.md)
    * - R6.9
      - The count proof exercised moduli 29 and 30 only.
      - serious
@@ -398,7 +400,8 @@ trial run of the stock OpenROAD flow added R6.19. Rows marked open are listed in
      - The divider is released on the second reference edge, 9.1 ns into the run (the reference rises at
        1 ns, rst_n at 0.5 ns, and both reset synchronisers' second flop clocks on the falling edge); the
        preset comes from the model bench's block runs, which the loop bench runs once.
-     - every bench's CPU minutes and the CI wall time (ci_cpu_budget in signoff/pending)
+     - every bench's CPU minutes and the CI wall time: the loop bench took 55.6 / 49.2 / 73.5 CPU minutes at
+       tt / slow / fast and the whole of .ci/run 70 minutes on 8 cores (local run on d6eb739)
    * - R6.14
      - A reference copied from the 0.6 V vref cannot bias the upper varactor units.
      - serious

@@ -32,96 +32,114 @@ buffer run from the IP's own 1.8 V to 1.5 V regulator.
 
 Every row of the specification, with its limit and where its figure comes from. "Schematic" means
 transistor netlists with estimated wire loads and no extracted layout, and "model" the real-number model
-and linear loop fitted to the schematic at the same corner. The vco, model and logic figures are from a
-local run of .ci/run on a clean clone of commit c4ef001 (vco at tt and slow; at fast from the run on
-1416ab2, as that corner timed out, see below). The model's figures equal the earlier runs' except at fast,
-where the divider with its program latch measures a latency of 67.6 ps and the worst seeded lock and the
-chirp error moved (34.74 to 31.76 us, 39.8 to 41.1 kHz). The loop rows are from hand runs of
-`signoff sim signoff/scarlo.toml loop --corner CORNER` at the three corners with the bench and circuits as
-committed, the divider's program latch included. Rows not met are listed in signoff/pending, which CI
-prints.
+and linear loop fitted to the schematic at the same corner. Every figure in the table is from one local
+run of .ci/run on a clean clone of commit d6eb739 (8 cores). Rows not met are listed in signoff/pending,
+which CI prints, with their reasons.
 
 | Row | Limit | tt / slow / fast | From | Bench | Status |
 | --- | --- | --- | --- | --- | --- |
-| Output range, low end | at most 3.60 GHz | 3.399 / 3.264 / 3.547 GHz | schematic (bank not yet drawn) | vco | met on the schematic |
-| Output range, high end | at least 3.74 GHz | 3.961 / 3.809 / 4.123 GHz | schematic | vco | met on the schematic |
-| Band overlap | at least 50 MHz | 74.4 / 60.8 / 89.2 MHz | schematic | vco | met on the schematic |
-| Power | at most 50 mW | 28.98 / 24.70 / 34.55 mW for the analog blocks; the logic's power is not yet estimated | schematic | loop (transistor run, hand) | pending: the power bench |
+| Output range, low end | at most 3.60 GHz | 3.399 / 3.244 / 3.558 GHz | schematic (bank not yet drawn) | vco | met on the schematic |
+| Output range, high end | at least 3.74 GHz | 3.961 / 3.791 / 4.129 GHz | schematic | vco | met on the schematic |
+| Band overlap | at least 50 MHz | 74.4 / 61.1 / 88.3 MHz | schematic | vco | met on the schematic |
+| Power | at most 50 mW | 29.12 / 24.26 / 34.87 mW for the analog blocks; the logic's power is not yet estimated | schematic | loop (transistor run) | pending: the power bench |
 | Reference spur | at most -40 dBc | not built yet | | | pending |
 | Reference spur over mismatch | at most -40 dBc | not built yet | | | pending |
 | Supply spur | at most -40 dBc | not built yet | | | pending |
-| Integrated jitter | at most 2 ps | 1.055 / 1.049 / 1.068 ps | model (estimate from simulated sensitivities and device noise) | model | met |
-| Bandwidth, least | at least 0.8 MHz | 0.829 / 0.834 / 0.824 MHz | model | model | met |
-| Bandwidth, greatest | at most 1.2 MHz | 1.158 / 1.168 / 1.149 MHz | model | model | met |
-| Peaking | at most 2 dB | 1.69 / 1.70 / 1.69 dB | model | model | met |
-| Lock time | at most 40 us | 35.04 / 32.79 / 31.76 us | model | model | met |
-| Chirp error | at most 150 kHz | 40.9 / 40.2 / 41.1 kHz | model | model | met |
+| Integrated jitter | at most 2 ps | 1.227 / 1.294 / 1.201 ps (worst at N = 29.5) | model (estimate from simulated sensitivities and device noise) | model | met |
+| Bandwidth, least | at least 0.8 MHz | 0.919 / 0.962 / 0.919 MHz | model, from the trimmed gains over seven channels and three seeds | model | met |
+| Bandwidth, greatest | at most 1.2 MHz | 1.023 / 1.092 / 0.971 MHz | model, as above | model | met |
+| Peaking | at most 2 dB | 1.59 / 1.57 / 1.58 dB | model, as above | model | met |
+| Lock time | at most 40 us | 33.52 / 34.05 / 34.91 us | model, 21 seeded cold starts | model | met |
+| Chirp error | at most 150 kHz | 40.2 / 43.2 / 39.6 kHz | model | model | met |
 | Failed band search flagged | flag = 1 | 1 / 1 / 1 | model | model | met |
-| TDC in-band noise (stretch) | at most 0.5 ps | 0.238 / 0.233 / 0.240 ps | model | model | printed only, met |
-| Fractional spur (stretch) | at most -40 dBc | -55.0 / -55.0 / -55.0 dBc | model | model | printed only, met |
-| Lock on transistors, typical | at most 20 ps | 11.15 ps | settling run: behavioural oscillator and divider, the rest schematic | loop (hand run) | met |
-| Lock on transistors, every corner | at most 20 ps | 11.15 / 15.81 / 5.30 ps | settling run | loop (hand runs) | met |
-| Transistor run count, typical | 0 periods | 0 | schematic, whole IP | loop (transistor runs, hand) | met |
-| Transistor run sign, typical | 1 | 1 (0.385 MHz for 100 ps) | schematic, whole IP | loop (transistor runs, hand) | met |
-| Transistor run count, every corner | 0 periods | 0 / 0 / 0 | schematic, whole IP | loop (hand runs) | met |
-| Transistor run sign, every corner | 1 | 1 / 1 / 1 | schematic, whole IP | loop (hand runs) | met |
-| Model against transistors | at most 20% | 19.3 / 5.8 / 3.9% | model against schematic | loop (hand runs) | met |
-| Logic bench failures | 0 | 0 (17 cases) | RTL around the model, Icarus | logic | met |
-| Logic bench cases | at least 12 | 17 | RTL around the model, Icarus | logic | met |
+| TDC in-band noise (stretch) | at most 0.5 ps | 0.240 / 0.232 / 0.240 ps | model | model | printed only, met |
+| Fractional spur (stretch) | at most -40 dBc | -44.6 / -44.7 / -45.6 dBc (a line near 8 MHz at N = 29.4) | model, from the real-number model's output phase | model | printed only, met |
+| Lock on transistors, typical | at most 20 ps | withheld (tail 3.2 ps from the fitted loop's, 2 ps allowed) | settling run: behavioural oscillator and divider, the rest schematic | loop | pending |
+| Lock on transistors, every corner | at most 20 ps | withheld / withheld (tail 10.0 ps off) / 12.43 ps | settling run | loop | pending |
+| Transistor run count, typical | 0 periods | withheld (start 0.576 MHz off, 0.5 allowed) | schematic, whole IP | loop (transistor runs) | pending |
+| Transistor run sign, typical | 1 | withheld (as above; 0.352 MHz for 100 ps) | schematic, whole IP | loop (transistor runs) | pending |
+| Transistor run count, every corner | 0 periods | withheld / withheld (start 0.642 MHz and 6.0 mV off) / 0 (moduli 27 to 30 counted) | schematic, whole IP | loop | pending |
+| Transistor run sign, every corner | 1 | withheld / withheld / 1 (0.371 MHz for 100 ps) | schematic, whole IP | loop | pending |
+| Model against transistors | at most 20% | 9.6 / 25.8 / 4.3% (worst of correction, peak and settling time) | model against schematic | loop | pending |
+| Logic bench failures | 0 | 0 (26 cases) | RTL around the model, Icarus | logic | met |
+| Logic bench cases | at least 12 | 26 | RTL around the model, Icarus | logic | met |
 | Unknown outputs after reset | 0 | 0 | RTL in Icarus | logic | met |
 | Setup and hold slack, violations | 0 | not built yet | | | pending |
 
-A local run of .ci/run on a clean clone of c4ef001 (the program latch in, 8 cores, with hand runs of the
-divider bench beside it) took 101 minutes and ended SIGNOFF FAIL on one cause: the vco bench at fast
-passed its 20-minute time-out under that load, so range_low, range_high and band_overlap had no fast
-value (their tt and slow values equal the earlier run's). The vco bench's time-out is now 40 minutes.
-Everything else in that run came out as listed: the loop rows at the three corners equal the hand runs'
-in the table, the logic bench passed its 17 cases, both planted slips (the logic's, and the TDC DAC's
-units at half current) were caught, and only the rows of signoff/pending failed otherwise. The landing
-CI of 63c024c, before the latch, passed.
+That run took 70 minutes on 8 cores (for its first 25 minutes beside a hand run of the loop bench) and
+ended SIGNOFF FAIL on four rows that signoff/pending did not yet list: the transistor runs' count and sign,
+typical and every corner, which the bench withheld at tt and slow because the runs started 0.58 and 0.64
+MHz from the channel against the 0.5 MHz allowed (doc/failures/loop-start-bounds.md). They are listed
+now, with the other rows that failed in that run, so the same results give SIGNOFF OPEN; the run was not
+repeated. Both planted slips were caught: the logic's (loss of lock armed in calibration) with 21 failed
+logic bench cases, and the TDC DAC's units at half current with bandwidth_high at 2.23 / 2.35 / 2.19 MHz.
 
-The closed loop on transistors would take about 11 hours a corner at the oscillator's 5 ps time step
-(whole_run_minutes = 676 at tt), so the loop bench uses the two-run scheme. The logic is compiled with the
-preset band, tuning code, integrator, gain and channel as its reset values, so no register is written in
-any run, and the divider is released on the third reference edge after reset (20.1 ns). The preset comes
-from short runs of a reduced deck (regulator, bias, oscillator with bank and tuning DAC, held divider and
-output buffer): the two end bands, then the nearest band at two codes, side by side. A last reduced-deck
-run with the reference buffer and the logic goes from reset to the divider's first edge. It gives the
-oscillator's frequency with the divider running, which moves the code by what the release changes, and the
-first edge's offset. With the moduli the logic gives after the release, that offset sets how far the
-reference is advanced from the first edge after the release, so that the divider's mean offset over
-sixteen periods starts at zero as in a settled loop. Runs that start from an operating point take it as
-initial conditions: the release run's is solved with the helper source on vreg at the regulator's own
-output, and the whole IP's with the helper at 1.5 V, starting from the release run's solution.
+| Bench | CPU minutes, tt / slow / fast |
+| --- | --- |
+| vco | 12.5 / 12.7 / 18.6 |
+| model | 10.8 / 11.1 / 11.6 |
+| loop | 55.6 / 49.2 / 73.5 |
+| faults (model at three corners, logic) | 6.8 / 6.9 / 7.8, and the logic bench |
+
+The benches took 277 CPU minutes together, and the builds, unit tests and logic tests add roughly ten
+more that are not timed on their own.
+
+The closed loop on transistors would take about 11 hours a corner at the oscillator's 5 ps time step, so
+the loop bench uses the two-run scheme. It starts with the model bench's own block runs at its corner
+(oscillator, tuning DAC, TDC and divider, without the noise runs), so the model it compares with carries
+that corner's fit, and the preset band and code come from the fitted tank. The logic is compiled with the
+preset band, tuning code, integrator, gain, channel and MASH start as its reset values, so no register is
+written in any run, and the divider is released on the second reference edge after reset (9.1 ns, with the
+reference rising at 1 ns). A reduced-deck run (regulator, bias, oscillator with bank and tuning DAC,
+divider and output buffer, reference buffer and the logic) goes from reset to the divider's first edge. It
+gives the oscillator's frequency with the divider running, which moves the code, and the first edge's
+offset. With the moduli the logic gives after the release, that offset sets how far the reference is
+advanced from the first edge after the release, so that the divider's mean offset over sixteen periods
+starts at zero as in a settled loop. The whole IP's operating point is solved with nothing holding vreg
+and must lie within 5 mV of the reduced deck's regulator output; a solution with a helper on vreg serves
+only as its guesses.
 
 Its settling run keeps the reference buffer, TDC, tuning DAC and bias as transistors, puts the bank's
 measured load on vtune as a capacitor, and replaces the oscillator and divider with behavioural models
-fitted at the same corner. It locks at N = 29.625, whose MASH 1-1 sequence repeats every 16 cycles, starts
-with the divider's natural offset after the release, advances the reference by 100 ps 0.2 us after the
-release and runs 2.0 us more; phase_error_ps is the largest of the last four 16-cycle means. Its two
-transistor runs simulate the whole IP with the logic in d_cosim for 10.5 reference cycles after the
-release, started from the whole IP's operating point at the preset, and step the reference by +100 ps in
-one and -100 ps in the other 3.5 cycles after the release. count_errors counts divider periods whose
-oscillator count differs from the programmed modulus, and correction_sign is the sign of the difference
-of the two frequency changes (last four periods less the first two after the step) against the
-difference of the errors the TDC saw. The bench prints that change beside the one the model bench's
-linear loop predicts and the real-number model's own, run at the same preset, steps and windows and
-aligned the same way from its own first edge, which gives model_error_pct.
+fitted at the same corner. It locks at N = 28.875, steps the reference by 100 ps on the fourth reference
+edge after the release, as the transistor runs do, and runs 2.0 us after the release (about 250 cycles).
+phase_error_ps is the largest of the last four 16-cycle means. The bench prints those means beside the
+fitted linear loop's over the same windows (the corner's TDC gain and offset, DAC pole, the logic's gains
+and the oscillator's slope at the preset), and withholds the figure when they differ by more than 2 ps
+plus the MASH pattern's spread or decay more slowly than the loop's. Every divider period of the run is
+also held against the fitted oscillator table integrated over v(vtune), so a lost oscillator event
+withholds it too.
+
+Its two transistor runs simulate the whole IP with the logic in d_cosim for 10.5 reference cycles after
+the release, started from the whole IP's operating point at the preset, and step the reference by +100 ps
+in one and -100 ps in the other 3.5 cycles after the release. Before the step each run prints vreg, the
+divider's mean offset over the MASH pattern and the oscillator's mean frequency error, and the bench
+withholds the count and sign figures beyond 5 mV, 50 ps or 0.5 MHz. The MASH restarts its first
+accumulator at 7/16, so the counted periods hold moduli 27, 28, 29 and 30 (p2 toggles and p1p0 takes
+every value); the bench prints the set and withholds count_errors if one is missing. count_errors counts
+divider periods whose oscillator count differs from the programmed modulus, and correction_sign is the
+sign of the difference of the two frequency changes (last four periods less the first two after the step)
+against the difference of the errors the TDC saw. model_error_pct is the worst of three comparisons of the
+real-number model, run at the same preset, steps, windows and alignment: its frequency change against the
+transistor runs', and its peak and 20% settling time against the settling run's.
 
 ![Lock transient at tt](doc/plots/lock_transient_tt.png)
 
-The plot shows each cycle's offset (grey) and its 16-cycle means in the settling run at tt of the local CI
-run; benches/plots.py drew it from the offsets the loop bench writes (offsets.txt in its run folder).
+The plot shows each cycle's offset (grey), its 16-cycle means and the fitted linear loop in the settling
+run at tt of the local CI run on d6eb739 (schematic with behavioural oscillator and divider); benches/plots.py
+drew it from the offsets the loop bench writes (offsets.txt in its run folder).
 
-| Loop bench part (CPU minutes, hand runs, one ngspice thread, three corners side by side) | tt | slow |
-| --- | --- | --- |
-| Preset: reduced-deck oscillator runs, operating points, bank load | 11.68 | 11.29 |
-| Settling run | 34.80 | 30.61 |
-| Transistor run, advanced / retarded | 35.95 / 35.97 | 30.82 / 31.49 |
-| Whole bench | 130.74 | 114.32 |
+| Loop bench part (CPU minutes, local run of .ci/run on d6eb739, one ngspice thread a run) | tt | slow | fast |
+| --- | --- | --- | --- |
+| Block runs of the model bench (oscillator, tuning DAC, TDC, divider) | 5.43 | 5.66 | 5.30 |
+| Logic builds and timing run, release run to the first divider edge | 5.43 | 4.80 | 5.01 |
+| Whole IP's operating point | 1.48 | 1.35 | 14.77 |
+| Settling run | 13.82 | 13.48 | 12.32 |
+| Transistor run, advanced / retarded | 14.36 / 14.28 | 11.69 / 11.40 | 18.00 / 17.35 |
+| Whole bench | 55.62 | 49.21 | 73.48 |
 
-Each of the loop bench's runs still takes about 30 CPU minutes against the 20 that CI's budget allows it,
-and the whole bench about 115 a corner, so CI passes its 300 CPU minutes; this is open in signoff/pending.
+The runs are now shorter than before (the release 11 ns earlier, the preset from the block runs the model
+bench makes anyway), and each of them takes about 14 CPU minutes.
 
 A start-up bench of bias, regulator, oscillator and divider from a 1 us supply ramp
 (benches/startup_chain.sp, `make startup_chain CORNER=slow`) is written; its runs have not yet finished
@@ -145,7 +163,11 @@ ramp is not yet measured.
 | regulator.spice holds the loop as `regulator_loop` with its feedback tap and amplifier input as ports, and `regulator` joins them | the regulator bench opens the loop there for its loop-gain probe |
 | CONTROL bit 4 bypasses calibration, and the logic takes its register presets as reset parameters | the transistor runs start in lock with no register write (R4.2) |
 | Kp is 7.05 LSB a 50 ps unit instead of 6.95 | the model bench's loop with the measured DAC pole (14 to 20 MHz with the bank's load) left 1.5% below the bandwidth's lower limit |
-| The loop bench locks at N = 29.625 and steps the reference by 100 ps, then runs 2.0 us | at a fraction of 5/8 the MASH repeats every 16 cycles, so the 16-cycle windows of the lock figure hold no MASH pattern (review case R3.1) |
+| The loop bench locks at N = 28.875 and steps the reference by 100 ps on the transistor runs' edge, then runs 2.0 us | N_int = 28 exercises p2 and every value of p1p0 (review cases R6.9, R6.15), the MASH repeats within 16 cycles there, and the MASH swing of about 210 ps plus a larger step would pass the TDC's 350 ps full scale |
+| The logic has a reset parameter for the MASH's first accumulator start (MASH_START_RESET, one half by default), and the loop bench builds it at 7/16 | at 28.875 the ten counted periods after the release then hold moduli 27 to 30; from one half no 27 comes within them |
+| The CML cells' hold switches are npn13G2 devices, not sg13_hv MOS or cascodes | a thick-oxide switch needed about ten times the width to take the tail from the clock; no thin-oxide device of the CML cells now sees the 1.5 V rail (R6.11) |
+| The second flop of the reset and vreg_ok synchronisers clocks on ref_clk's falling edge | a preset logic then releases the divider on the second reference edge after reset, not the third; a release on the first would pass rst_n through a single flop |
+| A loop bench check that fails withholds only the figures it bears on (the start bounds and the counted set for count and sign, the tail check and lost oscillator events for the lock figure, the model's channel for the agreement) | the other rows are still judged, and a withheld figure fails its row with the reason printed |
 | The TDC bench runs by hand (`make tdc`) | no row reads it |
 
 ## Using it

@@ -25,15 +25,22 @@ the fastest. The 10-bit R-2R DAC drives the varactors' source and drain from 0.0
 
 | Figure (vco bench, schematic) | tt | slow | fast |
 | --- | --- | --- | --- |
-| Lowest frequency (GHz) | 3.399 | 3.264 | 3.547 |
-| Highest frequency (GHz) | 3.961 | 3.809 | 4.123 |
-| Least band overlap (MHz) | 74.4 | 60.9 | 89.1 |
+| Lowest frequency (GHz) | 3.399 | 3.244 | 3.558 |
+| Highest frequency (GHz) | 3.961 | 3.791 | 4.129 |
+| Least band overlap (MHz) | 74.4 | 61.1 | 88.3 |
+| Core HBTs' peak Vce / Vcb (V) | 1.214 / 0.937 | 1.205 / 0.810 | 1.251 / 1.202 |
+| Margin to BVCEO's minimum of 1.4 V (V) | 0.186 | 0.195 | 0.149 |
+| Largest voltage across any sg13_lv device (V) | 1.242 | 1.171 | 1.351 (varactor unit 3, open) |
 | Gain at band 16, code 512 (kHz/LSB) | 97.3 | 81.2 | 114.8 |
 | Largest slope ratio over 400 codes, bands inside the output range | 1.158 | 1.093 | 1.210 |
 | Core current from vreg (mA) | 5.46 | 5.25 | 5.45 |
 
-The tt column is from `signoff sim signoff/scarlo.toml vco --corner tt`; slow and fast are hand runs of
-the same bench script. The bench runs all 33 codes on bands 0, 8, 12, 16, 20, 24 and 31 and the end and
+The first three rows and the stress rows are from the local run of .ci/run on d6eb739; the gain, slope and
+current rows are from earlier runs of the same bench, before the coil's loss resistors took the winding's
+temperature coefficient (0.35%/K, Q = 10 at 27 C), which cost 18 MHz at the top of the slow corner. The
+HBT margins and the thin-oxide figure come from the bench's short stress runs at the top band; with vreg
+held at 1.70 V, the start-up peak at fast, the follower sinks see 1.384 V and the margin to BVCEO falls
+to 0.106 V (listed in signoff/pending). The bench runs all 33 codes on bands 0, 8, 12, 16, 20, 24 and 31 and the end and
 middle codes on the other bands, because every curve is monotonic and the full grid would take about an
 hour a corner. Over the whole tuning span the slope ratio reaches 1.245 in band 0 at slow, above the
 1.22 that +-10% allows, and the gain reaches 153.6 kHz/LSB in the top bands at fast; both hold inside the
@@ -55,15 +62,17 @@ keeps at least one reference cycle between them.
 
 | Figure (divider bench, schematic, driven by the oscillator at its top band) | tt | slow | fast |
 | --- | --- | --- | --- |
-| Top frequency divided (GHz) | 3.961 | not run | 4.122 |
-| First period after a hold with f4 high, modulus 28 (oscillator cycles) | 27.74 | not run | 27.73 |
-| First period after a hold with f4 low, modulus 27 (oscillator cycles) | 26.75 | not run | 26.55 |
-| Period errors with p2, p1 and p0 switched between 27 and 28 every period, 0.1 ns after each edge | 0 of 7 | not run | 0 of 8 |
-| Current from vreg / vdd, with the oscillator and buffer (mA) | 13.7 / 1.43 | not run | 15.6 / 1.70 |
+| Top frequency divided (GHz) | 3.961 | 3.790 | 4.128 |
+| First period after a hold with f4 high, modulus 28 (oscillator cycles) | 27.74 | 29.15 | 27.59 |
+| First period after a hold with f4 low, modulus 27 (oscillator cycles) | 26.74 | 29.62 | 26.26 |
+| Period errors with p2, p1 and p0 switched between 27 and 28 every period, 0.1 ns after each edge | 0 of 7 | 0 of 7 | 0 of 8 |
+| Largest voltage across any sg13_lv device (V, div23_cmos XGMP1, open) | 1.679 | 1.508 | 1.779 |
 
-Both columns are from hand runs of `signoff sim signoff/scarlo.toml divider --corner C` with the program latch in (the deck `make divider` runs). At slow the deck's operating point does not
-converge and hand runs of the chain stop on a collapsed time step when p changes during a hold, which is
-open in signoff/pending. Program bits set after div_clk edge n take effect for the period from edge n + 1
+All three columns are from hand runs of `signoff sim signoff/scarlo.toml divider --corner C` (the deck
+`make divider` runs) with the CML cells' hold switches as npn13G2 devices, on commits fba746e to 03fadab.
+At slow the first periods after a hold are one and two and a half cycles long, because cell 2's coupled
+clock restarts with only 0.1 to 0.15 V, and div23_cmos's PMOS stack node puts more than 1.32 V across one
+device; both are open in signoff/pending. Program bits set after div_clk edge n take effect for the period from edge n + 1
 to edge n + 2.
 
 ## TDC
@@ -74,16 +83,18 @@ Both PFD inputs have the same two-inverter buffer, the comparators are strobed t
 | Figure (TDC bench, `make tdc`, schematic) | tt | slow | fast |
 | --- | --- | --- | --- |
 | Static offset, fit over -200, 0 and +200 ps (ps) | +3.2 | -0.4 | +2.8 |
+| Static offset and gain in the model bench's deck, div through cml_to_cmos (ps) | +4.4, 0.978 | +1.2, 0.994 | +3.3, 0.976 |
 | Gain | 0.976 | 0.971 | 0.971 |
 | Cycles to the linear range after a 1.2 ns error is removed | 1 | 2 | 1 |
 | PFD reset overlap (ps) | 159 | 221 | 114 |
 | Current, TDC without the reference buffer (uA) | 1369 | about 1323 | about 1434 |
 
 The bench loads ref_clk, div_clk and each code bit with 60, 40 and 15 fF of logic input and route
-estimate and drives div from the logic's level through 1 kohm with 50 ps edges. With div driven through
-200 ohm instead, the offset read about -7 ps at tt, so the loop's settling run drives div_clk through an
-inverter sized as the divider's own output stage. The model bench measures the TDC at its own pins with
-its own drive and reads -8.7 ps at tt (model bench, schematic).
+estimate. The first four rows are from the bench before both decks changed their div drive. Both the TDC
+bench and the model bench's deck now drive div through cml_to_cmos from a copy of cell 2's mod_out, as the
+loop does; the TDC bench then reads +3.16 ps and a gain of 0.978 at tt (hand run on 9b6f2eb), and the
+model bench's deck the figures of the second row (local run of .ci/run on d6eb739). With div from an ideal
+source the two decks had read +3.2 and -8.7 ps.
 
 ## Tuning DAC
 
@@ -105,23 +116,30 @@ LSB of INL, 1.51 LSB at 511 to 512), and the model takes its curve.
 
 ## Closed loop
 
-| Figure (loop bench, schematic, hand runs of signoff sim) | tt | slow | fast |
+| Figure (loop bench, schematic, local run of .ci/run on d6eb739) | tt | slow | fast |
 | --- | --- | --- | --- |
-| Preset for N = 29.625 (3.703 GHz), code after the release | band 19, code 501 | band 28, code 488 | band 8, code 514 |
-| Oscillator gain at the preset (kHz/LSB) | 100.91 | 96.30 | 106.26 |
-| Frequency error at the preset with the divider running (MHz) | -0.142 | -0.537 | -0.472 |
-| Reference advance that centres the divider's offsets (ps) | 73.7 | -19.6 | 408.2 |
-| First divider offset, transistor run less prediction (ps) | 4.7 | 42.6 | -10.1 |
-| Phase error, last four 16-cycle means (ps, settling run) | 11.15 | 15.81 | 5.30 |
-| Divider periods miscounted in two transistor runs | 0 | 0 | 0 |
-| Frequency change after a 100 ps step: transistors / model / linear loop (MHz) | 0.385 / 0.310 / 0.356 | 0.354 / 0.334 / 0.332 | 0.438 / 0.421 / 0.378 |
-| Model against transistors (%) | 19.3 | 5.8 | 3.9 |
-| Analog power (mW, transistor run) | 28.98 | 24.70 | 34.55 |
+| Preset for N = 28.875 (3.609 GHz), band and code after the release | 13, 435 | 23, 602 | 0, 517 |
+| Oscillator gain at the preset (kHz/LSB) | 93.39 | 84.25 | 101.09 |
+| Frequency error with the divider running, before the code moves (MHz) | 2.342 | -1.273 | 2.266 |
+| Reference advance that centres the divider's offsets (ps) | 415.5 | 311.9 | 477.6 |
+| First divider offset, transistor run less prediction (ps) | 15.7 | 2.3 | 14.1 |
+| Start before the step: vreg against its own (mV), mean offset (ps), frequency error (MHz) | +2.9, 13.2, -0.576 | +6.0, -4.4, -0.642 | -0.1, 10.8, -0.357 |
+| Moduli counted in the transistor runs | 27 to 30 | 27 to 30 | 27 to 30 |
+| Divider periods miscounted in two transistor runs | withheld | withheld | 0 |
+| Frequency change after a 100 ps step: transistors / model / linear loop (MHz) | 0.352 / 0.344 / 0.347 | 0.295 / 0.325 / 0.323 | 0.371 / 0.355 / 0.368 |
+| Settling run's last four 16-cycle means, run against fitted loop (ps) | -18.8 to -13.1 against -15.6 to -11.3 | -21.1 to -15.9 against -11.2 to -7.3 | -12.4 to -10.1 against -13.7 to -9.7 |
+| Phase error, last four 16-cycle means (ps, settling run) | withheld | withheld | 12.43 |
+| Peak after the step, settling run / model (ps) | 106.3 / 96.1 | 126.6 / 93.9 | 95.9 / 95.4 |
+| 20% settling time, settling run / model (ns) | 380 / 348 | 428 / 340 | 372 / 356 |
+| Model against transistors, worst of the three comparisons (%) | 9.6 | 25.8 | 4.3 |
+| Analog power (mW, transistor run) | 29.12 | 24.26 | 34.87 |
 
-All three columns are from hand runs of the bench with the divider's program latch in. Before the latch,
-the fast transistor runs miscounted ten periods and the model was 48% off there
-(doc/failures/loop-fast-divider-miscount.md). The lock transient below is from the earlier run on
-7697604, before the alignment.
+A figure marked withheld failed one of the bench's own checks: the start bounds (vreg within 5 mV,
+offset within 50 ps, frequency within 0.5 MHz) for the count and sign, and the settling run's tail
+within 2 ps of the fitted loop's for the phase error. The reasons are in signoff/pending and
+doc/failures (loop-start-bounds.md, loop-settling-slower-than-fit.md). The lock transient below is the
+settling run at tt of the same CI run, with the fitted linear loop over it (benches/plots.py drew it from
+the offsets.txt the loop bench writes).
 
 ![Lock transient at tt](plots/lock_transient_tt.png)
 
@@ -129,31 +147,33 @@ the fast transistor runs miscounted ten periods and the model was 48% off there
 
 The model bench fits the real-number model at each corner from its own short transistor runs (oscillator
 at 15 points, TDC at three offsets, tuning DAC, divider latency, .noise and charge kicks), then runs the
-model around the logic and a linear loop with the logic's pipeline. Every figure below comes from the
-model, fitted to the schematic, in a local run of .ci/run on a clean clone of commit 7697604, except the
-fast column's lock time and chirp error, from the run on c4ef001 after the divider's program latch went in
-(its other figures there equal these).
-Jitter and noise are estimates from simulated sensitivities and device noise, not a measurement
-of random jitter.
+model around the logic. Lock, bandwidth, peaking and jitter come from cold starts at seven channels (28.8,
+29.023, 29.24, 29.4, 29.5, 29.84, 29.92) with three seeded count and start phases each: every run's loop
+gain is the gain word the trim left times the oscillator's slope measured 20 codes either side of the
+code it tracks at, times 29.4/N and the TDC gain, and the rows take the worst run. Every figure below is
+from the model, fitted to the schematic, in the local run of .ci/run on a clean clone of d6eb739. Jitter
+and noise are estimates from simulated sensitivities and device noise, not a measurement of random
+jitter.
 
 | Figure (model bench) | tt | slow | fast |
 | --- | --- | --- | --- |
-| Integrated jitter, 10 kHz to 40 MHz, worst of 3.60 / 3.74 GHz and loop gain x0.85 to x1.15 (ps) | 1.055 | 1.049 | 1.068 |
-| Least / greatest bandwidth at N = 28.8, 29.4, 29.92 after trim (MHz) | 0.829 / 1.158 | 0.834 / 1.168 | 0.824 / 1.149 |
-| Peaking (dB) | 1.69 | 1.70 | 1.69 |
-| Lock time from reset, worst of six seeded starts (us) | 35.04 | 32.79 | 31.76 |
-| Chirp error, 100 ns windows, 40 MHz in 50 us (kHz rms) | 40.9 | 40.2 | 41.1 |
+| Integrated jitter, 10 kHz to 40 MHz, worst channel (ps) | 1.227 | 1.294 | 1.201 |
+| Least / greatest bandwidth after trim (MHz) | 0.919 / 1.023 | 0.962 / 1.092 | 0.919 / 0.971 |
+| Peaking (dB) | 1.59 | 1.57 | 1.58 |
+| Lock time from reset, worst of 21 seeded starts (us) | 33.52 | 34.05 | 34.91 |
+| Chirp error, 100 ns windows, 40 MHz in 50 us (kHz rms) | 40.2 | 43.2 | 39.6 |
 | Search that cannot succeed flagged | yes | yes | yes |
-| TDC in-band noise, 10 kHz to 1 MHz (ps rms) | 0.238 | 0.233 | 0.240 |
-| Worst fractional spur (dBc) | -55.0 | -55.0 | -55.0 |
-| Oscillator phase noise at 1 MHz (dBc/Hz) | -111.9 | -111.4 | -111.9 |
-| Loop gain left after trim, measured | x0.90 to x1.05 | x0.91 to x1.14 | x0.90 to x1.02 |
+| TDC in-band noise, 10 kHz to 1 MHz (ps rms) | 0.240 | 0.232 | 0.240 |
+| Worst fractional spur (dBc) | -44.6 | -44.7 | -45.6 |
+| Oscillator gain at band 16, code 512 (kHz/LSB) | 96.8 | 75.2 | 119.5 |
+| Pushing from vreg (MHz/V) | 0.80 | 1.56 | 2.35 |
 
-The bandwidth rows use the wider of the measured spread and +-15%. At tt the jitter splits as MASH 0.86 ps,
-TDC quantisation 0.32, oscillator 0.28, tuning DAC quantisation 0.26, TDC thermal 0.24, varactor bias 0.23,
-DAC thermal 0.13 and regulator 0.01 ps. The divider chain, the reference buffer and the bias cell's noise
-on the TDC currents are not in the budget. The start-up times of the regulator and the oscillator are
-typed in (the start-up bench at tt and the plan), because the start-up chain bench has no result yet.
+The worst jitter is at N = 29.5 at every corner, where the MASH term is largest. The worst fractional
+spur is a line near 8 MHz at N = 29.4, found in the model's output phase against the local noise floor.
+The divider chain, the reference buffer and the bias cell's noise on the TDC currents are not in the
+budget. The start-up times of the regulator and the oscillator are typed in (the start-up bench at tt and
+the plan), because the start-up chain bench has no result yet. The phase-noise plot below is from an
+earlier run of the bench (7697604).
 
 ![Phase noise by source at tt](plots/phase_noise_by_source.png)
 

@@ -36,3 +36,20 @@ The loop bench has since changed: the settling deck's table is the block runs' f
 point from the release run, and the TDC's gain and offset are the corner's own. The run has not been
 repeated with them. Nothing is fixed yet. The bench fails on this check, and lock_typical,
 lock_corners and model_agreement have no value until the run and the fit agree.
+
+The local run of .ci/run on a clean clone of d6eb739 (N = 28.875, the corner's own parameter file, TDC
+decks driving div through cml_to_cmos) repeated the check at every corner:
+
+| Corner | Run's judged means (ps) | Fitted loop's (ps) | Difference, allowed 2 ps | Decay, run / loop (ps/us) |
+| --- | --- | --- | --- | --- |
+| tt | -18.79 -16.40 -15.03 -13.13 | -15.57 -13.99 -12.58 -11.33 | 3.22 | 14.3 / 11.1 |
+| slow | -21.14 -19.00 -17.11 -15.94 | -11.16 -9.72 -8.44 -7.32 | 9.98 | 13.7 / 10.0 |
+| fast | -12.43 -11.83 -11.01 -10.14 | -13.67 -12.19 -10.87 -9.72 | 1.24 | 6.0 / 10.3 |
+
+So tt is now near the bound and fast within it, while slow still sits 10 ps off, with a higher peak
+(126.6 against the model's 93.9 ps). Two differences between the settling deck and the decks the fit
+comes from are left to try. The settling deck drives div_clk through an inverter sized as the divider's
+output stage, where the TDC decks now use cml_to_cmos, and the PFD's reading moves by several ps with
+the edge it is given. The settling deck also keeps the 100 Mohm node shunt, which lifted vref by 9 mV and
+vreg by 24 mV in the reduced deck (doc/failures/loop-reduced-deck-shunt.md) and so moves the TDC's and
+the tuning DAC's currents against the fit.
