@@ -464,7 +464,9 @@ Minor findings of the same review, and where each stands:
   CML cells' thick-oxide drivers. 42 devices now follow the formula.
 - MIM devices above rule MIM.g in the regulator and bias cell. Split into units.
 - Three false sizing reasons (output buffer load, bias ladder, integrator nulling resistor). Corrected.
-- Benches that no row reads never run in CI. Still so; their figures in the datasheet name their runs.
+- Benches that no row reads never run in CI. Still so. The datasheet names the bench and corner of each
+  of their figures, and the commit only for the divider's; the regulator, tuning DAC and output buffer
+  tables still name none.
 - The regulator's phase margin is shown at one load only. Open.
 - The crossings row predates the divider's latest change. Open in signoff/pending.
 - The model bench's TDC deck read -8.7 ps where the TDC bench read +3.2 ps. Both now drive div through
