@@ -390,15 +390,24 @@ def supply_noise_deck(env, vdd18):
 
 # TDC
 
+# The integrator's and the DAC's currents come from the bias cell, as in the loop. With ideal 50 uA
+# sources the TDC read zero 6 ps later at slow than on the bias cell's currents, and the settling run
+# settled that much away from the fitted loop (doc/failures/tdc-fit-bias-and-shunt.md).
+TDC_BIAS = """xbias vdd 0 0 vref ibias_reg ibias_vco ibias_cml1 ibias_cml2 ibias_buf ibias_int ibias_dac vbias3 vbias2 vbias1 vbias0 bias
+rload_reg ibias_reg 0 10k
+rload_vco ibias_vco 0 10k
+rload_cml1 ibias_cml1 0 10k
+rload_cml2 ibias_cml2 0 10k
+rload_buffer ibias_buf 0 10k"""
+
+
 def tdc_deck(env, offset_ps, delay, prefix):
     vdd = env["vdd"]
     launch = 1.075e-9 + delay + offset_ps * 1e-12
     lines = deck_head(env, f"* TDC at a divider offset of {offset_ps:g} ps") + [
         *level(env, "tdc"),
         "vdd vdd 0 {vdd}",
-        "vdd_bias vdd_bias 0 {vdd}",
-        "iint vdd_bias ibias_int 50u",
-        "idac vdd_bias ibias_dac 50u",
+        TDC_BIAS,
         "vref ref_src 0 pulse(0 {vdd} 1n 200p 200p 3.8n 8n)",
         "rref ref_src ref_in 50",
         "xbuf ref_in ref_clk vdd 0 ref_buffer",

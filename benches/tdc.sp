@@ -4,9 +4,13 @@
 * supplies and bias
 vdd vdd 0 {vdd}
 vdd_buf vdd_buf 0 {vdd}
-vdd_bias vdd_bias 0 {vdd}
-iint vdd_bias ibias_int 50u
-idac vdd_bias ibias_dac 50u
+* the integrator's and the DAC's currents from the bias cell, as in the loop
+xbias vdd 0 0 vref ibias_reg ibias_vco ibias_cml1 ibias_cml2 ibias_buf ibias_int ibias_dac vbias3 vbias2 vbias1 vbias0 bias
+rload_reg ibias_reg 0 10k
+rload_vco ibias_vco 0 10k
+rload_cml1 ibias_cml1 0 10k
+rload_cml2 ibias_cml2 0 10k
+rload_buffer ibias_buf 0 10k
 
 * reference, 50 ohm source with 200 ps edges
 vref ref_src 0 pulse(0 {vdd} 1n 200p 200p 3.8n 8n)
