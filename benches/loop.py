@@ -234,39 +234,49 @@ wrdata oscillator.txt v(oscillator_p)-v(oscillator_n) v(vtune)
 """
 
 
-def release_deck(setting, stop, vdd):
-    """The reduced deck with the reference buffer and the logic, from reset to the divider's first edge.
+def release_deck(setting, stop, vdd, band, code):
+    """The reduced deck with the reference buffer and the logic, from reset to the transistor runs' step.
 
-    Up to that edge the transistor runs and this deck share the oscillator's start, the logic's
-    release and the divider's count (the loop acts only after the first detector event, and the
-    detector's supply is not the oscillator's), so the edge's offset carries over to them.
+    Up to the divider's first edge the transistor runs and this deck share the oscillator's start, the
+    logic's release and the divider's count (the loop acts only after the first detector event, and
+    the detector's supply is not the oscillator's), so the edge's offset carries over to them. The
+    logic drives the divider's program, hold and resets; the tuning and band pins are held at the
+    preset, so that the oscillator runs at the preset code up to the step as the loop would leave it
+    over the two periods before the step, where it has not yet answered a detector event.
     """
     return head("SCARLO release of the divider at the preset", setting) + SUPPLIES + \
         reference_source(stop, stop + T_REF, vdd, 0.0) + f"""
 {SHUNT}
+{fixed_levels(BAND_PINS + TUNE_PINS, bits(band, 5) + bits(code, 10))}
 {REDUCED}xbuffer oscillator_p oscillator_n out_p out_n ibias_buf vreg vss output_buffer
 {OUTPUT_LOAD}
 xreference ref_in ref_clk vdd vss ref_buffer
 {logic_loads()}
-* no detector here: the logic reads a mid-scale code until the divider's first edge ends the run
+* no detector here: the logic reads a fixed code, which moves only its own tuning word, not the pins
 {chr(10).join(f"rcode{k} code{k} {'vdd' if k < 3 else 'vss'} 1k" for k in range(7))}
 rpfd_rst pfd_rst vss 100k
-{logic(vdd, DRIVEN)}
+{logic(vdd, RELEASE_DRIVEN)}
 {KICK.format(tank='xvco.tank')}
 .include release_initial.spice
 .tran 5p {stop:.6e} 0 {OSCILLATOR_STEP * 1e12:.2f}p
 .control
 run
-wrdata release_run.txt v(ref_clk) v(div_clk) v(oscillator_p)-v(oscillator_n) v(vtune)
+wrdata release_run.txt v(ref_clk) v(div_clk) v(oscillator_p)-v(oscillator_n) v(vtune) v(vreg)
 .endc
 .end
 """
 
 
-def first_edge(setting, folder, preset, released, vdd):
-    """The divider's first edge after the release in the reduced deck: its offset from the nearest
-    reference edge at the detector's inputs, the oscillator's frequency before the release (divider
-    held) and after it (divider running), vtune while held, and vreg in the deck's own operating point.
+def first_edge(setting, folder, preset, released, step_at, vdd):
+    """The reduced deck from reset to the step: the divider's first edge after the release, with its
+    offset from the nearest reference edge at the detector's inputs; the oscillator's frequency before
+    the release (divider held) and over the divider periods before the step (divider running); vtune
+    while held; and vreg in the deck's own operating point and its mean from the release to the step.
+
+    The running frequency and vreg are taken over the same window as the transistor runs' start check.
+    Over the first 20 to 30 ns after the oscillator starts, vreg and the varactor biases settle by a few
+    mV and the frequency falls by about 0.5 MHz (doc/failures/loop-start-bounds.md), so a window that
+    ended at the first divider edge set the preset about that far above the channel.
 
     As in the transistor runs, the deck starts from its operating point at the preset levels, given as
     initial conditions: the logic drives its reset values only from its first event, and from the
@@ -276,27 +286,30 @@ def first_edge(setting, folder, preset, released, vdd):
     levels = oscillator_deck(setting, preset["band"], preset["code"])
     initial, values = own_operating_point(folder, "release_operating_point", levels, "vreg")
     (folder / "release_initial.spice").write_text(initial.replace(".nodeset ", ".ic "))
-    stop = released + 1.25 * T_REF
-    run_ngspice(folder, "release_run", release_deck(setting, stop, vdd), ".include release_initial.spice\n")
-    table = read_table(folder / "release_run.txt", columns=4)
+    run_ngspice(folder, "release_run", release_deck(setting, step_at, vdd, preset["band"], preset["code"]),
+                ".include release_initial.spice\n")
+    table = read_table(folder / "release_run.txt", columns=5)
     time = table[:, 0]
     reference = crossings(time, table[:, 1], vdd / 2, +1)
     divider = crossings(time, table[:, 3], vdd / 2, +1)
     oscillator = crossings(time, table[:, 5], 0.0, +1)
     divider = divider[divider > released]
-    if divider.size == 0:
-        raise BenchError("the divider gave no edge within 1.25 reference periods of its release")
+    before_step = divider[divider < step_at - T_REF / 4]
+    if before_step.size < 3:
+        raise BenchError(f"the reduced deck's divider gave {before_step.size} edges between the release and the step")
     nearest = reference[np.argmin(np.abs(reference - divider[0]))]
     before = oscillator[(oscillator > 4e-9) & (oscillator < released)]
-    after = oscillator[(oscillator > released + 1e-9) & (oscillator < divider[0])]
-    if before.size < 15 or after.size < 15:
+    after = oscillator[(oscillator >= before_step[0]) & (oscillator <= before_step[-1])]
+    if before.size < 15 or after.size < 30:
         raise BenchError(f"the oscillator gave {before.size} cycles between 4 ns and the release and "
-                         f"{after.size} between the release and the divider's first edge")
+                         f"{after.size} over the divider periods before the step")
     held = (before.size - 1) / (before[-1] - before[0])
     running = (after.size - 1) / (after[-1] - after[0])
     window = (time >= before[0]) & (time <= before[-1])
     vtune = float(np.average(table[window, 7], weights=np.gradient(time[window])))
-    return float(divider[0] - nearest), float(held), float(running), vtune, values["vreg"]
+    window = (time >= released) & (time <= step_at)
+    vreg = float(np.average(table[window, 9], weights=np.gradient(time[window])))
+    return float(divider[0] - nearest), float(held), float(running), vtune, values["vreg"], vreg
 
 
 def whole_deck(setting, band, code):
@@ -391,18 +404,24 @@ TOP_PORTS = set("vdd18 vdd vss ref_in out_p out_n div_hold pfd_rst bias_rst ref_
                 BAND_PINS + TUNE_PINS + P_PINS + CODE_PINS)
 
 
-def top_level_nodesets(path):
+def top_level_nodesets(path, levels=None):
     """The reduced deck's initial conditions as nodesets for the whole IP, inside xtop where not a port.
 
     The logic's drive nodes keep their names, and the reduced deck's own load on div_clk is left out.
-    Nodesets are guesses only, so a node that the whole IP does not have is ignored.
+    Nodesets are guesses only, so a node that the whole IP does not have is ignored. levels gives pins
+    whose level has changed since (the code moved after the release run); a pin and its drive node
+    take it, because a guess 1.2 V off on a DAC switch made the whole IP's operating point fail at tt.
     """
+    levels = levels or {}
     lines = []
     for line in path.read_text().splitlines():
         found = re.match(r"\.ic v\((\S+)\)=(\S+)$", line)
         if not found:
             continue
         node, value = found.groups()
+        pin = node[:-len("_drive")] if node.endswith("_drive") else node
+        if pin in levels:
+            value = f"{levels[pin]:.6g}"
         if node.startswith("xload") or node in CODE_PINS or node == "pfd_rst":
             continue
         name = node if node in TOP_PORTS or node.endswith("_drive") else f"xtop.{node}"
@@ -588,6 +607,7 @@ LOGIC_INPUTS = ["ref_clk_d", "div_clk_d", "rst_n", "vreg_ok_d"] + [f"{pin}_d" fo
 LOGIC_OUTPUTS = [f"{pin}_d" for pin in TUNE_PINS + BAND_PINS + P_PINS] + ["div_hold_d", "pfd_rst_d", "bias_rst_d", "lock", "cal_fail"]
 STIMULUS_PINS = ["rst_n"] + [f"reg_addr{bit}" for bit in range(3, -1, -1)] + [f"reg_wdata{bit}" for bit in range(15, -1, -1)] + ["reg_we"]
 DRIVEN = BAND_PINS + TUNE_PINS + P_PINS + ["div_hold", "pfd_rst", "bias_rst"]
+RELEASE_DRIVEN = P_PINS + ["div_hold", "pfd_rst", "bias_rst"]
 
 
 SETTLING_INPUTS = ["ref_clk_d", "vco_clock"] + LOGIC_INPUTS[2:]
@@ -675,6 +695,29 @@ print load
     return load
 
 
+# The settling deck's operating point fails gmin and source stepping, and the fallback leaves the
+# XSPICE sources unset, so rst_n stayed unknown and the logic never started. A 100 Mohm shunt on every
+# node converges it, but it lifted the bias cell's vref by 15 mV at tt and so moved the TDC's zero by
+# 4.5 ps at slow (doc/failures/tdc-fit-bias-and-shunt.md). So the guesses come from the operating point
+# with that shunt, and the runs keep a 10 Gohm one.
+SETTLING_SHUNT = ".option rshunt=1e10"
+SETTLING_GUESS_SHUNT = ".option rshunt=1e8"
+SETTLING_GUESSES = ".include settling_guesses.spice"
+
+
+def settling_guesses(folder, deck):
+    """Node voltages of the settling deck's operating point with the stronger shunt, as its nodesets."""
+    rough = deck.replace(SETTLING_GUESSES, "").replace(SETTLING_SHUNT, SETTLING_GUESS_SHUNT)
+    lines, _ = nodesets_from(folder, "settling_guesses", rough, retry=False)
+    (folder / "settling_guesses.spice").write_text(lines)
+
+
+def stepped_operating_point(output, name):
+    """A settling run whose operating point needed stepping from its guesses has no trustworthy logic."""
+    if re.search(r"stepping failed", output, re.IGNORECASE):
+        raise BenchError(f"{name}: the operating point did not converge from the guesses, so the XSPICE sources may be unset")
+
+
 def oscillator_table(preset):
     """The behavioural oscillator's control voltages and frequencies, as the settling deck gives them."""
     return [(float(f"{volts:.5f}"), float(f"{hertz + preset['running_shift_hz']:.6e}")) for volts, hertz in preset["table"]]
@@ -698,10 +741,8 @@ def settling_deck(setting, stop, step_at, preset, vdd, align_at=0.0, align_ps=0.
     saves = "v(ref_clk) v(div_clk) v(vtune) " + (" ".join(f"v({pin})" for pin in P_PINS) if not probe else "v(vco_probe)")
     return head("SCARLO closed loop, behavioural oscillator and divider", setting) + SUPPLIES + \
         reference_source(stop, step_at, vdd, STEP_PS, align_at, align_ps) + f"""
-* This deck's operating point fails gmin and source stepping, and the fallback leaves the XSPICE
-* sources unset, so rst_n stayed unknown and the logic never started. A 100 Mohm shunt on every node
-* lets it converge; against the integrator's 0.64 pF it is a 64 us time constant.
-.option rshunt=1e8
+{SETTLING_SHUNT}
+{SETTLING_GUESSES}
 xreference ref_in ref_clk vdd vss ref_buffer
 xbias vdd vss bias_rst vref ibias_reg ibias_vco ibias_cml1 ibias_cml2 ibias_buf ibias_int ibias_dac vbias3 vbias2 vbias1 vbias0 bias
 rload_reg ibias_reg vss 10k
@@ -717,14 +758,12 @@ xtdc ref_clk div_clk pfd_rst {' '.join(CODE_PINS)} ibias_int ibias_dac vdd vss t
 * oscillator and divider fitted at this corner
 aoscillator vtune vco_clock oscillator_model
 .model oscillator_model d_osc(cntl_array=[{control}] freq_array=[{frequency}] duty_cycle=0.5 init_phase=0 rise_delay=1e-12 fall_delay=1e-12)
-* the divider's output stage, sized as cml_to_cmos's, so that div_clk has the edge the PFD sees
-{probe_lines}ainvert_divider div_clock div_clock_n divider_invert
-.model divider_invert d_inverter(rise_delay={divider_delay * 1e12:.1f}p fall_delay={divider_delay * 1e12:.1f}p)
-adivider_out [div_clock_n] [div_drive] divider_output
+* div_clk from cml_to_cmos fed by a copy of cell 2's output, as in the decks that fit the TDC
+{probe_lines}adelay_divider div_clock div_clock_late divider_delay
+.model divider_delay d_buffer(rise_delay={divider_delay * 1e12:.1f}p fall_delay={divider_delay * 1e12:.1f}p)
+adivider_out [div_clock_late] [div_source] divider_output
 .model divider_output dac_bridge(out_low=0 out_high={vdd} t_rise=50p t_fall=50p)
-rdivider_out div_drive div_gate 200
-xdivider_p div_clk div_gate vdd vdd sg13_lv_pmos w=3u l=0.13u
-xdivider_n div_clk div_gate vss vss sg13_lv_nmos w=1.5u l=0.13u
+{chr(10).join(model_bench.divider_driver("div_source", "div_clk"))}
 
 {logic(vdd, driven, behavioural=True, delay=SETTLING_STEP)}
 .tran 10p {stop:.6e} 0 {SETTLING_STEP * 1e12:.0f}p
@@ -1081,6 +1120,20 @@ def loop_offsets(path, vdd, after, stop):
     return kept, offsets * 1e12, missing
 
 
+def settling_start(path, vdd, released, step_at, moduli):
+    """The settling run's mean divider offset over the MASH pattern, from its edges before the step."""
+    table = read_table(path)
+    time = table[:, 0]
+    reference = crossings(time, table[:, 1], vdd / 2, +1)
+    divider = crossings(time, table[:, 3], vdd / 2, +1)
+    before = divider[(divider > released) & (divider < step_at - T_REF / 4)]
+    if before.size < 2:
+        raise BenchError(f"the settling run gave {before.size} divider edges between the release and the step")
+    offsets = edge_offsets(reference[(reference > before[0] - T_REF / 2) & (reference < before[-1] + T_REF / 2)],
+                           before, T_REF)
+    return pattern_offset(offsets, moduli, N_TARGET * F_REF, F_REF)
+
+
 def step_response(path, vdd, released, step_at, end):
     """One transistor run: counts from the release on, the start before the step, and the response after it.
 
@@ -1223,21 +1276,26 @@ def main():
     # edge after the release by the amount that centres the pattern. Without it the runs started with
     # a mean offset of about -200 ps at tt, and the retarded run left the detector's full scale.
     before = cpu_seconds()
-    first, held_frequency, running_frequency, held_vtune, vreg_own = first_edge(setting, folder, preset, released, vdd)
+    jump = released + TRANSISTOR_STEP_CYCLES * T_REF
+    first, held_frequency, running_frequency, held_vtune, vreg_point, vreg_own = first_edge(
+        setting, folder, preset, released, jump, vdd)
     print(f"release_cpu_minutes = {(cpu_seconds() - before) / 60:.2f}")
     advance = aligned_advance(first, moduli)
     align_at = released + T_REF / 2
-    print(f"vreg_own_v = {vreg_own:.4f}")
+    print(f"vreg_operating_point_v = {vreg_point:.4f}")
+    print(f"vreg_own_v = {vreg_own:.4f} (the reduced deck's mean from the release to the step)")
     print(f"first_offset_ps = {first * 1e12:.1f}")
     print(f"fitted_frequency_error_mhz = {(preset['fitted_hz'] - N_TARGET * F_REF) / 1e6:.3f}")
     print(f"preset_frequency_error_mhz = {(held_frequency - N_TARGET * F_REF) / 1e6:.3f}")
     print(f"released_frequency_error_mhz = {(running_frequency - N_TARGET * F_REF) / 1e6:.3f}")
     print(f"reference_advance_ps = {advance * 1e12:.1f}")
 
-    # The model bench's oscillator has stand-in loads and an ideal vreg, and the running divider loads
-    # the tank unlike the held one, so the code is moved by what the first period after the release
-    # shows and the logic built again with it. The fitted table is shifted by the same difference.
-    # The first edge moves by under 0.05 oscillator cycles for a few MHz over that period.
+    # The model bench's oscillator has stand-in loads and an ideal vreg, the running divider loads the
+    # tank unlike the held one, and a deck with XSPICE devices runs at ngspice's trtol of 1 where the
+    # block runs keep 7, which alone put the tank 2.2 MHz higher at tt (doc/failures/loop-start-bounds.md).
+    # So the code is moved by what the divider periods before the step show and the logic built again
+    # with it. The fitted table is shifted by the same difference. The first edge moves by under 0.05
+    # oscillator cycles for a few MHz over its period.
     preset["running_shift_hz"] = running_frequency - preset["fitted_hz"]
     correction = int(round((N_TARGET * F_REF - running_frequency) / preset["gain_hz_lsb"]))
     if correction:
@@ -1257,16 +1315,17 @@ def main():
     # 13 minutes (doc/failures/loop-fast-whole-operating-point.md).
     before = cpu_seconds()
     whole = whole_deck(setting, preset["band"], preset["code"])
-    (folder / "operating_point_mapped.spice").write_text(top_level_nodesets(folder / "release_initial.spice"))
+    pins = dict(zip(BAND_PINS + TUNE_PINS, [vdd * level for level in bits(preset["band"], 5) + bits(preset["code"], 10)]))
+    (folder / "operating_point_mapped.spice").write_text(top_level_nodesets(folder / "release_initial.spice", pins))
     initial, values = own_operating_point(folder, "operating_point", whole, "xtop.vreg", "operating_point_mapped.spice")
     (folder / "initial.spice").write_text(initial.replace(".nodeset ", ".ic "))
     print(f"operating_point_vreg_v = {values['xtop.vreg']:.4f}")
     # A check that fails withholds the figures it bears on, so their rows fail with the reason printed,
     # while the rows that other runs give are still judged.
     proof_failures = []
-    if abs(values["xtop.vreg"] - vreg_own) > START_VREG_LIMIT:
+    if abs(values["xtop.vreg"] - vreg_point) > START_VREG_LIMIT:
         proof_failures.append(f"the whole IP's operating point has vreg at {values['xtop.vreg']:.4f} V, against "
-                              f"{vreg_own:.4f} V from the regulator in the reduced deck")
+                              f"{vreg_point:.4f} V in the reduced deck's operating point")
     print(f"operating_point_cpu_minutes = {(cpu_seconds() - before) / 60:.2f}")
 
     # The settling decks, the linear loop and the model all take the corner's parameter file.
@@ -1282,8 +1341,10 @@ def main():
     # lock figure at fast was 17.0 ps with the tail still falling. This short run also brings out the
     # oscillator's edges, so the divider's output stage is timed and its latency set to the fitted one.
     early = released + 1.25 * T_REF
-    run_ngspice(folder, "settling_first", settling_deck(setting, early, early + T_REF, preset, vdd,
-                                                        output="settling_first.txt", probe=True))
+    first_deck = settling_deck(setting, early, early + T_REF, preset, vdd, output="settling_first.txt", probe=True)
+    settling_guesses(folder, first_deck)
+    output, _ = run_ngspice(folder, "settling_first", first_deck)
+    stepped_operating_point(output, "settling_first")
     table = read_table(folder / "settling_first.txt", columns=4)
     reference = crossings(table[:, 0], table[:, 1], vdd / 2, +1)
     divider = crossings(table[:, 0], table[:, 3], vdd / 2, +1)
@@ -1310,7 +1371,6 @@ def main():
 
     # the settling run and the transistor runs, side by side, stepped on the same edge
     stop = released + SETTLE_AFTER_STEP
-    jump = released + TRANSISTOR_STEP_CYCLES * T_REF
     short = released + TRANSISTOR_CYCLES * T_REF
     saves = ["v(ref_clk)", "v(div_clk)", "v(xtop.oscillator_p)-v(xtop.oscillator_n)"] + [f"v({pin})" for pin in P_PINS] + \
         ["i(vsupply)", "i(vsupply18)", "v(xtop.vreg)"]
@@ -1325,7 +1385,8 @@ def main():
                                   ".include initial.spice\n")
                 for sign, name, length in ((+1, "advanced", short), (-1, "retarded", short))}
         spent = {sign: job.result()[1] for sign, job in runs.items()}
-        settling_spent = settling.result()[1]
+        output, settling_spent = settling.result()
+        stepped_operating_point(output, "settling")
 
     for sign, name in ((+1, "advanced"), (-1, "retarded")):
         print(f"transistor_{name}_cpu_minutes = {spent[sign] / 60:.2f}")
@@ -1403,7 +1464,12 @@ def main():
     factor = settled_loop_gain(parameters["GAIN_RESET"], slope, N_TARGET, fitted["tdc_gain"])
     settled = -fitted["tdc_offset_ps"] / fitted["tdc_gain"]
     lead = int(TRANSISTOR_STEP_CYCLES - 0.5)
-    advance_steps = np.where(np.arange(lead + after) >= lead, STEP_PS * 1e-12, 0.0)
+    # The alignment leaves the settling run's start a few ps from zero (17.0 ps at slow), and that
+    # start's own decay was most of the 3 ps between the run's tail and the loop's. So the linear loop
+    # and the model start where the run does.
+    settling_offset = settling_start(folder / "settling.txt", vdd, released, jump, moduli)
+    print(f"settling_start_offset_ps = {settling_offset * 1e12:.1f}")
+    advance_steps = np.where(np.arange(lead + after) >= lead, STEP_PS * 1e-12, 0.0) + settling_offset
     linear = offset_response(advance_steps, gain=factor, dac_pole_hz=fitted["dac_pole_hz"],
                              zero_offset=settled * 1e-12)[lead:] * 1e12
     print(f"linear_loop_gain = {factor:.3f} (oscillator {slope / 1e3:.1f} kHz/LSB at the preset, gain word "
@@ -1431,7 +1497,7 @@ def main():
 
     # the model on the settling run's step, windows and alignment
     model_cycles = lead + after
-    values = run_step_case(folder, params, preset, "model_settling", STEP_PS, model_cycles, model_advance)
+    values = run_step_case(folder, params, preset, "model_settling", STEP_PS, model_cycles, model_advance + settling_offset)
     model_series = printed_series(values, "offset_ps", model_cycles)
     # The register block drops a channel outside its range, and the model then runs at its reset channel.
     model_frequency = np.nanmean(printed_series(values, "frequency_mhz", model_cycles)[-4 * MASH_PERIOD:]) * 1e6

@@ -53,3 +53,16 @@ output stage, where the TDC decks now use cml_to_cmos, and the PFD's reading mov
 the edge it is given. The settling deck also keeps the 100 Mohm node shunt, which lifted vref by 9 mV and
 vreg by 24 mV in the reduced deck (doc/failures/loop-reduced-deck-shunt.md) and so moves the TDC's and
 the tuning DAC's currents against the fit.
+
+Cause and fix. Hand runs of the loop bench at tt and slow after the TDC's fit moved onto the bias cell
+and the settling deck's shunt to 10 Gohm (doc/failures/tdc-fit-bias-and-shunt.md) brought the slow tail
+from 10.0 to 3.1 ps off and left tt at 2.8 ps off. What remained was the settling run's own start. Its
+alignment from the behavioural divider's first edge leaves the mean offset over the MASH pattern at
++17.0 ps (slow) and +9.9 ps (tt) before the step, while the linear loop started at zero, and the decay of
+that start is the rest of the difference. A least-squares fit of the linear loop to the slow run's
+16-cycle means lands at the run's gain within 3%, its zero within 1 ps and a start of +17.5 ps. Held
+against the fitted loop started at the run's measured offset, the same slow run's tail is 1.5 ps off
+(2.2 ps at tt). The bench now measures that start from the run's edges before the step, prints it, and
+starts the linear loop and the model's settling case there. The settling deck also drives div_clk
+through cml_to_cmos from a copy of cell 2's output, as the decks that fit the TDC do, instead of an
+inverter sized like its output stage.

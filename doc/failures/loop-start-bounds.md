@@ -23,7 +23,28 @@ the plan puts at up to 0.44 MHz a period by itself. vreg also rises by 3 to 6 mV
 once the divider and the logic run, so the regulator's output with the chain running is not the one the
 reduced deck's operating point gives.
 
-Not fixed yet. The start frequency needs either a preset that takes out the running chain's share (a
-short run of the whole IP before the pair, at the cost of its CPU minutes), or a start measured over a
-whole MASH pattern, and vreg's reference should be the reduced deck's running value, not its operating
-point.
+Second look, by hand runs outside the bench (the reduced deck of that CI run's release run at tt, with
+the tuning and band pins held at code 460 of band 13 by fixed sources instead of the logic, the divider
+released at 9.1 ns, run to 60 ns; schematic):
+
+- Over the first 20 to 30 ns vreg, the varactor biases and vtune settle by a few mV after the
+  oscillator starts and the divider is released: vreg goes from 1.4905 V at 3 to 6 ns to 1.5050 V at
+  18 ns and settles at 1.5028 V from about 33 ns; vbias0 moves by 5 mV. The frequency falls by 0.4 to
+  0.5 MHz from the 9 to 15 ns windows to the windows from 18 ns on, and stays there. The release run
+  took the running frequency from 1 ns after the release to the divider's first edge (10 to 17 ns),
+  so the preset came out about that much above what the periods before the step see.
+- The same deck at trtol 1 runs 2.2 MHz higher than at ngspice's default trtol 7 (2.19 against
+  -0.05 MHz from the channel at 12 to 18 ns). Decks with XSPICE devices run at trtol 1 (ngspice lowers
+  it), the model bench's oscillator runs at 7, which is most of the +3.9 MHz that the bench printed as
+  preset_frequency_error_mhz at tt. The release run has the logic, so it is at trtol 1 as the
+  transistor runs are, and its correction covers this; the vco bench's tuning figures are at trtol 7
+  and carry this error of about 0.06% (not rerun at trtol 1).
+- vreg runs 2.7 mV (tt) and 6 to 7 mV (slow) above the operating point's once the oscillator and the
+  divider run, in the reduced deck as in the whole IP, so the operating point's vreg is not the
+  regulator's own output in operation.
+
+Fix. The release run holds the tuning and band pins at the preset (the logic still drives the divider's
+program, hold and resets) and runs on to the step. The running frequency that moves the code, and vreg's
+reference for the start check, are taken over the same window as the transistor runs' start check: the
+oscillator between the first and the last divider edge before the step, vreg's mean from the release
+to the step. The whole IP's operating point is still held against the reduced deck's operating point.
