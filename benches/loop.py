@@ -816,11 +816,65 @@ print pole
         raise BenchError("the tuning DAC's pole was not printed") from None
 
 
-def shifted_parameters(text, pole, shift_hz):
-    """A parameter file's text with the tuning DAC's pole replaced and every band moved by shift_hz."""
-    lines, poles, bands = [], 0, set()
+# The model bench fits the TDC at three fixed offsets. In the loop the divider's edges swing with the
+# MASH pattern (about +-210 ps at 28.875), and the TDC's mean code then reads zero elsewhere: at tt the
+# pattern moved the zero from -3.3 to -5.6 ps and the gain from 0.975 to 0.946, and the settling run
+# settled by that much below the loop fitted on the fixed offsets. So the loop bench fits the TDC again
+# with each deck's divider edges on the channel's own pattern about the three mean offsets.
+PATTERN_CYCLES = 22
+
+
+def pattern_tdc_deck(setting, offset_ps, delay, prefix, moduli):
+    """The model bench's TDC deck with its divider edges moved by the MASH pattern about a mean offset."""
+    text = model_bench.tdc_deck(setting, 0.0, delay, prefix)
+    found = re.search(r"^vdiv div_src 0 pulse\(0 \S+ (\S+) 50p 50p 3\.95n 8n\)$", text, re.M)
+    if found is None:
+        raise BenchError("the model bench's TDC deck has no divider pulse source to replace")
+    launch = float(found.group(1))
+    periods = np.resize(np.asarray(moduli, float), PATTERN_CYCLES)
+    pattern = np.concatenate([[0.0], np.cumsum(periods[:-1] - N_TARGET)]) / (N_TARGET * F_REF)
+    pattern -= np.mean(pattern[:MASH_PERIOD])
+    vdd = setting["vdd"]
+    points = ["0 0"]
+    for cycle, shift in enumerate(pattern):
+        edge = launch + cycle * T_REF + offset_ps * 1e-12 + shift
+        points += [f"{edge:.6e} 0", f"{edge + 50e-12:.6e} {vdd}", f"{edge + 4.0e-9:.6e} {vdd}", f"{edge + 4.05e-9:.6e} 0"]
+    text = text.replace(found.group(0), "vdiv div_src 0 pwl(" + " ".join(points) + ")")
+    stop = (PATTERN_CYCLES + 0.5) * T_REF
+    text, count = re.subn(r"^tran 2p \S+ 0 20p$", f"tran 2p {stop:.4e} 0 20p", text, flags=re.M)
+    if count != 1:
+        raise BenchError("the model bench's TDC deck has no transient line to lengthen")
+    return text
+
+
+def pattern_tdc(setting, folder, moduli):
+    """TDC gain and offset with the divider edges on the channel's MASH pattern."""
+    delay = model_bench.buffer_delay(setting, folder)
+    with ThreadPoolExecutor(PARALLEL_RUNS) as pool:
+        jobs = [pool.submit(run_ngspice, folder, f"tdc_pattern_{k}",
+                            pattern_tdc_deck(setting, offset, delay, f"tdc_pattern_{k}", moduli))
+                for k, offset in enumerate(model_bench.TDC_OFFSETS_PS)]
+        for job in jobs:
+            job.result()
+    points = [model_bench.tdc_mean_units(read_table(folder / f"tdc_pattern_{k}.txt"), setting["vdd"])
+              for k in range(len(model_bench.TDC_OFFSETS_PS))]
+    gain, offset = np.polyfit([mean * 1e12 for mean, _ in points], [units * 50.0 for _, units in points], 1)
+    if not 0.5 < gain < 1.5:
+        raise BenchError(f"the TDC's gain on the MASH pattern came out at {gain:.3f}")
+    return float(gain), float(offset)
+
+
+def shifted_parameters(text, pole, shift_hz, tdc=None):
+    """A parameter file's text with the tuning DAC's pole replaced and every band moved by shift_hz.
+
+    tdc, a (gain, offset in ps) pair, replaces the TDC's fit where given.
+    """
+    lines, poles, bands, tdc_lines = [], 0, set(), 0
     for number, line in enumerate(text.splitlines(), 1):
         fields = line.split("#", 1)[0].split()
+        if tdc and fields[:1] in (["tdc_gain"], ["tdc_offset_ps"]):
+            tdc_lines += 1
+            line = f"tdc_gain {tdc[0]:.4f}" if fields[0] == "tdc_gain" else f"tdc_offset_ps {tdc[1]:.3f}"
         if fields[:1] == ["dac_pole_hz"]:
             poles += 1
             line = f"dac_pole_hz {pole:.6e}"
@@ -836,11 +890,14 @@ def shifted_parameters(text, pole, shift_hz):
         lines.append(line)
     if poles != 1 or bands != set(range(32)):
         raise BenchError(f"the parameter file has {poles} DAC poles and {len(bands)} of the 32 bands")
+    if tdc and tdc_lines != 2:
+        raise BenchError(f"the parameter file has {tdc_lines} of the TDC's gain and offset lines, not 2")
     return "\n".join(lines) + "\n"
 
 
-def model_parameters(folder, preset, pole):
-    """The model's parameter file: the corner's own fit, with the DAC pole at the preset band's load.
+def model_parameters(folder, preset, pole, tdc):
+    """The model's parameter file: the corner's own fit, with the DAC pole at the preset band's load and
+    the TDC fitted on the channel's MASH pattern.
 
     The bands are moved by the shift that the release run saw, as the settling run's oscillator is.
     """
@@ -849,8 +906,8 @@ def model_parameters(folder, preset, pole):
         raise BenchError(f"no parameter file from the block runs at {base}")
     path = folder / "model.params"
     path.write_text("# loop bench: the block runs' fit at this corner, the tuning DAC's pole with the preset band's "
-                    "load and the bands moved by the release run's shift\n" +
-                    shifted_parameters(base.read_text(), pole, preset["running_shift_hz"]))
+                    "load, the TDC on the MASH pattern and the bands moved by the release run's shift\n" +
+                    shifted_parameters(base.read_text(), pole, preset["running_shift_hz"], tdc))
     return path
 
 
@@ -1330,7 +1387,12 @@ def main():
 
     # The settling decks, the linear loop and the model all take the corner's parameter file.
     pole = dac_pole(setting, folder, preset["bank_load"])
-    params = model_parameters(folder, preset, pole)
+    before = cpu_seconds()
+    tdc = pattern_tdc(setting, folder, moduli)
+    print(f"tdc_pattern_gain = {tdc[0]:.4f}")
+    print(f"tdc_pattern_offset_ps = {tdc[1]:.2f}")
+    print(f"tdc_pattern_cpu_minutes = {(cpu_seconds() - before) / 60:.2f}")
+    params = model_parameters(folder, preset, pole, tdc)
     try:
         fitted = read_parameters(params)
     except ModelError as error:

@@ -4,7 +4,7 @@ import numpy as np
 
 from benches.loop import (F_REF, KNOT_CODES, N_TARGET, T_REF, TRANSISTOR_CYCLES, TRANSISTOR_STEP_CYCLES, BenchError,
                           check_log, counted_failures, logic_failures, model_error, predicted_change, reset_parameters,
-                          shifted_parameters, start_check, step_response)
+                          pattern_tdc_deck, shifted_parameters, start_check, step_response)
 
 CLEAN = """Circuit: SCARLO closed loop on transistors
 Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
@@ -215,3 +215,48 @@ def test_a_missing_modulus_fails_in_either_order():
     assert "27" in counted_failures([28, 29, 30])[0]
     assert "27, 30" in counted_failures([29, 28])[0]
     assert counted_failures([]) != []
+
+
+def test_shifted_parameters_replace_the_tdc_fit():
+    text = shifted_parameters(PARAMETERS + "tdc_offset_ps 3.2\n", 14.4e6, 0.0, (0.946, 5.3))
+    lines = text.splitlines()
+    assert "tdc_gain 0.9460" in lines and "tdc_offset_ps 5.300" in lines
+    assert "tdc_gain 0.97" not in lines
+    with pytest.raises(BenchError):
+        shifted_parameters(PARAMETERS, 14.4e6, 0.0, (0.946, 5.3))
+
+
+MODULI = [28, 28, 29, 29, 30, 27, 30, 29, 29, 28, 29, 29, 30, 27, 30, 29]
+SETTING = {"header": "header.spice", "netlist": "cells.spice", "vdd": 1.2}
+
+
+def divider_edges(text):
+    found = next(line for line in text.splitlines() if line.startswith("vdiv div_src 0 pwl("))
+    values = [float(field) for field in found[len("vdiv div_src 0 pwl("):-1].split()]
+    times, levels = np.array(values[0::2]), np.array(values[1::2])
+    return times[:-1][(levels[1:] > 0.6) & (levels[:-1] < 0.6)]
+
+
+def test_pattern_tdc_deck_moves_the_edges_by_the_mash_pattern(monkeypatch):
+    import benches.model as model_bench
+    monkeypatch.setattr(model_bench, "level", lambda env, name: [])
+    plain = divider_edges(pattern_tdc_deck(SETTING, 0.0, 0.0, "tdc_pattern_0", [29] * 16))
+    late = divider_edges(pattern_tdc_deck(SETTING, 150.0, 0.0, "tdc_pattern_2", [29] * 16))
+    shaped = divider_edges(pattern_tdc_deck(SETTING, 0.0, 0.0, "tdc_pattern_1", MODULI))
+    assert np.allclose(np.diff(plain), T_REF + 0.125 / (N_TARGET * F_REF))
+    assert np.allclose(late - plain, 150e-12)
+    # the model bench's deck launches its divider edge at 1.075 ns with no delay and no offset
+    pattern = shaped - (1.075e-9 + np.arange(shaped.size) * T_REF)
+    # 28 after the first edge: that period is 0.875 cycles short of the channel
+    assert pattern[1] - pattern[0] == pytest.approx(-0.875 / (N_TARGET * F_REF))
+    # after its first period the sequence repeats every eight
+    assert pattern[9] == pytest.approx(pattern[1], abs=1e-14)
+    assert np.mean(pattern[:16]) == pytest.approx(0.0, abs=1e-14)
+
+
+def test_pattern_tdc_deck_needs_the_pulse_source(monkeypatch):
+    import benches.model as model_bench
+    monkeypatch.setattr(model_bench, "level", lambda env, name: [])
+    monkeypatch.setattr(model_bench, "tdc_deck", lambda *arguments: "vdiv div_src 0 dc 0\ntran 2p 1e-7 0 20p\n")
+    with pytest.raises(BenchError):
+        pattern_tdc_deck(SETTING, 0.0, 0.0, "tdc_pattern_0", MODULI)
