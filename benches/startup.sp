@@ -42,6 +42,7 @@ meas tran vreg_final avg v(vreg) from=7.5u to=8u
 meas tran vreg_ok_t when v(vreg_ok)=0.75 rise=last
 meas tran ok_end find v(vreg_ok) at=8u
 meas tran vreg_peak max v(vreg) from=0 to=8u
+meas tran vref_peak max v(vref) from=0 to=8u
 let outside = (abs(v(vref) - vref_final) gt 0.01 * vref_final) * time
 let vref_settled_us = 1e6 * vecmax(outside)
 let vreg_ok_us = 1e6 * vreg_ok_t
@@ -54,6 +55,7 @@ echo "vreg_ok_us = $&vreg_ok_us"
 echo "vref_v = $&vref_final"
 echo "vreg_v = $&vreg_final"
 echo "vreg_peak_v = $&vreg_peak"
+echo "vref_peak_v = $&vref_peak"
 echo "vreg_ok_end_v = $&ok_end"
 echo "bias_idd_ua = $&bias_idd"
 echo "ibias_ua = $&ibias_ua"

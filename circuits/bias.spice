@@ -18,13 +18,13 @@ XR1a va vss vss rppd w=0.5u l=420.23u  $ CTAT current, Vbe / R1
 XR1b vb vss vss rppd w=0.5u l=420.23u  $ matched to XR1a
 
 * core amplifier
-XMan1 ad vb atail vss sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u $ nmos pair, inputs near Vbe
-XMan2 pg va atail vss sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u $ matched to Man1
-XMap1 ad ad vdd vdd sg13_lv_pmos w=8u l=2u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u $ unit density, so pg sits at the unit bias
-XMap2 pg ad vdd vdd sg13_lv_pmos w=8u l=2u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u $ matched to Map1
+XMan1 ad vb atail vss sg13_lv_nmos w=16u l=1u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u $ nmos pair, inputs near Vbe
+XMan2 pg va atail vss sg13_lv_nmos w=16u l=1u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u $ matched to Man1
+XMap1 ad ad vdd vdd sg13_lv_pmos w=16u l=2u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u $ unit density, so pg sits at the unit bias
+XMap2 pg ad vdd vdd sg13_lv_pmos w=16u l=2u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u $ matched to Map1
 XMtp tbias pg vdd vdd sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 5 uA for the amplifier tail
 XMtd tbias tbias vss vss sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ tail reference diode
-XMtail atail tbias vss vss sg13_lv_nmos w=16u l=2u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u $ 20 uA tail
+XMtail atail tbias vss vss sg13_lv_nmos w=32u l=2u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u $ 40 uA tail
 XCc vdd pg cap_cmim w=15u l=15u  $ dominant pole on the mirror gates
 
 * start-up
