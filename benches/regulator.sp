@@ -75,9 +75,19 @@ cload_p out_p 0 150f
 cload_n out_n 0 150f
 cdiv div_clk 0 10f
 
+* The sink makes up 20 mA with the blocks in the full-load cases and is open otherwise. It is an
+* ideal source because a mirror sink's operating point failed at the slow corner.
+isink vreg_load 0 dc 0
+
 * TDC bias inputs as mirror diodes
 xdint ibias_int ibias_int 0 0 sg13_lv_nmos w=10u l=1u ng=2
 xddac ibias_dac ibias_dac 0 0 sg13_lv_nmos w=10u l=1u ng=2
+
+* From nothing, gmin and source stepping and the transient operating point all fail at fast (they stop
+* at the bias core's diode), so there every node starts from the deck's own fast solution.
+.if (vdd > 1.23)
+.include $ROOT/benches/regulator_fast.nodeset
+.endif
 
 .option method=trap
 .control
@@ -95,50 +105,84 @@ let iq_ma = -1e3 * i(vin) - iload_ma
 let vreg_ok_v = v(vreg_ok)
 let vtop = v(vdd18)
 set vtop = "$&vtop"
+let sink = 20e-3 - i(vmeter)
+set sink = "$&sink"
 echo "vreg_v = $&vreg_v"
 echo "vref_v = $&vref_v"
 echo "iload_ma = $&iload_ma"
 echo "iq_ma = $&iq_ma"
 echo "vreg_ok_v = $&vreg_ok_v"
 
-* dropout at the blocks' own load
-reset
-dc vin $vtop 1.45 -4m
-let vlim = 0.99 * v(vreg)[0]
-set vlim = "$&vlim"
-meas dc vin_drop when v(vreg)=$vlim fall=1
-let dropout_mv = 1e3 * (vin_drop - vlim)
-echo "dropout_mv = $&dropout_mv"
+* The same analyses run at the blocks' own load and then with the sink at 20 mA in all.
+foreach full 0 1
+  set load = 0
+  if $full eq 1
+    set load = $sink
+    reset
+    alter @isink[dc] = $load
+    op
+    let iload_full_ma = 1e3 * i(vmeter)
+    let vreg_full_v = v(vreg)
+    let vreg_ok_full_v = v(vreg_ok)
+    echo "iload_full_ma = $&iload_full_ma"
+    echo "vreg_full_v = $&vreg_full_v"
+    echo "vreg_ok_full_v = $&vreg_ok_full_v"
+  end
 
-* supply rejection at 1 MHz
-reset
-alter @vin[acmag] = 1
-ac lin 1 1meg 1meg
-let psrr_1mhz_db = -db(v(vreg))
-echo "psrr_1mhz_db = $&psrr_1mhz_db"
+  * dropout
+  reset
+  alter @isink[dc] = $load
+  dc vin $vtop 1.45 -4m
+  let vlim = 0.99 * v(vreg)[0]
+  set vlim = "$&vlim"
+  meas dc vin_drop when v(vreg)=$vlim fall=1
+  let dropout_mv = 1e3 * (vin_drop - vlim)
+  set dropout_mv = "$&dropout_mv"
 
-* loop gain, Tian's method: voltage injection, then current injection
-reset
-alter @vprobe[acmag] = 1
-ac dec 20 10 1g
-let tv = -v(fb_tap) / v(fb)
-set voltage_plot = $curplot
-reset
-alter @iprobe[acmag] = 1
-ac dec 20 10 1g
-let inward = -i(vprobe)
-let ti = (1 - inward) / inward
-let tv = {$voltage_plot}.tv
-let loop = (tv * ti - 1) / (tv + ti + 2)
-let loop_db = db(loop)
-let loop_deg = 180 / pi * cph(loop)
-meas ac unity_gain_hz when loop_db=0 fall=1
-meas ac phase_at_unity find loop_deg at=unity_gain_hz
-let dc_loop_gain_db = loop_db[0]
-let unity_gain_mhz = 1e-6 * unity_gain_hz
-let phase_margin_deg = 180 + phase_at_unity
-echo "dc_loop_gain_db = $&dc_loop_gain_db"
-echo "unity_gain_mhz = $&unity_gain_mhz"
-echo "phase_margin_deg = $&phase_margin_deg"
+  * supply rejection at 1 MHz
+  reset
+  alter @isink[dc] = $load
+  alter @vin[acmag] = 1
+  ac lin 1 1meg 1meg
+  let psrr_1mhz_db = -db(v(vreg))
+  set psrr_1mhz_db = "$&psrr_1mhz_db"
+
+  * loop gain, Tian's method: voltage injection, then current injection
+  reset
+  alter @isink[dc] = $load
+  alter @vprobe[acmag] = 1
+  ac dec 20 10 1g
+  let tv = -v(fb_tap) / v(fb)
+  set voltage_plot = $curplot
+  reset
+  alter @isink[dc] = $load
+  alter @iprobe[acmag] = 1
+  ac dec 20 10 1g
+  let inward = -i(vprobe)
+  let ti = (1 - inward) / inward
+  let tv = {$voltage_plot}.tv
+  let loop = (tv * ti - 1) / (tv + ti + 2)
+  let loop_db = db(loop)
+  let loop_deg = 180 / pi * cph(loop)
+  meas ac unity_gain_hz when loop_db=0 fall=1
+  meas ac phase_at_unity find loop_deg at=unity_gain_hz
+  let dc_loop_gain_db = loop_db[0]
+  let unity_gain_mhz = 1e-6 * unity_gain_hz
+  let phase_margin_deg = 180 + phase_at_unity
+
+  if $full eq 1
+    echo "dropout_full_mv = $dropout_mv"
+    echo "psrr_full_1mhz_db = $psrr_1mhz_db"
+    echo "dc_loop_gain_full_db = $&dc_loop_gain_db"
+    echo "unity_gain_full_mhz = $&unity_gain_mhz"
+    echo "phase_margin_full_deg = $&phase_margin_deg"
+  else
+    echo "dropout_mv = $dropout_mv"
+    echo "psrr_1mhz_db = $psrr_1mhz_db"
+    echo "dc_loop_gain_db = $&dc_loop_gain_db"
+    echo "unity_gain_mhz = $&unity_gain_mhz"
+    echo "phase_margin_deg = $&phase_margin_deg"
+  end
+end
 .endc
 .end

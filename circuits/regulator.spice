@@ -22,8 +22,10 @@ XMin2 eax fb tail tail sg13_hv_pmos w=80u l=1u ng=4 as=21.2p ad=15.2p ps=122.12u
 XMld1 ea1 ea1 vss vss sg13_hv_nmos w=5u l=0.7u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u $ mirror load at the density of Mdrv, so eax rests at ea1
 XMld2 eax ea1 vss vss sg13_hv_nmos w=5u l=0.7u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u $ matched to Mld1
 cw_tail_well tail vss 150f
-XRz eax lag vss rppd w=1u l=19.2u  $ lag zero, sets the mid-band gain
-XCz lag vss cap_cmim w=70.71u l=70.71u m=8  $ 60 pF in eight units under the 5625 um2 limit, lag zero near 500 kHz
+* Rz is silicided poly for its +3100 ppm/K: the mid-band gain then rises at 125 C, where the pass
+* device has least headroom, and falls at -40 C, where the phase margin is thinnest.
+XRz eax lag vss rsil w=0.5u l=464u  $ lag zero, sets the mid-band gain, 6.5 kohm at 27 C
+XCz lag vss cap_cmim w=70.71u l=70.71u m=8  $ 60 pF in eight units under the 5625 um2 limit, lag zero near 400 kHz at 27 C
 
 * gate driver and pass device
 * The pass gate is set by a 1:40 copy whose drain the servo holds at 1.5 V, so vdd18 ripple moves both

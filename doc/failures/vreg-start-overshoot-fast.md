@@ -15,11 +15,11 @@ emitter followers' current sinks in vco_core see 1.384 V from drain to source (1
 the 1.32 V rule, and the core HBTs' peak Vce is 1.294 V, 0.11 V under BVCEO's minimum. The divider
 bench runs at 1.5 V only, so it does not show the CML cells at the peak.
 
-Fix. The core amplifier lagged because it slews the mirror gates (about 25 pF of gate) with its own
+Fix. The core amplifier lagged because it slews the mirror gates (the gates of every bias mirror) with its own
 tail current, and at -40 C the core has no headroom until vdd reaches about 1.0 V, so the amplifier sits
 at its rail and must then catch a rising vdd. Its tail is now 40 uA instead of 20 uA, and the input pair
 and the pmos mirror are twice as wide, so every device keeps its current density and pg still rests at the
-unit bias. The slew doubles and the mirror gates follow vdd about 0.05 us after the core has headroom.
+unit bias. The slew doubles and the mirror gates follow vdd about 0.1 us after the core has headroom.
 Doubling it again (80 uA) made the bias loop ring at fast, and 60 uA left a 25% undershoot after a
 2 uA, 20 ns kick on pg at -40 C, so 40 uA is the largest step kept (5% undershoot there).
 
