@@ -107,26 +107,37 @@ let vtop = v(vdd18)
 set vtop = "$&vtop"
 let sink = 20e-3 - i(vmeter)
 set sink = "$&sink"
+let source = -i(vmeter)
+set source = "$&source"
 echo "vreg_v = $&vreg_v"
 echo "vref_v = $&vref_v"
 echo "iload_ma = $&iload_ma"
 echo "iq_ma = $&iq_ma"
 echo "vreg_ok_v = $&vreg_ok_v"
 
-* The same analyses run at the blocks' own load and then with the sink at 20 mA in all.
-foreach full 0 1
+* The same analyses run at the blocks' own load, with the sink making up 20 mA, and with the sink
+* feeding the blocks' whole current (no load on the regulator beyond its own bleed).
+foreach case 0 1 2
   set load = 0
-  if $full eq 1
+  set tag = ""
+  if $case eq 1
     set load = $sink
+    set tag = "_full"
+  end
+  if $case eq 2
+    set load = $source
+    set tag = "_zero"
+  end
+  if $case gt 0
     reset
     alter @isink[dc] = $load
     op
-    let iload_full_ma = 1e3 * i(vmeter)
-    let vreg_full_v = v(vreg)
-    let vreg_ok_full_v = v(vreg_ok)
-    echo "iload_full_ma = $&iload_full_ma"
-    echo "vreg_full_v = $&vreg_full_v"
-    echo "vreg_ok_full_v = $&vreg_ok_full_v"
+    let iload_ma = 1e3 * i(vmeter)
+    let vreg_load_v = v(vreg)
+    let vreg_ok_load_v = v(vreg_ok)
+    echo "iload_ma$tag = $&iload_ma"
+    echo "vreg_v$tag = $&vreg_load_v"
+    echo "vreg_ok_v$tag = $&vreg_ok_load_v"
   end
 
   * dropout
@@ -170,19 +181,11 @@ foreach full 0 1
   let unity_gain_mhz = 1e-6 * unity_gain_hz
   let phase_margin_deg = 180 + phase_at_unity
 
-  if $full eq 1
-    echo "dropout_full_mv = $dropout_mv"
-    echo "psrr_full_1mhz_db = $psrr_1mhz_db"
-    echo "dc_loop_gain_full_db = $&dc_loop_gain_db"
-    echo "unity_gain_full_mhz = $&unity_gain_mhz"
-    echo "phase_margin_full_deg = $&phase_margin_deg"
-  else
-    echo "dropout_mv = $dropout_mv"
-    echo "psrr_1mhz_db = $psrr_1mhz_db"
-    echo "dc_loop_gain_db = $&dc_loop_gain_db"
-    echo "unity_gain_mhz = $&unity_gain_mhz"
-    echo "phase_margin_deg = $&phase_margin_deg"
-  end
+  echo "dropout_mv$tag = $dropout_mv"
+  echo "psrr_1mhz_db$tag = $psrr_1mhz_db"
+  echo "dc_loop_gain_db$tag = $&dc_loop_gain_db"
+  echo "unity_gain_mhz$tag = $&unity_gain_mhz"
+  echo "phase_margin_deg$tag = $&phase_margin_deg"
 end
 .endc
 .end

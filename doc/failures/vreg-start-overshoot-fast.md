@@ -15,7 +15,7 @@ emitter followers' current sinks in vco_core see 1.384 V from drain to source (1
 the 1.32 V rule, and the core HBTs' peak Vce is 1.294 V, 0.11 V under BVCEO's minimum. The divider
 bench runs at 1.5 V only, so it does not show the CML cells at the peak.
 
-Fix. The core amplifier lagged because it slews the mirror gates (the gates of every bias mirror) with its own
+Fix. The core amplifier lagged because it slews the gate line of every bias mirror (pg) with its own
 tail current, and at -40 C the core has no headroom until vdd reaches about 1.0 V, so the amplifier sits
 at its rail and must then catch a rising vdd. Its tail is now 40 uA instead of 20 uA, and the input pair
 and the pmos mirror are twice as wide, so every device keeps its current density and pg still rests at the
@@ -25,15 +25,18 @@ Doubling it again (80 uA) made the bias loop ring at fast, and 60 uA left a 25% 
 
 | Start-up bench, schematic | tt | slow | fast |
 | --- | --- | --- | --- |
-| vreg peak (V) | 1.4997 | 1.5108 | 1.5034 |
+| vreg peak (V) | 1.4994 | 1.5078 | 1.5057 |
 | vreg at 8 us (V) | 1.4994 | 1.5048 | 1.4980 |
-| vref peak (V) | 0.6007 | 0.6026 | 0.6233 |
+| vref peak (V) | 0.6005 | 0.6025 | 0.6234 |
 | vref at 8 us (V) | 0.59987 | 0.60188 | 0.59946 |
-| vreg_ok (us) | 1.28 | 1.54 | 0.99 |
+| vreg_ok (us) | 1.30 | 1.60 | 0.99 |
 | lv_stress_max_v (V) | 1.20 | 1.14 | 1.26 |
 
-These come from `signoff sim signoff/scarlo.toml startup --corner CORNER` on the commit that doubles the
-tail. vref and vreg at 8 us moved by 0.05 mV or less from the runs before it, and the bias cell draws
-20 uA more from vdd. vref still runs 4% over at fast for about 0.1 us, but vdd18 is then too low for
-the regulator to follow it, so vreg stays within 0.4% of its final value at every corner. Scaled from the
-vco bench's two points, the oscillator core's follower sinks see about 1.17 V at a vreg of 1.51 V.
+These come from `signoff sim signoff/scarlo.toml startup --corner CORNER` on commit 7dc66de, which also
+holds the regulator's new lag-zero resistor (commit 7b33109 with the bias change alone gave vreg peaks of
+1.4997, 1.5108 and 1.5034 V). vref and vreg at 8 us moved by 0.05 mV or less, and the bias cell draws
+20 uA more from vdd. vref still runs 4% over at fast for about 0.1 us, but vdd18 is then too low for the
+regulator to follow it, so vreg stays within 0.5% of its final value at every corner. Scaled from the vco
+bench's two points (1.159 V at a vreg of 1.5 V, 1.384 V at 1.7 V), the oscillator core's follower sinks
+see about 1.17 V at the highest peak. vreg_ok now rises 0.06 us later at slow (1.60 us) and still lies
+inside the sequencer's 1.5 us for reset and bias, which ends 2.5 us into this bench.
