@@ -75,8 +75,8 @@ cload_p out_p 0 150f
 cload_n out_n 0 150f
 cdiv div_clk 0 10f
 
-* The sink makes up 20 mA with the blocks in the full-load cases and is open otherwise. It is an
-* ideal source because a mirror sink's operating point failed at the slow corner.
+* Test load: it draws what makes up 20 mA with the blocks, or feeds the blocks' whole current, and is
+* open otherwise. It is an ideal source because a mirror sink's operating point failed at the slow corner.
 isink vreg_load 0 dc 0
 
 * TDC bias inputs as mirror diodes
