@@ -664,7 +664,7 @@ def parameter_text(corner, table, dac_pole, carry, latency, tdc_gain, tdc_offset
     lines += ["", f"divider_latency_s {latency:.4e}", "", "tdc_unit_ps 50", f"tdc_gain {tdc_gain:.4f}",
               f"tdc_offset_ps {tdc_offset:.2f}", "tdc_full_scale_ps 350", "tdc_overload_recovery_cycles 1", "",
               "# not simulated by this bench: vreg_start_s from the start-up bench at tt, osc_start_s from the plan",
-              "vreg_start_s 1.24e-6", "osc_start_s 0.3e-6"]
+              "vreg_start_s 1.30e-6", "osc_start_s 0.3e-6"]
     return "\n".join(lines) + "\n"
 
 
@@ -904,7 +904,7 @@ def measure_corner(env, folder, spent, noise=True):
     notes = [f"# tank fit through {len(measured)} oscillator runs, worst error {worst / 1e6:.2f} MHz",
              f"# TDC: three runs at {', '.join(f'{value:g}' for value in TDC_OFFSETS_PS)} ps of divider offset",
              f"# divider: chain driven at {DIVIDER_HZ / 1e9:.2f} GHz, N = 29"]
-    print("skipped: the start-up chain is not simulated here; the parameter file takes vreg_start_s 1.24e-6 from the "
+    print("skipped: the start-up chain is not simulated here; the parameter file takes vreg_start_s 1.30e-6 from the "
           "start-up bench at tt and osc_start_s 0.3e-6 from the plan, at every corner")
     params = folder / "model.params"
     params.write_text(parameter_text(env["corner"], table, dac_pole, carry, latency, tdc_gain, tdc_offset, notes))

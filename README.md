@@ -91,21 +91,26 @@ that corner's fit, and the preset band and code come from the fitted tank. The l
 preset band, tuning code, integrator, gain, channel and MASH start as its reset values, so no register is
 written in any run, and the divider is released on the second reference edge after reset (9.1 ns, with the
 reference rising at 1 ns). A reduced-deck run (regulator, bias, oscillator with bank and tuning DAC,
-divider and output buffer, reference buffer and the logic) goes from reset to the divider's first edge. It
-gives the oscillator's frequency with the divider running, which moves the code, and the first edge's
-offset. With the moduli the logic gives after the release, that offset sets how far the reference is
+divider and output buffer, reference buffer and the logic) goes from reset to the transistor runs' step,
+with the tuning and band pins held at the preset. It gives the first divider edge's offset, the
+oscillator's frequency over the divider periods before the step, which moves the code, and vreg's mean
+over the same window, which is the regulator's own output with the oscillator and divider running (it
+sits 3 to 7 mV above the operating point's at tt and slow). With the moduli the logic gives after the release, that offset sets how far the reference is
 advanced from the first edge after the release, so that the divider's mean offset over sixteen periods
 starts at zero as in a settled loop. The whole IP's operating point is solved with nothing holding vreg
-and must lie within 5 mV of the reduced deck's regulator output; a solution with a helper on vreg serves
-only as its guesses.
+and must lie within 5 mV of the reduced deck's; a solution with a helper on vreg serves only as its
+guesses.
 
 Its settling run keeps the reference buffer, TDC, tuning DAC and bias as transistors, puts the bank's
 measured load on vtune as a capacitor, and replaces the oscillator and divider with behavioural models
 fitted at the same corner. It locks at N = 28.875, steps the reference by 100 ps on the fourth reference
 edge after the release, as the transistor runs do, and runs 2.0 us after the release (about 250 cycles).
-phase_error_ps is the largest of the last four 16-cycle means. The bench prints those means beside the
-fitted linear loop's over the same windows (the corner's TDC gain and offset, DAC pole, the logic's gains
-and the oscillator's slope at the preset), and withholds the figure when they differ by more than 2 ps
+div_clk comes from cml_to_cmos fed by a copy of cell 2's output, as in the
+decks that fit the TDC. phase_error_ps is the largest of the last four 16-cycle means. The bench prints
+those means beside the fitted linear loop's over the same windows (the DAC pole, the logic's gains, the
+oscillator's slope at the preset, and the TDC's gain and offset fitted again with the divider's edges on
+the channel's MASH pattern, which moved the TDC's zero by 2.3 ps at tt), started at the settling run's
+own mean offset before the step, and withholds the figure when they differ by more than 2 ps
 plus the MASH pattern's spread or decay more slowly than the loop's. Every divider period of the run is
 also held against the fitted oscillator table integrated over v(vtune), so a lost oscillator event
 withholds it too.
@@ -169,6 +174,7 @@ ramp is not yet measured.
 | The second flop of the reset and vreg_ok synchronisers clocks on ref_clk's falling edge | a preset logic then releases the divider on the second reference edge after reset, not the third; a release on the first would pass rst_n through a single flop |
 | A loop bench check that fails withholds only the figures it bears on (the start bounds and the counted set for count and sign, the tail check and lost oscillator events for the lock figure, the model's channel for the agreement) | the other rows are still judged, and a withheld figure fails its row with the reason printed |
 | The TDC bench runs by hand (`make tdc`) | no row reads it |
+| The TDC decks of the model and TDC benches take the integrator's and the DAC's currents from the bias cell, and the loop bench fits the TDC a second time on the channel's MASH pattern | with ideal 50 uA sources and fixed offsets the TDC read zero up to 10 ps away from where the settling run settled (doc/failures/tdc-fit-bias-and-shunt.md) |
 
 ## Using it
 
