@@ -2,17 +2,19 @@
 .subckt pfd ref div rst up dn vdd vss
 
 * input buffers, one on each side, same sizes and loads
-* The first stage is NMOS-heavy (switching near a third of vdd) so that its delay from the pin's 50%
-* point moves by only about 0.1 ps for each ps of input edge, against 0.2 to 0.35 ps for a balanced
-* inverter. ref_clk and div still need similar edges (see ref_buffer).
+* ref_clk and div reach the PFD with different edges (about 70 and 135 ps 20-80% at tt), and a slow
+* edge delays an ordinary buffer. The first stage is NMOS-heavy and trips near a third of vdd, so a
+* slower edge trips it earlier, and the second stage is kept small so that refs and divs still fall
+* fast on a slow input. Do not lengthen the first stage's PMOS: at slow it then takes about 3 ns to
+* restore refs after a falling edge, and a short low phase of div is missed.
 Xrip1 refs ref vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ minimum PMOS, only resets between rising edges
-Xrin1 refs ref vss vss sg13_lv_nmos w=6u l=0.13u ng=2 m=1 as=2.04p ad=1.14p ps=13.36u pd=6.76u $ fast pull-down on the rising edge, about 8 fF on the pin
-Xrip2 refi refs vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 m=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u $ drives the clock inverter and the AOI, about 7 fF
-Xrin2 refi refs vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ second stage
+Xrin1 refs ref vss vss sg13_lv_nmos w=7.5u l=0.13u ng=2 m=1 as=2.55p ad=1.425p ps=16.36u pd=8.26u $ fast pull-down on the rising edge, about 10 fF on the pin
+Xrip2 refi refs vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ small, keeps the load on refs low
+Xrin2 refi refs vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ second stage
 Xdip1 divs div vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ same as the reference side
-Xdin1 divs div vss vss sg13_lv_nmos w=6u l=0.13u ng=2 m=1 as=2.04p ad=1.14p ps=13.36u pd=6.76u $ same as the reference side
-Xdip2 divi divs vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 m=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u $ same as the reference side
-Xdin2 divi divs vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ same as the reference side
+Xdin1 divs div vss vss sg13_lv_nmos w=7.5u l=0.13u ng=2 m=1 as=2.55p ad=1.425p ps=16.36u pd=8.26u $ same as the reference side
+Xdip2 divi divs vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ same as the reference side
+Xdin2 divi divs vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ same as the reference side
 
 * reference side
 Xrinvp refb refi vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ clock inverter, 2x PMOS for equal edges
