@@ -2,7 +2,7 @@
 .subckt pfd ref div rst up dn vdd vss
 
 * input buffers, one on each side, same sizes and loads
-* ref_clk and div reach the PFD with different edges (about 70 and 135 ps 20-80% at tt), and a slow
+* ref_clk and div reach the PFD with different edges (about 70 and 130 ps 20-80% at tt), and a slow
 * edge delays an ordinary buffer. The first stage is NMOS-heavy and trips near a third of vdd, so a
 * slower edge trips it earlier, and the second stage is kept small so that refs and divs still fall
 * fast on a slow input. Do not lengthen the first stage's PMOS: at slow it then takes about 3 ns to

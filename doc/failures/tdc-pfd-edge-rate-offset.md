@@ -1,6 +1,6 @@
 # TDC offset from the PFD's input edges
 
-With the integrator's and the DAC's currents taken from the bias cell, the TDC bench read tdc_offset_ps of +2.84, +3.05 and +1.62 ps at slow, tt and fast (`make tdc`, schematic). The reset overlap (212 ps at slow) was the first suspect, since both 320 uA sources run into the virtual grounds for that long. It was not the cause. In a side deck of the TDC bench held near zero offset at slow, with an ammeter on every branch into the virtual grounds, the up and down sources carried the same mean current to 0.01%, both virtual grounds sat at 0.767 V within 0.3 mV, and the difference of the up and down charges matched the difference of the up and dn pulse areas. The up pulse itself was longer: at zero offset at the pins it was 5.0 ps wider than dn at slow and 4.3 ps at tt, and all of it was in the set path (the falling edges of up and dn were within 0.2 ps).
+With the integrator's and the DAC's currents taken from the bias cell, the TDC bench read tdc_offset_ps of +2.84, +3.05 and +1.62 ps at slow, tt and fast (`make tdc`, schematic). The reset overlap (212 ps at slow) was the first suspect, since both 320 uA sources run into the virtual grounds for that long. It was not the cause. In a side deck of the TDC bench held near zero offset at slow, with an ammeter on every branch into the virtual grounds, the up and down sources carried the same mean current to 0.01%, both virtual grounds sat at 0.767 V within 0.3 mV, and the difference of the up and down charges matched the difference of the up and dn pulse areas. The up pulse itself was longer: at zero offset at the pins it was 5.6 ps wider than dn at slow and 4.0 ps at tt, and all of it was in the set path (the falling edges of up and dn were within 0.2 ps).
 
 The set path differs only in what drives it. ref_clk comes from the reference buffer and div from cml_to_cmos, with 96 and 175 ps edges (20-80%) at slow and 66 and 123 ps at tt. The PFD's input stage cancelled this at its own output, but its output then fell more slowly on the div side, and the second stage, which loaded it with 2.5 um of gate, turned that into 4 to 5 ps of delay.
 
