@@ -338,8 +338,11 @@ trial run of the stock OpenROAD flow added R6.19. Rows marked open are listed in
        transistors, over six cycles only.
      - serious
      - The loop bench runs the model bench's block measurements (measure_corner) at its own corner and
-       takes that parameter file. model_error_pct is the worst of the correction against the transistor
-       runs and the peak and 20% settling time against the settling run, each printed by name.
+       takes that parameter file, with the TDC fitted again on the channel's MASH pattern. The TDC decks take
+       their currents from the bias cell, as the loop does (doc/failures/tdc-fit-bias-and-shunt.md), and
+       the model's settling case starts at the settling run's measured offset. model_error_pct is the worst
+       of the correction against the transistor runs and the peak and 20% settling time against the
+       settling run, each printed by name.
      - model_agreement: 9.6 / 25.8 / 4.3% at tt / slow / fast in the local CI run on d6eb739 (open: the slow
        settling run's peak, 126.6 against 93.9 ps)
    * - R6.7
@@ -348,16 +351,23 @@ trial run of the stock OpenROAD flow added R6.19. Rows marked open are listed in
      - serious
      - The judged means are printed beside the fitted linear loop's over the same windows, with its decay,
        and the lock figure is withheld when they differ by more than 2 ps plus the MASH pattern's spread or
-       decay more slowly.
+       decay more slowly. The linear loop starts at the settling run's own offset before the step, and its
+       TDC is fitted on the MASH pattern; the settling deck keeps a 10 Gohm shunt and drives div_clk
+       through cml_to_cmos (doc/failures/loop-settling-slower-than-fit.md). The PFD's second input stage
+       is smaller, so the div side's slower edge no longer widens the up pulse, which moved the TDC's zero
+       by several ps at slow (doc/failures/tdc-pfd-edge-rate-offset.md).
      - lock_typical, lock_corners: fast 12.43 ps with the tail 1.2 ps off; withheld at tt (3.2 ps off) and
        slow (10.0 ps off), open (doc/failures/loop-settling-slower-than-fit.md)
    * - R6.8
      - "Started in lock" was asserted, not measured, with the helper holding vreg at 1.5 V.
      - serious
      - The whole IP's operating point is solved at the regulator's own output (a solution with a helper on
-       vreg may serve only as its guesses) and checked within 5 mV of the reduced deck's. Before the step each run prints vreg, the divider's mean offset over the MASH
-       pattern and the oscillator's mean frequency error; beyond 5 mV, 50 ps or 0.5 MHz the count and sign
-       figures are withheld.
+       vreg may serve only as its guesses) and checked within 5 mV of the reduced deck's. The reduced deck's
+       release run holds the tuning pins at the preset and runs on to the step, so the code is moved by the
+       frequency over the same periods that the start check reads, and vreg is held against that run's
+       own mean over the same window (doc/failures/loop-start-bounds.md). Before the step each run prints
+       vreg, the divider's mean offset over the MASH pattern and the oscillator's mean frequency error;
+       beyond 5 mV, 50 ps or 0.5 MHz the count and sign figures are withheld.
      - lock_typical_count, lock_typical_sign, lock_corners_count, lock_corners_sign: fast 0 and 1; withheld at
        tt and slow, where the runs start 0.576 and 0.642 MHz off (open, doc/failures/loop-start-bounds.md)
    * - R6.9

@@ -80,21 +80,20 @@ to edge n + 2.
 Both PFD inputs have the same two-inverter buffer, the comparators are strobed through their own buffer
 (tdc_strobe), and a clamp across the integrator's outputs stops it storing charge beyond full scale.
 
-| Figure (TDC bench, `make tdc`, schematic) | tt | slow | fast |
+| Figure (TDC bench, `make tdc`, schematic, commit a3eacdc) | tt | slow | fast |
 | --- | --- | --- | --- |
-| Static offset, fit over -200, 0 and +200 ps (ps) | +3.2 | -0.4 | +2.8 |
-| Static offset and gain in the model bench's deck, div through cml_to_cmos (ps) | +4.4, 0.978 | +1.2, 0.994 | +3.3, 0.976 |
-| Gain | 0.976 | 0.971 | 0.971 |
-| Cycles to the linear range after a 1.2 ns error is removed | 1 | 2 | 1 |
-| PFD reset overlap (ps) | 159 | 221 | 114 |
-| Current, TDC without the reference buffer (uA) | 1369 | about 1323 | about 1434 |
+| Static offset, fit over three offsets about zero (ps) | +2.48 | -1.38 | +0.90 |
+| Gain | 0.968 | 0.979 | 0.984 |
+| Cycles to the linear range after a 1.2 ns error is removed | 1 | 3 | 2 |
+| PFD reset overlap (ps) | 156 | 212 | 114 |
 
-The bench loads ref_clk, div_clk and each code bit with 60, 40 and 15 fF of logic input and route
-estimate. The first four rows are from the bench before both decks changed their div drive. Both the TDC
-bench and the model bench's deck now drive div through cml_to_cmos from a copy of cell 2's mod_out, as the
-loop does; the TDC bench then reads +3.16 ps and a gain of 0.978 at tt (hand run on 9b6f2eb), and the
-model bench's deck the figures of the second row (local run of .ci/run on d6eb739). With div from an ideal
-source the two decks had read +3.2 and -8.7 ps.
+The bench takes the integrator's and the DAC's currents from the bias cell and drives div through
+cml_to_cmos from a copy of cell 2's output, as the loop does, and loads ref_clk, div_clk and each code bit
+with 60, 40 and 15 fF of logic input and route estimate. The PFD's second input stage is small
+(0.5/0.3 um), because with the earlier 1.5/1 um stage the div side's slower edge widened the up pulse by
+4 to 6 ps and the TDC read zero up to 7 ps from the pins' zero at slow
+(doc/failures/tdc-pfd-edge-rate-offset.md). The loop bench fits the TDC again with the divider's edges on
+the channel's MASH pattern; its gain and offset there are in the closed-loop table.
 
 ## Tuning DAC
 
@@ -179,20 +178,24 @@ earlier run of the bench (7697604).
 
 ## Regulator and bias
 
-| Figure (regulator bench, `make regulator`, schematic, loaded by the oscillator, divider and buffer) | tt | slow | fast |
+| Figure (regulator and startup benches, schematic, commit 7dc66de) | tt | slow | fast |
 | --- | --- | --- | --- |
-| vreg (V) | 1.4996 | 1.5049 | 1.4982 |
-| Load current (mA) | 13.48 | 11.96 | 15.15 |
-| Rejection at 1 MHz (dB) | 39.3 | 31.6 | 43.3 |
-| Loop unity gain (MHz) and phase margin (degrees) | 19.4, 65.2 | 10.6, 87.8 | 28.2, 54.4 |
-| Dropout at the real load (mV) | 13.4 | 15.6 | 11.6 |
-| Quiescent current (mA) | 0.76 | 0.68 | 0.86 |
-| vref (V) | 0.5999 | 0.6018 | 0.5995 |
-| vreg_ok after a 1 us supply ramp (us, startup bench) | 1.24 | 1.53 | 0.95 |
+| Rejection at 1 MHz at the blocks' own load (dB) | 40.7 (13.5 mA) | 34.8 (12.1 mA) | 43.1 (15.1 mA) |
+| Rejection at 1 MHz at 20 mA (dB) | 41.0 | 31.6 | 43.5 |
+| Rejection at 1 MHz with no load (dB) | 24.2 | 23.1 | 25.4 |
+| Phase margin at the blocks' load / 20 mA (degrees) | 55.8 / 53.9 | 64.7 / 70.0 | 55.6 / 53.5 |
+| Dropout at the blocks' load / 20 mA (mV) | 13.4 / 19.9 | 15.8 / 26.6 | not measured |
+| vreg peak / final after a 1 us supply ramp (V) | 1.4994 / 1.4994 | 1.5078 / 1.5048 | 1.5057 / 1.4980 |
+| vref peak / final after the ramp (V) | 0.6005 / 0.5999 | 0.6025 / 0.6019 | 0.6234 / 0.5995 |
+| vreg_ok after the ramp (us) | 1.30 | 1.60 | 0.99 |
 
-The loop gain is measured with a Tian probe inside the loop. At 20 mA and the slow corner an earlier
-version of the bench gave 28.6 dB of rejection, below the 30 dB the regulator must hold to 20 mA, which is
-open in signoff/pending. At the fast corner vreg overshoots to 1.66 V for a moment during start-up.
+The loop gain is measured with a Tian probe inside the loop. The regulator's lag-zero resistor is
+silicided poly, whose temperature coefficient raises the loop gain at 125 C, where the slow corner was
+short of 30 dB at 20 mA. With no load but the 200 uA bleed the regulator rejects only 23 to 25 dB at
+1 MHz, which stays open in signoff/pending; in operation the oscillator, divider and buffer always load
+it. The bias cell's core amplifier runs on a 40 uA tail, so vref no longer runs ahead of the core during
+a supply ramp at the fast corner, where vreg used to overshoot to 1.66 V. At fast the dropout sweep does
+not converge at load, so that figure is missing.
 
 ## Output buffer
 
