@@ -4,9 +4,9 @@
 * bias mirror and references
 XMB ibias ibias vss vss sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 50 uA diode near 0.56 V, long gate for matching
 XMBCM vcm_lo ibias vss vss sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 1:1, 50 uA through the clock bias resistor
-XRCMA vreg vcm_hi vss rppd w=0.5u l=15.4u $ about 8.4 kohm; with the next, 12 kohm, clock gates biased near 0.9 V
-XRCMB vcm_hi vcm vss rppd w=0.5u l=6.6u $ about 3.6 kohm, vcm_hi is the clock high level when held
-XRCMC vcm vcm_lo vss rppd w=0.5u l=6.6u $ about 3.6 kohm, vcm_lo is the clock low level when held
+XRCMA vreg vcm_hi vss rppd w=0.5u l=14.6u $ about 8.0 kohm; with the next, 12 kohm, clock gates biased near 0.9 V
+XRCMB vcm_hi vcm vss rppd w=0.5u l=7.4u $ about 4.0 kohm, vcm_hi is the clock high level when held
+XRCMC vcm vcm_lo vss rppd w=0.5u l=10.4u $ about 5.7 kohm, vcm_lo is the clock low level when held
 XCCM vcm vss cap_cmim w=10u l=10u $ 150 fF keeps clock kick-back off the bias
 XCCMH vcm_hi vss cap_cmim w=10u l=10u $ 150 fF, the clamp below draws only its charge
 XCCML vcm_lo vss cap_cmim w=10u l=10u $ 150 fF, the clamp below draws only its charge
@@ -28,17 +28,17 @@ XIqN q_b force_q vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u 
 XIqP q_b force_q vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ static
 XGq_setN1 q_set_x hold q_set_n vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ two-high, assert edge, not timed
 XGq_setN2 q_set_n force_q vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ two-high, assert edge, not timed
-XGq_setP1 q_set_x hold vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ release edge into the thick-oxide gate
+XGq_setP1 q_set_x hold vdd vdd sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u $ release edge into the thick-oxide gate
 XGq_setP2 q_set_x force_q vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ static
-XGq_setON hold_q_set q_set_x vss vss sg13_hv_nmos w=6u l=0.45u as=2.04p ad=2.04p ps=12.68u pd=12.68u $ release edge into up to three switch bases
+XGq_setON hold_q_set q_set_x vss vss sg13_hv_nmos w=12u l=0.45u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u $ release edge into up to three switch bases; at 6 um the bases fell 260 to 290 ps after the hold pin at slow
 XGq_setOP hold_q_set q_set_x vreg vreg sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ assert edge; a vdd-level gate leaves it 0.3 V from on
 cw_q_set_x q_set_x vss 2f
 cw_hold_q_set hold_q_set vss 5f
 XGq_clearN1 q_clear_x hold q_clear_n vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ two-high, assert edge, not timed
 XGq_clearN2 q_clear_n q_b vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ two-high, assert edge, not timed
-XGq_clearP1 q_clear_x hold vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ release edge into the thick-oxide gate
+XGq_clearP1 q_clear_x hold vdd vdd sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u $ release edge into the thick-oxide gate
 XGq_clearP2 q_clear_x q_b vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ static
-XGq_clearON hold_q_clear q_clear_x vss vss sg13_hv_nmos w=6u l=0.45u as=2.04p ad=2.04p ps=12.68u pd=12.68u $ release edge into up to three switch bases
+XGq_clearON hold_q_clear q_clear_x vss vss sg13_hv_nmos w=12u l=0.45u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u $ release edge into up to three switch bases; at 6 um the bases fell 260 to 290 ps after the hold pin at slow
 XGq_clearOP hold_q_clear q_clear_x vreg vreg sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ assert edge; a vdd-level gate leaves it 0.3 V from on
 cw_q_clear_x q_clear_x vss 2f
 cw_hold_q_clear hold_q_clear vss 5f
@@ -46,17 +46,17 @@ XImodN mod_b force_mod vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=
 XImodP mod_b force_mod vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ static
 XGmod_setN1 mod_set_x hold mod_set_n vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ two-high, assert edge, not timed
 XGmod_setN2 mod_set_n force_mod vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ two-high, assert edge, not timed
-XGmod_setP1 mod_set_x hold vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ release edge into the thick-oxide gate
+XGmod_setP1 mod_set_x hold vdd vdd sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u $ release edge into the thick-oxide gate
 XGmod_setP2 mod_set_x force_mod vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ static
-XGmod_setON hold_mod_set mod_set_x vss vss sg13_hv_nmos w=6u l=0.45u as=2.04p ad=2.04p ps=12.68u pd=12.68u $ release edge into up to three switch bases
+XGmod_setON hold_mod_set mod_set_x vss vss sg13_hv_nmos w=12u l=0.45u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u $ release edge into up to three switch bases; at 6 um the bases fell 260 to 290 ps after the hold pin at slow
 XGmod_setOP hold_mod_set mod_set_x vreg vreg sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ assert edge; a vdd-level gate leaves it 0.3 V from on
 cw_mod_set_x mod_set_x vss 2f
 cw_hold_mod_set hold_mod_set vss 5f
 XGmod_clearN1 mod_clear_x hold mod_clear_n vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ two-high, assert edge, not timed
 XGmod_clearN2 mod_clear_n mod_b vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ two-high, assert edge, not timed
-XGmod_clearP1 mod_clear_x hold vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ release edge into the thick-oxide gate
+XGmod_clearP1 mod_clear_x hold vdd vdd sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u $ release edge into the thick-oxide gate
 XGmod_clearP2 mod_clear_x mod_b vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ static
-XGmod_clearON hold_mod_clear mod_clear_x vss vss sg13_hv_nmos w=6u l=0.45u as=2.04p ad=2.04p ps=12.68u pd=12.68u $ release edge into up to three switch bases
+XGmod_clearON hold_mod_clear mod_clear_x vss vss sg13_hv_nmos w=12u l=0.45u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u $ release edge into up to three switch bases; at 6 um the bases fell 260 to 290 ps after the hold pin at slow
 XGmod_clearOP hold_mod_clear mod_clear_x vreg vreg sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ assert edge; a vdd-level gate leaves it 0.3 V from on
 cw_mod_clear_x mod_clear_x vss 2f
 cw_hold_mod_clear hold_mod_clear vss 5f
@@ -64,17 +64,17 @@ XIsN s_b force_s vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u 
 XIsP s_b force_s vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ static
 XGs_setN1 s_set_x hold s_set_n vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ two-high, assert edge, not timed
 XGs_setN2 s_set_n force_s vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ two-high, assert edge, not timed
-XGs_setP1 s_set_x hold vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ release edge into the thick-oxide gate
+XGs_setP1 s_set_x hold vdd vdd sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u $ release edge into the thick-oxide gate
 XGs_setP2 s_set_x force_s vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ static
-XGs_setON hold_s_set s_set_x vss vss sg13_hv_nmos w=6u l=0.45u as=2.04p ad=2.04p ps=12.68u pd=12.68u $ release edge into up to three switch bases
+XGs_setON hold_s_set s_set_x vss vss sg13_hv_nmos w=12u l=0.45u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u $ release edge into up to three switch bases; at 6 um the bases fell 260 to 290 ps after the hold pin at slow
 XGs_setOP hold_s_set s_set_x vreg vreg sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ assert edge; a vdd-level gate leaves it 0.3 V from on
 cw_s_set_x s_set_x vss 2f
 cw_hold_s_set hold_s_set vss 5f
 XGs_clearN1 s_clear_x hold s_clear_n vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ two-high, assert edge, not timed
 XGs_clearN2 s_clear_n s_b vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ two-high, assert edge, not timed
-XGs_clearP1 s_clear_x hold vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ release edge into the thick-oxide gate
+XGs_clearP1 s_clear_x hold vdd vdd sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u $ release edge into the thick-oxide gate
 XGs_clearP2 s_clear_x s_b vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ static
-XGs_clearON hold_s_clear s_clear_x vss vss sg13_hv_nmos w=6u l=0.45u as=2.04p ad=2.04p ps=12.68u pd=12.68u $ release edge into up to three switch bases
+XGs_clearON hold_s_clear s_clear_x vss vss sg13_hv_nmos w=12u l=0.45u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u $ release edge into up to three switch bases; at 6 um the bases fell 260 to 290 ps after the hold pin at slow
 XGs_clearOP hold_s_clear s_clear_x vreg vreg sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ assert edge; a vdd-level gate leaves it 0.3 V from on
 cw_s_clear_x s_clear_x vss 2f
 cw_hold_s_clear hold_s_clear vss 5f
