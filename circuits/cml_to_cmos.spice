@@ -2,19 +2,19 @@
 .subckt cml_to_cmos in_p in_n out vdd vss
 
 * bias
-XRB vdd nb vss rppd w=0.5u l=54u $ about 28 kohm, 25 uA reference
-XMBN nb nb vss vss sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 25 uA diode
+XRB vdd nb vss rppd w=0.5u l=45u $ about 23 kohm, 30 uA reference; with 25 uA the first div_clk edge after a hold came a cycle late at slow
+XMBN nb nb vss vss sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 30 uA diode
 
 * source followers, one Vgs down
 XMFp vdd in_p fp vss sg13_lv_nmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u $ wide for a small Vgs, the pair tail keeps 0.2 V at -40 C
-XMSp fp nb vss vss sg13_lv_nmos w=1u l=0.5u m=2 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 2:1 mirror, 50 uA follower sink
+XMSp fp nb vss vss sg13_lv_nmos w=1u l=0.5u m=2 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 2:1 mirror, 60 uA follower sink
 cw_fp fp vss 3f
 XMFn vdd in_n fn vss sg13_lv_nmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u $ wide for a small Vgs, the pair tail keeps 0.2 V at -40 C
-XMSn fn nb vss vss sg13_lv_nmos w=1u l=0.5u m=2 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 2:1 mirror, 50 uA follower sink
+XMSn fn nb vss vss sg13_lv_nmos w=1u l=0.5u m=2 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 2:1 mirror, 60 uA follower sink
 cw_fn fn vss 3f
 
 * NMOS pair into PMOS diodes
-XMT cs nb vss vss sg13_lv_nmos w=1u l=0.5u m=4 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 4:1 mirror, 100 uA tail
+XMT cs nb vss vss sg13_lv_nmos w=1u l=0.5u m=4 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 4:1 mirror, 120 uA tail
 XMIP dp fp cs vss sg13_lv_nmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u $ wide for a small Vgs, switches fully with 0.4 V
 XMIN dn fn cs vss sg13_lv_nmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u $ wide for a small Vgs, switches fully with 0.4 V
 XMDP dp dp vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ diode load, low impedance keeps the pole high
@@ -26,7 +26,7 @@ cw_dn dn vss 3f
 * mirrors to a rail-to-rail node
 XMUP o1 dp vdd vdd sg13_lv_pmos w=2u l=0.13u m=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 2:1 of the in_p side current pulls o1 up
 XMUN k dn vdd vdd sg13_lv_pmos w=2u l=0.13u m=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 2:1 of the in_n side current into the NMOS diode
-XMK k k vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ diode, 200 uA peak
+XMK k k vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ diode, 240 uA peak
 XMDOWN o1 k vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ pulls o1 down with the in_n side current
 cw_k k vss 2f
 cw_o1 o1 vss 2f

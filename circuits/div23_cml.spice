@@ -83,7 +83,10 @@ cw_hold_s_clear hold_s_clear vss 5f
 * A held cell 1 leaves cell 2's clock static at its high level. hold_clock clamps cell 2's clock gates
 * to the same level, so the coupling caps keep their running charge through a hold of any length and
 * the first edge after the release switches cleanly. Left to decay, the caps stalled cell 2 for about
-* seven cycles after the release.
+* seven cycles after the release. The held output sits at its static levels (vreg and vreg - 0.45 V at
+* slow) while the running one centres near vreg - 0.18 V, so the low clamp is set further from vcm than
+* the high one. With both at vcm +- 0.15 V the clock kept a -0.05 to -0.1 V offset for several ns
+* after a release, and at slow cell 2 lost an edge.
 XCLP ckp hold_clock_b vcm_hi vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ settles the coupling cap in about 1 ns
 XCLN ckn hold_clock_b vcm_lo vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ PMOS as well, an NMOS with a vdd gate hardly turns on at 0.74 V
 XCBN hold_clock_b hold_clock vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ static
