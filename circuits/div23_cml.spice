@@ -24,10 +24,13 @@ XCREF vref vss cap_cmim w=10u l=10u $ 150 fF holds the single-ended gate referen
 * a thick-oxide one needed about ten times the width to win against the clock. One thin-oxide NAND
 * on vdd and one thick-oxide inverter on vreg drive each base. Every path has the same two stages,
 * so the latches are released together.
+* The NAND's inner node is tied to vdd while its force input is low, because left floating it was
+* kicked below ground and put 1.47 V across the hold device at fast.
 XIqN q_b force_q vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ static
 XIqP q_b force_q vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ static
 XGq_setN1 q_set_x hold q_set_n vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ two-high, assert edge, not timed
 XGq_setN2 q_set_n force_q vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ two-high, assert edge, not timed
+XGq_setT q_set_n force_q vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ stack node tie
 XGq_setP1 q_set_x hold vdd vdd sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u $ release edge into the thick-oxide gate
 XGq_setP2 q_set_x force_q vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ static
 XGq_setON hold_q_set q_set_x vss vss sg13_hv_nmos w=12u l=0.45u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u $ release edge into up to three switch bases; at 6 um the bases fell 260 to 290 ps after the hold pin at slow
@@ -36,6 +39,7 @@ cw_q_set_x q_set_x vss 2f
 cw_hold_q_set hold_q_set vss 5f
 XGq_clearN1 q_clear_x hold q_clear_n vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ two-high, assert edge, not timed
 XGq_clearN2 q_clear_n q_b vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ two-high, assert edge, not timed
+XGq_clearT q_clear_n q_b vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ stack node tie
 XGq_clearP1 q_clear_x hold vdd vdd sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u $ release edge into the thick-oxide gate
 XGq_clearP2 q_clear_x q_b vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ static
 XGq_clearON hold_q_clear q_clear_x vss vss sg13_hv_nmos w=12u l=0.45u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u $ release edge into up to three switch bases; at 6 um the bases fell 260 to 290 ps after the hold pin at slow
@@ -46,6 +50,7 @@ XImodN mod_b force_mod vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=
 XImodP mod_b force_mod vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ static
 XGmod_setN1 mod_set_x hold mod_set_n vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ two-high, assert edge, not timed
 XGmod_setN2 mod_set_n force_mod vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ two-high, assert edge, not timed
+XGmod_setT mod_set_n force_mod vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ stack node tie
 XGmod_setP1 mod_set_x hold vdd vdd sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u $ release edge into the thick-oxide gate
 XGmod_setP2 mod_set_x force_mod vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ static
 XGmod_setON hold_mod_set mod_set_x vss vss sg13_hv_nmos w=12u l=0.45u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u $ release edge into up to three switch bases; at 6 um the bases fell 260 to 290 ps after the hold pin at slow
@@ -54,6 +59,7 @@ cw_mod_set_x mod_set_x vss 2f
 cw_hold_mod_set hold_mod_set vss 5f
 XGmod_clearN1 mod_clear_x hold mod_clear_n vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ two-high, assert edge, not timed
 XGmod_clearN2 mod_clear_n mod_b vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ two-high, assert edge, not timed
+XGmod_clearT mod_clear_n mod_b vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ stack node tie
 XGmod_clearP1 mod_clear_x hold vdd vdd sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u $ release edge into the thick-oxide gate
 XGmod_clearP2 mod_clear_x mod_b vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ static
 XGmod_clearON hold_mod_clear mod_clear_x vss vss sg13_hv_nmos w=12u l=0.45u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u $ release edge into up to three switch bases; at 6 um the bases fell 260 to 290 ps after the hold pin at slow
@@ -64,6 +70,7 @@ XIsN s_b force_s vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u 
 XIsP s_b force_s vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ static
 XGs_setN1 s_set_x hold s_set_n vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ two-high, assert edge, not timed
 XGs_setN2 s_set_n force_s vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ two-high, assert edge, not timed
+XGs_setT s_set_n force_s vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ stack node tie
 XGs_setP1 s_set_x hold vdd vdd sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u $ release edge into the thick-oxide gate
 XGs_setP2 s_set_x force_s vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ static
 XGs_setON hold_s_set s_set_x vss vss sg13_hv_nmos w=12u l=0.45u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u $ release edge into up to three switch bases; at 6 um the bases fell 260 to 290 ps after the hold pin at slow
@@ -72,6 +79,7 @@ cw_s_set_x s_set_x vss 2f
 cw_hold_s_set hold_s_set vss 5f
 XGs_clearN1 s_clear_x hold s_clear_n vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ two-high, assert edge, not timed
 XGs_clearN2 s_clear_n s_b vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ two-high, assert edge, not timed
+XGs_clearT s_clear_n s_b vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ stack node tie
 XGs_clearP1 s_clear_x hold vdd vdd sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u $ release edge into the thick-oxide gate
 XGs_clearP2 s_clear_x s_b vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ static
 XGs_clearON hold_s_clear s_clear_x vss vss sg13_hv_nmos w=12u l=0.45u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u $ release edge into up to three switch bases; at 6 um the bases fell 260 to 290 ps after the hold pin at slow
