@@ -25,13 +25,11 @@ XKHP keep_hi hold vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u p
 XKLN keep_lo holdb vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ feeds five keepers, each at most one switching at a time
 cw_keep_hi keep_hi vss 3f
 cw_keep_lo keep_lo vss 3f
-* While held, the rails float. The cut devices' own channel charge then kicked keep_hi to 1.33 V at fast
-* and keep_lo drifted to 0.24 V, and the stack ties passed that on. A MIM capacitor takes the kick and a
-* long device keeps each rail at its level, with a few uA that the hold devices easily override.
+* While held, the rails float, and the cut devices' own channel charge kicked keep_hi to 1.33 V at fast,
+* which the stack ties passed on. A MIM capacitor on each rail takes the kick. Weak ties to the rails as
+* well made the bench's held operating point fail at tt.
 XCKH keep_hi vss cap_cmim w=5u l=5u $ about 40 fF
 XCKL keep_lo vss cap_cmim w=5u l=5u $ about 40 fF
-XKHW keep_hi vss vdd vdd sg13_lv_pmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ weak, about 5 uA
-XKLW keep_lo vdd vss vss sg13_lv_nmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ weak, about 10 uA
 
 * next q = not q or s
 XGQP0 d1 q vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ parallel pull-up, one inverter width
