@@ -47,8 +47,8 @@ Divider bench, schematic, `signoff sim signoff/scarlo.toml divider --corner CORN
 
 | Corner | Largest sg13_lv voltage | Device |
 | --- | --- | --- |
-| slow | SLOWV | SLOWD |
-| tt | TTV | TTD |
+| slow | 1.250 V | XGQP0 of cell 4 |
+| tt | 1.321 V | XGQP0, XLB1OP and XIOBP of cell 4 |
 | fast | 1.378 V | XGQP0 of cell 4 (gate to source) |
 
 No floating node is left. What remains above 1.32 V is q of cell 4, which dips about 0.12 V below

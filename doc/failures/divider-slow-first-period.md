@@ -64,8 +64,8 @@ final circuits are listed below.
 
 | Corner | Modulus 28 | Modulus 27 | Count errors |
 | --- | --- | --- | --- |
-| slow | SLOW28 | SLOW27 | SLOWCE |
-| tt | TT28 | TT27 | TTCE |
+| slow | 28.92 cycles (+0.92) | 27.41 cycles (+0.41) | 0 of 7 periods |
+| tt | 27.54 cycles (-0.46) | 26.55 cycles (-0.45) | 0 of 7 periods |
 | fast | 27.40 cycles (-0.60) | 26.07 cycles (-0.93) | 0 of 8 periods |
 
 Divider bench, schematic, `signoff sim signoff/scarlo.toml divider --corner CORNER` at commit 3e292ca.
