@@ -252,7 +252,8 @@ and the MASH, a Monte Carlo of the tuning ladder and nine planted bugs run again
        of the reference pairs, which now sit in their own wells.
      - regulator bench (`make regulator`): phase margin 65.2, 87.8 and 54.4 degrees and PSRR at 1 MHz 39.3,
        31.6 and 43.3 dB at tt, slow and fast, at 13.5, 12.0 and 15.2 mA; at 20 mA and slow the PSRR is
-       28.6 dB (listed in signoff/pending)
+       28.6 dB, now 31.6 dB with the lag-zero resistor in silicided poly (7dc66de); open with no load,
+       where it rejects 23 to 25 dB (signoff/pending)
    * - R4.11
      - CI took 59 to 72 minutes on 8 cores, half of the transistor run being the register preamble.
      - minor
@@ -393,17 +394,19 @@ trial run of the stock OpenROAD flow added R6.19. Rows marked open are listed in
        start-up benches print the largest voltage across any sg13_lv device and name it, and the vco bench
        prints the core HBTs' peak Vce and Vcb beside BVCEO and BVCBO (1.251 V and 1.202 V at fast, 0.149 V
        under BVCEO's minimum).
-     - open where still above 1.32 V: div23_cmos's PMOS stack node (1.68 V at tt), the bank's unit 3 and
-       switches at fast (1.351 V, removed by R6.10's reference), and the follower sinks with vreg at its
-       start-up peak (doc/failures/div23cmos-stack-node-stress.md, vco-bank-thin-oxide-fast.md,
-       vreg-start-overshoot-fast.md)
+     - div23_cmos ties every inner stack node to a rail while its stack is cut off, and the bias cell's
+       core amplifier has a 40 uA tail, so vref no longer runs ahead of it in a supply ramp: vreg peaks at
+       1.508 V at slow and 1.506 V at fast (start-up bench, 7dc66de). Open where still above 1.32 V: cell 4
+       of the divider at 1.321 / 1.378 V at tt / fast (divider bench, 3e292ca), and the bank's unit 3 and
+       switches at fast (1.351 V, removed by R6.10's reference) (doc/failures/div23cmos-stack-node-stress.md,
+       vco-bank-thin-oxide-fast.md, vreg-start-overshoot-fast.md)
    * - R6.12
      - The coil had no temperature coefficient, so 125 C ran the tank at its 27 C loss.
      - serious
      - tc1 = 0.0035/K on the coil's loss resistors, Q = 10 at 27 C. The divider bench now converges at slow.
-     - vco bench at slow (3.244 to 3.791 GHz, overlap 61.1 MHz); divider bench at slow runs with no count
-       error, but its first periods after a hold are +1.15 and +2.62 cycles (open,
-       doc/failures/divider-slow-first-period.md)
+     - vco bench at slow (3.244 to 3.791 GHz, overlap 61.1 MHz); divider bench at slow with no count error
+       and its first periods after a hold +0.92 and +0.41 cycles, after cell 2's clock clamps moved to the
+       running clock's levels (3e292ca; doc/failures/divider-slow-first-period.md)
    * - R6.13
      - CI spent 87 minutes of its 120 on 8 cores, the loop bench 101 to 129 CPU minutes a corner.
      - serious

@@ -60,20 +60,22 @@ held, so the logic may change p at any time from the div_clk edge to about 15 cy
 and 4.1 GHz) after it. A held chain needs about 2 ns after a change of p before div_hold falls; the sequencer
 keeps at least one reference cycle between them.
 
-| Figure (divider bench, schematic, driven by the oscillator at its top band) | tt | slow | fast |
+| Figure (divider bench, schematic, driven by the oscillator at its top band, commit 3e292ca) | tt | slow | fast |
 | --- | --- | --- | --- |
 | Top frequency divided (GHz) | 3.961 | 3.790 | 4.128 |
-| First period after a hold with f4 high, modulus 28 (oscillator cycles) | 27.74 | 29.15 | 27.59 |
-| First period after a hold with f4 low, modulus 27 (oscillator cycles) | 26.74 | 29.62 | 26.26 |
+| First period after a hold with f4 high, modulus 28 (oscillator cycles) | 27.54 | 28.92 | 27.40 |
+| First period after a hold with f4 low, modulus 27 (oscillator cycles) | 26.55 | 27.41 | 26.07 |
 | Period errors with p2, p1 and p0 switched between 27 and 28 every period, 0.1 ns after each edge | 0 of 7 | 0 of 7 | 0 of 8 |
-| Largest voltage across any sg13_lv device (V, div23_cmos XGMP1, open) | 1.679 | 1.508 | 1.779 |
+| Largest voltage across any sg13_lv device (V, cell 4) | 1.321 | 1.250 | 1.378 |
 
-All three columns are from hand runs of `signoff sim signoff/scarlo.toml divider --corner C` (the deck
-`make divider` runs) with the CML cells' hold switches as npn13G2 devices, on commits fba746e to 03fadab.
-At slow the first periods after a hold are one and two and a half cycles long, because cell 2's coupled
-clock restarts with only 0.1 to 0.15 V, and div23_cmos's PMOS stack node puts more than 1.32 V across one
-device; both are open in signoff/pending. Program bits set after div_clk edge n take effect for the period from edge n + 1
-to edge n + 2.
+The figures are from hand runs of `signoff sim signoff/scarlo.toml divider --corner C` (the deck
+`make divider` runs). Every inner node of a two-high stack in div23_cmos is tied to the opposite rail
+while its stack is cut off, so none floats, and cell 2's clock clamps hold the held cell 1 output at the
+running clock's levels, so its latches regenerate fully from the first edge after a release. How early or
+late the first period comes depends on where the oscillator edge falls at the release: about -0.1 to +0.9
+cycles at slow and -1.1 to -0.1 at fast. At tt and fast cell 4's q node dips about 0.12 V below ground,
+which puts 1.321 and 1.378 V across its devices, open in signoff/pending. Program bits set after div_clk
+edge n take effect for the period from edge n + 1 to edge n + 2.
 
 ## TDC
 
