@@ -705,10 +705,22 @@ SETTLING_GUESS_SHUNT = ".option rshunt=1e8"
 SETTLING_GUESSES = ".include settling_guesses.spice"
 
 
-def settling_guesses(folder, deck):
-    """Node voltages of the settling deck's operating point with the stronger shunt, as its nodesets."""
+def settling_guesses(folder, deck, whole):
+    """Node voltages of the settling deck's operating point with the stronger shunt, as its nodesets.
+
+    From nothing that operating point failed at slow once the bias cell's core ran on 40 uA (a NaN in
+    an HBT's self-heating), so it is solved again from the whole IP's operating point, whose blocks
+    the settling deck shares, with the names taken out of xtop.
+    """
     rough = deck.replace(SETTLING_GUESSES, "").replace(SETTLING_SHUNT, SETTLING_GUESS_SHUNT)
-    lines, _ = nodesets_from(folder, "settling_guesses", rough, retry=False)
+    try:
+        lines, _ = nodesets_from(folder, "settling_guesses", rough, retry=False)
+    except BenchError as failure:
+        print(f"settling_guesses: {failure}; solved again from the whole IP's operating point")
+        mapped = "".join(f".nodeset v({node[len('xtop.'):] if node.startswith('xtop.') else node})={value:.6g}\n"
+                         for node, value in whole.items())
+        (folder / "settling_whole.spice").write_text(mapped)
+        lines, _ = nodesets_from(folder, "settling_guesses", rough, "settling_whole.spice", retry=False)
     (folder / "settling_guesses.spice").write_text(lines)
 
 
@@ -1404,7 +1416,7 @@ def main():
     # oscillator's edges, so the divider's output stage is timed and its latency set to the fitted one.
     early = released + 1.25 * T_REF
     first_deck = settling_deck(setting, early, early + T_REF, preset, vdd, output="settling_first.txt", probe=True)
-    settling_guesses(folder, first_deck)
+    settling_guesses(folder, first_deck, values)
     output, _ = run_ngspice(folder, "settling_first", first_deck)
     stepped_operating_point(output, "settling_first")
     table = read_table(folder / "settling_first.txt", columns=4)
