@@ -66,3 +66,20 @@ against the fitted loop started at the run's measured offset, the same slow run'
 starts the linear loop and the model's settling case there. The settling deck also drives div_clk
 through cml_to_cmos from a copy of cell 2's output, as the decks that fit the TDC do, instead of an
 inverter sized like its output stage.
+
+The same check after the PFD's second stage shrank (doc/failures/tdc-pfd-edge-rate-offset.md), the
+bias cell's and the divider's repairs were merged (hand runs of the loop bench: tt on ebdb7f2, slow on
+2430735) moved the other way: at tt the run's means (-16.06 to -10.75 ps) sit 2.78 ps above the loop's
+fitted on the pattern (-18.42 to -13.54 ps), and at slow 3.09 ps below it. Before those merges the same
+bench gave 0.85 ps at tt and 1.04 ps at slow. So the fit and the run now agree only to about 3 ps, and
+the sign of the difference moves with circuit changes that shift the TDC's zero by a few ps. A likely
+reason, not yet checked, is that a first-order modulator driven by a pattern that repeats every eight
+cycles has a mean transfer with small steps, so a straight line through three mean offsets 150 ps apart
+misses the local zero by up to a few ps. A fit on finer offsets about the settled point would show it.
+
+The fast run of the same set (ebdb7f2) shows a fault of the pattern fit itself: its tail is 9.62 ps
+above the loop fitted on the pattern. The pattern swings from about -230 to +290 ps about its mean after
+the first period, so the decks at mean offsets of -150 and +150 ps reach -380 and +440 ps, past the TDC's
+350 ps full scale, and the straight line through them no longer gives the gain and zero about the
+settled point. The fit needs mean offsets that keep the whole pattern inside full scale (about -50, 0
+and +50 ps). Not yet repaired.
