@@ -48,3 +48,10 @@ program, hold and resets) and runs on to the step. The running frequency that mo
 reference for the start check, are taken over the same window as the transistor runs' start check: the
 oscillator between the first and the last divider edge before the step, vreg's mean from the release
 to the step. The whole IP's operating point is still held against the reduced deck's operating point.
+
+Result. With that change the start was within bounds at every corner before the circuit repairs that
+followed (hand runs of the loop bench: tt and fast on b1ba803 and later, slow on 9921799): frequency
+error +0.068 / 0.000 / +0.051 MHz, mean offset +8.9 / -8.5 / +8.1 ps and vreg within 0.2 mV of the
+reduced deck's at tt / slow / fast. After the divider's repair (ebdb7f2, 2430735) tt and fast stay within
+them (+0.109 and +0.034 MHz, +15.9 and +14.5 ps), and slow misses on the offset for another reason
+(doc/failures/loop-slow-first-period-phase.md).
