@@ -131,8 +131,8 @@ transistor runs', and its peak and 20% settling time against the settling run's.
 ![Lock transient at tt](doc/plots/lock_transient_tt.png)
 
 The plot shows each cycle's offset (grey), its 16-cycle means and the fitted linear loop in the settling
-run at tt of the local CI run on d6eb739 (schematic with behavioural oscillator and divider); benches/plots.py
-drew it from the offsets the loop bench writes (offsets.txt in its run folder).
+run at tt of a hand run of the loop bench on ebdb7f2 (schematic with behavioural oscillator and divider);
+benches/plots.py drew it from the offsets the loop bench writes (offsets.txt in its run folder).
 
 | Loop bench part (CPU minutes, local run of .ci/run on d6eb739, one ngspice thread a run) | tt | slow | fast |
 | --- | --- | --- | --- |

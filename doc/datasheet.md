@@ -117,30 +117,36 @@ LSB of INL, 1.51 LSB at 511 to 512), and the model takes its curve.
 
 ## Closed loop
 
-| Figure (loop bench, schematic, local run of .ci/run on d6eb739) | tt | slow | fast |
+| Figure (loop bench, schematic; hand runs on ebdb7f2 at tt and fast and 2430735 at slow) | tt | slow | fast |
 | --- | --- | --- | --- |
-| Preset for N = 28.875 (3.609 GHz), band and code after the release | 13, 435 | 23, 602 | 0, 517 |
+| Preset for N = 28.875 (3.609 GHz), band and code after the release run | 13, 442 | 23, 609 | 0, 521 |
 | Oscillator gain at the preset (kHz/LSB) | 93.39 | 84.25 | 101.09 |
-| Frequency error with the divider running, before the code moves (MHz) | 2.342 | -1.273 | 2.266 |
-| Reference advance that centres the divider's offsets (ps) | 415.5 | 311.9 | 477.6 |
-| First divider offset, transistor run less prediction (ps) | 15.7 | 2.3 | 14.1 |
-| Start before the step: vreg against its own (mV), mean offset (ps), frequency error (MHz) | +2.9, 13.2, -0.576 | +6.0, -4.4, -0.642 | -0.1, 10.8, -0.357 |
+| Frequency error over the periods before the step at the fitted code (MHz, release run) | 1.719 | -1.864 | 1.832 |
+| Reference advance that centres the divider's offsets (ps) | 446.1 | 353.7 | 503.7 |
+| First divider offset, transistor run less prediction (ps) | 15.0 | 281.3 | 14.0 |
+| Start before the step: vreg against its own (mV), mean offset (ps), frequency error (MHz) | -0.2, 15.9, 0.109 | -0.1, 281.1, -0.068 | -0.2, 14.5, 0.034 |
 | Moduli counted in the transistor runs | 27 to 30 | 27 to 30 | 27 to 30 |
-| Divider periods miscounted in two transistor runs | withheld | withheld | 0 |
-| Frequency change after a 100 ps step: transistors / model / linear loop (MHz) | 0.352 / 0.344 / 0.347 | 0.295 / 0.325 / 0.323 | 0.371 / 0.355 / 0.368 |
-| Settling run's last four 16-cycle means, run against fitted loop (ps) | -18.8 to -13.1 against -15.6 to -11.3 | -21.1 to -15.9 against -11.2 to -7.3 | -12.4 to -10.1 against -13.7 to -9.7 |
-| Phase error, last four 16-cycle means (ps, settling run) | withheld | withheld | 12.43 |
-| Peak after the step, settling run / model (ps) | 106.3 / 96.1 | 126.6 / 93.9 | 95.9 / 95.4 |
-| 20% settling time, settling run / model (ns) | 380 / 348 | 428 / 340 | 372 / 356 |
-| Model against transistors, worst of the three comparisons (%) | 9.6 | 25.8 | 4.3 |
-| Analog power (mW, transistor run) | 29.12 | 24.26 | 34.87 |
+| Divider periods miscounted in two transistor runs | 0 | withheld | 0 |
+| Frequency change after a 100 ps step: transistors / model / linear loop (MHz) | 0.351 / 0.342 / 0.347 | 0.230 / 0.295 / 0.323 | 0.348 / 0.341 / 0.368 |
+| TDC gain and offset, fixed offsets / MASH pattern (ps) | 0.972, 2.76 / 0.937, 5.14 | 0.996, 4.01 / 0.918, 0.61 | 0.979, 0.70 / 0.923, 7.34 |
+| Settling run's start offset before the step (ps) | 7.6 | 15.6 | 6.2 |
+| Settling run's last four 16-cycle means, run against fitted loop (ps) | -16.1 to -10.8 against -18.4 to -13.5 | -16.2 to -11.8 against -13.8 to -8.8 | -10.9 to -7.2 against -20.5 to -15.7 |
+| Phase error, last four 16-cycle means (ps, settling run) | withheld (16.06) | withheld (16.19) | withheld (10.86) |
+| Peak after the step, settling run / model (ps) | 93.4 / 105.7 | 115.8 / 110.8 | 92.2 / 107.1 |
+| 20% settling time, settling run / model (ns) | 332 / 372 | 380 / 388 | 380 / 404 |
+| Model against transistors, worst of the three comparisons (%) | 13.2 | 28.5 | 16.1 |
+| Analog power (mW, transistor run) | 29.26 | 24.38 | 35.12 |
 
 A figure marked withheld failed one of the bench's own checks: the start bounds (vreg within 5 mV,
 offset within 50 ps, frequency within 0.5 MHz) for the count and sign, and the settling run's tail
-within 2 ps of the fitted loop's for the phase error. The reasons are in signoff/pending and
-doc/failures (loop-start-bounds.md, loop-settling-slower-than-fit.md). The lock transient below is the
-settling run at tt of the same CI run, with the fitted linear loop over it (benches/plots.py drew it from
-the offsets.txt the loop bench writes).
+within 2 ps of the fitted loop's for the phase error; the value in brackets is what the run gave. At slow
+the transistor runs start one oscillator cycle late (doc/failures/loop-slow-first-period-phase.md), and
+the TDC's fit on the MASH pattern overloads the TDC at its outer offsets, worst at fast
+(doc/failures/loop-settling-slower-than-fit.md). Before the PFD, bias cell and divider repairs the same
+bench met every start bound and count at every corner, with phase errors of 19.06 ps at tt (tail 0.85 ps
+off, 9921799) and 21.57 ps at slow (tail 1.04 ps off). The lock transient below is a settling run at tt,
+with the fitted linear loop over it (benches/plots.py drew it from the offsets.txt the loop bench
+writes).
 
 ![Lock transient at tt](plots/lock_transient_tt.png)
 
