@@ -344,8 +344,9 @@ trial run of the stock OpenROAD flow added R6.19. Rows marked open are listed in
        the model's settling case starts at the settling run's measured offset. model_error_pct is the worst
        of the correction against the transistor runs and the peak and 20% settling time against the
        settling run, each printed by name.
-     - model_agreement: 9.6 / 25.8 / 4.3% at tt / slow / fast in the local CI run on d6eb739 (open: the slow
-       settling run's peak, 126.6 against 93.9 ps)
+     - model_agreement: 8.1 / 5.1% at tt / slow before the PFD, bias cell and divider repairs (hand runs on
+       9921799); 13.2 / 28.5 / 16.1% after them (ebdb7f2, 2430735), open: at slow the transistor runs start
+       one cycle late and their correction falls to 0.230 MHz (doc/failures/loop-slow-first-period-phase.md)
    * - R6.7
      - The settling run ended before the loop settled, and the lock figure took the largest of the last
        four means with no trend check.
@@ -357,8 +358,10 @@ trial run of the stock OpenROAD flow added R6.19. Rows marked open are listed in
        through cml_to_cmos (doc/failures/loop-settling-slower-than-fit.md). The PFD's second input stage
        is smaller, so the div side's slower edge no longer widens the up pulse, which moved the TDC's zero
        by several ps at slow (doc/failures/tdc-pfd-edge-rate-offset.md).
-     - lock_typical, lock_corners: fast 12.43 ps with the tail 1.2 ps off; withheld at tt (3.2 ps off) and
-       slow (10.0 ps off), open (doc/failures/loop-settling-slower-than-fit.md)
+     - lock_typical, lock_corners: before the PFD, bias cell and divider repairs 19.06 ps at tt (tail 0.85 ps
+       off) and 21.57 ps at slow (tail 1.04 ps off, over the limit), hand runs on 9921799; after them
+       withheld at tt, slow and fast (2.78, 3.09 and 9.62 ps off), open: the fit on the MASH pattern
+       overloads the TDC at its outer offsets (doc/failures/loop-settling-slower-than-fit.md)
    * - R6.8
      - "Started in lock" was asserted, not measured, with the helper holding vreg at 1.5 V.
      - serious
@@ -369,8 +372,10 @@ trial run of the stock OpenROAD flow added R6.19. Rows marked open are listed in
        own mean over the same window (doc/failures/loop-start-bounds.md). Before the step each run prints
        vreg, the divider's mean offset over the MASH pattern and the oscillator's mean frequency error;
        beyond 5 mV, 50 ps or 0.5 MHz the count and sign figures are withheld.
-     - lock_typical_count, lock_typical_sign, lock_corners_count, lock_corners_sign: fast 0 and 1; withheld at
-       tt and slow, where the runs start 0.576 and 0.642 MHz off (open, doc/failures/loop-start-bounds.md)
+     - lock_typical_count, lock_typical_sign, lock_corners_count, lock_corners_sign: 0 and 1 at tt and fast
+       with the start within bounds (+0.109 and +0.034 MHz, +15.9 and +14.5 ps, hand runs on ebdb7f2);
+       withheld at slow, where the runs start one oscillator cycle late (+281.1 ps, 2430735; open,
+       doc/failures/loop-slow-first-period-phase.md)
    * - R6.9
      - The count proof exercised moduli 29 and 30 only.
      - serious
@@ -413,8 +418,9 @@ trial run of the stock OpenROAD flow added R6.19. Rows marked open are listed in
      - The divider is released on the second reference edge, 9.1 ns into the run (the reference rises at
        1 ns, rst_n at 0.5 ns, and both reset synchronisers' second flop clocks on the falling edge); the
        preset comes from the model bench's block runs, which the loop bench runs once.
-     - every bench's CPU minutes and the CI wall time: the loop bench took 55.6 / 49.2 / 73.5 CPU minutes at
-       tt / slow / fast and the whole of .ci/run 70 minutes on 8 cores (local run on d6eb739)
+     - every bench's CPU minutes and the CI wall time: the loop bench took 44.7 / 40.3 / 70.5 CPU minutes at
+       tt / slow / fast in hand runs on ebdb7f2 and 2430735 (55.6 / 49.2 / 73.5 in the local CI run on
+       d6eb739, 70 minutes on 8 cores)
    * - R6.14
      - A reference copied from the 0.6 V vref cannot bias the upper varactor units.
      - serious
