@@ -45,22 +45,22 @@ which CI prints, with their reasons.
 | Reference spur | at most -40 dBc | not built yet | | | pending |
 | Reference spur over mismatch | at most -40 dBc | not built yet | | | pending |
 | Supply spur | at most -40 dBc | not built yet | | | pending |
-| Integrated jitter | at most 2 ps | 1.227 / 1.294 / 1.201 ps (worst at N = 29.5) | model (estimate from simulated sensitivities and device noise) | model | met |
-| Bandwidth, least | at least 0.8 MHz | 0.919 / 0.962 / 0.919 MHz | model, from the trimmed gains over seven channels and three seeds | model | met |
-| Bandwidth, greatest | at most 1.2 MHz | 1.023 / 1.092 / 0.971 MHz | model, as above | model | met |
-| Peaking | at most 2 dB | 1.59 / 1.57 / 1.58 dB | model, as above | model | met |
-| Lock time | at most 40 us | 33.52 / 34.05 / 34.91 us | model, 21 seeded cold starts | model | met |
-| Chirp error | at most 150 kHz | 40.2 / 43.2 / 39.6 kHz | model | model | met |
+| Integrated jitter | at most 2 ps | 1.224 / 1.281 / 1.213 ps | model (estimate from simulated sensitivities and device noise) | model | met |
+| Bandwidth, least | at least 0.8 MHz | 0.916 / 0.964 / 0.915 MHz | model, from the trimmed gains over seven channels and three seeds | model | met |
+| Bandwidth, greatest | at most 1.2 MHz | 1.011 / 1.089 / 0.973 MHz | model, as above | model | met |
+| Peaking | at most 2 dB | 1.59 / 1.56 / 1.58 dB | model, as above | model | met |
+| Lock time | at most 40 us | 35.31 / 35.36 / 34.04 us | model, 21 seeded cold starts | model | met |
+| Chirp error | at most 150 kHz | 42.0 / 44.3 / 40.3 kHz | model | model | met |
 | Failed band search flagged | flag = 1 | 1 / 1 / 1 | model | model | met |
-| TDC in-band noise (stretch) | at most 0.5 ps | 0.240 / 0.232 / 0.240 ps | model | model | printed only, met |
-| Fractional spur (stretch) | at most -40 dBc | -44.6 / -44.7 / -45.6 dBc (a line near 8 MHz at N = 29.4) | model, from the real-number model's output phase | model | printed only, met |
-| Lock on transistors, typical | at most 20 ps | withheld (tail 3.2 ps from the fitted loop's, 2 ps allowed) | settling run: behavioural oscillator and divider, the rest schematic | loop | pending |
-| Lock on transistors, every corner | at most 20 ps | withheld / withheld (tail 10.0 ps off) / 12.43 ps | settling run | loop | pending |
-| Transistor run count, typical | 0 periods | withheld (start 0.576 MHz off, 0.5 allowed) | schematic, whole IP | loop (transistor runs) | pending |
-| Transistor run sign, typical | 1 | withheld (as above; 0.352 MHz for 100 ps) | schematic, whole IP | loop (transistor runs) | pending |
-| Transistor run count, every corner | 0 periods | withheld / withheld (start 0.642 MHz and 6.0 mV off) / 0 (moduli 27 to 30 counted) | schematic, whole IP | loop | pending |
-| Transistor run sign, every corner | 1 | withheld / withheld / 1 (0.371 MHz for 100 ps) | schematic, whole IP | loop | pending |
-| Model against transistors | at most 20% | 9.6 / 25.8 / 4.3% (worst of correction, peak and settling time) | model against schematic | loop | pending |
+| TDC in-band noise (stretch) | at most 0.5 ps | 0.241 / 0.232 / 0.239 ps | model | model | printed only, met |
+| Fractional spur (stretch) | at most -40 dBc | -44.7 / -44.6 / -45.6 dBc | model, from the real-number model's output phase | model | printed only, met |
+| Lock on transistors, typical | at most 20 ps | withheld (16.06 ps, tail 2.78 ps from the fitted loop, 2 ps allowed) | settling run: behavioural oscillator and divider, the rest schematic | loop | pending |
+| Lock on transistors, every corner | at most 20 ps | withheld (16.06) / withheld (16.19, tail 3.09 ps off) / withheld (10.86, tail 9.62 ps off) | settling run | loop | pending |
+| Transistor run count, typical | 0 periods | 0 (moduli 27 to 30 counted) | schematic, whole IP | loop (transistor runs) | met |
+| Transistor run sign, typical | 1 | 1 (0.351 MHz for 100 ps) | schematic, whole IP | loop (transistor runs) | met |
+| Transistor run count, every corner | 0 periods | 0 / withheld (start 281.1 ps off, one oscillator cycle) / 0 | schematic, whole IP | loop | pending |
+| Transistor run sign, every corner | 1 | 1 / withheld (as above; 0.230 MHz for 100 ps) / 1 (0.348 MHz) | schematic, whole IP | loop | pending |
+| Model against transistors | at most 20% | 13.2 / 28.5 / 16.1% (worst of correction, peak and settling time) | model against schematic | loop | pending |
 | Logic bench failures | 0 | 0 (26 cases) | RTL around the model, Icarus | logic | met |
 | Logic bench cases | at least 12 | 26 | RTL around the model, Icarus | logic | met |
 | Unknown outputs after reset | 0 | 0 | RTL in Icarus | logic | met |

@@ -35,12 +35,14 @@ the fastest. The 10-bit R-2R DAC drives the varactors' source and drain from 0.0
 | Largest slope ratio over 400 codes, bands inside the output range | 1.158 | 1.093 | 1.210 |
 | Core current from vreg (mA) | 5.46 | 5.25 | 5.45 |
 
-The first three rows and the stress rows are from the local run of .ci/run on d6eb739; the gain, slope and
+The first three rows and the stress rows are from the local run of .ci/run on 29e9072 (the same as on
+d6eb739); the gain, slope and
 current rows are from earlier runs of the same bench, before the coil's loss resistors took the winding's
 temperature coefficient (0.35%/K, Q = 10 at 27 C), which cost 18 MHz at the top of the slow corner. The
-HBT margins and the thin-oxide figure come from the bench's short stress runs at the top band; with vreg
-held at 1.70 V, the start-up peak at fast, the follower sinks see 1.384 V and the margin to BVCEO falls
-to 0.106 V (listed in signoff/pending). The bench runs all 33 codes on bands 0, 8, 12, 16, 20, 24 and 31 and the end and
+HBT margins and the thin-oxide figure come from the bench's short stress runs at the top band. The bench
+also holds vreg at 1.70 V, where the follower sinks see 1.384 V and the margin to BVCEO falls to 0.106 V;
+since the bias cell's repair vreg peaks at 1.51 V at most during a supply ramp (start-up bench), so that
+case is a stress check only. The bench runs all 33 codes on bands 0, 8, 12, 16, 20, 24 and 31 and the end and
 middle codes on the other bands, because every curve is monotonic and the full grid would take about an
 hour a corner. Over the whole tuning span the slope ratio reaches 1.245 in band 0 at slow, above the
 1.22 that +-10% allows, and the gain reaches 153.6 kHz/LSB in the top bands at fast; both hold inside the
@@ -158,20 +160,21 @@ model around the logic. Lock, bandwidth, peaking and jitter come from cold start
 29.023, 29.24, 29.4, 29.5, 29.84, 29.92) with three seeded count and start phases each: every run's loop
 gain is the gain word the trim left times the oscillator's slope measured 20 codes either side of the
 code it tracks at, times 29.4/N and the TDC gain, and the rows take the worst run. Every figure below is
-from the model, fitted to the schematic, in the local run of .ci/run on a clean clone of d6eb739. Jitter
+from the model, fitted to the schematic, in the local run of .ci/run on a clean clone of 29e9072. Jitter
 and noise are estimates from simulated sensitivities and device noise, not a measurement of random
 jitter.
 
 | Figure (model bench) | tt | slow | fast |
 | --- | --- | --- | --- |
-| Integrated jitter, 10 kHz to 40 MHz, worst channel (ps) | 1.227 | 1.294 | 1.201 |
-| Least / greatest bandwidth after trim (MHz) | 0.919 / 1.023 | 0.962 / 1.092 | 0.919 / 0.971 |
-| Peaking (dB) | 1.59 | 1.57 | 1.58 |
-| Lock time from reset, worst of 21 seeded starts (us) | 33.52 | 34.05 | 34.91 |
-| Chirp error, 100 ns windows, 40 MHz in 50 us (kHz rms) | 40.2 | 43.2 | 39.6 |
+| Integrated jitter, 10 kHz to 40 MHz, worst channel (ps) | 1.224 | 1.281 | 1.213 |
+| Least / greatest bandwidth after trim (MHz) | 0.916 / 1.011 | 0.964 / 1.089 | 0.915 / 0.973 |
+| Peaking (dB) | 1.59 | 1.56 | 1.58 |
+| Lock time from reset, worst of 21 seeded starts (us) | 35.31 | 35.36 | 34.04 |
+| Chirp error, 100 ns windows, 40 MHz in 50 us (kHz rms) | 42.0 | 44.3 | 40.3 |
 | Search that cannot succeed flagged | yes | yes | yes |
-| TDC in-band noise, 10 kHz to 1 MHz (ps rms) | 0.240 | 0.232 | 0.240 |
-| Worst fractional spur (dBc) | -44.6 | -44.7 | -45.6 |
+| TDC in-band noise, 10 kHz to 1 MHz (ps rms) | 0.241 | 0.232 | 0.239 |
+| Worst fractional spur (dBc) | -44.7 | -44.6 | -45.6 |
+| TDC gain and offset at three fixed offsets (ps) | 0.972, 2.76 | 0.996, 4.01 | 0.979, 0.70 |
 | Oscillator gain at band 16, code 512 (kHz/LSB) | 96.8 | 75.2 | 119.5 |
 | Pushing from vreg (MHz/V) | 0.80 | 1.56 | 2.35 |
 
