@@ -418,9 +418,9 @@ trial run of the stock OpenROAD flow added R6.19. Rows marked open are listed in
      - The divider is released on the second reference edge, 9.1 ns into the run (the reference rises at
        1 ns, rst_n at 0.5 ns, and both reset synchronisers' second flop clocks on the falling edge); the
        preset comes from the model bench's block runs, which the loop bench runs once.
-     - every bench's CPU minutes and the CI wall time: the loop bench took 44.7 / 40.3 / 70.5 CPU minutes at
-       tt / slow / fast in hand runs on ebdb7f2 and 2430735 (55.6 / 49.2 / 73.5 in the local CI run on
-       d6eb739, 70 minutes on 8 cores)
+     - every bench's CPU minutes and the CI wall time: the loop bench took 44.9 / 40.1 / 69.4 CPU minutes at
+       tt / slow / fast and the whole of .ci/run 54 minutes on 8 cores (local run on 29e9072; 55.6 / 49.2 /
+       73.5 and 70 minutes on d6eb739)
    * - R6.14
      - A reference copied from the 0.6 V vref cannot bias the upper varactor units.
      - serious

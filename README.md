@@ -33,7 +33,7 @@ buffer run from the IP's own 1.8 V to 1.5 V regulator.
 Every row of the specification, with its limit and where its figure comes from. "Schematic" means
 transistor netlists with estimated wire loads and no extracted layout, and "model" the real-number model
 and linear loop fitted to the schematic at the same corner. Every figure in the table is from one local
-run of .ci/run on a clean clone of commit d6eb739 (8 cores). Rows not met are listed in signoff/pending,
+run of .ci/run on a clean clone of commit 29e9072 (8 cores). Rows not met are listed in signoff/pending,
 which CI prints, with their reasons.
 
 | Row | Limit | tt / slow / fast | From | Bench | Status |
@@ -41,7 +41,7 @@ which CI prints, with their reasons.
 | Output range, low end | at most 3.60 GHz | 3.399 / 3.244 / 3.558 GHz | schematic (bank not yet drawn) | vco | met on the schematic |
 | Output range, high end | at least 3.74 GHz | 3.961 / 3.791 / 4.129 GHz | schematic | vco | met on the schematic |
 | Band overlap | at least 50 MHz | 74.4 / 61.1 / 88.3 MHz | schematic | vco | met on the schematic |
-| Power | at most 50 mW | 29.12 / 24.26 / 34.87 mW for the analog blocks; the logic's power is not yet estimated | schematic | loop (transistor run) | pending: the power bench |
+| Power | at most 50 mW | 29.26 / 24.38 / 35.12 mW for the analog blocks; the logic's power is not yet estimated | schematic | loop (transistor run) | pending: the power bench |
 | Reference spur | at most -40 dBc | not built yet | | | pending |
 | Reference spur over mismatch | at most -40 dBc | not built yet | | | pending |
 | Supply spur | at most -40 dBc | not built yet | | | pending |
@@ -66,23 +66,21 @@ which CI prints, with their reasons.
 | Unknown outputs after reset | 0 | 0 | RTL in Icarus | logic | met |
 | Setup and hold slack, violations | 0 | not built yet | | | pending |
 
-That run took 70 minutes on 8 cores (for its first 25 minutes beside a hand run of the loop bench) and
-ended SIGNOFF FAIL on four rows that signoff/pending did not yet list: the transistor runs' count and sign,
-typical and every corner, which the bench withheld at tt and slow because the runs started 0.58 and 0.64
-MHz from the channel against the 0.5 MHz allowed (doc/failures/loop-start-bounds.md). They are listed
-now, with the other rows that failed in that run, so the same results give SIGNOFF OPEN; the run was not
-repeated. Both planted slips were caught: the logic's (loss of lock armed in calibration) with 21 failed
-logic bench cases, and the TDC DAC's units at half current with bandwidth_high at 2.23 / 2.35 / 2.19 MHz.
+That run took 54 minutes on 8 cores and ended SIGNOFF OPEN: every row that failed is listed in
+signoff/pending. Both planted slips were caught: the logic's (loss of lock armed in calibration) with 21
+failed logic bench cases, and the TDC DAC's units at half current with bandwidth_high at 2.19 / 2.35 /
+2.19 MHz. The commits after it change only this file, the datasheet, the design review, the failure notes
+and the reasons in signoff/pending.
 
 | Bench | CPU minutes, tt / slow / fast |
 | --- | --- |
-| vco | 12.5 / 12.7 / 18.6 |
-| model | 10.8 / 11.1 / 11.6 |
-| loop | 55.6 / 49.2 / 73.5 |
-| faults (model at three corners, logic) | 6.8 / 6.9 / 7.8, and the logic bench |
+| vco | 7.2 / 7.5 / 11.2 |
+| model | 6.3 / 6.4 / 7.1 |
+| loop | 44.9 / 40.1 / 69.4 |
+| faults (model at three corners, logic) | 6.6 / 6.3 / 7.2, and the logic bench |
 
-The benches took 277 CPU minutes together, and the builds, unit tests and logic tests add roughly ten
-more that are not timed on their own.
+The benches took about 207 CPU minutes together, and the builds, unit tests and logic tests add roughly
+ten more that are not timed on their own.
 
 The closed loop on transistors would take about 11 hours a corner at the oscillator's 5 ps time step, so
 the loop bench uses the two-run scheme. It starts with the model bench's own block runs at its corner
@@ -131,20 +129,21 @@ transistor runs', and its peak and 20% settling time against the settling run's.
 ![Lock transient at tt](doc/plots/lock_transient_tt.png)
 
 The plot shows each cycle's offset (grey), its 16-cycle means and the fitted linear loop in the settling
-run at tt of a hand run of the loop bench on ebdb7f2 (schematic with behavioural oscillator and divider);
+run at tt of the local CI run on 29e9072 (schematic with behavioural oscillator and divider);
 benches/plots.py drew it from the offsets the loop bench writes (offsets.txt in its run folder).
 
-| Loop bench part (CPU minutes, local run of .ci/run on d6eb739, one ngspice thread a run) | tt | slow | fast |
+| Loop bench part (CPU minutes, local run of .ci/run on 29e9072, one ngspice thread a run) | tt | slow | fast |
 | --- | --- | --- | --- |
-| Block runs of the model bench (oscillator, tuning DAC, TDC, divider) | 5.43 | 5.66 | 5.30 |
-| Logic builds and timing run, release run to the first divider edge | 5.43 | 4.80 | 5.01 |
-| Whole IP's operating point | 1.48 | 1.35 | 14.77 |
-| Settling run | 13.82 | 13.48 | 12.32 |
-| Transistor run, advanced / retarded | 14.36 / 14.28 | 11.69 / 11.40 | 18.00 / 17.35 |
-| Whole bench | 55.62 | 49.21 | 73.48 |
+| Block runs of the model bench (oscillator, tuning DAC, TDC, divider) | 3.09 | 3.12 | 3.59 |
+| Logic builds and timing run, release run to the step | 4.64 | 3.66 | 5.42 |
+| Whole IP's operating point | 0.93 | 0.90 | 12.63 |
+| TDC on the MASH pattern | 2.45 | 2.42 | 2.66 |
+| Settling run | 11.15 | 10.21 | 11.46 |
+| Transistor run, advanced / retarded | 11.16 / 11.00 | 8.45 / 8.46 | 16.28 / 16.70 |
+| Whole bench | 44.92 | 40.09 | 69.38 |
 
-The runs are now shorter than before (the release 11 ns earlier, the preset from the block runs the model
-bench makes anyway), and each of them takes about 14 CPU minutes.
+At fast the whole IP's operating point fails from the release run's values and is solved again from an
+operating point with the stronger shunt, which costs about 12 minutes there.
 
 A start-up bench of bias, regulator, oscillator and divider from a 1 us supply ramp
 (benches/startup_chain.sp, `make startup_chain CORNER=slow`) is written; its runs have not yet finished

@@ -119,7 +119,7 @@ LSB of INL, 1.51 LSB at 511 to 512), and the model takes its curve.
 
 ## Closed loop
 
-| Figure (loop bench, schematic; hand runs on ebdb7f2 at tt and fast and 2430735 at slow) | tt | slow | fast |
+| Figure (loop bench, schematic, local run of .ci/run on 29e9072; the same in hand runs on ebdb7f2 and 2430735) | tt | slow | fast |
 | --- | --- | --- | --- |
 | Preset for N = 28.875 (3.609 GHz), band and code after the release run | 13, 442 | 23, 609 | 0, 521 |
 | Oscillator gain at the preset (kHz/LSB) | 93.39 | 84.25 | 101.09 |
@@ -146,8 +146,8 @@ the transistor runs start one oscillator cycle late (doc/failures/loop-slow-firs
 the TDC's fit on the MASH pattern overloads the TDC at its outer offsets, worst at fast
 (doc/failures/loop-settling-slower-than-fit.md). Before the PFD, bias cell and divider repairs the same
 bench met every start bound and count at every corner, with phase errors of 19.06 ps at tt (tail 0.85 ps
-off, 9921799) and 21.57 ps at slow (tail 1.04 ps off). The lock transient below is a settling run at tt,
-with the fitted linear loop over it (benches/plots.py drew it from the offsets.txt the loop bench
+off, 9921799) and 21.57 ps at slow (tail 1.04 ps off). The lock transient below is the settling run at
+tt of the CI run, with the fitted linear loop over it (benches/plots.py drew it from the offsets.txt the loop bench
 writes).
 
 ![Lock transient at tt](plots/lock_transient_tt.png)
