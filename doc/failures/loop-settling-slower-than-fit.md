@@ -83,3 +83,15 @@ the first period, so the decks at mean offsets of -150 and +150 ps reach -380 an
 350 ps full scale, and the straight line through them no longer gives the gain and zero about the
 settled point. The fit needs mean offsets that keep the whole pattern inside full scale (about -50, 0
 and +50 ps). Not yet repaired.
+
+Further hand runs after the local CI run of 29e9072, on its files, show a second fault of the pattern fit.
+Its pattern has its mean taken out over the first sixteen periods, which hold the first period's
+transient (the edge after the release sits about 400 ps late), while the TDC decks read from 24 ns on.
+So the decks' real mean offsets over their windows are about 78 ps below the ones asked for: -228,
+-78 and +72 ps instead of -150, 0 and +150 ps. Asked for -50, 0 and +50 ps (really -128, -78 and -28 ps),
+the pattern fit puts the TDC's zero at -1.6 ps at tt and -4.9 ps at fast. Fitting the linear loop's gain
+and zero to the CI run's own 16-cycle means, started at the measured offset, gives a zero of -4.0 ps at
+slow and +0.5 ps at fast (1.5 and 4.4 ps rms), where the TDC decks at fixed offsets give -4.0 and
+-0.7 ps, so the fixed-offset fit is the closer one at both; at tt no such fit comes within 4.8 ps rms.
+The next attempt centres the pattern on its repeating part and keeps the whole pattern inside full
+scale, and compares both fits with the runs at every corner before choosing.
