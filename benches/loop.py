@@ -409,8 +409,9 @@ def top_level_nodesets(path, levels=None):
 
     The logic's drive nodes keep their names, and the reduced deck's own load on div_clk is left out.
     Nodesets are guesses only, so a node that the whole IP does not have is ignored. levels gives pins
-    whose level has changed since (the code moved after the release run); a pin and its drive node
-    take it, because a guess 1.2 V off on a DAC switch made the whole IP's operating point fail at tt.
+    whose level has changed since (the code moved after the release run); a pin and its drive node take
+    it, so that no guess sits 1.2 V off on a DAC switch. The whole IP's operating point had failed at tt
+    from the unchanged guesses once the code moved; that these pins were the cause was not shown.
     """
     levels = levels or {}
     lines = []
@@ -829,10 +830,12 @@ print pole
 
 
 # The model bench fits the TDC at three fixed offsets. In the loop the divider's edges swing with the
-# MASH pattern (about +-210 ps at 28.875), and the TDC's mean code then reads zero elsewhere: at tt the
-# pattern moved the zero from -3.3 to -5.6 ps and the gain from 0.975 to 0.946, and the settling run
-# settled by that much below the loop fitted on the fixed offsets. So the loop bench fits the TDC again
-# with each deck's divider edges on the channel's own pattern about the three mean offsets.
+# MASH pattern (about +-210 ps at 28.875), so the loop bench fits the TDC again with each deck's divider
+# edges on the channel's own pattern about the three mean offsets; with the circuits before the PFD's
+# repair that moved the zero at tt from -3.3 to -5.6 ps, where the settling run then settled. This fit
+# is known to be wrong as it stands: at +-150 ps the pattern passes the TDC's full scale, and the mean
+# taken out over the first sixteen periods holds the first period's transient, so the decks sit about
+# 78 ps below the offsets asked for (doc/failures/loop-settling-slower-than-fit.md).
 PATTERN_CYCLES = 22
 
 

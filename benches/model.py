@@ -391,8 +391,8 @@ def supply_noise_deck(env, vdd18):
 # TDC
 
 # The integrator's and the DAC's currents come from the bias cell, as in the loop. With ideal 50 uA
-# sources the TDC read zero 6 ps later at slow than on the bias cell's currents, and the settling run
-# settled that much away from the fitted loop (doc/failures/tdc-fit-bias-and-shunt.md).
+# sources the TDC read zero 6 ps later at slow than on the bias cell's currents, which with the settling
+# deck's former shunt put the settling run 10 ps from the fitted loop (doc/failures/tdc-fit-bias-and-shunt.md).
 TDC_BIAS = """xbias vdd 0 0 vref ibias_reg ibias_vco ibias_cml1 ibias_cml2 ibias_buf ibias_int ibias_dac vbias3 vbias2 vbias1 vbias0 bias
 rload_reg ibias_reg 0 10k
 rload_vco ibias_vco 0 10k
