@@ -410,8 +410,8 @@ def top_level_nodesets(path, levels=None):
     The logic's drive nodes keep their names, and the reduced deck's own load on div_clk is left out.
     Nodesets are guesses only, so a node that the whole IP does not have is ignored. levels gives pins
     whose level has changed since (the code moved after the release run); a pin and its drive node take
-    it, so that no guess sits 1.2 V off on a DAC switch. The whole IP's operating point had failed at tt
-    from the unchanged guesses once the code moved; that these pins were the cause was not shown.
+    it, so that no guess sits 1.2 V off on a DAC switch. They were not the cause of the failure at tt
+    (doc/failures/loop-operating-point-guesses.md), which came back with them in place.
     """
     levels = levels or {}
     lines = []

@@ -3,11 +3,12 @@
 Two operating points of the loop bench failed in hand runs of this change. Both runs still finished.
 
 At tt, the whole IP at band 13, code 442 failed from the release run's values, which were solved at code
-460 (`signoff sim signoff/scarlo.toml loop --corner tt`, on b1ba803). The bench then solved it again
-from an operating point with the 100 Mohm shunt, which costs about 11 CPU minutes. The pins whose level
-the code change moves now take their new level in the guesses. The tt run of the local CI run on
-29e9072 then converged from them in 0.93 CPU minutes. That run also had the repaired circuits, so it does
-not show that the pins were the cause. At fast the same fallback still costs 12.6 CPU minutes.
+460 (`signoff sim signoff/scarlo.toml loop --corner tt`, working tree on 3bc60c2). The bench then solved
+it again from an operating point with the 100 Mohm shunt, which costs about 11 CPU minutes. The pins
+whose level the code change moves now take their new level in the guesses, but that did not help: the
+run on 9921799 failed the same way (11.9 CPU minutes). With the repaired circuits (the tt run of the
+local CI run on 29e9072) it converged from the guesses in 0.93 CPU minutes, and at fast the same
+fallback still costs 12.6 CPU minutes. The cause is not found.
 
 At slow, the settling deck's operating point with the 100 Mohm shunt failed from nothing once the bias
 cell's core ran on 40 uA (loop bench on 2430735). ngspice reported a NaN from an HBT's self-heating and
