@@ -145,13 +145,22 @@ def divider_error(moduli, carrier_hz, ratio=None):
     it by the part of a long pattern that the record cuts off, which would show as a slope.
     """
     moduli = np.asarray(moduli, float)
-    if moduli.ndim != 1 or moduli.size < 1024:
-        raise ValueError("a MASH sequence needs 1024 or more moduli")
+    if moduli.ndim != 1 or moduli.size < 1024 or not np.all(np.isfinite(moduli)):
+        raise ValueError("a MASH sequence needs 1024 or more finite moduli")
     error = np.cumsum(moduli - (moduli.mean() if ratio is None else ratio)) / carrier_hz
     return error - error.mean()
 
 
 def mash_psd(moduli, carrier_hz, ratio=None):
+    """One-sided spectrum of the divider's time error in s^2/Hz, Welch over MASH_SEGMENT cycles.
+
+    Near a simple fraction p/q the MASH 1-1 is no white source, and its spectrum has sharp band edges.
+    The second stage integrates the first one's period-q pattern, so the error gathers near
+    F_REF/q x (m +- s), with s = frac(q a + (q - 1)/2) for a first accumulator a. The word's rounding
+    and the dither make s creep, so the bands sweep, and a record shows only the part of the sweep
+    that it covers. At N = 29.92 (q = 25) the budget's record starts at s = 0.50 and ends at 0.65,
+    which puts the lowest band edge at 1.74 MHz.
+    """
     error = divider_error(moduli, carrier_hz, ratio)
     frequency, density = signal.welch(error, fs=F_REF, window="hann", nperseg=MASH_SEGMENT, detrend="linear")
     return frequency[1:], np.maximum(density[1:], 1e-60)
