@@ -15,6 +15,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
+from numpy.polynomial import polynomial
 from scipy import signal
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
@@ -161,8 +162,15 @@ def mash_psd(moduli, carrier_hz, ratio=None):
     that it covers. At N = 29.92 (q = 25) the budget's record starts at s = 0.50 and ends at 0.65,
     which puts the lowest band edge at 1.74 MHz.
     """
-    error = divider_error(moduli, carrier_hz, ratio)
-    frequency, density = signal.welch(error, fs=F_REF, window="hann", nperseg=MASH_SEGMENT, detrend="linear")
+    # The time error falls as f^2 towards zero, and Welch read its lowest bins 20 to 30 dB high from
+    # each segment's end-to-end step. We estimate its running sum instead, which is flat for a MASH
+    # 1-1, and shape that back by |1 - z^-1|^2. The dither's mean bends the sum into a parabola, so
+    # that comes out over the whole record first.
+    accumulated = np.cumsum(divider_error(moduli, carrier_hz, ratio))
+    span = np.linspace(-1, 1, accumulated.size)
+    accumulated -= polynomial.polyval(span, polynomial.polyfit(span, accumulated, 2))
+    frequency, density = signal.welch(accumulated, fs=F_REF, window="hann", nperseg=MASH_SEGMENT, detrend="linear")
+    density *= np.abs(1 - np.exp(-2j * np.pi * frequency / F_REF)) ** 2
     return frequency[1:], np.maximum(density[1:], 1e-60)
 
 
