@@ -162,7 +162,7 @@ def mash_psd(moduli, carrier_hz, ratio=None):
     that it covers. At N = 29.92 (q = 25) the budget's record starts at s = 0.50 and ends at 0.65,
     which puts the lowest band edge at 1.74 MHz.
     """
-    # The time error falls as f^2 towards zero, and Welch read its lowest bins 20 to 30 dB high from
+    # The time error falls as f^2 towards zero, and Welch read its first bin 20 to 30 dB high from
     # each segment's end-to-end step. We estimate its running sum instead, which is flat for a MASH
     # 1-1, and shape that back by |1 - z^-1|^2. The dither's mean bends the sum into a parabola, so
     # that comes out over the whole record first.
