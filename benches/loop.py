@@ -312,6 +312,16 @@ def first_edge(setting, folder, preset, released, step_at, vdd):
     return float(divider[0] - nearest), float(held), float(running), vtune, values["vreg"], vreg
 
 
+def whole_first_shift(path, vdd, released, expected):
+    """How much later than expected the whole IP's first divider edge after the release lands, from its
+    offset to the nearest reference edge at the detector's inputs."""
+    reference, divider = clock_edges(path, vdd, columns=2)
+    divider = divider[divider > released]
+    if divider.size == 0 or reference.size == 0:
+        raise BenchError("the whole IP gave no divider edge within 1.25 reference periods of its release")
+    return float(divider[0] - reference[np.argmin(np.abs(reference - divider[0]))] - expected)
+
+
 def whole_deck(setting, band, code):
     """The whole IP with the logic's reset levels held on its inputs, for the operating point only."""
     levels = fixed_levels(BAND_PINS + TUNE_PINS + P_PINS + ["div_hold", "pfd_rst", "bias_rst"],
@@ -829,67 +839,11 @@ print pole
         raise BenchError("the tuning DAC's pole was not printed") from None
 
 
-# The model bench fits the TDC at three fixed offsets. In the loop the divider's edges swing with the
-# MASH pattern (about +-210 ps at 28.875), so the loop bench fits the TDC again with each deck's divider
-# edges on the channel's own pattern about the three mean offsets; with the circuits before the PFD's
-# repair that moved the zero at tt from -3.3 to -5.6 ps, where the settling run then settled. This fit
-# is known to be wrong as it stands: at +-150 ps the pattern passes the TDC's full scale, and the mean
-# taken out over the first sixteen periods holds the first period's transient, so the decks sit about
-# 78 ps below the offsets asked for (doc/failures/loop-settling-slower-than-fit.md).
-PATTERN_CYCLES = 22
-
-
-def pattern_tdc_deck(setting, offset_ps, delay, prefix, moduli):
-    """The model bench's TDC deck with its divider edges moved by the MASH pattern about a mean offset."""
-    text = model_bench.tdc_deck(setting, 0.0, delay, prefix)
-    found = re.search(r"^vdiv div_src 0 pulse\(0 \S+ (\S+) 50p 50p 3\.95n 8n\)$", text, re.M)
-    if found is None:
-        raise BenchError("the model bench's TDC deck has no divider pulse source to replace")
-    launch = float(found.group(1))
-    periods = np.resize(np.asarray(moduli, float), PATTERN_CYCLES)
-    pattern = np.concatenate([[0.0], np.cumsum(periods[:-1] - N_TARGET)]) / (N_TARGET * F_REF)
-    pattern -= np.mean(pattern[:MASH_PERIOD])
-    vdd = setting["vdd"]
-    points = ["0 0"]
-    for cycle, shift in enumerate(pattern):
-        edge = launch + cycle * T_REF + offset_ps * 1e-12 + shift
-        points += [f"{edge:.6e} 0", f"{edge + 50e-12:.6e} {vdd}", f"{edge + 4.0e-9:.6e} {vdd}", f"{edge + 4.05e-9:.6e} 0"]
-    text = text.replace(found.group(0), "vdiv div_src 0 pwl(" + " ".join(points) + ")")
-    stop = (PATTERN_CYCLES + 0.5) * T_REF
-    text, count = re.subn(r"^tran 2p \S+ 0 20p$", f"tran 2p {stop:.4e} 0 20p", text, flags=re.M)
-    if count != 1:
-        raise BenchError("the model bench's TDC deck has no transient line to lengthen")
-    return text
-
-
-def pattern_tdc(setting, folder, moduli):
-    """TDC gain and offset with the divider edges on the channel's MASH pattern."""
-    delay = model_bench.buffer_delay(setting, folder)
-    with ThreadPoolExecutor(PARALLEL_RUNS) as pool:
-        jobs = [pool.submit(run_ngspice, folder, f"tdc_pattern_{k}",
-                            pattern_tdc_deck(setting, offset, delay, f"tdc_pattern_{k}", moduli))
-                for k, offset in enumerate(model_bench.TDC_OFFSETS_PS)]
-        for job in jobs:
-            job.result()
-    points = [model_bench.tdc_mean_units(read_table(folder / f"tdc_pattern_{k}.txt"), setting["vdd"])
-              for k in range(len(model_bench.TDC_OFFSETS_PS))]
-    gain, offset = np.polyfit([mean * 1e12 for mean, _ in points], [units * 50.0 for _, units in points], 1)
-    if not 0.5 < gain < 1.5:
-        raise BenchError(f"the TDC's gain on the MASH pattern came out at {gain:.3f}")
-    return float(gain), float(offset)
-
-
-def shifted_parameters(text, pole, shift_hz, tdc=None):
-    """A parameter file's text with the tuning DAC's pole replaced and every band moved by shift_hz.
-
-    tdc, a (gain, offset in ps) pair, replaces the TDC's fit where given.
-    """
-    lines, poles, bands, tdc_lines = [], 0, set(), 0
+def shifted_parameters(text, pole, shift_hz):
+    """A parameter file's text with the tuning DAC's pole replaced and every band moved by shift_hz."""
+    lines, poles, bands = [], 0, set()
     for number, line in enumerate(text.splitlines(), 1):
         fields = line.split("#", 1)[0].split()
-        if tdc and fields[:1] in (["tdc_gain"], ["tdc_offset_ps"]):
-            tdc_lines += 1
-            line = f"tdc_gain {tdc[0]:.4f}" if fields[0] == "tdc_gain" else f"tdc_offset_ps {tdc[1]:.3f}"
         if fields[:1] == ["dac_pole_hz"]:
             poles += 1
             line = f"dac_pole_hz {pole:.6e}"
@@ -905,14 +859,17 @@ def shifted_parameters(text, pole, shift_hz, tdc=None):
         lines.append(line)
     if poles != 1 or bands != set(range(32)):
         raise BenchError(f"the parameter file has {poles} DAC poles and {len(bands)} of the 32 bands")
-    if tdc and tdc_lines != 2:
-        raise BenchError(f"the parameter file has {tdc_lines} of the TDC's gain and offset lines, not 2")
     return "\n".join(lines) + "\n"
 
 
-def model_parameters(folder, preset, pole, tdc):
-    """The model's parameter file: the corner's own fit, with the DAC pole at the preset band's load and
-    the TDC fitted on the channel's MASH pattern.
+# The TDC's gain and offset are the corner's own fit at three fixed divider offsets, as the model bench
+# takes them. A second fit with the divider edges on the MASH pattern was tried and removed: its mean
+# offsets of -150 and +150 ps drove the pattern past the TDC's full scale and its centring held the first
+# period's transient. Recomputed from the saved offsets of the local CI run of 29e9072, the linear loop
+# with the fixed-offset fit came within 1.38 / 0.88 / 0.49 ps (tt / slow / fast) of the settling runs'
+# judged means, with the pattern fit 2.79 / 3.08 / 9.61 ps (doc/failures/loop-settling-slower-than-fit.md).
+def model_parameters(folder, preset, pole):
+    """The model's parameter file: the corner's own fit, with the DAC pole at the preset band's load.
 
     The bands are moved by the shift that the release run saw, as the settling run's oscillator is.
     """
@@ -921,8 +878,8 @@ def model_parameters(folder, preset, pole, tdc):
         raise BenchError(f"no parameter file from the block runs at {base}")
     path = folder / "model.params"
     path.write_text("# loop bench: the block runs' fit at this corner, the tuning DAC's pole with the preset band's "
-                    "load, the TDC on the MASH pattern and the bands moved by the release run's shift\n" +
-                    shifted_parameters(base.read_text(), pole, preset["running_shift_hz"], tdc))
+                    "load and the bands moved by the release run's shift\n" +
+                    shifted_parameters(base.read_text(), pole, preset["running_shift_hz"]))
     return path
 
 
@@ -1173,16 +1130,19 @@ def step_figures(series, start, step_ps, name="the step response", window=MASH_P
 
 # analysis
 
+def clock_edges(path, vdd, columns=None):
+    """Rising edges of the reference and the divider at the detector's inputs, the first two vectors of a run."""
+    table = read_table(path, columns=columns)
+    return crossings(table[:, 0], table[:, 1], vdd / 2, +1), crossings(table[:, 0], table[:, 3], vdd / 2, +1)
+
+
 def loop_offsets(path, vdd, after, stop):
     """Divider-to-reference offsets at the PFD's inputs, in ps, for reference edges from after to stop.
 
     A reference edge with no divider edge within half a period gives no offset and is counted; the
     behavioural divider of the settling run has been seen to drop a single output event.
     """
-    table = read_table(path)
-    time = table[:, 0]
-    reference = crossings(time, table[:, 1], vdd / 2, +1)
-    divider = crossings(time, table[:, 3], vdd / 2, +1)
+    reference, divider = clock_edges(path, vdd)
     reference = reference[(reference > after) & (reference < stop - T_REF / 2)]
     if divider.size < 2:
         raise BenchError("the divider gave no edges after the loop closed")
@@ -1194,10 +1154,7 @@ def loop_offsets(path, vdd, after, stop):
 
 def settling_start(path, vdd, released, step_at, moduli):
     """The settling run's mean divider offset over the MASH pattern, from its edges before the step."""
-    table = read_table(path)
-    time = table[:, 0]
-    reference = crossings(time, table[:, 1], vdd / 2, +1)
-    divider = crossings(time, table[:, 3], vdd / 2, +1)
+    reference, divider = clock_edges(path, vdd)
     before = divider[(divider > released) & (divider < step_at - T_REF / 4)]
     if before.size < 2:
         raise BenchError(f"the settling run gave {before.size} divider edges between the release and the step")
@@ -1402,12 +1359,7 @@ def main():
 
     # The settling decks, the linear loop and the model all take the corner's parameter file.
     pole = dac_pole(setting, folder, preset["bank_load"])
-    before = cpu_seconds()
-    tdc = pattern_tdc(setting, folder, moduli)
-    print(f"tdc_pattern_gain = {tdc[0]:.4f}")
-    print(f"tdc_pattern_offset_ps = {tdc[1]:.2f}")
-    print(f"tdc_pattern_cpu_minutes = {(cpu_seconds() - before) / 60:.2f}")
-    params = model_parameters(folder, preset, pole, tdc)
+    params = model_parameters(folder, preset, pole)
     try:
         fitted = read_parameters(params)
     except ModelError as error:
@@ -1417,11 +1369,29 @@ def main():
     # Unaligned, it started with the divider's natural mean offset (about -300 ps at fast) and its
     # lock figure at fast was 17.0 ps with the tail still falling. This short run also brings out the
     # oscillator's edges, so the divider's output stage is timed and its latency set to the fitted one.
+    # The whole IP's own first divider edge after the release sets the transistor runs' alignment. The
+    # divider's first period depends on the oscillator's phase at the release (cell 2's clamps sit at the
+    # running clock's levels), and at slow the reduced deck and the whole IP released on either side of
+    # the boundary, so the runs started one oscillator cycle (281 ps) late
+    # (doc/failures/loop-slow-first-period-phase.md). This run is the transistor runs' own deck, aligned
+    # by the reduced deck's edge and stopped after the first divider edge; up to there it is theirs.
     early = released + 1.25 * T_REF
-    first_deck = settling_deck(setting, early, early + T_REF, preset, vdd, output="settling_first.txt", probe=True)
-    settling_guesses(folder, first_deck, values)
-    output, _ = run_ngspice(folder, "settling_first", first_deck)
-    stepped_operating_point(output, "settling_first")
+    before = cpu_seconds()
+    with ThreadPoolExecutor(PARALLEL_RUNS) as pool:
+        whole_first = pool.submit(run_ngspice, folder, "transistor_first",
+                                  transistor_deck(setting, early, jump, ["v(ref_clk)", "v(div_clk)"], vdd,
+                                                  "transistor_first.txt", 0.0, align_at, advance * 1e12),
+                                  ".include initial.spice\n")
+        first_deck = settling_deck(setting, early, early + T_REF, preset, vdd, output="settling_first.txt", probe=True)
+        settling_guesses(folder, first_deck, values)
+        output, _ = run_ngspice(folder, "settling_first", first_deck)
+        stepped_operating_point(output, "settling_first")
+        whole_first.result()
+    shift = whole_first_shift(folder / "transistor_first.txt", vdd, released, first + advance)
+    print(f"whole_first_offset_ps = {(first + shift) * 1e12:.1f}")
+    advance = aligned_advance(first + shift, moduli)
+    print(f"transistor_reference_advance_ps = {advance * 1e12:.1f}")
+    print(f"first_edges_cpu_minutes = {(cpu_seconds() - before) / 60:.2f}")
     table = read_table(folder / "settling_first.txt", columns=4)
     reference = crossings(table[:, 0], table[:, 1], vdd / 2, +1)
     divider = crossings(table[:, 0], table[:, 3], vdd / 2, +1)
@@ -1480,7 +1450,7 @@ def main():
     counted = sorted(set().union(*(response["counted"] for response in responses.values())))
     start = responses[+1]["first"]
     print(f"transistor_first_offset_ps = {start * 1e12:.1f}")
-    print(f"alignment_error_ps = {(start - first - advance) * 1e12:.1f}")
+    print(f"alignment_error_ps = {(start - first - shift - advance) * 1e12:.1f}")
     sign, change, error = differential_correction(responses[+1]["offsets"], responses[+1]["frequencies"],
                                                   responses[-1]["offsets"], responses[-1]["frequencies"])
     predicted = predicted_change(TRANSISTOR_STEP_PS * 1e-12, pole)

@@ -4,7 +4,7 @@ import numpy as np
 
 from benches.loop import (F_REF, KNOT_CODES, N_TARGET, T_REF, TRANSISTOR_CYCLES, TRANSISTOR_STEP_CYCLES, BenchError,
                           check_log, counted_failures, logic_failures, model_error, predicted_change, reset_parameters,
-                          pattern_tdc_deck, shifted_parameters, start_check, step_response)
+                          shifted_parameters, start_check, step_response, whole_first_shift)
 
 CLEAN = """Circuit: SCARLO closed loop on transistors
 Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
@@ -217,46 +217,29 @@ def test_a_missing_modulus_fails_in_either_order():
     assert counted_failures([]) != []
 
 
-def test_shifted_parameters_replace_the_tdc_fit():
-    text = shifted_parameters(PARAMETERS + "tdc_offset_ps 3.2\n", 14.4e6, 0.0, (0.946, 5.3))
-    lines = text.splitlines()
-    assert "tdc_gain 0.9460" in lines and "tdc_offset_ps 5.300" in lines
-    assert "tdc_gain 0.97" not in lines
+def square_table(path, reference_rises, divider_rises, stop=30e-9, step=5e-12):
+    """An ngspice wrdata table of two 1.2 V square waves with 20 ps edges rising at the given times."""
+    time = np.arange(0.0, stop, step)
+
+    def wave(rises):
+        level = np.zeros_like(time)
+        for rise in rises:
+            level = np.maximum(level, np.clip((time - rise) / 20e-12, 0, 1) * (time < rise + 4e-9))
+        return 1.2 * level
+    np.savetxt(path, np.column_stack([time, wave(reference_rises), time, wave(divider_rises)]))
+
+
+def test_whole_first_shift_reads_the_first_edge_after_the_release(tmp_path):
+    path = tmp_path / "transistor_first.txt"
+    # reference at 1, 9, 17 and 25 ns; a divider edge before the release is not the first
+    square_table(path, [1e-9, 9e-9, 17e-9, 25e-9], [3e-9, 17.3e-9])
+    assert whole_first_shift(path, 1.2, 10e-9, 0.0) == pytest.approx(300e-12, abs=2e-12)
+    # one oscillator cycle later than the reduced deck's edge
+    assert whole_first_shift(path, 1.2, 10e-9, 19e-12) == pytest.approx(281e-12, abs=2e-12)
+
+
+def test_whole_first_shift_needs_a_divider_edge(tmp_path):
+    path = tmp_path / "transistor_first.txt"
+    square_table(path, [1e-9, 9e-9, 17e-9], [3e-9])
     with pytest.raises(BenchError):
-        shifted_parameters(PARAMETERS, 14.4e6, 0.0, (0.946, 5.3))
-
-
-MODULI = [28, 28, 29, 29, 30, 27, 30, 29, 29, 28, 29, 29, 30, 27, 30, 29]
-SETTING = {"header": "header.spice", "netlist": "cells.spice", "vdd": 1.2}
-
-
-def divider_edges(text):
-    found = next(line for line in text.splitlines() if line.startswith("vdiv div_src 0 pwl("))
-    values = [float(field) for field in found[len("vdiv div_src 0 pwl("):-1].split()]
-    times, levels = np.array(values[0::2]), np.array(values[1::2])
-    return times[:-1][(levels[1:] > 0.6) & (levels[:-1] < 0.6)]
-
-
-def test_pattern_tdc_deck_moves_the_edges_by_the_mash_pattern(monkeypatch):
-    import benches.model as model_bench
-    monkeypatch.setattr(model_bench, "level", lambda env, name: [])
-    plain = divider_edges(pattern_tdc_deck(SETTING, 0.0, 0.0, "tdc_pattern_0", [29] * 16))
-    late = divider_edges(pattern_tdc_deck(SETTING, 150.0, 0.0, "tdc_pattern_2", [29] * 16))
-    shaped = divider_edges(pattern_tdc_deck(SETTING, 0.0, 0.0, "tdc_pattern_1", MODULI))
-    assert np.allclose(np.diff(plain), T_REF + 0.125 / (N_TARGET * F_REF))
-    assert np.allclose(late - plain, 150e-12)
-    # the model bench's deck launches its divider edge at 1.075 ns with no delay and no offset
-    pattern = shaped - (1.075e-9 + np.arange(shaped.size) * T_REF)
-    # 28 after the first edge: that period is 0.875 cycles short of the channel
-    assert pattern[1] - pattern[0] == pytest.approx(-0.875 / (N_TARGET * F_REF))
-    # after its first period the sequence repeats every eight
-    assert pattern[9] == pytest.approx(pattern[1], abs=1e-14)
-    assert np.mean(pattern[:16]) == pytest.approx(0.0, abs=1e-14)
-
-
-def test_pattern_tdc_deck_needs_the_pulse_source(monkeypatch):
-    import benches.model as model_bench
-    monkeypatch.setattr(model_bench, "level", lambda env, name: [])
-    monkeypatch.setattr(model_bench, "tdc_deck", lambda *arguments: "vdiv div_src 0 dc 0\ntran 2p 1e-7 0 20p\n")
-    with pytest.raises(BenchError):
-        pattern_tdc_deck(SETTING, 0.0, 0.0, "tdc_pattern_0", MODULI)
+        whole_first_shift(path, 1.2, 10e-9, 0.0)
