@@ -182,8 +182,14 @@ The worst jitter is at N = 29.5 at every corner, where the MASH term is largest.
 spur is a line near 8 MHz at N = 29.4, found in the model's output phase against the local noise floor.
 The divider chain, the reference buffer and the bias cell's noise on the TDC currents are not in the
 budget. The start-up times of the regulator and the oscillator are typed in (the start-up bench at tt and
-the plan), because the start-up chain bench has no result yet. The phase-noise plot below is from an
-earlier run of the bench (7697604).
+the plan), because the start-up chain bench has no result yet. The phase-noise plot below is from the
+model bench at tt on c6ea79a, at N = 29.5 (model fitted to the schematic).
+
+The MASH term is not smooth near a simple fraction. Its error gathers in bands that sweep slowly with the
+accumulator's creep, so one record of 2^17 cycles sees part of the sweep, and the step near 1 MHz in the
+plot is such a band edge (doc/failures/model-mash-band-edges.md). The jitter row takes the budget's one
+record a channel. Over 64 consecutive records at tt the worst record at N = 29.5 would give about 1.76 ps
+in all, still under the 2 ps limit.
 
 ![Phase noise by source at tt](plots/phase_noise_by_source.png)
 
