@@ -339,29 +339,29 @@ trial run of the stock OpenROAD flow added R6.19. Rows marked open are listed in
        transistors, over six cycles only.
      - serious
      - The loop bench runs the model bench's block measurements (measure_corner) at its own corner and
-       takes that parameter file, with the TDC fitted again on the channel's MASH pattern. The TDC decks take
+       takes that parameter file as it is, the TDC's fit at three fixed offsets included. The TDC decks take
        their currents from the bias cell, as the loop does (doc/failures/tdc-fit-bias-and-shunt.md), and
        the model's settling case starts at the settling run's measured offset. model_error_pct is the worst
        of the correction against the transistor runs and the peak and 20% settling time against the
        settling run, each printed by name.
-     - model_agreement: 8.1 / 5.1% at tt / slow before the PFD, bias cell and divider repairs (hand runs on
-       9921799); 13.2 / 28.5 / 16.1% after them (ebdb7f2, 2430735), open: at slow the transistor runs start
-       one cycle late and their correction falls to 0.230 MHz (doc/failures/loop-slow-first-period-phase.md)
+     - model_agreement: 14.3 / 15.1 / 6.9% at tt / slow / fast, from the correction at tt and slow and the
+       peak at fast (hand runs of the loop bench on aac5776); 28.5% at slow before the runs were aligned on
+       the whole IP's own first edge (doc/failures/loop-slow-first-period-phase.md)
    * - R6.7
      - The settling run ended before the loop settled, and the lock figure took the largest of the last
        four means with no trend check.
      - serious
      - The judged means are printed beside the fitted linear loop's over the same windows, with its decay,
        and the lock figure is withheld when they differ by more than 2 ps plus the MASH pattern's spread or
-       decay more slowly. The linear loop starts at the settling run's own offset before the step, and its
-       TDC is fitted on the MASH pattern; the settling deck keeps a 10 Gohm shunt and drives div_clk
+       decay more slowly. The linear loop starts at the settling run's own offset before the step and takes
+       the corner's TDC fit at fixed offsets (a fit on the MASH pattern overloaded the TDC and was
+       removed); the settling deck keeps a 10 Gohm shunt and drives div_clk
        through cml_to_cmos (doc/failures/loop-settling-slower-than-fit.md). The PFD's second input stage
        is smaller, so the div side's slower edge no longer widens the up pulse, which moved the TDC's zero
        by several ps at slow (doc/failures/tdc-pfd-edge-rate-offset.md).
-     - lock_typical, lock_corners: before the PFD, bias cell and divider repairs 19.06 ps at tt (tail 0.85 ps
-       off) and 21.57 ps at slow (tail 1.04 ps off, over the limit), hand runs on 9921799; after them
-       withheld at tt, slow and fast (2.78, 3.09 and 9.62 ps off), open: the fit on the MASH pattern
-       overloads the TDC at its outer offsets (doc/failures/loop-settling-slower-than-fit.md)
+     - lock_typical, lock_corners: 16.06 / 16.19 / 10.86 ps at tt / slow / fast with the tails 1.38 / 0.88 /
+       0.49 ps off the fitted loop (hand runs of the loop bench on aac5776;
+       doc/failures/loop-settling-slower-than-fit.md)
    * - R6.8
      - "Started in lock" was asserted, not measured, with the helper holding vreg at 1.5 V.
      - serious
@@ -371,10 +371,13 @@ trial run of the stock OpenROAD flow added R6.19. Rows marked open are listed in
        frequency over the same periods that the start check reads, and vreg is held against that run's
        own mean over the same window (doc/failures/loop-start-bounds.md). Before the step each run prints
        vreg, the divider's mean offset over the MASH pattern and the oscillator's mean frequency error;
-       beyond 5 mV, 50 ps or 0.5 MHz the count and sign figures are withheld.
-     - lock_typical_count, lock_typical_sign, lock_corners_count, lock_corners_sign: 0 and 1 at tt and fast
-       with the start within bounds (+0.109 and +0.034 MHz, +15.9 and +14.5 ps, hand runs on ebdb7f2);
-       withheld at slow, where the runs start one oscillator cycle late (+281.1 ps, 2430735; open,
+       beyond 5 mV, 50 ps or 0.5 MHz the count and sign figures are withheld. The reference is aligned on
+       the whole IP's own first divider edge, from a short run of the transistor runs' own deck, because
+       the divider's first period depends on the oscillator's phase at the release.
+     - lock_typical_count, lock_typical_sign, lock_corners_count, lock_corners_sign: 0 and 1 at every
+       corner with the start within bounds (+1.0 / -0.2 / +0.5 ps, +0.110 / -0.069 / +0.033 MHz, vreg
+       within 0.2 mV at tt / slow / fast; hand runs of the loop bench on aac5776). Before the alignment
+       on the whole IP's edge the slow runs started one oscillator cycle late (+281.1 ps,
        doc/failures/loop-slow-first-period-phase.md)
    * - R6.9
      - The count proof exercised moduli 29 and 30 only.

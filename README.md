@@ -93,9 +93,12 @@ divider and output buffer, reference buffer and the logic) goes from reset to th
 with the tuning and band pins held at the preset. It gives the first divider edge's offset, the
 oscillator's frequency over the divider periods before the step, which moves the code, and vreg's mean
 over the same window, which is the regulator's own output with the oscillator and divider running (it
-sits 3 to 7 mV above the operating point's at tt and slow). With the moduli the logic gives after the release, that offset sets how far the reference is
-advanced from the first edge after the release, so that the divider's mean offset over sixteen periods
-starts at zero as in a settled loop. The whole IP's operating point is solved with nothing holding vreg
+sits 3 to 7 mV above the operating point's at tt and slow). The divider's first period after the release
+depends on the oscillator's phase there, and at slow the reduced deck and the whole IP fall one cycle
+apart, so a short run of the transistor runs' own deck to just past the first divider edge gives the edge
+that counts. With the moduli the logic gives after the release, that edge's offset sets how far the
+reference is advanced from the first edge after the release, so that the divider's mean offset over
+sixteen periods starts at zero as in a settled loop. The whole IP's operating point is solved with nothing holding vreg
 and must lie within 5 mV of the reduced deck's; a solution with a helper on vreg serves only as its
 guesses.
 
@@ -106,8 +109,8 @@ edge after the release, as the transistor runs do, and runs 2.0 us after the rel
 div_clk comes from cml_to_cmos fed by a copy of cell 2's output, as in the
 decks that fit the TDC. phase_error_ps is the largest of the last four 16-cycle means. The bench prints
 those means beside the fitted linear loop's over the same windows (the DAC pole, the logic's gains, the
-oscillator's slope at the preset, and the TDC's gain and offset fitted again with the divider's edges on
-the channel's MASH pattern, which moved the TDC's zero by 2.3 ps at tt), started at the settling run's
+oscillator's slope at the preset, and the TDC's gain and offset fitted at three fixed offsets at the
+corner), started at the settling run's
 own mean offset before the step, and withholds the figure when they differ by more than 2 ps
 plus the MASH pattern's spread or decay more slowly than the loop's. Every divider period of the run is
 also held against the fitted oscillator table integrated over v(vtune), so a lost oscillator event
@@ -137,7 +140,6 @@ benches/plots.py drew it from the offsets the loop bench writes (offsets.txt in 
 | Block runs of the model bench (oscillator, tuning DAC, TDC, divider) | 3.09 | 3.12 | 3.59 |
 | Logic builds and timing run, release run to the step | 4.64 | 3.66 | 5.42 |
 | Whole IP's operating point | 0.93 | 0.90 | 12.63 |
-| TDC on the MASH pattern | 2.45 | 2.42 | 2.66 |
 | Settling run | 11.15 | 10.21 | 11.46 |
 | Transistor run, advanced / retarded | 11.16 / 11.00 | 8.45 / 8.46 | 16.28 / 16.70 |
 | Whole bench | 44.92 | 40.09 | 69.38 |
@@ -173,7 +175,8 @@ ramp is not yet measured.
 | The second flop of the reset and vreg_ok synchronisers clocks on ref_clk's falling edge | a preset logic then releases the divider on the second reference edge after reset, not the third; a release on the first would pass rst_n through a single flop |
 | A loop bench check that fails withholds only the figures it bears on (the start bounds and the counted set for count and sign, the tail check and lost oscillator events for the lock figure, the model's channel for the agreement) | the other rows are still judged, and a withheld figure fails its row with the reason printed |
 | The TDC bench runs by hand (`make tdc`) | no row reads it |
-| The TDC decks of the model and TDC benches take the integrator's and the DAC's currents from the bias cell, and the loop bench fits the TDC a second time on the channel's MASH pattern | with ideal 50 uA sources and fixed offsets the TDC read zero up to 10 ps away from where the settling run settled (doc/failures/tdc-fit-bias-and-shunt.md) |
+| The TDC decks of the model and TDC benches take the integrator's and the DAC's currents from the bias cell, and the loop bench takes the corner's fit at three fixed offsets | with ideal 50 uA sources the TDC read zero up to 10 ps away from where the settling run settled (doc/failures/tdc-fit-bias-and-shunt.md); a second fit on the channel's MASH pattern overloaded the TDC and was removed (doc/failures/loop-settling-slower-than-fit.md) |
+| The transistor runs are aligned on the whole IP's own first divider edge, from a short run of their own deck | the divider's first period depends on the oscillator's phase at the release, and at slow the reduced deck's edge came one oscillator cycle early (doc/failures/loop-slow-first-period-phase.md) |
 
 ## Using it
 

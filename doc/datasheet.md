@@ -96,8 +96,8 @@ cml_to_cmos from a copy of cell 2's output, as the loop does, and loads ref_clk,
 with 60, 40 and 15 fF of logic input and route estimate. The PFD's second input stage is small
 (0.5/0.3 um), because with the earlier 1.5/1 um stage the div side's slower edge widened the up pulse by
 4 to 6 ps and the TDC read zero up to 7 ps from the pins' zero at slow
-(doc/failures/tdc-pfd-edge-rate-offset.md). The loop bench fits the TDC again with the divider's edges on
-the channel's MASH pattern; its gain and offset there are in the closed-loop table.
+(doc/failures/tdc-pfd-edge-rate-offset.md). The loop bench's linear loop and model take this fit at the
+corner.
 
 ## Tuning DAC
 

@@ -95,3 +95,24 @@ slow and +0.5 ps at fast (1.5 and 4.4 ps rms), where the TDC decks at fixed offs
 -0.7 ps, so the fixed-offset fit is the closer one at both; at tt no such fit comes within 4.8 ps rms.
 The next attempt centres the pattern on its repeating part and keeps the whole pattern inside full
 scale, and compares both fits with the runs at every corner before choosing.
+
+Both fits were then held against the settling runs of the local CI run of 29e9072 at every corner, by
+recomputing the linear loop from each run's saved offsets with only the TDC's gain and offset changed.
+The fit at three fixed offsets came within 1.38 / 0.88 / 0.49 ps (tt / slow / fast) of the judged means,
+the fit on the MASH pattern 2.79 / 3.08 / 9.61 ps. A zero fitted to each run's own tail lands within
+0.9, 0.6 and 0.2 ps of the fixed-offset fit's. So the pattern fit was removed, and the linear loop and the
+model take the corner's own fit at fixed offsets, as the model bench does. The pattern fit was wrong
+for the reasons above. Why the fixed-offset fit and the pattern fit disagreed by several ps before the
+PFD's repair, when the pattern fit was the closer one, was not examined further.
+
+Result, hand runs of the loop bench on aac5776 (schematic, settling run with the behavioural oscillator
+and divider fitted at the corner):
+
+| Corner | Run's judged means (ps) | Fitted loop's (ps) | Difference, allowed 2 ps | phase_error_ps | model_error_pct |
+| --- | --- | --- | --- | --- | --- |
+| tt | -16.06 -13.98 -12.23 -10.75 | -14.69 -13.01 -11.50 -10.16 | 1.38 | 16.06 | 14.3 |
+| slow | -16.19 -14.59 -13.36 -11.81 | -15.67 -13.98 -12.48 -11.17 | 0.88 | 16.19 | 15.1 |
+| fast | -10.86 -9.78 -7.94 -7.20 | -11.31 -9.79 -8.43 -7.24 | 0.49 | 10.86 | 6.9 |
+
+The run's decay over the judged windows is 13.8 / 11.2 / 10.0 ps/us against the loop's 11.8 / 11.7 /
+10.6 ps/us.

@@ -17,3 +17,18 @@ in both.
 Not fixed yet. Either the release must fall at a phase of the oscillator that leaves the first period
 whole (for example a release retimed to the oscillator in cell 1), or the bench must take the first edge
 from a deck that shares the whole IP's oscillator phase at the release.
+
+Fix. The transistor runs are now aligned on the whole IP's own first divider edge. A short run of their
+own deck, aligned by the reduced deck's edge and stopped 1.25 reference periods after the release, gives
+that edge, and the reference advance is set from it. The deck is the runs' own up to there, so the
+edge carries over exactly. Hand runs of the loop bench on aac5776 (schematic) give:
+
+| Corner | Reduced deck's first offset (ps) | Whole IP's (ps) | Start offset before the step (ps) | Alignment error (ps) |
+| --- | --- | --- | --- | --- |
+| tt | -99.7 | -84.8 | +1.0 | 0.0 |
+| slow | -7.4 | +273.9 | -0.2 | 0.2 |
+| fast | -157.4 | -143.4 | +0.5 | 0.0 |
+
+With the runs started in lock, slow gives count_errors 0 and correction_sign 1 (0.264 MHz against
+0.304 MHz from the model). The short runs cost 3.7 / 5.5 / 4.2 CPU minutes with the settling deck's
+first run beside them.
