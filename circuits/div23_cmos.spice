@@ -95,9 +95,11 @@ XHB1P2 HB1_p p vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2
 XHB1PT HB1_p hold vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ stack node tie
 
 * end of cycle = mod_in and not q
-XGMP0 GM_0 modinb vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ two-high stack at twice width
-XGMP1 d2 q GM_0 vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ two-high stack at twice width
-XGMT GM_0 modinb vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ stack node tie
+* The q device is at the vdd end, so a hold that comes while q is low moves only d2. With q at d2,
+* GM_0 and d2 fell under its gate just as the hold flipped q, and kicked q 0.12 V below ground.
+XGMP1 GM_0 q vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ two-high stack at twice width, at vdd so its drain holds still at a hold
+XGMP0 d2 modinb GM_0 vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ two-high stack at twice width
+XGMT GM_0 q vss vss sg13_lv_nmos w=0.5u l=0.26u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ stack node tie; with 0.13u the divider bench's held operating point failed at tt
 XGMN0 d2 modinb vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ parallel pull-down, one inverter width
 XGMN1 d2 q vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ parallel pull-down, one inverter width
 cw_d2 d2 vss 2f
