@@ -43,14 +43,15 @@ have the same tie (see the note on the hold NAND node).
 
 ## Result
 
-Divider bench, schematic, `signoff sim signoff/scarlo.toml divider --corner CORNER` at commit 3e292ca:
+Divider bench, schematic, `signoff sim signoff/scarlo.toml divider --corner CORNER`:
 
-| Corner | Largest sg13_lv voltage | Device |
-| --- | --- | --- |
-| slow | 1.250 V | XGQP0 of cell 4 |
-| tt | 1.321 V | XGQP0, XLB1OP and XIOBP of cell 4 |
-| fast | 1.378 V | XGQP0 of cell 4 (gate to source) |
+| Corner | Largest sg13_lv voltage, 3e292ca | Device | Largest sg13_lv voltage, 3769a07 | Device |
+| --- | --- | --- | --- | --- |
+| slow | 1.250 V | XGQP0 of cell 4 | 1.233 V | XLA1OP and XLA1ON of cell 4 |
+| tt | 1.321 V | XGQP0, XLB1OP and XIOBP of cell 4 | 1.303 V | XLA2OP of cell 3 |
+| fast | 1.378 V | XGQP0 of cell 4 (gate to source) | 1.366 V | XLA2OP of cell 3 |
 
-No floating node is left. What remains above 1.32 V is q of cell 4, which dips about 0.12 V below
-ground in hand runs of the tt and fast decks, so the devices with q on one side and vdd on the other
-see vdd plus that. Its cause is not yet found, and the row stays open.
+No inner stack node floats. At 3e292ca what remained above 1.32 V was q of cell 4, which a hold kicked
+0.12 V below ground, and 3769a07 removes that (see the note on the hold kick on q). At fast the latch
+nodes of both CMOS cells still float for a moment at each clock edge and overshoot by up to 0.10 V, which
+keeps that corner above the limit (see the note on the clock-edge overshoot), and the row stays open.
