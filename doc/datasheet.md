@@ -62,13 +62,13 @@ held, so the logic may change p at any time from the div_clk edge to about 15 cy
 and 4.1 GHz) after it. A held chain needs about 2 ns after a change of p before div_hold falls; the sequencer
 keeps at least one reference cycle between them.
 
-| Figure (divider bench, schematic, driven by the oscillator at its top band, commit 3e292ca) | tt | slow | fast |
+| Figure (divider bench, schematic, driven by the oscillator at its top band, commit 3769a07) | tt | slow | fast |
 | --- | --- | --- | --- |
 | Top frequency divided (GHz) | 3.961 | 3.790 | 4.128 |
-| First period after a hold with f4 high, modulus 28 (oscillator cycles) | 27.54 | 28.92 | 27.40 |
+| First period after a hold with f4 high, modulus 28 (oscillator cycles) | 27.54 | 28.92 | 27.39 |
 | First period after a hold with f4 low, modulus 27 (oscillator cycles) | 26.55 | 27.41 | 26.07 |
 | Period errors with p2, p1 and p0 switched between 27 and 28 every period, 0.1 ns after each edge | 0 of 7 | 0 of 7 | 0 of 8 |
-| Largest voltage across any sg13_lv device (V, cell 4) | 1.321 | 1.250 | 1.378 |
+| Largest voltage across any sg13_lv device (V, cell 3 at tt and fast, cell 4 at slow) | 1.303 | 1.233 | 1.366 |
 
 The figures are from hand runs of `signoff sim signoff/scarlo.toml divider --corner C` (the deck
 `make divider` runs). Every inner node of a two-high stack in div23_cmos is tied to the opposite rail
