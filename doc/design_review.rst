@@ -404,8 +404,10 @@ trial run of the stock OpenROAD flow added R6.19. Rows marked open are listed in
        under BVCEO's minimum).
      - div23_cmos ties every inner stack node to a rail while its stack is cut off, and the bias cell's
        core amplifier has a 40 uA tail, so vref no longer runs ahead of it in a supply ramp: vreg peaks at
-       1.508 V at slow and 1.506 V at fast (start-up bench, 7dc66de). Open where still above 1.32 V: cell 4
-       of the divider at 1.321 / 1.378 V at tt / fast (divider bench, 3e292ca), and the bank's unit 3 and
+       1.508 V at slow and 1.506 V at fast (start-up bench, 7dc66de). The end-of-cycle gate has its q
+       device at vdd, so a hold no longer kicks cell 4's q below ground (1.303 / 1.233 V at tt / slow,
+       divider bench, 3769a07). Open where still above 1.32 V: the divider's latch nodes at their clock
+       edges at fast (1.366 V, doc/failures/div23cmos-clock-edge-overshoot.md), and the bank's unit 3 and
        switches at fast (1.351 V, removed by R6.10's reference) (doc/failures/div23cmos-stack-node-stress.md,
        vco-bank-thin-oxide-fast.md, vreg-start-overshoot-fast.md)
    * - R6.12

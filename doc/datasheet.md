@@ -75,8 +75,9 @@ The figures are from hand runs of `signoff sim signoff/scarlo.toml divider --cor
 while its stack is cut off, so none floats, and cell 2's clock clamps hold the held cell 1 output at the
 running clock's levels, so its latches regenerate fully from the first edge after a release. How early or
 late the first period comes depends on where the oscillator edge falls at the release: about -0.1 to +0.9
-cycles at slow and -1.1 to -0.1 at fast. At tt and fast cell 4's q node dips about 0.12 V below ground,
-which puts 1.321 and 1.378 V across its devices, open in signoff/pending. Program bits set after div_clk
+cycles at slow and -1.1 to -0.1 at fast. At fast the latch nodes of cells 3 and 4 overshoot vdd by about
+0.1 V for some 35 ps at each clock edge, while the locally made ckb lags clk, which puts 1.366 V across a
+clocked device, open in signoff/pending (doc/failures/div23cmos-clock-edge-overshoot.md). Program bits set after div_clk
 edge n take effect for the period from edge n + 1 to edge n + 2.
 
 ## TDC
