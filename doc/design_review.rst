@@ -344,8 +344,8 @@ trial run of the stock OpenROAD flow added R6.19. Rows marked open are listed in
        the model's settling case starts at the settling run's measured offset. model_error_pct is the worst
        of the correction against the transistor runs and the peak and 20% settling time against the
        settling run, each printed by name.
-     - model_agreement: 14.3 / 15.1 / 6.9% at tt / slow / fast, from the correction at tt and slow and the
-       peak at fast (hand runs of the loop bench on aac5776); 28.5% at slow before the runs were aligned on
+     - model_agreement: 14.4 / 15.2 / 7.2% at tt / slow / fast, from the correction at tt and slow and the
+       peak at fast (local run of .ci/run on 2c94a20); 28.5% at slow before the runs were aligned on
        the whole IP's own first edge (doc/failures/loop-slow-first-period-phase.md)
    * - R6.7
      - The settling run ended before the loop settled, and the lock figure took the largest of the last
@@ -359,8 +359,9 @@ trial run of the stock OpenROAD flow added R6.19. Rows marked open are listed in
        through cml_to_cmos (doc/failures/loop-settling-slower-than-fit.md). The PFD's second input stage
        is smaller, so the div side's slower edge no longer widens the up pulse, which moved the TDC's zero
        by several ps at slow (doc/failures/tdc-pfd-edge-rate-offset.md).
-     - lock_typical, lock_corners: 16.06 / 16.19 / 10.86 ps at tt / slow / fast with the tails 1.38 / 0.88 /
-       0.49 ps off the fitted loop (hand runs of the loop bench on aac5776;
+     - lock_typical, lock_corners: 16.36 / 16.96 / 10.37 ps at tt / slow / fast with the tails 1.73 / 1.19 /
+       0.89 ps off the fitted loop (local run of .ci/run on 2c94a20; hand runs on aac5776, before the
+       divider's end-of-cycle gate changed, gave 16.06 / 16.19 / 10.86 ps;
        doc/failures/loop-settling-slower-than-fit.md)
    * - R6.8
      - "Started in lock" was asserted, not measured, with the helper holding vreg at 1.5 V.
@@ -375,8 +376,8 @@ trial run of the stock OpenROAD flow added R6.19. Rows marked open are listed in
        the whole IP's own first divider edge, from a short run of the transistor runs' own deck, because
        the divider's first period depends on the oscillator's phase at the release.
      - lock_typical_count, lock_typical_sign, lock_corners_count, lock_corners_sign: 0 and 1 at every
-       corner with the start within bounds (+1.0 / -0.2 / +0.5 ps, +0.110 / -0.069 / +0.033 MHz, vreg
-       within 0.2 mV at tt / slow / fast; hand runs of the loop bench on aac5776). Before the alignment
+       corner with the start within bounds (+1.0 / -0.2 / +0.5 ps, +0.110 / -0.069 / +0.062 MHz, vreg
+       within 0.2 mV at tt / slow / fast; local run of .ci/run on 2c94a20). Before the alignment
        on the whole IP's edge the slow runs started one oscillator cycle late (+281.1 ps,
        doc/failures/loop-slow-first-period-phase.md)
    * - R6.9
@@ -423,8 +424,9 @@ trial run of the stock OpenROAD flow added R6.19. Rows marked open are listed in
      - The divider is released on the second reference edge, 9.1 ns into the run (the reference rises at
        1 ns, rst_n at 0.5 ns, and both reset synchronisers' second flop clocks on the falling edge); the
        preset comes from the model bench's block runs, which the loop bench runs once.
-     - every bench's CPU minutes and the CI wall time: the loop bench took 44.9 / 40.1 / 69.4 CPU minutes at
-       tt / slow / fast and the whole of .ci/run 54 minutes on 8 cores (local run on 29e9072; 55.6 / 49.2 /
+     - every bench's CPU minutes and the CI wall time: the loop bench took 48.0 / 39.3 / 67.0 CPU minutes at
+       tt / slow / fast and the whole of .ci/run 55 minutes on 8 cores (local run on 2c94a20; 44.9 / 40.1 /
+       69.4 and 54 minutes on 29e9072; 55.6 / 49.2 /
        73.5 and 70 minutes on d6eb739)
    * - R6.14
      - A reference copied from the 0.6 V vref cannot bias the upper varactor units.

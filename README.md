@@ -33,7 +33,7 @@ buffer run from the IP's own 1.8 V to 1.5 V regulator.
 Every row of the specification, with its limit and where its figure comes from. "Schematic" means
 transistor netlists with estimated wire loads and no extracted layout, and "model" the real-number model
 and linear loop fitted to the schematic at the same corner. Every figure in the table is from one local
-run of .ci/run on a clean clone of commit 29e9072 (8 cores). Rows not met are listed in signoff/pending,
+run of .ci/run on a clean clone of commit 2c94a20 (8 cores). Rows not met are listed in signoff/pending,
 which CI prints, with their reasons.
 
 | Row | Limit | tt / slow / fast | From | Bench | Status |
@@ -41,7 +41,7 @@ which CI prints, with their reasons.
 | Output range, low end | at most 3.60 GHz | 3.399 / 3.244 / 3.558 GHz | schematic (bank not yet drawn) | vco | met on the schematic |
 | Output range, high end | at least 3.74 GHz | 3.961 / 3.791 / 4.129 GHz | schematic | vco | met on the schematic |
 | Band overlap | at least 50 MHz | 74.4 / 61.1 / 88.3 MHz | schematic | vco | met on the schematic |
-| Power | at most 50 mW | 29.26 / 24.38 / 35.12 mW for the analog blocks; the logic's power is not yet estimated | schematic | loop (transistor run) | pending: the power bench |
+| Power | at most 50 mW | 29.33 / 24.43 / 35.16 mW for the analog blocks; the logic's power is not yet estimated | schematic | loop (transistor run) | pending: the power bench |
 | Reference spur | at most -40 dBc | not built yet | | | pending |
 | Reference spur over mismatch | at most -40 dBc | not built yet | | | pending |
 | Supply spur | at most -40 dBc | not built yet | | | pending |
@@ -54,32 +54,32 @@ which CI prints, with their reasons.
 | Failed band search flagged | flag = 1 | 1 / 1 / 1 | model | model | met |
 | TDC in-band noise (stretch) | at most 0.5 ps | 0.241 / 0.232 / 0.239 ps | model | model | printed only, met |
 | Fractional spur (stretch) | at most -40 dBc | -44.7 / -44.6 / -45.6 dBc | model, from the real-number model's output phase | model | printed only, met |
-| Lock on transistors, typical | at most 20 ps | withheld (16.06 ps, tail 2.78 ps from the fitted loop, 2 ps allowed) | settling run: behavioural oscillator and divider, the rest schematic | loop | pending |
-| Lock on transistors, every corner | at most 20 ps | withheld (16.06) / withheld (16.19, tail 3.09 ps off) / withheld (10.86, tail 9.62 ps off) | settling run | loop | pending |
+| Lock on transistors, typical | at most 20 ps | 16.36 ps (tail 1.73 ps from the fitted loop, 2 ps allowed) | settling run: behavioural oscillator and divider, the rest schematic | loop | met |
+| Lock on transistors, every corner | at most 20 ps | 16.36 / 16.96 / 10.37 ps (tails 1.73 / 1.19 / 0.89 ps off) | settling run | loop | met |
 | Transistor run count, typical | 0 periods | 0 (moduli 27 to 30 counted) | schematic, whole IP | loop (transistor runs) | met |
-| Transistor run sign, typical | 1 | 1 (0.351 MHz for 100 ps) | schematic, whole IP | loop (transistor runs) | met |
-| Transistor run count, every corner | 0 periods | 0 / withheld (start 281.1 ps off, one oscillator cycle) / 0 | schematic, whole IP | loop | pending |
-| Transistor run sign, every corner | 1 | 1 / withheld (as above; 0.230 MHz for 100 ps) / 1 (0.348 MHz) | schematic, whole IP | loop | pending |
-| Model against transistors | at most 20% | 13.2 / 28.5 / 16.1% (worst of correction, peak and settling time) | model against schematic | loop | pending |
+| Transistor run sign, typical | 1 | 1 (0.299 MHz for 100 ps) | schematic, whole IP | loop (transistor runs) | met |
+| Transistor run count, every corner | 0 periods | 0 / 0 / 0 (started within 1.0 ps and 0.07 MHz of lock) | schematic, whole IP | loop | met |
+| Transistor run sign, every corner | 1 | 1 / 1 / 1 (0.299 / 0.264 / 0.345 MHz for 100 ps) | schematic, whole IP | loop | met |
+| Model against transistors | at most 20% | 14.4 / 15.2 / 7.2% (worst of correction, peak and settling time) | model against schematic | loop | met |
 | Logic bench failures | 0 | 0 (26 cases) | RTL around the model, Icarus | logic | met |
 | Logic bench cases | at least 12 | 26 | RTL around the model, Icarus | logic | met |
 | Unknown outputs after reset | 0 | 0 | RTL in Icarus | logic | met |
 | Setup and hold slack, violations | 0 | not built yet | | | pending |
 
-That run took 54 minutes on 8 cores and ended SIGNOFF OPEN: every row that failed is listed in
+That run took 55 minutes on 8 cores and ended SIGNOFF OPEN: every row that failed is listed in
 signoff/pending. Both planted slips were caught: the logic's (loss of lock armed in calibration) with 21
 failed logic bench cases, and the TDC DAC's units at half current with bandwidth_high at 2.19 / 2.35 /
-2.19 MHz. The commits after it change only this file, the datasheet, the design review, the failure notes
-and the reasons in signoff/pending.
+2.19 MHz. The commits after it change only this file, the datasheet, the design review and the lock
+plot.
 
 | Bench | CPU minutes, tt / slow / fast |
 | --- | --- |
-| vco | 7.2 / 7.5 / 11.2 |
-| model | 6.3 / 6.4 / 7.1 |
-| loop | 44.9 / 40.1 / 69.4 |
-| faults (model at three corners, logic) | 6.6 / 6.3 / 7.2, and the logic bench |
+| vco | 7.3 / 7.5 / 11.1 |
+| model | 6.4 / 6.4 / 7.1 |
+| loop | 48.0 / 39.3 / 67.0 |
+| faults (model at three corners, logic) | 6.0 / 6.2 / 6.8, and the logic bench |
 
-The benches took about 207 CPU minutes together, and the builds, unit tests and logic tests add roughly
+The benches took about 219 CPU minutes together, and the builds, unit tests and logic tests add roughly
 ten more that are not timed on their own.
 
 The closed loop on transistors would take about 11 hours a corner at the oscillator's 5 ps time step, so
@@ -132,20 +132,23 @@ transistor runs', and its peak and 20% settling time against the settling run's.
 ![Lock transient at tt](doc/plots/lock_transient_tt.png)
 
 The plot shows each cycle's offset (grey), its 16-cycle means and the fitted linear loop in the settling
-run at tt of the local CI run on 29e9072 (schematic with behavioural oscillator and divider);
+run at tt of the local CI run on 2c94a20 (schematic with behavioural oscillator and divider);
 benches/plots.py drew it from the offsets the loop bench writes (offsets.txt in its run folder).
 
-| Loop bench part (CPU minutes, local run of .ci/run on 29e9072, one ngspice thread a run) | tt | slow | fast |
+| Loop bench part (CPU minutes, local run of .ci/run on 2c94a20, one ngspice thread a run) | tt | slow | fast |
 | --- | --- | --- | --- |
-| Block runs of the model bench (oscillator, tuning DAC, TDC, divider) | 3.09 | 3.12 | 3.59 |
-| Logic builds and timing run, release run to the step | 4.64 | 3.66 | 5.42 |
-| Whole IP's operating point | 0.93 | 0.90 | 12.63 |
-| Settling run | 11.15 | 10.21 | 11.46 |
-| Transistor run, advanced / retarded | 11.16 / 11.00 | 8.45 / 8.46 | 16.28 / 16.70 |
-| Whole bench | 44.92 | 40.09 | 69.38 |
+| Block runs of the model bench (oscillator, tuning DAC, TDC, divider) | 3.22 | 3.16 | 3.32 |
+| Logic builds and timing run, release run to the step | 7.72 | 3.62 | 4.88 |
+| Whole IP's operating point | 1.03 | 0.88 | 13.70 |
+| First divider edges: the whole IP's and the settling deck's, side by side | 3.13 | 4.92 | 3.56 |
+| Settling run | 11.10 | 10.34 | 10.95 |
+| Transistor run, advanced / retarded | 10.77 / 10.71 | 8.05 / 8.09 | 15.13 / 15.16 |
+| Whole bench | 47.95 | 39.33 | 67.01 |
 
 At fast the whole IP's operating point fails from the release run's values and is solved again from an
-operating point with the stronger shunt, which costs about 12 minutes there.
+operating point with the stronger shunt, which costs about 13 minutes there. At tt the release run's rough
+operating point failed since the divider's end-of-cycle gate changed and was solved again with a helper on
+vreg as its guess, which put about 3 minutes on the release run.
 
 A start-up bench of bias, regulator, oscillator and divider from a 1 us supply ramp
 (benches/startup_chain.sp, `make startup_chain CORNER=slow`) is written; its runs have not yet finished

@@ -35,8 +35,8 @@ the fastest. The 10-bit R-2R DAC drives the varactors' source and drain from 0.0
 | Largest slope ratio over 400 codes, bands inside the output range | 1.158 | 1.093 | 1.210 |
 | Core current from vreg (mA) | 5.46 | 5.25 | 5.45 |
 
-The first three rows and the stress rows are from the local run of .ci/run on 29e9072 (the same as on
-d6eb739); the gain, slope and
+The first three rows and the stress rows are from the local run of .ci/run on 2c94a20 (the same as on
+29e9072 and d6eb739); the gain, slope and
 current rows are from earlier runs of the same bench, before the coil's loss resistors took the winding's
 temperature coefficient (0.35%/K, Q = 10 at 27 C), which cost 18 MHz at the top of the slow corner. The
 HBT margins and the thin-oxide figure come from the bench's short stress runs at the top band. The bench
@@ -120,34 +120,35 @@ LSB of INL, 1.51 LSB at 511 to 512), and the model takes its curve.
 
 ## Closed loop
 
-| Figure (loop bench, schematic, local run of .ci/run on 29e9072; the same in hand runs on ebdb7f2 and 2430735) | tt | slow | fast |
+| Figure (loop bench, schematic, local run of .ci/run on 2c94a20) | tt | slow | fast |
 | --- | --- | --- | --- |
 | Preset for N = 28.875 (3.609 GHz), band and code after the release run | 13, 442 | 23, 609 | 0, 521 |
 | Oscillator gain at the preset (kHz/LSB) | 93.39 | 84.25 | 101.09 |
-| Frequency error over the periods before the step at the fitted code (MHz, release run) | 1.719 | -1.864 | 1.832 |
-| Reference advance that centres the divider's offsets (ps) | 446.1 | 353.7 | 503.7 |
-| First divider offset, transistor run less prediction (ps) | 15.0 | 281.3 | 14.0 |
-| Start before the step: vreg against its own (mV), mean offset (ps), frequency error (MHz) | -0.2, 15.9, 0.109 | -0.1, 281.1, -0.068 | -0.2, 14.5, 0.034 |
+| Frequency error over the periods before the step at the fitted code (MHz, release run) | 1.720 | -1.863 | 1.832 |
+| First divider offset after the release, reduced deck / whole IP (ps) | -99.7 / -84.8 | -7.4 / +273.9 | -157.4 / -143.5 |
+| Reference advance that centres the divider's offsets in the transistor runs (ps) | 431.1 | 72.4 | 489.8 |
+| Start before the step: vreg against its own (mV), mean offset (ps), frequency error (MHz) | -0.2, 1.0, 0.110 | -0.1, -0.2, -0.069 | -0.2, 0.5, 0.062 |
 | Moduli counted in the transistor runs | 27 to 30 | 27 to 30 | 27 to 30 |
-| Divider periods miscounted in two transistor runs | 0 | withheld | 0 |
-| Frequency change after a 100 ps step: transistors / model / linear loop (MHz) | 0.351 / 0.342 / 0.347 | 0.230 / 0.295 / 0.323 | 0.348 / 0.341 / 0.368 |
-| TDC gain and offset, fixed offsets / MASH pattern (ps) | 0.972, 2.76 / 0.937, 5.14 | 0.996, 4.01 / 0.918, 0.61 | 0.979, 0.70 / 0.923, 7.34 |
-| Settling run's start offset before the step (ps) | 7.6 | 15.6 | 6.2 |
-| Settling run's last four 16-cycle means, run against fitted loop (ps) | -16.1 to -10.8 against -18.4 to -13.5 | -16.2 to -11.8 against -13.8 to -8.8 | -10.9 to -7.2 against -20.5 to -15.7 |
-| Phase error, last four 16-cycle means (ps, settling run) | withheld (16.06) | withheld (16.19) | withheld (10.86) |
-| Peak after the step, settling run / model (ps) | 93.4 / 105.7 | 115.8 / 110.8 | 92.2 / 107.1 |
-| 20% settling time, settling run / model (ns) | 332 / 372 | 380 / 388 | 380 / 404 |
-| Model against transistors, worst of the three comparisons (%) | 13.2 | 28.5 | 16.1 |
-| Analog power (mW, transistor run) | 29.26 | 24.38 | 35.12 |
+| Divider periods miscounted in two transistor runs | 0 | 0 | 0 |
+| Frequency change after a 100 ps step: transistors / model / linear loop (MHz) | 0.299 / 0.342 / 0.347 | 0.264 / 0.304 / 0.323 | 0.345 / 0.355 / 0.368 |
+| TDC gain and offset at three fixed offsets (ps), taken by the linear loop and the model | 0.972, 2.76 | 0.996, 4.01 | 0.979, 0.70 |
+| Settling run's start offset before the step (ps) | 7.1 | 16.6 | 5.7 |
+| Settling run's last four 16-cycle means, run against fitted loop (ps) | -16.4 to -11.3 against -14.6 to -10.1 | -17.0 to -11.7 against -15.8 to -11.2 | -10.4 to -7.9 against -11.3 to -7.2 |
+| Their decay, run against fitted loop (ps/us) | 13.5 / 11.7 | 13.8 / 11.8 | 6.5 / 10.5 |
+| Phase error, last four 16-cycle means (ps, settling run) | 16.36 | 16.96 | 10.37 |
+| Peak after the step, settling run / model (ps) | 92.9 / 101.6 | 116.8 / 112.3 | 92.1 / 98.7 |
+| 20% settling time, settling run / model (ns) | 332 / 356 | 388 / 356 | 380 / 372 |
+| Model against transistors, worst of the three comparisons (%) | 14.4 | 15.2 | 7.2 |
+| Analog power (mW, transistor run) | 29.33 | 24.43 | 35.16 |
 
-A figure marked withheld failed one of the bench's own checks: the start bounds (vreg within 5 mV,
-offset within 50 ps, frequency within 0.5 MHz) for the count and sign, and the settling run's tail
-within 2 ps of the fitted loop's for the phase error; the value in brackets is what the run gave. At slow
-the transistor runs start one oscillator cycle late (doc/failures/loop-slow-first-period-phase.md), and
-the TDC's fit on the MASH pattern overloads the TDC at its outer offsets, worst at fast
-(doc/failures/loop-settling-slower-than-fit.md). Before the PFD, bias cell and divider repairs the same
-bench met every start bound and count at every corner, with phase errors of 19.06 ps at tt (tail 0.85 ps
-off, 9921799) and 21.57 ps at slow (tail 1.04 ps off). The lock transient below is the settling run at
+The bench withholds a figure when one of its own checks fails: the start bounds (vreg within 5 mV,
+offset within 50 ps, frequency within 0.5 MHz) for the count and sign, and, for the phase error, the
+settling run's tail within 2 ps of the fitted loop's and a decay no slower than the loop's by more than
+that. None was withheld in this run. The fast tail's decay is the closest to its bound (2.5 ps over the
+judged windows against the loop's 4.0 ps, with 2 ps allowed). The transistor runs' correction comes out
+10 to 18% below the model's and the linear loop's at tt and slow, and it sets model_error_pct there. A
+likely reason, not yet examined, is the sigma-delta TDC's own quantisation (half a 50 ps unit) over the
+few periods that the correction takes. The lock transient below is the settling run at
 tt of the CI run, with the fitted linear loop over it (benches/plots.py drew it from the offsets.txt the loop bench
 writes).
 
@@ -161,8 +162,8 @@ model around the logic. Lock, bandwidth, peaking and jitter come from cold start
 29.023, 29.24, 29.4, 29.5, 29.84, 29.92) with three seeded count and start phases each: every run's loop
 gain is the gain word the trim left times the oscillator's slope measured 20 codes either side of the
 code it tracks at, times 29.4/N and the TDC gain, and the rows take the worst run. Every figure below is
-from the model, fitted to the schematic, in the local run of .ci/run on a clean clone of 29e9072. Jitter
-and noise are estimates from simulated sensitivities and device noise, not a measurement of random
+from the model, fitted to the schematic, in the local run of .ci/run on a clean clone of 2c94a20 (the
+same as on 29e9072). Jitter and noise are estimates from simulated sensitivities and device noise, not a measurement of random
 jitter.
 
 | Figure (model bench) | tt | slow | fast |
