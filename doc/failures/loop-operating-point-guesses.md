@@ -16,3 +16,9 @@ failed gmin stepping, source stepping and the transient operating point. Started
 operating point, with the names taken out of xtop, it converged by source stepping in 35 s. The bench
 now falls back on those guesses. The settling runs themselves must still converge from their own
 guesses with no stepping, or the bench fails.
+
+At tt, the release run's rough operating point failed from nothing once the divider's end-of-cycle gate
+had its q device at vdd (local run of .ci/run on 2c94a20). The divider bench's held operating point had
+failed in the same way at tt with that gate's tie at 0.13 um, which is why the tie is 0.26 um long
+(doc/failures/div23cmos-hold-kick-on-q.md). The bench fell back on the helper at 1.5 V on vreg as the
+guess and went on, at about 3 CPU minutes more, and every later check passed. The cause is not found.
