@@ -69,8 +69,8 @@ which CI prints, with their reasons.
 That run took 55 minutes on 8 cores and ended SIGNOFF OPEN: every row that failed is listed in
 signoff/pending. Both planted slips were caught: the logic's (loss of lock armed in calibration) with 21
 failed logic bench cases, and the TDC DAC's units at half current with bandwidth_high at 2.19 / 2.35 /
-2.19 MHz. The commits after it change only this file, the datasheet, the design review and the lock
-plot.
+2.19 MHz. The commits after it change only this file, the datasheet, the design review, a failure note,
+the reasons in signoff/pending and the lock plot.
 
 | Bench | CPU minutes, tt / slow / fast |
 | --- | --- |
