@@ -58,7 +58,7 @@ which CI prints, with their reasons.
 | Lock on transistors, every corner | at most 20 ps | 16.36 / 16.96 / 10.37 ps (tails 1.73 / 1.19 / 0.89 ps off) | settling run | loop | met |
 | Transistor run count, typical | 0 periods | 0 (moduli 27 to 30 counted) | schematic, whole IP | loop (transistor runs) | met |
 | Transistor run sign, typical | 1 | 1 (0.299 MHz for 100 ps) | schematic, whole IP | loop (transistor runs) | met |
-| Transistor run count, every corner | 0 periods | 0 / 0 / 0 (started within 1.0 ps and 0.07 MHz of lock) | schematic, whole IP | loop | met |
+| Transistor run count, every corner | 0 periods | 0 / 0 / 0 (started within 1.0 ps and 0.11 MHz of lock) | schematic, whole IP | loop | met |
 | Transistor run sign, every corner | 1 | 1 / 1 / 1 (0.299 / 0.264 / 0.345 MHz for 100 ps) | schematic, whole IP | loop | met |
 | Model against transistors | at most 20% | 14.4 / 15.2 / 7.2% (worst of correction, peak and settling time) | model against schematic | loop | met |
 | Logic bench failures | 0 | 0 (26 cases) | RTL around the model, Icarus | logic | met |
