@@ -19,7 +19,7 @@ from benches.model import OSCILLATOR_STEP, measure_corner  # noqa: E402
 from benches.phase import (cycle_counts, differential_correction, edge_offsets, paired_offsets, pattern_offset,  # noqa: E402
                            phase_error)
 from benches.waves import crossings, read_table  # noqa: E402
-from model.loop_response import offset_response, settled_loop_gain, step_response as designed_step  # noqa: E402
+from model.loop_response import offset_response, settled_loop_gain  # noqa: E402
 from model.run_model import ModelError, read_parameters  # noqa: E402
 
 # At 28 + 7/8 the MASH 1-1 repeats every 16 cycles from its restart, dither included, so every 16-cycle
@@ -65,6 +65,17 @@ SETTLING_STEP = 200e-12
 MODEL_FREQUENCY_LIMIT = 0.5e6
 # edge of the oscillator probe in the settling deck's short first run; slower edges cost fewer time points
 PROBE_EDGE = 20e-12
+# The release run goes on past the step with the tuning pins moved by SLOPE_CODES, so the whole IP's
+# oscillator gives its frequency step, cycle by cycle, over the periods the correction is read from.
+# 32 codes is about 3 MHz, well above the drift of vreg and the varactor biases over those periods.
+SLOPE_CODES = 32
+SLOPE_CYCLES = 6
+# the logic's tune bits change this long after a rising reference edge (d_cosim delay and bridge edge)
+TUNE_LATENCY = 125e-12
+# The divider's first period after a release is -0.1 to +0.9 oscillator cycles longer than its modulus
+# with the oscillator's phase at the release (divider bench), so the first edge must fall within these
+# cycles of the model's, whose divider counts from the first oscillator edge after the release.
+FIRST_EDGE_CYCLES = (-0.5, 1.5)
 
 # CONTROL bits (doc/logic.md)
 LOOP_ENABLE, POLARITY, FAST_START_SKIP, CALIBRATION_BYPASS = 1 << 0, 1 << 1, 1 << 3, 1 << 4
@@ -173,6 +184,16 @@ def fixed_levels(names, values):
     return "\n".join(lines)
 
 
+def stepped_levels(names, before, after, at):
+    """CMOS levels from the logic that change at one time, with the logic's 50 ps edges, each through 1 kohm."""
+    lines = []
+    for name, low, high in zip(names, before, after):
+        start, end = ('{vdd}' if low else 0), ('{vdd}' if high else 0)
+        lines.append(f"v{name}_level {name}_drive 0 pwl(0 {start} {at:.6e} {start} {at + 50e-12:.6e} {end})")
+        lines.append(f"r{name}_drive {name}_drive {name} 1k")
+    return "\n".join(lines)
+
+
 def logic_loads(prefix=""):
     """The logic's input and clock-tree capacitance with route estimates on ref_clk, div_clk and code."""
     side = LOGIC_LOADS
@@ -234,7 +255,7 @@ wrdata oscillator.txt v(oscillator_p)-v(oscillator_n) v(vtune)
 """
 
 
-def release_deck(setting, stop, vdd, band, code):
+def release_deck(setting, stop, vdd, band, code, code_at):
     """The reduced deck with the reference buffer and the logic, from reset to the transistor runs' step.
 
     Up to the divider's first edge the transistor runs and this deck share the oscillator's start, the
@@ -242,12 +263,14 @@ def release_deck(setting, stop, vdd, band, code):
     the detector's supply is not the oscillator's), so the edge's offset carries over to them. The
     logic drives the divider's program, hold and resets; the tuning and band pins are held at the
     preset, so that the oscillator runs at the preset code up to the step as the loop would leave it
-    over the two periods before the step, where it has not yet answered a detector event.
+    over the two periods before the step, where it has not yet answered a detector event. At code_at
+    the tuning pins move up by SLOPE_CODES, and the deck runs on to stop.
     """
     return head("SCARLO release of the divider at the preset", setting) + SUPPLIES + \
         reference_source(stop, stop + T_REF, vdd, 0.0) + f"""
 {SHUNT}
-{fixed_levels(BAND_PINS + TUNE_PINS, bits(band, 5) + bits(code, 10))}
+{fixed_levels(BAND_PINS, bits(band, 5))}
+{stepped_levels(TUNE_PINS, bits(code, 10), bits(code + SLOPE_CODES, 10), code_at)}
 {REDUCED}xbuffer oscillator_p oscillator_n out_p out_n ibias_buf vreg vss output_buffer
 {OUTPUT_LOAD}
 xreference ref_in ref_clk vdd vss ref_buffer
@@ -286,7 +309,11 @@ def first_edge(setting, folder, preset, released, step_at, vdd):
     levels = oscillator_deck(setting, preset["band"], preset["code"])
     initial, values = own_operating_point(folder, "release_operating_point", levels, "vreg")
     (folder / "release_initial.spice").write_text(initial.replace(".nodeset ", ".ic "))
-    run_ngspice(folder, "release_run", release_deck(setting, step_at, vdd, preset["band"], preset["code"]),
+    if not 0 <= preset["code"] + SLOPE_CODES <= 1023:
+        raise BenchError(f"the slope's second code {preset['code'] + SLOPE_CODES} is out of the DAC's range")
+    code_at = REFERENCE_START + np.ceil((step_at - REFERENCE_START) / T_REF) * T_REF + TUNE_LATENCY
+    stop = code_at + SLOPE_CYCLES * T_REF + T_REF / 8
+    run_ngspice(folder, "release_run", release_deck(setting, stop, vdd, preset["band"], preset["code"], code_at),
                 ".include release_initial.spice\n")
     table = read_table(folder / "release_run.txt", columns=5)
     time = table[:, 0]
@@ -309,7 +336,24 @@ def first_edge(setting, folder, preset, released, step_at, vdd):
     vtune = float(np.average(table[window, 7], weights=np.gradient(time[window])))
     window = (time >= released) & (time <= step_at)
     vreg = float(np.average(table[window, 9], weights=np.gradient(time[window])))
-    return float(divider[0] - nearest), float(held), float(running), vtune, values["vreg"], vreg
+    slopes = code_step_slopes(oscillator, code_at)
+    return float(divider[0] - nearest), float(held), float(running), vtune, values["vreg"], vreg, slopes
+
+
+def window_frequency(oscillator, start, end):
+    """Mean frequency from the oscillator's edges inside one window."""
+    inside = oscillator[(oscillator >= start) & (oscillator < end)]
+    if inside.size < 10:
+        raise BenchError(f"the oscillator gave {inside.size} edges between {start:.4g} and {end:.4g} s")
+    return (inside.size - 1) / (inside[-1] - inside[0])
+
+
+def code_step_slopes(oscillator, code_at, codes=SLOPE_CODES, cycles=SLOPE_CYCLES):
+    """Frequency step over each reference period after the tuning code moved by codes, in Hz per LSB,
+    against the period just before it."""
+    before = window_frequency(oscillator, code_at - T_REF, code_at)
+    return np.array([(window_frequency(oscillator, code_at + k * T_REF, code_at + (k + 1) * T_REF) - before) / codes
+                     for k in range(cycles)])
 
 
 def whole_first_shift(path, vdd, released, expected):
@@ -798,13 +842,14 @@ wrdata {output} {saves}
 """
 
 
-def predicted_change(step, pole, early=2, late=4):
-    """Frequency change that the designed loop gives for a reference step, in the bench's windows.
+def predicted_change(step, pole, gain=1.0, oscillator_steps=None, early=2, late=4):
+    """Frequency change that the linear loop gives for a reference step, in the bench's windows.
 
-    The linear loop of the model bench runs with the logic's pipeline at a trimmed loop gain, and each
+    The linear loop of the model bench runs with the logic's pipeline at the given loop gain, and each
     cycle's frequency deviation follows from how far the divider's offset moves in it.
     """
-    offsets = designed_step(step, early + late + 1, dac_pole_hz=pole)
+    offsets = offset_response(np.full(early + late + 1, step), gain=gain, dac_pole_hz=pole,
+                              oscillator_steps=oscillator_steps)
     deviations = (offsets[:-1] - offsets[1:]) / T_REF * N_TARGET * F_REF
     return float(deviations[early:].mean() - deviations[:early].mean())
 
@@ -883,33 +928,92 @@ def model_parameters(folder, preset, pole):
     return path
 
 
-def run_step_case(folder, params, preset, name, step_ps, cycles, align):
-    """The model's step case at the preset; returns its printed values."""
+def whole_slope_ratio(steps, table_slope, pole, first=2):
+    """The whole IP's oscillator gain as a share of the fitted table's, from its frequency step in each cycle
+    after a code step, against the DAC pole's own share of the step in the same cycles.
+
+    The first cycles are left out: there the step's timing within the cycle weighs more than its size.
+    """
+    steps = np.asarray(steps, float)
+    if steps.size <= first or table_slope <= 0 or not np.all(np.isfinite(steps)):
+        raise BenchError("the code step gave too few cycles or no oscillator gain to compare with")
+    settle = np.exp(-2 * np.pi * pole * T_REF)
+    share = (1 - settle) / (2 * np.pi * pole * T_REF)
+    expected = table_slope * (1 - share * settle ** np.arange(steps.size))[first:]
+    return float(np.dot(steps[first:], expected) / np.dot(expected, expected))
+
+
+def table_step_slope(points, band, code, codes=SLOPE_CODES):
+    """The fitted table's mean gain over a code step, from the measured points of its band."""
+    codes_measured = sorted(key[1] for key in points if key[0] == band)
+    if len(codes_measured) < 2 or not codes_measured[0] <= code <= code + codes <= codes_measured[-1]:
+        raise BenchError(f"band {band} has no measured points around codes {code} to {code + codes}")
+    hertz = [points[band, value] for value in codes_measured]
+    return float((np.interp(code + codes, codes_measured, hertz) - np.interp(code, codes_measured, hertz)) / codes)
+
+
+def tilted_parameters(text, band, code, ratio):
+    """A parameter file's text with one band's tuning slope scaled by ratio about a code."""
+    lines, found = [], 0
+    for line in text.splitlines():
+        fields = line.split("#", 1)[0].split()
+        if fields[:2] == ["osc_band_hz", str(band)]:
+            found += 1
+            hertz = np.array([float(field) for field in fields[2:]])
+            centre = float(np.interp(code, KNOT_CODES, hertz))
+            line = f"osc_band_hz {band} " + " ".join(f"{centre + ratio * (value - centre):.6e}" for value in hertz)
+        lines.append(line)
+    if found != 1:
+        raise BenchError(f"the parameter file has band {band} {found} times")
+    return "\n".join(lines) + "\n"
+
+
+def run_step_case(folder, params, preset, name, step_ps, cycles, align, moduli, failures):
+    """The model's step case at the preset with the transistor runs' MASH start; returns its printed values.
+
+    Its moduli after the release are held against moduli, and a difference is added to failures.
+    """
     out = folder / name
     command = [sys.executable, str(ROOT / "model" / "run_model.py"), "--params", str(params), "--case", "step",
                "--n", f"{N_TARGET}", "--band", str(preset["band"]), "--code", str(preset["code"]),
                "--step-ps", f"{step_ps}", "--align-ps", f"{align * 1e12:.3f}", "--cycles", str(cycles),
-               "--out", str(out)]
+               "--mash-start", f"{MASH_START:#x}", "--gain-hz-lsb", f"{preset['gain_hz_lsb']:.6e}", "--out", str(out)]
     result = subprocess.run(command, capture_output=True, text=True, cwd=ROOT)
     (folder / f"{name}.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         raise BenchError(f"the model's step case failed; see {folder / (name + '.log')}")
-    return dict(line.split(" = ", 1) for line in result.stdout.splitlines() if " = " in line)
+    values = dict(line.split(" = ", 1) for line in result.stdout.splitlines() if " = " in line)
+    failures += moduli_failures(values, moduli, name)
+    return values
 
 
-def model_first_offset(folder, params, preset):
+def moduli_failures(values, moduli, name):
+    """What the model's moduli after the release, as it printed them, differ in from the transistor runs'."""
+    try:
+        own = [int(field) for field in values["moduli_after_release"].split()]
+    except (KeyError, ValueError):
+        return [f"{name}: the model printed no moduli after the release"]
+    print(f"{name}_moduli_after_release = {' '.join(map(str, own))}")
+    common = min(len(own), len(moduli))
+    if common < MASH_PERIOD // 2 or list(own[:common]) != [int(value) for value in moduli[:common]]:
+        return [f"{name}: the model's moduli after the release ({' '.join(map(str, own[:common]))}) are not the "
+                f"transistor runs' ({' '.join(str(int(value)) for value in moduli[:common])})"]
+    return []
+
+
+def model_first_offset(folder, params, preset, moduli, failures):
     """Offset of the model's first divider edge after the release, from a run with no step."""
-    values = run_step_case(folder, params, preset, "model_release", 0.0, int(TRANSISTOR_CYCLES), 0.0)
+    values = run_step_case(folder, params, preset, "model_release", 0.0, int(TRANSISTOR_CYCLES), 0.0, moduli, failures)
     try:
         return float(values["offset_ps_0"]) * 1e-12
     except (KeyError, ValueError):
         raise BenchError("the model's run with no step printed no offset for its first divider edge") from None
 
 
-def model_change(folder, params, preset, step_ps, cycles, align):
+def model_change(folder, params, preset, step_ps, cycles, align, moduli, failures):
     """The model's frequency change after a reference step, from the step case of its runner."""
     name = f"model_step_{'advanced' if step_ps > 0 else 'retarded'}"
-    values = run_step_case(folder, params, preset, name, step_ps, cycles, align)
+    values = run_step_case(folder, params, preset, name, step_ps, cycles, align, moduli, failures)
     try:
         return float(values["correction_mhz"]) * 1e6
     except (KeyError, ValueError):
@@ -1213,6 +1317,36 @@ def step_response(path, vdd, released, step_at, end):
             "start_frequency": float(start_frequency), "start_vreg": vreg}
 
 
+def tdc_latency(path, vdd, released, end):
+    """Longest time from the comparators' strobe to the last code bit's change in a transistor run, and
+    the shortest time left from there to the rising reference edge on which the logic registers the code.
+
+    The comparators decide on the strobe's falling edge, so a code bit that changed after the next rising
+    reference edge would reach the filter a cycle late.
+    """
+    table = read_table(path)
+    if table.shape[1] < 36:
+        raise BenchError(f"{path.name} has no strobe and code columns")
+    time = table[:, 0]
+    reference = crossings(time, table[:, 1], vdd / 2, +1)
+    strobes = crossings(time, table[:, 21], vdd / 2, -1)
+    strobes = strobes[(strobes > released) & (strobes < end - T_REF)]
+    changes = np.sort(np.concatenate([crossings(time, table[:, 23 + 2 * bit], vdd / 2, sign)
+                                      for bit in range(7) for sign in (+1, -1)]))
+    latencies, margins = [], []
+    for strobe in strobes:
+        sample = reference[reference > strobe]
+        if sample.size == 0:
+            break
+        inside = changes[(changes > strobe) & (changes < strobe + T_REF)]
+        if inside.size:
+            latencies.append(inside[-1] - strobe)
+            margins.append(sample[0] - inside[-1])
+    if not latencies:
+        raise BenchError("no code bit changed after a strobe in the transistor run")
+    return max(latencies), min(margins), len(latencies)
+
+
 def counted_failures(counted):
     """What the counted periods miss of the moduli that the count must cover."""
     missing = sorted(set(COUNTED_MODULI) - set(counted))
@@ -1306,7 +1440,8 @@ def main():
     # a mean offset of about -200 ps at tt, and the retarded run left the detector's full scale.
     before = cpu_seconds()
     jump = released + TRANSISTOR_STEP_CYCLES * T_REF
-    first, held_frequency, running_frequency, held_vtune, vreg_point, vreg_own = first_edge(
+    step_code = preset["code"]
+    first, held_frequency, running_frequency, held_vtune, vreg_point, vreg_own, code_slopes = first_edge(
         setting, folder, preset, released, jump, vdd)
     print(f"release_cpu_minutes = {(cpu_seconds() - before) / 60:.2f}")
     advance = aligned_advance(first, moduli)
@@ -1318,6 +1453,8 @@ def main():
     print(f"preset_frequency_error_mhz = {(held_frequency - N_TARGET * F_REF) / 1e6:.3f}")
     print(f"released_frequency_error_mhz = {(running_frequency - N_TARGET * F_REF) / 1e6:.3f}")
     print(f"reference_advance_ps = {advance * 1e12:.1f}")
+    print("oscillator_code_step_khz_lsb = " + " ".join(f"{value / 1e3:.1f}" for value in code_slopes) +
+          f" (cycles after a {SLOPE_CODES}-code step at the preset, whole IP's oscillator in the reduced deck)")
 
     # The model bench's oscillator has stand-in loads and an ideal vreg, the running divider loads the
     # tank unlike the held one, and a deck with XSPICE devices runs at ngspice's trtol of 1 where the
@@ -1365,6 +1502,26 @@ def main():
     except ModelError as error:
         raise BenchError(str(error)) from None
 
+    # The whole IP's oscillator answers a code step with less than the fitted table's gain (0.88 of it at
+    # tt in the first runs), the same over the last cycles, so it is gain and not delay. The model's runs
+    # against the transistor runs take that gain at the preset band; its runs against the settling run
+    # keep the table, as the settling run's behavioural oscillator does. The logic's gain word stays the
+    # table's in both, as in the transistor runs.
+    table_slope = table_step_slope(preset["points"], preset["band"], step_code)
+    whole_ratio = whole_slope_ratio(code_slopes, table_slope, fitted["dac_pole_hz"])
+    print(f"whole_oscillator_gain_ratio = {whole_ratio:.3f} (code step from {step_code} against the fitted table's "
+          f"{table_slope / 1e3:.1f} kHz/LSB there and the DAC pole, cycles 2 to {SLOPE_CYCLES - 1})")
+    params_whole = folder / "model_whole.params"
+    params_whole.write_text("# loop bench: model.params with the preset band's slope scaled to the whole IP's "
+                            "oscillator\n" + tilted_parameters(params.read_text(), preset["band"], preset["code"],
+                                                               whole_ratio))
+
+    # The model runs with the transistor runs' MASH start, so its moduli after the release must be theirs;
+    # where they differ its comparison is withheld.
+    model_failures = []
+    model_first = model_first_offset(folder, params, preset, moduli, model_failures)
+    print(f"model_first_offset_ps = {model_first * 1e12:.1f}")
+
     # The settling run is aligned in the same way from its own behavioural divider's first edge.
     # Unaligned, it started with the divider's natural mean offset (about -300 ps at fast) and its
     # lock figure at fast was 17.0 ps with the tail still falling. This short run also brings out the
@@ -1388,7 +1545,13 @@ def main():
         stepped_operating_point(output, "settling_first")
         whole_first.result()
     shift = whole_first_shift(folder / "transistor_first.txt", vdd, released, first + advance)
-    print(f"whole_first_offset_ps = {(first + shift) * 1e12:.1f}")
+    print(f"whole_first_offset_ps = {(first + shift) * 1e12:.1f} (before the alignment)")
+    excess = (first + shift - model_first) * N_TARGET * F_REF
+    print(f"whole_first_edge_against_model_cycles = {excess:+.2f} (allowed {FIRST_EDGE_CYCLES[0]:+.1f} to "
+          f"{FIRST_EDGE_CYCLES[1]:+.1f})")
+    if not FIRST_EDGE_CYCLES[0] <= excess <= FIRST_EDGE_CYCLES[1]:
+        proof_failures.append(f"the whole IP's first divider edge after the release comes {excess:+.2f} oscillator "
+                              "cycles from the model's, so its first period is not the modulus it was given")
     advance = aligned_advance(first + shift, moduli)
     print(f"transistor_reference_advance_ps = {advance * 1e12:.1f}")
     print(f"first_edges_cpu_minutes = {(cpu_seconds() - before) / 60:.2f}")
@@ -1420,7 +1583,7 @@ def main():
     stop = released + SETTLE_AFTER_STEP
     short = released + TRANSISTOR_CYCLES * T_REF
     saves = ["v(ref_clk)", "v(div_clk)", "v(xtop.oscillator_p)-v(xtop.oscillator_n)"] + [f"v({pin})" for pin in P_PINS] + \
-        ["i(vsupply)", "i(vsupply18)", "v(xtop.vreg)"]
+        ["i(vsupply)", "i(vsupply18)", "v(xtop.vreg)", "v(xtop.xtdc.strobe)"] + [f"v({pin})" for pin in CODE_PINS]
     print(f"parallel_runs = {PARALLEL_RUNS}")
     with ThreadPoolExecutor(PARALLEL_RUNS) as pool:
         settling = pool.submit(run_ngspice, folder, "settling",
@@ -1453,7 +1616,12 @@ def main():
     print(f"alignment_error_ps = {(start - first - shift - advance) * 1e12:.1f}")
     sign, change, error = differential_correction(responses[+1]["offsets"], responses[+1]["frequencies"],
                                                   responses[-1]["offsets"], responses[-1]["frequencies"])
-    predicted = predicted_change(TRANSISTOR_STEP_PS * 1e-12, pole)
+    latency, margin, decisions = tdc_latency(folder / "transistor_advanced.txt", vdd, released, short)
+    print(f"tdc_strobe_to_code_ps = {latency * 1e12:.0f} (longest over {decisions} decisions of the advanced run)")
+    print(f"tdc_code_margin_ps = {margin * 1e12:.0f} (to the rising reference edge that registers the code)")
+    if margin <= 0:
+        model_failures.append("a TDC code came after the edge that registers it, a cycle of delay that neither the "
+                              "linear loop nor the model has")
     print(f"analog_power_mw = {supply_power(folder / 'transistor_advanced.txt', vdd, vdd18, short - 6 * T_REF):.2f}")
     print("counted_moduli = " + " ".join(str(value) for value in counted))
     proof_failures += counted_failures(counted)
@@ -1462,17 +1630,31 @@ def main():
         print(f"count_errors = {errors}")
         print(f"correction_sign = {sign}")
     print(f"correction_mhz = {change / 2e6:.3f}")
-    print(f"predicted_mhz = {predicted / 1e6:.3f}")
     print(f"step_offset_difference_ps = {error * 1e12:.1f}")
+
+    # The linear loop at the corner's fitted loop gain, first with the fitted oscillator table and the
+    # DAC pole, then with the whole IP's own oscillator answering a code step cycle by cycle.
+    slope = preset_slope(preset["points"], preset["band"], preset["code"])
+    factor = settled_loop_gain(parameters["GAIN_RESET"], slope, N_TARGET, fitted["tdc_gain"])
+    step = TRANSISTOR_STEP_PS * 1e-12
+    linear_fitted = predicted_change(step, fitted["dac_pole_hz"], gain=factor)
+    linear_measured = predicted_change(step, fitted["dac_pole_hz"], gain=factor,
+                                       oscillator_steps=code_slopes / table_slope)
+    print(f"oscillator_table_khz_lsb = {slope / 1e3:.1f} (fitted table at the preset)")
+    print(f"linear_correction_mhz = {linear_fitted / 1e6:.3f} (loop gain x{factor:.3f}, DAC pole "
+          f"{fitted['dac_pole_hz'] / 1e6:.1f} MHz, fitted oscillator table)")
+    print(f"correction_ratio = {change / 2 / linear_fitted:.3f}")
+    print(f"linear_correction_oscillator_mhz = {linear_measured / 1e6:.3f} (the same loop with the whole IP's "
+          "oscillator answering the code step)")
+    print(f"correction_ratio_oscillator = {change / 2 / linear_measured:.3f}")
 
     # the model at the same preset, the same steps and the same windows
     cycles = int(TRANSISTOR_CYCLES)
-    model_first = model_first_offset(folder, params, preset)
     model_advance = aligned_advance(model_first, moduli)
-    print(f"model_first_offset_ps = {model_first * 1e12:.1f}")
     print(f"model_reference_advance_ps = {model_advance * 1e12:.1f}")
-    model = (model_change(folder, params, preset, +TRANSISTOR_STEP_PS, cycles, model_advance) -
-             model_change(folder, params, preset, -TRANSISTOR_STEP_PS, cycles, model_advance)) / 2
+    model = (model_change(folder, params_whole, preset, +TRANSISTOR_STEP_PS, cycles, model_advance, moduli, model_failures) -
+             model_change(folder, params_whole, preset, -TRANSISTOR_STEP_PS, cycles, model_advance, moduli,
+                          model_failures)) / 2
     print(f"model_correction_mhz = {model / 1e6:.3f}")
 
     # lock figure from the settling run
@@ -1507,8 +1689,6 @@ def main():
     stepped = edges[edges > jump][0]
     after = int(round((reference[-1] - stepped) / T_REF)) + 1
     run_series = cycle_series(reference, offsets, stepped, after)
-    slope = preset_slope(preset["points"], preset["band"], preset["code"])
-    factor = settled_loop_gain(parameters["GAIN_RESET"], slope, N_TARGET, fitted["tdc_gain"])
     settled = -fitted["tdc_offset_ps"] / fitted["tdc_gain"]
     lead = int(TRANSISTOR_STEP_CYCLES - 0.5)
     # The alignment leaves the settling run's start a few ps from zero (17.0 ps at slow), and that
@@ -1544,7 +1724,8 @@ def main():
 
     # the model on the settling run's step, windows and alignment
     model_cycles = lead + after
-    values = run_step_case(folder, params, preset, "model_settling", STEP_PS, model_cycles, model_advance + settling_offset)
+    values = run_step_case(folder, params, preset, "model_settling", STEP_PS, model_cycles, model_advance + settling_offset,
+                           moduli, model_failures)
     model_series = printed_series(values, "offset_ps", model_cycles)
     # The register block drops a channel outside its range, and the model then runs at its reset channel.
     model_frequency = np.nanmean(printed_series(values, "frequency_mhz", model_cycles)[-4 * MASH_PERIOD:]) * 1e6
@@ -1570,7 +1751,10 @@ def main():
           "the +-step against the transistor runs' (half the difference of the advanced and retarded runs), and "
           "its peak error and 20% settling time after the settling run's step against the settling run's "
           f"(16-cycle means); here the {worst}")
-    print(f"model_error_pct = {value:.1f}")
+    # the transistor runs' start bounds hold for the model's comparison as for their count and sign
+    withhold(["model_error_pct"], model_failures + proof_failures)
+    if not model_failures + proof_failures:
+        print(f"model_error_pct = {value:.1f}")
 
     save_offsets(folder, reference, offsets, stepped, after, linear)
     print(f"cpu_minutes = {cpu_seconds() / 60:.2f}")

@@ -1,7 +1,10 @@
 `timescale 1s/1fs
 // Scenario bench: scarlo_core closed around the real-number model, one case per run (+case=NAME)
 
-module model_bench;
+module model_bench #(
+    // the MASH's first accumulator after a restart; the runner sets it to match the runs it is compared with
+    parameter logic [23:0] MASH_START = 24'h800000
+);
 
   // register map (SCARLO logic, register map)
   localparam logic [3:0] CONTROL = 4'd0, N_WORD = 4'd1, FRAC_LOW = 4'd2, BAND = 4'd3, PRESET = 4'd5,
@@ -31,7 +34,7 @@ module model_bench;
   logic [6:0]  code;
   logic        vreg_ok;
 
-  scarlo_core core (.*);
+  scarlo_core #(.MASH_START_RESET(MASH_START)) core (.*);
 
   scarlo_analog_model analog (.*);
 

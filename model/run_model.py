@@ -302,6 +302,24 @@ def edge_offsets(references, dividers, period):
     return offsets
 
 
+def divider_moduli(references, dividers, release):
+    """Oscillator cycles in each divider period after the first edge that follows the release.
+
+    The phase is recorded at the reference edges only, and taken as linear between them, which is off
+    by well under a hundredth of a cycle for the frequency changes of a locked loop.
+    """
+    references, dividers = np.asarray(references, float), np.asarray(dividers, float)
+    edges = dividers[(dividers > release) & (dividers <= references[-1, 0])]
+    if edges.size < 2:
+        raise ModelError(f"{edges.size} divider edges after the release within the recorded reference edges")
+    cycles = np.diff(np.interp(edges, references[:, 0], references[:, 1]))
+    moduli = np.round(cycles).astype(int)
+    if np.any(np.abs(cycles - moduli) > 0.1):
+        raise ModelError("a divider period holds no whole number of oscillator cycles: " +
+                         " ".join(f"{value:.3f}" for value in cycles))
+    return moduli
+
+
 def correction(offsets, frequencies, early=2, late=4):
     """Sign and size of the loop's correction, as the loop bench defines them.
 
@@ -460,15 +478,19 @@ def has_ramp(rtl):
     return core.is_file() and re.search(r"\bscarlo_ramp\s+ramp\s*\(", core.read_text()) is not None
 
 
-def compile_bench(out, rtl):
+def compile_bench(out, rtl, mash_start=None):
     sources = sorted((ROOT / "model").glob("*.sv")) + sorted(Path(rtl).glob("*.sv"))
     if not any(source.name == "model_bench.sv" for source in sources):
         raise ModelError("model/model_bench.sv is missing")
     if not any(source.parent == Path(rtl) for source in sources):
         raise ModelError(f"no logic sources in {rtl}")
     program = out / "model_bench.vvp"
-    defines = ["-DSCARLO_RAMP"] if has_ramp(rtl) else []
-    result = subprocess.run(["iverilog", "-g2012", "-o", str(program), "-s", "model_bench"] + defines +
+    options = ["-DSCARLO_RAMP"] if has_ramp(rtl) else []
+    if mash_start is not None:
+        if not 0 <= mash_start < 1 << 24:
+            raise ModelError(f"MASH start {mash_start} is not a 24-bit fraction")
+        options.append(f"-Pmodel_bench.MASH_START={mash_start}")
+    result = subprocess.run(["iverilog", "-g2012", "-o", str(program), "-s", "model_bench"] + options +
                             [str(source) for source in sources], capture_output=True, text=True)
     (out / "compile.log").write_text(result.stdout + result.stderr)
     failures = log_failures(result.stdout + result.stderr)
@@ -513,6 +535,8 @@ def run_step(arguments, parameters, out, program):
         gain = band_frequency(parameters, band, code + 0.5) - band_frequency(parameters, band, code - 0.5)
     else:
         code = code_through_dac(parameters, band, code, target)
+    if arguments.gain_hz_lsb is not None:
+        gain = arguments.gain_hz_lsb
     polarity = 1 if gain < 0 else 0
     values, (references, dividers) = simulate(out, program, {
         "params": arguments.params, "seed": arguments.seed, "case": "step", "n": arguments.n, "band": band,
@@ -534,6 +558,7 @@ def run_step(arguments, parameters, out, program):
     times, phases = times[:arguments.cycles + 1], phases[:arguments.cycles + 1]
     frequencies = cycle_frequencies(times, phases)
     offsets = edge_offsets(times, dividers[:, 0], period)
+    report("moduli_after_release", " ".join(str(value) for value in divider_moduli(references, dividers[:, 0], release)))
     for index, (frequency, offset) in enumerate(zip(frequencies, offsets[1:])):
         report(f"frequency_mhz_{index}", f"{frequency / 1e6:.4f}")
         report(f"offset_ps_{index}", "none" if np.isnan(offset) else f"{offset * 1e12:.1f}")
@@ -684,6 +709,10 @@ def main(argv=None):
     parser.add_argument("--count-phase", type=float, default=0.0,
                         help="lock and spur: every band moved by this fraction of one band-search count")
     parser.add_argument("--rtl", default=str(ROOT / "rtl"), help="logic sources (default rtl/)")
+    parser.add_argument("--gain-hz-lsb", type=float,
+                        help="step: oscillator gain the logic's gain word is set from (default: the table's at the preset)")
+    parser.add_argument("--mash-start", type=lambda text: int(text, 0),
+                        help="the MASH's first accumulator after a restart, in 2^-24 (default: the logic's one half)")
     arguments = parser.parse_args(argv)
     arguments.params = str(Path(arguments.params).resolve())
 
@@ -696,7 +725,7 @@ def main(argv=None):
         else:
             temporary = tempfile.mkdtemp(prefix="scarlo_model_")
             out = Path(temporary)
-        program = compile_bench(out, arguments.rtl)
+        program = compile_bench(out, arguments.rtl, arguments.mash_start)
         if arguments.case == "step":
             status = run_step(arguments, parameters, out, program)
         elif arguments.case == "chirp":

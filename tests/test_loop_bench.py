@@ -3,8 +3,10 @@ import pytest
 import numpy as np
 
 from benches.loop import (F_REF, KNOT_CODES, N_TARGET, T_REF, TRANSISTOR_CYCLES, TRANSISTOR_STEP_CYCLES, BenchError,
-                          check_log, counted_failures, logic_failures, model_error, predicted_change, reset_parameters,
-                          shifted_parameters, start_check, step_response, whole_first_shift)
+                          check_log, code_step_slopes, counted_failures, table_step_slope, tilted_parameters,
+                          whole_slope_ratio, logic_failures, model_error, moduli_failures,
+                          predicted_change, reset_parameters, shifted_parameters, start_check, step_response, tdc_latency,
+                          whole_first_shift)
 
 CLEAN = """Circuit: SCARLO closed loop on transistors
 Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
@@ -243,3 +245,97 @@ def test_whole_first_shift_needs_a_divider_edge(tmp_path):
     square_table(path, [1e-9, 9e-9, 17e-9], [3e-9])
     with pytest.raises(BenchError):
         whole_first_shift(path, 1.2, 10e-9, 0.0)
+
+
+def test_predicted_change_follows_the_loop_gain():
+    # a lower loop gain corrects less over the six periods
+    assert predicted_change(100e-12, 17e6, gain=0.8) < predicted_change(100e-12, 17e6, gain=1.0)
+    assert predicted_change(100e-12, 17e6, gain=0.8) > 0
+
+
+def test_code_step_slopes_per_cycle():
+    # 3.6 GHz, then 3.6032 GHz from a 32-code step at 100 ns, then 3.6064 GHz a period later
+    code_at = 100e-9
+    edges, time = [], 60e-9
+    while time < code_at + 3 * T_REF:
+        edges.append(time)
+        frequency = 3.6e9 if time < code_at else (3.6032e9 if time < code_at + T_REF else 3.6064e9)
+        time += 1 / frequency
+    slopes = code_step_slopes(np.array(edges), code_at, codes=32, cycles=3)
+    assert slopes == pytest.approx([100e3, 200e3, 200e3], rel=0.02)
+    with pytest.raises(BenchError):
+        code_step_slopes(np.array(edges), code_at, codes=32, cycles=5)
+
+
+def test_moduli_failures():
+    moduli = np.array([28, 28, 29, 29, 30, 27, 30, 29, 29, 28, 29, 29, 28, 30, 28, 29])
+    same = {"moduli_after_release": "28 28 29 29 30 27 30 29 29 28 29 29"}
+    assert moduli_failures(same, moduli, "model") == []
+    other = {"moduli_after_release": "28 28 29 30 28 29 29 28 30 29 28 29"}
+    assert len(moduli_failures(other, moduli, "model")) == 1
+    assert len(moduli_failures({}, moduli, "model")) == 1
+    assert len(moduli_failures({"moduli_after_release": "28 28 x"}, moduli, "model")) == 1
+    # too few to compare
+    assert len(moduli_failures({"moduli_after_release": "28 28 29"}, moduli, "model")) == 1
+
+
+def latency_run(path, delay):
+    """Strobe and code columns of a transistor run: the strobe falls mid-period and a code bit follows it by delay."""
+    vdd, time = 1.2, np.arange(0, 80e-9, 10e-12)
+    phase = (time - 1e-9) % T_REF
+    reference = np.where((phase > 0) & (phase < T_REF / 2), vdd, 0.0)
+    strobe = reference.copy()
+    toggles = (np.floor((time - 1e-9 - T_REF / 2 - delay) / T_REF) % 2) * vdd
+    columns = [reference] + [np.zeros(time.size)] * 9 + [strobe, toggles] + [np.zeros(time.size)] * 6
+    np.savetxt(path, np.column_stack([value for column in columns for value in (time, column)]))
+    return path
+
+
+@pytest.mark.parametrize("delay", [300e-12, 4.5e-9])
+def test_tdc_latency_and_margin(tmp_path, delay):
+    latency, margin, decisions = tdc_latency(latency_run(tmp_path / "run.txt", delay), 1.2, 10e-9, 80e-9)
+    assert latency == pytest.approx(delay, abs=20e-12)
+    assert margin == pytest.approx(T_REF / 2 - delay, abs=20e-12)
+    assert decisions >= 5
+
+
+def test_tdc_latency_needs_its_columns(tmp_path):
+    path = tmp_path / "run.txt"
+    np.savetxt(path, np.zeros((10, 20)))
+    with pytest.raises(BenchError):
+        tdc_latency(path, 1.2, 0.0, 1e-6)
+
+
+def test_whole_slope_ratio_takes_the_dac_pole_out():
+    pole = 17e6
+    settle = np.exp(-2 * np.pi * pole * T_REF)
+    share = (1 - settle) / (2 * np.pi * pole * T_REF)
+    steps = 90e3 * 0.88 * (1 - share * settle ** np.arange(6))
+    assert whole_slope_ratio(steps, 90e3, pole) == pytest.approx(0.88)
+    # against a slower pole the same steps read as more gain
+    assert whole_slope_ratio(steps, 90e3, 10e6) > 0.88
+    with pytest.raises(BenchError):
+        whole_slope_ratio(steps[:2], 90e3, pole)
+    with pytest.raises(BenchError):
+        whole_slope_ratio(steps, 0.0, pole)
+
+
+def test_table_step_slope_interpolates_the_measured_points():
+    points = {(5, 448): 3.60e9, (5, 480): 3.603e9, (5, 512): 3.607e9, (6, 480): 3.7e9}
+    assert table_step_slope(points, 5, 464, codes=32) == pytest.approx((3.605e9 - 3.6015e9) / 32)
+    with pytest.raises(BenchError):
+        table_step_slope(points, 5, 500, codes=32)
+    with pytest.raises(BenchError):
+        table_step_slope(points, 6, 480, codes=32)
+
+
+def test_tilted_parameters_scale_one_band_about_the_code():
+    text = tilted_parameters(PARAMETERS, 3, 256, 0.5)
+    rows = {int(line.split()[1]): [float(value) for value in line.split()[2:]]
+            for line in text.splitlines() if line.startswith("osc_band_hz")}
+    original = [3.4e9 + 20e6 * 3 + 1e5 * code for code in KNOT_CODES]
+    centre = 3.4e9 + 20e6 * 3 + 1e5 * 256
+    assert rows[3] == pytest.approx([centre + 0.5 * (value - centre) for value in original])
+    assert rows[4] == pytest.approx([3.4e9 + 20e6 * 4 + 1e5 * code for code in KNOT_CODES])
+    with pytest.raises(BenchError):
+        tilted_parameters(PARAMETERS, 40, 256, 0.5)

@@ -445,3 +445,41 @@ def test_spur_case_gives_a_line(tmp_path):
     assert -120 < float(values["spur_dbc"]) < -30
     assert float(values["spur_khz"]) >= rm.SPUR_LOW_HZ / 1e3
     assert values["spur_detected"] in ("0", "1")
+
+
+def test_divider_moduli_from_the_phase_at_reference_edges():
+    # 3.6 GHz for 8 ns a reference period; divider periods of 28, 29, 30 cycles after the release
+    frequency = 3.6e9
+    references = np.column_stack([np.arange(12) * 8e-9, np.arange(12) * 8e-9 * frequency])
+    ends = np.cumsum([5, 28, 29, 30]) / frequency
+    assert rm.divider_moduli(references, ends, release=0.5e-9).tolist() == [28, 29, 30]
+    # edges before the release are left out
+    assert rm.divider_moduli(references, ends, release=ends[1] - 1e-12).tolist() == [29, 30]
+
+
+def test_divider_moduli_refuse_too_few_edges_or_a_broken_count():
+    references = np.column_stack([np.arange(12) * 8e-9, np.arange(12) * 8e-9 * 3.6e9])
+    with pytest.raises(rm.ModelError):
+        rm.divider_moduli(references, np.array([10e-9]), release=0.0)
+    with pytest.raises(rm.ModelError):
+        rm.divider_moduli(references, np.array([10e-9, 10e-9 + 28.5 / 3.6e9]), release=0.0)
+
+
+@needs_icarus
+def test_step_case_takes_the_mash_start(tmp_path):
+    moduli = {}
+    for start in ("0x700000", None):
+        options = ["--mash-start", start] if start else []
+        result = run(["--params", str(TYPICAL), "--case", "step", "--n", "28.875", "--step-ps", "0", "--cycles", "10",
+                      "--out", str(tmp_path / str(start))] + options)
+        assert result.returncode == 0, result.stdout + result.stderr
+        values = dict(line.split(" = ") for line in result.stdout.splitlines())
+        moduli[start] = values["moduli_after_release"].split()[:10]
+    # the loop bench's start of 7/16 against the logic's own one half, at 28 + 7/8
+    assert moduli["0x700000"] == "28 28 29 29 30 27 30 29 29 28".split()
+    assert moduli[None] == "28 28 29 30 28 29 29 28 30 29".split()
+
+
+def test_mash_start_out_of_range_fails(tmp_path):
+    with pytest.raises(rm.ModelError):
+        rm.compile_bench(tmp_path, ROOT / "rtl", 1 << 24)
