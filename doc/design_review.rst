@@ -399,7 +399,8 @@ trial run of the stock OpenROAD flow added R6.19. Rows marked open are listed in
        vreg's start-up overshoot to 1.66 V at fast.
      - serious
      - The CML cells' hold switches are npn13G2 devices (a thick-oxide switch needed ten times the width),
-       cmos_to_cml has a thick-oxide input pair and a cascoded reference mirror. The divider, vco and
+       cmos_to_cml has a thick-oxide input pair, and div23_cml's reference mirror has a thick-oxide diode
+       cascode. The divider, vco and
        start-up benches print the largest voltage across any sg13_lv device and name it, and the vco bench
        prints the core HBTs' peak Vce and Vcb beside BVCEO and BVCBO (1.251 V and 1.202 V at fast, 0.149 V
        under BVCEO's minimum).
