@@ -64,12 +64,13 @@ LOGIC_CASES := lock_28_8 lock_29_4 lock_29_92 search_phase_a search_phase_b fail
   div_clk_stopped vreg_ok_late trim_gain_half trim_gain_double loss_of_lock_positive \
   loss_of_lock_negative channel_write chirps refused_30_8 integer_from_fraction closed_after_reset \
   refused_29_95 chirp_refused_29_9 chirp_apply_refused chirp_triangle chirp_down channel_write_in_chirp \
-  lone_saturated_codes saturated_in_calibration failed_search_hole
+  lone_saturated_codes saturated_in_calibration failed_search_hole bypass_after_apply \
+  bypass_after_failed_search
 LOGIC_SEEDS := search_phase_a=2 search_phase_b=3
 
 # One run a case, so that every case starts from a cold model. A case passes only if it says so,
-# vvp ends normally and the model printed no error. A case that ends without its verdict line could
-# not run, and the target then fails after printing the counts.
+# vvp ends normally and the model printed no error. The counts are printed first, and the target
+# then fails on any failed case, and says so when a case ended without its verdict line.
 logic-bench:
 	@mkdir -p $(ICARUS)/logic_bench
 	@test -f model/scarlo_analog_model.sv || { echo "logic bench: model/scarlo_analog_model.sv is missing"; exit 1; }
@@ -89,7 +90,8 @@ logic-bench:
 	  fi; \
 	done; \
 	echo "failures = $$failures"; echo "cases = $$cases"; \
-	[ $$broken -eq 0 ] || { echo "logic bench: $$broken cases did not run to their end"; exit 1; }
+	[ $$broken -eq 0 ] || echo "logic bench: $$broken cases did not run to their end"; \
+	[ $$failures -eq 0 ]
 
 # the deliberate logic bugs of tests/faults, each of which the tests must catch
 logic-faults:

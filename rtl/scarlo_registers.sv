@@ -2,7 +2,8 @@
 // Every register is written on a rising edge with reg_we, and reg_rdata is registered, so a read
 // returns one cycle after reg_addr is set. A CONTROL write with the apply bit set only applies the
 // channel word and leaves the other CONTROL bits as they were. An apply or a chirp write that would
-// put the channel or the chirp's far end outside 28.8 to 29.92 is dropped and sets refused.
+// put the channel or the chirp's far end outside 28.8 to 29.92 is dropped and sets refused, and so
+// is a chirp write that leaves a sawtooth with a return step of zero, which would never return.
 
 module scarlo_registers #(
     parameter logic [4:0]  BAND_RESET = 5'd16,
@@ -90,6 +91,7 @@ module scarlo_registers #(
   logic signed [15:0] step_next;
   logic [15:0]        length_next;
   logic [1:0]         shape_next;
+  logic [11:0]        return_next;
   logic signed [32:0] span;
   logic signed [33:0] chirp_end;
   logic               span_valid;
@@ -112,12 +114,13 @@ module scarlo_registers #(
   assign step_next    = reg_we && reg_addr == ADDR_CHIRP_STEP ? reg_wdata : chirp_step;
   assign length_next  = reg_we && reg_addr == ADDR_CHIRP_LENGTH ? reg_wdata : chirp_length;
   assign shape_next   = reg_we && reg_addr == ADDR_CHIRP_MODE ? reg_wdata[1:0] : chirp_shape;
+  assign return_next  = reg_we && reg_addr == ADDR_CHIRP_MODE ? reg_wdata[15:4] : chirp_return;
   assign span         = 33'(step_next) * 33'(signed'({1'b0, length_next}));
   assign chirp_end    = 34'(signed'({1'b0, channel_next})) + 34'(span);
   assign span_valid   = !(shape_next == 2'd1 || shape_next == 2'd2)
                      || (chirp_end >= 34'(signed'({1'b0, CHANNEL_MIN}))
                          && chirp_end <= 34'(signed'({1'b0, CHANNEL_MAX})));
-  assign chirp_refused = write_chirp && !span_valid;
+  assign chirp_refused = write_chirp && (!span_valid || (shape_next == 2'd1 && return_next == 12'd0));
 
   // writes
   always_ff @(posedge clk or negedge rst_n)

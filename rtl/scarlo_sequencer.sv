@@ -3,7 +3,7 @@
 // counts at tuning code 512, closes the loop with the integrator preset from the final count, and
 // trims the loop gain from the integrator's move between two channels 1/32 apart. It then tracks the
 // channel with the trimmed gain until loss of lock or a new channel starts the search again. With
-// calibration bypass it closes the loop at once on the registers' band, preset and gain.
+// calibration bypass it closes the loop at once on the registers' band, preset, gain and channel.
 
 module scarlo_sequencer #(
     parameter logic [4:0]  BAND_RESET = 5'd16,
@@ -105,6 +105,8 @@ module scarlo_sequencer #(
   logic        saturated;
   logic [1:0]  saturated_before;
   logic        settle_restart;
+  logic        bypass_before;
+  logic        bypass_switched_on;
 
   logic [28:0]        calibration_channel;
   logic [28:0]        point_one;
@@ -161,6 +163,16 @@ module scarlo_sequencer #(
   assign step_magnitude = chirp_step < 0 ? 16'(-chirp_step) : chirp_step;
   assign move_magnitude = channel_move < 0 ? 30'(-channel_move) : 30'(channel_move);
   assign saturated      = phase_error == 4'sd7 || phase_error == -4'sd7;
+
+  // The bypass switched on over a running or failed calibration goes back through HOLD, so that
+  // the loop closes on the channel register's word and not on a search or trim word.
+  assign bypass_switched_on = calibration_bypass && !bypass_before;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n)
+      bypass_before <= 1'b0;
+    else
+      bypass_before <= calibration_bypass;
 
   // The settle waits restart on the fourth saturated code in a row and on every one after it. Lone
   // codes of 0 or 7 are normal in a settled loop (one in 20 cycles for stretches at N = 28.8), and
@@ -260,6 +272,16 @@ module scarlo_sequencer #(
         word_hold    <= channel;
         apply_toggle <= !apply_toggle;
 
+      end else if (bypass_switched_on && current != BIAS_RESET && current != HOLD && current != WAIT_SUPPLY) begin
+        // divider held for HOLD_CYCLES before the bypass closes the loop
+        current          <= HOLD;
+        step             <= 4'd1;
+        timer            <= 12'd0;
+        div_hold         <= 1'b1;
+        loop_closed      <= 1'b0;
+        count_window     <= 1'b0;
+        use_trimmed_gain <= 1'b0;
+
       end else if (channel_apply && current != BIAS_RESET && current != HOLD && current != WAIT_SUPPLY) begin
         // a new channel is searched for from the start
         current          <= WAIT_CLOCK;
@@ -288,11 +310,13 @@ module scarlo_sequencer #(
                 cal_fail <= 1'b1;
               end
             end else if (calibration_bypass) begin
-              if (products_ready) begin
-                current     <= TRACK;
-                step        <= 4'd1;
-                div_hold    <= 1'b0;
-                loop_closed <= 1'b1;
+              if (products_ready && (step == 4'd0 || timer >= HOLD_CYCLES)) begin
+                current      <= TRACK;
+                step         <= 4'd1;
+                div_hold     <= 1'b0;
+                loop_closed  <= 1'b1;
+                word_hold    <= channel;
+                apply_toggle <= !apply_toggle;
               end
             end else begin
               current          <= WAIT_CLOCK;

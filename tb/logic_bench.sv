@@ -4,9 +4,10 @@
 
 module logic_bench;
 
-  localparam logic [3:0] CONTROL = 4'd0, N_WORD = 4'd1, FRAC_LOW = 4'd2, CHIRP_STEP = 4'd8,
-                         CHIRP_LENGTH = 4'd9, CHIRP_MODE = 4'd10, STATUS = 4'd12, TRIMMED_GAIN = 4'd15;
-  localparam logic [15:0] LOOP_ENABLE = 16'h0001, APPLY = 16'h0100;
+  localparam logic [3:0] CONTROL = 4'd0, N_WORD = 4'd1, FRAC_LOW = 4'd2, BAND = 4'd3, PRESET = 4'd5,
+                         CHIRP_STEP = 4'd8, CHIRP_LENGTH = 4'd9, CHIRP_MODE = 4'd10, STATUS = 4'd12,
+                         TRIMMED_GAIN = 4'd15;
+  localparam logic [15:0] LOOP_ENABLE = 16'h0001, BYPASS = 16'h0010, APPLY = 16'h0100;
   localparam logic [15:0] SAWTOOTH = 16'h0001, TRIANGLE = 16'h0002, CHIRP_RUN = 16'h0004,
                           RETURN_4_MHZ_US = 16'd268 << 4;
   localparam logic [3:0] WAIT_CLOCK = 4'd8, BAND_SEARCH = 4'd2, ACQUIRE = 4'd3, GAIN_TRIM = 4'd4,
@@ -413,6 +414,91 @@ module logic_bench;
     check("state still tracking", core.state == TRACK);
   endtask
 
+  // Mean modulus over a number of divider cycles, from the program bits. The divider must be running.
+  task automatic mean_modulus(input int cycles, output real mean);
+    int sum;
+    sum = 0;
+    repeat (cycles) begin
+      @(posedge div_clk);
+      #0.1;
+      sum += 16 + int'(p);
+    end
+    mean = real'(sum) / real'(cycles);
+  endtask
+
+  // The loop closed through the calibration bypass at channel n: lock within 20 us, the divider's
+  // mean modulus on the channel word over 8192 cycles (within 1e-3, where the MASH's own error is
+  // under 4e-4) and the frequency on the channel.
+  task automatic check_bypass_channel(input real n);
+    real mean;
+    real mean_hz;
+    real wanted;
+
+    // cal_fail stays set from a failed search, so wait_lock would not wait
+    for (int cycle = 0; cycle < 2500 && lock !== 1'b1; cycle++)
+      @(posedge ref_clk);
+    check("lock through the bypass", lock === 1'b1 && core.state == TRACK);
+    check("divider running through the bypass", div_hold === 1'b0);
+    if (div_hold !== 1'b0)
+      return;
+    wanted = real'(channel_word(n)) / 16777216.0;
+    mean_modulus(8192, mean);
+    $display("logic_bench: %s: mean modulus %.5f for the channel word %.5f, word held %.5f", case_name, mean,
+             wanted, real'(core.word_hold) / 16777216.0);
+    check("mean modulus on the channel word", mean - wanted < 1.0e-3 && wanted - mean < 1.0e-3);
+    check("held word is the channel register's", core.word_hold == core.channel);
+    mean_frequency(mean_hz);
+    $display("logic_bench: %s: frequency %.6f GHz for %.6f GHz", case_name, mean_hz / 1e9, n * F_REF / 1e9);
+    check("frequency within 50 kHz", mean_hz - n * F_REF < 50.0e3 && n * F_REF - mean_hz < 50.0e3);
+  endtask
+
+  // Sawtooth periods of a step and length run through the bypass, counted by their starts. Lock is
+  // not required, because a ramp of 1.12 of N leaves the reach of one band.
+  task automatic bypass_chirps(input logic signed [15:0] step, input logic [15:0] length, input int wanted_periods);
+    logic [15:0] status;
+    int          periods;
+    bit          start_last;
+    real         lowest;
+    real         highest;
+    real         offset;
+    real         span;
+
+    write_register(CHIRP_STEP, step);
+    write_register(CHIRP_LENGTH, length);
+    write_register(CHIRP_MODE, RETURN_4_MHZ_US | SAWTOOTH);
+    read_register(STATUS, status);
+    check("chirp accepted", status[12] === 1'b0 && core.chirp_shape == 2'd1);
+    write_register(CHIRP_MODE, RETURN_4_MHZ_US | SAWTOOTH | CHIRP_RUN);
+
+    periods    = 0;
+    start_last = core.start_toggle;
+    lowest     = 0.0;
+    highest    = 0.0;
+    for (int cycle = 0; cycle < 20000 && periods < wanted_periods; cycle++) begin
+      @(posedge ref_clk);
+      if (core.start_toggle != start_last)
+        periods++;
+      start_last = core.start_toggle;
+      offset = real'(core.ramp_offset) / 16777216.0;
+      if (offset < lowest) lowest = offset;
+      if (offset > highest) highest = offset;
+    end
+    write_register(CHIRP_MODE, RETURN_4_MHZ_US | SAWTOOTH);
+    for (int cycle = 0; cycle < 20000 && (core.chirp.control != 3'd0 || core.chirp.shadow_busy); cycle++) begin
+      @(posedge ref_clk);
+      offset = real'(core.ramp_offset) / 16777216.0;
+      if (offset < lowest) lowest = offset;
+      if (offset > highest) highest = offset;
+    end
+    span = real'(step) * real'(length) / 16777216.0;
+    $display("logic_bench: %s: %0d periods, offset %+.4f to %+.4f for a span of %+.4f, %0d moduli outside 27 to 31",
+             case_name, periods, lowest, highest, span, moduli_outside);
+    check("every chirp started", periods == wanted_periods);
+    check("last chirp ended", core.chirp.control == 3'd0 && !core.chirp.shadow_busy && core.ramp_offset == 0);
+    check("chirp span reached", step > 0 ? highest > span - 1.0e-4 : lowest < span + 1.0e-4);
+    check("moduli within 27 to 31", moduli_outside == 0);
+  endtask
+
   // A saturated code forced on the logic's input for one cycle, as the comparators would give it.
   // The model's own TDC is not touched.
   task automatic force_saturated(input int cycles, input bit positive);
@@ -672,8 +758,25 @@ module logic_bench;
         write_channel(28.95);
         read_register(STATUS, status);
         check("downward chirp from 28.95 refused", status[12] === 1'b1 && core.channel == channel_word(29.5));
+
+        // a sawtooth that would never return
+        write_register(CHIRP_MODE, SAWTOOTH | CHIRP_RUN);
+        read_register(STATUS, status);
+        check("sawtooth with return step 0 refused", status[12] === 1'b1);
+        read_register(CHIRP_MODE, mode);
+        check("CHIRP_MODE kept", mode == (RETURN_4_MHZ_US | SAWTOOTH));
+        write_register(CHIRP_MODE, 16'd0);
+        write_register(CHIRP_MODE, SAWTOOTH);
+        read_register(STATUS, status);
+        check("sawtooth with return step 0 refused with the shape off before", status[12] === 1'b1
+              && core.chirp_shape == 2'd0);
+        write_register(CHIRP_MODE, TRIANGLE);
+        read_register(STATUS, status);
+        check("triangle with return step 0 accepted", status[12] === 1'b0 && core.chirp_shape == 2'd2);
+
         wait_cycles(100);
         check("lock held", core.state == TRACK && lock === 1'b1 && lock_falls == 0);
+        check("no chirp started", core.ramp_offset == 0 && core.chirp.control == 3'd0);
         check("moduli within 27 to 31", moduli_outside == 0);
       end
 
@@ -765,6 +868,38 @@ module logic_bench;
       check("lock never asserted", lock_rises == 0);
       check("loop held open", div_hold === 1'b1 && pfd_rst === 1'b1);
       check("state FAILED", core.state == FAILED);
+
+    end else if (case_name == "bypass_after_apply") begin
+      // 28.8 applied with the loop and the bypass off, then both switched on by one CONTROL write.
+      // Band 12 at code 537 is 3.600 GHz on the model's table.
+      reset_logic();
+      write_channel(28.8);
+      write_register(BAND, 16'd12);
+      write_register(PRESET, {10'd537, 6'd0});
+      write_register(CONTROL, LOOP_ENABLE | BYPASS);
+      check_bypass_channel(28.8);
+      // the whole range, 28.8 to 29.92
+      bypass_chirps(16'sd32000, 16'd587, 2);
+
+    end else if (case_name == "bypass_after_failed_search") begin
+      // The search at 28.9 fails with every band 300 MHz fast, which leaves the divider word at 28.0.
+      // The offset is then removed, and the bypass is switched on with the loop still enabled, on
+      // band 13 at code 519 (3.6125 GHz).
+      analog.frequency_offset_hz = 300.0e6;
+      reset_logic();
+      write_channel(28.9);
+      write_register(CONTROL, LOOP_ENABLE);
+      wait_lock(60.0);
+      check("search failed", cal_fail === 1'b1 && core.state == FAILED);
+      $display("logic_bench: %s: search failed with the word %.5f held", case_name,
+               real'(core.word_hold) / 16777216.0);
+      analog.frequency_offset_hz = 0.0;
+      write_register(BAND, 16'd13);
+      write_register(PRESET, {10'd519, 6'd0});
+      write_register(CONTROL, LOOP_ENABLE | BYPASS);
+      check_bypass_channel(28.9);
+      // down to 28.8
+      bypass_chirps(-16'sd2858, 16'd587, 2);
 
     end else if (case_name == "refused_30_8") begin
       cold_start(29.4, 1.0);
