@@ -3,7 +3,7 @@
 // returns one cycle after reg_addr is set. A CONTROL write with the apply bit set only applies the
 // channel word and leaves the other CONTROL bits as they were. An apply or a chirp write that would
 // put the channel or the chirp's far end outside 28.8 to 29.92 is dropped and sets refused, and so
-// is a chirp write that leaves a sawtooth with a return step of zero, which would never return.
+// is a CHIRP_MODE write of a sawtooth with return step 0.
 
 module scarlo_registers #(
     parameter logic [4:0]  BAND_RESET = 5'd16,
@@ -91,11 +91,11 @@ module scarlo_registers #(
   logic signed [15:0] step_next;
   logic [15:0]        length_next;
   logic [1:0]         shape_next;
-  logic [11:0]        return_next;
   logic signed [32:0] span;
   logic signed [33:0] chirp_end;
   logic               span_valid;
   logic               chirp_refused;
+  logic               return_refused;
 
   assign written        = {n_int, n_frac};
   assign word_valid     = (n_int == 5'd28 || n_int == 5'd29)
@@ -104,6 +104,10 @@ module scarlo_registers #(
   assign apply_request  = write_control && reg_wdata[8];
   assign control_update = write_control && !reg_wdata[8];
   assign status_read    = !reg_we && reg_addr == ADDR_STATUS;
+
+  // a sawtooth with return step 0 would never return
+  assign return_refused = reg_we && reg_addr == ADDR_CHIRP_MODE && reg_wdata[1:0] == 2'd1
+                       && reg_wdata[15:4] == 12'd0;
 
   // Chirp span, checked against the settings as they would be after this write. The ramp moves the
   // word from the channel to channel + step x length and back, so only that far end needs a check.
@@ -114,13 +118,12 @@ module scarlo_registers #(
   assign step_next    = reg_we && reg_addr == ADDR_CHIRP_STEP ? reg_wdata : chirp_step;
   assign length_next  = reg_we && reg_addr == ADDR_CHIRP_LENGTH ? reg_wdata : chirp_length;
   assign shape_next   = reg_we && reg_addr == ADDR_CHIRP_MODE ? reg_wdata[1:0] : chirp_shape;
-  assign return_next  = reg_we && reg_addr == ADDR_CHIRP_MODE ? reg_wdata[15:4] : chirp_return;
   assign span         = 33'(step_next) * 33'(signed'({1'b0, length_next}));
   assign chirp_end    = 34'(signed'({1'b0, channel_next})) + 34'(span);
   assign span_valid   = !(shape_next == 2'd1 || shape_next == 2'd2)
                      || (chirp_end >= 34'(signed'({1'b0, CHANNEL_MIN}))
                          && chirp_end <= 34'(signed'({1'b0, CHANNEL_MAX})));
-  assign chirp_refused = write_chirp && (!span_valid || (shape_next == 2'd1 && return_next == 12'd0));
+  assign chirp_refused = write_chirp && !span_valid;
 
   // writes
   always_ff @(posedge clk or negedge rst_n)
@@ -142,7 +145,7 @@ module scarlo_registers #(
       chirp_shape          <= 2'd0;
       chirp_run            <= 1'b0;
       chirp_return         <= CHIRP_RETURN_RESET;
-    end else if (reg_we && !chirp_refused) begin
+    end else if (reg_we && !chirp_refused && !return_refused) begin
       case (reg_addr)
         ADDR_CONTROL:
           if (control_update) begin
@@ -193,7 +196,7 @@ module scarlo_registers #(
       if (apply_request && word_valid && span_valid) begin
         channel <= written;
         refused <= 1'b0;
-      end else if (apply_request || chirp_refused) begin
+      end else if (apply_request || chirp_refused || return_refused) begin
         refused <= 1'b1;
       end else if (status_read) begin
         refused <= 1'b0;
