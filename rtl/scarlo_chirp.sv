@@ -1,8 +1,8 @@
 // Chirp control on ref_clk. While tracking with a shape and the run bit set, it starts one ramp
 // period after another on div_clk through a toggle, holding the settings still while the period
-// runs. A shadow ramp on ref_clk follows the same sequence, and while a sawtooth returns it adds
-// each cycle's frequency step, divided by the trimmed oscillator gain, to the loop's integrator.
-// The loop follows the slower ramp up or down on its own.
+// runs. A shadow ramp on ref_clk follows the same sequence and adds each cycle's frequency step,
+// divided by the trimmed oscillator gain, to the loop's integrator, so the TDC sees only the error
+// of that estimate.
 
 module scarlo_chirp (
     input  logic               clk,
@@ -25,10 +25,11 @@ module scarlo_chirp (
 );
 
   localparam logic [2:0] IDLE        = 3'd0;
-  localparam logic [2:0] RETURN_FEED = 3'd1;
-  localparam logic [2:0] ALIGN       = 3'd2;
-  localparam logic [2:0] RUN         = 3'd3;
-  localparam logic [2:0] GAP         = 3'd4;
+  localparam logic [2:0] STEP_FEED   = 3'd1;
+  localparam logic [2:0] RETURN_FEED = 3'd2;
+  localparam logic [2:0] ALIGN       = 3'd3;
+  localparam logic [2:0] RUN         = 3'd4;
+  localparam logic [2:0] GAP         = 3'd5;
 
   // The div_clk ramp starts about three reference cycles after the toggle.
   localparam logic [3:0] ALIGN_CYCLES = 4'd2;
@@ -36,6 +37,8 @@ module scarlo_chirp (
 
   logic [2:0]         control;
   logic [3:0]         wait_count;
+  logic [26:0]        feed_gain;
+  logic [27:0]        step_feed;
   logic [27:0]        return_feed;
   logic               shadow_start;
   logic signed [31:0] shadow_offset;
@@ -84,6 +87,8 @@ module scarlo_chirp (
       shape_hold     <= 2'd0;
       return_hold    <= 12'd0;
       start_toggle   <= 1'b0;
+      feed_gain      <= 27'd0;
+      step_feed      <= 28'd0;
       return_feed    <= 28'd0;
       shadow_start   <= 1'b0;
       multiply_start <= 1'b0;
@@ -104,10 +109,19 @@ module scarlo_chirp (
               length_hold    <= chirp_length;
               shape_hold     <= chirp_shape;
               return_hold    <= chirp_return;
-              control        <= RETURN_FEED;
+              feed_gain      <= 27'(oscillator_gain) * 27'd1250;
+              control        <= STEP_FEED;
               multiply_start <= 1'b1;
               multiply_a     <= 27'(oscillator_gain) * 27'd1250;
-              multiply_b     <= {chirp_return, 4'd0};
+              multiply_b     <= chirp_step < 0 ? -chirp_step : chirp_step;
+            end
+          STEP_FEED:
+            if (multiply_done && !multiply_start) begin
+              step_feed      <= 28'(product >> 18);
+              multiply_start <= 1'b1;
+              multiply_a     <= feed_gain;
+              multiply_b     <= {return_hold, 4'd0};
+              control        <= RETURN_FEED;
             end
           RETURN_FEED:
             if (multiply_done && !multiply_start) begin
@@ -132,13 +146,18 @@ module scarlo_chirp (
         endcase
     end
 
-  // Feed-forward for the return step at this edge. The return runs against the sign of the step,
-  // and the last, partial return step gets none.
+  // Feed-forward for the offset change at this edge. The offset has the sign of the step while
+  // the ramp is up, so a sawtooth return runs against it. The last, partial return step gets none.
   assign rising = (step_hold >= 0) ^ polarity;
 
-  assign feed_forward = shadow_phase != 2'd3 || !tracking
-                        || (shadow_offset < 0 ? -shadow_offset : shadow_offset)
-                           <= 32'(signed'({1'b0, return_hold, 4'd0})) ? 28'sd0
-                      : rising ? -28'(return_feed) : 28'(return_feed);
+  always_comb
+    case (shadow_phase)
+      2'd1:    feed_forward = rising ? 28'(step_feed) : -28'(step_feed);
+      2'd2:    feed_forward = rising ? -28'(step_feed) : 28'(step_feed);
+      2'd3:    feed_forward = !tracking || (shadow_offset < 0 ? -shadow_offset : shadow_offset)
+                              <= 32'(signed'({1'b0, return_hold, 4'd0})) ? 28'sd0
+                            : rising ? -28'(return_feed) : 28'(return_feed);
+      default: feed_forward = 28'sd0;
+    endcase
 
 endmodule
