@@ -358,6 +358,23 @@ module logic_bench;
     check("search restarted", core.state == WAIT_CLOCK || core.state == BAND_SEARCH);
   endtask
 
+  // TDC value s on the ramp away from the channel (index 0) and on a triangle's way back (index 1),
+  // which the ramp feed-forward keeps centred
+  int ramp_cycles [2];
+  int ramp_sum [2];
+  int ramp_saturated;
+
+  task automatic add_ramp_cycle();
+    int index;
+    if (core.chirp.shadow_phase == 2'd1 || core.chirp.shadow_phase == 2'd2) begin
+      index = core.chirp.shadow_phase == 2'd2;
+      ramp_cycles[index]++;
+      ramp_sum[index] += int'(core.phase_error);
+      if (core.phase_error == 4'sd7 || core.phase_error == -4'sd7)
+        ramp_saturated++;
+    end
+  endtask
+
   // Chirps of 40 MHz in 50 us (step 859 for 6250 cycles) from channel n, calibrated at their centre.
   // A sawtooth period is 6250 cycles up and about 1250 back, a triangle 12500.
   task automatic chirps(input real n, input logic signed [15:0] step, input logic [15:0] shape,
@@ -370,6 +387,7 @@ module logic_bench;
     real        lowest;
     real        highest;
     real        offset;
+    real        ramp_mean [2];
 
     cold_start(n, 1.0, 1'b1, step, shape);
     if (lock !== 1'b1)
@@ -385,6 +403,9 @@ module logic_bench;
     band_held  = 1'b1;
     lowest     = 0.0;
     highest    = 0.0;
+    ramp_cycles    = '{0, 0};
+    ramp_sum       = '{0, 0};
+    ramp_saturated = 0;
     for (int cycle = 0; cycle < 30000 && periods < wanted_periods; cycle++) begin
       @(posedge ref_clk);
       if (core.start_toggle != start_last)
@@ -392,6 +413,7 @@ module logic_bench;
       start_last = core.start_toggle;
       lock_held &= lock === 1'b1;
       band_held &= band == band_locked;
+      add_ramp_cycle();
       offset = real'(core.ramp_offset) / 16777216.0;
       if (offset < lowest) lowest = offset;
       if (offset > highest) highest = offset;
@@ -401,9 +423,14 @@ module logic_bench;
       @(posedge ref_clk);
       lock_held &= lock === 1'b1;
       band_held &= band == band_locked;
+      add_ramp_cycle();
     end
+    for (int index = 0; index < 2; index++)
+      ramp_mean[index] = ramp_cycles[index] > 0 ? real'(ramp_sum[index]) / real'(ramp_cycles[index]) : 0.0;
     $display("logic_bench: %s: %0d periods, offset %+.4f to %+.4f, longest saturated run %0d, %0d moduli outside 27 to 31",
              case_name, periods, lowest, highest, longest_tracking_run, moduli_outside);
+    $display("logic_bench: %s: mean TDC value %+.3f units out, %+.3f back, %0d saturated codes over %0d ramp cycles",
+             case_name, ramp_mean[0], ramp_mean[1], ramp_saturated, ramp_cycles[0] + ramp_cycles[1]);
     check("every chirp started", periods == wanted_periods);
     check("last chirp ended", core.chirp.control == 3'd0 && !core.chirp.shadow_busy && core.ramp_offset == 0);
     check("chirp span reached", step > 0 ? highest > 0.3199 && lowest == 0.0 : lowest < -0.3199 && highest == 0.0);
@@ -412,6 +439,9 @@ module logic_bench;
     check("no saturated run during the chirps", longest_tracking_run <= 2);
     check("moduli within 27 to 31", moduli_outside == 0);
     check("state still tracking", core.state == TRACK);
+    check("TDC centred on the ramp, mean within 0.25 units (12.5 ps)", ramp_cycles[0] > 0
+          && ramp_mean[0] < 0.25 && ramp_mean[0] > -0.25 && ramp_mean[1] < 0.25 && ramp_mean[1] > -0.25);
+    check("saturated codes on at most 1 in 1000 ramp cycles", ramp_saturated * 1000 <= ramp_cycles[0] + ramp_cycles[1]);
   endtask
 
   // Mean modulus over a number of divider cycles, from the program bits. The divider must be running.
@@ -483,8 +513,10 @@ module logic_bench;
       if (offset < lowest) lowest = offset;
       if (offset > highest) highest = offset;
     end
+    // The div_clk ramp can end after the shadow, because the loop loses the ramp beyond its band.
     write_register(CHIRP_MODE, RETURN_4_MHZ_US | SAWTOOTH);
-    for (int cycle = 0; cycle < 20000 && (core.chirp.control != 3'd0 || core.chirp.shadow_busy); cycle++) begin
+    for (int cycle = 0; cycle < 20000 && (core.chirp.control != 3'd0 || core.chirp.shadow_busy || core.ramp_offset != 0);
+         cycle++) begin
       @(posedge ref_clk);
       offset = real'(core.ramp_offset) / 16777216.0;
       if (offset < lowest) lowest = offset;
@@ -495,7 +527,9 @@ module logic_bench;
              case_name, periods, lowest, highest, span, moduli_outside);
     check("every chirp started", periods == wanted_periods);
     check("last chirp ended", core.chirp.control == 3'd0 && !core.chirp.shadow_busy && core.ramp_offset == 0);
-    check("chirp span reached", step > 0 ? highest > span - 1.0e-4 : lowest < span + 1.0e-4);
+    // sampled on ref_clk, so the last step or two can be missed
+    check("chirp span reached", step > 0 ? highest > span - 2.0 * real'(step) / 16777216.0
+                                         : lowest < span - 2.0 * real'(step) / 16777216.0);
     check("moduli within 27 to 31", moduli_outside == 0);
   endtask
 
