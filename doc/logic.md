@@ -67,7 +67,7 @@ Lock is set at the end of a 64-cycle window whose sum of s lies inside -63 to +6
 - the gain trim's ratio is not positive or lies outside 465 to 2275,
 - the settle counter has not reached 563 cycles within 2048 cycles twice (two failed acquisitions).
 
-The sequencer leaves FAILED when loop_enable is cleared or a channel is applied. Clearing loop_enable holds the divider and the PFD from any state and freezes the filter where it is.
+The sequencer leaves FAILED when loop_enable is cleared, a channel is applied or the calibration bypass is switched on (see Calibration bypass). Clearing loop_enable holds the divider and the PFD from any state and freezes the filter where it is.
 
 | State code | Name |
 | --- | --- |
@@ -81,15 +81,42 @@ The sequencer leaves FAILED when loop_enable is cleared or a channel is applied.
 | 7 | WAIT_SUPPLY |
 | 8 | WAIT_CLOCK |
 
+### Calibration bypass
+
+The bypass always closes the loop on the channel register's word. When it closes the loop from HOLD (loop_enable and the bypass set, vreg_ok high and the filter's products ready), the sequencer loads the channel into the holding register and toggles apply on the same edge that releases the divider. A channel applied while the loop was off, or before the bypass was set, is therefore the one the MASH runs on. When the bypass is switched on in any other state (a search, an acquisition, a trim, tracking or FAILED), the sequencer goes back to HOLD and holds the divider for four cycles, and the loop then closes in the same way. This is the fallback after a failed calibration: write BAND and PRESET, then CONTROL = 0x0011, and the loop runs on the channel, not on the word that the search or the trim left. cal_fail stays set from the failed calibration until the next search starts, while lock works as in tracking and loss of lock restarts nothing. Before 58cd1fa only an apply made while the bypass was on loaded the word (doc/failures/logic-bypass-stale-word.md).
+
+For example, 28.8 applied with the loop and the bypass off, then BAND = 12, PRESET = 537 x 64 and CONTROL = 0x0011, locks at 3.600 GHz with a mean modulus of 28.80005, and the chirp from 28.8 to 29.92 (step 32000, length 587) then keeps every modulus within 27 to 31 (bypass_after_apply).
+
 ### Chirp
 
 A chirp is programmed with CHIRP_STEP (a signed fraction step per divider cycle, in 2^-24 of N), CHIRP_LENGTH (divider cycles of the ramp) and CHIRP_MODE. The specification's chirp of 40 MHz in 50 us is a step of 859 for 6250 cycles. While tracking with the run bit set, scarlo_chirp starts one period after another. It copies the settings into registers that stay still for the period and toggles a start flag, which div_clk synchronises before its scarlo_ramp starts. The ramp adds step to the channel offset for length cycles and then returns. A triangle runs down at the same slope, and a sawtooth returns at the CHIRP_MODE return slope (4 MHz/us at reset) and lands on zero exactly. The MASH adds the offset to the applied word every cycle, and a carry out of the fraction moves the integer part, so a chirp across N = 29 keeps the MASH state.
 
 A shadow scarlo_ramp on ref_clk, started two cycles after the toggle, follows the same sequence. For each cycle it adds the step's code change, step x 1250 x ratio / 2^18, to the integrator (the ramp feed-forward), and the return's code change while the sawtooth returns. The last, partial return step gets none. With calibration bypass the GAIN register stands in for the ratio, which puts the N / 29.4 factor (within 2%) into the estimate. After each period the control waits 8 cycles and starts the next while run is set. An applied channel, a hold or a restart of the MASH stops the div_clk ramp, and leaving tracking stops the shadow.
 
-The ramp moves the word from the channel to channel + step x length and back, so the register block checks that far end. A CHIRP_STEP, CHIRP_LENGTH or CHIRP_MODE write that leaves a shape programmed (sawtooth or triangle) with its far end outside 28.8 to 29.92 is dropped, and so is an apply whose channel would put the programmed chirp's far end there. Either sets refused, the registers keep their values and the loop goes on as it was. Both signs of step and both ends of the range are checked. For example the specification's chirp (step 859, length 6250, 0.32 of N) is refused from N = 29.9 because it would end at 30.22, where N_int = 30 and the MASH's +2 would ask for modulus 32. To change step and length together, switch the shape off first.
+The ramp moves the word from the channel to channel + step x length and back, so the register block checks that far end. A CHIRP_STEP, CHIRP_LENGTH or CHIRP_MODE write that leaves a shape programmed (sawtooth or triangle) with its far end outside 28.8 to 29.92 is dropped, and so is an apply whose channel would put the programmed chirp's far end there. Either sets refused, the registers keep their values and the loop goes on as it was. Both signs of step and both ends of the range are checked. For example the specification's chirp (step 859, length 6250, 0.32 of N) is refused from N = 29.9 because it would end at 30.22, where N_int = 30 and the MASH's +2 would ask for modulus 32. To change step and length together, switch the shape off first. A CHIRP_MODE write of a sawtooth with return step 0 is refused in the same way, because that ramp would never come back.
 
 In the logic bench three such chirps from N = 29.2, calibrated at their centre, kept lock and band with at most one saturated TDC cycle in a row (chirps case), and so did two triangles from 29.3 and two downward sawtooth chirps from 29.6.
+
+#### Ramp feed-forward
+
+Without the ramp feed-forward the loop still follows a chirp, but its TDC sits 50 to 60 ps off centre while the ramp runs, so the MASH swing reaches full scale now and then. We checked whether it was worth keeping with the real-number model's chirp case (the worst band placement, 40 MHz in 50 us, two sawtooth periods), run as
+
+```
+python3 model/run_model.py --params tests/cases/model_typical.params --case chirp --seed S --out DIR [--rtl COPY]
+```
+
+on 4c347fb, where COPY is its rtl/ with the ramp feed-forward set to zero while the ramp runs out and back (the sawtooth return keeps its own). chirp_khz is the figure the runner prints. The TDC's mean and its saturated codes (0 or 7) were counted from DIR/records.txt over the 19000 reference cycles from the run bit on. These are model figures, not transistor ones.
+
+| Seed | chirp_khz with it | chirp_khz zeroed | Saturated codes with it | Saturated codes zeroed |
+| --- | --- | --- | --- | --- |
+| 1 | 41.6 kHz | 40.5 kHz | 1 | 148 |
+| 2 | 41.3 kHz | 41.7 kHz | 2 | 155 |
+| 3 | 41.8 kHz | 41.2 kHz | 1 | 148 |
+| 4 | 41.0 kHz | 41.2 kHz | 1 | 147 |
+
+The chirp error (limit 150 kHz) does not tell them apart, and both keep lock and band with at most one saturated cycle in a row. The mean TDC code over the chirp is 3.500 with the feed-forward and 4.017 without it, which is an offset of 52 ps. We keep the feed-forward for that TDC headroom, because every saturated code clips the phase error that the filter sees. With the return's feed-forward zeroed as well (seed 1), the run gives no figure, because the model reports the divider 351 to 474 ps from the reference while tracking in lock.
+
+The logic bench checks it in the chirps, chirp_triangle and chirp_down cases. The mean TDC value s must lie within 0.25 units (12.5 ps) of zero on the ramp out and on a triangle's way back, and at most 1 in 1000 ramp cycles may give a saturated code. With the feed-forward the three cases read 0.006 units or less and 3 or 4 saturated codes in 12500 to 25000 ramp cycles. Zeroed (tests/faults/logic-chirp-no-ramp-feed.patch) they read 1.15 to 1.19 units and 138 to 225 codes, and with its sign inverted 2.31 to 2.38 units and 711 to 1374 codes, so all three cases fail either way.
 
 ## Starting in lock without register writes
 
@@ -138,7 +165,7 @@ Registers are written on a rising edge of ref_clk while reg_we is high. reg_rdat
 | 7 | BANDWIDTH | [1:0] setting | BANDWIDTH_RESET | scales Kp and Ki together |
 | 8 | CHIRP_STEP | [15:0] signed step per divider cycle, 2^-24 of N | 0 | |
 | 9 | CHIRP_LENGTH | [15:0] divider cycles of the ramp | 0 | |
-| 10 | CHIRP_MODE | [1:0] shape (0 off, 1 sawtooth, 2 triangle), [2] run, [15:4] return step in 16 x 2^-24 of N per cycle | 268 << 4 | 268 is 4.0 MHz/us |
+| 10 | CHIRP_MODE | [1:0] shape (0 off, 1 sawtooth, 2 triangle), [2] run, [15:4] return step in 16 x 2^-24 of N per cycle | 268 << 4 | 268 is 4.0 MHz/us, a sawtooth with return step 0 is refused |
 | 12 | STATUS | [3:0] state, [8:4] band, [9] lock, [10] cal_fail, [11] vreg_ok, [12] refused | | read only; refused is set by a refused apply or chirp write, reading STATUS clears it |
 | 13 | TUNE | [9:0] tune | | read only |
 | 14 | SEARCH_COUNT | [9:0] latest band-search count | 0 | read only |
@@ -263,7 +290,7 @@ benches/cosim_smoke.sp checks the build. It drives both clocks from pulse source
 | logic bench | `make -s logic-bench` | the cases below, around the real-number model |
 | planted bugs | `make logic-faults` (tests/test_logic_faults.py) | every tests/faults/logic-*.patch makes the Icarus tests or a logic bench case fail, and the clean copy passes both |
 
-`make logic` runs the lint, the synthesis check, `logic-check` (the reset test and the logic bench) and then the four unit tests. Every recipe keeps the test's exit status through its output filter, so a failing test fails the target. The unit tests print `failures = N`, and each exits with status 1 on any failure.
+`make logic` runs the lint, the synthesis check, `logic-check` (the reset test and the logic bench) and then the four unit tests. Every recipe keeps the test's exit status through its output filter, so a failing test fails the target. The unit tests print `failures = N`, and each exits with status 1 on any failure. `make logic-bench` prints `failures = N` and `cases = N` and then exits with status 1 if any case failed, so `make logic-check` and `make logic` fail too (and `make logic` then stops before the unit tests).
 
 ### Logic bench
 
@@ -279,22 +306,24 @@ tb/logic_bench.sv wires scarlo_core to scarlo_analog_model (model/) at the typic
 | trim_gain_half, trim_gain_double | cold start with the oscillator gain x0.5 and x2 (x1 is lock_29_4) |
 | loss_of_lock_positive, loss_of_lock_negative | reference stepped by +-2 ns in lock: lock falls after exactly 16 saturated codes of the step's sign, search restarts |
 | channel_write | a new channel applied in lock by an apply-only write restarts the search within 3 cycles, keeps loop_enable (CONTROL read back) and the divider running, and locks at the new frequency |
-| chirps | three 40 MHz, 50 us sawtooth chirps keep lock and band, at most 2 saturated cycles in a row |
+| chirps | three 40 MHz, 50 us sawtooth chirps keep lock and band, at most 2 saturated cycles in a row, TDC centred on the ramp (see Ramp feed-forward) |
 | refused_30_8 | N = 30.8 applied in lock is refused and flagged, the channel and lock stay |
 | integer_from_fraction | N = 29 applied from 28.9 locks with modulus 29 on 2000 divider cycles in a row |
 | closed_after_reset | a core with CONTROL_RESET = 0x19 and presets: divider released on edge 2 with the products ready, lock within 10 us, band kept |
 | refused_29_95 | 29.95 and 28.75 (N_int allowed, fraction out of range) applied in lock are refused, the channel and lock stay |
 | chirp_refused_29_9 | in lock at 29.9, step 859 and length 6250 taken with the shape off, the CHIRP_MODE write that starts the sawtooth refused and flagged, no chirp start, no lock lost and moduli within 27 to 31 for 8000 cycles |
-| chirp_apply_refused | with a chirp from 29.5 programmed, 29.9 refused, then with the step made -859, 28.95 refused, lock and moduli kept |
-| chirp_triangle, chirp_down | two triangles from 29.3 and two downward sawtooth chirps from 29.6 (step -859), each reaching its full 0.32 of N: lock and band held, at most 2 saturated cycles in a row, moduli within 27 to 31 |
+| chirp_apply_refused | with a chirp from 29.5 programmed, 29.9 refused, then with the step made -859, 28.95 refused; a sawtooth with return step 0 refused with the shape on and with it off before, CHIRP_MODE kept, a triangle with return step 0 accepted; lock and moduli kept, no chirp started |
+| chirp_triangle, chirp_down | two triangles from 29.3 and two downward sawtooth chirps from 29.6 (step -859), each reaching its full 0.32 of N: lock and band held, at most 2 saturated cycles in a row, moduli within 27 to 31, TDC centred on the ramp |
 | channel_write_in_chirp | 29.5 applied halfway up a running chirp from 29.2: search restarted, ramp stopped before the search, lock at the new channel calibrated at its chirp centre, chirps again from there |
 | lone_saturated_codes | 1, 2 and 3 saturated codes in a row forced on code during the acquisition and trim waits never restart them, a run of four does, lock within 40 us |
 | saturated_in_calibration | 20 saturated codes in a row during the acquisition's wait: loss of lock never fires in calibration, lock within 40 us |
 | failed_search_hole | bands 0 to 17 moved 100 MHz down and 18 to 31 up, so 29.4 lies in a hole: the search ends inside the range (band 17, about 7.5 counts off), cal_fail set, lock never asserted, loop held open |
+| bypass_after_apply | 28.8 applied with the loop and the bypass off, then BAND 12, PRESET 537 and CONTROL = 0x0011: lock within 20 us, mean modulus over 8192 divider cycles within 1e-3 of the channel word, held word equal to the channel register, frequency within 50 kHz; then two sawtooth periods from 28.8 to 29.92 (step 32000, length 587) reaching their span, every modulus within 27 to 31 over the whole case |
+| bypass_after_failed_search | the search at 28.9 fails with every band 300 MHz fast (word 28.0 left held), the offset is removed and the bypass switched on with the loop still enabled (BAND 13, PRESET 519): the same channel checks, then two sawtooth periods down to 28.8 (step -2858, length 587), every modulus within 27 to 31 |
 
 Every case that locks from a cold start also checks the gain trim against the model and against the RTL's own arithmetic. The trim's ratio K_nominal / K_measured x 1024 must lie within 1% of the ratio that the model's curve (with the tuning DAC's transfer error) gives between the two trim points, and TRIMMED_GAIN within 1% of that ratio times N / 29.4. TRIMMED_GAIN must also equal the ratio word times channel x 35666 / 2^29, shifted down by 15, exactly as the sequencer forms it, and lie within 1.5 LSB below the ratio times N / 29.4 in real numbers. Without the N / 29.4 factor (tests/faults/logic-trim-without-n-factor.patch) every such case away from N = 29.4 fails, lock_28_8 and lock_29_92 among them, because the factor moves the gain by 2.1% at the ends of the range. The trim errors in the last run were -0.38% to +0.29%.
 
-In the last run of `make -s logic-bench` every one of the 26 cases passed, in about 1 CPU minute.
+In the last run of `make -s logic-bench` (3cab518) every one of the 28 cases passed, in 47 CPU seconds. On 4c347fb the two bypass cases fail. bypass_after_apply reads a mean modulus of 29.39990 for 28.8 and 55 moduli of 32 during the chirp, and bypass_after_failed_search stays in FAILED with the divider held.
 
 ### Planted bugs
 
@@ -312,8 +341,9 @@ Each patch in tests/faults is applied to a scratch copy of rtl/ and tb/. `make l
 | logic-mash-no-dither | no LFSR dither | MASH test |
 | logic-settle-restart-on-lone-code | waits restart on every saturated code | logic bench, lone_saturated_codes |
 | logic-trim-without-n-factor | trimmed gain without N / 29.4 | logic bench, channel_write_in_chirp (first case away from N = 29.4) |
+| logic-chirp-no-ramp-feed | ramp feed-forward zeroed out and back | logic bench, chirp_down |
 
-The sign-off fault fault_logic.patch (loss of lock armed whenever the filter runs) is not run by this target. With it applied, 21 of the 26 bench cases fail. saturated_in_calibration fails on its own check, loss of lock in calibration, and the others because lock rises during calibration and the trim is read before it has finished.
+The sign-off fault fault_logic.patch (loss of lock armed whenever the filter runs) is not run by this target. With it applied, 21 of the 28 bench cases fail (3cab518), and `make -s logic-check` exits with status 2 after printing the counts. saturated_in_calibration fails on its own check, loss of lock in calibration, and the others because lock rises during calibration and the trim is read before it has finished.
 
 ## Open items
 
