@@ -83,7 +83,7 @@ The sequencer leaves FAILED when loop_enable is cleared, a channel is applied or
 
 ### Calibration bypass
 
-The bypass always closes the loop on the channel register's word. When it closes the loop from HOLD (loop_enable and the bypass set, vreg_ok high and the filter's products ready), the sequencer loads the channel into the holding register and toggles apply on the same edge that releases the divider. A channel applied while the loop was off, or before the bypass was set, is therefore the one the MASH runs on. When the bypass is switched on in any other state (a search, an acquisition, a trim, tracking or FAILED), the sequencer goes back to HOLD and holds the divider for four cycles, and the loop then closes in the same way. This is the fallback after a failed calibration: write BAND and PRESET, then CONTROL = 0x0011, and the loop runs on the channel, not on the word that the search or the trim left. cal_fail stays set from the failed calibration until the next search starts, while lock works as in tracking and loss of lock restarts nothing. Before 58cd1fa only an apply made while the bypass was on loaded the word (doc/failures/logic-bypass-stale-word.md).
+The bypass always closes the loop on the channel register's word. When it closes the loop from HOLD (loop_enable and the bypass set, vreg_ok high and the filter's products ready), the sequencer loads the channel into the holding register and toggles apply on the same edge that releases the divider. A channel applied while the loop was off, or before the bypass was set, is therefore the one the MASH runs on. When the bypass is switched on in any other state (a search, an acquisition, a trim, tracking or FAILED), the sequencer goes back to HOLD and holds the divider for four cycles, and the loop then closes in the same way. This is the fallback after a failed calibration: write BAND and PRESET, then CONTROL = 0x0011, and the loop runs on the channel, not on the word that the search or the trim left. cal_fail stays set from the failed calibration until the next search starts, while lock works as in tracking and loss of lock restarts nothing. Before 58cd1fa only an apply made while the bypass was on loaded the word (doc/failures/logic-bypass-stale-word.md). A core that closes from its reset presets loads the word it already holds, so its moduli after the release do not change. The model's step case (`python3 model/run_model.py --params tests/cases/model_typical.params --case step`) prints the same figures on 4c347fb and on 3cab518.
 
 For example, 28.8 applied with the loop and the bypass off, then BAND = 12, PRESET = 537 x 64 and CONTROL = 0x0011, locks at 3.600 GHz with a mean modulus of 28.80005, and the chirp from 28.8 to 29.92 (step 32000, length 587) then keeps every modulus within 27 to 31 (bypass_after_apply).
 
