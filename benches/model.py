@@ -713,6 +713,10 @@ def model_cases(folder, params):
                 continue
             else:
                 lock_run["lock_us"] = float(values["lock_us"])
+                held = values.get("lock_held")
+                if held != "1":
+                    reason = "it lost lock again" if held == "0" else "its runner did not report that lock held"
+                    lock_run["withheld"] = f"{reason} (lock_held = {held or 'missing'})"
             if values.get("closed_loop_gain", "-1") != "-1" and "closed_loop_band" in values:
                 lock_run.update(gain_word=int(values["closed_loop_gain"]), band=int(values["closed_loop_band"]),
                                 code=float(values["closed_loop_code"]))
@@ -736,8 +740,8 @@ def model_cases(folder, params):
 
 
 def slowest_lock(locks):
-    """The run with the longest lock time; None unless every grid channel has all its seeds."""
-    if len(locks) != len(GRID) * len(LOCK_SEEDS):
+    """The run with the longest lock time; None unless every grid channel has all its seeds and none is withheld."""
+    if len(locks) != len(GRID) * len(LOCK_SEEDS) or any("withheld" in lock_run for lock_run in locks):
         return None
     return max(locks, key=lambda lock_run: lock_run["lock_us"])
 
@@ -964,6 +968,10 @@ def main():
     for lock_run in cases["locks"]:
         print(f"{lock_run['name']:<18} {lock_run['lock_us']:8.2f} {lock_run.get('band', '-'):>5} "
               f"{lock_run.get('code', float('nan')):8.1f} {lock_run.get('gain_word', '-'):>9}")
+    for lock_run in cases["locks"]:
+        if "withheld" in lock_run:
+            print(f"{lock_run['name']}: locked at {lock_run['lock_us']:.2f} us, but {lock_run['withheld']}, "
+                  "so lock_us is not given")
     slowest = slowest_lock(cases["locks"])
     if slowest is not None:
         say("lock_us", slowest["lock_us"])

@@ -364,8 +364,8 @@ def fake_runner(locks, failing=(), spur=-60.0):
         if name in failing:
             return 1, {}
         if case == "lock":
-            return 0, {"lock_us": str(locks[name]), "cal_fail": "0", "trimmed_gain": "1050", "closed_loop_gain": "1050",
-                       "closed_loop_band": "16", "closed_loop_code": "500.5"}
+            return 0, {"lock_us": str(locks[name]), "lock_held": "1", "cal_fail": "0", "trimmed_gain": "1050",
+                       "closed_loop_gain": "1050", "closed_loop_band": "16", "closed_loop_code": "500.5"}
         if case == "spur":
             return 0, {"spur_dbc": f"{spur}", "spur_khz": "125.0", "spur_detected": "1"}
         return 0, {"chirp_khz": "52.0"} if case == "chirp" else {"search_failure_flagged": "1"}
@@ -438,6 +438,28 @@ def test_a_run_that_never_locked_keeps_the_gain_its_loop_ran_with(tmp_path, monk
     first = results["locks"][0]
     assert first["gain_word"] == 1024 and first["band"] == 12 and first["lock_us"] == 60.0
     assert bench.worst_spur(results["spurs"]) is None
+
+
+def test_a_lock_run_that_drops_lock_withholds_lock_us(tmp_path, monkeypatch):
+    plain = fake_runner({name: 20.0 for name in LOCK_NAMES})
+    for held in ("0", None, "1"):
+        def runner(folder, params, case, extra, name):
+            status, values = plain(folder, params, case, extra, name)
+            if name == LOCK_NAMES[4]:
+                values.pop("lock_held")
+                if held is not None:
+                    values["lock_held"] = held
+            return status, values
+        monkeypatch.setattr(bench, "runner", runner)
+        results = bench.model_cases(tmp_path, tmp_path / "model.params")
+        assert not results["failures"] and len(results["locks"]) == len(LOCK_NAMES)
+        dropped = [lock_run["name"] for lock_run in results["locks"] if "withheld" in lock_run]
+        if held == "1":
+            assert not dropped and bench.slowest_lock(results["locks"])["lock_us"] == 20.0
+        else:
+            assert dropped == [LOCK_NAMES[4]] and bench.slowest_lock(results["locks"]) is None
+            # its loop still closed, so its gain still counts for the loop rows
+            assert results["locks"][4]["gain_word"] == 1050
 
 
 def test_a_crashed_lock_case_is_a_failure_not_a_figure(tmp_path, monkeypatch):
