@@ -1040,9 +1040,21 @@ def main():
             unit_ps=unit_ps, dac_pole_hz=dac_pole)
         budget = timed(spent, "budget", noise_budget.budget, sources, sequences, channel_gains)
         worst_channel, worst_gain = budget["worst"]
+        record = noise_budget.MASH_RECORD_CYCLES
+        print(f"MASH term of each record ({noise_budget.MASH_CYCLES // record} records of {record} cycles, counted "
+              "from 16 cycles after the word is applied), at the loop gain that gives each channel its largest")
+        print(f"{'N':>7} {'loop gain':>10} {'least ps':>9} {'largest ps':>11} {'record':>7}")
+        for channel in GRID:
+            gain = max(channel_gains[channel], key=lambda factor: budget["records"][channel, factor].max())
+            by_record = budget["records"][channel, gain]
+            print(f"{channel:7g} {'x' + format(gain, '.3f'):>10} {by_record.min():9.3f} {by_record.max():11.3f} "
+                  f"{int(by_record.argmax()):7d}")
         say("jitter_ps", budget["jitter_ps"])
         print(f"  at N = {worst_channel:g} ({worst_channel * F_REF / 1e9:.4f} GHz), loop gain x{worst_gain:.3f}, "
               "each channel at its own lock runs' loop gains")
+        print(f"  worst MASH record {budget['worst_record']} at N = {worst_channel:g} (cycles "
+              f"{budget['worst_record'] * record} to {(budget['worst_record'] + 1) * record - 1}), "
+              f"MASH term {budget['mash_ps']:.3f} ps; the other terms are taken over the whole run")
         say("tdc_noise_ps", budget["tdc_noise_ps"])
         print(f"  at N = {budget['tdc_worst']:g}, integrated from 10 kHz to 1 MHz")
         print("not in the budget: jitter of the divider chain and the reference buffer (no device-noise run of them "
@@ -1050,8 +1062,8 @@ def main():
         print(f"{'source':<28} {'ps rms':>8}")
         for name, value in budget["by_source"].items():
             print(f"{name:<28} {value:8.3f}")
-        title = (f"{env['corner']} corner, N = {worst_channel:g}, loop gain x{worst_gain:.2f}; "
-                 "model bench estimate from schematic runs")
+        title = (f"{env['corner']} corner, N = {worst_channel:g}, loop gain x{worst_gain:.2f}, MASH record "
+                 f"{budget['worst_record']}; model bench estimate from schematic runs")
         noise_budget.write_curves(folder / "phase_noise_by_source.csv", budget["curves"], title)
         noise_budget.plot(folder / "phase_noise_by_source.csv", folder / "phase_noise_by_source.png")
 

@@ -25,8 +25,12 @@ from model import loop_response  # noqa: E402
 F_REF = loop_response.F_REF
 BAND_LOW, BAND_HIGH = 10e3, 40e6
 TDC_BAND_HIGH = 1e6
-MASH_CYCLES = 1 << 17
 MASH_SEGMENT = 1 << 14
+# The MASH term is the worst of consecutive records of the bench's run, because near a simple fraction
+# its error bands sweep over many records (see mash_psd).
+MASH_RECORD_CYCLES = 1 << 15
+MASH_RECORDS = 16
+MASH_CYCLES = MASH_RECORDS * MASH_RECORD_CYCLES
 ISF_HARMONICS = 4
 SPUR_LOW = 10e3
 LINE_LOBE_BINS = 3
@@ -159,8 +163,8 @@ def mash_psd(moduli, carrier_hz, ratio=None):
     The second stage integrates the first one's period-q pattern, so the error gathers near
     F_REF/q x (m +- s), with s = frac(q a + (q - 1)/2) for a first accumulator a. The word's rounding
     and the dither make s creep, so the bands sweep, and a record shows only the part of the sweep
-    that it covers. At N = 29.92 (q = 25) the budget's record starts at s = 0.50 and ends at 0.65,
-    which puts the lowest band edge at 1.74 MHz.
+    that it covers. At N = 29.92 (q = 25) the first 2^17 cycles move s from 0.50 to 0.65, which puts
+    the lowest band edge at 1.74 MHz.
     """
     # The time error falls as f^2 towards zero, and Welch read its first bin 20 to 30 dB high from
     # each segment's end-to-end step. We estimate its running sum instead, which is flat for a MASH
@@ -246,11 +250,28 @@ def tdc_time_psd(frequency, sources, mean_offset_s):
     return thermal, quantisation
 
 
-def terms(frequency, sources, moduli, carrier_hz, gain, ratio=None):
+def mash_records(moduli, cycles=MASH_RECORD_CYCLES, count=MASH_RECORDS):
+    """A MASH run cut into its consecutive records of cycles moduli; it must hold count or more whole records."""
+    moduli = np.asarray(moduli)
+    if cycles < MASH_SEGMENT:
+        raise ValueError(f"a MASH record of {cycles} cycles is shorter than one segment of {MASH_SEGMENT}")
+    if moduli.ndim != 1 or moduli.size < count * cycles or moduli.size % cycles:
+        raise ValueError(f"the MASH run has {moduli.size} moduli, not {count} or more whole records of {cycles}")
+    return moduli.reshape(-1, cycles)
+
+
+def mash_record_psd(frequency, moduli, carrier_hz, ratio, cycles=MASH_RECORD_CYCLES, count=MASH_RECORDS):
+    """The divider's time-error spectrum (s^2/Hz) of each record of a MASH run, on the given offsets."""
+    return np.array([log_interp(frequency, *mash_psd(record, carrier_hz, ratio))
+                     for record in mash_records(moduli, cycles, count)])
+
+
+def terms(frequency, sources, mash_density, carrier_hz, gain, mean_offset_s):
     """Output phase noise of each source at one carrier and loop-gain factor.
 
-    The factor holds the TDC's gain with the rest of the spread, so the loop takes the nominal code
-    unit; the TDC's own noise is referred to time through its measured unit.
+    mash_density is the divider's time-error spectrum on frequency, and mean_offset_s the mean divider
+    offset that sets the PFD's duty. The factor holds the TDC's gain with the rest of the spread, so the
+    loop takes the nominal code unit; the TDC's own noise is referred to time through its measured unit.
     """
     options = {"gain": gain, "dac_pole_hz": sources.dac_pole_hz}
     closed = loop_response.closed_loop(frequency, **options)
@@ -259,15 +280,13 @@ def terms(frequency, sources, moduli, carrier_hz, gain, ratio=None):
     to_phase = (2 * np.pi * carrier_hz) ** 2
     free = 1 / frequency ** 2                # frequency noise in Hz^2/Hz to phase in rad^2/Hz
 
-    mash_frequency, mash_density = mash_psd(moduli, carrier_hz, ratio)
-    mean_offset = float(np.mean(np.abs(divider_error(moduli, carrier_hz, ratio))))
-    thermal, quantisation = tdc_time_psd(frequency, sources, mean_offset)
+    thermal, quantisation = tdc_time_psd(frequency, sources, mean_offset_s)
     vbias = sum(np.sqrt(log_interp(frequency, *part)) for part in sources.vbias_noise) / len(sources.vbias_noise)
     hold = np.abs(np.sinc(frequency / F_REF)) ** 2 / (1 + (frequency / sources.dac_pole_hz) ** 2)
     oscillator = sources.oscillator["phase_psd"](frequency) * (carrier_hz / sources.oscillator["carrier_hz"]) ** 2
     return {
         "oscillator": oscillator * high_pass,
-        "MASH through the divider": to_phase * log_interp(frequency, mash_frequency, mash_density) * low_pass,
+        "MASH through the divider": to_phase * mash_density * low_pass,
         "TDC thermal": to_phase * thermal * low_pass,
         "TDC quantisation": to_phase * quantisation * low_pass,
         "tuning DAC quantisation": sources.kvco_hz_lsb ** 2 / 12 * 2 / F_REF * hold * free * high_pass,
@@ -281,39 +300,51 @@ def jitter_ps(frequency, density, carrier_hz, low=BAND_LOW, high=BAND_HIGH):
     return np.sqrt(integrate(frequency, density, low, high)) / (2 * np.pi * carrier_hz) * 1e12
 
 
-def budget(sources, sequences, channel_gains):
+def budget(sources, sequences, channel_gains, cycles=MASH_RECORD_CYCLES, count=MASH_RECORDS):
     """Jitter at each channel and loop-gain factor, the worst total and the TDC's in-band noise.
 
     channel_gains maps N to the loop-gain factors found there; sequences maps (N, N before it was
-    entered) to the MASH's moduli and must hold every N of channel_gains.
+    entered) to the MASH's moduli and must hold every N of channel_gains. Each channel's run is cut into
+    records of cycles moduli, count or more of them, and its MASH term is that of its worst record.
     """
     if not channel_gains or not all(channel_gains.values()):
         raise ValueError("the budget needs a loop-gain factor at every channel")
     frequency = budget_grid()
-    worst, tdc = None, []
+    worst, tdc, records = None, [], {}
     for channel, gains in channel_gains.items():
         key = next((key for key in sequences if abs(key[0] - channel) < 1e-9), None)
         if key is None:
             raise ValueError(f"no MASH sequence at N = {channel}")
         carrier_hz = channel * F_REF
+        ratio = programmed_ratio(channel)
+        spectra = mash_record_psd(frequency, sequences[key], carrier_hz, ratio, cycles, count)
+
+        # Every source but the MASH is taken once for the whole run; the PFD's duty hardly moves
+        # from one record to the next.
+        mean_offset = float(np.mean(np.abs(divider_error(sequences[key], carrier_hz, ratio))))
         for gain in gains:
-            parts = terms(frequency, sources, sequences[key], carrier_hz, gain, programmed_ratio(channel))
+            closed = loop_response.closed_loop(frequency, gain=gain, dac_pole_hz=sources.dac_pole_hz)
+            through = (2 * np.pi * carrier_hz) ** 2 * np.abs(closed) ** 2 * spectra
+            by_record = np.array([jitter_ps(frequency, density, carrier_hz) for density in through])
+            index = int(np.argmax(by_record))
+            parts = terms(frequency, sources, spectra[index], carrier_hz, gain, mean_offset)
             by_source = {name: jitter_ps(frequency, density, carrier_hz) for name, density in parts.items()}
             total = float(np.sqrt(sum(value ** 2 for value in by_source.values())))
+            records[channel, gain] = by_record
             if worst is None or total > worst[0]:
-                worst = (total, channel, gain, by_source, parts)
+                worst = (total, channel, gain, index, by_source, parts)
 
         # TDC in-band noise, referred to its input
-        error = divider_error(sequences[key], carrier_hz, programmed_ratio(channel))
-        thermal, quantisation = tdc_time_psd(frequency, sources, np.mean(np.abs(error)))
+        thermal, quantisation = tdc_time_psd(frequency, sources, mean_offset)
         tdc.append((np.sqrt(integrate(frequency, thermal + quantisation, BAND_LOW, TDC_BAND_HIGH)) * 1e12, channel))
 
-    total, channel, gain, by_source, parts = worst
+    total, channel, gain, index, by_source, parts = worst
     by_source["total"] = total
     curves = {"frequency_hz": frequency, **parts}
     curves["total"] = sum(parts.values())
-    return {"jitter_ps": total, "worst": (channel, gain), "by_source": by_source, "curves": curves,
-            "tdc_noise_ps": max(tdc)[0], "tdc_worst": max(tdc)[1]}
+    return {"jitter_ps": total, "worst": (channel, gain), "worst_record": index,
+            "mash_ps": by_source["MASH through the divider"], "records": records, "by_source": by_source,
+            "curves": curves, "tdc_noise_ps": max(tdc)[0], "tdc_worst": max(tdc)[1]}
 
 
 def write_curves(path, curves, title):

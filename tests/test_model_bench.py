@@ -314,7 +314,7 @@ def test_budget_worst_follows_the_noisier_channel():
     noisy = mash(0.8, 1 << 14, 1e-3) + 1
     for low, high, worst in ((noisy - 1, quiet, 28.8), (quiet - 1, noisy, 29.92)):
         sequences = {(28.8, 28.8): low, (29.92, 29.92): high}
-        result = noise_budget.budget(sources, sequences, {28.8: [0.9, 1.1], 29.92: [1.0]})
+        result = noise_budget.budget(sources, sequences, {28.8: [0.9, 1.1], 29.92: [1.0]}, 1 << 14, 1)
         assert result["worst"][0] == worst
         assert result["by_source"]["MASH through the divider"] > 0.1
 
@@ -323,7 +323,7 @@ def test_budget_takes_the_worse_loop_gain_in_either_order():
     sources = flat_sources()
     sequences = {(29.4, 29.4): mash(0.4, 1 << 14, 1e-3) + 1}
     for gains in ((0.85, 1.3), (1.3, 0.85)):
-        result = noise_budget.budget(sources, sequences, {29.4: list(gains)})
+        result = noise_budget.budget(sources, sequences, {29.4: list(gains)}, 1 << 14, 1)
         # a wider loop passes more of the MASH, which dominates here
         assert result["worst"] == (29.4, 1.3)
 
@@ -562,6 +562,6 @@ def test_tdc_quantisation_in_band_known_answer():
 def test_tuning_noise_is_free_running_above_the_loop():
     sources = flat_sources()
     frequency = np.array([30e6])
-    parts = noise_budget.terms(frequency, sources, mash(0.4, 1 << 14, 0.0) + 1, 3.7e9, 1.0)
+    parts = noise_budget.terms(frequency, sources, np.array([1e-30]), 3.7e9, 1.0, 0.0)
     expected = sources.kvco_hz_v ** 2 * 1e-30 / frequency ** 2
     assert parts["tuning DAC thermal"] == pytest.approx(expected, rel=0.1)

@@ -88,3 +88,59 @@ def test_divider_error_runs_late_on_long_moduli():
     # modulus 30 against a ratio of 29.5: every edge half an oscillator period later than the last
     error = noise_budget.divider_error(np.full(2048, 30), 3.7e9, 29.5)
     assert np.diff(error) == pytest.approx(np.full(2047, 0.5 / 3.7e9))
+
+
+def quiet_sources():
+    frequency = np.array([1e2, 1e10])
+    flat = (frequency, np.array([1e-30, 1e-30]))
+    phases = np.linspace(0, 1, 24, endpoint=False)
+    oscillator = noise_budget.oscillator_phase_noise(phases, 1e12 * np.cos(2 * np.pi * phases), frequency,
+                                                     np.array([1e-24, 1e-24]), 3.7e9)
+    return noise_budget.Sources(oscillator=oscillator, kvco_hz_v=2e8, kvco_hz_lsb=1e5, pushing_hz_v=1e7,
+                                dac_noise=flat, vbias_noise=[flat] * 4, vreg_noise=flat, tdc_static=flat,
+                                tdc_pulsed=flat, tdc_seconds_per_amp=2.5e-5, pfd_reset_s=150e-12, unit_ps=50.0,
+                                dac_pole_hz=30e6)
+
+
+def direct_mash_ps(moduli, channel, gain):
+    carrier = channel * noise_budget.F_REF
+    grid = noise_budget.budget_grid()
+    frequency, density = noise_budget.mash_psd(moduli, carrier, noise_budget.programmed_ratio(channel))
+    low_pass = np.abs(noise_budget.loop_response.closed_loop(grid, gain=gain, dac_pole_hz=30e6)) ** 2
+    return noise_budget.jitter_ps(grid, (2 * np.pi * carrier) ** 2 * noise_budget.log_interp(grid, frequency, density)
+                                  * low_pass, carrier)
+
+
+def test_budget_takes_the_worst_mash_record_in_either_order():
+    # the same MASH 1-1 record with and without a divider edge one oscillator period late every 1024
+    # cycles, whose error is spread evenly and adds in the loop band too
+    cycles = noise_budget.MASH_SEGMENT
+    plain, _ = mash_1_1(noise_budget.mash_word(29.4)[1] / (1 << 24), cycles=cycles, bits=24)
+    late = plain.copy()
+    late[::1024] += 1
+    late[1::1024] -= 1
+    quiet, loud = direct_mash_ps(plain, 29.4, 1.0), direct_mash_ps(late, 29.4, 1.0)
+    assert loud > 1.5 * quiet
+
+    sources = quiet_sources()
+    for run, index in ((np.concatenate([plain, late]), 1), (np.concatenate([late, plain]), 0)):
+        result = noise_budget.budget(sources, {(29.4, 29.4): run}, {29.4: [1.0]}, cycles, 2)
+        assert result["worst_record"] == index
+        assert result["mash_ps"] == pytest.approx(loud, rel=1e-9)
+        assert sorted(result["records"][29.4, 1.0]) == pytest.approx([quiet, loud], rel=1e-9)
+        others = sum(value ** 2 for name, value in result["by_source"].items()
+                     if name not in ("MASH through the divider", "total"))
+        assert result["jitter_ps"] == pytest.approx(np.sqrt(others + loud ** 2), rel=1e-9)
+
+
+def test_budget_fails_on_a_missing_or_short_record():
+    cycles = noise_budget.MASH_SEGMENT
+    moduli, _ = mash_1_1(GOLDEN, cycles=3 * cycles)
+    sources = quiet_sources()
+    for run in (moduli[:cycles], moduli[:2 * cycles - 1], moduli[:2 * cycles + 100]):
+        with pytest.raises(ValueError):
+            noise_budget.budget(sources, {(29.618, 29.618): run}, {29.618: [1.0]}, cycles, 2)
+    with pytest.raises(ValueError):
+        noise_budget.mash_records(moduli, cycles // 2, 2)
+    assert noise_budget.mash_records(moduli, cycles, 2).shape == (3, cycles)
+    assert noise_budget.MASH_CYCLES >= 16 * noise_budget.MASH_RECORD_CYCLES
