@@ -72,6 +72,9 @@ SLOPE_CODES = 32
 SLOPE_CYCLES = 6
 # the logic's tune bits change this long after a rising reference edge (d_cosim delay and bridge edge)
 TUNE_LATENCY = 125e-12
+# The transistor pair's correction against the linear loop with the whole IP's oscillator: the two
+# differ by the frequency read over a few divider periods and the code step's own timing.
+CORRECTION_TOLERANCE = 0.10
 # The divider's first period after a release is -0.1 to +0.9 oscillator cycles longer than its modulus
 # with the oscillator's phase at the release (divider bench), so the first edge must fall within these
 # cycles of the model's, whose divider counts from the first oscillator edge after the release.
@@ -1330,15 +1333,15 @@ def tdc_latency(path, vdd, released, end):
     time = table[:, 0]
     reference = crossings(time, table[:, 1], vdd / 2, +1)
     strobes = crossings(time, table[:, 21], vdd / 2, -1)
-    strobes = strobes[(strobes > released) & (strobes < end - T_REF)]
+    strobes = strobes[(strobes > released) & (strobes < end)]
     changes = np.sort(np.concatenate([crossings(time, table[:, 23 + 2 * bit], vdd / 2, sign)
                                       for bit in range(7) for sign in (+1, -1)]))
     latencies, margins = [], []
-    for strobe in strobes:
+    for strobe, following in zip(strobes[:-1], strobes[1:]):
         sample = reference[reference > strobe]
         if sample.size == 0:
             break
-        inside = changes[(changes > strobe) & (changes < strobe + T_REF)]
+        inside = changes[(changes > strobe) & (changes < following)]
         if inside.size:
             latencies.append(inside[-1] - strobe)
             margins.append(sample[0] - inside[-1])
@@ -1646,7 +1649,10 @@ def main():
     print(f"correction_ratio = {change / 2 / linear_fitted:.3f}")
     print(f"linear_correction_oscillator_mhz = {linear_measured / 1e6:.3f} (the same loop with the whole IP's "
           "oscillator answering the code step)")
-    print(f"correction_ratio_oscillator = {change / 2 / linear_measured:.3f}")
+    ratio = change / 2 / linear_measured
+    print(f"correction_ratio_oscillator = {ratio:.3f}")
+    print(f"check only: the correction is {'' if abs(ratio - 1) <= CORRECTION_TOLERANCE else 'not '}explained by the "
+          f"whole IP's oscillator and the fitted loop within {CORRECTION_TOLERANCE:.0%}")
 
     # the model at the same preset, the same steps and the same windows
     cycles = int(TRANSISTOR_CYCLES)
