@@ -6,7 +6,7 @@ BUILD := build
 
 RTL := $(sort $(wildcard rtl/*.sv))
 
-.PHONY: all cosim test logic logic-lint logic-reset logic-bench logic-check logic-faults loop vco tdc divider regulator startup startup_chain output_buffer tune_dac tune_dac_mismatch check clean
+.PHONY: all cosim test logic logic-lint logic-reset logic-bench logic-check logic-faults loop vco tdc divider regulator startup startup_chain output_buffer tune_dac tune_dac_mismatch nodesets check clean
 
 all: cosim
 
@@ -109,6 +109,13 @@ tune_dac_mismatch:
 # the TDC bench (gain, offset and overload recovery) takes about 7 CPU minutes a corner; no row reads it
 tdc:
 	signoff sim benches/tdc_sweep.toml tdc --corner $(CORNER)
+
+# Node guesses of the regulator and divider benches at fast, each from its own deck's shunted operating
+# point. NODESETS=check instead fails on a committed guess for a node that the deck no longer has.
+NODESETS ?= write
+nodesets:
+	signoff sim benches/nodesets.toml regulator_$(NODESETS) --corner fast
+	signoff sim benches/nodesets.toml divider_$(NODESETS) --corner fast
 
 # everything CI runs
 check: cosim test logic
