@@ -11,9 +11,11 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = "benches/nodesets.py"
 
-# Every node gets this shunt to ground for the first solve. With 100 Mohm the regulator deck's fast
-# operating point converged where gmin and source stepping failed, and it moved vref by about 10 mV.
-SHUNT_OHMS = 1e8
+# Shunts to ground on every node for the first solves, strongest first, each solve started from the
+# one before. The divider deck at fast converged from nothing with 1 Mohm but not with 10 Mohm or more,
+# and in these steps it converged all the way. 100 Mohm still moves the bias core's vref by about 10 mV,
+# so the deck's own operating point is solved last.
+SHUNT_STEPS_OHMS = (1e6, 1.5e6, 2e6, 3e6, 5e6, 7e6, 1e7, 1.5e7, 2e7, 3e7, 5e7, 7e7, 1e8)
 
 GUESS = re.compile(r"v\(\s*([^()\s]+)\s*\)\s*=\s*(\S+)", re.IGNORECASE)
 UNKNOWN_NODE = re.compile(r"Nodeset on non-existent node - (\S+?),? ignored")
@@ -235,7 +237,7 @@ def check_bench(bench):
     print(f"check_cpu_s = {seconds:.1f}")
 
 
-def write_bench(bench, shunt):
+def write_bench(bench):
     env = environment()
     folder, corner = Path(env["dir"]), env["corner"]
     target = guess_path(bench, corner)
@@ -254,11 +256,14 @@ def write_bench(bench, shunt):
         except NodesetError as error:
             print(f"the old {target.name} is unreadable: {error}", file=sys.stderr)
 
-    # shunted solve, then the deck's own from every node of it
-    shunted, shunted_seconds, _ = solve(folder, "shunted", common, options=f"rshunt={shunt:g}")
-    first = folder / "shunted.nodeset"
-    write_guesses(first, title(bench, corner) + " (shunted)", shunted)
-    solution, own_seconds, _ = solve(folder, "own", common, guesses=first)
+    # shunted solves, then the deck's own from every node of the last
+    previous, shunted_seconds = None, 0.0
+    for step, shunt in enumerate(SHUNT_STEPS_OHMS):
+        shunted, seconds, _ = solve(folder, f"shunted{step}", common, guesses=previous, options=f"rshunt={shunt:g}")
+        shunted_seconds += seconds
+        previous = folder / f"shunted{step}.nodeset"
+        write_guesses(previous, f"{title(bench, corner)} ({shunt:g} ohm on every node)", shunted)
+    solution, own_seconds, _ = solve(folder, "own", common, guesses=previous)
 
     # the file, checked and solved from before it replaces the committed one
     candidate = folder / target.name
@@ -284,11 +289,10 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("mode", choices=("write", "check"))
     parser.add_argument("bench", help="bench deck under benches/, without .sp")
-    parser.add_argument("--shunt", type=float, default=SHUNT_OHMS, help="shunt on every node for the first solve, ohm")
     arguments = parser.parse_args()
     try:
         if arguments.mode == "write":
-            write_bench(arguments.bench, arguments.shunt)
+            write_bench(arguments.bench)
         else:
             check_bench(arguments.bench)
     except NodesetError as error:
