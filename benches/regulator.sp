@@ -105,6 +105,7 @@ let iq_ma = -1e3 * i(vin) - iload_ma
 let vreg_ok_v = v(vreg_ok)
 let vtop = v(vdd18)
 set vtop = "$&vtop"
+set vreg_top = "$&vreg_v"
 let sink = 20e-3 - i(vmeter)
 set sink = "$&sink"
 let source = -i(vmeter)
@@ -135,18 +136,22 @@ foreach case 0 1 2
     let iload_ma = 1e3 * i(vmeter)
     let vreg_load_v = v(vreg)
     let vreg_ok_load_v = v(vreg_ok)
+    set vreg_top = "$&vreg_load_v"
     echo "iload_ma$tag = $&iload_ma"
     echo "vreg_v$tag = $&vreg_load_v"
     echo "vreg_ok_v$tag = $&vreg_ok_load_v"
   end
 
   * dropout
+  * The sweep runs upwards, from dropout to the supply's own level, and reads the crossing nearest the
+  * top. Downwards, its first point failed at fast (gmin and source stepping and the transient operating
+  * point), although the operating point at the same supply solved from the node guesses.
   reset
   alter @isink[dc] = $load
-  dc vin $vtop 1.45 -4m
-  let vlim = 0.99 * v(vreg)[0]
+  dc vin 1.45 $vtop 4m
+  let vlim = 0.99 * $vreg_top
   set vlim = "$&vlim"
-  meas dc vin_drop when v(vreg)=$vlim fall=1
+  meas dc vin_drop when v(vreg)=$vlim rise=last
   let dropout_mv = 1e3 * (vin_drop - vlim)
   set dropout_mv = "$&dropout_mv"
 
