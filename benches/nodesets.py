@@ -204,7 +204,7 @@ def check(folder, header, netlist, circuit, guesses):
     if status != 0 or "loaded" not in log:
         raise NodesetError(f"ngspice did not load the deck with {guesses}; see {folder / 'check.log'}")
     if unknown := unknown_nodes(log):
-        raise NodesetError(f"{guesses} guesses {len(unknown)} nodes that the deck does not have: {' '.join(unknown)}")
+        raise NodesetError(f"{guesses} holds guesses for {len(unknown)} nodes that the deck does not have: {' '.join(unknown)}")
     return seconds
 
 
@@ -233,7 +233,7 @@ def check_bench(bench):
         raise NodesetError(f"benches/{bench}.sp includes no guess file, so {target.name} is not used")
     seconds = check(folder, Path(env["header"]).read_text(), env["netlist"], circuit, target)
     print(f"guesses = {len(read_guesses(target))}")
-    print(f"unknown_nodes = 0")
+    print("unknown_nodes = 0")
     print(f"check_cpu_s = {seconds:.1f}")
 
 
