@@ -40,18 +40,18 @@ must be written again after any change to a circuit that the benches load.
 | `make nodesets` | writes benches/regulator_fast.nodeset and benches/divider_fast.nodeset |
 | `make nodesets NODESETS=check` | fails if either committed file guesses a node that its deck does not have |
 
-For the files of commit 6d6e721 the regulator's took 141 CPU seconds for the 13 shunted solves and 3 s
-for the deck's own, and the divider's 50 s and 3 s. The whole target took 3.5 minutes. From the new file Newton
-solves the fast deck without gmin stepping (vref 0.59949 V, vreg 1.49822 V).
+For the files of commit 6d6e721 the regulator's took 141 CPU seconds for the 13 shunted solves and
+3 s for the deck's own, and the divider's 50 s and 3 s. The whole target took 3.5 minutes. From the new
+file Newton solves the fast deck without gmin stepping (vref 0.59949 V, vreg 1.49822 V).
 
 ## Dropout at fast
 
 The dropout sweep from vdd18 = 1.89 V downwards failed at its second or third point (1.886 or
 1.882 V) at every load, although its first point and the operating point at 1.89 V solved. There Newton
 from the point before and all of ngspice's fallbacks failed, at the bias core's diode xbias.xqa again.
-Raising the sweep's iteration limit (itl2) to 200 did not help. The bench now sweeps upwards, from 1.45 V to
-the supply, takes 99% of vreg from the operating point at the supply and reads the crossing nearest
-the top. This converges at the blocks' load and at 20 mA.
+Raising the sweep's iteration limit (itl2) to 200 did not help. The bench now sweeps upwards, from
+1.45 V to the supply, takes 99% of vreg from the operating point at the supply and reads the crossing
+nearest the top. This converges at the blocks' load and at 20 mA.
 
 Still open at no load. The upward sweep fails at 1.458 V (its third point), and in a hand run with
 2 mV steps gmin and source stepping failed in the same way (that run was stopped there). So
