@@ -66,10 +66,11 @@ MODEL_FREQUENCY_LIMIT = 0.5e6
 # edge of the oscillator probe in the settling deck's short first run; slower edges cost fewer time points
 PROBE_EDGE = 20e-12
 # The release run goes on past the step with the tuning pins moved by SLOPE_CODES, so the whole IP's
-# oscillator gives its frequency step, cycle by cycle, over the periods the correction is read from.
-# 32 codes is about 3 MHz, well above the drift of vreg and the varactor biases over those periods.
+# oscillator gives its frequency step cycle by cycle. 32 codes is about 3 MHz, well above the drift of
+# vreg and the varactor biases over those periods. Each cycle costs about 1.5 CPU minutes, and cycles
+# 2 and 3 already hold the step within 13% and 5% of its settled size (DAC pole of 14 to 20 MHz).
 SLOPE_CODES = 32
-SLOPE_CYCLES = 6
+SLOPE_CYCLES = 4
 # the logic's tune bits change this long after a rising reference edge (d_cosim delay and bridge edge)
 TUNE_LATENCY = 125e-12
 # The transistor pair's correction against the linear loop with the whole IP's oscillator: the two
@@ -845,14 +846,13 @@ wrdata {output} {saves}
 """
 
 
-def predicted_change(step, pole, gain=1.0, oscillator_steps=None, early=2, late=4):
+def predicted_change(step, pole, gain=1.0, early=2, late=4):
     """Frequency change that the linear loop gives for a reference step, in the bench's windows.
 
     The linear loop of the model bench runs with the logic's pipeline at the given loop gain, and each
     cycle's frequency deviation follows from how far the divider's offset moves in it.
     """
-    offsets = offset_response(np.full(early + late + 1, step), gain=gain, dac_pole_hz=pole,
-                              oscillator_steps=oscillator_steps)
+    offsets = offset_response(np.full(early + late + 1, step), gain=gain, dac_pole_hz=pole)
     deviations = (offsets[:-1] - offsets[1:]) / T_REF * N_TARGET * F_REF
     return float(deviations[early:].mean() - deviations[:early].mean())
 
@@ -1505,15 +1505,18 @@ def main():
     except ModelError as error:
         raise BenchError(str(error)) from None
 
-    # The whole IP's oscillator answers a code step with less than the fitted table's gain (0.88 of it at
-    # tt in the first runs), the same over the last cycles, so it is gain and not delay. The model's runs
+    # The whole IP's oscillator answers a code step with less than the fitted table's gain (0.91 of it at
+    # tt on 24f5384, within 0.92 to 0.91 over cycles 3 to 5 of a six-cycle run), so it is gain and not
+    # delay. The gain trim measures the oscillator itself, so a calibrated loop trims it out; the
+    # transistor runs start from the table's gain word and keep it (doc/failures/loop-correction-gain.md).
+    # The model's runs
     # against the transistor runs take that gain at the preset band; its runs against the settling run
     # keep the table, as the settling run's behavioural oscillator does. The logic's gain word stays the
     # table's in both, as in the transistor runs.
     table_slope = table_step_slope(preset["points"], preset["band"], step_code)
     whole_ratio = whole_slope_ratio(code_slopes, table_slope, fitted["dac_pole_hz"])
     print(f"whole_oscillator_gain_ratio = {whole_ratio:.3f} (code step from {step_code} against the fitted table's "
-          f"{table_slope / 1e3:.1f} kHz/LSB there and the DAC pole, cycles 2 to {SLOPE_CYCLES - 1})")
+          f"{table_slope / 1e3:.1f} kHz/LSB over the step and the DAC pole, cycles 2 to {SLOPE_CYCLES - 1})")
     params_whole = folder / "model_whole.params"
     params_whole.write_text("# loop bench: model.params with the preset band's slope scaled to the whole IP's "
                             "oscillator\n" + tilted_parameters(params.read_text(), preset["band"], preset["code"],
@@ -1635,20 +1638,19 @@ def main():
     print(f"correction_mhz = {change / 2e6:.3f}")
     print(f"step_offset_difference_ps = {error * 1e12:.1f}")
 
-    # The linear loop at the corner's fitted loop gain, first with the fitted oscillator table and the
-    # DAC pole, then with the whole IP's own oscillator answering a code step cycle by cycle.
+    # The linear loop at the corner's fitted loop gain, with the fitted oscillator table and then with the
+    # whole IP's oscillator gain from the code step.
     slope = preset_slope(preset["points"], preset["band"], preset["code"])
     factor = settled_loop_gain(parameters["GAIN_RESET"], slope, N_TARGET, fitted["tdc_gain"])
     step = TRANSISTOR_STEP_PS * 1e-12
     linear_fitted = predicted_change(step, fitted["dac_pole_hz"], gain=factor)
-    linear_measured = predicted_change(step, fitted["dac_pole_hz"], gain=factor,
-                                       oscillator_steps=code_slopes / table_slope)
+    linear_measured = predicted_change(step, fitted["dac_pole_hz"], gain=factor * whole_ratio)
     print(f"oscillator_table_khz_lsb = {slope / 1e3:.1f} (fitted table at the preset)")
     print(f"linear_correction_mhz = {linear_fitted / 1e6:.3f} (loop gain x{factor:.3f}, DAC pole "
           f"{fitted['dac_pole_hz'] / 1e6:.1f} MHz, fitted oscillator table)")
     print(f"correction_ratio = {change / 2 / linear_fitted:.3f}")
-    print(f"linear_correction_oscillator_mhz = {linear_measured / 1e6:.3f} (the same loop with the whole IP's "
-          "oscillator answering the code step)")
+    print(f"linear_correction_oscillator_mhz = {linear_measured / 1e6:.3f} (loop gain x{factor * whole_ratio:.3f} with "
+          "the whole IP's oscillator gain)")
     ratio = change / 2 / linear_measured
     print(f"correction_ratio_oscillator = {ratio:.3f}")
     print(f"check only: the correction is {'' if abs(ratio - 1) <= CORRECTION_TOLERANCE else 'not '}explained by the "

@@ -94,24 +94,15 @@ def bandwidth_and_peaking(frequency=None, **options):
 
 
 def offset_response(advance, gain=1.0, unit_ps=UNIT_PS, dac_pole_hz=DAC_POLE_HZ, delay=TUNE_DELAY_CYCLES,
-                    zero_offset=0.0, oscillator_steps=None):
+                    zero_offset=0.0):
     """Divider-to-reference offset at each edge when edge k is advanced by advance[k] from a settled start.
 
     zero_offset is the divider offset at which the TDC reads zero, so the loop settles there and not at
     zero. With advance held at one value and zero_offset at 0 this is step_response.
-
-    oscillator_steps, where given, is the oscillator's mean frequency in each cycle after a tuning code
-    step, as a share of its settled step, measured from the code to the tank; it then stands for the DAC
-    pole, and cycles past its end take its last value.
     """
     advance = np.asarray(advance, float)
     if advance.ndim != 1 or advance.size == 0 or not np.all(np.isfinite(advance)):
         raise ValueError("advance must be a 1-D array of numbers")
-    if oscillator_steps is not None:
-        oscillator_steps = np.asarray(oscillator_steps, float)
-        if oscillator_steps.ndim != 1 or oscillator_steps.size == 0 or not np.all(np.isfinite(oscillator_steps)):
-            raise ValueError("oscillator_steps must be a 1-D array of numbers")
-    changes, previous = [], 0.0
     kp = KP_UNIT / (unit_ps * 1e-12)
     ki = KI_UNIT / (unit_ps * 1e-12)
     per_lsb = T_REF * gain * K_NOMINAL / (N_NOMINAL * F_REF)
@@ -124,14 +115,8 @@ def offset_response(advance, gain=1.0, unit_ps=UNIT_PS, dac_pole_hz=DAC_POLE_HZ,
         offsets.append(divider + shift)
         seen = offsets[-1] - zero_offset
         tune = tunes[0]
-        if oscillator_steps is None:
-            average = tune + (vtune - tune) * share
-            vtune = tune + (vtune - tune) * settle
-        else:
-            changes.append(tune - previous)
-            previous = tune
-            ages = np.minimum(np.arange(len(changes)), oscillator_steps.size - 1)
-            average = float(np.dot(oscillator_steps[ages], changes[::-1]))
+        average = tune + (vtune - tune) * share
+        vtune = tune + (vtune - tune) * settle
         divider -= per_lsb * average
         integrator += ki * seen
         iir += LAMBDA * (integrator + kp * seen - iir)

@@ -235,26 +235,3 @@ def test_worst_part_in_either_order():
         worst_part({})
     with pytest.raises(BenchError):
         worst_part({"peak": float("nan")})
-
-
-def test_measured_oscillator_steps_of_the_dac_pole_give_the_pole():
-    pole = 17e6
-    settle = np.exp(-2 * np.pi * pole * loop_response.T_REF)
-    share = (1 - settle) / (2 * np.pi * pole * loop_response.T_REF)
-    steps = 1 - share * settle ** np.arange(40)
-    advance = np.where(np.arange(80) >= 3, 100e-12, 0.0)
-    held = loop_response.offset_response(advance, gain=0.9, dac_pole_hz=pole)
-    assert loop_response.offset_response(advance, gain=0.9, oscillator_steps=steps) == pytest.approx(held, abs=1e-18)
-
-
-def test_a_slower_oscillator_answer_corrects_less_at_first():
-    advance = np.where(np.arange(20) >= 3, 100e-12, 0.0)
-    quick = loop_response.offset_response(advance, oscillator_steps=[1.0])
-    slow = loop_response.offset_response(advance, oscillator_steps=[0.5, 0.8, 1.0])
-    # the first corrected edges lag behind the quick answer, by half its first move
-    first = np.flatnonzero(quick != quick[3])[0]
-    assert advance[first] - slow[first] == pytest.approx(0.5 * (advance[first] - quick[first]))
-    with pytest.raises(ValueError):
-        loop_response.offset_response(advance, oscillator_steps=[1.0, float("nan")])
-    with pytest.raises(ValueError):
-        loop_response.offset_response(advance, oscillator_steps=[])
