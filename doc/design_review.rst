@@ -502,6 +502,87 @@ Minor findings of the same review, and where each stands:
 - The bank switches' gates and junctions hang from vdd and push the tank by 2.3 to 4.7 MHz/V. Open, with
   R6.10.
 
+Cases from the review of the sound proof
+----------------------------------------
+
+The repaired proof (transistor pair aligned on the whole IP's own first divider edge, settling run held
+against the fitted loop's tail, model rows over a grid of N, the logic's range and settling repairs) was
+read as a whole, with the logic bench, scratch RTL patches, the model's step and lock cases at each
+corner's fit, and small ngspice decks. Rows marked open are listed in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R7.1
+     - The calibration bypass closed the loop on a stale divider word: 28.8 applied with the loop and
+       bypass off, then CONTROL = 0x0011, ran at a mean modulus of 29.400, and a chirp from 28.8 to 29.92
+       asked for modulus 32. After a failed search the fallback ran on the search's word.
+     - serious
+     - Every close through the bypass loads the channel register's word and toggles apply; switching the
+       bypass on outside HOLD sends the sequencer back to HOLD for four cycles first
+       (doc/failures/logic-bypass-stale-word.md).
+     - logic bench cases bypass_after_apply (mean modulus 28.80005, no modulus outside 27 to 31 over the
+       chirp) and bypass_after_failed_search (28.90002); both fail on the RTL of 4c347fb
+   * - R7.2
+     - The model's step runs used the logic's MASH start of one half against the transistor runs' 7/16,
+       so their moduli after the release differed and the model's alignment was 24.3 ps off.
+     - serious
+     - The model's runner takes the MASH start (--mash-start) and prints its moduli after the release; the
+       loop bench runs every model case at 7/16 and withholds model_error_pct when the moduli differ.
+     - model_agreement: {R72}
+   * - R7.3
+     - The transistor pair corrected 0.888, 0.819 and 0.956 of the linear loop's figure, which used a
+       loop gain of 1, and nothing explained the shortfall.
+     - serious
+     - The release run moves the tuning pins by 32 codes after the step's edge and reads the whole IP's
+       oscillator cycle by cycle; the TDC's strobe-to-code time is read in the advanced run. The linear
+       loop is printed at the corner's fitted loop gain and again with the measured oscillator step, with
+       the ratio of each. {R73}
+     - loop bench: correction_ratio, correction_ratio_oscillator, whole_oscillator_gain_ratio,
+       tdc_code_margin_ps; model_agreement
+   * - R7.4
+     - The regulator bench had no operating point at fast: its guesses predated the divider and bias
+       repairs, named nodes that no longer exist and missed new ones, and no script wrote them.
+     - serious
+     - benches/nodesets.py writes each bench's guesses from its own deck's shunted operating point at the
+       corner (shunt stepped from 1 to 100 Mohm), names itself in the file's first line and refuses a
+       guess for a node the deck does not have (`make nodesets`, `make nodesets NODESETS=check`).
+     - regulator bench at fast: {R74}
+   * - R7.5
+     - div23_cml's clock clamp settled the coupling capacitor with 18.3 kohm at slow, -40 C and 1.14 V
+       (4.1 ns) against holds of up to 8 ns, and that crossing had never been run.
+     - serious
+     - {R75F}
+     - divider bench at tt, slow and fast and at the slow, -40 C, 1.14 V and fast, 125 C, 1.14 V crossings:
+       {R75}
+
+Minor findings of the same review, and where each stands:
+
+- make logic, logic-check and logic-bench exited 0 when bench cases failed. They now print the counts and
+  exit 1.
+- The ramp's per-step feed-forward was invisible to the logic bench. It is kept, because without it the
+  TDC sits 52 ps off centre during a chirp (model chirp case, doc/logic.md), and chirps, chirp_triangle and
+  chirp_down now fail when its mean TDC value leaves 12.5 ps or more than one code in 1000 saturates; the
+  planted tests/faults/logic-chirp-no-ramp-feed.patch zeroes it and fails them.
+- A sawtooth with return step 0 is refused at the register (chirp_apply_refused).
+- The start-offset bound re-measured the alignment's own target. The whole IP's first divider edge is now
+  printed before the alignment and must fall within -0.5 to +1.5 oscillator cycles of the model's.
+- A lock run that locked and then dropped lock still counted. lock_us is withheld for it.
+- model_error_pct was not withheld when the start bounds failed. It is now withheld with count and sign.
+- cmos_to_cml's tail loses current with its input low. {CML}
+- No make rule regenerated the sg13_lv stress includes. make divider and make startup write them again with
+  benches/stress.py, and the divider bench prints its HBTs' largest Vce and Vcb beside BVCEO and BVCBO.
+- R6.11 placed the cascoded mirror in cmos_to_cml. Corrected: it is div23_cml's reference mirror.
+- The PFD overlap note gave the figures before a3eacdc. Corrected (156 / 212 / 114 ps).
+- The jitter row took one MASH record a channel. It takes the worst of 16 consecutive records of 2^15
+  cycles at each channel of its grid. {JIT}
+
 Cases found in the project's own runs
 -------------------------------------
 

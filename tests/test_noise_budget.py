@@ -2,6 +2,7 @@ import numpy as np
 import pytest
 
 from model import noise_budget
+from tests.test_model_bench import flat_sources
 
 CYCLES = 1 << 17
 GOLDEN = (np.sqrt(5) - 1) / 2
@@ -90,18 +91,6 @@ def test_divider_error_runs_late_on_long_moduli():
     assert np.diff(error) == pytest.approx(np.full(2047, 0.5 / 3.7e9))
 
 
-def quiet_sources():
-    frequency = np.array([1e2, 1e10])
-    flat = (frequency, np.array([1e-30, 1e-30]))
-    phases = np.linspace(0, 1, 24, endpoint=False)
-    oscillator = noise_budget.oscillator_phase_noise(phases, 1e12 * np.cos(2 * np.pi * phases), frequency,
-                                                     np.array([1e-24, 1e-24]), 3.7e9)
-    return noise_budget.Sources(oscillator=oscillator, kvco_hz_v=2e8, kvco_hz_lsb=1e5, pushing_hz_v=1e7,
-                                dac_noise=flat, vbias_noise=[flat] * 4, vreg_noise=flat, tdc_static=flat,
-                                tdc_pulsed=flat, tdc_seconds_per_amp=2.5e-5, pfd_reset_s=150e-12, unit_ps=50.0,
-                                dac_pole_hz=30e6)
-
-
 def direct_mash_ps(moduli, channel, gain):
     carrier = channel * noise_budget.F_REF
     grid = noise_budget.budget_grid()
@@ -122,7 +111,7 @@ def test_budget_takes_the_worst_mash_record_in_either_order():
     quiet, loud = direct_mash_ps(plain, 29.4, 1.0), direct_mash_ps(late, 29.4, 1.0)
     assert loud > 1.5 * quiet
 
-    sources = quiet_sources()
+    sources = flat_sources()
     for run, index in ((np.concatenate([plain, late]), 1), (np.concatenate([late, plain]), 0)):
         result = noise_budget.budget(sources, {(29.4, 29.4): run}, {29.4: [1.0]}, cycles, 2)
         assert result["worst_record"] == index
@@ -136,7 +125,7 @@ def test_budget_takes_the_worst_mash_record_in_either_order():
 def test_budget_fails_on_a_missing_or_short_record():
     cycles = noise_budget.MASH_SEGMENT
     moduli, _ = mash_1_1(GOLDEN, cycles=3 * cycles)
-    sources = quiet_sources()
+    sources = flat_sources()
     for run in (moduli[:cycles], moduli[:2 * cycles - 1], moduli[:2 * cycles + 100]):
         with pytest.raises(ValueError):
             noise_budget.budget(sources, {(29.618, 29.618): run}, {29.618: [1.0]}, cycles, 2)
