@@ -99,7 +99,12 @@ logic-faults:
 loop: cosim
 	signoff sim $(CONFIG) loop --corner $(CORNER)
 
-vco divider regulator startup startup_chain output_buffer tune_dac:
+vco regulator startup_chain output_buffer tune_dac:
+	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# the stress include follows the circuits, so it is written again before every run
+divider startup:
+	$(PYTHON) benches/stress.py benches/$@.sp
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # 30 fixed-seed mismatch samples of the tuning DAC at tt, about 18 CPU minutes; no row reads it

@@ -121,3 +121,49 @@ foreach device xdvco xdcml1 xdcml2 xdbuf xdint xddac
   let k = k + 1
 end
 .endc
+* HBT stress: largest collector-to-emitter and collector-to-base voltage of every npn13G2 over
+* the whole run, beside the process specification's minimum BVCEO and BVCBO.
+.control
+let hbt_vce = vector(10)*0 + 99
+let hbt_vcb = vector(10)*0 + 99
+let hbt_vce[0] = vecmax(v(xbias.va))
+let hbt_vcb[0] = vecmax(0*time)
+let hbt_vce[1] = vecmax(v(xbias.ve))
+let hbt_vcb[1] = vecmax(0*time)
+let hbt_vce[2] = vecmax(v(xbias.ve))
+let hbt_vcb[2] = vecmax(0*time)
+let hbt_vce[3] = vecmax(v(xbias.ve))
+let hbt_vcb[3] = vecmax(0*time)
+let hbt_vce[4] = vecmax(v(xbias.ve))
+let hbt_vcb[4] = vecmax(0*time)
+let hbt_vce[5] = vecmax(v(xbias.ve))
+let hbt_vcb[5] = vecmax(0*time)
+let hbt_vce[6] = vecmax(v(xbias.ve))
+let hbt_vcb[6] = vecmax(0*time)
+let hbt_vce[7] = vecmax(v(xbias.ve))
+let hbt_vcb[7] = vecmax(0*time)
+let hbt_vce[8] = vecmax(v(xbias.ve))
+let hbt_vcb[8] = vecmax(0*time)
+let hbt_vce[9] = vecmax((v(xbias.sdiode)-v(xbias.semit)))
+let hbt_vcb[9] = vecmax((v(xbias.sdiode)-v(xbias.sense)))
+
+* worst devices and margins
+let hbt_vce_max_v = vecmax(hbt_vce)
+let hbt_vcb_max_v = vecmax(hbt_vcb)
+let bvceo_min_v = 1.4
+let bvcbo_min_v = 3.8
+let bvceo_margin_v = bvceo_min_v - hbt_vce_max_v
+let bvcbo_margin_v = bvcbo_min_v - hbt_vcb_max_v
+let hbt_devices = 10
+print hbt_vce_max_v bvceo_min_v bvceo_margin_v hbt_vcb_max_v bvcbo_min_v bvcbo_margin_v hbt_devices
+let k = 0
+foreach device xbias.xqa xbias.xqb0 xbias.xqb1 xbias.xqb2 xbias.xqb3 xbias.xqb4 xbias.xqb5 xbias.xqb6 xbias.xqb7 xbias.xqs
+  if hbt_vce[k] eq hbt_vce_max_v
+    echo "worst HBT Vce: $device"
+  end
+  if hbt_vcb[k] eq hbt_vcb_max_v
+    echo "worst HBT Vcb: $device"
+  end
+  let k = k + 1
+end
+.endc

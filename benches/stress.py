@@ -169,11 +169,69 @@ def control_block(mos, chunk=25):
     return "\n".join(lines) + "\n"
 
 
+def signed(a, b):
+    if a == b:
+        return "0*time"
+    if b == "0":
+        return voltage(a)
+    if a == "0":
+        return f"(0-{voltage(b)})"
+    return f"({voltage(a)}-{voltage(b)})"
+
+
+def hbt_block(hbts, chunk=25):
+    """An ngspice control section that prints the HBTs' largest Vce and Vcb beside BVCEO and BVCBO."""
+    if not hbts:
+        raise StressError("no HBT in the deck")
+    count = len(hbts)
+    lines = [
+        "* HBT stress: largest collector-to-emitter and collector-to-base voltage of every npn13G2 over",
+        "* the whole run, beside the process specification's minimum BVCEO and BVCBO.",
+        ".control",
+        f"let hbt_vce = vector({count})*0 + 99",
+        f"let hbt_vcb = vector({count})*0 + 99",
+    ]
+    for k, (_, collector, base, emitter) in enumerate(hbts):
+        lines += [
+            f"let hbt_vce[{k}] = vecmax({signed(collector, emitter)})",
+            f"let hbt_vcb[{k}] = vecmax({signed(collector, base)})",
+        ]
+    lines += [
+        "",
+        "* worst devices and margins",
+        "let hbt_vce_max_v = vecmax(hbt_vce)",
+        "let hbt_vcb_max_v = vecmax(hbt_vcb)",
+        f"let bvceo_min_v = {BVCEO_MIN_V}",
+        f"let bvcbo_min_v = {BVCBO_MIN_V}",
+        "let bvceo_margin_v = bvceo_min_v - hbt_vce_max_v",
+        "let bvcbo_margin_v = bvcbo_min_v - hbt_vcb_max_v",
+        f"let hbt_devices = {count}",
+        "print hbt_vce_max_v bvceo_min_v bvceo_margin_v hbt_vcb_max_v bvcbo_min_v bvcbo_margin_v hbt_devices",
+        "let k = 0",
+    ]
+    for start in range(0, count, chunk):
+        names = " ".join(name for name, *_ in hbts[start:start + chunk])
+        lines += [
+            f"foreach device {names}",
+            "  if hbt_vce[k] eq hbt_vce_max_v",
+            "    echo \"worst HBT Vce: $device\"",
+            "  end",
+            "  if hbt_vcb[k] eq hbt_vcb_max_v",
+            "    echo \"worst HBT Vcb: $device\"",
+            "  end",
+            "  let k = k + 1",
+            "end",
+        ]
+    lines.append(".endc")
+    return "\n".join(lines) + "\n"
+
+
 def include_for(deck):
     """The stress include file's path for deck, and the text its circuits call for."""
     deck = Path(deck)
-    mos, _ = flatten(*read_deck(deck))
-    return deck.with_name(deck.stem + "_stress.inc"), control_block(mos)
+    mos, hbts = flatten(*read_deck(deck))
+    text = control_block(mos) + (hbt_block(hbts) if hbts else "")
+    return deck.with_name(deck.stem + "_stress.inc"), text
 
 
 def worst(stresses):
@@ -189,7 +247,7 @@ def worst(stresses):
 
 if __name__ == "__main__":
     if len(sys.argv) < 2:
-        sys.exit("usage: python3 benches/stress.py DECK...  (writes each deck's sg13_lv stress include)")
+        sys.exit("usage: python3 benches/stress.py DECK...  (writes each deck's stress include)")
     for deck in sys.argv[1:]:
         path, text = include_for(deck)
         path.write_text(text)

@@ -98,3 +98,48 @@ def test_stress_figures_fail_on_missing_or_garbled_lines():
 def test_stress_includes_are_current(deck):
     path, text = stress.include_for(ROOT / deck)
     assert path.read_text() == text, f"rerun python3 benches/stress.py {deck}"
+
+
+def test_hbt_block_needs_devices():
+    with pytest.raises(stress.StressError):
+        stress.hbt_block([])
+
+
+def run_hbt_deck(tmp_path, hbts):
+    # c swings 0.4 to 1.6 V over a base at 0.9 V and an emitter at 0.1 V, so xa peaks at 1.5 V Vce and
+    # 0.7 V Vcb. xb sees 0.9 and 0.8 V, and xc has the largest Vcb (1.0 V) with no Vce at all.
+    deck = tmp_path / "deck.sp"
+    deck.write_text("* known HBT stress\nvc c 0 sin(1.0 0.6 1meg)\nvb b 0 0.9\nve e 0 0.1\nvx x 0 1.9\nrc c 0 1k\n"
+                    ".control\ntran 1n 2u\n.endc\n" + stress.hbt_block(hbts) + ".end\n")
+    out = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=tmp_path).stdout
+    return out, dict(line.split(" = ") for line in out.splitlines() if line.startswith(("hbt_", "bv")))
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="needs ngspice")
+def test_hbt_block_finds_known_worst(tmp_path):
+    out, values = run_hbt_deck(tmp_path, [("xb", "b", "e", "0"), ("xa", "c", "b", "e"), ("xc", "x", "b", "x")])
+    assert float(values["hbt_vce_max_v"]) == pytest.approx(1.5, abs=2e-3)
+    assert float(values["hbt_vcb_max_v"]) == pytest.approx(1.0, abs=1e-6)
+    assert float(values["bvceo_min_v"]) == stress.BVCEO_MIN_V
+    assert float(values["bvcbo_min_v"]) == stress.BVCBO_MIN_V
+    assert float(values["bvceo_margin_v"]) == pytest.approx(stress.BVCEO_MIN_V - 1.5, abs=2e-3)
+    assert float(values["bvcbo_margin_v"]) == pytest.approx(stress.BVCBO_MIN_V - 1.0, abs=1e-6)
+    assert int(float(values["hbt_devices"])) == 3
+    assert "worst HBT Vce: xa" in out
+    assert "worst HBT Vcb: xc" in out
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="needs ngspice")
+def test_hbt_block_missing_node_fails(tmp_path):
+    # a node that the run never saved keeps its entry at 99 V, far past both ratings
+    _, values = run_hbt_deck(tmp_path, [("xa", "c", "b", "e"), ("xb", "nowhere", "b", "e")])
+    assert float(values["hbt_vce_max_v"]) >= 99
+    assert float(values["bvceo_margin_v"]) < 0
+
+
+def test_divider_include_prints_hbts():
+    text = (ROOT / "benches/divider_stress.inc").read_text()
+    mos, hbts = stress.flatten(*stress.read_deck(ROOT / "benches/divider.sp"))
+    assert "print hbt_vce_max_v" in text
+    assert any(name.startswith("xdivider.xcell1.") for name, *_ in hbts)
+    assert f"let hbt_devices = {len(hbts)}" in text
