@@ -35,3 +35,17 @@ had been losing against the 22 kohm bias resistor to vcm and the held levels had
 in place. The taps were moved (XRCMB 6.4 um and XRCMC 7.6 um, four in parallel) so that the held
 levels stay where they were: ckn 0.740 against 0.737 V and ckp 1.104 against 1.100 V at tt, ckn
 0.681 against 0.687 V and ckp 1.071 against 1.064 V at slow (slice operating points).
+
+The divider bench on the repaired circuits (`signoff sim signoff/scarlo.toml divider --corner C`,
+commit 192cac5, schematic) gives the following. Fast started from the guess file of commit 4c347fb,
+because the guess script does not yet converge on this deck (see the note on the guess script).
+
+| Corner | Count errors | First period, modulus 28 | First period, modulus 27 | Largest sg13_lv voltage | Largest HBT Vce | Largest HBT Vcb | CPU minutes |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| tt | 0 of 7 | 27.52 (-0.48) | 26.53 (-0.47) | 1.303 V, XLA2OP of cell 3 | 1.272 V, XKA2S of cell 1 | 1.763 V, XKB3C of cell 1 | 13.2 |
+| slow | 0 of 7 | 28.89 (+0.89) | 27.37 (+0.37) | 1.234 V, XLA1OP of cell 4 | 1.259 V, output buffer XQN | 1.718 V, XKB3C of cell 1 | 8.7 |
+| fast | 0 of 8 | 27.38 (-0.62) | 26.07 (-0.93) | 1.366 V, XLA2OP of cell 3 | 1.326 V, output buffer XQN | 1.797 V, XKA1C of cell 2 | 30.3 |
+
+The first periods are within 0.04 cycles of the runs before the repair, and the thin-oxide figures
+are those of div23_cmos, which did not change. BVCEO is 1.4 V and BVCBO 3.8 V at least, so the
+smallest margins are 0.074 V (Vce, fast) and 2.0 V (Vcb).
