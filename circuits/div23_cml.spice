@@ -102,7 +102,7 @@ cw_hold_s_clear hold_s_clear vss 5f
 * cost about 2% of the clock swing at the gates and 2 ps of edge. The held levels sit where the
 * 2 um clamps, fighting the 22 kohm bias resistors, used to leave them (ckn 0.74 V and ckp 1.10 V at tt).
 XCLP ckp hold_clock_b vcm_hi vdd sg13_lv_pmos w=12u l=0.13u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u $ same size as XCLN
-XCLN ckn hold_clock_b vcm_lo vdd sg13_lv_pmos w=12u l=0.13u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u $ about 1.2 kohm at ss, -40 C, 1.14 V; a 0.1 V error on the coupling cap decays with 2.0 ns at tt and 1.9 ns there
+XCLN ckn hold_clock_b vcm_lo vdd sg13_lv_pmos w=12u l=0.13u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u $ about 1.2 kohm at ss, -40 C, 1.14 V; a 0.1 V error on the coupling cap decays with a time constant of 2.0 ns at tt and 1.9 ns there
 XCBN hold_clock_b hold_clock vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ static
 XCBP hold_clock_b hold_clock vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ static
 

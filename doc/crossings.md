@@ -21,7 +21,7 @@ a period whose oscillator count differs from the word in force by more than half
 
 | Block | Crossing | Command | Result | Commit |
 | --- | --- | --- | --- | --- |
-| divider | slow, cold | `signoff sim signoff/scarlo.toml divider --corner slow --at temp=-40 --at vdd=1.14` | counts right, first edge after a release up to 1.14 cycles late | 192cac5 |
+| divider | slow, cold | `signoff sim signoff/scarlo.toml divider --corner slow --at temp=-40 --at vdd=1.14` | counts right, first edge after a release up to 1.12 cycles late | 192cac5 |
 | divider | fast, hot | `signoff sim signoff/scarlo.toml divider --corner fast --at temp=125 --at vdd=1.14` | fails, cell 2 loses its first clock edge after one release | 192cac5 |
 | divider | slow, cold | the same, on the circuits before the clamp repair | counts right, first edge after a release up to 1.14 cycles late | 4c347fb |
 | divider | fast, hot | the same, on the circuits before the clamp repair | no operating point | 4c347fb |
@@ -36,10 +36,10 @@ against the modulus in parentheses. BVCEO is 1.4 V and BVCBO 3.8 V at least.
 | slow, cold | 4c347fb | 0 of 7 | 28.79 (+0.79) | 28.14 (+1.14) | 1.256 V, XLA1OP of div23_cmos cell 4 | not printed | not printed | 21.5 |
 
 At the slow, cold crossing the running chain counts right, on the old circuits as on the new. The
-first edge after a release comes later than at the slow corner (up to +1.14 cycles against the
-datasheet's -0.1 to +0.9), the same on both, so the clamp repair does not cause it. It is the release
-latency described in the failure note on the first period at slow, not a lost edge (see the note on
-the release latency at slow and cold).
+first edge after a release comes later than at the slow corner (up to +1.12 cycles against the
+datasheet's -0.1 to +0.9), and within 0.02 cycles of that on the old circuits, so the clamp repair
+does not cause it. It is the release latency described in the failure note on the first period at
+slow, not a lost edge (see the note on the release latency at slow and cold).
 
 At the fast, hot crossing the held clock of cell 2 does not match the running one (the clamp levels
 were tuned at slow), and cell 2 misses f2's first rising edge after the modulus 28 release. That is
