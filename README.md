@@ -119,15 +119,31 @@ withholds it too.
 Its two transistor runs simulate the whole IP with the logic in d_cosim for 10.5 reference cycles after
 the release, started from the whole IP's operating point at the preset, and step the reference by +100 ps
 in one and -100 ps in the other 3.5 cycles after the release. Before the step each run prints vreg, the
-divider's mean offset over the MASH pattern and the oscillator's mean frequency error, and the bench
-withholds the count and sign figures beyond 5 mV, 50 ps or 0.5 MHz. The MASH restarts its first
+divider's mean offset over the MASH pattern (the alignment's own target, zero) and the oscillator's mean
+frequency error, and the bench withholds the count, sign and model figures beyond 5 mV, 50 ps or 0.5 MHz.
+The whole IP's first divider edge after the release is printed before the alignment and must fall within
+-0.5 to +1.5 oscillator cycles of the model's, which counts its first period from the first oscillator
+edge after the release. The MASH restarts its first
 accumulator at 7/16, so the counted periods hold moduli 27, 28, 29 and 30 (p2 toggles and p1p0 takes
 every value); the bench prints the set and withholds count_errors if one is missing. count_errors counts
 divider periods whose oscillator count differs from the programmed modulus, and correction_sign is the
 sign of the difference of the two frequency changes (last four periods less the first two after the step)
 against the difference of the errors the TDC saw. model_error_pct is the worst of three comparisons of the
-real-number model, run at the same preset, steps, windows and alignment: its frequency change against the
-transistor runs', and its peak and 20% settling time against the settling run's.
+real-number model, run at the same preset, MASH start (7/16), gain word, steps, windows and alignment: its
+frequency change against the transistor runs', and its peak and 20% settling time against the settling
+run's. The model prints its moduli after the release, and the bench withholds model_error_pct when they
+differ from the transistor runs'.
+
+The release run goes on for four reference cycles past the step with the tuning pins moved up by 32
+codes, and reads the whole IP's oscillator over each cycle. Against the fitted table and the DAC pole
+this gives whole_oscillator_gain_ratio, the whole IP's oscillator gain as a share of the table's (about
+0.91 at tt). The gain trim measures the oscillator itself, so a calibrated loop trims this out, but the
+transistor runs start from the table's gain word and keep it. The bench prints the pair's correction
+beside the linear loop's at the corner's fitted loop gain and again with the whole IP's gain, with the
+ratio of each, and the model's runs against the transistor pair take the whole IP's gain at the preset
+band (doc/failures/loop-correction-gain.md). The advanced run also saves the comparators' strobe and the
+code bits, and the bench prints the longest strobe-to-code time and what is left of the half cycle before
+the logic registers the code.
 
 ![Lock transient at tt](doc/plots/lock_transient_tt.png)
 
@@ -179,6 +195,8 @@ ramp is not yet measured.
 | A loop bench check that fails withholds only the figures it bears on (the start bounds and the counted set for count and sign, the tail check and lost oscillator events for the lock figure, the model's channel for the agreement) | the other rows are still judged, and a withheld figure fails its row with the reason printed |
 | The TDC bench runs by hand (`make tdc`) | no row reads it |
 | The TDC decks of the model and TDC benches take the integrator's and the DAC's currents from the bias cell, and the loop bench takes the corner's fit at three fixed offsets | with ideal 50 uA sources the TDC read zero up to 10 ps away from where the settling run settled (doc/failures/tdc-fit-bias-and-shunt.md); a second fit on the channel's MASH pattern overloaded the TDC and was removed (doc/failures/loop-settling-slower-than-fit.md) |
+| Switching the calibration bypass on outside HOLD sends the sequencer back to HOLD, and the loop then closes on the channel register's word | the bypass closed the loop on a stale word, up to modulus 32 in a chirp (review case R7.1, doc/failures/logic-bypass-stale-word.md) |
+| The release run goes on four cycles past the step with the tuning pins 32 codes up | the whole IP's oscillator gain at the preset explains the transistor pair's correction (R7.3) |
 | The transistor runs are aligned on the whole IP's own first divider edge, from a short run of their own deck | the divider's first period depends on the oscillator's phase at the release, and at slow the reduced deck's edge came one oscillator cycle early (doc/failures/loop-slow-first-period-phase.md) |
 
 ## Using it
@@ -192,7 +210,10 @@ Two commands do the whole set-up on a fresh machine with the EDA tools below:
 
 `make vco`, `make tdc`, `make divider`, `make regulator`, `make tune_dac` and `make startup` run one
 block bench at one corner (`CORNER=slow` or `CORNER=fast` for the others); `make tune_dac_mismatch` runs
-the DAC bench over 30 fixed-seed mismatch samples. `make logic` lints and synthesises the logic and runs
+the DAC bench over 30 fixed-seed mismatch samples. `make divider` and `make startup` write their sg13_lv
+stress includes again with benches/stress.py before they run. `make nodesets` writes the regulator and
+divider benches' node guesses at fast again from each bench's own shunted operating point, and `make
+nodesets NODESETS=check` refuses a guess for a node that the deck no longer has. `make logic` lints and synthesises the logic and runs
 its Icarus tests and the logic bench, and `make logic-faults` checks that the tests catch each planted bug
 of tests/faults.
 
