@@ -542,7 +542,10 @@ def divider_deck(env):
         "rhold hold_source hold 1k",
         "xdivider clk_p clk_n p3 p2 p1 p0 hold div_clk ibias1 ibias2 vreg vdd 0 divider",
         cap("cdiv_clk", "div_clk", "0", 40e-15),
-        ".option method=trap",
+        # The held chain's operating point failed at fast once cell 2's clock clamps grew to 12 um
+        # (Newton, gmin and source stepping all stopped at cell 1's reference follower); a 100 Mohm
+        # shunt on every node, as the divider bench has, lets source stepping solve it.
+        ".option method=trap rshunt=1e8",
         ".control",
         f"tran 5p {stop:.4e} 0 5p",
         "wrdata divider.txt v(clk_p)-v(clk_n) v(hold) v(div_clk)",

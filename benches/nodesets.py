@@ -247,19 +247,32 @@ def write_bench(bench):
         raise NodesetError(f"benches/{bench}.sp includes no guess file, so there is nothing to write")
     common = (header, env["netlist"], circuit)
 
-    # old file, for the record
+    # old file, for the record, and its guesses for the nodes that the deck still has
+    kept = None
     if target.is_file():
         try:
-            read_guesses(target, written_here=False)
+            old = read_guesses(target, written_here=False)
             log, _, _ = run(folder, "old", deck_text(*common, guesses=target))
-            print(f"stale_guesses = {len(unknown_nodes(log))}")
+            stale = unknown_nodes(log)
+            print(f"stale_guesses = {len(stale)}")
+            kept = folder / "kept.nodeset"
+            write_guesses(kept, f"{title(bench, corner)} (the old file's guesses for nodes the deck has)",
+                          {node: volts for node, volts in old.items() if node not in stale})
         except NodesetError as error:
             print(f"the old {target.name} is unreadable: {error}", file=sys.stderr)
 
-    # shunted solves, then the deck's own from every node of the last
+    # Shunted solves, then the deck's own from every node of the last. On the divider deck at fast the
+    # first solve failed from nothing after the clock clamps grew, so it is tried again from the old
+    # file's guesses.
     previous, shunted_seconds = None, 0.0
     for step, shunt in enumerate(SHUNT_STEPS_OHMS):
-        shunted, seconds, _ = solve(folder, f"shunted{step}", common, guesses=previous, options=f"rshunt={shunt:g}")
+        try:
+            shunted, seconds, _ = solve(folder, f"shunted{step}", common, guesses=previous, options=f"rshunt={shunt:g}")
+        except NodesetError:
+            if step or kept is None:
+                raise
+            print(f"the first shunted solve failed from nothing and starts again from the old {target.name}")
+            shunted, seconds, _ = solve(folder, f"shunted{step}", common, guesses=kept, options=f"rshunt={shunt:g}")
         shunted_seconds += seconds
         previous = folder / f"shunted{step}.nodeset"
         write_guesses(previous, f"{title(bench, corner)} ({shunt:g} ohm on every node)", shunted)

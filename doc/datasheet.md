@@ -62,23 +62,29 @@ held, so the logic may change p at any time from the div_clk edge to about 15 cy
 and 4.1 GHz) after it. A held chain needs about 2 ns after a change of p before div_hold falls; the sequencer
 keeps at least one reference cycle between them.
 
-| Figure (divider bench, schematic, driven by the oscillator at its top band, commit 3769a07) | tt | slow | fast |
+| Figure (divider bench, schematic, driven by the oscillator at its top band, commit 192cac5) | tt | slow | fast |
 | --- | --- | --- | --- |
-| Top frequency divided (GHz) | 3.961 | 3.790 | 4.128 |
-| First period after a hold with f4 high, modulus 28 (oscillator cycles) | 27.54 | 28.92 | 27.39 |
-| First period after a hold with f4 low, modulus 27 (oscillator cycles) | 26.55 | 27.41 | 26.07 |
+| First period after a hold with f4 high, modulus 28 (oscillator cycles) | 27.52 | 28.89 | 27.39 |
+| First period after a hold with f4 low, modulus 27 (oscillator cycles) | 26.53 | 27.37 | 26.07 |
 | Period errors with p2, p1 and p0 switched between 27 and 28 every period, 0.1 ns after each edge | 0 of 7 | 0 of 7 | 0 of 8 |
-| Largest voltage across any sg13_lv device (V, cell 3 at tt and fast, cell 4 at slow) | 1.303 | 1.233 | 1.366 |
+| Largest voltage across any sg13_lv device (V, cell 3 at tt and fast, cell 4 at slow) | 1.303 | 1.234 | 1.366 |
+| Largest HBT Vce / Vcb of the bench (V; BVCEO 1.4 V and BVCBO 3.8 V at least) | 1.272 / 1.763 | 1.259 / 1.718 | 1.326 / 1.797 |
+| CPU minutes | 13.2 | 8.7 | 28.2 |
 
 The figures are from hand runs of `signoff sim signoff/scarlo.toml divider --corner C` (the deck
 `make divider` runs). Every inner node of a two-high stack in div23_cmos is tied to the opposite rail
 while its stack is cut off, so none floats, and cell 2's clock clamps hold the held cell 1 output at the
-running clock's levels, so its latches regenerate fully from the first edge after a release. How early or
+running clock's levels, so its latches regenerate fully from the first edge after a release. The clamps
+are 12 um and their bias chain runs at 200 uA, so a 0.1 V error on the coupling capacitor decays with a
+time constant of 2.0 ns at tt and 1.9 ns at slow, -40 C, 1.14 V, well inside the shortest hold
+(doc/failures/div23cml-clamp-settling.md). How early or
 late the first period comes depends on where the oscillator edge falls at the release: about -0.1 to +0.9
 cycles at slow and -1.1 to -0.1 at fast. At fast the latch nodes of cells 3 and 4 overshoot vdd by about
 0.1 V for some 35 ps at each clock edge, while the locally made ckb lags clk, which puts 1.366 V across a
 clocked device, open in signoff/pending (doc/failures/div23cmos-clock-edge-overshoot.md). Program bits set after div_clk
-edge n take effect for the period from edge n + 1 to edge n + 2.
+edge n take effect for the period from edge n + 1 to edge n + 2. The fast run starts from
+benches/divider_fast.nodeset, which `make nodesets` writes. The bench's largest HBT Vce is the output
+buffer's at slow and fast, and cell 1's at tt. The divider's runs at the crossings are in doc/crossings.md.
 
 ## TDC
 
