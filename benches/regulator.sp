@@ -146,14 +146,21 @@ foreach case 0 1 2
   * The sweep runs upwards, from dropout to the supply's own level, and reads the crossing nearest the
   * top. Downwards, its first point failed at fast (gmin and source stepping and the transient operating
   * point), although the operating point at the same supply solved from the node guesses.
+  * A failed sweep leaves vin_drop at its old value, so the figure is printed only for a crossing
+  * inside the sweep.
   reset
   alter @isink[dc] = $load
+  let vin_drop = 0
   dc vin 1.45 $vtop 4m
   let vlim = 0.99 * $vreg_top
   set vlim = "$&vlim"
   meas dc vin_drop when v(vreg)=$vlim rise=last
-  let dropout_mv = 1e3 * (vin_drop - vlim)
-  set dropout_mv = "$&dropout_mv"
+  if vin_drop > 1.45
+    let dropout_mv = 1e3 * (vin_drop - vlim)
+    set dropout_line = "dropout_mv$tag = $&dropout_mv"
+  else
+    set dropout_line = "dropout$tag not measured: the dc sweep failed"
+  end
 
   * supply rejection at 1 MHz
   reset
@@ -186,7 +193,7 @@ foreach case 0 1 2
   let unity_gain_mhz = 1e-6 * unity_gain_hz
   let phase_margin_deg = 180 + phase_at_unity
 
-  echo "dropout_mv$tag = $dropout_mv"
+  echo "$dropout_line"
   echo "psrr_1mhz_db$tag = $psrr_1mhz_db"
   echo "dc_loop_gain_db$tag = $&dc_loop_gain_db"
   echo "unity_gain_mhz$tag = $&unity_gain_mhz"
