@@ -262,20 +262,20 @@ def write_bench(bench):
             print(f"the old {target.name} is unreadable: {error}", file=sys.stderr)
 
     # Shunted solves, then the deck's own from every node of the last. On the divider deck at fast the
-    # first solve failed from nothing after the clock clamps grew, so it is tried again from the old
-    # file's guesses.
+    # first shunted solve failed after cell 2's clock clamps grew, with and without the old guesses,
+    # while the deck's own solved from the old guesses; so that is where a failed stepping goes.
     previous, shunted_seconds = None, 0.0
-    for step, shunt in enumerate(SHUNT_STEPS_OHMS):
-        try:
+    try:
+        for step, shunt in enumerate(SHUNT_STEPS_OHMS):
             shunted, seconds, _ = solve(folder, f"shunted{step}", common, guesses=previous, options=f"rshunt={shunt:g}")
-        except NodesetError:
-            if step or kept is None:
-                raise
-            print(f"the first shunted solve failed from nothing and starts again from the old {target.name}")
-            shunted, seconds, _ = solve(folder, f"shunted{step}", common, guesses=kept, options=f"rshunt={shunt:g}")
-        shunted_seconds += seconds
-        previous = folder / f"shunted{step}.nodeset"
-        write_guesses(previous, f"{title(bench, corner)} ({shunt:g} ohm on every node)", shunted)
+            shunted_seconds += seconds
+            previous = folder / f"shunted{step}.nodeset"
+            write_guesses(previous, f"{title(bench, corner)} ({shunt:g} ohm on every node)", shunted)
+    except NodesetError as error:
+        if kept is None:
+            raise
+        print(f"{error}; the deck's own operating point starts from the old file's guesses instead")
+        previous = kept
     solution, own_seconds, _ = solve(folder, "own", common, guesses=previous)
 
     # the file, checked and solved from before it replaces the committed one
