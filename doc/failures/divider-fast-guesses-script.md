@@ -14,5 +14,10 @@ circuits (commit 6d6e721) stays committed. It also gives the repaired deck an op
 (vreg 1.484 V, a hand run of the signoff deck with its guesses swapped and a 20 ps transient), but it is
 not made again on the repaired circuits.
 
-Open. The script needs a start that converges on this deck at fast, for example a shunt step below
-1 Mohm or a source ramp.
+Fix. When the shunted stepping fails and the bench already has a guess file, the script writes that
+file's guesses for the nodes the deck still has and solves the deck's own operating point from them, then
+checks and solves again from the new file as before. On the repaired circuits the 1 Mohm solve failed from
+nothing and from the old guesses alike, and the deck's own operating point solved from the old guesses in
+4.5 CPU s without gmin stepping (871 guesses, vreg 1.4841 V, vref 0.6151 V; `signoff sim
+benches/nodesets.toml divider_write --corner fast` on 441af4d's script). benches/divider_fast.nodeset is
+that file. A deck whose guesses are all lost would still need a start that converges from nothing.
