@@ -553,14 +553,23 @@ corner's fit, and small ngspice decks. Rows marked open are listed in signoff/pe
      - benches/nodesets.py writes each bench's guesses from its own deck's shunted operating point at the
        corner (shunt stepped from 1 to 100 Mohm), names itself in the file's first line and refuses a
        guess for a node the deck does not have (`make nodesets`, `make nodesets NODESETS=check`).
-     - regulator bench at fast: {R74}
+     - regulator bench at fast: its operating point solves from the regenerated guesses
+       ({REGFAST}); the divider bench at fast counts right from its guesses (0 of 8, 28.2 CPU minutes on
+       192cac5). Open: the no-load dropout sweep at fast
    * - R7.5
      - div23_cml's clock clamp settled the coupling capacitor with 18.3 kohm at slow, -40 C and 1.14 V
        (4.1 ns) against holds of up to 8 ns, and that crossing had never been run.
      - serious
-     - {R75F}
+     - Both clamps are 12 um and their bias chain runs at 200 uA, because the chain's 17.7 kohm to vreg, not
+       the clamp, set the settling; a 0.1 V error now decays with 2.0 ns at tt and 1.9 ns at slow, -40 C,
+       1.14 V (was 3.6 and 2.8 ns), for 2% of the clock swing and 2 ps of edge
+       (doc/failures/div23cml-clamp-settling.md).
      - divider bench at tt, slow and fast and at the slow, -40 C, 1.14 V and fast, 125 C, 1.14 V crossings:
-       {R75}
+       0 count errors at all five on 192cac5, first
+       periods within 0.04 cycles of the runs before the repair at the corners; at slow and cold the first
+       edge after a release is up to 1.12 cycles late (the release latency, as before the repair), and at
+       fast and hot cell 2 loses its first clock edge after one release, open in signoff/pending
+       (doc/crossings.md, doc/failures/divider-fast-hot-first-edge.md)
 
 Minor findings of the same review, and where each stands:
 
@@ -575,13 +584,15 @@ Minor findings of the same review, and where each stands:
   printed before the alignment and must fall within -0.5 to +1.5 oscillator cycles of the model's.
 - A lock run that locked and then dropped lock still counted. lock_us is withheld for it.
 - model_error_pct was not withheld when the start bounds failed. It is now withheld with count and sign.
-- cmos_to_cml's tail loses current with its input low. {CML}
+- cmos_to_cml's tail loses current with its input low. Its comments now say so (84 against 96 uA at tt), because
+  the cells read its outputs against their 1.30 V reference and the weaker low level stays 0.22 V below it.
 - No make rule regenerated the sg13_lv stress includes. make divider and make startup write them again with
   benches/stress.py, and the divider bench prints its HBTs' largest Vce and Vcb beside BVCEO and BVCBO.
 - R6.11 placed the cascoded mirror in cmos_to_cml. Corrected: it is div23_cml's reference mirror.
 - The PFD overlap note gave the figures before a3eacdc. Corrected (156 / 212 / 114 ps).
 - The jitter row took one MASH record a channel. It takes the worst of 16 consecutive records of 2^15
-  cycles at each channel of its grid. {JIT}
+  cycles at each channel of its grid. Over the whole sweep of the MASH's error bands (about 67 ms at N =
+  29.5) the worst record would give about 1.76 ps at tt; open in signoff/pending (jitter_mash_record).
 
 Cases found in the project's own runs
 -------------------------------------
