@@ -554,8 +554,10 @@ corner's fit, and small ngspice decks. Rows marked open are listed in signoff/pe
        corner (shunt stepped from 1 to 100 Mohm), names itself in the file's first line and refuses a
        guess for a node the deck does not have (`make nodesets`, `make nodesets NODESETS=check`).
      - regulator bench at fast: its operating point solves from the regenerated guesses
-       ({REGFAST}); the divider bench at fast counts right from its guesses (0 of 8, 28.2 CPU minutes on
-       192cac5). Open: the no-load dropout sweep at fast
+       (43.2 / 43.5 / 25.5 dB at 1 MHz at the blocks' load, 20 mA and no load, b82bbdf); the divider bench at fast counts right from its guesses (0 of 8, 28.2 CPU minutes on
+       192cac5). Open: the dropout sweep at fast, and the bench's
+       operating point at tt and with no load at slow since the clock bias repair
+       (doc/failures/regulator-bench-tt-operating-point.md)
    * - R7.5
      - div23_cml's clock clamp settled the coupling capacitor with 18.3 kohm at slow, -40 C and 1.14 V
        (4.1 ns) against holds of up to 8 ns, and that crossing had never been run.

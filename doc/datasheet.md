@@ -203,13 +203,13 @@ in all, still under the 2 ps limit.
 
 ## Regulator and bias
 
-| Figure (regulator and startup benches, schematic, commit 7dc66de) | tt | slow | fast |
+| Figure (regulator bench, schematic; tt at f7ebfbf, slow and fast at b82bbdf; start-up bench at 7dc66de) | tt | slow | fast |
 | --- | --- | --- | --- |
-| Rejection at 1 MHz at the blocks' own load (dB) | 40.7 (13.5 mA) | 34.8 (12.1 mA) | 43.1 (15.1 mA) |
+| Rejection at 1 MHz at the blocks' own load (dB) | 40.7 (13.5 mA) | 34.8 (12.4 mA) | 43.2 (15.5 mA) |
 | Rejection at 1 MHz at 20 mA (dB) | 41.0 | 31.6 | 43.5 |
-| Rejection at 1 MHz with no load (dB) | 24.2 | 23.1 | 25.4 |
-| Phase margin at the blocks' load / 20 mA (degrees) | 55.8 / 53.9 | 64.7 / 70.0 | 55.6 / 53.5 |
-| Dropout at the blocks' load / 20 mA (mV) | 13.4 / 19.9 | 15.8 / 26.6 | not measured |
+| Rejection at 1 MHz with no load (dB) | 24.2 | not solved | 25.5 |
+| Phase margin at the blocks' load / 20 mA (degrees) | 55.8 / 53.9 | 64.9 / 70.1 | 55.5 / 53.6 |
+| Dropout at the blocks' load / 20 mA (mV) | 13.4 / 19.9 | 16.2 / 26.6 | not measured |
 | vreg peak / final after a 1 us supply ramp (V) | 1.4994 / 1.4994 | 1.5078 / 1.5048 | 1.5057 / 1.4980 |
 | vref peak / final after the ramp (V) | 0.6005 / 0.5999 | 0.6025 / 0.6019 | 0.6234 / 0.5995 |
 | vreg_ok after the ramp (us) | 1.30 | 1.60 | 0.99 |
@@ -219,8 +219,11 @@ silicided poly, whose temperature coefficient raises the loop gain at 125 C, whe
 short of 30 dB at 20 mA. With no load but the 200 uA bleed the regulator rejects only 23 to 25 dB at
 1 MHz, which stays open in signoff/pending; in operation the oscillator, divider and buffer always load
 it. The bias cell's core amplifier runs on a 40 uA tail, so vref no longer runs ahead of the core during
-a supply ramp at the fast corner, where vreg used to overshoot to 1.66 V. At fast the dropout sweep does
-not converge at load, so that figure is missing.
+a supply ramp at the fast corner, where vreg used to overshoot to 1.66 V. The fast run starts from
+benches/regulator_fast.nodeset, which `make nodesets` writes from the bench's own shunted operating point.
+At fast the dropout sweep fails at its first point, so that figure is missing. Since div23_cml's clock bias
+chain went to 200 uA the bench has no operating point at tt, and none with no load at slow, so the tt column
+is from the circuits before that change (doc/failures/regulator-bench-tt-operating-point.md).
 
 ## Output buffer
 
