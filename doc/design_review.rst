@@ -553,10 +553,11 @@ corner's fit, and small ngspice decks. Rows marked open are listed in signoff/pe
      - benches/nodesets.py writes each bench's guesses from its own deck's shunted operating point at the
        corner (shunt stepped from 1 to 100 Mohm), names itself in the file's first line and refuses a
        guess for a node the deck does not have (`make nodesets`, `make nodesets NODESETS=check`).
-     - regulator bench at fast: its operating point solves from the regenerated guesses
-       (43.2 / 43.5 / 25.5 dB at 1 MHz at the blocks' load, 20 mA and no load, b82bbdf); the divider bench at fast counts right from its guesses (0 of 8, 28.2 CPU minutes on
-       192cac5). Open: the dropout sweep at fast, and the bench's
-       operating point at tt and with no load at slow since the clock bias repair
+     - regulator bench at fast: its operating point solves from the regenerated guesses (43.2 / 43.5 /
+       25.5 dB at 1 MHz at the blocks' load, 20 mA and no load, b82bbdf); divider bench at fast: it
+       counts right from the guesses the script wrote on the repaired circuits (0 of 8, first periods
+       27.38 and 26.07 cycles, 441af4d). Open: the regulator's dropout sweep at fast, and its operating
+       point at tt and with no load at slow since the clock bias repair
        (doc/failures/regulator-bench-tt-operating-point.md)
    * - R7.5
      - div23_cml's clock clamp settled the coupling capacitor with 18.3 kohm at slow, -40 C and 1.14 V

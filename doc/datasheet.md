@@ -83,7 +83,8 @@ cycles at slow and -1.1 to -0.1 at fast. At fast the latch nodes of cells 3 and 
 0.1 V for some 35 ps at each clock edge, while the locally made ckb lags clk, which puts 1.366 V across a
 clocked device, open in signoff/pending (doc/failures/div23cmos-clock-edge-overshoot.md). Program bits set after div_clk
 edge n take effect for the period from edge n + 1 to edge n + 2. The fast run starts from
-benches/divider_fast.nodeset, which `make nodesets` writes. The bench's largest HBT Vce is the output
+benches/divider_fast.nodeset, which `make nodesets` writes; from the file written on the repaired circuits
+(441af4d) it gives the same figures at fast (0 of 8, 27.38 and 26.07 cycles, 1.366 V, 1.326 / 1.797 V). The bench's largest HBT Vce is the output
 buffer's at slow and fast, and cell 1's at tt. The divider's runs at the crossings are in doc/crossings.md.
 
 ## TDC
