@@ -169,17 +169,17 @@ model around the logic. Lock, bandwidth, peaking and jitter come from cold start
 29.023, 29.24, 29.4, 29.5, 29.84, 29.92) with three seeded count and start phases each: every run's loop
 gain is the gain word the trim left times the oscillator's slope measured 20 codes either side of the
 code it tracks at, times 29.4/N and the TDC gain, and the rows take the worst run. Every figure below is
-from the model, fitted to the schematic, in the local run of .ci/run on a clean clone of 2c94a20 (the
-same as on 29e9072). Jitter and noise are estimates from simulated sensitivities and device noise, not a measurement of random
+from the model, fitted to the schematic, in the local run of .ci/run on a clean clone of d3f2470. Jitter and noise are estimates from simulated sensitivities and device noise, not a measurement of random
 jitter.
 
 | Figure (model bench) | tt | slow | fast |
 | --- | --- | --- | --- |
-| Integrated jitter, 10 kHz to 40 MHz, worst channel (ps) | 1.224 | 1.281 | 1.213 |
-| Least / greatest bandwidth after trim (MHz) | 0.916 / 1.011 | 0.964 / 1.089 | 0.915 / 0.973 |
-| Peaking (dB) | 1.59 | 1.56 | 1.58 |
+| Integrated jitter, 10 kHz to 40 MHz, worst channel and worst of 16 MASH records (ps) | 1.412 | 1.492 | 1.391 |
+| Its MASH term, record 4 at N = 29.5 (ps) | 1.272 | 1.337 | 1.247 |
+| Least / greatest bandwidth after trim (MHz) | 0.917 / 1.012 | 0.963 / 1.089 | 0.909 / 0.973 |
+| Peaking (dB) | 1.59 | 1.57 | 1.59 |
 | Lock time from reset, worst of 21 seeded starts (us) | 35.31 | 35.36 | 34.04 |
-| Chirp error, 100 ns windows, 40 MHz in 50 us (kHz rms) | 42.0 | 44.3 | 40.3 |
+| Chirp error, 100 ns windows, 40 MHz in 50 us (kHz rms) | 41.3 | 43.6 | 39.4 |
 | Search that cannot succeed flagged | yes | yes | yes |
 | TDC in-band noise, 10 kHz to 1 MHz (ps rms) | 0.241 | 0.232 | 0.239 |
 | Worst fractional spur (dBc) | -44.7 | -44.6 | -45.6 |
@@ -192,13 +192,15 @@ spur is a line near 8 MHz at N = 29.4, found in the model's output phase against
 The divider chain, the reference buffer and the bias cell's noise on the TDC currents are not in the
 budget. The start-up times of the regulator and the oscillator are typed in (the start-up bench at tt and
 the plan), because the start-up chain bench has no result yet. The phase-noise plot below is from the
-model bench at tt on c6ea79a, at N = 29.5 (model fitted to the schematic).
+model bench at tt in the local run of .ci/run on d3f2470, at N = 29.5 with MASH record 4 (model fitted to the
+schematic).
 
 The MASH term is not smooth near a simple fraction. Its error gathers in bands that sweep slowly with the
-accumulator's creep, so one record of 2^17 cycles sees part of the sweep, and the step near 1 MHz in the
-plot is such a band edge (doc/failures/model-mash-band-edges.md). The jitter row takes the budget's one
-record a channel. Over 64 consecutive records at tt the worst record at N = 29.5 would give about 1.76 ps
-in all, still under the 2 ps limit.
+accumulator's creep, and the step near 1 MHz in the plot is such a band edge
+(doc/failures/model-mash-band-edges.md). The jitter row therefore takes the worst of 16 consecutive records
+of 2^15 cycles at each channel of its grid. Those span 4.2 ms, while at N = 29.5 the bands sweep over about
+67 ms. Over the whole sweep at tt the worst 2^17-cycle record's MASH term is 1.648 ps, which would give
+about 1.76 ps in all, still under the 2 ps limit, so the sweep's coverage stays open in signoff/pending.
 
 ![Phase noise by source at tt](plots/phase_noise_by_source.png)
 
