@@ -517,7 +517,7 @@ def tdc_noise_deck(env, pulses_on):
 
 # divider
 
-def divider_deck(env, shunt=None):
+def divider_deck(env):
     vdd = env["vdd"]
     stop = 3e-9 + 4.3 * 29 / DIVIDER_HZ
     lines = deck_head(env, "* divider latency at N = 29") + [
@@ -542,7 +542,7 @@ def divider_deck(env, shunt=None):
         "rhold hold_source hold 1k",
         "xdivider clk_p clk_n p3 p2 p1 p0 hold div_clk ibias1 ibias2 vreg vdd 0 divider",
         cap("cdiv_clk", "div_clk", "0", 40e-15),
-        ".option method=trap" + (f" rshunt={shunt:g}" if shunt else ""),
+        ".option method=trap",
         ".control",
         f"tran 5p {stop:.4e} 0 5p",
         "wrdata divider.txt v(clk_p)-v(clk_n) v(hold) v(div_clk)",
@@ -899,15 +899,7 @@ def measure_corner(env, folder, spent, noise=True):
         found["tdc_pulsed"] = read_table(folder / "tdc_noise_1.txt")
 
     # divider
-    # Since cell 2's clock clamps grew to 12 um the held chain's operating point fails at tt and fast
-    # (Newton, gmin and source stepping all stop at cell 1's reference follower), where a 100 Mohm shunt
-    # on every node, as the divider bench has, lets source stepping solve it; at slow the shunted deck
-    # fails and the plain one solves. So the shunted deck goes first and the plain one follows a failure.
-    try:
-        timed(spent, "divider", run, folder, "divider", divider_deck(env, shunt=1e8))
-    except BenchError as failure:
-        print(f"the shunted divider deck's operating point failed ({failure}), so it runs again without the shunt")
-        timed(spent, "divider", run, folder, "divider", divider_deck(env))
+    timed(spent, "divider", run, folder, "divider", divider_deck(env))
     latency, early = divider_latency(read_table(folder / "divider.txt"), vdd)
     say("divider_latency_ps", latency * 1e12)
     say("divider_first_count_early_cycles", early)

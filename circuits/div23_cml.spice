@@ -3,16 +3,13 @@
 
 * bias mirror and references
 XMB ibias ibias vss vss sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 50 uA diode near 0.56 V, long gate for matching
-* The clock bias chain runs at 200 uA because vcm_hi and vcm_lo take up the clamps' charge when a
-* hold starts. At 50 uA (17.7 kohm from vcm_lo to vreg) they needed about 13 ns to come back within
-* 10% of a 0.1 V clock error, however wide the clamps were.
-XMBCM vcm_lo ibias vss vss sg13_lv_nmos w=2u l=0.5u m=4 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 1:4, 200 uA through the clock bias chain
-XRCMA vreg vcm_hi vss rppd w=0.5u l=14.6u m=4 $ about 2.0 kohm; with the next, 2.9 kohm, clock gates biased near 0.93 V
-XRCMB vcm_hi vcm vss rppd w=0.5u l=6.4u m=4 $ about 0.87 kohm, vcm_hi is the clock high level when held
-XRCMC vcm vcm_lo vss rppd w=0.5u l=7.6u m=4 $ about 1.04 kohm, vcm_lo is the clock low level when held
+XMBCM vcm_lo ibias vss vss sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 1:1, 50 uA through the clock bias resistor
+XRCMA vreg vcm_hi vss rppd w=0.5u l=14.6u $ about 8.0 kohm; with the next, 12 kohm, clock gates biased near 0.9 V
+XRCMB vcm_hi vcm vss rppd w=0.5u l=7.4u $ about 4.0 kohm, vcm_hi is the clock high level when held
+XRCMC vcm vcm_lo vss rppd w=0.5u l=10.4u $ about 5.7 kohm, vcm_lo is the clock low level when held
 XCCM vcm vss cap_cmim w=10u l=10u $ 150 fF keeps clock kick-back off the bias
-XCCMH vcm_hi vss cap_cmim w=10u l=10u $ 150 fF, supplies the clamp's first charge
-XCCML vcm_lo vss cap_cmim w=10u l=10u $ 150 fF, supplies the clamp's first charge
+XCCMH vcm_hi vss cap_cmim w=10u l=10u $ 150 fF, the clamp below draws only its charge
+XCCML vcm_lo vss cap_cmim w=10u l=10u $ 150 fF, the clamp below draws only its charge
 XMBREF vref_low ibias vss vss sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 1:1, 50 uA into the reference resistor
 XMBREFC vref vref vref_low vss sg13_hv_nmos w=8u l=0.45u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u $ diode cascode, the mirror keeps about 0.4 V of the 1.3 V
 XRREF vreg vref vss rppd w=0.5u l=7.4u $ about 4 kohm, half the logic swing below vreg
@@ -98,11 +95,8 @@ cw_hold_s_clear hold_s_clear vss 5f
 * slow) while the running one centres near vreg - 0.18 V, so the low clamp is set further from vcm than
 * the high one. With both at vcm +- 0.15 V the clock kept a -0.05 to -0.1 V offset for several ns
 * after a release, and at slow cell 2 lost an edge.
-* Both clamps are 12 um so that their gate kick at the release is common to ckp and ckn. Off, they
-* cost about 2% of the clock swing at the gates and 2 ps of edge. The held levels sit where the
-* 2 um clamps, fighting the 22 kohm bias resistors, used to leave them (ckn 0.74 V and ckp 1.10 V at tt).
-XCLP ckp hold_clock_b vcm_hi vdd sg13_lv_pmos w=12u l=0.13u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u $ same size as XCLN
-XCLN ckn hold_clock_b vcm_lo vdd sg13_lv_pmos w=12u l=0.13u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u $ about 1.2 kohm at ss, -40 C, 1.14 V; a 0.1 V error on the coupling cap decays with a time constant of 2.0 ns at tt and 1.9 ns there
+XCLP ckp hold_clock_b vcm_hi vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ settles the coupling cap in about 1 ns
+XCLN ckn hold_clock_b vcm_lo vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ PMOS as well, an NMOS with a vdd gate hardly turns on at 0.74 V
 XCBN hold_clock_b hold_clock vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ static
 XCBP hold_clock_b hold_clock vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ static
 
