@@ -535,7 +535,9 @@ corner's fit, and small ngspice decks. Rows marked open are listed in signoff/pe
      - serious
      - The model's runner takes the MASH start (--mash-start) and prints its moduli after the release; the
        loop bench runs every model case at 7/16 and withholds model_error_pct when the moduli differ.
-     - model_agreement: {R72}
+     - model_agreement: 8.0% at tt in a hand run of the loop bench on the present logic (the
+       correction within 1.2%, the peak within 8.0%), with the model's moduli equal to the transistor
+       runs'; slow and fast are not yet run on the final bench
    * - R7.3
      - The transistor pair corrected 0.888, 0.819 and 0.956 of the linear loop's figure, which used a
        loop gain of 1, and nothing explained the shortfall.
@@ -543,7 +545,10 @@ corner's fit, and small ngspice decks. Rows marked open are listed in signoff/pe
      - The release run moves the tuning pins by 32 codes after the step's edge and reads the whole IP's
        oscillator cycle by cycle; the TDC's strobe-to-code time is read in the advanced run. The linear
        loop is printed at the corner's fitted loop gain and again with the measured oscillator step, with
-       the ratio of each. {R73}
+       the ratio of each. At tt the whole IP's oscillator gives 0.91 of the table's gain, steady from the
+       third cycle on, and the TDC's code settles 3.0 ns before the edge that registers it, so the
+       shortfall is gain, which the gain trim removes in a calibrated loop
+       (doc/failures/loop-correction-gain.md).
      - loop bench: correction_ratio, correction_ratio_oscillator, whole_oscillator_gain_ratio,
        tdc_code_margin_ps; model_agreement
    * - R7.4
@@ -553,19 +558,19 @@ corner's fit, and small ngspice decks. Rows marked open are listed in signoff/pe
      - benches/nodesets.py writes each bench's guesses from its own deck's shunted operating point at the
        corner (shunt stepped from 1 to 100 Mohm), names itself in the file's first line and refuses a
        guess for a node the deck does not have (`make nodesets`, `make nodesets NODESETS=check`).
-     - regulator bench at fast: its operating point solves from the regenerated guesses (43.2 / 43.5 /
-       25.5 dB at 1 MHz at the blocks' load, 20 mA and no load, b82bbdf); divider bench at fast: it
-       counts right from the guesses the script wrote on the repaired circuits (0 of 8, first periods
-       27.38 and 26.07 cycles, 441af4d). Open: the regulator's dropout sweep at fast, and its operating
-       point at tt and with no load at slow since the clock bias repair
-       (doc/failures/regulator-bench-tt-operating-point.md)
+     - regulator bench at fast: its operating point solves from the guesses the script wrote (43.1 /
+       43.5 / 25.4 dB at 1 MHz at the blocks' load, 20 mA and no load, dropout 11.6 and 15.3 mV,
+       f7ebfbf); divider bench at fast: 0 of 8 periods miscounted from its guesses (192cac5). Open: the
+       regulator's no-load dropout sweep at fast
    * - R7.5
      - div23_cml's clock clamp settled the coupling capacitor with 18.3 kohm at slow, -40 C and 1.14 V
        (4.1 ns) against holds of up to 8 ns, and that crossing had never been run.
      - serious
-     - Both clamps are 12 um and their bias chain runs at 200 uA, because the chain's 17.7 kohm to vreg, not
-       the clamp, set the settling; a 0.1 V error now decays with 2.0 ns at tt and 1.9 ns at slow, -40 C,
-       1.14 V (was 3.6 and 2.8 ns), for 2% of the clock swing and 2 ps of edge
+     - Built and held back. Both clamps at 12 um and their bias chain at 200 uA (the chain's 17.7 kohm
+       to vreg, not the clamp, set the settling) gave a time constant of 2.0 ns at tt and 1.9 ns at slow,
+       -40 C, 1.14 V (was 3.6 and 2.8 ns) on the divider bench (192cac5), but with it the whole IP's
+       operating point at tt failed in the loop bench (local CI run of d3f2470), and the regulator bench
+       and the model bench's divider deck lost theirs at some corners. Open in signoff/pending
        (doc/failures/div23cml-clamp-settling.md).
      - divider bench at tt, slow and fast and at the slow, -40 C, 1.14 V and fast, 125 C, 1.14 V crossings:
        0 count errors at all five on 192cac5, first

@@ -62,30 +62,29 @@ held, so the logic may change p at any time from the div_clk edge to about 15 cy
 and 4.1 GHz) after it. A held chain needs about 2 ns after a change of p before div_hold falls; the sequencer
 keeps at least one reference cycle between them.
 
-| Figure (divider bench, schematic, driven by the oscillator at its top band, commit 192cac5) | tt | slow | fast |
+| Figure (divider bench, schematic, driven by the oscillator at its top band, commit 3769a07) | tt | slow | fast |
 | --- | --- | --- | --- |
-| First period after a hold with f4 high, modulus 28 (oscillator cycles) | 27.52 | 28.89 | 27.39 |
-| First period after a hold with f4 low, modulus 27 (oscillator cycles) | 26.53 | 27.37 | 26.07 |
+| Top frequency divided (GHz) | 3.961 | 3.790 | 4.128 |
+| First period after a hold with f4 high, modulus 28 (oscillator cycles) | 27.54 | 28.92 | 27.39 |
+| First period after a hold with f4 low, modulus 27 (oscillator cycles) | 26.55 | 27.41 | 26.07 |
 | Period errors with p2, p1 and p0 switched between 27 and 28 every period, 0.1 ns after each edge | 0 of 7 | 0 of 7 | 0 of 8 |
-| Largest voltage across any sg13_lv device (V, cell 3 at tt and fast, cell 4 at slow) | 1.303 | 1.234 | 1.366 |
-| Largest HBT Vce / Vcb of the bench (V; BVCEO 1.4 V and BVCBO 3.8 V at least) | 1.272 / 1.763 | 1.259 / 1.718 | 1.326 / 1.797 |
-| CPU minutes | 13.2 | 8.7 | 28.2 |
+| Largest voltage across any sg13_lv device (V, cell 3 at tt and fast, cell 4 at slow) | 1.303 | 1.233 | 1.366 |
 
 The figures are from hand runs of `signoff sim signoff/scarlo.toml divider --corner C` (the deck
 `make divider` runs). Every inner node of a two-high stack in div23_cmos is tied to the opposite rail
 while its stack is cut off, so none floats, and cell 2's clock clamps hold the held cell 1 output at the
-running clock's levels, so its latches regenerate fully from the first edge after a release. The clamps
-are 12 um and their bias chain runs at 200 uA, so a 0.1 V error on the coupling capacitor decays with a
-time constant of 2.0 ns at tt and 1.9 ns at slow, -40 C, 1.14 V, well inside the shortest hold
-(doc/failures/div23cml-clamp-settling.md). How early or
+running clock's levels, so its latches regenerate fully from the first edge after a release. How early or
 late the first period comes depends on where the oscillator edge falls at the release: about -0.1 to +0.9
 cycles at slow and -1.1 to -0.1 at fast. At fast the latch nodes of cells 3 and 4 overshoot vdd by about
 0.1 V for some 35 ps at each clock edge, while the locally made ckb lags clk, which puts 1.366 V across a
 clocked device, open in signoff/pending (doc/failures/div23cmos-clock-edge-overshoot.md). Program bits set after div_clk
-edge n take effect for the period from edge n + 1 to edge n + 2. The fast run starts from
-benches/divider_fast.nodeset, which `make nodesets` writes; from the file written on the repaired circuits
-(441af4d) it gives the same figures at fast (0 of 8, 27.38 and 26.07 cycles, 1.366 V, 1.326 / 1.797 V). The bench's largest HBT Vce is the output
-buffer's at slow and fast, and cell 1's at tt. The divider's runs at the crossings are in doc/crossings.md.
+edge n take effect for the period from edge n + 1 to edge n + 2.
+
+A repair of cell 2's clock clamps (12 um clamps on a 200 uA bias chain, so that a held clock settles with
+a time constant of about 2 ns at slow, -40 C, 1.14 V, against about 4 ns now) was built and run on the
+divider bench (192cac5, doc/failures/div23cml-clamp-settling.md), but it is held back: with it the whole
+IP's operating point at tt failed in the loop bench (local run of .ci/run on d3f2470). It is open in
+signoff/pending. The divider's runs at the crossings are in doc/crossings.md.
 
 ## TDC
 
@@ -206,13 +205,13 @@ about 1.76 ps in all, still under the 2 ps limit, so the sweep's coverage stays 
 
 ## Regulator and bias
 
-| Figure (regulator bench, schematic; tt at f7ebfbf, slow and fast at b82bbdf; start-up bench at 7dc66de) | tt | slow | fast |
+| Figure (regulator bench, schematic, f7ebfbf; start-up bench, 7dc66de) | tt | slow | fast |
 | --- | --- | --- | --- |
-| Rejection at 1 MHz at the blocks' own load (dB) | 40.7 (13.5 mA) | 34.8 (12.4 mA) | 43.2 (15.5 mA) |
+| Rejection at 1 MHz at the blocks' own load (dB) | 40.7 (13.5 mA) | 34.8 (12.1 mA) | 43.1 (15.1 mA) |
 | Rejection at 1 MHz at 20 mA (dB) | 41.0 | 31.6 | 43.5 |
-| Rejection at 1 MHz with no load (dB) | 24.2 | not solved | 25.5 |
-| Phase margin at the blocks' load / 20 mA (degrees) | 55.8 / 53.9 | 64.9 / 70.1 | 55.5 / 53.6 |
-| Dropout at the blocks' load / 20 mA (mV) | 13.4 / 19.9 | 16.2 / 26.6 | not measured |
+| Rejection at 1 MHz with no load (dB) | 24.2 | 23.1 | 25.4 |
+| Phase margin at the blocks' load / 20 mA (degrees) | 55.8 / 53.9 | 64.7 / 70.0 | 55.6 / 53.5 |
+| Dropout at the blocks' load / 20 mA (mV) | 13.4 / 19.9 | 15.8 / 26.6 | 11.6 / 15.3 |
 | vreg peak / final after a 1 us supply ramp (V) | 1.4994 / 1.4994 | 1.5078 / 1.5048 | 1.5057 / 1.4980 |
 | vref peak / final after the ramp (V) | 0.6005 / 0.5999 | 0.6025 / 0.6019 | 0.6234 / 0.5995 |
 | vreg_ok after the ramp (us) | 1.30 | 1.60 | 0.99 |
@@ -223,10 +222,10 @@ short of 30 dB at 20 mA. With no load but the 200 uA bleed the regulator rejects
 1 MHz, which stays open in signoff/pending; in operation the oscillator, divider and buffer always load
 it. The bias cell's core amplifier runs on a 40 uA tail, so vref no longer runs ahead of the core during
 a supply ramp at the fast corner, where vreg used to overshoot to 1.66 V. The fast run starts from
-benches/regulator_fast.nodeset, which `make nodesets` writes from the bench's own shunted operating point.
-At fast the dropout sweep fails at its first point, so that figure is missing. Since div23_cml's clock bias
-chain went to 200 uA the bench has no operating point at tt, and none with no load at slow, so the tt column
-is from the circuits before that change (doc/failures/regulator-bench-tt-operating-point.md).
+benches/regulator_fast.nodeset, which `make nodesets` writes from the bench's own shunted operating point,
+and the dropout is swept upwards from 1.45 V. At fast the sweep with no load fails at 1.458 V, so the
+bench's fast run ends in error after printing the figures above. With the held-back clamp repair the bench
+had no operating point at tt (doc/failures/regulator-bench-tt-operating-point.md).
 
 ## Output buffer
 

@@ -49,3 +49,11 @@ because the guess script does not yet converge on this deck (see the note on the
 The first periods are within 0.04 cycles of the runs before the repair, and the thin-oxide figures
 are those of div23_cmos, which did not change. BVCEO is 1.4 V and BVCBO 3.8 V at least, so the
 smallest margins are 0.074 V (Vce, fast) and 2.0 V (Vcb).
+
+Held back. The repair was merged for the local run of .ci/run on d3f2470, and there the loop bench's whole
+IP operating point at tt failed from the release run's guesses, from the stronger shunt and from nothing,
+so the tt loop rows had no figure; slow and fast solved only through the stronger shunt (19.6 and 14.3 CPU
+minutes). The model bench's divider deck and the regulator bench lost their operating points at some
+corners too (doc/failures/model-divider-deck-operating-point.md, regulator-bench-tt-operating-point.md).
+The product keeps the clamps of 4c347fb (5560ab0), and the repair stays open in signoff/pending until the
+whole IP's operating point solves with it.

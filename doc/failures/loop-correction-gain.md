@@ -19,8 +19,12 @@ From cycle 3 on the step is a steady 0.91 to 0.92 of the fitted table's, so the 
 delay. The first cycles come a little later than the DAC pole alone gives, which is a small delay beside
 it. The TDC's code settles at most 0.55 ns after the strobe's falling edge and 3.0 ns before the
 rising reference edge that registers it, so it adds no cycle. The linear loop at the corner's fitted loop
-gain (x0.951) gives 0.330 MHz for 100 ps against the pair's 0.299 MHz (0.907), and with the whole IP's
-oscillator gain it gives {LINEAR} MHz ({RATIO}).
+gain (x0.951) gives 0.330 MHz for 100 ps against the pair's 0.299 MHz (0.907), and with the cycle-by-cycle
+answer of the whole IP's oscillator it gave 0.281 MHz (1.065). The bench's present form takes the gain
+ratio from cycles 2 and 3 of a four-cycle step (0.904 from the same steps) as a loop gain, which gives
+0.298 MHz (1.003) when recomputed from that run's printed figures; the present form itself has not yet
+run in a loop bench, and the model with the whole IP's gain gave 0.302 MHz (1.2% from the pair) in the
+same run.
 
 Cause. The fitted table comes from the model bench's oscillator runs, with stand-in loads, an ideal vreg
 and ngspice's trtol of 7, where the whole IP runs on the regulator's own vreg with the divider running and

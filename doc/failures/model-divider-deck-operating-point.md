@@ -13,3 +13,6 @@ the bench's own deck function on the CI run's corner headers the plain deck fail
 shunted one then solved (136.3 and 45.7 ps of latency), and the plain deck solved at slow (260.6 ps); the
 shunted deck's failure at slow is the CI run's. The bench prints when it falls back on the plain deck. How
 far the shunt itself moves the latency was not measured, because no corner solves in both forms.
+
+With the clamp repair held back (5560ab0) the deck is back to its plain form, which solves at every corner
+on the present circuits.
