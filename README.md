@@ -33,8 +33,11 @@ buffer run from the IP's own 1.8 V to 1.5 V regulator.
 Every row of the specification, with its limit and where its figure comes from. "Schematic" means
 transistor netlists with estimated wire loads and no extracted layout, and "model" the real-number model
 and linear loop fitted to the schematic at the same corner. Every figure in the table is from one local
-run of .ci/run on a clean clone of commit 2c94a20 (8 cores). Rows not met are listed in signoff/pending,
-which CI prints, with their reasons.
+run of .ci/run on a clean clone of commit 2c94a20 (8 cores), except where a row names the local run on
+d3f2470. That later run was stopped after its model, vco and logic benches, because with the clock clamp
+repair it carried (held back since) the whole IP's operating point at tt failed. A local run on 5560ab0,
+the circuits of 2c94a20 with the later bench, model and logic changes, had not finished when this was
+written. Rows not met are listed in signoff/pending, which CI prints, with their reasons.
 
 | Row | Limit | tt / slow / fast | From | Bench | Status |
 | --- | --- | --- | --- | --- | --- |
@@ -45,7 +48,7 @@ which CI prints, with their reasons.
 | Reference spur | at most -40 dBc | not built yet | | | pending |
 | Reference spur over mismatch | at most -40 dBc | not built yet | | | pending |
 | Supply spur | at most -40 dBc | not built yet | | | pending |
-| Integrated jitter | at most 2 ps | 1.224 / 1.281 / 1.213 ps | model (estimate from simulated sensitivities and device noise) | model | met |
+| Integrated jitter | at most 2 ps | 1.412 / 1.492 / 1.391 ps (worst of 16 MASH records a channel; local CI run of d3f2470) | model (estimate from simulated sensitivities and device noise) | model | met |
 | Bandwidth, least | at least 0.8 MHz | 0.916 / 0.964 / 0.915 MHz | model, from the trimmed gains over seven channels and three seeds | model | met |
 | Bandwidth, greatest | at most 1.2 MHz | 1.011 / 1.089 / 0.973 MHz | model, as above | model | met |
 | Peaking | at most 2 dB | 1.59 / 1.56 / 1.58 dB | model, as above | model | met |
@@ -61,8 +64,8 @@ which CI prints, with their reasons.
 | Transistor run count, every corner | 0 periods | 0 / 0 / 0 (started within 1.0 ps and 0.11 MHz of lock) | schematic, whole IP | loop | met |
 | Transistor run sign, every corner | 1 | 1 / 1 / 1 (0.299 / 0.264 / 0.345 MHz for 100 ps) | schematic, whole IP | loop | met |
 | Model against transistors | at most 20% | 14.4 / 15.2 / 7.2% (worst of correction, peak and settling time) | model against schematic | loop | met |
-| Logic bench failures | 0 | 0 (26 cases) | RTL around the model, Icarus | logic | met |
-| Logic bench cases | at least 12 | 26 | RTL around the model, Icarus | logic | met |
+| Logic bench failures | 0 | 0 (28 cases; local CI run of d3f2470) | RTL around the model, Icarus | logic | met |
+| Logic bench cases | at least 12 | 28 (local CI run of d3f2470) | RTL around the model, Icarus | logic | met |
 | Unknown outputs after reset | 0 | 0 | RTL in Icarus | logic | met |
 | Setup and hold slack, violations | 0 | not built yet | | | pending |
 
