@@ -35,7 +35,7 @@ transistor netlists with estimated wire loads and no extracted layout, and "mode
 and linear loop fitted to the schematic at the same corner. Every figure in the table is from one local
 run of .ci/run on a clean clone of commit 2c94a20 (8 cores), except where a row names the local run on
 d3f2470. That later run was stopped after its model, vco and logic benches, because with the clock clamp
-repair it carried (held back since) the whole IP's operating point at tt failed. A local run on 5560ab0,
+repair it carried (held back since) the whole IP's operating point at tt failed. A local run on ce5a9ef (5560ab0 with documents only after it),
 the circuits of 2c94a20 with the later bench, model and logic changes, had not finished when this was
 written. Rows not met are listed in signoff/pending, which CI prints, with their reasons.
 
