@@ -560,7 +560,8 @@ corner's fit, and small ngspice decks. Rows marked open are listed in signoff/pe
        guess for a node the deck does not have (`make nodesets`, `make nodesets NODESETS=check`).
      - regulator bench at fast: its operating point solves from the guesses the script wrote (43.1 /
        43.5 / 25.4 dB at 1 MHz at the blocks' load, 20 mA and no load, dropout 11.6 and 15.3 mV,
-       f7ebfbf); divider bench at fast: 0 of 8 periods miscounted from its guesses (192cac5). Open: the
+       f7ebfbf); divider bench at fast: its operating point solves from the script's guesses in 3.3 CPU s
+       (operating point alone, 6d6e721). Open: the
        regulator's no-load dropout sweep at fast
    * - R7.5
      - div23_cml's clock clamp settled the coupling capacitor with 18.3 kohm at slow, -40 C and 1.14 V
