@@ -46,3 +46,7 @@ were tuned at slow), and cell 2 misses f2's first rising edge after the modulus 
 open, and the failure note on cell 2's first clock edge at fast and hot gives the waveforms. The
 output buffer's XQP comes within 0.061 V of BVCEO at the slow, cold crossing, which is the smallest
 HBT margin of all runs.
+
+The clamp repair of 192cac5 is held back (doc/failures/div23cml-clamp-settling.md), so the product's
+divider is the one of 4c347fb. At the slow, cold crossing that divider gave the same result (the 4c347fb
+row above); at the fast, hot crossing its bench found no operating point, so that crossing is open for it.
