@@ -6,7 +6,7 @@ BUILD := build
 
 RTL := $(sort $(wildcard rtl/*.sv))
 
-.PHONY: all cosim test logic logic-lint logic-reset logic-bench logic-check logic-faults loop vco tdc divider regulator startup startup_chain output_buffer tune_dac tune_dac_mismatch nodesets check clean
+.PHONY: all cosim test logic logic-lint logic-reset logic-reset-figures logic-bench logic-bench-figures logic-check logic-figures logic-faults loop vco tdc divider regulator startup startup_chain output_buffer tune_dac tune_dac_mismatch nodesets check clean
 
 all: cosim
 
@@ -48,17 +48,28 @@ logic-lint:
 	mkdir -p $(BUILD)
 	yosys -q -l $(BUILD)/yosys_synth.log -p "read_slang $(RTL); synth -top scarlo_core; stat" > /dev/null
 
-# Icarus reset test; prints reset_unknowns. vvp's status is kept through the output filter.
-logic-reset:
+# Icarus reset test; prints reset_unknowns and fails on any unknown output or other problem.
+logic-reset: logic-reset-figures
+	@grep -q '^reset_unknowns = 0$$' $(ICARUS)/reset_test.figures && ! grep -q 'reset_test failed' $(ICARUS)/reset_test.figures
+
+# The reset test run for its figures: it prints reset_unknowns and fails only when the test does not
+# compile or ends without that line (a crash or a missing file), not when the figure is bad.
+logic-reset-figures:
 	@mkdir -p $(ICARUS)
 	@iverilog -g2012 -o $(ICARUS)/reset_test.vvp -s reset_test $(RTL) tb/reset_test.sv
-	@vvp -n $(ICARUS)/reset_test.vvp > $(ICARUS)/reset_test.log; status=$$?; \
-	  grep -v '\$$finish' $(ICARUS)/reset_test.log; exit $$status
+	@vvp -n $(ICARUS)/reset_test.vvp > $(ICARUS)/reset_test.log 2>&1; \
+	  grep -v '\$$finish' $(ICARUS)/reset_test.log | tee $(ICARUS)/reset_test.figures; \
+	  grep -q '^reset_unknowns = [0-9][0-9]*$$' $(ICARUS)/reset_test.log || { echo "reset test: no reset_unknowns line"; exit 1; }
 
-# the sign-off bench logic: the reset test, then the logic bench, printing reset_unknowns, failures
-# and cases; a failing reset test fails the target before the bench runs
+# the reset test, then the logic bench; fails on any unknown output after reset or any failed case
 logic-check: logic-reset
 	@$(MAKE) -s logic-bench
+
+# The sign-off bench logic: the reset test and the logic bench run for their figures (reset_unknowns,
+# failures and cases), which signoff judges. It fails only when a test cannot run to its end, so that
+# a failed case reaches signoff as a figure and not as a missing one.
+logic-figures: logic-reset-figures
+	@$(MAKE) -s logic-bench-figures
 
 LOGIC_CASES := lock_28_8 lock_29_4 lock_29_92 search_phase_a search_phase_b failed_search \
   div_clk_stopped vreg_ok_late trim_gain_half trim_gain_double loss_of_lock_positive \
@@ -69,9 +80,14 @@ LOGIC_CASES := lock_28_8 lock_29_4 lock_29_92 search_phase_a search_phase_b fail
 LOGIC_SEEDS := search_phase_a=2 search_phase_b=3
 
 # One run a case, so that every case starts from a cold model. A case passes only if it says so,
-# vvp ends normally and the model printed no error. The counts are printed first, and the target
-# then fails on any failed case, and says so when a case ended without its verdict line.
-logic-bench:
+# vvp ends normally and the model printed no error. The counts are printed at the end. This target
+# fails only when the bench cannot run (a missing file, a compile error or a case that ended without
+# its verdict line); logic-bench fails on any failed case as well.
+logic-bench: logic-bench-figures
+	@grep -q '^failures = 0$$' $(ICARUS)/logic_bench/failures
+
+logic-bench-figures:
+	@rm -f $(ICARUS)/logic_bench/failures
 	@mkdir -p $(ICARUS)/logic_bench
 	@test -f model/scarlo_analog_model.sv || { echo "logic bench: model/scarlo_analog_model.sv is missing"; exit 1; }
 	@test -f tests/cases/model_typical.params || { echo "logic bench: tests/cases/model_typical.params is missing"; exit 1; }
@@ -89,9 +105,8 @@ logic-bench:
 	    grep -q "^case $$name " $$log || broken=$$((broken + 1)); \
 	  fi; \
 	done; \
-	echo "failures = $$failures"; echo "cases = $$cases"; \
-	[ $$broken -eq 0 ] || echo "logic bench: $$broken cases did not run to their end"; \
-	[ $$failures -eq 0 ]
+	echo "failures = $$failures" | tee $(ICARUS)/logic_bench/failures; echo "cases = $$cases"; \
+	[ $$broken -eq 0 ] || { echo "logic bench: $$broken cases did not run to their end"; exit 1; }
 
 # the deliberate logic bugs of tests/faults, each of which the tests must catch
 logic-faults:

@@ -583,7 +583,9 @@ corner's fit, and small ngspice decks. Rows marked open are listed in signoff/pe
 Minor findings of the same review, and where each stands:
 
 - make logic, logic-check and logic-bench exited 0 when bench cases failed. They now print the counts and
-  exit 1.
+  exit 1. The sign-off bench runs make logic-figures instead, which prints the same figures and fails only
+  when a test cannot run, so that a failed case reaches signoff as a figure
+  (doc/failures/logic-signoff-command-exit.md).
 - The ramp's per-step feed-forward was invisible to the logic bench. It is kept, because without it the
   TDC sits 52 ps off centre during a chirp (model chirp case, doc/logic.md), and chirps, chirp_triangle and
   chirp_down now fail when its mean TDC value leaves 12.5 ps or more than one code in 1000 saturates; the

@@ -290,11 +290,11 @@ benches/cosim_smoke.sp checks the build. It drives both clocks from pulse source
 | logic bench | `make -s logic-bench` | the cases below, around the real-number model |
 | planted bugs | `make logic-faults` (tests/test_logic_faults.py) | every tests/faults/logic-*.patch makes the Icarus tests or a logic bench case fail, and the clean copy passes both |
 
-`make logic` runs the lint, the synthesis check, `logic-check` (the reset test and the logic bench) and then the four unit tests. Every recipe keeps the test's exit status through its output filter, so a failing test fails the target. The unit tests print `failures = N`, and each exits with status 1 on any failure. `make logic-bench` prints `failures = N` and `cases = N` and then exits with status 1 if any case failed, so `make logic-check` and `make logic` fail too (and `make logic` then stops before the unit tests).
+`make logic` runs the lint, the synthesis check, `logic-check` (the reset test and the logic bench) and then the four unit tests. Every recipe keeps the test's exit status through its output filter, so a failing test fails the target. The unit tests print `failures = N`, and each exits with status 1 on any failure. `make logic-bench` prints `failures = N` and `cases = N` and then exits with status 1 if any case failed, so `make logic-check` and `make logic` fail too (and `make logic` then stops before the unit tests). `make logic-reset` likewise fails on any unknown output.
 
 ### Logic bench
 
-tb/logic_bench.sv wires scarlo_core to scarlo_analog_model (model/) at the typical parameters and runs one case per vvp run, so that every case starts from a cold model. `make -s logic-check`, which the sign-off bench `logic` runs, prints reset_unknowns from the reset test and then, for the logic bench, each case with pass or fail, `failures = N` and `cases = N`. A case passes only if it says so, vvp ends normally and the model printed no error. The target fails if the model, its parameter file or the bench is missing or does not compile.
+tb/logic_bench.sv wires scarlo_core to scarlo_analog_model (model/) at the typical parameters and runs one case per vvp run, so that every case starts from a cold model. `make -s logic-figures`, which the sign-off bench `logic` runs, prints reset_unknowns from the reset test and then, for the logic bench, each case with pass or fail, `failures = N` and `cases = N`. A case passes only if it says so, vvp ends normally and the model printed no error. That target leaves the judging of these figures to signoff: it fails only when a test cannot run to its end (the model, its parameter file or a bench missing or not compiling, the reset test without its reset_unknowns line, or a case that ended without its verdict line), so that a failed case reaches signoff as a figure. `make -s logic-check` runs the same two and fails on any unknown output or failed case.
 
 | Case | Checks |
 | --- | --- |
@@ -343,7 +343,7 @@ Each patch in tests/faults is applied to a scratch copy of rtl/ and tb/. `make l
 | logic-trim-without-n-factor | trimmed gain without N / 29.4 | logic bench, channel_write_in_chirp (first case away from N = 29.4) |
 | logic-chirp-no-ramp-feed | ramp feed-forward zeroed out and back | logic bench, chirp_down |
 
-The sign-off fault fault_logic.patch (loss of lock armed whenever the filter runs) is not run by this target. With it applied, 21 of the 28 bench cases fail (3cab518), and `make -s logic-check` exits with status 2 after printing the counts. saturated_in_calibration fails on its own check, loss of lock in calibration, and the others because lock rises during calibration and the trim is read before it has finished.
+The sign-off fault fault_logic.patch (loss of lock armed whenever the filter runs) is not run by this target. With it applied, 21 of the 28 bench cases fail (3cab518 and again on the present RTL), `make -s logic-check` exits with status 2 after printing the counts, and `make -s logic-figures` prints `failures = 21` and exits 0, so that signoff reads the figure. When logic-check was the sign-off command, its non-zero exit left signoff without a figure and the fault check failed (CI on d1232e6). saturated_in_calibration fails on its own check, loss of lock in calibration, and the others because lock rises during calibration and the trim is read before it has finished.
 
 ## Open items
 
