@@ -535,9 +535,9 @@ corner's fit, and small ngspice decks. Rows marked open are listed in signoff/pe
      - serious
      - The model's runner takes the MASH start (--mash-start) and prints its moduli after the release; the
        loop bench runs every model case at 7/16 and withholds model_error_pct when the moduli differ.
-     - model_agreement: 8.0% at tt in a hand run of the loop bench on the present logic (the
-       correction within 1.2%, the peak within 8.0%), with the model's moduli equal to the transistor
-       runs'; slow and fast are not yet run on the final bench
+     - model_agreement: 8.0 / 18.0 / 15.0% at tt / slow / fast (local run of .ci/run on c53b22b), with
+       the model's moduli equal to the transistor runs' at every corner; the worst comparisons are the
+       peak at tt and slow and the correction at fast
    * - R7.3
      - The transistor pair corrected 0.888, 0.819 and 0.956 of the linear loop's figure, which used a
        loop gain of 1, and nothing explained the shortfall.
@@ -548,7 +548,11 @@ corner's fit, and small ngspice decks. Rows marked open are listed in signoff/pe
        the ratio of each. At tt the whole IP's oscillator gives 0.91 of the table's gain, steady from the
        third cycle on, and the TDC's code settles 3.0 ns before the edge that registers it, so the
        shortfall is gain, which the gain trim removes in a calibrated loop
-       (doc/failures/loop-correction-gain.md).
+       (doc/failures/loop-correction-gain.md). In the local run of .ci/run on c53b22b the pair corrects
+       0.907 / 0.817 / 0.943 of the linear loop at the fitted loop gain and 1.004 / 0.930 / 1.112 of it
+       with the whole IP's oscillator gain (0.904 / 0.879 / 0.847 of the table). At fast that
+       over-explains it by 11%, outside the bench's 10% check, which is printed and gates nothing; what
+       the whole IP's code step misses there is not separated.
      - loop bench: correction_ratio, correction_ratio_oscillator, whole_oscillator_gain_ratio,
        tdc_code_margin_ps; model_agreement
    * - R7.4

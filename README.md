@@ -33,11 +33,8 @@ buffer run from the IP's own 1.8 V to 1.5 V regulator.
 Every row of the specification, with its limit and where its figure comes from. "Schematic" means
 transistor netlists with estimated wire loads and no extracted layout, and "model" the real-number model
 and linear loop fitted to the schematic at the same corner. Every figure in the table is from one local
-run of .ci/run on a clean clone of commit 2c94a20 (8 cores), except where a row names the local run on
-d3f2470. That later run was stopped after its model, vco and logic benches, because with the clock clamp
-repair it carried (held back since) the whole IP's operating point at tt failed. A local run on ce5a9ef (5560ab0 with documents only after it),
-the circuits of 2c94a20 with the later bench, model and logic changes, had not finished when this was
-written. Rows not met are listed in signoff/pending, which CI prints, with their reasons.
+run of .ci/run on a clean clone of commit c53b22b (8 cores, shared with other simulations, so its wall
+time is long). Its circuits are those of 2c94a20, with the later bench, model and logic changes. Rows not met are listed in signoff/pending, which CI prints, with their reasons.
 
 | Row | Limit | tt / slow / fast | From | Bench | Status |
 | --- | --- | --- | --- | --- | --- |
@@ -48,7 +45,7 @@ written. Rows not met are listed in signoff/pending, which CI prints, with their
 | Reference spur | at most -40 dBc | not built yet | | | pending |
 | Reference spur over mismatch | at most -40 dBc | not built yet | | | pending |
 | Supply spur | at most -40 dBc | not built yet | | | pending |
-| Integrated jitter | at most 2 ps | 1.412 / 1.492 / 1.391 ps (worst of 16 MASH records a channel; local CI run of d3f2470) | model (estimate from simulated sensitivities and device noise) | model | met |
+| Integrated jitter | at most 2 ps | 1.412 / 1.492 / 1.392 ps (worst of 16 MASH records a channel) | model (estimate from simulated sensitivities and device noise) | model | met |
 | Bandwidth, least | at least 0.8 MHz | 0.916 / 0.964 / 0.915 MHz | model, from the trimmed gains over seven channels and three seeds | model | met |
 | Bandwidth, greatest | at most 1.2 MHz | 1.011 / 1.089 / 0.973 MHz | model, as above | model | met |
 | Peaking | at most 2 dB | 1.59 / 1.56 / 1.58 dB | model, as above | model | met |
@@ -63,27 +60,31 @@ written. Rows not met are listed in signoff/pending, which CI prints, with their
 | Transistor run sign, typical | 1 | 1 (0.299 MHz for 100 ps) | schematic, whole IP | loop (transistor runs) | met |
 | Transistor run count, every corner | 0 periods | 0 / 0 / 0 (started within 1.0 ps and 0.11 MHz of lock) | schematic, whole IP | loop | met |
 | Transistor run sign, every corner | 1 | 1 / 1 / 1 (0.299 / 0.264 / 0.345 MHz for 100 ps) | schematic, whole IP | loop | met |
-| Model against transistors | at most 20% | 14.4 / 15.2 / 7.2% (worst of correction, peak and settling time) | model against schematic | loop | met |
-| Logic bench failures | 0 | 0 (28 cases; local CI run of d3f2470) | RTL around the model, Icarus | logic | met |
-| Logic bench cases | at least 12 | 28 (local CI run of d3f2470) | RTL around the model, Icarus | logic | met |
+| Model against transistors | at most 20% | 8.0 / 18.0 / 15.0% (worst of correction, peak and settling time, the model at the transistor runs' MASH start) | model against schematic | loop | met |
+| Logic bench failures | 0 | 0 (28 cases) | RTL around the model, Icarus | logic | met |
+| Logic bench cases | at least 12 | 28 | RTL around the model, Icarus | logic | met |
 | Unknown outputs after reset | 0 | 0 | RTL in Icarus | logic | met |
 | Setup and hold slack, violations | 0 | not built yet | | | pending |
 
-That run took 55 minutes on 8 cores and ended SIGNOFF OPEN: every row that failed is listed in
-signoff/pending. Both planted slips were caught: the logic's (loss of lock armed in calibration) with 21
-failed logic bench cases, and the TDC DAC's units at half current with bandwidth_high at 2.19 / 2.35 /
-2.19 MHz. The commits after it change only this file, the datasheet, the design review, a failure note,
-the reasons in signoff/pending and the lock plot.
+That run took 106 minutes of wall time on 8 cores that other simulations were sharing (289 CPU minutes
+in all), and ended SIGNOFF OPEN: every row that failed is listed in signoff/pending. Both planted slips
+were caught: the logic's (loss of lock armed in calibration) with 21 failed logic bench cases, and the TDC
+DAC's units at half current with bandwidth_high at 2.19 / 2.35 / 2.19 MHz. The commits after it change
+the output buffer's loads (81 ohm for 300 mV at slow from the oscillator's own drive, so the whole IP's
+operating point and power move a little and the loop bench has not run on them yet), the output buffer's
+bench, and documents.
 
 | Bench | CPU minutes, tt / slow / fast |
 | --- | --- |
-| vco | 7.3 / 7.5 / 11.1 |
-| model | 6.4 / 6.4 / 7.1 |
-| loop | 48.0 / 39.3 / 67.0 |
-| faults (model at three corners, logic) | 6.0 / 6.2 / 6.8, and the logic bench |
+| vco | 7.9 / 8.3 / 12.2 |
+| model | 7.6 / 7.7 / 8.5 |
+| loop | 61.4 / 48.5 / 96.1 |
+| faults (model at three corners, logic) | 8.1 to 9.0 a corner, and the logic bench |
 
-The benches took about 219 CPU minutes together, and the builds, unit tests and logic tests add roughly
-ten more that are not timed on their own.
+The loop bench's figures at fast include 16.4 CPU minutes for the whole IP's operating point (solved
+through the stronger shunt) and 22.8 for each transistor run, against 13.2 at tt; part of that is the
+load on the machine during the run. The benches took about 265 CPU minutes together, and the builds,
+unit tests (4 minutes) and logic tests add the rest.
 
 The closed loop on transistors would take about 11 hours a corner at the oscillator's 5 ps time step, so
 the loop bench uses the two-run scheme. It starts with the model bench's own block runs at its corner

@@ -126,7 +126,7 @@ LSB of INL, 1.51 LSB at 511 to 512), and the model takes its curve.
 
 ## Closed loop
 
-| Figure (loop bench, schematic, local run of .ci/run on 2c94a20) | tt | slow | fast |
+| Figure (loop bench, schematic, local run of .ci/run on c53b22b, the circuits of 2c94a20) | tt | slow | fast |
 | --- | --- | --- | --- |
 | Preset for N = 28.875 (3.609 GHz), band and code after the release run | 13, 442 | 23, 609 | 0, 521 |
 | Oscillator gain at the preset (kHz/LSB) | 93.39 | 84.25 | 101.09 |
@@ -136,15 +136,19 @@ LSB of INL, 1.51 LSB at 511 to 512), and the model takes its curve.
 | Start before the step: vreg against its own (mV), mean offset (ps), frequency error (MHz) | -0.2, 1.0, 0.110 | -0.1, -0.2, -0.069 | -0.2, 0.5, 0.062 |
 | Moduli counted in the transistor runs | 27 to 30 | 27 to 30 | 27 to 30 |
 | Divider periods miscounted in two transistor runs | 0 | 0 | 0 |
-| Frequency change after a 100 ps step: transistors / model / linear loop (MHz) | 0.299 / 0.342 / 0.347 | 0.264 / 0.304 / 0.323 | 0.345 / 0.355 / 0.368 |
+| Frequency change after a 100 ps step: transistors / model / linear loop at the fitted loop gain (MHz) | 0.299 / 0.300 / 0.330 | 0.264 / 0.293 / 0.323 | 0.345 / 0.293 / 0.366 |
+| Linear loop with the whole IP's oscillator gain (MHz) and its ratio to the transistors' | 0.298, 1.004 | 0.284, 0.930 | 0.310, 1.112 |
+| Whole IP's oscillator against the fitted table, code step at the preset, cycles 2 to 3 | 0.904 | 0.879 | 0.847 |
+| TDC strobe to code, longest (ps), and margin to the registering edge (ns) | 546, 3.0 | 1045, 2.8 | 365, 3.5 |
+| Whole IP's first divider edge against the model's (oscillator cycles, -0.5 to +1.5 allowed) | +0.32 | +1.42 | +0.24 |
 | TDC gain and offset at three fixed offsets (ps), taken by the linear loop and the model | 0.972, 2.76 | 0.996, 4.01 | 0.979, 0.70 |
 | Settling run's start offset before the step (ps) | 7.1 | 16.6 | 5.7 |
 | Settling run's last four 16-cycle means, run against fitted loop (ps) | -16.4 to -11.3 against -14.6 to -10.1 | -17.0 to -11.7 against -15.8 to -11.2 | -10.4 to -7.9 against -11.3 to -7.2 |
 | Their decay, run against fitted loop (ps/us) | 13.5 / 11.7 | 13.8 / 11.8 | 6.5 / 10.5 |
 | Phase error, last four 16-cycle means (ps, settling run) | 16.36 | 16.96 | 10.37 |
-| Peak after the step, settling run / model (ps) | 92.9 / 101.6 | 116.8 / 112.3 | 92.1 / 98.7 |
-| 20% settling time, settling run / model (ns) | 332 / 356 | 388 / 356 | 380 / 372 |
-| Model against transistors, worst of the three comparisons (%) | 14.4 | 15.2 | 7.2 |
+| Peak after the step, settling run / model (ps) | 92.9 / 85.5 | 116.8 / 95.8 | 92.1 / 81.2 |
+| 20% settling time, settling run / model (ns) | 332 / 340 | 388 / 340 | 380 / 340 |
+| Model against transistors, worst of the three comparisons (%) | 8.0 | 18.0 | 15.0 |
 | Analog power (mW, transistor run) | 29.33 | 24.43 | 35.16 |
 
 The bench withholds a figure when one of its own checks fails: the start bounds (vreg within 5 mV,

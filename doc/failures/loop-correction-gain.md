@@ -22,8 +22,7 @@ rising reference edge that registers it, so it adds no cycle. The linear loop at
 gain (x0.951) gives 0.330 MHz for 100 ps against the pair's 0.299 MHz (0.907), and with the cycle-by-cycle
 answer of the whole IP's oscillator it gave 0.281 MHz (1.065). The bench's present form takes the gain
 ratio from cycles 2 and 3 of a four-cycle step (0.904 from the same steps) as a loop gain, which gives
-0.298 MHz (1.003) when recomputed from that run's printed figures; the present form itself has not yet
-run in a loop bench, and the model with the whole IP's gain gave 0.302 MHz (1.2% from the pair) in the
+0.298 MHz (1.003) when recomputed from that run's printed figures, and the model with the whole IP's gain gave 0.302 MHz (1.2% from the pair) in the
 same run.
 
 Cause. The fitted table comes from the model bench's oscillator runs, with stand-in loads, an ideal vreg
@@ -37,3 +36,9 @@ and 3 of a four-cycle code step (each cycle costs about 1.5 CPU minutes), the li
 it, and holds the pair's correction within 10% of the latter (check only). The model's runs against the
 transistor pair take the whole IP's gain at the preset band, and its runs against the settling run keep
 the table, as the settling run's behavioural oscillator does.
+
+In the local run of .ci/run on c53b22b the present form gave whole_oscillator_gain_ratio 0.904 / 0.879 /
+0.847 at tt / slow / fast, and the pair corrected 1.004 / 0.930 / 1.112 of the linear loop with that
+gain. At tt and slow the gain explains the correction within 7%. At fast it explains 11% too much, so
+the four-cycle step there reads the whole IP's oscillator low, or the pair's correction is high; which of
+the two is not separated, and the check stays printed only.
