@@ -70,9 +70,7 @@ That run took 106 minutes of wall time on 8 cores that other simulations were sh
 in all), and ended SIGNOFF OPEN: every row that failed is listed in signoff/pending. Both planted slips
 were caught: the logic's (loss of lock armed in calibration) with 21 failed logic bench cases, and the TDC
 DAC's units at half current with bandwidth_high at 2.19 / 2.35 / 2.19 MHz. The commits after it change
-the output buffer's loads (81 ohm for 300 mV at slow from the oscillator's own drive, so the whole IP's
-operating point and power move a little and the loop bench has not run on them yet), the output buffer's
-bench, and documents.
+only documents and signoff/pending.
 
 | Bench | CPU minutes, tt / slow / fast |
 | --- | --- |

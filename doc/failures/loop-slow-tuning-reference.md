@@ -1,0 +1,22 @@
+# Loop bench at slow with the tuning reference in
+
+With tune_reference in the IP (branch work-issue14 at 429c043: the tuning DAC's ladder, the varactor
+biases and the bank switches' gates on vtref, bias_rst held 192 cycles), the loop bench at slow failed
+three of its own checks in the local run of .ci/run on that commit:
+
+- The whole IP's first divider edge after the release came +3.81 oscillator cycles from the model's
+  (allowed -0.5 to +1.5; it was +1.42 on c53b22b), so count_errors and correction_sign were withheld.
+  The whole IP's first offset was +827.3 ps before the alignment, against -9.8 ps in the reduced deck.
+- The settling run did not settle like the fitted loop: its last four 16-cycle means were -11.50,
+  -11.23, -11.32 and -11.08 ps against the linear loop's -9.44 to -4.56 ps (tail 6.53 ps, 2 ps
+  allowed), and they decayed by 0.34 ps against 4.88 ps, so phase_error_ps was withheld.
+- model_error_pct rose to 30.9% (settling time 596 ns against the model's 412 ns; peak 115.5 against
+  87.3 ps).
+
+The correction itself agreed with the linear loop (0.288 MHz against 0.288 MHz at the fitted loop gain).
+A settling run that holds a constant offset while the linear loop decays points at something that moves
+the oscillator slowly during the 2 us run. The tuning reference's servo has a bandwidth near 35 kHz, and
+the settling deck runs it from an ideal vreg, so a vtref that is not at its own operating point at the
+start would drift through the whole run; the late first edge points at the release state as well. Neither
+is confirmed yet. The tuning reference and the spur benches stay off main until the loop bench passes at
+every corner with them.
