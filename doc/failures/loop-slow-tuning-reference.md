@@ -18,5 +18,8 @@ A settling run that holds a constant offset while the linear loop decays points 
 the oscillator slowly during the 2 us run. The tuning reference's servo has a bandwidth near 35 kHz, and
 the settling deck runs it from an ideal vreg, so a vtref that is not at its own operating point at the
 start would drift through the whole run; the late first edge points at the release state as well. Neither
-is confirmed yet. The tuning reference and the spur benches stay off main until the loop bench passes at
+is confirmed yet. One more hint: in that settling run v(vtune) sits at 233.5 to 233.7 mV from 1.25 us to
+the end while the mean offset stays near -11 ps. A type-II loop holds a constant offset only while its
+integrator keeps moving the code, so the code moved while vtune did not, which is what a drifting vtref
+under the DAC would give. The settling run does not save v(vtref), so this is not confirmed either. The tuning reference and the spur benches stay off main until the loop bench passes at
 every corner with them.
