@@ -1,8 +1,8 @@
-# Loop bench at slow with the tuning reference in
+# Loop bench's settling run with the tuning reference in
 
 With tune_reference in the IP (branch work-issue14 at 429c043: the tuning DAC's ladder, the varactor
 biases and the bank switches' gates on vtref, bias_rst held 192 cycles), the loop bench at slow failed
-three of its own checks in the local run of .ci/run on that commit:
+three of its own checks in the local run of .ci/run on that commit, and at tt one:
 
 - The whole IP's first divider edge after the release came +3.81 oscillator cycles from the model's
   (allowed -0.5 to +1.5; it was +1.42 on c53b22b), so count_errors and correction_sign were withheld.
@@ -13,7 +13,13 @@ three of its own checks in the local run of .ci/run on that commit:
 - model_error_pct rose to 30.9% (settling time 596 ns against the model's 412 ns; peak 115.5 against
   87.3 ps).
 
-The correction itself agreed with the linear loop (0.288 MHz against 0.288 MHz at the fitted loop gain).
+At tt the same run passed its first-edge check (+0.41 cycles) and counted every period right
+(count_errors 0, correction 0.320 MHz, 0.968 of the linear loop), but the settling run failed the same
+way: last means -13.31 to -11.13 ps against the linear loop's -12.73 to -8.29 ps (tail 2.84 ps), decay
+2.26 against 4.44 ps, settling time 508 against the model's 364 ns, model_error_pct 28.3%. The fast
+corner had not reached its transistor runs when this was written.
+
+At slow the correction itself agreed with the linear loop (0.288 MHz against 0.288 MHz at the fitted loop gain).
 A settling run that holds a constant offset while the linear loop decays points at something that moves
 the oscillator slowly during the 2 us run. The tuning reference's servo has a bandwidth near 35 kHz, and
 the settling deck runs it from an ideal vreg, so a vtref that is not at its own operating point at the
