@@ -16,8 +16,10 @@ three of its own checks in the local run of .ci/run on that commit, and at tt on
 At tt the same run passed its first-edge check (+0.41 cycles) and counted every period right
 (count_errors 0, correction 0.320 MHz, 0.968 of the linear loop), but the settling run failed the same
 way: last means -13.31 to -11.13 ps against the linear loop's -12.73 to -8.29 ps (tail 2.84 ps), decay
-2.26 against 4.44 ps, settling time 508 against the model's 364 ns, model_error_pct 28.3%. The fast
-corner had not reached its transistor runs when this was written.
+2.26 against 4.44 ps, settling time 508 against the model's 364 ns, model_error_pct 28.3%. At fast the
+first edge (+0.69 cycles) and the count (0, correction 0.359 MHz, 1.010 of the linear loop) passed and
+the settling run failed again (tail 3.43 ps, decay 0.75 against 4.30 ps, model_error_pct 32.6%); the
+whole IP's operating point there took 19.9 CPU minutes and the bench 105.
 
 At slow the correction itself agreed with the linear loop (0.288 MHz against 0.288 MHz at the fitted loop gain).
 A settling run that holds a constant offset while the linear loop decays points at something that moves
