@@ -2,7 +2,7 @@
 
 With tune_reference in the IP (branch work-issue14 at 429c043: the tuning DAC's ladder, the varactor
 biases and the bank switches' gates on vtref, bias_rst held 192 cycles), the loop bench at slow failed
-three of its own checks in the local run of .ci/run on that commit, and at tt one:
+three of its own checks in the local run of .ci/run on that commit, and at tt and fast the settling one:
 
 - The whole IP's first divider edge after the release came +3.81 oscillator cycles from the model's
   (allowed -0.5 to +1.5; it was +1.42 on c53b22b), so count_errors and correction_sign were withheld.
