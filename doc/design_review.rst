@@ -467,8 +467,10 @@ trial run of the stock OpenROAD flow added R6.19. Rows marked open are listed in
 
 Minor findings of the same review, and where each stands:
 
-- The output buffer gives 289 to 298 mV at fast from the oscillator's real drive. Open, with the spur
-  benches' output buffer work; its own bench gives 302 mV at fast with the ideal drive.
+- The output buffer misses its 300 mV from the oscillator's real drive. Driven from vco_core its bench
+  gives 299 / 274 / 322 mV at tt / slow / fast (074731c, schematic), so the miss is at slow, not fast.
+  Open (output_buffer_swing in signoff/pending); 81 ohm loads, 354 / 322 / 384 mV, wait on a branch with
+  the tuning reference.
 - The preset's oscillator runs used a 5 ps step against the transistor runs' 5.35 ps. The preset now
   comes from the model bench's block runs, shifted by what the release run with the divider running shows.
 - The bench set POLARITY from the measured gain. It stays at its reset value, and a measured gain of the

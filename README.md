@@ -34,7 +34,9 @@ Every row of the specification, with its limit and where its figure comes from. 
 transistor netlists with estimated wire loads and no extracted layout, and "model" the real-number model
 and linear loop fitted to the schematic at the same corner. Every figure in the table is from one local
 run of .ci/run on a clean clone of commit c53b22b (8 cores, shared with other simulations, so its wall
-time is long). Its circuits are those of 2c94a20, with the later bench, model and logic changes. Rows not met are listed in signoff/pending, which CI prints, with their reasons.
+time is long). Its circuits are those of 2c94a20, with the later bench, model and logic changes. For the
+lock time and chirp error that run kept only the worst and least figures, which equal the slow and fast
+figures of the run on 2c94a20, so those two rows' tt figures are from the run on 2c94a20. Rows not met are listed in signoff/pending, which CI prints, with their reasons.
 
 | Row | Limit | tt / slow / fast | From | Bench | Status |
 | --- | --- | --- | --- | --- | --- |
