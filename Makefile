@@ -52,14 +52,17 @@ logic-lint:
 logic-reset: logic-reset-figures
 	@grep -q '^reset_unknowns = 0$$' $(ICARUS)/reset_test.figures && ! grep -q 'reset_test failed' $(ICARUS)/reset_test.figures
 
-# The reset test run for its figures: it prints reset_unknowns and fails only when the test does not
-# compile or ends without that line (a crash or a missing file), not when the figure is bad.
+# The reset test run for its figures: it prints reset_unknowns and fails when the test does not
+# compile or ends without that line (a crash or a missing file), and when it failed on a problem other
+# than unknown outputs, which the figure cannot show. Unknown outputs alone reach signoff as the figure.
 logic-reset-figures:
 	@mkdir -p $(ICARUS)
 	@iverilog -g2012 -o $(ICARUS)/reset_test.vvp -s reset_test $(RTL) tb/reset_test.sv
 	@vvp -n $(ICARUS)/reset_test.vvp > $(ICARUS)/reset_test.log 2>&1; \
 	  grep -v '\$$finish' $(ICARUS)/reset_test.log | tee $(ICARUS)/reset_test.figures; \
-	  grep -q '^reset_unknowns = [0-9][0-9]*$$' $(ICARUS)/reset_test.log || { echo "reset test: no reset_unknowns line"; exit 1; }
+	  grep -q '^reset_unknowns = [0-9][0-9]*$$' $(ICARUS)/reset_test.log || { echo "reset test: no reset_unknowns line"; exit 1; }; \
+	  ! grep -Eq 'reset_test failed with [0-9]+ unknown outputs and [1-9][0-9]* other problems' $(ICARUS)/reset_test.log || \
+	    { echo "reset test: failed on problems other than unknown outputs"; exit 1; }
 
 # the reset test, then the logic bench; fails on any unknown output after reset or any failed case
 logic-check: logic-reset

@@ -294,7 +294,7 @@ benches/cosim_smoke.sp checks the build. It drives both clocks from pulse source
 
 ### Logic bench
 
-tb/logic_bench.sv wires scarlo_core to scarlo_analog_model (model/) at the typical parameters and runs one case per vvp run, so that every case starts from a cold model. `make -s logic-figures`, which the sign-off bench `logic` runs, prints reset_unknowns from the reset test and then, for the logic bench, each case with pass or fail, `failures = N` and `cases = N`. A case passes only if it says so, vvp ends normally and the model printed no error. That target leaves the judging of these figures to signoff: it fails only when a test cannot run to its end (the model, its parameter file or a bench missing or not compiling, the reset test without its reset_unknowns line, or a case that ended without its verdict line), so that a failed case reaches signoff as a figure. `make -s logic-check` runs the same two and fails on any unknown output or failed case.
+tb/logic_bench.sv wires scarlo_core to scarlo_analog_model (model/) at the typical parameters and runs one case per vvp run, so that every case starts from a cold model. `make -s logic-figures`, which the sign-off bench `logic` runs, prints reset_unknowns from the reset test and then, for the logic bench, each case with pass or fail, `failures = N` and `cases = N`. A case passes only if it says so, vvp ends normally and the model printed no error. That target leaves the judging of these figures to signoff: it fails only when a test cannot run to its end (the model, its parameter file or a bench missing or not compiling, the reset test without its reset_unknowns line or failing on a problem other than unknown outputs, which that figure cannot show, or a case that ended without its verdict line), so that a failed case reaches signoff as a figure. `make -s logic-check` runs the same two and fails on any unknown output or failed case.
 
 | Case | Checks |
 | --- | --- |

@@ -8,7 +8,8 @@ fail" (CI on d1232e6, SIGNOFF FAIL on faults alone).
 
 Fix: the sign-off bench runs `make -s logic-figures`, which runs the reset test and the logic bench
 for their figures (reset_unknowns, failures, cases) and fails only when a test cannot run to its end:
-a missing or non-compiling file, a reset test without its reset_unknowns line, or a case without its
-verdict line. make logic, logic-check, logic-bench and logic-reset still fail on any failed case or
+a missing or non-compiling file, a reset test without its reset_unknowns line or failing on a problem
+other than unknown outputs (which reset_unknowns cannot show, so it must not pass as a figure), or a case
+without its verdict line. make logic, logic-check, logic-bench and logic-reset still fail on any failed case or
 unknown output. With the slip applied to a copy, logic-figures prints failures = 21 and exits 0, and
 logic-check exits 2.
