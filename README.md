@@ -72,7 +72,9 @@ That run took 106 minutes of wall time on 8 cores that other simulations were sh
 in all), and ended SIGNOFF OPEN: every row that failed is listed in signoff/pending. Both planted slips
 were caught: the logic's (loss of lock armed in calibration) with 21 failed logic bench cases, and the TDC
 DAC's units at half current with bandwidth_high at 2.19 / 2.35 / 2.19 MHz. The commits after it change
-only documents and signoff/pending.
+documents and signoff/pending, and make logic-figures, which now also fails when the reset test fails
+on a problem other than unknown outputs (checked by hand on the clean tree, on a copy with the planted
+logic slip, which still gives failures = 21, and on a copy with such a problem; .ci/run has not run on it).
 
 | Bench | CPU minutes, tt / slow / fast |
 | --- | --- |
