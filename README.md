@@ -76,6 +76,14 @@ documents and signoff/pending, and make logic-figures, which now also fails when
 on a problem other than unknown outputs (checked by hand on the clean tree, on a copy with the planted
 logic slip, which still gives failures = 21, and on a copy with such a problem; .ci/run has not run on it).
 
+The tuning reference, the band driver, the spur benches and the output buffer repair are on branch
+work-int. Its local run of .ci/run on 88fde98 took 110 minutes (432 CPU minutes) and ended SIGNOFF FAIL on
+two items: lock_typical, whose settling tail at tt was 2.47 ps off the fitted loop because the tuning
+DAC's code-dependent load moves vtref under the tuning reference's slow servo, and the planted regulator
+slip, whose supply_spur run errored at fast. So main keeps the circuits of c53b22b until those are mended
+and the CI time is cut. The drawn bank, with its extraction collapsed into exactly parallel devices, is
+on branch work-bank3.
+
 | Bench | CPU minutes, tt / slow / fast |
 | --- | --- |
 | vco | 7.9 / 8.3 / 12.2 |
