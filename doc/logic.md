@@ -60,7 +60,7 @@ The multiplications, and the one for the preset from the count, run on one shift
 
 ### Tracking, loss of lock and failure
 
-Lock is set at the end of a 64-cycle window whose sum of s lies inside -63 to +63 (mean under 50 ps), and cleared on the 16th saturated TDC cycle in a row, of either sign. Both act only in tracking. Loss of lock sends the sequencer back to WAIT_CLOCK and so to a new search, and so does an applied channel. In FAILED the divider and the PFD are held, the filter is frozen, lock stays low and cal_fail high. FAILED is entered when:
+Lock is set at the end of a 64-cycle window whose sum of s lies inside -63 to +63 (mean under 50 ps), and cleared on the 16th saturated TDC cycle in a row, of either sign. Both act only in tracking. Loss of lock sends the sequencer back to WAIT_CLOCK and so to a new search, and so does an applied channel. The band comes from the search alone and is not searched again when the temperature changes. If drift after calibration takes the tuning code to its end, lock is lost and the search runs again. In FAILED the divider and the PFD are held, the filter is frozen, lock stays low and cal_fail high. FAILED is entered when:
 
 - vreg_ok, the div_clk handshake or a count's handshake times out,
 - the kept band's |x| exceeds 72,
